@@ -1,0 +1,168 @@
+# ============================================================================
+# loop.py                           Closed-loop decks and their analysis
+# ============================================================================
+
+import dataclasses
+import pathlib
+
+import numpy as np
+
+from . import measure, ngspice
+
+ROOT = ngspice.ROOT
+BLOCKS = ("ref_buffer", "ring_vco", "ss_sampler", "ss_gm", "fll_pfd", "fll_cp", "loop_filter",
+          "prescaler23", "swallow_counter", "bias_cgm", "window_comparator", "out_buffer")
+RECORD = ("clk_ref", "xdut.samp", "xdut.cmp_clk", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref", "vctrl",
+          "xdut.ph0", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo")
+
+
+@dataclasses.dataclass
+class Setup:
+    """Conditions of one loop run."""
+
+    swallow: int = 8                 # S, so N = 24 + S
+    band: int = 9
+    vctrl: float = 0.329             # preset of both filter nodes
+    ring_phase: float = 0.0          # behavioural ring only: start phase in cycles
+    ref_delay: float = 1.0e-9        # first reference edge
+    ref_edge: float = 50e-12         # reference 0-100% edge through 50 Ohm
+    tstop: float = 450e-9
+    tmax: float = 2.5e-12            # largest time step
+    record_from: float = 0.0
+    enables: dict = dataclasses.field(default_factory=lambda: {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1,
+                                                               "en_cp": 0, "en_out": 1, "preset": 0})
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def block_text(name, view):
+    folder = ROOT / "spice" if view == "transistor" else ROOT / "benches" / "behavioural"
+    return (folder / f"{name}.sp").read_text()
+
+
+def deck(views, setup, header, netlist=None, data="loop.data"):
+    """A whole-loop deck. views maps each block to 'transistor' or 'behavioural'.
+
+    Transistor blocks come from netlist (signoff's cells) where one is given,
+    else from spice/.
+    """
+    lines = ["* CENSA closed loop", f'.include "{header}"']
+    if netlist:
+        lines.append(f'.include "{netlist}"')
+    for name in BLOCKS:
+        if views.get(name, "transistor") == "behavioural" or not netlist:
+            lines.append(block_text(name, views.get(name, "transistor")))
+    lines.append((ROOT / "spice" / "censa_analog.sp").read_text())
+
+    bits = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(4)} | {f"s{bit}": (setup.swallow >> bit) & 1 for bit in range(4)}
+    levels = bits | setup.enables
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vsrc src 0 PULSE(0 {{vdd}} {setup.ref_delay} {setup.ref_edge} {setup.ref_edge} {2e-9 - setup.ref_edge} 4e-9)",
+              "Rsrc src ref_in 50"]
+    for name, level in levels.items():
+        lines += [f"V{name} l_{name} 0 {{{level}*vdd}}", f"R{name} l_{name} {name} 1k"]
+    lines += ["Xdut vdd 0 ref_in band3 band2 band1 band0 s3 s2 s1 s0 en_bias en_ring en_gm en_pfd en_cp en_out preset",
+              "+ clk_ref clk_div up dn win_hi win_lo vctrl clk_out censa_analog",
+              "Cload clk_out 0 30f",
+              f".ic v(vctrl)={setup.vctrl} v(xdut.xfilt.nc1)={setup.vctrl}"]
+    if views.get("ring_vco") == "behavioural":
+        lines.append(f".ic v(xdut.xring.phase)={setup.ring_phase}")
+    vectors = " ".join(f"v({name})" for name in RECORD)
+    lines += [".option method=trap reltol=1e-3",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"save {vectors} i(vdd)",
+              f"tran 1p {setup.tstop} {setup.record_from} {setup.tmax} uic",
+              f"wrdata {data} {vectors} i(vdd)",
+              "rusage totiter traniter tranpoints trantime",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Analysis
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Samples:
+    """One entry for each reference period."""
+
+    time: np.ndarray          # sampling instants (samp falling through vdd/2)
+    error_ps: np.ndarray      # detector's sampled error, (vhold - vref) / slope
+    slope_mv_ps: np.ndarray   # slope of the sampled waveform at its crossing of vref
+    vctrl: np.ndarray
+
+
+def column(data, name):
+    for key in (f"v({name})", name):
+        if key in data:
+            return data[key]
+    raise KeyError(f"the run recorded no {name}")
+
+
+def samples(data, vdd):
+    """Sampled phase error of each reference period.
+
+    The held value is read where cmp_clk rises, which is where the window
+    comparator judges it, and is referred to time by the slope of the sampled
+    waveform where it crosses vref nearest the sampling instant.
+    """
+    time = data["time"]
+    samp, iso, vhold, vref = (column(data, name) for name in ("xdut.samp", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref"))
+    instants = measure.crossings(time, samp, 0.5 * vdd, "fall")
+    judged = measure.crossings(time, column(data, "xdut.cmp_clk"), 0.5 * vdd, "rise")
+    vctrl = column(data, "vctrl")
+    rows = []
+    for instant in instants:
+        later = judged[judged > instant]
+        if not len(later) or later[0] - instant > 2e-9:
+            continue
+        window = (time > instant - 60e-12) & (time < instant + 60e-12)
+        if np.count_nonzero(window) < 4:
+            continue
+        level = np.interp(instant, time, vref)
+        ups = measure.crossings(time[window], iso[window], level, "rise") if np.ptp(iso[window]) > 0 else np.array([])
+        if not len(ups):
+            continue
+        nearest = ups[np.argmin(abs(ups - instant))]
+        step = 1e-12
+        slope = (np.interp(nearest + step, time, iso) - np.interp(nearest - step, time, iso)) / (2 * step)
+        held = np.interp(later[0], time, vhold) - np.interp(later[0], time, vref)
+        rows.append((instant, held / slope * 1e12, slope * 1e-9, np.interp(instant, time, vctrl)))
+    if not rows:
+        raise ValueError("no reference period had a sampled crossing to judge")
+    table = np.array(rows)
+    return Samples(*table.T)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m censa.loop", description="Run the closed loop with a mix of block views.")
+    parser.add_argument("--transistor", default="", help="blocks as transistors, comma-separated (all = every block)")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--tstop", type=float, default=450e-9)
+    parser.add_argument("--phase", type=float, default=0.0, help="behavioural ring start phase, cycles")
+    parser.add_argument("--vctrl", type=float, default=0.329)
+    parser.add_argument("--band", type=int, default=9)
+    args = parser.parse_args(argv)
+
+    chosen = BLOCKS if args.transistor == "all" else [name for name in args.transistor.split(",") if name]
+    views = {name: "transistor" if name in chosen else "behavioural" for name in BLOCKS}
+    folder = pathlib.Path(args.dir)
+    context = ngspice.context(args.corner, folder)
+    setup = Setup(band=args.band, vctrl=args.vctrl, ring_phase=args.phase, tstop=args.tstop)
+    text = deck(views, setup, context.header)
+    log = ngspice.run(text, folder, "loop")
+    data = ngspice.read_wrdata(folder / "loop.data")
+    table = samples(data, context.corner.vdd)
+    for instant, error, slope, vctrl in zip(table.time, table.error_ps, table.slope_mv_ps, table.vctrl):
+        print(f"{instant * 1e9:9.3f} ns  error {error:8.3f} ps  slope {slope:6.2f} mV/ps  vctrl {vctrl:.5f} V")
+    print(log[log.find("Total iterations"):] if "Total iterations" in log else "")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+# ============================================================================
+# ngspice.py                        ngspice decks, runs and data files
+# ============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from . import corners
+
+ROOT = corners.ROOT
+DONE = "censa_deck_done"
+
+# Lines that make a run worthless. A failed .meas is handled by the caller,
+# so its own error line is let through here.
+FATAL = re.compile(r"^\s*(error\b(?!:?\s*measure)|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to open input file|too (few|many) parameters for subcircuit|"
+                   r"could not find a valid modelname|^undefined parameter|singular matrix|gmin stepping failed",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner context
+# ----------------------------------------------------------------------------
+
+class Context:
+    """Where a bench gets its models, corner parameters and block netlists.
+
+    Under signoff the header and the netlist under test are the files that it
+    names in SIGNOFF_HEADER and SIGNOFF_NETLIST. By hand they are written from
+    the corner table and from spice/.
+    """
+
+    def __init__(self, corner, header, netlist, folder):
+        self.corner = corner
+        self.header = pathlib.Path(header)
+        self.netlist = pathlib.Path(netlist)
+        self.folder = pathlib.Path(folder)
+
+    @property
+    def under_signoff(self):
+        return "SIGNOFF_HEADER" in os.environ
+
+    def includes(self):
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+
+def header_text(corner, seed=1):
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {root}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm",
+             f".option seed={seed}", f".temp {corner.temp}"]
+    lines += [f".param {name}={value}" for name, value in corner.params().items()]
+    return "\n".join(lines) + "\n"
+
+
+def block_files(names):
+    return [ROOT / "spice" / f"{name}.sp" for name in names]
+
+
+def context(corner_name=None, folder=None, blocks=()):
+    """The signoff context when run under signoff, else one made for corner_name."""
+    if "SIGNOFF_HEADER" in os.environ:
+        env = os.environ
+        corner = corners.Corner(env.get("SIGNOFF_CORNER", "signoff"), env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                                float(env["SIGNOFF_TEMP"]), float(env.get("SIGNOFF_RES_SCALE", 1.0)),
+                                float(env.get("SIGNOFF_CAP_SCALE", 1.0)), float(env.get("SIGNOFF_WIRE_CAP", 0.15e-15)))
+        return Context(corner, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env.get("SIGNOFF_DIR", folder or "."))
+    corner = corners.by_name(corner_name or "typical")
+    folder = pathlib.Path(folder or ROOT / "build" / "runs" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner.name}\n" + header_text(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() + "\n" for path in block_files(blocks)))
+    return Context(corner, header, netlist, folder)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def _userinit(folder):
+    """ngspice start-up file: one thread, and the kit's compiled BSIM-CMG."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ["SPICE_USERINIT_DIR"]
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    place = pathlib.Path(folder) / "spiceinit"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                      f"osdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(place)
+
+
+def run(deck, folder, name="run"):
+    """Run a deck in folder and return its log.
+
+    The deck must hold a .control section. A line that echoes a marker is put
+    before its last .endc, because ngspice can stop early on ASAP7 and still
+    exit with code 0.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    at = deck.lower().rfind(".endc")
+    if at < 0:
+        raise SimulationError(f"{name}: the deck has no .control section")
+    deck = deck[:at] + f"echo {DONE}\n" + deck[at:]
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, SPICE_USERINIT_DIR=_userinit(folder), OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=env)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with code {done.returncode}; see {log}")
+    if match := FATAL.search(text):
+        raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log}")
+    if DONE not in text:
+        raise SimulationError(f"{name}: the run stopped before its end; see {log}")
+    return text
+
+
+def measures(text, names):
+    """Values of .meas or print lines 'name = number'. A missing or failed one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s", text + "\n",
+                          re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise SimulationError(f"the measure {name} gave no value")
+        found[name] = float(match.group(1))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds fewer than two rows of data")
+    names = lines[0]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise SimulationError(f"{path}: rows do not match the {len(names)} named columns")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: a row is not numeric ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: its first column is not in time order")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Plain decks by hand
+# ----------------------------------------------------------------------------
+
+def plain_deck(path, corner):
+    """A bench deck with the corner's header after its title and its .include paths made whole."""
+    path = pathlib.Path(path).resolve()
+    lines = path.read_text().splitlines()
+
+    def whole(line):
+        match = re.match(r"""(\s*\.inc\w*\s+)['"]?([^'"\s]+)['"]?(.*)""", line, re.IGNORECASE)
+        if not match or "/asap7/models/" in line:
+            return line
+        target = pathlib.Path(os.path.expandvars(match.group(2)))
+        return f'{match.group(1)}"{target if target.is_absolute() else (path.parent / target).resolve()}"{match.group(3)}'
+
+    body = [line for line in lines[1:] if "/asap7/models/" not in line]
+    return "\n".join([lines[0], header_text(corner).rstrip(), *map(whole, body)]) + "\n"
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m censa.ngspice", description="Run a plain bench deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir", help="run folder (default build/runs/DECK/CORNER)")
+    args = parser.parse_args(argv)
+    corner = corners.by_name(args.corner)
+    stem = pathlib.Path(args.deck).stem
+    folder = pathlib.Path(args.dir or ROOT / "build" / "runs" / stem / corner.name)
+    text = run(plain_deck(args.deck, corner), folder, stem)
+    print(text[text.find("Circuit:"):] if "Circuit:" in text else text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,221 @@
+# ============================================================================
+# test_measure.py                   Clock measurements on synthetic clocks
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from censa import measure
+
+F_CLOCK = 8.0e9
+F_REF   = 250e6
+STEP    = 0.25e-12
+VDD     = 0.7
+
+
+def waveform(rise, fall, edge=20e-12):
+    """Clock sampled every STEP with straight 20 ps edges centred on the given times."""
+    knots = np.column_stack([rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]).ravel()
+    levels = np.tile([0, VDD, VDD, 0], len(rise))
+    t = np.arange(knots[0] - 50e-12, knots[-1] + 50e-12, STEP)
+    return t, np.interp(t, knots, levels)
+
+
+def modulated(amplitude, cycles=12):
+    """8 GHz rising edges with cosine phase modulation at 250 MHz, over a window symmetric about its peak."""
+    half = 16 * cycles
+    k = np.arange(-half, half + 1)
+    return 20e-9 + k / F_CLOCK + amplitude * np.cos(2 * np.pi * F_REF * k / F_CLOCK)
+
+
+def sideband(amplitude):
+    return 20 * math.log10(math.pi * F_CLOCK * amplitude)
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+RAMP_T = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+RAMP_V = [0.0, 1.0, 2.0, 1.0, 0.0, 2.0]
+
+
+def test_crossings_of_ramp():
+    assert measure.crossings(RAMP_T, RAMP_V, 1.5) == pytest.approx([1.5, 4.75], abs=1e-15)
+    assert measure.crossings(RAMP_T, RAMP_V, 1.5, "fall") == pytest.approx([2.5], abs=1e-15)
+
+
+def test_crossing_on_a_sample_counts_once():
+    assert measure.crossings(RAMP_T, RAMP_V, 1.0, "rise") == pytest.approx([1.0, 4.5], abs=1e-15)
+    assert measure.crossings(RAMP_T, RAMP_V, 1.0, "fall") == pytest.approx([3.0], abs=1e-15)
+
+
+def test_no_crossing():
+    assert len(measure.crossings(RAMP_T, RAMP_V, 2.5)) == 0
+
+
+def test_crossings_of_sampled_clock():
+    rise = modulated(0.1e-12, cycles=2)
+    fall = rise + 0.5 / F_CLOCK
+    t, v = waveform(rise, fall)
+
+    assert measure.crossings(t, v, VDD / 2, "rise") == pytest.approx(rise, abs=1e-18)
+    assert measure.crossings(t, v, VDD / 2, "fall") == pytest.approx(fall, abs=1e-18)
+
+
+BAD_CROSSINGS = {
+    "unequal lengths":  (RAMP_T, RAMP_V[:-1], 1.5, "rise"),
+    "one point":        ([0.0], [1.0], 0.5, "rise"),
+    "nan in waveform":  (RAMP_T, [0.0, 1.0, np.nan, 1.0, 0.0, 2.0], 1.5, "rise"),
+    "inf in time":      ([0.0, 1.0, 2.0, 3.0, 4.0, np.inf], RAMP_V, 1.5, "rise"),
+    "time repeated":    ([0.0, 1.0, 1.0, 3.0, 4.0, 5.0], RAMP_V, 1.5, "rise"),
+    "time backwards":   (RAMP_T[::-1], RAMP_V, 1.5, "rise"),
+    "bad direction":    (RAMP_T, RAMP_V, 1.5, "up"),
+    "nan level":        (RAMP_T, RAMP_V, np.nan, "rise"),
+    "text level":       (RAMP_T, RAMP_V, "half", "rise"),
+    "text waveform":    (RAMP_T, ["0", "1", "x", "1", "0", "2"], 1.5, "rise"),
+    "two dimensions":   (np.reshape(RAMP_T, (2, 3)), np.reshape(RAMP_V, (2, 3)), 1.5, "rise"),
+}
+
+
+@pytest.mark.parametrize("name", BAD_CROSSINGS)
+def test_crossings_bad_input(name):
+    with pytest.raises(ValueError):
+        measure.crossings(*BAD_CROSSINGS[name])
+
+
+# ----------------------------------------------------------------------------
+# Frequency and time interval error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("f", [8.0e9, 4.0e9])
+def test_frequency_of_exact_clock(f):
+    edges = 2e-9 + np.arange(400) / f
+    assert measure.frequency(edges) == pytest.approx(f, rel=1e-9)
+    assert measure.frequency(list(edges[:3])) == pytest.approx(f, rel=1e-9)
+
+
+@pytest.mark.parametrize("start", [0, 17])
+def test_tie_sign_and_size(start):
+    offset = np.zeros(20)
+    offset[start:start + 3] = [0.4e-12, -0.8e-12, 0.4e-12]
+    edges = 1e-9 + np.arange(20) / F_CLOCK + offset
+
+    assert measure.tie(edges) == pytest.approx(offset, abs=1e-18)
+    assert measure.frequency(edges) == pytest.approx(F_CLOCK, rel=1e-9)
+
+
+def test_tie_removes_offset_and_period():
+    edges = 7e-9 + np.arange(50) / 7.25e9
+    assert np.max(np.abs(measure.tie(edges))) < 1e-20
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 0.25), (0.25, 1.0)])
+def test_periodic_jitter_worst_early_or_late(early, late):
+    pattern = np.array([0.4e-12, -0.8e-12, 0.4e-12])
+    offset = np.zeros(40)
+    offset[2:5] = early * pattern
+    offset[34:37] = late * pattern
+    edges = 1e-9 + np.arange(40) / F_CLOCK + offset
+
+    assert measure.periodic_jitter_pp(edges) == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("amplitude", [0.1e-12, 0.2e-12])
+def test_periodic_jitter_of_modulated_clock(amplitude):
+    assert measure.periodic_jitter_pp(modulated(amplitude)) == pytest.approx(2 * amplitude, rel=0.01, abs=0)
+
+
+BAD_EDGES = {
+    "two edges":        [1e-9, 1.125e-9],
+    "none":             [],
+    "nan":              [1e-9, np.nan, 1.25e-9, 1.375e-9],
+    "inf":              [1e-9, 1.125e-9, np.inf],
+    "repeated edge":    [1e-9, 1.125e-9, 1.125e-9, 1.25e-9],
+    "backwards":        [1.375e-9, 1.25e-9, 1.125e-9, 1e-9],
+    "text":             ["1e-9", "1.125e-9", "late"],
+    "two dimensions":   [[1e-9, 1.125e-9], [1.25e-9, 1.375e-9]],
+    "missing":          None,
+}
+
+
+@pytest.mark.parametrize("function", [measure.frequency, measure.tie, measure.periodic_jitter_pp])
+@pytest.mark.parametrize("name", BAD_EDGES)
+def test_edges_bad_input(function, name):
+    with pytest.raises(ValueError):
+        function(BAD_EDGES[name])
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude, expected", [(0.1e-12, -52.0), (0.2e-12, -46.0)])
+def test_spur_of_sampled_clock(amplitude, expected):
+    rise = modulated(amplitude)
+    t, v = waveform(rise, rise + 0.5 / F_CLOCK)
+    edges = measure.crossings(t, v, VDD / 2)
+
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(expected, abs=0.1)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(amplitude), abs=0.01)
+    assert measure.periodic_jitter_pp(edges) == pytest.approx(2 * amplitude, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.0])
+def test_spur_in_window_of_broken_periods(phase):
+    k = np.arange(330)
+    edges = 1e-9 + k / F_CLOCK + 0.1e-12 * np.sin(2 * np.pi * F_REF * k / F_CLOCK + phase)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(0.1e-12), abs=0.01)
+
+
+def test_spur_keeps_harmonics_apart():
+    k = np.arange(32 * 12)
+    angle = 2 * np.pi * F_REF * k / F_CLOCK
+    edges = 1e-9 + k / F_CLOCK + 0.1e-12 * np.sin(angle) + 0.4e-12 * np.cos(2 * angle)
+
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(0.1e-12), abs=0.01)
+    assert measure.spur_dbc(edges, 2 * F_REF) == pytest.approx(sideband(0.4e-12), abs=0.01)
+
+
+def test_spur_on_falling_edges_only():
+    k = np.arange(32 * 12)
+    rise = 1e-9 + k / F_CLOCK
+    duty = 0.5 + 0.05 * np.sin(2 * np.pi * F_REF * rise)
+    t, v = waveform(rise, rise + duty / F_CLOCK)
+
+    assert measure.spur_dbc(measure.crossings(t, v, VDD / 2, "rise"), F_REF) < -150
+    assert measure.spur_dbc(measure.crossings(t, v, VDD / 2, "fall"), F_REF) == pytest.approx(
+        20 * math.log10(math.pi * F_CLOCK * 0.05 / F_CLOCK), abs=0.01)
+
+
+def test_spur_of_exact_clock_is_minus_infinity():
+    edges = np.arange(64) * 2.0 ** -33
+    assert measure.spur_dbc(edges, 500e6) == -math.inf
+
+
+BAD_SPUR = {
+    "under two periods":    (modulated(0.1e-12)[:63], F_REF, 3),
+    "zero offset":          (modulated(0.1e-12), 0.0, 3),
+    "negative offset":      (modulated(0.1e-12), -F_REF, 3),
+    "nan offset":           (modulated(0.1e-12), np.nan, 3),
+    "text offset":          (modulated(0.1e-12), "250 MHz", 3),
+    "no harmonics":         (modulated(0.1e-12), F_REF, 0),
+    "fractional harmonics": (modulated(0.1e-12), F_REF, 1.5),
+    "aliased harmonic":     (modulated(0.1e-12), 1.5e9, 3),
+    "nan edge":             (np.r_[modulated(0.1e-12), np.nan], F_REF, 3),
+    "edges out of order":   (modulated(0.1e-12)[::-1], F_REF, 3),
+    "two edges":            ([1e-9, 1.125e-9], F_REF, 3),
+}
+
+
+@pytest.mark.parametrize("name", BAD_SPUR)
+def test_spur_bad_input(name):
+    with pytest.raises(ValueError):
+        measure.spur_dbc(*BAD_SPUR[name])
+
+
+def test_spur_needs_just_two_periods():
+    edges = modulated(0.1e-12)[:65]
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(0.1e-12), abs=0.1)

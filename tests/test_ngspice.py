@@ -1,0 +1,153 @@
+# ============================================================================
+# test_ngspice.py                   Data files, measure lines and plain decks
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from censa import corners, ngspice
+from censa.ngspice import SimulationError
+
+TYPICAL = corners.Corner("typical", "tt", 0.700, 25)
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+GOOD_DATA = """\
+ time            v(ph0)          v(vctrl)
+ 0.00000000e+00  0.00000000e+00  3.00000000e-01
+ 1.00000000e-12  3.50000000e-01  3.00100000e-01
+ 2.00000000e-12  7.00000000e-01  3.00200000e-01
+"""
+
+
+def written(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata(tmp_path):
+    data = ngspice.read_wrdata(written(tmp_path, GOOD_DATA))
+
+    assert list(data) == ["time", "v(ph0)", "v(vctrl)"]
+    assert data["time"] == pytest.approx([0.0, 1e-12, 2e-12], abs=1e-24)
+    assert data["v(ph0)"] == pytest.approx([0.0, 0.35, 0.7], abs=1e-12)
+    assert data["v(vctrl)"] == pytest.approx([0.3, 0.3001, 0.3002], abs=1e-12)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.read_wrdata(tmp_path / "never_written.txt")
+
+
+BAD_DATA = {
+    "garbled row":          GOOD_DATA.replace("3.50000000e-01", "3.5e-01x"),
+    "short row":            GOOD_DATA.replace("  3.00100000e-01", ""),
+    "extra column":         "".join(line + "  1.0\n" if row else line + "\n"
+                                    for row, line in enumerate(GOOD_DATA.splitlines())),
+    "time out of order":    GOOD_DATA.replace("2.00000000e-12", "0.50000000e-12"),
+    "nan":                  GOOD_DATA.replace("3.50000000e-01", "nan"),
+    "inf":                  GOOD_DATA.replace("3.00200000e-01", "inf"),
+    "one row":              "\n".join(GOOD_DATA.splitlines()[:2]) + "\n",
+    "empty":                "",
+}
+
+
+@pytest.mark.parametrize("name", BAD_DATA)
+def test_read_wrdata_bad_file(tmp_path, name):
+    with pytest.raises(SimulationError):
+        ngspice.read_wrdata(written(tmp_path, BAD_DATA[name]))
+
+
+# ----------------------------------------------------------------------------
+# Measure lines
+# ----------------------------------------------------------------------------
+
+LOG = """\
+Circuit: * ring bench
+
+No. of Data Rows : 20032
+
+  Measurements for Transient Analysis
+
+tdelay              =  6.931510e-10 targ=  1.698151e-09 trig=  1.005000e-09
+tdelay_fall         =  7.5e-10
+power = -1.52E-03
+freq_band3 = 7.25e9
+
+Error: measure  tfail  trig(TRIG) : out of interval
+ .meas tran tfail trig v(in) val=0.5 rise=5 targ v(out) val=0.5 rise=5 failed!
+tfail = failed
+"""
+
+
+def test_measures_present():
+    found = ngspice.measures(LOG, ["tdelay", "tdelay_fall", "power", "freq_band3"])
+
+    assert found == {"tdelay": pytest.approx(6.931510e-10, rel=1e-12, abs=0), "tdelay_fall": pytest.approx(7.5e-10, rel=1e-12, abs=0),
+                     "power": pytest.approx(-1.52e-3, rel=1e-12, abs=0), "freq_band3": pytest.approx(7.25e9, rel=1e-12, abs=0)}
+
+
+@pytest.mark.parametrize("name", ["tfail", "tdelay_rise", "tdel", "freq"])
+def test_measures_missing_or_failed(name):
+    with pytest.raises(SimulationError):
+        ngspice.measures(LOG, ["tdelay", name])
+
+
+# ----------------------------------------------------------------------------
+# Plain decks
+# ----------------------------------------------------------------------------
+
+DECK = """\
+* ring bench
+.include ../spice/ring_vco.sp
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.inc 'cells/inverter.sp'
+.include "/work/elsewhere/stimulus.sp"
+Vdd vdd 0 {vdd}
+.control
+tran 1p 1n
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    (tmp_path / "benches").mkdir()
+    path = tmp_path / "benches" / "ring.sp"
+    path.write_text(DECK)
+    return ngspice.plain_deck(path, TYPICAL).splitlines()
+
+
+def test_plain_deck_header_follows_title(deck):
+    header = ngspice.header_text(TYPICAL).splitlines()
+
+    assert deck[0] == "* ring bench"
+    assert deck[1:1 + len(header)] == header
+    assert deck[1] == ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+    assert ".temp 25" in header
+    assert ".param vdd=0.7" in header
+
+
+def test_plain_deck_includes(deck, tmp_path):
+    root = tmp_path.resolve()
+
+    assert f'.include "{root / "spice" / "ring_vco.sp"}"' in deck
+    assert f'.inc "{root / "benches" / "cells" / "inverter.sp"}"' in deck
+    assert '.include "/work/elsewhere/stimulus.sp"' in deck
+    assert not any("7nm_FF" in line for line in deck)
+    assert sum("/asap7/models/" in line for line in deck) == 1
+
+
+def test_plain_deck_keeps_body(deck):
+    assert deck[-5:] == ["Vdd vdd 0 {vdd}", ".control", "tran 1p 1n", ".endc", ".end"]
+
+
+def test_plain_deck_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ngspice.plain_deck(tmp_path / "none.sp", TYPICAL)
