@@ -4,6 +4,7 @@
 
 import dataclasses
 import pathlib
+import re
 
 import numpy as np
 
@@ -12,8 +13,9 @@ from . import measure, ngspice
 ROOT = ngspice.ROOT
 BLOCKS = ("ref_buffer", "ring_vco", "ss_sampler", "ss_gm", "fll_pfd", "fll_cp", "loop_filter",
           "prescaler23", "swallow_counter", "bias_cgm", "window_comparator", "out_buffer")
+NOMINAL_KPD = 15.0            # mV/ps, the transistor detector at typical; by-hand runs only
 RECORD = ("clk_ref", "xdut.samp", "xdut.cmp_clk", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref", "vctrl",
-          "xdut.ph0", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo")
+          "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo")
 
 
 @dataclasses.dataclass
@@ -29,6 +31,9 @@ class Setup:
     tstop: float = 450e-9
     tmax: float = 2.5e-12            # largest time step
     record_from: float = 0.0
+    uic: bool = True                 # else an operating point with the .ic nodes held
+    ics: dict = dataclasses.field(default_factory=dict)
+    params: dict = dataclasses.field(default_factory=dict)   # {block: {name: value}} for behavioural blocks
     enables: dict = dataclasses.field(default_factory=lambda: {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1,
                                                                "en_cp": 0, "en_out": 1, "preset": 0})
 
@@ -37,9 +42,23 @@ class Setup:
 # Deck
 # ----------------------------------------------------------------------------
 
-def block_text(name, view):
+def block_text(name, view, params=None):
     folder = ROOT / "spice" if view == "transistor" else ROOT / "benches" / "behavioural"
-    return (folder / f"{name}.sp").read_text()
+    text = (folder / f"{name}.sp").read_text()
+    for key, value in (params or {}).items():
+        text, count = re.subn(rf"(?m)^(\+.*?\s|\.subckt {name}\s.*?\s){key}=\S+", rf"\g<1>{key}={value}", text)
+        if count != 1:
+            raise ValueError(f"{name} has no parameter {key} to set")
+    return text
+
+
+def without(text, names):
+    """A netlist with the named top subcircuits taken out, so that other views can stand in."""
+    for name in names:
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
+        if count != 1:
+            raise ValueError(f"the netlist under test holds {count} definitions of {name}")
+    return text
 
 
 def deck(views, setup, header, netlist=None, data="loop.data"):
@@ -49,11 +68,12 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
     else from spice/.
     """
     lines = ["* CENSA closed loop", f'.include "{header}"']
+    behavioural = [name for name in BLOCKS if views.get(name, "transistor") == "behavioural"]
     if netlist:
-        lines.append(f'.include "{netlist}"')
+        lines.append(without(pathlib.Path(netlist).read_text(), behavioural))
     for name in BLOCKS:
-        if views.get(name, "transistor") == "behavioural" or not netlist:
-            lines.append(block_text(name, views.get(name, "transistor")))
+        if name in behavioural or not netlist:
+            lines.append(block_text(name, views.get(name, "transistor"), setup.params.get(name)))
     lines.append((ROOT / "spice" / "censa_analog.sp").read_text())
 
     bits = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(4)} | {f"s{bit}": (setup.swallow >> bit) & 1 for bit in range(4)}
@@ -65,16 +85,19 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
         lines += [f"V{name} l_{name} 0 {{{level}*vdd}}", f"R{name} l_{name} {name} 1k"]
     lines += ["Xdut vdd 0 ref_in band3 band2 band1 band0 s3 s2 s1 s0 en_bias en_ring en_gm en_pfd en_cp en_out preset",
               "+ clk_ref clk_div up dn win_hi win_lo vctrl clk_out censa_analog",
-              "Cload clk_out 0 30f",
-              f".ic v(vctrl)={setup.vctrl} v(xdut.xfilt.nc1)={setup.vctrl}"]
+              "Cload clk_out 0 30f"]
+    ics = {"vctrl": setup.vctrl, "xdut.xfilt.nc1": setup.vctrl} | setup.ics
     if views.get("ring_vco") == "behavioural":
-        lines.append(f".ic v(xdut.xring.phase)={setup.ring_phase}")
+        ics["xdut.xring.phase"] = setup.ring_phase
+    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ics.items()))
     vectors = " ".join(f"v({name})" for name in RECORD)
-    lines += [".option method=trap reltol=1e-3",
+    # The helper PFD holds stacked nodes between two off devices in reset; the
+    # shunts keep those nodes defined, which the transient needs near lock.
+    lines += [".option method=trap reltol=1e-3 rshunt=1e10",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"save {vectors} i(vdd)",
-              f"tran 1p {setup.tstop} {setup.record_from} {setup.tmax} uic",
+              f"tran 1p {setup.tstop} {setup.record_from} {setup.tmax}" + " uic" * setup.uic,
               f"wrdata {data} {vectors} i(vdd)",
               "rusage totiter traniter tranpoints trantime",
               ".endc", ".end"]
@@ -90,8 +113,8 @@ class Samples:
     """One entry for each reference period."""
 
     time: np.ndarray          # sampling instants (samp falling through vdd/2)
-    error_ps: np.ndarray      # detector's sampled error, (vhold - vref) / slope
-    slope_mv_ps: np.ndarray   # slope of the sampled waveform at its crossing of vref
+    held_mv: np.ndarray       # vhold - vref where the window comparator judges it
+    error_ps: np.ndarray      # held_mv referred to time by the detector gain
     vctrl: np.ndarray
 
 
@@ -102,39 +125,27 @@ def column(data, name):
     raise KeyError(f"the run recorded no {name}")
 
 
-def samples(data, vdd):
+def samples(data, vdd, kpd_mv_ps):
     """Sampled phase error of each reference period.
 
     The held value is read where cmp_clk rises, which is where the window
-    comparator judges it, and is referred to time by the slope of the sampled
-    waveform where it crosses vref nearest the sampling instant.
+    comparator judges it. It is referred to time by the detector gain, which
+    the caller measures by moving the reference edge with the loop open.
     """
     time = data["time"]
-    samp, iso, vhold, vref = (column(data, name) for name in ("xdut.samp", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref"))
-    instants = measure.crossings(time, samp, 0.5 * vdd, "fall")
+    vhold, vref, vctrl = (column(data, name) for name in ("xdut.vhold", "xdut.vref", "vctrl"))
+    instants = measure.crossings(time, column(data, "xdut.samp"), 0.5 * vdd, "fall")
     judged = measure.crossings(time, column(data, "xdut.cmp_clk"), 0.5 * vdd, "rise")
-    vctrl = column(data, "vctrl")
     rows = []
     for instant in instants:
         later = judged[judged > instant]
         if not len(later) or later[0] - instant > 2e-9:
             continue
-        window = (time > instant - 60e-12) & (time < instant + 60e-12)
-        if np.count_nonzero(window) < 4:
-            continue
-        level = np.interp(instant, time, vref)
-        ups = measure.crossings(time[window], iso[window], level, "rise") if np.ptp(iso[window]) > 0 else np.array([])
-        if not len(ups):
-            continue
-        nearest = ups[np.argmin(abs(ups - instant))]
-        step = 1e-12
-        slope = (np.interp(nearest + step, time, iso) - np.interp(nearest - step, time, iso)) / (2 * step)
-        held = np.interp(later[0], time, vhold) - np.interp(later[0], time, vref)
-        rows.append((instant, held / slope * 1e12, slope * 1e-9, np.interp(instant, time, vctrl)))
+        held = (np.interp(later[0], time, vhold) - np.interp(later[0], time, vref)) * 1e3
+        rows.append((instant, held, held / kpd_mv_ps, np.interp(instant, time, vctrl)))
     if not rows:
-        raise ValueError("no reference period had a sampled crossing to judge")
-    table = np.array(rows)
-    return Samples(*table.T)
+        raise ValueError("no reference period was sampled and judged")
+    return Samples(*np.array(rows).T)
 
 
 def main(argv=None):
@@ -158,9 +169,9 @@ def main(argv=None):
     text = deck(views, setup, context.header)
     log = ngspice.run(text, folder, "loop")
     data = ngspice.read_wrdata(folder / "loop.data")
-    table = samples(data, context.corner.vdd)
-    for instant, error, slope, vctrl in zip(table.time, table.error_ps, table.slope_mv_ps, table.vctrl):
-        print(f"{instant * 1e9:9.3f} ns  error {error:8.3f} ps  slope {slope:6.2f} mV/ps  vctrl {vctrl:.5f} V")
+    table = samples(data, context.corner.vdd, NOMINAL_KPD)
+    for instant, held, vctrl in zip(table.time, table.held_mv, table.vctrl):
+        print(f"{instant * 1e9:9.3f} ns  held {held:8.2f} mV  vctrl {vctrl:.5f} V")
     print(log[log.find("Total iterations"):] if "Total iterations" in log else "")
 
 

@@ -162,6 +162,10 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise SimulationError(f"{path}: its first column is not in time order")
+
+    # ngspice writes a breakpoint's time twice; the later row holds the solution.
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

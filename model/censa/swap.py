@@ -19,11 +19,11 @@ def run_step(folder, corner, transistors, setup):
     context = ngspice.context(corner, folder)
     log = ngspice.run(loop.deck(views, setup, context.header), folder, "loop")
     data = ngspice.read_wrdata(pathlib.Path(folder) / "loop.data")
-    table = loop.samples(data, context.corner.vdd)
-    final = table.error_ps[-16:]
-    return {"transistors": list(transistors), "lock_error_ps": float(np.max(np.abs(final))),
-            "first_error_ps": float(table.error_ps[0]), "vctrl_final": float(table.vctrl[-1]),
-            "kpd_mv_ps": float(np.mean(table.slope_mv_ps[-16:])),
+    table = loop.samples(data, context.corner.vdd, loop.NOMINAL_KPD)
+    final = table.held_mv[-16:]
+    return {"transistors": list(transistors), "held_max_mv": float(np.max(np.abs(final))),
+            "held_first_mv": float(table.held_mv[0]), "vctrl_final": float(table.vctrl[-1]),
+            "vctrl_step_uv": float(np.ptp(table.vctrl[-16:]) * 1e6),
             "cpu_s": round(analysis_seconds(log), 1)}
 
 
@@ -48,15 +48,16 @@ def main(argv=None):
 
     folder = pathlib.Path(args.dir)
     steps = [args.only] if args.only is not None else range(args.steps + 1)
-    results = []
+    record = folder / "swap.json"
+    results = json.loads(record.read_text()) if record.is_file() else {}
     for step in steps:
         setup = loop.Setup(vctrl=args.vctrl, ring_phase=args.phase, tstop=args.tstop)
         result = run_step(folder / f"step{step:02d}", args.corner, ORDER[:step], setup)
-        results.append(result)
+        results[str(step)] = result
         swapped = ORDER[step - 1] if step else "none (behavioural)"
-        print(f"step {step:2d}  swapped {swapped:<20} lock_error {result['lock_error_ps']:7.3f} ps  "
-              f"first {result['first_error_ps']:7.2f} ps  K_pd {result['kpd_mv_ps']:5.1f} mV/ps  cpu {result['cpu_s']} s", flush=True)
-    (folder / "swap.json").write_text(json.dumps(results, indent=1))
+        print(f"step {step:2d}  swapped {swapped:<20} held over last 16 {result['held_max_mv']:7.2f} mV  "
+              f"first {result['held_first_mv']:7.1f} mV  vctrl p-p {result['vctrl_step_uv']:7.1f} uV  cpu {result['cpu_s']} s", flush=True)
+        record.write_text(json.dumps(results, indent=1, sort_keys=True))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,137 @@
+=====================
+CENSA design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below was
+shown by a concrete case, worked by hand. R1 to R9 came from the first
+review. R10 to R12 came from a second review of the plan and were checked
+against the design as it then stood. Where the covering test belongs to a
+part that is not built yet, the part is named and the item stands in
+``signoff/pending``.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 6 40 10 40 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A binary 4-bit bank of ideal capacitors over the 3.7:1 span cannot
+       step evenly in log frequency, and at the slow corner N = 29
+       (7.25 GHz) falls between bands 1 and 2.
+     - Breaks band_low, band_overlap, cold_start_lock
+     - Bank of FinFET gate capacitors (2.8:1), 15 thermometer segments of
+       geometric size decoded from band[3:0], fine tune of 1.3 times the
+       largest step.
+     - ``ring`` bench rows at every corner; ring bench at the crossings
+       (``make crossings``).
+   * - R2
+     - Inside the dead zone the divider edge drifts across the reference
+       edge that opens the count window, so a locked loop counts 31 or 33
+       and calibration fails.
+     - Breaks cold_start_lock
+     - Count windows open and close on the falling edge of clk_ref. Helper
+       settled means no up or dn pulse for 32 periods.
+     - Logic bench case with the divider edge on each side of the
+       reference edge (logic not built); cold_start_lock (model not built).
+   * - R3
+     - Locked at N = 31, NDIV is written to 32. The count differs by one,
+       under the old threshold, and lock stays asserted on the wrong
+       harmonic.
+     - Breaks flag_wrong_band
+     - Every NDIV write is a loss of lock and restarts calibration. Any
+       count difference in a 16-period window is a loss of lock.
+     - Logic bench cases writing N by +-1 and +-8 while locked;
+       flag_wrong_band (logic not built).
+   * - R4
+     - With the reference removed, flags and status are clocked by the
+       stopped clk_ref, so lock stays asserted.
+     - Breaks flag_reference_loss
+     - lock, lol and ref_lost are driven from the divider domain. The
+       register port runs on bus_clk.
+     - flag_reference_loss and a STATUS read over bus_clk with the
+       reference stopped (logic not built).
+   * - R5
+     - A +-3 ps window against about 2.2 ps rms of sampled loop error puts
+       17% of samples outside, and 4 of 32 trips in most windows.
+     - False loss of lock in use
+     - +-6 ps window, loss of lock at 8 of 32 outside (see R10, which
+       raises this).
+     - Model case with the budgeted jitter injected (model not built);
+       monitor_quiet (lock monitor not built).
+   * - R6
+     - With two-fin input pairs a seed with +40 mV in the transconductor
+       and -40 mV in the upper latch puts the locked sample beyond vhi.
+       100 nA of leakage onto vctrl at 110 C moves the lock point by 25 mV.
+     - Breaks window_margin_mismatch, risks monitor_quiet
+     - Input pairs of 8 fins in ss_gm and both latches, a series switch
+       isolating the helper pump, at most 20 nA onto vctrl.
+     - detector_mismatch (not built); leakage figure of the helper bench
+       at the slow corner (``benches/helper.sp``).
+   * - R7
+     - With C2 at 9% of C1 the fast corner leaves 47 degrees of phase
+       margin, and a gate-timed pulse shrinks to 238 ps there.
+     - Breaks phase_margin
+     - C2 at 4.7% of C1, pulse timed by three ring edges, crossover kept
+       between 6.5 and 20 MHz.
+     - phase_margin, loop_bandwidth_low and loop_bandwidth_high at every
+       corner and band (model not built).
+   * - R8
+     - The helper crosses at 3.35 MHz, reaches its dead zone after
+       0.53 us, and a 0.5 us slot hands over with four times the
+       sampler's lock-in range of frequency error.
+     - Breaks cold_start_lock
+     - The helper stays on through handover until lock is declared, with a
+       300 ps dead zone. Settling is judged by absent PFD pulses.
+     - cold_start_lock worst over N and corners, with a retry case (model
+       not built).
+   * - R9
+     - From a 20 ps step the settling tail stays above 0.35 ps until
+       290 ns, so a 300 ns noiseless run reports the tail as periodic
+       jitter. The CPU time of 180,000 steps was not known.
+     - Breaks periodic_jitter, monitor_quiet and the CI time
+     - 450 ns from a 10 ps step, spur and periodic jitter taken after the
+       tail is below 0.3 ps. The CPU time is measured on the whole deck
+       first.
+     - ``loop`` bench; CPU time in the datasheet, section 6.
+   * - R10
+     - Locked with 2.5 ps rms of sampled jitter, a 45 mV offset and 5 mV of
+       leakage shift, the lock point sits 2 ps off centre and 5.5% of
+       samples fall outside. 8 of 32 outside then happens about once in
+       4,000 windows, so lock drops every 0.5 ms or so, and no row shows
+       it.
+     - False loss of lock in use
+     - The lock monitor declares loss at 20 of 32 samples outside (a
+       slipping loop gives about 26) and lock at 24 of 32 inside. The
+       reported window margin subtracts one sigma of jitter, and the model's
+       jitter case runs with the worst seed's offset.
+     - Model jitter case with worst-seed offset, and the lock monitor's
+       bench (logic and model not built).
+   * - R11
+     - The fine tune covers about +-4% around a band's centre. After
+       calibration near a band edge, a supply droop of 1% or a temperature
+       change moves the ring past the end of vctrl, lock is lost, and
+       recalibration sweeps the ADC clock across bands. A centred band also
+       fails for the full supply span.
+     - Loss of lock under drift
+     - The band search keeps the band whose vctrl is nearest mid-range.
+       The fine tune must cover half a band step plus a fixed band's drift
+       over supply and temperature. The drift figures of the ring are in
+       the datasheet, section 3.
+     - Model case calibrating at one extreme and drifting to the other
+       (model not built).
+   * - R12
+     - At 8 GHz the helper settles with the divider edge 290 ps from the
+       reference. The sampler pulls towards its lock point at 340 ps,
+       beyond the dead zone, the helper pushes back, and the two balance
+       short of lock. The count is right and handover has no time-out, so
+       lock is never declared and nothing restarts.
+     - Calibration hangs short of lock
+     - If lock is not declared 32 periods after handover while the count is
+       right, the helper is isolated so that the sampler can finish.
+     - Handover case sweeping the phase across the dead zone in the model,
+       and the handover bench (logic and model not built).
