@@ -11,6 +11,8 @@ Aout   dclk dout by_p
 .model by_p d_fdiv div_factor=12 high_cycles=6 i_count=0 rise_delay={delay} fall_delay={delay}
 Amc    dclk dmc by_p_swallow
 .model by_p_swallow d_fdiv div_factor=12 high_cycles={swallow} i_count=0 rise_delay={delay} fall_delay={delay}
-Abr    [dmc dout] [mc out] edge
+Abr    [dmc dout] [mc_drive out_drive] edge
+Rmc    mc_drive  mc  200
+Rout   out_drive out 200
 .model edge dac_bridge out_low=0 out_high=0.7 t_rise=15p t_fall=15p
 .ends swallow_counter

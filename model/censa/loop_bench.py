@@ -21,13 +21,16 @@ TRIMS = 4                            # open-loop frequency trims
 LINEAR_MV = 40.0                     # held deviation within which the detector is taken as linear
 LAG_GUESS_PS = 9.0                   # crossing ahead of the sampling instant at lock, detector bench at typical
 BEHAVIOURAL_DIVIDER_DELAY = 25e-12   # bridges and flip-flops of the behavioural divider, without its own delay
+FIT_LENGTH = 9e-9                    # open-loop run for the fitted ring and divider
+FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
 OPEN = {"en_bias": 1, "en_ring": 1, "en_gm": 0, "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
 CLOSED = {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1, "en_cp": 0, "en_out": 1, "preset": 0}
 SUBSTITUTE = ("ring_vco", "prescaler23", "swallow_counter")
 FIRST_EDGE = 4e-9                    # the comparator clock's RC and the bias settle from zero before it
-RING_START = {"xdut.xring.ring0": "vdd"}  # one ring node set high at t = 0, so the ring starts at once
+RING_START = ("xdut.xring.ring0",)   # one ring node set high at t = 0, so the ring starts at once
+LADDER = {"xdut.vref": 0.330, "xdut.vhi": 0.463, "xdut.vlo": 0.197, "xdut.vpreset": 0.470}
 
 
 @dataclasses.dataclass
@@ -67,12 +70,28 @@ def ring_frequency(run, vdd, after=0.6e-9):
     return measure.frequency(edges[edges > after])
 
 
+def settled_tune(context, band, vctrl, fit):
+    """One longer open-loop run, read after the ring's start-up, moves vctrl onto 8 GHz.
+
+    The trims read the first 2 ns, while the bank's source ties are still
+    settling, which leaves the ring several hundred ppm off.
+    """
+    run = simulate(context, "fit", transistor_views(), open_setup(band, vctrl, FIT_LENGTH, context.corner.vdd))
+    measured = ring_frequency(run, context.corner.vdd, after=FIT_SETTLE)
+    fit = np.array(fit, dtype=float)
+    fit[-1] += measured - np.polyval(fit, 0.0)
+    moved = vctrl + (TARGET - measured) / np.polyval(np.polyder(fit), 0.0)
+    return moved, np.poly1d(fit)(np.poly1d([1.0, moved - vctrl])).coeffs, run, measured
+
+
 def transistor_views():
     return {name: "transistor" for name in loop.BLOCKS}
 
 
-def start_ics(vdd):
-    return {node: vdd for node in RING_START}
+def start_ics(vdd, ring=True):
+    """Nodes set at t = 0: a ring node, and the bias ladder's taps, whose decoupling would take 20 ns from zero."""
+    kick = {node: vdd for node in RING_START} if ring else {}
+    return kick | {node: share * vdd for node, share in LADDER.items()}
 
 
 def open_setup(band, vctrl, tstop, vdd, ref_delay=None):
@@ -238,7 +257,7 @@ def counts(run, vdd):
     ref = measure.crossings(time, loop.column(run.data, "clk_ref"), 0.5 * vdd, "rise")
     div = measure.crossings(time, loop.column(run.data, "clk_div"), 0.5 * vdd, "rise")
     per_ref = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(ref[:-1], ref[1:])]
-    div = div[div > ref[0]]
+    div = div[div > ref[0] + 2 * PERIOD]
     per_div = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(div[:-1], div[1:])]
     return per_ref, per_div
 
@@ -274,21 +293,22 @@ def main(argv=None):
     # band and vctrl at 8 GHz, loop open
     band = args.band if args.band is not None else band_search(context)[0]
     vctrl, fit, points = trim(context, band, 0.325)
-    figures |= {"band": band, "vctrl_lock_v": vctrl, "kvco_ghz_per_v": np.polyval(np.polyder(fit), 0.0) * 1e-9}
+    vctrl, fit, fitted, measured = settled_tune(context, band, vctrl, fit)
+    figures |= {"band": band, "vctrl_lock_v": vctrl, "kvco_ghz_per_v": np.polyval(np.polyder(fit), 0.0) * 1e-9,
+                "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
 
     # settling run
     views = transistor_views()
     params = {}
     if not args.full:
         views |= {name: "behavioural" for name in SUBSTITUTE}
-        fitted = simulate(context, "fit", transistor_views(), open_setup(band, vctrl, 9e-9, vdd))
         ring, rise = ring_fit(context, band, vctrl, fit, fitted)
         delay, period = divider_delay(fitted, vdd)
         wait = (delay - BEHAVIOURAL_DIVIDER_DELAY) % period
         params = {"ring_vco": ring, "swallow_counter": {"delay": f"{wait + period * (wait < 5e-12):.4g}"}}
         figures |= {"ph0_rise_ps": rise * 1e12, "divider_delay_ps": delay * 1e12}
     start = loop.Setup(swallow=SWALLOW, band=band, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE, params=params,
-                       ics=start_ics(vdd) if views["ring_vco"] == "transistor" else {}, enables=dict(CLOSED))
+                       ics=start_ics(vdd, views["ring_vco"] == "transistor"), enables=dict(CLOSED))
     start, kpd, lag = align(context, views, start, SETTLE_ERROR_PS)
     settle = simulate(context, "settle", views, dataclasses.replace(start, tstop=start.ref_delay + args.tstop))
     table = loop.samples(settle.data, vdd, kpd)

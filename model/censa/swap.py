@@ -3,60 +3,60 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import json
 import pathlib
 
 import numpy as np
 
-from . import loop, ngspice
+from . import loop, loop_bench, ngspice
 
 ORDER = ("ref_buffer", "loop_filter", "out_buffer", "ss_sampler", "ss_gm", "bias_cgm", "window_comparator",
          "fll_pfd", "fll_cp", "prescaler23", "swallow_counter", "ring_vco")
+START_ERROR_PS = 3.0
+LENGTH = 60e-9
+BEHAVIOURAL_VCTRL = 0.325            # the behavioural ring's band 9 runs at 8 GHz here
 
 
-def run_step(folder, corner, transistors, setup):
+def run_step(context, step):
+    transistors = ORDER[:step]
     views = {name: "transistor" if name in transistors else "behavioural" for name in loop.BLOCKS}
-    context = ngspice.context(corner, folder)
-    log = ngspice.run(loop.deck(views, setup, context.header), folder, "loop")
-    data = ngspice.read_wrdata(pathlib.Path(folder) / "loop.data")
-    table = loop.samples(data, context.corner.vdd, loop.NOMINAL_KPD)
-    final = table.held_mv[-16:]
-    return {"transistors": list(transistors), "held_max_mv": float(np.max(np.abs(final))),
-            "held_first_mv": float(table.held_mv[0]), "vctrl_final": float(table.vctrl[-1]),
-            "vctrl_step_uv": float(np.ptp(table.vctrl[-16:]) * 1e6),
-            "cpu_s": round(analysis_seconds(log), 1)}
-
-
-def analysis_seconds(log):
-    """CPU time of the transient as ngspice reports it."""
-    for line in log.splitlines():
-        if line.strip().lower().startswith("transient analysis time"):
-            return float(line.split("=")[1])
-    raise ngspice.SimulationError("the log gives no transient analysis time")
+    vdd = context.corner.vdd
+    band, vctrl = 9, BEHAVIOURAL_VCTRL
+    ics = loop_bench.start_ics(vdd, views["ring_vco"] == "transistor")
+    if views["ring_vco"] == "transistor":
+        band = loop_bench.band_search(context)[0]
+        vctrl, fit, _ = loop_bench.trim(context, band, 0.325)
+        vctrl = loop_bench.settled_tune(context, band, vctrl, fit)[0]
+    setup = loop.Setup(swallow=loop_bench.SWALLOW, band=band, vctrl=vctrl, ref_delay=loop_bench.FIRST_EDGE, ics=ics,
+                       enables=dict(loop_bench.CLOSED))
+    setup, kpd, lag = loop_bench.align(context, views, setup, START_ERROR_PS)
+    run = loop_bench.simulate(context, "closed", views, dataclasses.replace(setup, tstop=setup.ref_delay + LENGTH))
+    table = loop.samples(run.data, vdd, kpd)
+    return {"transistors": list(transistors), "kpd_mv_ps": float(kpd), "first_error_ps": float(table.error_ps[0]),
+            "final_error_ps": float(np.max(np.abs(table.error_ps[-8:]))), "vctrl_final": float(table.vctrl[-1]),
+            "cpu_s": round(run.cpu_s, 1)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.swap")
     parser.add_argument("--dir", required=True)
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--steps", type=int, default=len(ORDER), help="how many blocks of the order to swap in")
-    parser.add_argument("--only", type=int, help="run only this step (0 = all behavioural)")
-    parser.add_argument("--tstop", type=float, default=300e-9)
-    parser.add_argument("--phase", type=float, default=0.0)
-    parser.add_argument("--vctrl", type=float, default=0.325)
+    parser.add_argument("--steps", default=f"0-{len(ORDER)}", help="steps to run, such as 0-12 or 7")
     args = parser.parse_args(argv)
 
+    first, _, last = args.steps.partition("-")
     folder = pathlib.Path(args.dir)
-    steps = [args.only] if args.only is not None else range(args.steps + 1)
     record = folder / "swap.json"
     results = json.loads(record.read_text()) if record.is_file() else {}
-    for step in steps:
-        setup = loop.Setup(vctrl=args.vctrl, ring_phase=args.phase, tstop=args.tstop)
-        result = run_step(folder / f"step{step:02d}", args.corner, ORDER[:step], setup)
+    for step in range(int(first), int(last or first) + 1):
+        context = ngspice.context(args.corner, folder / f"step{step:02d}", blocks=loop.BLOCKS)
+        result = run_step(context, step)
         results[str(step)] = result
-        swapped = ORDER[step - 1] if step else "none (behavioural)"
-        print(f"step {step:2d}  swapped {swapped:<20} held over last 16 {result['held_max_mv']:7.2f} mV  "
-              f"first {result['held_first_mv']:7.1f} mV  vctrl p-p {result['vctrl_step_uv']:7.1f} uV  cpu {result['cpu_s']} s", flush=True)
+        swapped = ORDER[step - 1] if step else "none (all behavioural)"
+        print(f"step {step:2d}  swapped {swapped:<22} first {result['first_error_ps']:6.2f} ps  "
+              f"last 8 within {result['final_error_ps']:6.3f} ps  K_pd {result['kpd_mv_ps']:5.1f} mV/ps  "
+              f"cpu {result['cpu_s']} s", flush=True)
         record.write_text(json.dumps(results, indent=1, sort_keys=True))
 
 
