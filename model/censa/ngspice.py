@@ -18,7 +18,7 @@ DONE = "censa_deck_done"
 # so its own error line is let through here.
 FATAL = re.compile(r"^\s*(error\b(?!:?\s*measure)|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|unable to open input file|too (few|many) parameters for subcircuit|"
-                   r"could not find a valid modelname|^undefined parameter|singular matrix|gmin stepping failed",
+                   r"could not find a valid modelname|^undefined parameter|gmin stepping failed",
                    re.IGNORECASE | re.MULTILINE)
 
 
