@@ -255,6 +255,7 @@ def counts(run, vdd):
     time = run.data["time"]
     ring = measure.crossings(time, loop.column(run.data, "xdut.ph0"), 0.5 * vdd, "rise")
     ref = measure.crossings(time, loop.column(run.data, "clk_ref"), 0.5 * vdd, "rise")
+    ref = ref[ref > FIRST_EDGE / 2]
     div = measure.crossings(time, loop.column(run.data, "clk_div"), 0.5 * vdd, "rise")
     per_ref = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(ref[:-1], ref[1:])]
     div = div[div > ref[0] + 2 * PERIOD]
