@@ -28,6 +28,7 @@ KPD_STEP_PS = 2.0
 OPEN = {"en_bias": 1, "en_ring": 1, "en_gm": 0, "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
 CLOSED = {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1, "en_cp": 0, "en_out": 1, "preset": 0}
 SUBSTITUTE = ("ring_vco", "prescaler23", "swallow_counter")
+FULL_RUN = 450e-9                    # the whole transistor run that the substitute stands in for
 FIRST_EDGE = 4e-9                    # the comparator clock's RC and the bias settle from zero before it
 RING_START = ("xdut.xring.ring0",)   # one ring node set high at t = 0, so the ring starts at once
 LADDER = {"xdut.vref": 0.330, "xdut.vhi": 0.463, "xdut.vlo": 0.197, "xdut.vpreset": 0.470}
@@ -338,7 +339,8 @@ def main(argv=None):
                     "ring_per_div_min": min(per_div) if per_div else 0, "ring_per_div_max": max(per_div) if per_div else 0,
                     "start_error_ps": table.error_ps[0], "end_error_ps": table.error_ps[-1],
                     "correction_sign": -np.sign(table.error_ps[0]) * np.sign(table.vctrl[1] - table.vctrl[0]),
-                    "transistor_cpu_s": run.cpu_s}
+                    "transistor_cpu_s": run.cpu_s,
+                    "full_run_projected_min": run.cpu_s / (lock.ref_delay + 10 * PERIOD) * FULL_RUN / 60}
         figures |= clock_figures(run, vdd, min(settled, table.time[-1] - 3 * PERIOD))
         figures["power_mw"] = power_mw(run, vdd, table.time[-5])
 

@@ -30,7 +30,7 @@ def tuning(curves_csv, path, corner):
     axes.axhspan(6.0, 8.0, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"ring_vco, 16 bands, {corner} corner (transistors)")
+    axes.set_title(f"ring_vco, 16 bands, {corner} corner (transistors)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     save(figure, path)
 
@@ -41,7 +41,7 @@ def lock(samples_csv, path, corner, run):
     top.plot(table["time_ns"], table["error_ps"], marker=".", linewidth=1)
     top.axhline(0, color="0.5", linewidth=0.5)
     top.set_ylabel("sampled error (ps)")
-    top.set_title(f"Lock transient at 8 GHz, {corner} corner ({run})")
+    top.set_title(f"Lock at 8 GHz, {corner} corner\n{run}", fontsize=10)
     bottom.plot(table["time_ns"], table["vctrl_v"] * 1e3, linewidth=1)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")

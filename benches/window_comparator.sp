@@ -1,0 +1,242 @@
+* window_comparator bench: thresholds, decision time and kickback
+* ============================================================================
+* window_comparator.sp              Thresholds, decision time, kickback
+* ============================================================================
+
+.include ../spice/window_comparator.sp
+
+.param aj=1.2e-15 pj=88n
+
+* Tap fractions of the bias_cgm ladder
+.param frac_hi=0.463 frac_ref=0.330 frac_lo=0.197
+.csparam supply={vdd}
+.csparam frac_hi_c={frac_hi}
+.csparam frac_ref_c={frac_ref}
+.csparam frac_lo_c={frac_lo}
+
+* Every node carries 10 GOhm to ground, as in the loop runs.
+.option method=trap rshunt=1e10
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+Vdd         vdd 0           {vdd}
+Vhi         vhi 0           {frac_hi*vdd}
+Vlo         vlo 0           {frac_lo*vdd}
+
+* ----------------------------------------------------------------------------
+* Held sample
+* ----------------------------------------------------------------------------
+* The hold opens at 0.3 ns and 4.3 ns, and the second period is the one
+* measured. The first sample is pushed 50 mV to the far side of the threshold
+* under test, so that every decision must flip the result latch. One period
+* alone is not enough, because the latch tails remember the previous
+* evaluation. Every run starts from 0 V (uic): the operating point of the
+* result latches is metastable and failed to converge at slow_cold.
+
+Vtrial      trial 0         {frac_ref*vdd}
+Vfirst      src trial       PWL(0 0 2.2n 0 2.3n 0)
+Vsamp       samp 0          PWL(0 1 0.3n 1 0.31n 0 2.3n 0 2.31n 1 4.3n 1 4.31n 0)
+.model      hold_switch sw vt=0.5 vh=0 ron=200 roff=1e12
+Shold       src vhold samp 0 hold_switch
+* The hold node of ss_sampler in the loop: 5 fF and about 1.5 fF of gates
+* and wire, as replica_cap assumes
+Chold       vhold 0         {6.5e-15*cap_scale}
+
+* ----------------------------------------------------------------------------
+* Comparator clock
+* ----------------------------------------------------------------------------
+* High from 700 ps after each sampling instant to the end of the hold
+
+Vclock      clock_n 0       PULSE({vdd} 0 1.0n 30p 30p 1.27n 4n)
+Nclk_p      cmp_clk clock_n vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nclk_n      cmp_clk clock_n 0 0     nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Cw_cmp_clk  cmp_clk 0       {wire_cap}
+
+* ----------------------------------------------------------------------------
+* Comparator and loads
+* ----------------------------------------------------------------------------
+
+Xwindow     vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
+Nload_hi_p  load_hi win_hi vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nload_hi_n  load_hi win_hi 0 0     nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nload_lo_p  load_lo win_lo vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nload_lo_n  load_lo win_lo 0 0     nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Cw_load_hi  load_hi 0       {wire_cap}
+Cw_load_lo  load_lo 0       {wire_cap}
+
+.control
+set num_threads=1
+save vhold cmp_clk win_hi win_lo
+let half = supply/2
+
+* ----------------------------------------------------------------------------
+* Threshold search
+* ----------------------------------------------------------------------------
+* Bisection on the held value over +-10 mV around the nominal reference,
+* seven steps of two periods each
+
+let cases_side = vector(2)
+let cases_ref  = vector(2)
+let cases_side[0] = 1
+let cases_ref[0]  = frac_hi_c*supply
+let cases_side[1] = 0
+let cases_ref[1]  = frac_lo_c*supply
+let thresholds = vector(2)
+let kicks      = vector(2)
+let shift      = 0
+let decision_hi_ps = 0
+let decision_lo_ps = 0
+let kick_mid_mv = 0
+let kick_peak_mv = 0
+let cm_failures = 0
+
+let index = 0
+while index < 2
+  let side = cases_side[index]
+  let ref  = cases_ref[index]
+  if side > 0.5
+    alter @vfirst[pwl] = [ 0 -0.05 2.2n -0.05 2.3n 0 ]
+  else
+    alter @vfirst[pwl] = [ 0 0.05 2.2n 0.05 2.3n 0 ]
+  end
+  let low  = ref - 0.010
+  let high = ref + 0.010
+  repeat 7
+    let middle = (low + high)/2
+    alter vtrial dc = middle
+    tran 1p 5.7n 0 1p uic
+    if side > 0.5
+      meas tran result find v(win_hi) at=5.69n
+      if result > half
+        let high = middle
+      else
+        let low = middle
+      end
+    else
+      meas tran result find v(win_lo) at=5.69n
+      if result > half
+        let low = middle
+      else
+        let high = middle
+      end
+    end
+    meas tran before find v(vhold) at=4.98n
+    meas tran after find v(vhold) at=5.69n
+    let shift = after - before
+    destroy all
+  end
+  let thresholds[index] = (low + high)/2
+  let kicks[index] = shift
+  let index = index + 1
+end
+
+let threshold_hi = thresholds[0]
+let threshold_lo = thresholds[1]
+let offset_hi_mv = 1000*(thresholds[0] - cases_ref[0])
+let offset_lo_mv = 1000*(thresholds[1] - cases_ref[1])
+let kick_hi_mv = 1000*kicks[0]
+let kick_lo_mv = 1000*kicks[1]
+
+* ----------------------------------------------------------------------------
+* Common-mode range
+* ----------------------------------------------------------------------------
+* At each end of the reference range a held value 5 mV to either side must
+* give the right result, which bounds the offset there by 5 mV.
+
+let ends_side = vector(4)
+let ends_ref  = vector(4)
+let ends_side[0] = 1
+let ends_ref[0]  = 0.30
+let ends_side[1] = 1
+let ends_ref[1]  = 0.55
+let ends_side[2] = 0
+let ends_ref[2]  = 0.12
+let ends_side[3] = 0
+let ends_ref[3]  = 0.25
+
+let index = 0
+while index < 4
+  let side = ends_side[index]
+  let ref  = ends_ref[index]
+  let sign = -1
+  while sign < 2
+    let first = -0.05*sign
+    alter @vfirst[pwl] = [ 0 $&first 2.2n $&first 2.3n 0 ]
+    if side > 0.5
+      alter vhi dc = ref
+      alter vlo dc = frac_lo_c*supply
+    else
+      alter vhi dc = frac_hi_c*supply
+      alter vlo dc = ref
+    end
+    alter vtrial dc = ref + 0.005*sign
+    tran 1p 5.7n 0 1p uic
+    if side > 0.5
+      meas tran result find v(win_hi) at=5.69n
+      let wrong = abs((result gt half) - (sign gt 0))
+    else
+      meas tran result find v(win_lo) at=5.69n
+      let wrong = abs((result gt half) - (sign lt 0))
+    end
+    if wrong > 0.5
+      let cm_failures = cm_failures + 1
+    end
+    destroy all
+    let sign = sign + 2
+  end
+  let index = index + 1
+end
+alter vhi dc = frac_hi_c*supply
+alter vlo dc = frac_lo_c*supply
+
+* ----------------------------------------------------------------------------
+* Decision time at 2 mV overdrive
+* ----------------------------------------------------------------------------
+
+alter @vfirst[pwl] = [ 0 -0.05 2.2n -0.05 2.3n 0 ]
+alter vtrial dc = threshold_hi + 0.002
+tran 1p 5.7n 0 1p uic
+meas tran decision_hi trig v(cmp_clk) val=half rise=2 targ v(win_hi) val=half td=4.5n rise=1
+let decision_hi_ps = 1e12*decision_hi
+destroy all
+
+alter @vfirst[pwl] = [ 0 0.05 2.2n 0.05 2.3n 0 ]
+alter vtrial dc = threshold_lo - 0.002
+tran 1p 5.7n 0 1p uic
+meas tran decision_lo trig v(cmp_clk) val=half rise=2 targ v(win_lo) val=half td=4.5n rise=1
+let decision_lo_ps = 1e12*decision_lo
+destroy all
+
+* ----------------------------------------------------------------------------
+* Kickback at the lock point
+* ----------------------------------------------------------------------------
+* Step on vhold from just before the second clock edge to the end of the
+* hold, and its largest excursion
+
+alter @vfirst[pwl] = [ 0 0 2.2n 0 2.3n 0 ]
+alter vtrial dc = frac_ref_c*supply
+tran 1p 6.25n 0 1p uic
+meas tran before find v(vhold) at=4.98n
+meas tran peak_high max v(vhold) from=4.98n to=6.24n
+meas tran peak_low min v(vhold) from=4.98n to=6.24n
+meas tran after find v(vhold) at=6.24n
+let kick_mid_mv = 1000*(after - before)
+let kick_peak_mv = 1000*(peak_high - before)
+if before - peak_low > peak_high - before
+  let kick_peak_mv = 1000*(peak_low - before)
+end
+destroy all
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+print threshold_hi offset_hi_mv threshold_lo offset_lo_mv
+print cm_failures
+print decision_hi_ps decision_lo_ps
+print kick_hi_mv kick_lo_mv kick_mid_mv kick_peak_mv
+.endc
+
+.end

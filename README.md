@@ -1,0 +1,66 @@
+# CENSA
+
+CENSA is a sub-sampling clock multiplier for the sampling clock of a multi-GHz ADC on an ASAP7 system on chip. It takes a 250 MHz reference and delivers 6.0 to 8.0 GHz in 250 MHz steps (N = 24 to 32) into 30 fF, which stands for the ADC clock tree. It runs from one 0.7 V supply (±5%) from −40 to 110 °C, and carries its own monitor of phase error and frequency.
+
+The phase detector samples the ring oscillator itself at each reference edge, so the divider and the helper's charge pump are out of the locked path. A frequency-locked helper (a PFD and charge pump with a 300 ps dead zone, driven through a pulse-swallow divider) brings the loop into the sampler's capture range, and is isolated from the loop filter once the loop is locked.
+
+```
+ ref ─50Ω─► ref_buffer ─┬─ clk_ref ───────────────────────────────► control logic (not built yet)
+                        ├─ samp ─────────┐
+                        └─ cmp_clk ─┐    ▼
+                                    │  ss_sampler ◄─ ph0
+                                    │    │ vhold
+                                    └► window_comparator ─► win_hi, win_lo
+                          ph0 ─► ss_gm ◄─┘   (pulse of three ring edges)
+                                    │ i
+ fll_pfd ─► fll_cp (isolated) ─ i ─► loop_filter (R–C1–C2, preset gate) ── vctrl
+    ▲ clk_div                                                   │
+ swallow_counter ◄─ prescaler23 ◄─ ph2 ── ring_vco ◄─────────────┘
+                                          │ ph1
+                                          └─► out_buffer ─► clk_out (30 fF)
+                 bias_cgm (constant gm, reference ladder) feeds ss_gm, fll_cp and the comparators
+```
+
+## Results
+
+The figures below are from the loop and ring benches at the typical corner on this machine, run by hand with the commands given; the signed-off figures at every corner are those that `signoff run signoff/censa.toml` prints. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). The settling run has a behavioural ring and divider fitted to the transistor blocks at the corner, as section 6 of the datasheet explains.
+
+| Figure | Value | Limit | Run | From |
+|---|---|---|---|---|
+| Bands reach, typical | 4.37 to 12.04 GHz | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner typical` | transistors |
+| Least band overlap, typical | 56.6% | at least 20% | same | transistors |
+| Settled phase error (lock_typical) | 0.58 ps | at most 5 ps | `python3 -m censa.loop_bench --corner typical`, settling run | transistors with fitted ring and divider |
+| Ring periods per reference and per divider period | 32 and 32 | 32 | same, transistor run | transistors |
+| Reference spur at 8 GHz | −73.9 dBc | at most −32 dBc | same, transistor run | transistors |
+| Periodic jitter, peak to peak | 0.12 ps | at most 2.5 ps | same, transistor run | transistors |
+| Supply power at 8 GHz | 0.78 mW | at most 20 mW | same, transistor run | transistors |
+
+The loop model, the control logic, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` (`asap7/models`), Python 3.11, GNU make, and `signoff`, the project's sign-off command (`signoff help`). The Python packages that the project imports (numpy, matplotlib, pytest) are installed from `pyproject.toml`.
+
+`signoff run signoff/censa.toml` is the sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, the main job (the typical loop run, printing its figures) and the tests are:
+
+```
+make loop
+make test
+```
+
+Other targets run a bench by hand (`make ring CORNER=slow`, `make swap`) or the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it installs the package, runs the tests, prints the pending list and runs the sign-off whole.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file, and `censa_analog.sp`, the analog top level |
+| `benches/` | plain ngspice decks of the block benches, and the behavioural blocks in `benches/behavioural/` |
+| `model/censa/` | the Python package: measurements, the ring and loop benches, the swap sequence and plots |
+| `signoff/` | `censa.toml`, the copied `censa.limits.toml` and `pending` |
+| `tests/` | pytest for the package |
+| `doc/` | the datasheet, `design_review.rst`, `notes/` (one short note a design failure) and `plots/` |
