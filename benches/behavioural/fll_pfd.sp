@@ -7,7 +7,7 @@ Ain    [clk_ref clk_div en] [dref ddiv den] level
 .model level adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 Aref   den dref NULL clear lead_ref lead_refb flop
 Adiv   den ddiv NULL clear lead_div lead_divb flop
-.model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p
+.model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p
 Aboth  [lead_ref lead_div] both and2
 .model and2 d_and rise_delay=2p fall_delay=2p
 Areset both clear reset_wait

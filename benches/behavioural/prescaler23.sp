@@ -11,7 +11,7 @@ Aand   [q1 dmc] d2 and2
 .model and2 d_and rise_delay=2p fall_delay=2p
 Aff1   d1 dclk NULL NULL q1 q1b flop
 Aff2   d2 dclk NULL NULL q2 q2b flop
-.model flop d_dff clk_delay=8p set_delay=8p reset_delay=8p
+.model flop d_dff clk_delay=8p set_delay=8p reset_delay=8p rise_delay=1p fall_delay=1p
 Aout   [q1] [out_drive] edge
 Rout   out_drive out 200
 .model edge dac_bridge out_low=0 out_high=0.7 t_rise=15p t_fall=15p

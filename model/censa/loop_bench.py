@@ -5,6 +5,7 @@
 import argparse
 import dataclasses
 import pathlib
+import sys
 
 import numpy as np
 
@@ -241,8 +242,10 @@ def clock_figures(run, vdd, start):
     edges = edges[edges >= start]
     periods = int((edges[-1] - edges[0]) / PERIOD)
     edges = edges[edges <= edges[0] + periods * PERIOD]
+    offset = (measure.frequency(edges) / TARGET - 1) * 1e6
+    # The row bounds the size of the error; its sign is printed apart.
     return {"spur_dbc": measure.spur_dbc(edges, F_REF), "pj_pp_ps": measure.periodic_jitter_pp(edges) * 1e12,
-            "freq_error_ppm": (measure.frequency(edges) / TARGET - 1) * 1e6, "clock_periods": periods}
+            "freq_offset_ppm": offset, "freq_error_ppm": abs(offset), "clock_periods": periods}
 
 
 def power_mw(run, vdd, start):
@@ -324,7 +327,7 @@ def main(argv=None):
         figures |= clock_figures(settle, vdd, max(settled, table.time[-1] - 3 * PERIOD))
         figures["power_mw"] = power_mw(settle, vdd, table.time[-16])
     else:
-        figures["settle_freq_error_ppm"] = clock_figures(settle, vdd, table.time[-16])["freq_error_ppm"]
+        figures["settle_freq_offset_ppm"] = clock_figures(settle, vdd, table.time[-16])["freq_offset_ppm"]
 
         # ten reference periods on transistors, started in lock
         lock = loop.Setup(swallow=SWALLOW, band=band, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE, ics=start_ics(vdd),
@@ -346,6 +349,14 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not args.full:
+        # The settling run stands for the whole deck only if the transistor
+        # run counts N ring periods in every reference and divider period and
+        # corrects its start error in the right direction.
+        wrong = [name for name in ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
+                 if figures[name] != 24 + SWALLOW]
+        if wrong or figures["correction_sign"] != 1:
+            sys.exit(f"loop_bench: the transistor run does not confirm the settling run ({', '.join(wrong) or 'correction_sign'})")
 
 
 if __name__ == "__main__":
