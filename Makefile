@@ -37,6 +37,24 @@ swap: install
 	$(PYTHON) -m censa.swap --corner $(CORNER) --dir $(RUNS)/swap/$(CORNER)
 
 # ----------------------------------------------------------------------------
+# Crossings: the block benches at the project's own extra corners
+# ----------------------------------------------------------------------------
+# make -j8 crossings writes one record a bench and corner, with the bench's
+# exit status as its last line, so that a failed run stays on record.
+
+CROSSINGS      := slow_cold fast_hot_low typical_passive_hi typical_passive_lo slow_passive_lo fast_passive_hi
+CROSS_BENCHES  := ring detector helper divider bias_cgm window_comparator
+CROSS_RECORDS  := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(RUNS)/crossings/$(b).$(c).txt))
+
+crossings: install $(CROSS_RECORDS)
+
+$(RUNS)/crossings/%.txt:
+	@mkdir -p $(dir $@)
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	if [ $$bench = ring ]; then cmd="$(PYTHON) -m censa.ring_bench"; else cmd="$(PYTHON) -m censa.ngspice benches/$$bench.sp"; fi; \
+	$$cmd --corner $$corner --dir $(RUNS)/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@; tail -n 1 $@
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 

@@ -2,13 +2,12 @@
 CENSA design review
 =====================
 
-The plan was reviewed before design work by reviewers who had no part in it
-and were given only the requirements and the plan. Each finding below was
-shown by a concrete case, worked by hand. R1 to R9 came from the first
-review. R10 to R12 came from a second review of the plan and were checked
-against the design as it then stood. Where the covering test belongs to a
-part that is not built yet, the part is named and the item stands in
-``signoff/pending``.
+The plan was reviewed twice before and during design work. Each finding
+below came with a concrete case worked by hand from the requirements and the
+plan, without simulation. R1 to R9 came from the first review and R10 to R12
+from the second; this table gives each in the project's words, with what
+the design does about it. Where the covering test belongs to a part that is
+not built yet, the part is named and the item stands in ``signoff/pending``.
 
 .. list-table:: Findings
    :header-rows: 1

@@ -23,19 +23,20 @@ The phase detector samples the ring oscillator itself at each reference edge, so
 
 ## Results
 
-The figures below are from the loop and ring benches at the typical corner on this machine, run by hand with the commands given; the signed-off figures at every corner are those that `signoff run signoff/censa.toml` prints. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). The settling run has a behavioural ring and divider fitted to the transistor blocks at the corner, as section 6 of the datasheet explains.
+The figures below are from the ring and loop benches, run by hand with the commands given on this machine; the signed-off figures are those that `signoff run signoff/censa.toml` prints, from the same commands. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). The loop bench's settling run has a behavioural ring and divider fitted to the transistor blocks at the corner; its transistor run is the whole deck on transistors, started in lock, as section 6 of the datasheet explains.
 
-| Figure | Value | Limit | Run | From |
-|---|---|---|---|---|
-| Bands reach, typical | 4.37 to 12.04 GHz | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner typical` | transistors |
-| Least band overlap, typical | 56.6% | at least 20% | same | transistors |
-| Settled phase error (lock_typical) | 0.58 ps | at most 5 ps | `python3 -m censa.loop_bench --corner typical`, settling run | transistors with fitted ring and divider |
-| Ring periods per reference and per divider period | 32 and 32 | 32 | same, transistor run | transistors |
-| Reference spur at 8 GHz | −73.9 dBc | at most −32 dBc | same, transistor run | transistors |
-| Periodic jitter, peak to peak | 0.12 ps | at most 2.5 ps | same, transistor run | transistors |
-| Supply power at 8 GHz | 0.78 mW | at most 20 mW | same, transistor run | transistors |
+| Figure | Typical | Slow | Fast | Limit | Run | From |
+|---|---|---|---|---|---|---|
+| Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
+| Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
+| Settled phase error (lock_typical, lock_corners) | 0.86 ps | 2.38 ps | 0.23 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors with fitted ring and divider |
+| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
+| Reference spur at 8 GHz | −74.0 dBc | −67.8 dBc | −70.3 dBc | at most −32 dBc | same, transistor run | transistors |
+| Periodic jitter, peak to peak | 0.12 ps | 0.08 ps | 0.21 ps | at most 2.5 ps | same, transistor run | transistors |
+| Frequency error in lock | 14.6 ppm | 32.1 ppm | 2.3 ppm | at most 100 ppm | same, transistor run | transistors |
+| Supply power at 8 GHz | 0.78 mW | | | at most 20 mW | same, transistor run | transistors |
 
-The loop model, the control logic, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+Spur, jitter and frequency error come from only three to seven reference periods of the transistor run. The loop model, the control logic, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
