@@ -257,11 +257,48 @@ settling.
 
 .. image:: plots/lock_settling_typical.png
 
-7. Sign-off status
+7. Block benches at the crossings
+================================
+
+``make -j4 crossings RUNS=/work/scratch/cross`` runs the ring, detector,
+helper, divider, bias and comparator benches at the six crossings of the
+project and keeps one record a bench and corner with its exit
+status. All 36 runs completed except the ring at slow_passive_lo, which
+stopped on a time step too small at its vctrl source; that bench was fixed
+and rerun alone (``python3 -m censa.ring_bench --corner slow_passive_lo``).
+The loop bench has not been run at the crossings. All figures are from
+transistors.
+
+==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
+Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       ibias_gm     Comparator  Divider
+                                  overlap    (mV/ps)   (ps)        mismatch   (µA)         offset max  ratio
+                                                                   (%)                     (mV)
+==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
+slow_cold           4.24–10.38    60.1%      11.5      360         0.6        2.98         2.3         32
+fast_hot_low        3.90–12.12    50.7%      14.4      281         5.9        8.13         0.5         32
+typical_passive_hi  4.37–12.04    56.6%      13.4      371         2.5        4.21         2.4         32
+typical_passive_lo  4.36–12.05    56.6%      15.1      259         2.3        6.18         0.9         32
+slow_passive_lo     3.46–8.83     57.2%      12.2      261         2.9        7.70         1.2         32
+fast_passive_hi     5.26–16.35    48.9%      14.7      389         2.2        3.46         2.3         32
+==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
+
+K_pd is the slope of the held voltage over the three middle delays of the
+detector bench. The bias current follows the core resistor and temperature,
+as a constant-gm bias must: gm·R of the transconductor's copy stays between
+0.57 and 0.81 while ibias_gm runs from 3.0 to 8.1 µA. The helper's dead zone
+follows the RC of its delay, from 259 to 389 ps, so at the passive_lo
+crossings it is narrower than the 300 ps of the plan.
+
+8. Sign-off status
 ==================
 
-``signoff run signoff/censa.toml`` judges the ring rows at every corner and
-the loop rows of the transistor run and the settling run. The loop model,
-censa_ctrl, its flow and the mismatch bench are not built, and their rows,
-with the four planted faults, stand in ``signoff/pending`` with a reason
-each.
+``signoff run signoff/censa.toml`` judges the ring rows at typical, slow and
+fast, and the loop rows of the settling run and the transistor run. A whole
+run on this machine took 21 minutes and ended SIGNOFF OPEN: band_low,
+band_high, band_overlap, lock_typical, lock_corners, frequency_ratio,
+reference_spur, periodic_jitter and power were met, with the figures of the
+tables above, and every other row failed and stands in ``signoff/pending``.
+The loop model, censa_ctrl, its flow and the mismatch bench are not built,
+and their rows, monitor_quiet and model_agreement, the four planted faults
+and the review cases R10 to R12 stand in ``signoff/pending`` with a reason
+each. SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is.

@@ -41,7 +41,11 @@ Cw_y y vss {wire_cap}
 
 Vdd    vdd     0  {vdd}
 Vload  vload   0  {vdd}
-Vctrl  vctrl   0  pwl(0 0.15 1n 0.15)
+* vctrl through 100 Ohm: with the source straight on the fine-tune gates, a
+* vctrl step stopped slow_passive_lo with a time step too small on the
+* source's branch. 100 Ohm on a few fF settles well inside SETTLE.
+Vctrl  vctrl_src 0  pwl(0 0.15 1n 0.15)
+Rctrl  vctrl_src vctrl 100
 
 Ven    en_in   0  pwl(0 0 20p 0 50p {vdd})
 Ren    en_in   en 1k
