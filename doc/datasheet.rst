@@ -122,8 +122,13 @@ Pulse width at 8 GHz            337–361 ps
 ==============================  ============
 
 In the closed-loop bench the gain is measured again at each corner by moving
-the reference edge by 2 ps with the loop open. The typical corner gave
-14.4 mV/ps with the fitted ring and 13.4 mV/ps with the transistor ring.
+the reference edge by 2 ps with the loop open. With the fitted ring it gave
+14.3, 8.8 and 26.0 mV/ps at typical, slow and fast, and with the transistor
+ring 13.4, 9.0 and 25.4 mV/ps (loop bench, section 6). The detector bench at
+the crossings gives only 11.5 to 15.1 mV/ps (section 7), because it drives
+the sampler from a stand-in edge of fixed 15 ps rise, while in the loop the
+ring's own edges change with the corner. This spread of about 3:1 moves the
+loop bandwidth with it, which the loop model must judge when it is built.
 
 5. Helper and divider
 =====================
