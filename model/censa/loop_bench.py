@@ -13,8 +13,9 @@ from . import loop, measure, ngspice
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
-SWALLOW = 8                          # N = 32
-TARGET = (24 + SWALLOW) * F_REF
+SWALLOW = 8
+N = 24 + SWALLOW                     # ring periods a reference period
+TARGET = N * F_REF
 TAIL_PS = 0.3                        # settling tail below which spur and jitter are taken
 SETTLE_ERROR_PS = 10.0               # phase step of the settling run
 START_ERROR_PS = 1.0                 # phase error of the transistor run, started in lock
@@ -84,6 +85,15 @@ def settled_tune(context, band, vctrl, fit):
     fit[-1] += measured - np.polyval(fit, 0.0)
     moved = vctrl + (TARGET - measured) / np.polyval(np.polyder(fit), 0.0)
     return moved, np.poly1d(fit)(np.poly1d([1.0, moved - vctrl])).coeffs, run, measured
+
+
+def operating_point(context, band=None):
+    """Band, vctrl at 8 GHz and the local tuning fit, with the loop open, and the fit run with its frequency."""
+    if band is None:
+        band = band_search(context)[0]
+    vctrl, fit, _ = trim(context, band, 0.325)
+    vctrl, fit, fitted, measured = settled_tune(context, band, vctrl, fit)
+    return band, vctrl, fit, fitted, measured
 
 
 def transistor_views():
@@ -296,9 +306,7 @@ def main(argv=None):
     figures = {}
 
     # band and vctrl at 8 GHz, loop open
-    band = args.band if args.band is not None else band_search(context)[0]
-    vctrl, fit, points = trim(context, band, 0.325)
-    vctrl, fit, fitted, measured = settled_tune(context, band, vctrl, fit)
+    band, vctrl, fit, fitted, measured = operating_point(context, args.band)
     figures |= {"band": band, "vctrl_lock_v": vctrl, "kvco_ghz_per_v": np.polyval(np.polyder(fit), 0.0) * 1e-9,
                 "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
 
@@ -354,7 +362,7 @@ def main(argv=None):
         # run counts N ring periods in every reference and divider period and
         # corrects its start error in the right direction.
         wrong = [name for name in ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
-                 if figures[name] != 24 + SWALLOW]
+                 if figures[name] != N]
         if wrong or figures["correction_sign"] != 1:
             sys.exit(f"loop_bench: the transistor run does not confirm the settling run ({', '.join(wrong) or 'correction_sign'})")
 
