@@ -2,7 +2,8 @@
 # Makefile                          CENSA builds, benches and tests
 # ============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
@@ -16,9 +17,12 @@ all: install
 
 install: build/.installed
 
-build/.installed: pyproject.toml $(wildcard model/censa/*.py)
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
-	@mkdir -p build && touch $@
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+build/.installed: pyproject.toml $(wildcard model/censa/*.py) | $(PYTHON)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e ".[test]"
+	@touch $@
 
 test: install
 	$(PYTHON) -m pytest -q

@@ -113,6 +113,31 @@ def test_swapped_bands_are_reported():
     assert found.covers(6.0e9, 8.0e9)
 
 
+# Lowest band at the top code: 6.0-6.4 GHz, below codes 0 to 2 (6.6-7.0, 6.9-7.4, 7.3-7.8 GHz)
+LOW_AT_TOP = {0: flat(6.6e9, 7.0e9), 1: flat(6.9e9, 7.4e9), 2: flat(7.3e9, 7.8e9), 3: flat(6.0e9, 6.4e9)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lowest_band_at_another_code(reverse):
+    curves = {3 - code: curve for code, curve in LOW_AT_TOP.items()} if reverse else LOW_AT_TOP
+    found = bands.coverage(curves)
+
+    # (7.0 - 6.9) / 0.4, (7.4 - 7.3) / 0.5 and (6.4 - 7.3) / 0.4 in code order
+    overlaps = (25.0, 20.0, -225.0)
+    assert found.overlaps_pct == pytest.approx(overlaps[::-1] if reverse else overlaps, abs=1e-9)
+    assert found.overlap_min_pct == pytest.approx(-225.0, abs=1e-9)
+    assert found.worst_pair == ((0, 1) if reverse else (2, 3))
+    assert found.misordered == ((1, 2) if reverse else (2,))
+    assert found.f_low_hz == 6.0e9
+    assert found.f_high_hz == 7.8e9
+    assert len(found.gaps_hz) == 1
+    assert found.gaps_hz[0] == pytest.approx((6.4e9, 6.6e9), rel=1e-12)
+    assert found.covers(6.0e9, 6.4e9)
+    assert found.covers(6.6e9, 7.8e9)
+    assert not found.covers(6.0e9, 7.8e9)
+    assert not found.covers(5.9e9, 6.3e9)
+
+
 def test_covers_rejects_reversed_range():
     with pytest.raises(ValueError):
         bands.coverage(table([35] * 15)).covers(8.0e9, 6.0e9)

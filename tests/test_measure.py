@@ -219,3 +219,56 @@ def test_spur_bad_input(name):
 def test_spur_needs_just_two_periods():
     edges = modulated(0.1e-12)[:65]
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(0.1e-12), abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Missing and extra edges
+# ----------------------------------------------------------------------------
+
+EDGE_FUNCTIONS = {
+    "frequency":            measure.frequency,
+    "tie":                  measure.tie,
+    "periodic_jitter_pp":   measure.periodic_jitter_pp,
+    "spur_dbc":             lambda edges: measure.spur_dbc(edges, F_REF),
+}
+
+
+def test_clean_clock_passes():
+    edges = modulated(0.1e-12)
+
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-52.0, abs=0.1)
+    assert measure.periodic_jitter_pp(edges) == pytest.approx(0.2e-12, rel=0.01, abs=0)
+    assert measure.frequency(edges) == pytest.approx(F_CLOCK, rel=1e-9)
+
+
+@pytest.mark.parametrize("function", EDGE_FUNCTIONS)
+@pytest.mark.parametrize("at", [1, 150, 383])
+def test_missing_edge_is_refused(function, at):
+    edges = np.delete(modulated(0.1e-12), at)
+    with pytest.raises(ValueError, match="missing or extra"):
+        EDGE_FUNCTIONS[function](edges)
+
+
+@pytest.mark.parametrize("function", EDGE_FUNCTIONS)
+@pytest.mark.parametrize("at, share", [(1, 0.5), (150, 0.5), (383, 0.1)])
+def test_extra_edge_is_refused(function, at, share):
+    edges = modulated(0.1e-12)
+    extra = edges[at - 1] + share * (edges[at] - edges[at - 1])
+    with pytest.raises(ValueError, match="missing or extra"):
+        EDGE_FUNCTIONS[function](np.insert(edges, at, extra))
+
+
+@pytest.mark.parametrize("shift, refused", [(0.2, False), (-0.2, False), (0.3, True), (-0.3, True)])
+def test_interval_spread_limit(shift, refused):
+    edges = 1e-9 + np.arange(40) / F_CLOCK
+    edges[20] += shift / F_CLOCK
+    if refused:
+        with pytest.raises(ValueError, match="missing or extra"):
+            measure.tie(edges)
+    else:
+        assert measure.tie(edges)[20] == pytest.approx(shift / F_CLOCK, rel=0.05)
+
+
+def test_missing_edge_among_three():
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.frequency([1e-9, 1.125e-9, 1.375e-9])

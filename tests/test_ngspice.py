@@ -2,6 +2,8 @@
 # test_ngspice.py                   Data files, measure lines and plain decks
 # ============================================================================
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -60,6 +62,62 @@ BAD_DATA = {
 def test_read_wrdata_bad_file(tmp_path, name):
     with pytest.raises(SimulationError):
         ngspice.read_wrdata(written(tmp_path, BAD_DATA[name]))
+
+
+@pytest.mark.parametrize("tstop", [2e-12, 2e-12 * (1 + 0.9e-6), 1e-12])
+def test_read_wrdata_reaches_stop_time(tmp_path, tstop):
+    assert len(ngspice.read_wrdata(written(tmp_path, GOOD_DATA), tstop)["time"]) == 3
+
+
+@pytest.mark.parametrize("tstop", [2e-12 * (1 + 1.1e-6), 3e-12, 1e-9])
+def test_read_wrdata_short_of_stop_time(tmp_path, tstop):
+    with pytest.raises(SimulationError, match="short of its stop time"):
+        ngspice.read_wrdata(written(tmp_path, GOOD_DATA), tstop)
+
+
+@pytest.mark.parametrize("tstop", [0.0, -2e-12, np.nan, np.inf, "2 ps"])
+def test_read_wrdata_bad_stop_time(tmp_path, tstop):
+    with pytest.raises(ValueError):
+        ngspice.read_wrdata(written(tmp_path, GOOD_DATA), tstop)
+
+
+# ----------------------------------------------------------------------------
+# Stale data files
+# ----------------------------------------------------------------------------
+
+STALE_DECK = """\
+* writes two data files
+V1 a 0 0.7
+R1 a 0 1k
+.control
+tran 1p 10p
+wrdata wave.txt v(a)
+  WRDATA sub/other.txt v(a)
+* wrdata kept.txt v(a)
+.endc
+.end
+"""
+
+
+def test_stale_data_is_deleted_before_the_run(tmp_path, monkeypatch):
+    (tmp_path / "sub").mkdir()
+    for name in ("wave.txt", "sub/other.txt", "kept.txt"):
+        (tmp_path / name).write_text(GOOD_DATA)
+    seen = []
+
+    # ngspice that ends cleanly but writes no data
+    def silent(command, cwd, stdout, **options):
+        seen.append(sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*.txt")))
+        stdout.write(f"{ngspice.DONE}\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", silent)
+    ngspice.run(STALE_DECK, tmp_path, "stale")
+
+    assert seen == [["kept.txt"]]
+    for name in ("wave.txt", "sub/other.txt"):
+        with pytest.raises(SimulationError, match="was not written"):
+            ngspice.read_wrdata(tmp_path / name)
 
 
 # ----------------------------------------------------------------------------
@@ -151,3 +209,56 @@ def test_plain_deck_keeps_body(deck):
 def test_plain_deck_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngspice.plain_deck(tmp_path / "none.sp", TYPICAL)
+
+
+# ----------------------------------------------------------------------------
+# Runs on ngspice
+# ----------------------------------------------------------------------------
+# ngspice 45 answers an .ic on a missing node with
+#   Warning : IC on non-existent node - x1.nosuch, ignored
+# and runs on from zero.
+
+IC_DECK = """\
+* initial condition on node {node}
+.subckt rc a b
+R1 a b 1k
+C1 b 0 1p
+.ends
+V1 a 0 0.7
+X1 a b rc
+.ic v({node})=0.3
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 10p uic
+wrdata wave.txt v(b)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def plain_ngspice(tmp_path, monkeypatch):
+    """ngspice on one thread, without the kit's start-up file."""
+    place = tmp_path / "spiceinit"
+    place.mkdir()
+    (place / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(place))
+    return tmp_path / "run"
+
+
+def test_ic_on_existing_node(plain_ngspice):
+    ngspice.run(IC_DECK.format(node="b"), plain_ngspice, "ic")
+    data = ngspice.read_wrdata(plain_ngspice / "wave.txt", 10e-12)
+
+    assert data["v(b)"][0] == pytest.approx(0.3, abs=1e-6)
+    with pytest.raises(SimulationError, match="short of its stop time"):
+        ngspice.read_wrdata(plain_ngspice / "wave.txt", 20e-12)
+
+
+@pytest.mark.parametrize("node", ["nosuchnode", "x1.nosuch"])
+def test_ic_on_missing_node(plain_ngspice, node):
+    with pytest.raises(SimulationError, match="non-existent node"):
+        ngspice.run(IC_DECK.format(node=node), plain_ngspice, "ic")
+
+    assert f"IC on non-existent node - {node}, ignored" in (plain_ngspice / "ic.log").read_text()

@@ -11,13 +11,13 @@ import numpy as np
 
 @dataclasses.dataclass(frozen=True)
 class Coverage:
-    f_low_hz: float
+    f_low_hz: float             # lowest band edge, whatever its code
     f_high_hz: float
     overlap_min_pct: float
-    worst_pair: tuple
-    overlaps_pct: tuple
-    gaps_hz: tuple
-    misordered: tuple
+    worst_pair: tuple           # codes (k, k + 1) of the least overlap
+    overlaps_pct: tuple         # codes k and k + 1, as a share of the narrower band
+    gaps_hz: tuple              # ranges that no band reaches
+    misordered: tuple           # codes k whose band k + 1 is centred lower
 
     def covers(self, f_from_hz, f_to_hz):
         """True when every frequency from f_from_hz to f_to_hz is reached by some band."""

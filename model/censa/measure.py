@@ -4,6 +4,8 @@
 
 import numpy as np
 
+INTERVAL_SPREAD = 0.25      # largest departure of an edge interval from the median, as a fraction
+
 
 # ----------------------------------------------------------------------------
 # Input checks
@@ -25,8 +27,17 @@ def _edges(edges, least=3):
     edges = _vector(edges, "edges")
     if len(edges) < least:
         raise ValueError(f"needs at least {least} edges, got {len(edges)}")
-    if np.any(np.diff(edges) <= 0):
+    intervals = np.diff(edges)
+    if np.any(intervals <= 0):
         raise ValueError("edge times are not strictly increasing")
+
+    # A missed edge doubles one interval and an extra edge splits one
+    typical = np.median(intervals)
+    spread = np.abs(intervals / typical - 1)
+    worst = int(np.argmax(spread))
+    if spread[worst] > INTERVAL_SPREAD:
+        raise ValueError(f"interval {worst} (from {edges[worst]:.6g} s) is {intervals[worst] / typical:.3f} of the median "
+                         f"interval, outside {1 - INTERVAL_SPREAD:g} to {1 + INTERVAL_SPREAD:g}; an edge is missing or extra")
     return edges
 
 
@@ -78,8 +89,9 @@ def _line(edges):
 # ----------------------------------------------------------------------------
 # Frequency and jitter
 # ----------------------------------------------------------------------------
-# Edges must be consecutive. A missed edge is read as a long period and
-# spreads into every figure below.
+# Edges must be consecutive. Every function below refuses a set of edges
+# with an interval more than INTERVAL_SPREAD away from the median, because a
+# missed or extra edge would otherwise spread into every figure.
 
 def frequency(edges):
     """Mean frequency in Hz, from the slope of the least-squares line through the edges."""

@@ -13,12 +13,15 @@ from . import corners
 
 ROOT = corners.ROOT
 DONE = "censa_deck_done"
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # Lines that make a run worthless. A failed .meas is handled by the caller,
-# so its own error line is let through here.
+# so its own error line is let through here. ngspice only warns of an .ic or
+# .nodeset on a node that does not exist and runs on without it.
 FATAL = re.compile(r"^\s*(error\b(?!:?\s*measure)|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|unable to open input file|too (few|many) parameters for subcircuit|"
-                   r"could not find a valid modelname|^undefined parameter|gmin stepping failed",
+                   r"could not find a valid modelname|^undefined parameter|gmin stepping failed|"
+                   r"\b(ic|nodeset) on non-existent node",
                    re.IGNORECASE | re.MULTILINE)
 
 
@@ -103,7 +106,8 @@ def run(deck, folder, name="run"):
 
     The deck must hold a .control section. A line that echoes a marker is put
     before its last .endc, because ngspice can stop early on ASAP7 and still
-    exit with code 0.
+    exit with code 0. Every file that the deck names in a wrdata line is
+    deleted first, so that a run which fails to write it leaves nothing to read.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,6 +115,11 @@ def run(deck, folder, name="run"):
     if at < 0:
         raise SimulationError(f"{name}: the deck has no .control section")
     deck = deck[:at] + f"echo {DONE}\n" + deck[at:]
+
+    # stale data files
+    for written in WRDATA.findall(deck):
+        (folder / written).unlink(missing_ok=True)
+
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -143,9 +152,19 @@ def measures(text, names):
 # Data files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set."""
+def read_wrdata(path, tstop=None):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    With tstop given, a file whose last time falls short of it is refused.
+    """
     path = pathlib.Path(path)
+    if tstop is not None:
+        try:
+            tstop = float(tstop)
+        except (TypeError, ValueError):
+            raise ValueError(f"tstop must be a number, got {tstop!r}") from None
+        if not (np.isfinite(tstop) and tstop > 0):
+            raise ValueError(f"tstop must be positive, got {tstop}")
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -162,6 +181,9 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise SimulationError(f"{path}: its first column is not in time order")
+
+    if tstop is not None and data[-1, 0] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{path}: ends at {data[-1, 0]:.6g} s, short of its stop time {tstop:.6g} s")
 
     # ngspice writes a breakpoint's time twice; the later row holds the solution.
     keep = np.append(np.diff(data[:, 0]) > 0, True)

@@ -1,0 +1,160 @@
+# ============================================================================
+# lock_figures.py                   Figures of the loop bench's locked runs
+# ============================================================================
+
+import numbers
+
+import numpy as np
+
+from . import measure
+
+FINAL_SAMPLES = 8           # samples averaged for the final error
+GAP_PERIODS   = 1.5         # longest clk_out gap, in periods of the target
+NO_CURRENT    = 1e-9        # A, mean supply current taken as none
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _vector(values, name, least=1):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be numeric") from None
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, has shape {values.shape}")
+    if len(values) < least:
+        raise ValueError(f"{name} needs at least {least} values, has {len(values)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return values
+
+
+def _waveform(time, values, name):
+    time = _vector(time, "time", 2)
+    values = _vector(values, name, 2)
+    if len(time) != len(values):
+        raise ValueError(f"{len(time)} time points against {len(values)} points of {name}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, values
+
+
+def _number(value, name, positive=True):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"{name} must be {'positive and ' if positive else ''}finite, got {value}")
+    return value
+
+
+def _count(value, name, least):
+    if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least:
+        raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# Output clock
+# ----------------------------------------------------------------------------
+
+def clock_figures(time, clk_out, vdd, start, periods, f_ref, target):
+    """Spur, periodic jitter and frequency offset of clk_out over the whole reference periods from start on."""
+    time, clk_out = _waveform(time, clk_out, "clk_out")
+    vdd = _number(vdd, "vdd")
+    start = _number(start, "start", positive=False)
+    periods = _count(periods, "periods", 1)
+    f_ref = _number(f_ref, "f_ref")
+    target = _number(target, "target")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+
+    # dead or stopped output
+    edges = measure.crossings(time, clk_out, 0.5 * vdd, "rise")
+    edges = edges[edges >= start]
+    if not len(edges):
+        raise ValueError(f"clk_out has no rising edge after {start * 1e9:.3f} ns")
+    bounds = np.r_[start, edges, time[-1]]
+    gaps = np.diff(bounds)
+    worst = int(np.argmax(gaps))
+    if gaps[worst] > GAP_PERIODS / target:
+        raise ValueError(f"clk_out has no rising edge from {bounds[worst] * 1e9:.3f} to {bounds[worst + 1] * 1e9:.3f} ns")
+    least = int(np.floor((time[-1] - start) * target)) - 1
+    if len(edges) < least:
+        raise ValueError(f"clk_out has {len(edges)} rising edges after {start * 1e9:.3f} ns, "
+                         f"where {least} at least are due at {target:.6g} Hz")
+
+    # whole reference periods, with rounding allowed
+    whole = int(np.floor((edges[-1] - edges[0]) * f_ref + 1e-6))
+    if whole < periods:
+        raise ValueError(f"the window from {start * 1e9:.3f} ns holds {whole} whole reference periods, needs {periods}")
+    edges = edges[(edges - edges[0]) * f_ref <= whole + 1e-6]
+
+    # The row bounds the size of the error, and its sign is given apart
+    offset = float((measure.frequency(edges) / target - 1) * 1e6)
+    return {"spur_dbc": measure.spur_dbc(edges, f_ref), "pj_pp_ps": measure.periodic_jitter_pp(edges) * 1e12,
+            "freq_offset_ppm": offset, "freq_error_ppm": abs(offset), "clock_periods": whole}
+
+
+# ----------------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------------
+
+def power_mw(time, supply_current, vdd, start):
+    """Mean supply power in mW from start on. ngspice's i(vdd) is negative while the source delivers power."""
+    time, current = _waveform(time, supply_current, "supply current")
+    vdd = _number(vdd, "vdd")
+    start = _number(start, "start", positive=False)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"the window from {start * 1e9:.3f} ns holds {np.count_nonzero(window)} points, needs 2")
+    time, current = time[window], current[window]
+
+    # A supply that is not connected still carries the shunts' picoamperes
+    mean = np.trapezoid(current, time) / (time[-1] - time[0])
+    if abs(mean) < NO_CURRENT:
+        raise ValueError(f"the supply current averages {mean:.3g} A, which is taken as none")
+    if mean > 0:
+        raise ValueError(f"the supply current averages {mean:.3g} A, so the source takes power instead of delivering it")
+    return float(-vdd * mean * 1e3)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def correction_sign(error_ps, vctrl):
+    """+1 when vctrl first moves against the sign of the start error (down for a positive error), else -1."""
+    error_ps = _vector(error_ps, "error_ps", 1)
+    vctrl = _vector(vctrl, "vctrl", 2)
+    if error_ps[0] == 0:
+        raise ValueError("the start error is zero, so it gives no direction to judge")
+    step = vctrl[1] - vctrl[0]
+    if step == 0:
+        raise ValueError("vctrl does not move in the first reference period")
+    return int(-np.sign(error_ps[0]) * np.sign(step))
+
+
+def settled_from(errors, tail):
+    """Index of the first sample after which the error stays within tail of its final value.
+
+    The final value is the mean of the last FINAL_SAMPLES samples. An error
+    that never settles gives len(errors).
+    """
+    errors = _vector(errors, "errors", FINAL_SAMPLES)
+    tail = _number(tail, "tail")
+    final = np.mean(errors[-FINAL_SAMPLES:])
+    outside = np.flatnonzero(np.abs(errors - final) >= tail)
+    return int(outside[-1] + 1) if len(outside) else 0
+
+
+def require_window(count, least, what):
+    """The number of reference periods in a measurement window, refused when under least."""
+    count = _count(count, f"{what}: count", 0)
+    least = _count(least, f"{what}: least", 1)
+    if count < least:
+        raise ValueError(f"{what}: the window holds {count} reference periods, needs {least}")
+    return count
