@@ -11,7 +11,7 @@
 * path. The shunt at iout is added back in the leakage figures.
 .option rshunt=1e10
 
-.param lead=0 refon=1 divon=1 enon=1 vset=0.325 rhold=1
+.param lead=0 refon=1 divon=1 enpfd=1 encp=1 vset=0.325 rhold=1
 .param period=4n first=1.5n edge=30p
 
 * ----------------------------------------------------------------------------
@@ -30,16 +30,18 @@ Iref    vdd    ibias  20u
 * clk_ref and clk_div. A source held at vdd gives no edge.
 Vref    ref_in 0      PULSE({vdd} {vdd*(1-refon)} {first-edge/2} {edge} {edge} {period/2-edge} {period})
 Vdiv    div_in 0      PULSE({vdd} {vdd*(1-divon)} {first+lead-edge/2} {edge} {edge} {period/2-edge} {period})
-Ven     en_in  0      {vdd*(1-enon)}
+Venpfd  enp_in 0      {vdd*(1-enpfd)}
+Vencp   enc_in 0      {vdd*(1-encp)}
 Xref    vdd vss ref_in clk_ref helper_inv
 Xdiv    vdd vss div_in clk_div helper_inv
-Xen     vdd vss en_in  en      helper_inv
+Xenpfd  vdd vss enp_in en_pfd  helper_inv
+Xencp   vdd vss enc_in en_cp   helper_inv
 
 * ----------------------------------------------------------------------------
 * Helper under test
 * ----------------------------------------------------------------------------
-Xpfd    vdd vss clk_ref clk_div en up dn fll_pfd
-Xcp     vdd vss up dn en ibias iout fll_cp
+Xpfd    vdd vss clk_ref clk_div en_pfd up dn fll_pfd
+Xcp     vdd vss up dn en_cp ibias iout fll_cp
 Vmeas   iout   vctrl  0
 
 * ----------------------------------------------------------------------------
@@ -60,6 +62,7 @@ let charges = vector(8)
 let peaks   = vector(8)
 let ups     = vector(3)
 let downs   = vector(3)
+let leaks   = vector(5)
 
 * ----------------------------------------------------------------------------
 * Charge per cycle against lead
@@ -144,7 +147,7 @@ print up_500_ua dn_500_ua mismatch_500_pct
 print mismatch_pct
 
 * ----------------------------------------------------------------------------
-* Locked and isolated states
+* Locked state
 * ----------------------------------------------------------------------------
 alterparam refon = 1
 alterparam divon = 1
@@ -155,26 +158,70 @@ meas tran idle avg i(vmeas) from=0.5n to=4.5n
 let idle_na = (idle + 0.325/1e10)*1e9
 print idle_na
 
-alterparam enon = 0
+* ----------------------------------------------------------------------------
+* Leakage onto vctrl with the pump isolated
+* ----------------------------------------------------------------------------
+* The loop holds the PFD in reset while the pump is isolated, which the DC
+* sweep covers over the range of vctrl. The other cases keep the PFD running
+* at vset, and their currents are averaged over two reference periods from the
+* second edge of clk_ref on. The rshunt at iout is added back.
+alterparam encp = 0
+alterparam enpfd = 0
 reset
 dc vctrl 0.15 0.5 0.05
 let leak = (i(vmeas) + v(iout)/1e10)*1e9
-let leak_na = vecmax(abs(leak))
+let leak_pfd_reset_na = vecmax(abs(leak))
 print leak
-print leak_na
+print leak_pfd_reset_na
 
-* clocks still running with a 500 ps lead
-alterparam lead = 500p
+alterparam enpfd = 1
+let i = 0
+foreach value 200p 500p -500p
+  alterparam lead = $value
+  reset
+  tran 1p 13.5n 0 1p
+  meas tran ileak avg i(vmeas) from=5.5n to=13.5n
+  meas tran vleak avg v(iout)  from=5.5n to=13.5n
+  let leaks[i] = (ileak + vleak/1e10)*1e9
+  let i = i + 1
+end
+
+* one clock stopped, so up or dn stays high after the first edge
+alterparam lead = 0
+alterparam divon = 0
 reset
-tran 1p 4.5n 0 1p
-meas tran q_off integ i(vmeas) from=0.5n to=4.5n
-let charge_disabled_fc = q_off*1e15
-print charge_disabled_fc
+tran 1p 13.5n 0 1p
+meas tran ileak avg i(vmeas) from=5.5n to=13.5n
+meas tran vleak avg v(iout)  from=5.5n to=13.5n
+let leaks[3] = (ileak + vleak/1e10)*1e9
+alterparam divon = 1
+alterparam refon = 0
+reset
+tran 1p 13.5n 0 1p
+meas tran ileak avg i(vmeas) from=5.5n to=13.5n
+meas tran vleak avg v(iout)  from=5.5n to=13.5n
+let leaks[4] = (ileak + vleak/1e10)*1e9
+alterparam refon = 1
+
+let leak_lead_200ps_na  = leaks[0]
+let leak_lead_500ps_na  = leaks[1]
+let leak_lead_m500ps_na = leaks[2]
+let leak_up_held_na     = leaks[3]
+let leak_dn_held_na     = leaks[4]
+let leak_worst_na = vecmax(abs(leaks))
+if leak_pfd_reset_na > leak_worst_na
+  let leak_worst_na = leak_pfd_reset_na
+end
+print leak_lead_200ps_na leak_lead_500ps_na leak_lead_m500ps_na
+print leak_up_held_na leak_dn_held_na
+print leak_worst_na
 
 * ----------------------------------------------------------------------------
 * Charge into the loop filter, four cycles with a 500 ps lead
 * ----------------------------------------------------------------------------
-alterparam enon = 1
+alterparam encp = 1
+alterparam enpfd = 1
+alterparam lead = 500p
 alterparam rhold = 1e6
 reset
 tran 1p 17n 0 1p

@@ -21,8 +21,11 @@ Nsinkr   sinkr   ngate   vss     vss  nmos_rvt  l=20n nfin=32 asej={32*aj} adej=
 * ----------------------------------------------------------------------------
 * Steering and isolation
 * ----------------------------------------------------------------------------
-* en low opens the isolation switch and pump floats, so the current into
-* iout is set by the junction and off leakage of Npup and Ndn.
+* en low opens the isolation switch, and the drivers then hold Npup and Ndn
+* off and both dump switches on, whatever up and dn do. Both sources stay in
+* the dump path, and pump is left between four off switches without following
+* up or dn. The current into iout is then set by the junction and off leakage
+* of Niso and Npiso.
 Npup     src     up_n    pump    vdd  pmos_rvt  l=20n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} delvtrand={mc*agauss(0,sv/sqrt(48),1)} $ rvt for low off leakage
 Ndn      pump    dn_b    sink    vss  nmos_rvt  l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj} delvtrand={mc*agauss(0,sv/sqrt(40),1)} $ rvt for low off leakage
 Npdump   src     up_b    dump    vdd  pmos_slvt l=20n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} delvtrand={mc*agauss(0,sv/sqrt(48),1)} $ small drop holds src near vctrl
@@ -55,12 +58,20 @@ Ccomp    ngate   vss     {2e-12*cap_scale}
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-Nupn     up_n    up      vss     vss  nmos_rvt  l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ drives Npup
+* The first gate of each chain is a NAND with en, so that en low holds up_n
+* and dn_n high. en sits at the foot of the stack to keep the middle node
+* discharged. The stack is sized so that up and dn reach the switches as wide
+* as through a two-fin inverter, which keeps the dead zone and the charge.
+Nupn     up_n    up      upx     vss  nmos_rvt  l=20n nfin=3  asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} delvtrand={mc*agauss(0,sv/sqrt(3),1)} $ stack of two, light load on up
+Nupen    upx     en      vss     vss  nmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ stack of two, wider foot keeps the pulse width
 Npupn    up_n    up      vdd     vdd  pmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ drives Npup
+Npupen   up_n    en      vdd     vdd  pmos_rvt  l=20n nfin=1  asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ static, holds Npup off
 Nupb     up_b    up_n    vss     vss  nmos_rvt  l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ drives Npdump
 Npupb    up_b    up_n    vdd     vdd  pmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ drives Npdump
-Ndnn     dn_n    dn      vss     vss  nmos_rvt  l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ drives Ndump
+Ndnn     dn_n    dn      dnx     vss  nmos_rvt  l=20n nfin=3  asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} delvtrand={mc*agauss(0,sv/sqrt(3),1)} $ stack of two, light load on dn
+Ndnen    dnx     en      vss     vss  nmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ stack of two, wider foot keeps the pulse width
 Npdnn    dn_n    dn      vdd     vdd  pmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ drives Ndump
+Npdnen   dn_n    en      vdd     vdd  pmos_rvt  l=20n nfin=1  asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ static, holds Ndn off
 Ndnb     dn_b    dn_n    vss     vss  nmos_rvt  l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ drives Ndn
 Npdnb    dn_b    dn_n    vdd     vdd  pmos_rvt  l=20n nfin=4  asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ drives Ndn
 Nenn     en_n    en      vss     vss  nmos_rvt  l=20n nfin=1  asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ static
@@ -82,8 +93,10 @@ Cw_rep     rep     vss  {wire_cap}
 Cw_amp     amp     vss  {wire_cap}
 Cw_ngate   ngate   vss  {wire_cap}
 Cw_tail    tail    vss  {wire_cap}
+Cw_upx     upx     vss  {wire_cap}
 Cw_up_n    up_n    vss  {wire_cap}
 Cw_up_b    up_b    vss  {wire_cap}
+Cw_dnx     dnx     vss  {wire_cap}
 Cw_dn_n    dn_n    vss  {wire_cap}
 Cw_dn_b    dn_b    vss  {wire_cap}
 Cw_en_n    en_n    vss  {wire_cap}
