@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test loop ring swap signoff crossings plots clean
+.PHONY: all install test model loop table ring swap signoff crossings plots clean
 
 all: install
 
@@ -31,8 +31,16 @@ test: install
 # Benches by hand
 # ----------------------------------------------------------------------------
 
+model: install
+	$(PYTHON) -m censa.loop_bench --model-only --corner $(CORNER) --dir $(RUNS)/model/$(CORNER)
+
 loop: install
 	$(PYTHON) -m censa.loop_bench --corner $(CORNER) --dir $(RUNS)/loop/$(CORNER)
+
+# The loop setting table: model fits at typical, slow and fast, written to
+# model/censa/loop_setting.py, which is committed.
+table: install
+	$(PYTHON) -m censa.loop_table --dir $(RUNS)/table
 
 ring: install
 	$(PYTHON) -m censa.ring_bench --corner $(CORNER) --dir $(RUNS)/ring/$(CORNER)

@@ -1,6 +1,6 @@
-* bias_cgm bench: start-up, currents, ladder, gm*R, kickback
+* bias_cgm bench: start-up, currents, ladder, window codes, gm*R, kickback
 * ============================================================================
-* bias_cgm.sp                       Start-up, currents, ladder and gm*R
+* bias_cgm.sp                       Start-up, currents, window codes, gm*R
 * ============================================================================
 
 .include ../spice/bias_cgm.sp
@@ -32,7 +32,17 @@ Nen_p       en en_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={
 Nen_n       en en_n 0 0     nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cw_en       en 0            {wire_cap}
 
-Xbias       vdd_bias 0 en ibias_gm ibias_cp vref vhi vlo vpreset bias_cgm
+* Window code, 2 until the code run. Inverted like en.
+Vwin1       win1_n 0        PWL(0 0 1n 0)
+Vwin0       win0_n 0        PWL(0 {vdd} 1n {vdd})
+Nwin1_p     win1 win1_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin1_n     win1 win1_n 0 0     nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin0_p     win0 win0_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin0_n     win0 win0_n 0 0     nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Cw_win1     win1 0          {wire_cap}
+Cw_win0     win0 0          {wire_cap}
+
+Xbias       vdd_bias 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo bias_cgm
 
 * ----------------------------------------------------------------------------
 * Consumer diodes
@@ -48,26 +58,27 @@ Ndiode_cp   diode_cp diode_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} 
 * ----------------------------------------------------------------------------
 * Replica transconductor
 * ----------------------------------------------------------------------------
-* Copy of the ss_gm input stage on the gm diode: the 1:1 turn to a PMOS
-* diode, the 1:2 tail and the 8-fin pmos_lvt pair on vref with its 2-fin
-* diode loads. The pulse switch in the tail is left out.
+* Copy of the ss_gm input stage at gm code 3 on the gm diode: the 1:1 turn to
+* a 6-fin PMOS diode, the 10-fin tail, the 10-fin pmos_lvt pair on vref and
+* its 10-fin nmos_lvt diode loads. The slices and pulse switches are left
+* out.
 
 Vcommon     common vref     0
 Vdiff       gate_pos common 0
 Nturn       turn diode_gm 0 0       nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nturn_diode turn turn vdd vdd       pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Ntail       tail turn vdd vdd       pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Npair_pos   drain_pos gate_pos tail vdd pmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Npair_neg   drain_neg common tail vdd   pmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nturn_diode turn turn vdd vdd       pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Ntail       tail turn vdd vdd       pmos_rvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Npair_pos   drain_pos gate_pos tail vdd pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Npair_neg   drain_neg common tail vdd   pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
 Vdrain_pos  drain_pos load_pos 0
 Vdrain_neg  drain_neg load_neg 0
-Nload_pos   load_pos load_pos 0 0   nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nload_neg   load_neg load_neg 0 0   nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nload_pos   load_pos load_pos 0 0   nmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nload_neg   load_neg load_neg 0 0   nmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
 
 * Second copy with its drains at 0 V, which keeps the pair in saturation
-Ntail_sat   tail_sat turn vdd vdd   pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nsat_pos    sat_pos gate_pos tail_sat vdd pmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nsat_neg    sat_neg common tail_sat vdd   pmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Ntail_sat   tail_sat turn vdd vdd   pmos_rvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nsat_pos    sat_pos gate_pos tail_sat vdd pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nsat_neg    sat_neg common tail_sat vdd   pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
 Vsat_pos    sat_pos 0       0
 Vsat_neg    sat_neg 0       0
 
@@ -90,15 +101,19 @@ Itest       vpreset 0       0
 * ----------------------------------------------------------------------------
 * Kickback loads
 * ----------------------------------------------------------------------------
-* vhi and vlo drive the window comparator. vref drives an 8-fin gate whose
-* drain swings rail to rail with the comparator clock, a harsher kick than
-* the switched output of ss_gm. The clock stays idle until the kick run.
+* vhi and vlo drive the window comparator, vtune_hi and vtune_lo the tuning
+* monitor, a second window comparator here held on a stiff source. vref
+* drives an 8-fin gate whose drain swings rail to rail with the comparator
+* clock, a harsher kick than the pair of ss_gm. The clock stays idle until
+* the kick run.
 
 Vclock      clock_n 0       PULSE({vdd} 0 10u 30p 30p 1.27n 4n)
 Nclk_p      cmp_clk clock_n vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nclk_n      cmp_clk clock_n 0 0     nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Vhold       vhold 0         {0.33*vdd}
 Xwindow     vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
+Vmonitor    monitor 0       {0.5*vdd}
+Xtune       vdd 0 monitor vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator
 Nkick       cmp_clk vref kick_source 0 nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Rkick       kick_source 0   100k
 Cw_cmp_clk  cmp_clk 0       {wire_cap}
@@ -142,6 +157,28 @@ let kick_vref_mv = 0
 let left_vhi_uv = 0
 let left_vlo_uv = 0
 let left_vref_uv = 0
+let kick_vtune_hi_mv = 0
+let kick_vtune_lo_mv = 0
+let half_window_code0_mv = 0
+let half_window_code1_mv = 0
+let half_window_code2_mv = 0
+let half_window_code3_mv = 0
+let half_below_code0_mv = 0
+let half_below_code1_mv = 0
+let half_below_code2_mv = 0
+let half_below_code3_mv = 0
+let vtune_hi_code0_mv = 0
+let vtune_hi_code1_mv = 0
+let vtune_hi_code2_mv = 0
+let vtune_hi_code3_mv = 0
+let vtune_lo_code0_mv = 0
+let vtune_lo_code1_mv = 0
+let vtune_lo_code2_mv = 0
+let vtune_lo_code3_mv = 0
+let vtune_hi_ratio = 0
+let vtune_lo_ratio = 0
+let window_settle_up_ns = 0
+let window_settle_down_ns = 0
 
 * ----------------------------------------------------------------------------
 * Start-up from 0 V, off state and restart
@@ -248,12 +285,91 @@ let diode_gm_v = v(diode_gm)
 let diode_cp_v = v(diode_cp)
 
 * ----------------------------------------------------------------------------
+* Window codes
+* ----------------------------------------------------------------------------
+* From the operating point at code 0 the code steps to 3 at 20 ns, 1 at
+* 60 ns, 2 at 100 ns and back to 0 at 140 ns. Each tap is read at the end of
+* its 40 ns, with the filter preset left off. The settling times are those of the larger of vhi and vlo to
+* stay within 1 mV of the new value, for the widest step (0 to 3) and for
+* 2 to 0.
+
+alter @vpreset_on[pwl] = [ 0 0 1n 0 ]
+alter @vwin1[pwl] = [ 0 $&supply 20n $&supply 20.03n 0 60n 0 60.03n $&supply 100n $&supply 100.03n 0 140n 0 140.03n $&supply ]
+alter @vwin0[pwl] = [ 0 $&supply 20n $&supply 20.03n 0 100n 0 100.03n $&supply ]
+tran 5p 180n 0 5p
+let upper = v(vhi) - v(vref)
+let lower = v(vref) - v(vlo)
+foreach code 0 1 2 3
+  if $code = 0
+    let at = 179e-9
+  end
+  if $code = 1
+    let at = 99e-9
+  end
+  if $code = 2
+    let at = 139e-9
+  end
+  if $code = 3
+    let at = 59e-9
+  end
+  meas tran upper_$code find upper at=$&at
+  meas tran lower_$code find lower at=$&at
+  meas tran tune_hi_$code find v(vtune_hi) at=$&at
+  meas tran tune_lo_$code find v(vtune_lo) at=$&at
+end
+meas tran start_hi find v(vhi) at=19n
+meas tran start_lo find v(vlo) at=19n
+meas tran wide_hi find v(vhi) at=59n
+meas tran wide_lo find v(vlo) at=59n
+meas tran mid_hi find v(vhi) at=139n
+meas tran mid_lo find v(vlo) at=139n
+meas tran end_hi find v(vhi) at=179n
+meas tran end_lo find v(vlo) at=179n
+let band_hi = wide_hi - 1e-3
+let band_lo = wide_lo + 1e-3
+meas tran up_hi when v(vhi)=band_hi cross=last from=20n to=59n
+meas tran up_lo when v(vlo)=band_lo cross=last from=20n to=59n
+let band_hi = end_hi + 1e-3
+let band_lo = end_lo - 1e-3
+meas tran down_hi when v(vhi)=band_hi cross=last from=140n to=179n
+meas tran down_lo when v(vlo)=band_lo cross=last from=140n to=179n
+
+let half_window_code0_mv = 1000*upper_0
+let half_window_code1_mv = 1000*upper_1
+let half_window_code2_mv = 1000*upper_2
+let half_window_code3_mv = 1000*upper_3
+let half_below_code0_mv = 1000*lower_0
+let half_below_code1_mv = 1000*lower_1
+let half_below_code2_mv = 1000*lower_2
+let half_below_code3_mv = 1000*lower_3
+let vtune_hi_code0_mv = 1000*tune_hi_0
+let vtune_hi_code1_mv = 1000*tune_hi_1
+let vtune_hi_code2_mv = 1000*tune_hi_2
+let vtune_hi_code3_mv = 1000*tune_hi_3
+let vtune_lo_code0_mv = 1000*tune_lo_0
+let vtune_lo_code1_mv = 1000*tune_lo_1
+let vtune_lo_code2_mv = 1000*tune_lo_2
+let vtune_lo_code3_mv = 1000*tune_lo_3
+let vtune_hi_ratio = tune_hi_0/supply
+let vtune_lo_ratio = tune_lo_0/supply
+let window_settle_up_ns = 1e9*(up_hi - 20e-9)
+if up_lo > up_hi
+  let window_settle_up_ns = 1e9*(up_lo - 20e-9)
+end
+let window_settle_down_ns = 1e9*(down_hi - 140e-9)
+if down_lo > down_hi
+  let window_settle_down_ns = 1e9*(down_lo - 140e-9)
+end
+
+* ----------------------------------------------------------------------------
 * Kickback on the references
 * ----------------------------------------------------------------------------
-* Four comparator periods from the operating point. Each figure is the
-* peak-to-peak step after the clock starts, and what is left at the last
-* rising edge.
+* Four comparator periods from the operating point at code 2. Each figure
+* is the peak-to-peak step after the clock starts, and what is left at the
+* last rising edge.
 
+alter @vwin1[pwl] = [ 0 0 1n 0 ]
+alter @vwin0[pwl] = [ 0 $&supply 1n $&supply ]
 alter @vclock[pulse] = [ $&supply 0 2.7n 30p 30p 1.27n 4n ]
 tran 1p 16n 0 1p
 meas tran base_hi find v(vhi) at=2.6n
@@ -264,6 +380,10 @@ meas tran min_hi min v(vhi) from=2.6n to=16n
 meas tran max_lo max v(vlo) from=2.6n to=16n
 meas tran min_lo min v(vlo) from=2.6n to=16n
 meas tran max_ref max v(vref) from=2.6n to=16n
+meas tran max_tune_hi max v(vtune_hi) from=2.6n to=16n
+meas tran min_tune_hi min v(vtune_hi) from=2.6n to=16n
+meas tran max_tune_lo max v(vtune_lo) from=2.6n to=16n
+meas tran min_tune_lo min v(vtune_lo) from=2.6n to=16n
 meas tran min_ref min v(vref) from=2.6n to=16n
 meas tran left_hi find v(vhi) at=14.6n
 meas tran left_lo find v(vlo) at=14.6n
@@ -271,6 +391,8 @@ meas tran left_ref find v(vref) at=14.6n
 let kick_vhi_mv = 1000*(max_hi - min_hi)
 let kick_vlo_mv = 1000*(max_lo - min_lo)
 let kick_vref_mv = 1000*(max_ref - min_ref)
+let kick_vtune_hi_mv = 1000*(max_tune_hi - min_tune_hi)
+let kick_vtune_lo_mv = 1000*(max_tune_lo - min_tune_lo)
 let left_vhi_uv = 1e6*(left_hi - base_hi)
 let left_vlo_uv = 1e6*(left_lo - base_lo)
 let left_vref_uv = 1e6*(left_ref - base_ref)
@@ -298,8 +420,14 @@ print ibias_gm_dv_pct ibias_cp_dv_pct
 print gm_us gm_r gm_r_filter tail_headroom_mv pair_drop_mv
 print gm_sat_us gm_r_sat
 print diode_gm_v diode_cp_v
-print kick_vhi_mv kick_vlo_mv kick_vref_mv
+print kick_vhi_mv kick_vlo_mv kick_vref_mv kick_vtune_hi_mv kick_vtune_lo_mv
 print left_vhi_uv left_vlo_uv left_vref_uv
+print half_window_code0_mv half_window_code1_mv half_window_code2_mv half_window_code3_mv
+print half_below_code0_mv half_below_code1_mv half_below_code2_mv half_below_code3_mv
+print vtune_hi_code0_mv vtune_hi_code1_mv vtune_hi_code2_mv vtune_hi_code3_mv
+print vtune_lo_code0_mv vtune_lo_code1_mv vtune_lo_code2_mv vtune_lo_code3_mv
+print vtune_hi_ratio vtune_lo_ratio
+print window_settle_up_ns window_settle_down_ns
 .endc
 
 .end

@@ -134,3 +134,84 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        right, the helper is isolated so that the sampler can finish.
      - Handover case sweeping the phase across the dead zone in the model,
        and the handover bench (logic and model not built).
+   * - R13
+     - With the pump isolated and the PFD running, up drives the floating
+       pump node to vdd and the off isolation switch leaks 0.7 to 0.96 uA
+       onto vctrl at the slow corner with up held, 20 nA on average with
+       50 ps up pulses.
+     - Breaks the leakage budget behind window_margin_mismatch and
+       monitor_quiet
+     - With en low the pump steers both sources into its dump path, and the
+       loop decks hold the PFD in reset while the pump is isolated.
+     - Leakage section of ``benches/helper.sp`` (separate en_pfd and en_cp)
+       at slow and fast_hot_low; the model takes the leakage from
+       ``helper_fit`` at every corner.
+   * - R14
+     - At slow the transconductor's input pair has 75 to 81 mV across it,
+       and its charge per volt falls from 25 to 14 fC/V.
+     - Breaks loop_bandwidth_low at slow
+     - Loads that keep the pair in saturation at slow and slow_passive_lo.
+     - ``benches/detector.sp`` at slow and slow_passive_lo with the real
+       bias; loop_bandwidth_low (``model`` bench).
+   * - R15
+     - The loop gain spreads 6.4:1 over corners, bands and K_vco, and a
+       tail code moves a pair's gm only as the square root of its current.
+     - Breaks loop_bandwidth_low and loop_bandwidth_high
+     - gm[1:0] switches slices of the pair with their tails, chosen with
+       win[1:0] from the loop setting table by the band's distance from its
+       typical band for N. Bandwidth is the closed-loop -3 dB figure.
+     - loop_bandwidth_low, loop_bandwidth_high and phase_margin at every
+       corner over every band that N = 24 to 32 uses (``model`` bench);
+       model cases at fast N = 24 and slow N = 32 (datasheet).
+   * - R16
+     - The lock window is fixed in volts, so it spans +-3.8 ps at fast and
+       +-10 ps at slow.
+     - Risks window_margin_mismatch and monitor_quiet at fast
+     - win[1:0] picks ladder taps in steps of about 1.43 from the same
+       table, holding the window near +-6 ps.
+     - The ``model`` bench prints the window in ps at every N
+       (window_min_ps, window_max_ps); window_margin_mismatch (mismatch
+       bench, not built).
+   * - R17
+     - From a 10 ps step the loop needs 80 to 250 ns to settle within
+       0.3 ps, so a 200 ns run ends before the 16 periods that spur and
+       jitter need.
+     - Breaks reference_spur, periodic_jitter and lock_corners
+     - The transistor run lasts the model's settling time plus 16 periods
+       and more. The bench fails when fewer than 16 periods follow the
+       tail.
+     - ``loop`` bench (``lock_figures.require_window``), with its CPU time
+       printed.
+   * - R18
+     - A helper that never acted is removed by the handover time-out while
+       the sampler slips.
+     - Breaks cold_start_lock at slow
+     - The time-out isolates the helper only on evidence of a balance.
+     - Logic bench cases (censa_ctrl, not built); the model's handover
+       sweep shows where a balance forms.
+   * - R19
+     - A PFD released just after a divider edge gives a 4 ns up pulse,
+       which throws the loop off by 1% of frequency.
+     - Recovery from a window-only loss of lock
+     - The PFD reset is released on the falling edge of clk_ref and the
+       pump connected a period later.
+     - Logic bench cases (censa_ctrl, not built).
+   * - R20
+     - A count of 3.1% resolution cannot choose between bands 6.5% apart.
+     - Breaks cold_start_lock
+     - A second window comparator on vctrl (the tuning monitor, taps at
+       vtune_lo and vtune_hi) steps the band once towards the middle.
+     - The model's band choice (``setting.calibrated_band``) uses the
+       measured taps; logic bench cases (not built).
+   * - R21
+     - A clock with a missing edge, a run that stopped early, an old data
+       file, a missing comparator clock, a dead output or zero supply
+       current all give passing figures, and the editable install is shared
+       between checkouts.
+     - Any row can pass on a broken run
+     - Each measurement refuses them. The phase error is also measured from
+       clk_out's edges, and the detector gain with the transconductor
+       running. The package is installed into build/venv.
+     - pytest: ``test_measure.py``, ``test_ngspice.py``, ``test_loop.py``,
+       ``test_lock_figures.py``, ``test_bands.py``, ``test_model.py`` and
+       ``test_install.py``.

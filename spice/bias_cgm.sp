@@ -2,7 +2,7 @@
 * bias_cgm.sp                       Constant-gm bias and reference ladder
 * ============================================================================
 
-.subckt bias_cgm vdd vss en ibias_gm ibias_cp vref vhi vlo vpreset mc=0
+.subckt bias_cgm vdd vss en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo mc=0
 .param aj=1.2e-15 pj=88n sv=0.0212
 
 * ----------------------------------------------------------------------------
@@ -45,32 +45,88 @@ Nstart_kick   vp start vn vss                   nmos_rvt  l=20n nfin=2    asej={
 * Reference ladder
 * ----------------------------------------------------------------------------
 * Tap fractions of vdd, from the bottom:
-*   vlo 0.197   vref 0.330   vhi 0.463   vpreset 0.470
-* Each segment is given as its fraction of ladder_total. The top segment
-* is short by the switch's nominal on resistance (about 170 Ohm), which
-* would otherwise lower every tap by 3%. ladder_total sets the Thevenin
-* resistance at vpreset (0.25 of it), which must stay below 2 kOhm for the
-* loop filter preset.
+*   lo3 0.107    lo2 0.174    lo1 0.221    lo0 0.254    vtune_lo 0.320
+*   vref 0.330   hi0 0.406    hi1 0.439    vpreset 0.470
+*   hi2 0.486    hi3 0.553    vtune_hi 0.640
+* The window taps stand 0.076, 0.109, 0.156 and 0.223 of vdd either side of
+* vref, steps of 1.43. Each segment is given as its fraction of
+* ladder_total. The top segment is short by the switch's nominal on
+* resistance (about 170 Ohm), which would otherwise lower every tap by 3%.
+* ladder_total sets the Thevenin resistance at vpreset (0.25 of it), which
+* must stay below 2 kOhm for the loop filter preset.
 
 .param ladder_total  = 6.4e3
-.param below_vlo     = 0.197
-.param below_vref    = 0.133
-.param below_vhi     = 0.133
-.param below_vpreset = 0.007
-.param above_vpreset = 0.530
+.param below_lo3     = 0.107
+.param below_lo2     = 0.067
+.param below_lo1     = 0.047
+.param below_lo0     = 0.033
+.param below_tune_lo = 0.066
+.param below_vref    = 0.010
+.param below_hi0     = 0.076
+.param below_hi1     = 0.033
+.param below_vpreset = 0.031
+.param below_hi2     = 0.016
+.param below_hi3     = 0.067
+.param below_tune_hi = 0.087
+.param above_tune_hi = 0.360
 .param ron_switch    = 170
 
 Nladder_sw    top en_bar vdd vdd                pmos_rvt  l=20n nfin=48   asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} delvtrand={mc*agauss(0,sv/sqrt(48),1)}  $ 170 Ohm on, low leakage when off
-Rtop          top vpreset                       {(above_vpreset*ladder_total-ron_switch)*res_scale}
-Rpreset       vpreset vhi                       {below_vpreset*ladder_total*res_scale}
-Rhi           vhi vref                          {below_vhi*ladder_total*res_scale}
-Rref          vref vlo                          {below_vref*ladder_total*res_scale}
-Rlo           vlo vss                           {below_vlo*ladder_total*res_scale}
+Rtop          top vtune_hi                      {(above_tune_hi*ladder_total-ron_switch)*res_scale}
+Rtune_hi      vtune_hi hi3                      {below_tune_hi*ladder_total*res_scale}
+Rhi3          hi3 hi2                           {below_hi3*ladder_total*res_scale}
+Rhi2          hi2 vpreset                       {below_hi2*ladder_total*res_scale}
+Rpreset       vpreset hi1                       {below_vpreset*ladder_total*res_scale}
+Rhi1          hi1 hi0                           {below_hi1*ladder_total*res_scale}
+Rhi0          hi0 vref                          {below_hi0*ladder_total*res_scale}
+Rref          vref vtune_lo                     {below_vref*ladder_total*res_scale}
+Rtune_lo      vtune_lo lo0                      {below_tune_lo*ladder_total*res_scale}
+Rlo0          lo0 lo1                           {below_lo0*ladder_total*res_scale}
+Rlo1          lo1 lo2                           {below_lo1*ladder_total*res_scale}
+Rlo2          lo2 lo3                           {below_lo2*ladder_total*res_scale}
+Rlo3          lo3 vss                           {below_lo3*ladder_total*res_scale}
+
+* ----------------------------------------------------------------------------
+* Window select
+* ----------------------------------------------------------------------------
+* Two-level trees, win0 first. vhi sits at 0.27 to 0.41 V over the corners
+* and needs transmission gates, vlo stays below 0.19 V and NMOS switches
+* suffice. The taps carry no current, so the switches set only how fast vhi
+* and vlo follow a new code. Chi and Clo were halved from 1 pF for the same
+* reason. The comparator then kicks vhi and vlo by up to 0.55 mV at the fast
+* corner, and less than 40 uV is left at its next decision.
+
+Nwin0_inv_p   win0_bar win0 vdd vdd             pmos_rvt  l=20n nfin=1    asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}  $ drives the switch gates
+Nwin0_inv_n   win0_bar win0 vss vss             nmos_rvt  l=20n nfin=1    asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}  $ drives the switch gates
+Nwin1_inv_p   win1_bar win1 vdd vdd             pmos_rvt  l=20n nfin=1    asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}  $ drives the switch gates
+Nwin1_inv_n   win1_bar win1 vss vss             nmos_rvt  l=20n nfin=1    asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}  $ drives the switch gates
+
+* upper tap
+Nhi0_n        hi_low win0_bar hi0 vss           nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ slvt, 8 fins: settles in three reference periods at the slow corner
+Nhi0_p        hi_low win0 hi0 vdd               pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi1_n        hi_low win0 hi1 vss               nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi1_p        hi_low win0_bar hi1 vdd           pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi2_n        hi_high win0_bar hi2 vss          nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi2_p        hi_high win0 hi2 vdd              pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi3_n        hi_high win0 hi3 vss              nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi3_p        hi_high win0_bar hi3 vdd          pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi_low_n     vhi win1_bar hi_low vss           nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi_low_p     vhi win1 hi_low vdd               pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi_high_n    vhi win1 hi_high vss              nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nhi_high_p    vhi win1_bar hi_high vdd          pmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+
+* lower tap
+Nlo0          lo_low win0_bar lo0 vss           nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ gate at vdd, 0.5 V of drive at the slow corner
+Nlo1          lo_low win0 lo1 vss               nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nlo2          lo_high win0_bar lo2 vss          nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nlo3          lo_high win0 lo3 vss              nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nlo_low       vlo win1_bar lo_low vss           nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
+Nlo_high      vlo win1 lo_high vss              nmos_slvt l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}
 
 * Decoupling against latch kickback
 Cref          vref vss                          {1e-12*cap_scale}
-Chi           vhi vss                           {1e-12*cap_scale}
-Clo           vlo vss                           {1e-12*cap_scale}
+Chi           vhi vss                           {0.5e-12*cap_scale}
+Clo           vlo vss                           {0.5e-12*cap_scale}
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -88,5 +144,21 @@ Cw_vref       vref vss                          {wire_cap}
 Cw_vhi        vhi vss                           {wire_cap}
 Cw_vlo        vlo vss                           {wire_cap}
 Cw_vpreset    vpreset vss                       {wire_cap}
+Cw_win0_bar   win0_bar vss                      {wire_cap}
+Cw_win1_bar   win1_bar vss                      {wire_cap}
+Cw_hi_low     hi_low vss                        {wire_cap}
+Cw_hi_high    hi_high vss                       {wire_cap}
+Cw_lo_low     lo_low vss                        {wire_cap}
+Cw_lo_high    lo_high vss                       {wire_cap}
+Cw_hi0        hi0 vss                           {wire_cap}
+Cw_hi1        hi1 vss                           {wire_cap}
+Cw_hi2        hi2 vss                           {wire_cap}
+Cw_hi3        hi3 vss                           {wire_cap}
+Cw_lo0        lo0 vss                           {wire_cap}
+Cw_lo1        lo1 vss                           {wire_cap}
+Cw_lo2        lo2 vss                           {wire_cap}
+Cw_lo3        lo3 vss                           {wire_cap}
+Cw_vtune_hi   vtune_hi vss                      {wire_cap}
+Cw_vtune_lo   vtune_lo vss                      {wire_cap}
 
 .ends bias_cgm

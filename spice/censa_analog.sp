@@ -3,12 +3,13 @@
 * ============================================================================
 
 .subckt censa_analog vdd vss ref_in band3 band2 band1 band0 s3 s2 s1 s0
-+ en_bias en_ring en_gm en_pfd en_cp en_out preset
-+ clk_ref clk_div up dn win_hi win_lo vctrl clk_out
++ en_bias en_ring en_gm en_pfd en_cp en_out preset gm1 gm0 win1 win0
++ clk_ref clk_div up dn win_hi win_lo tune_hi tune_lo vctrl clk_out
 
 * reference and bias
 Xref   vdd vss ref_in clk_ref samp cmp_clk                      ref_buffer
-Xbias  vdd vss en_bias ibias_gm ibias_cp vref vhi vlo vpreset   bias_cgm
+Xbias  vdd vss en_bias win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset
++      vtune_hi vtune_lo                                        bias_cgm
 
 * oscillator and output
 Xring  vdd vss vctrl band3 band2 band1 band0 en_ring ph0 ph1 ph2 ring_vco
@@ -16,8 +17,11 @@ Xout   vdd vss ph1 en_out clk_out                               out_buffer
 
 * sub-sampling path
 Xsamp  vdd vss ph0 samp vhold                                   ss_sampler
-Xgm    vdd vss vhold vref samp ph0 en_gm ibias_gm vctrl         ss_gm
+Xgm    vdd vss vhold vref samp ph0 en_gm gm1 gm0 ibias_gm vctrl ss_gm
 Xcmp   vdd vss vhold vhi vlo cmp_clk win_hi win_lo              window_comparator
+
+* tuning monitor
+Xtune  vdd vss vctrl vtune_hi vtune_lo cmp_clk tune_hi tune_lo  window_comparator
 
 * frequency-locked helper
 Xpfd   vdd vss clk_ref clk_div en_pfd up dn                     fll_pfd

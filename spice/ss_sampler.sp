@@ -16,7 +16,7 @@ Nsbn   sampb samp  vss   vss   nmos_rvt  l=20n nfin=2 asej={2*aj} adej={2*aj} ps
 * switch, dummy, hold
 Nsw    iso   samp  vhold vss   nmos_slvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} delvtrand={mc*agauss(0,sv/sqrt(6),1)} $ slvt: about 1 kOhm at the lock point
 Ndum   vhold sampb vhold vss   nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} delvtrand={mc*agauss(0,sv/sqrt(3),1)} $ half size, takes back the switch charge
-Chold  vhold vss   {5e-15*cap_scale}                                                                                                     $ kT/C 0.9 mV, 0.04 ps
+Chold  vhold vss   {5e-15*cap_scale}                                                                                                     $ kT/C 1.03 mV at 110 C: 0.12 ps at the slow corner's 8.8 mV/ps, 0.06 ps at typical
 
 * wire loads
 Cw_iso   iso   vss {wire_cap}

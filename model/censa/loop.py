@@ -15,7 +15,7 @@ BLOCKS = ("ref_buffer", "ring_vco", "ss_sampler", "ss_gm", "fll_pfd", "fll_cp", 
           "prescaler23", "swallow_counter", "bias_cgm", "window_comparator", "out_buffer")
 NOMINAL_KPD = 15.0            # mV/ps, the transistor detector at typical; by-hand runs only
 RECORD = ("clk_ref", "xdut.samp", "xdut.cmp_clk", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref", "vctrl",
-          "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo")
+          "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo", "tune_hi", "tune_lo")
 
 
 @dataclasses.dataclass
@@ -24,6 +24,8 @@ class Setup:
 
     swallow: int = 8                 # S, so N = 24 + S
     band: int = 9
+    gm: int = 3                      # transconductor slices, gm[1:0]
+    win: int = 1                     # lock window taps, win[1:0]
     vctrl: float = 0.329             # preset of both filter nodes
     ring_phase: float = 0.0          # behavioural ring only: start phase in cycles
     ref_delay: float = 1.0e-9        # first reference edge
@@ -32,6 +34,7 @@ class Setup:
     tmax: float = 2.5e-12            # largest time step
     record_from: float = 0.0
     uic: bool = True                 # else an operating point with the .ic nodes held
+    hold_vctrl: bool = False         # vctrl held by a source, whose current is the charge delivered
     ics: dict = dataclasses.field(default_factory=dict)
     params: dict = dataclasses.field(default_factory=dict)   # {block: {name: value}} for behavioural blocks
     enables: dict = dataclasses.field(default_factory=lambda: {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1,
@@ -77,6 +80,7 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
     lines.append((ROOT / "spice" / "censa_analog.sp").read_text())
 
     bits = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(4)} | {f"s{bit}": (setup.swallow >> bit) & 1 for bit in range(4)}
+    bits |= {f"gm{bit}": (setup.gm >> bit) & 1 for bit in range(2)} | {f"win{bit}": (setup.win >> bit) & 1 for bit in range(2)}
     levels = bits | setup.enables
     lines += ["Vdd vdd 0 {vdd}",
               f"Vsrc src 0 PULSE(0 {{vdd}} {setup.ref_delay} {setup.ref_edge} {setup.ref_edge} {2e-9 - setup.ref_edge} 4e-9)",
@@ -84,8 +88,12 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
     for name, level in levels.items():
         lines += [f"V{name} l_{name} 0 {{{level}*vdd}}", f"R{name} l_{name} {name} 1k"]
     lines += ["Xdut vdd 0 ref_in band3 band2 band1 band0 s3 s2 s1 s0 en_bias en_ring en_gm en_pfd en_cp en_out preset",
-              "+ clk_ref clk_div up dn win_hi win_lo vctrl clk_out censa_analog",
+              "+ gm1 gm0 win1 win0 clk_ref clk_div up dn win_hi win_lo tune_hi tune_lo vctrl clk_out censa_analog",
               "Cload clk_out 0 30f"]
+    currents = "i(vdd)"
+    if setup.hold_vctrl:
+        lines.append(f"Vhold vctrl 0 {setup.vctrl}")
+        currents += " i(vhold)"
     ics = {"vctrl": setup.vctrl, "xdut.xfilt.nc1": setup.vctrl} | setup.ics
     if views.get("ring_vco") == "behavioural":
         ics["xdut.xring.phase"] = setup.ring_phase
@@ -96,9 +104,9 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
     lines += [".option method=trap reltol=1e-3 rshunt=1e10",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"save {vectors} i(vdd)",
+              f"save {vectors} {currents}",
               f"tran 1p {setup.tstop} {setup.record_from} {setup.tmax}" + " uic" * setup.uic,
-              f"wrdata {data} {vectors} i(vdd)",
+              f"wrdata {data} {vectors} {currents}",
               "rusage totiter traniter tranpoints trantime",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -137,10 +145,13 @@ def samples(data, vdd, kpd_mv_ps):
     instants = measure.crossings(time, column(data, "xdut.samp"), 0.5 * vdd, "fall")
     judged = measure.crossings(time, column(data, "xdut.cmp_clk"), 0.5 * vdd, "rise")
     rows = []
-    for instant in instants:
+    for period, instant in enumerate(instants):
         later = judged[judged > instant]
         if not len(later) or later[0] - instant > 2e-9:
-            continue
+            # The comparator clock's RC settles from zero, so only the first period may go unjudged
+            if period == 0:
+                continue
+            raise ValueError(f"reference period {period} (sampled at {instant * 1e9:.3f} ns) has no cmp_clk rise within 2 ns")
         held = (np.interp(later[0], time, vhold) - np.interp(later[0], time, vref)) * 1e3
         rows.append((instant, held, held / kpd_mv_ps, np.interp(instant, time, vctrl)))
     if not rows:

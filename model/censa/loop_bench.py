@@ -1,39 +1,41 @@
 # ============================================================================
-# loop_bench.py                     Closed-loop bench at one corner
+# loop_bench.py                     Model and closed-loop bench at one corner
 # ============================================================================
 
 import argparse
 import dataclasses
 import pathlib
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import loop, measure, ngspice
+from . import analysis, blocks, lock_figures, loop, measure, model, ngspice, setting
 
-F_REF = 250e6
-PERIOD = 1 / F_REF
+F_REF = model.F_REF
+PERIOD = model.T_REF
 SWALLOW = 8
 N = 24 + SWALLOW                     # ring periods a reference period
 TARGET = N * F_REF
 TAIL_PS = 0.3                        # settling tail below which spur and jitter are taken
-SETTLE_ERROR_PS = 10.0               # phase step of the settling run
-START_ERROR_PS = 1.0                 # phase error of the transistor run, started in lock
+STEP_PS = 10.0                       # phase step of the transistor run
+LOCKED_PERIODS = 16                  # periods in lock that spur and jitter need
+SPARE_PERIODS = 8                    # beyond the model's settling time
 TRIMS = 4                            # open-loop frequency trims
 LINEAR_MV = 40.0                     # held deviation within which the detector is taken as linear
-LAG_GUESS_PS = 9.0                   # crossing ahead of the sampling instant at lock, detector bench at typical
-BEHAVIOURAL_DIVIDER_DELAY = 25e-12   # bridges and flip-flops of the behavioural divider, without its own delay
-FIT_LENGTH = 9e-9                    # open-loop run for the fitted ring and divider
+LAG_GUESS_PS = 9.0                   # crossing ahead of the sampling instant at lock, first cut at typical
+FIT_LENGTH = 9e-9                    # open-loop run that settles the ring's frequency
 FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
+CPU_LIMIT_MIN = 30.0
+FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
+
+# The PFD is held in reset while the pump is isolated, so no pump edge
+# reaches the isolation switch.
 OPEN = {"en_bias": 1, "en_ring": 1, "en_gm": 0, "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
-CLOSED = {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 1, "en_cp": 0, "en_out": 1, "preset": 0}
-SUBSTITUTE = ("ring_vco", "prescaler23", "swallow_counter")
-FULL_RUN = 450e-9                    # the whole transistor run that the substitute stands in for
-FIRST_EDGE = 4e-9                    # the comparator clock's RC and the bias settle from zero before it
-RING_START = ("xdut.xring.ring0",)   # one ring node set high at t = 0, so the ring starts at once
-LADDER = {"xdut.vref": 0.330, "xdut.vhi": 0.463, "xdut.vlo": 0.197, "xdut.vpreset": 0.470}
+CLOSED = {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
 
 
 @dataclasses.dataclass
@@ -48,17 +50,21 @@ class Run:
 # ----------------------------------------------------------------------------
 
 def simulate(context, name, views, setup):
-    folder = context.folder / name
+    folder = pathlib.Path(context.folder) / name
     netlist = context.netlist if context.under_signoff else None
     log = ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
-    return Run(name, ngspice.read_wrdata(folder / "loop.data"), analysis_seconds(log))
+    return Run(name, ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop), analysis_seconds(log))
 
 
-def write_samples(name, table, folder):
+def write_samples(name, table, folder, edge_error=None):
     """The sampled error of each reference period, for plots."""
-    rows = np.column_stack([table.time * 1e9, table.error_ps, table.held_mv, table.vctrl])
-    np.savetxt(pathlib.Path(folder) / f"{name}_samples.csv", rows, delimiter=",", fmt="%.6f",
-               header="time_ns,error_ps,held_mv,vctrl_v", comments="")
+    columns = [table.time * 1e9, table.error_ps, table.held_mv, table.vctrl]
+    header = "time_ns,error_ps,held_mv,vctrl_v"
+    if edge_error is not None:
+        columns.append(edge_error[:len(table.time)] * 1e12)
+        header += ",edge_error_ps"
+    np.savetxt(pathlib.Path(folder) / f"{name}_samples.csv", np.column_stack(columns), delimiter=",", fmt="%.6f",
+               header=header, comments="")
 
 
 def analysis_seconds(log):
@@ -73,68 +79,32 @@ def ring_frequency(run, vdd, after=0.6e-9):
     return measure.frequency(edges[edges > after])
 
 
-def settled_tune(context, band, vctrl, fit):
-    """One longer open-loop run, read after the ring's start-up, moves vctrl onto 8 GHz.
-
-    The trims read the first 2 ns, while the bank's source ties are still
-    settling, which leaves the ring several hundred ppm off.
-    """
-    run = simulate(context, "fit", transistor_views(), open_setup(band, vctrl, FIT_LENGTH, context.corner.vdd))
-    measured = ring_frequency(run, context.corner.vdd, after=FIT_SETTLE)
-    fit = np.array(fit, dtype=float)
-    fit[-1] += measured - np.polyval(fit, 0.0)
-    moved = vctrl + (TARGET - measured) / np.polyval(np.polyder(fit), 0.0)
-    return moved, np.poly1d(fit)(np.poly1d([1.0, moved - vctrl])).coeffs, run, measured
-
-
-def operating_point(context, band=None):
-    """Band, vctrl at 8 GHz and the local tuning fit, with the loop open, and the fit run with its frequency."""
-    if band is None:
-        band = band_search(context)[0]
-    vctrl, fit, _ = trim(context, band, 0.325)
-    vctrl, fit, fitted, measured = settled_tune(context, band, vctrl, fit)
-    return band, vctrl, fit, fitted, measured
-
-
 def transistor_views():
     return {name: "transistor" for name in loop.BLOCKS}
 
 
-def start_ics(vdd, ring=True):
-    """Nodes set at t = 0: a ring node, and the bias ladder's taps, whose decoupling would take 20 ns from zero."""
-    kick = {node: vdd for node in RING_START} if ring else {}
-    return kick | {node: share * vdd for node, share in LADDER.items()}
+def start_ics(vdd, ring=True, win=setting.DEFAULT_WIN):
+    """Nodes set at t = 0: a ring node, and the bias ladder's taps."""
+    ics = blocks.ladder_ics(vdd, win)
+    if not ring:
+        ics.pop(blocks.RING_START)
+    return ics
 
 
-def open_setup(band, vctrl, tstop, vdd, ref_delay=None):
-    return loop.Setup(swallow=SWALLOW, band=band, vctrl=vctrl, ref_delay=ref_delay or FIRST_EDGE, tstop=tstop, uic=True,
-                      ics=start_ics(vdd), enables=dict(OPEN))
+def open_setup(band, vctrl, tstop, vdd, gm=3, win=setting.DEFAULT_WIN, ref_delay=None):
+    return loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, ref_delay=ref_delay or FIRST_EDGE,
+                      tstop=tstop, uic=True, ics=start_ics(vdd, win=win), enables=dict(OPEN))
 
 
 # ----------------------------------------------------------------------------
-# Operating point at 8 GHz
+# Operating point at 8 GHz on the whole deck
 # ----------------------------------------------------------------------------
 
-def band_search(context, vmid=0.325):
-    """Binary search of the band by frequency at mid-range vctrl, as the sequencer does."""
-    band, found = 0, {}
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        run = simulate(context, f"band{trial:02d}", transistor_views(), open_setup(trial, vmid, 2e-9, context.corner.vdd))
-        found[trial] = ring_frequency(run, context.corner.vdd)
-        if found[trial] <= TARGET:
-            band = trial
-    if band not in found:
-        run = simulate(context, f"band{band:02d}", transistor_views(), open_setup(band, vmid, 2e-9, context.corner.vdd))
-        found[band] = ring_frequency(run, context.corner.vdd)
-    return band, found
-
-
-def trim(context, band, vctrl, slope_step=0.02):
-    """vctrl for 8 GHz on the whole deck with the loop open, and the local tuning gain."""
+def trim(context, band, vctrl, gm, win, slope_step=0.02):
+    """vctrl for 8 GHz on the whole deck with the loop open, and the local tuning fit."""
     points = []
     for step in range(TRIMS):
-        run = simulate(context, f"trim{step}", transistor_views(), open_setup(band, vctrl, 2e-9, context.corner.vdd))
+        run = simulate(context, f"trim{step}", transistor_views(), open_setup(band, vctrl, 2e-9, context.corner.vdd, gm, win))
         points.append((vctrl, ring_frequency(run, context.corner.vdd)))
         if len(points) == 1:
             vctrl += slope_step
@@ -149,33 +119,42 @@ def trim(context, band, vctrl, slope_step=0.02):
     return vctrl, fit, points
 
 
-def ring_fit(context, band, vctrl, fit, run):
-    """Behavioural ring parameters fitted to the transistor ring at this corner."""
-    vdd = context.corner.vdd
-    time, ph0 = run.data["time"], loop.column(run.data, "xdut.ph0")
-    low = measure.crossings(time, ph0, 0.1 * vdd, "rise")
-    high = measure.crossings(time, ph0, 0.9 * vdd, "rise")
-    low = low[low > 0.8e-9]
-    rise = np.median([high[high > edge][0] - edge for edge in low[:-1]])
-    f8 = np.polyval(fit, 0.0)
-    k1 = np.polyval(np.polyder(fit), 0.0) / f8
-    k2 = (fit[0] / f8) if len(fit) == 3 else 0.0
-    sharp = 2.2 / (2 * np.pi * f8 * rise)
-    return {"fnom": TARGET, "fcentre": f8, "bandref": band, "vmid": vctrl, "k1": k1, "k2": k2, "sharp": sharp}, rise
+def settled_tune(context, band, vctrl, fit, gm, win):
+    """One longer open-loop run, read after the ring's start-up, moves vctrl onto 8 GHz.
+
+    The trims read the first 2 ns, while the bank's source ties are still
+    settling, which leaves the ring several hundred ppm off.
+    """
+    run = simulate(context, "fit", transistor_views(), open_setup(band, vctrl, FIT_LENGTH, context.corner.vdd, gm, win))
+    measured = ring_frequency(run, context.corner.vdd, after=FIT_SETTLE)
+    fit = np.array(fit, dtype=float)
+    fit[-1] += measured - np.polyval(fit, 0.0)
+    moved = vctrl + (TARGET - measured) / np.polyval(np.polyder(fit), 0.0)
+    return moved, measured
 
 
-def divider_delay(run, vdd):
-    """Delay from the ring's ph2 edge to the divider output edge, modulo one ring period, and that period."""
-    time = run.data["time"]
-    ring = measure.crossings(time, loop.column(run.data, "xdut.ph0"), 0.5 * vdd, "rise")
-    ph2 = measure.crossings(time, loop.column(run.data, "xdut.ph2"), 0.5 * vdd, "rise")
-    div = measure.crossings(time, loop.column(run.data, "clk_div"), 0.5 * vdd, "rise")
-    period = np.median(np.diff(ring))
-    delays = [(edge - ph2[ph2 < edge][-1]) % period for edge in div if np.any(ph2 < edge)]
-    if not delays:
-        raise ngspice.SimulationError(f"{run.name}: the divider gave no output edge")
-    return float(np.median(delays)), float(period)
+def operating_point(context, band=None, vctrl=0.325, gm=3, win=setting.DEFAULT_WIN):
+    """vctrl at 8 GHz on the whole deck in the given band (by default the binary search's), and the fit run's frequency."""
+    if band is None:
+        band = band_search(context, vctrl)
+    vctrl, fit, _ = trim(context, band, vctrl, gm, win)
+    return settled_tune(context, band, vctrl, fit, gm, win)
 
+
+def band_search(context, vmid=0.325):
+    """Binary search of the band by frequency at mid-range vctrl, as the sequencer does."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        run = simulate(context, f"band{trial:02d}", transistor_views(), open_setup(trial, vmid, 2e-9, context.corner.vdd))
+        if ring_frequency(run, context.corner.vdd) <= TARGET:
+            band = trial
+    return band
+
+
+# ----------------------------------------------------------------------------
+# Start near lock
+# ----------------------------------------------------------------------------
 
 def first_held(run, vdd):
     """(held mV, lead ps) of the first reference period: vhold - vref where the comparators judge it,
@@ -195,15 +174,17 @@ def first_held(run, vdd):
 def align(context, views, setup, error_ps, lag_guess_ps=None):
     """Reference delay that puts the first sample error_ps from lock, and the detector gain.
 
-    The loop is open, so the ring runs free and a later reference edge is a
-    later sampling instant on the same ring waveform. Two edges 2 ps apart in
-    the linear range give the gain, and the held value gives the lock point.
+    Each probe holds one reference edge with the transconductor running, so
+    the held value is read as in the loop, with the pair's own kickback. A
+    later reference edge is a later sampling instant on the same ring
+    waveform. Two edges 2 ps apart in the linear range give the gain, and the
+    held value gives the lock point.
     """
     vdd = context.corner.vdd
-    name = setup_name(views)
+    name = "settle" if views["ring_vco"] == "behavioural" else "transistor"
 
     def probe(delay, tag):
-        trial = dataclasses.replace(setup, ref_delay=delay, tstop=delay + 1.5e-9, enables=dict(OPEN))
+        trial = dataclasses.replace(setup, ref_delay=delay, tstop=delay + 1.5e-9, enables=dict(CLOSED))
         return first_held(simulate(context, f"{name}_align{tag}", views, trial), vdd)
 
     # secant search of the lock point, starting from the guessed lag
@@ -230,50 +211,44 @@ def align(context, views, setup, error_ps, lag_guess_ps=None):
     return dataclasses.replace(setup, ref_delay=lock + error_ps * 1e-12), kpd, lead + held / kpd
 
 
-def setup_name(views):
-    return "settle" if views["ring_vco"] == "behavioural" else "transistor"
-
-
 # ----------------------------------------------------------------------------
-# Figures
+# Figures of the transistor run
 # ----------------------------------------------------------------------------
 
-def settled_from(errors, tail=TAIL_PS):
-    """Index of the first sample after which the error stays within tail of its final value."""
-    final = np.mean(errors[-8:])
-    outside = np.nonzero(np.abs(errors - final) >= tail)[0]
-    return int(outside[-1] + 1) if len(outside) else 0
+def edge_errors(time, clk_ref, clk_out, vdd, settled_from):
+    """Phase error at each reference edge from clk_out's edges, relative to the settled phase, in s.
+
+    The delay from each rising edge of clk_ref to the next rising edge of
+    clk_out is taken modulo clk_out's period. A late sample means an early
+    ring, so the error is the settled delay less this one.
+    """
+    references = measure.crossings(time, clk_ref, 0.5 * vdd, "rise")
+    outputs = measure.crossings(time, clk_out, 0.5 * vdd, "rise")
+    if len(outputs) < 3:
+        raise ValueError(f"clk_out gave {len(outputs)} rising edges")
+    period = float(np.median(np.diff(outputs)))
+    if np.any(np.diff(outputs) > 1.5 * period) or outputs[-1] < time[-1] - 1.5 * period:
+        raise ValueError("clk_out misses edges or stops before the end of the run")
+    references = references[(references > outputs[0]) & (references < outputs[-1])]
+    if len(references) < settled_from + 2:
+        raise ValueError(f"{len(references)} reference edges with clk_out running, {settled_from + 2} needed")
+    following = outputs[np.searchsorted(outputs, references)]
+    delay = following - references
+    final = float(np.angle(np.mean(np.exp(2j * np.pi * delay[settled_from:] / period))) / (2 * np.pi) * period)
+    return references, -(((delay - final) / period + 0.5) % 1.0 - 0.5) * period
 
 
-def clock_figures(run, vdd, start):
-    """Spur, periodic jitter and frequency error of clk_out from start to the end of the run."""
-    time = run.data["time"]
-    edges = measure.crossings(time, loop.column(run.data, "clk_out"), 0.5 * vdd, "rise")
-    edges = edges[edges >= start]
-    periods = int((edges[-1] - edges[0]) / PERIOD)
-    edges = edges[edges <= edges[0] + periods * PERIOD]
-    offset = (measure.frequency(edges) / TARGET - 1) * 1e6
-    # The row bounds the size of the error; its sign is printed apart.
-    return {"spur_dbc": measure.spur_dbc(edges, F_REF), "pj_pp_ps": measure.periodic_jitter_pp(edges) * 1e12,
-            "freq_offset_ppm": offset, "freq_error_ppm": abs(offset), "clock_periods": periods}
-
-
-def power_mw(run, vdd, start):
-    time, current = run.data["time"], run.data["i(vdd)"]
-    window = time >= start
-    return -vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
-
-
-def counts(run, vdd):
-    """Ring periods in each reference period and in each divider period."""
+def counts(run, vdd, start):
+    """Ring periods in each reference period and in each divider period, from start."""
     time = run.data["time"]
     ring = measure.crossings(time, loop.column(run.data, "xdut.ph0"), 0.5 * vdd, "rise")
     ref = measure.crossings(time, loop.column(run.data, "clk_ref"), 0.5 * vdd, "rise")
-    ref = ref[ref > FIRST_EDGE / 2]
     div = measure.crossings(time, loop.column(run.data, "clk_div"), 0.5 * vdd, "rise")
+    ref, div = ref[ref >= start], div[div >= start]
     per_ref = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(ref[:-1], ref[1:])]
-    div = div[div > ref[0] + 2 * PERIOD]
     per_div = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(div[:-1], div[1:])]
+    if not per_ref or not per_div:
+        raise ngspice.SimulationError("no whole reference or divider period after the start")
     return per_ref, per_div
 
 
@@ -288,83 +263,158 @@ def excursions(run, vdd, start):
     return int(np.count_nonzero(high | low)), len(judged)
 
 
+def step_error_pct(measured, predicted):
+    """Largest difference of two step responses over the measured one's length, as a share of its first value."""
+    measured, predicted = np.asarray(measured, float), np.asarray(predicted, float)
+    if len(predicted) < len(measured):
+        raise ValueError(f"the model gave {len(predicted)} periods against {len(measured)} measured")
+    if measured[0] == 0:
+        raise ValueError("the measured step response starts at zero")
+    return float(np.max(np.abs(measured - predicted[:len(measured)])) / abs(measured[0]) * 100)
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
+def model_figures(fit, vdd):
+    """The model's rows at this corner, and the operating points behind them."""
+    points = analysis.points(fit, vdd)
+    responses = [point.response for point in points]
+    figures = {"bw_min_mhz": min(r.bandwidth for r in responses) / 1e6,
+               "bw_max_mhz": max(r.bandwidth for r in responses) / 1e6,
+               "pm_min_deg": min(r.margin for r in responses),
+               "crossover_min_mhz": min(r.crossover for r in responses) / 1e6,
+               "crossover_max_mhz": max(r.crossover for r in responses) / 1e6,
+               "peaking_max_db": max(r.peaking for r in responses),
+               "c2_c1_pct": fit.c2_c1_pct,
+               "ratio_error_ppm": max(abs(analysis.ratio_error_ppm(fit, point)) for point in points),
+               "window_min_ps": min(point.window_ps for point in points),
+               "window_max_ps": max(point.window_ps for point in points)}
+    for point in points:
+        figures |= {f"n{point.n}_band": point.band, f"n{point.n}_gm": point.gm, f"n{point.n}_win": point.win,
+                    f"n{point.n}_bw_mhz": point.response.bandwidth / 1e6, f"n{point.n}_pm_deg": point.response.margin}
+    p = fit.parameters
+    figures |= {"helper_leak_na": p.helper.leak * 1e9, "dead_zone_ps": min(p.helper.dead_zone_up, p.helper.dead_zone_dn) * 1e12,
+                "gm_ratio_code0": p.gm_ratio[0], "gm_ratio_code1": p.gm_ratio[1], "gm_ratio_code2": p.gm_ratio[2]}
+    return figures, points
+
+
+def model_cases(fit, points, folder):
+    """Step responses at N = 24 and 32, and the handover swept across the dead zone at N = 32, written for the datasheet."""
+    figures = {}
+    for point in (points[0], points[-1]):
+        trace = analysis.step(fit, point, periods=120)
+        settled = analysis.settled_index(trace.error)
+        figures |= {f"n{point.n}_settle_ns": settled * PERIOD * 1e9,
+                    f"n{point.n}_overshoot_pct": -trace.error.min() / trace.error[0] * 100}
+        np.savetxt(pathlib.Path(folder) / f"model_step_n{point.n}.csv",
+                   np.column_stack([trace.time * 1e9, trace.error * 1e12, trace.vctrl]), delimiter=",", fmt="%.6f",
+                   header="time_ns,error_ps,vctrl_v", comments="")
+    helper = fit.parameters.helper
+    reach = max(helper.dead_zone_up, helper.dead_zone_dn) + 150e-12
+    rows = analysis.handover(fit, points[-1], np.arange(-reach, reach + 1e-12, 50e-12))
+    np.savetxt(pathlib.Path(folder) / "model_handover.csv",
+               np.array([(lead * 1e12, error * 1e12, charge * 1e15, locked) for lead, error, charge, locked in rows]),
+               delimiter=",", fmt="%.4f", header="lead_ps,final_error_ps,helper_charge_last32_fc,locked", comments="")
+    figures |= {"handover_leads": len(rows), "handover_locked": sum(row[3] for row in rows),
+                "handover_balanced": sum(1 for row in rows if not row[3] and abs(row[2]) > 0)}
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m censa.loop_bench", description="Closed loop at N = 32 at one corner.")
+    parser = argparse.ArgumentParser(prog="python3 -m censa.loop_bench", description="Loop model and closed loop at one corner.")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--tstop", type=float, default=160e-9, help="length of the settling run after the first edge")
-    parser.add_argument("--full", action="store_true", help="run the settling on the whole transistor deck")
-    parser.add_argument("--band", type=int, help="skip the band search (by hand only)")
+    parser.add_argument("--model-only", action="store_true", help="the model bench: block runs and the model, no loop run")
     args = parser.parse_args(argv)
 
     context = ngspice.context(args.corner, args.dir, blocks=loop.BLOCKS)
     vdd = context.corner.vdd
-    figures = {}
-
-    # band and vctrl at 8 GHz, loop open
-    band, vctrl, fit, fitted, measured = operating_point(context, args.band)
-    figures |= {"band": band, "vctrl_lock_v": vctrl, "kvco_ghz_per_v": np.polyval(np.polyder(fit), 0.0) * 1e-9,
-                "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
-
-    # settling run
-    views = transistor_views()
-    params = {}
-    if not args.full:
-        views |= {name: "behavioural" for name in SUBSTITUTE}
-        ring, rise = ring_fit(context, band, vctrl, fit, fitted)
-        delay, period = divider_delay(fitted, vdd)
-        wait = (delay - BEHAVIOURAL_DIVIDER_DELAY) % period
-        params = {"ring_vco": ring, "swallow_counter": {"delay": f"{wait + period * (wait < 5e-12):.4g}"}}
-        figures |= {"ph0_rise_ps": rise * 1e12, "divider_delay_ps": delay * 1e12}
-    start = loop.Setup(swallow=SWALLOW, band=band, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE, params=params,
-                       ics=start_ics(vdd, views["ring_vco"] == "transistor"), enables=dict(CLOSED))
-    start, kpd, lag = align(context, views, start, SETTLE_ERROR_PS)
-    settle = simulate(context, "settle", views, dataclasses.replace(start, tstop=start.ref_delay + args.tstop))
-    table = loop.samples(settle.data, vdd, kpd)
-    write_samples("settle", table, context.folder)
-    settled = table.time[min(settled_from(table.error_ps), len(table.time) - 1)]
-    outside, judged = excursions(settle, vdd, settled)
-    figures |= {"kpd_mv_ps": kpd, "detector_lag_ps": lag, "lock_error_ps": np.max(np.abs(table.error_ps[-16:])),
-                "first_error_ps": table.error_ps[0], "settle_ns": (settled - table.time[0]) * 1e9,
-                "window_excursions": outside, "window_samples": judged, "settle_cpu_s": settle.cpu_s}
-    if args.full:
-        figures |= clock_figures(settle, vdd, max(settled, table.time[-1] - 3 * PERIOD))
-        figures["power_mw"] = power_mw(settle, vdd, table.time[-16])
+    code = lambda n, band: setting.loop_setting(n, band)[0]
+    if args.model_only:
+        fit = blocks.fit(context, sweep_code=code)
+        figures, points = model_figures(fit, vdd)
+        point = points[-1]
     else:
-        figures["settle_freq_offset_ppm"] = clock_figures(settle, vdd, table.time[-16])["freq_offset_ppm"]
+        # The loop run needs the model at N = 32 alone. Its detector sweep
+        # runs beside the open-loop trims of the whole deck.
+        ring_model = blocks.ring(context)
+        code_runs = blocks.codes(context, TARGET)
+        band, guess = setting.calibrated_band(ring_model, N, code_runs[3], vdd=vdd)
+        gm, win = setting.loop_setting(N, band)
+        with ThreadPoolExecutor(1) as pool:
+            job = pool.submit(blocks.fit, context, code, (N,), ring_model, code_runs)
+            vctrl, measured = operating_point(context, band, guess, gm, win)
+            fit = job.result()
+        figures, point = {}, analysis.operating_point(fit, N, vdd)
+        if (point.band, point.gm, point.win) != (band, gm, win):
+            raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
+    predicted = analysis.step(fit, point, periods=400)
+    settle_periods = analysis.settled_index(predicted.error)
+    figures |= {"model_settle_ns": settle_periods * PERIOD * 1e9,
+                "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
+    if args.model_only:
+        figures |= model_cases(fit, points, context.folder)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
-        # ten reference periods on transistors, started in lock
-        lock = loop.Setup(swallow=SWALLOW, band=band, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE, ics=start_ics(vdd),
-                          enables=dict(CLOSED))
-        lock, kpd_lock, _ = align(context, transistor_views(), lock, START_ERROR_PS, lag)
-        run = simulate(context, "transistor", transistor_views(), dataclasses.replace(lock, tstop=lock.ref_delay + 10 * PERIOD))
-        table = loop.samples(run.data, vdd, kpd_lock)
-        write_samples("transistor", table, context.folder)
-        per_ref, per_div = counts(run, vdd)
-        settled = table.time[min(settled_from(table.error_ps), len(table.time) - 1)]
-        figures |= {"transistor_kpd_mv_ps": kpd_lock, "ring_per_ref_min": min(per_ref), "ring_per_ref_max": max(per_ref),
-                    "ring_per_div_min": min(per_div) if per_div else 0, "ring_per_div_max": max(per_div) if per_div else 0,
-                    "start_error_ps": table.error_ps[0], "end_error_ps": table.error_ps[-1],
-                    "correction_sign": -np.sign(table.error_ps[0]) * np.sign(table.vctrl[1] - table.vctrl[0]),
-                    "transistor_cpu_s": run.cpu_s,
-                    "full_run_projected_min": run.cpu_s / (lock.ref_delay + 10 * PERIOD) * FULL_RUN / 60}
-        figures |= clock_figures(run, vdd, min(settled, table.time[-1] - 3 * PERIOD))
-        figures["power_mw"] = power_mw(run, vdd, table.time[-5])
+    figures |= {"band": band, "gm": gm, "win": win, "vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
 
+    # the whole transistor deck from a phase step
+    views = transistor_views()
+    start = loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE,
+                       ics=start_ics(vdd, win=win), enables=dict(CLOSED))
+    start, kpd, lag = align(context, views, start, STEP_PS)
+    periods = settle_periods + LOCKED_PERIODS + SPARE_PERIODS
+    run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + periods * PERIOD))
+    time = run.data["time"]
+    table = loop.samples(run.data, vdd, kpd)
+    held_settled = lock_figures.settled_from(table.error_ps, TAIL_PS)
+    references, edge = edge_errors(time, loop.column(run.data, "clk_ref"), loop.column(run.data, "clk_out"), vdd,
+                                   min(held_settled, len(table.time) - LOCKED_PERIODS))
+    write_samples("transistor", table, context.folder, edge)
+    settled = analysis.settled_index(edge, TAIL_PS * 1e-12)
+    lock_figures.require_window(len(edge) - settled, LOCKED_PERIODS, "periods in lock after the tail is below 0.3 ps")
+    locked_from = references[settled]
+
+    clock = lock_figures.clock_figures(time, loop.column(run.data, "clk_out"), vdd, locked_from, LOCKED_PERIODS, F_REF, TARGET)
+    per_ref, per_div = counts(run, vdd, locked_from)
+    outside, judged = excursions(run, vdd, locked_from)
+    cpu_min = run.cpu_s / 60
+    figures |= {"kpd_mv_ps": kpd, "detector_lag_ps": lag, "first_error_ps": table.error_ps[0],
+                "first_edge_error_ps": edge[0] * 1e12,
+                "lock_error_ps": max(np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
+                                     np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12),
+                "held_error_ps": np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
+                "edge_error_ps": np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12,
+                "settle_ns": (locked_from - references[0]) * 1e9, "locked_periods": len(edge) - settled,
+                "ring_per_ref_min": min(per_ref), "ring_per_ref_max": max(per_ref),
+                "ring_per_div_min": min(per_div), "ring_per_div_max": max(per_div),
+                "correction_sign": lock_figures.correction_sign(table.error_ps, table.vctrl),
+                "window_excursions": outside, "window_samples": judged,
+                "transistor_cpu_min": cpu_min, "transistor_periods": periods}
+    figures |= {key: value for key, value in clock.items()}
+    figures["power_mw"] = lock_figures.power_mw(time, run.data["i(vdd)"], vdd, locked_from)
+
+    # the model from the same start, against the edge-timed response
+    compare = model.Loop(fit.parameters, N, band, gm).start(point.vctrl, edge[0]).run(len(edge) + 1)
+    figures["step_error_pct"] = step_error_pct(edge[:settled + LOCKED_PERIODS], compare.error)
+    np.savetxt(pathlib.Path(context.folder) / "step_compare.csv",
+               np.column_stack([np.arange(len(edge)), edge * 1e12, compare.error[:len(edge)] * 1e12]),
+               delimiter=",", fmt="%.6f", header="period,transistor_ps,model_ps", comments="")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not args.full:
-        # The settling run stands for the whole deck only if the transistor
-        # run counts N ring periods in every reference and divider period and
-        # corrects its start error in the right direction.
-        wrong = [name for name in ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
-                 if figures[name] != N]
-        if wrong or figures["correction_sign"] != 1:
-            sys.exit(f"loop_bench: the transistor run does not confirm the settling run ({', '.join(wrong) or 'correction_sign'})")
+    wrong = [name for name in ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
+             if figures[name] != N]
+    if wrong or figures["correction_sign"] != 1:
+        sys.exit(f"loop_bench: the locked run does not hold N = {N} or corrects the wrong way ({', '.join(wrong) or 'correction_sign'})")
+    if cpu_min > CPU_LIMIT_MIN:
+        print(f"note: the whole transistor run took {cpu_min:.1f} min of CPU, over {CPU_LIMIT_MIN:.0f}")
 
 
 if __name__ == "__main__":

@@ -50,10 +50,26 @@ def lock(samples_csv, path, corner, run):
     save(figure, path)
 
 
+def step(compare_csv, path, corner):
+    table = np.genfromtxt(compare_csv, delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    time = table["period"] * 4.0
+    axes.plot(time, table["transistor_ps"], marker=".", linewidth=1, label="transistors, edge-timed")
+    axes.plot(time, table["model_ps"], linewidth=1, label="edge-by-edge model")
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(f"Phase step at 8 GHz, {corner} corner", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.plots")
     parser.add_argument("--tuning", help="curves CSV of the ring bench")
     parser.add_argument("--lock", help="samples CSV of a loop run")
+    parser.add_argument("--step", help="step_compare.csv of the loop bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--run", default="settling run")
     parser.add_argument("--out", required=True)
@@ -62,6 +78,8 @@ def main(argv=None):
         tuning(args.tuning, args.out, args.corner)
     if args.lock:
         lock(args.lock, args.out, args.corner, args.run)
+    if args.step:
+        step(args.step, args.out, args.corner)
 
 
 if __name__ == "__main__":

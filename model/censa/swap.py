@@ -25,7 +25,8 @@ def run_step(context, step):
     band, vctrl = 9, BEHAVIOURAL_VCTRL
     ics = loop_bench.start_ics(vdd, views["ring_vco"] == "transistor")
     if views["ring_vco"] == "transistor":
-        band, vctrl = loop_bench.operating_point(context)[:2]
+        band = loop_bench.band_search(context)
+        vctrl, _ = loop_bench.operating_point(context, band)
     setup = loop.Setup(swallow=loop_bench.SWALLOW, band=band, vctrl=vctrl, ref_delay=loop_bench.FIRST_EDGE, ics=ics,
                        enables=dict(loop_bench.CLOSED))
     setup, kpd, lag = loop_bench.align(context, views, setup, START_ERROR_PS)

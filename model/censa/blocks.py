@@ -1,0 +1,297 @@
+# ============================================================================
+# blocks.py                         Block runs that set the model's parameters
+# ============================================================================
+
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+
+from . import helper_fit, loop, measure, model, ngspice, ring_bench
+
+FIRST_EDGE = 4e-9
+SWEEP_PERIODS = 26                   # reference periods of a detector sweep
+SWEEP_SKIP = 2                       # first samples, while the bias and ladder settle
+SWEEP_STEP = 1 / 24                  # ring cycles that the sampling phase moves each period
+TRIM_LENGTH = 12e-9                  # open-loop run that sets the sweep's ring frequency
+TRIM_SETTLE = 4e-9                   # ring start-up left out of that frequency
+HALF_WINDOW = (0.076, 0.109, 0.156, 0.223)   # vhi - vref by win code, share of vdd, as designed
+LADDER = {"vref": 0.330, "vpreset": 0.470, "vtune_hi": 0.64, "vtune_lo": 0.32}
+RING_START = "xdut.xring.ring0"
+
+
+def ladder_ics(vdd, win):
+    """The ladder's taps at t = 0, since its decoupling would take 20 ns from zero."""
+    taps = {f"xdut.{name}": share * vdd for name, share in LADDER.items()}
+    taps |= {"xdut.vhi": (LADDER["vref"] + HALF_WINDOW[win]) * vdd, "xdut.vlo": (LADDER["vref"] - HALF_WINDOW[win]) * vdd}
+    return taps | {RING_START: vdd}
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+
+def ring(context):
+    """f(vctrl) of every band, from the ring bench's tuning curves on the netlist under test."""
+    return model.Ring(ring_bench.curves(context, ring_bench.probe(context)))
+
+
+# ----------------------------------------------------------------------------
+# Detector sweep
+# ----------------------------------------------------------------------------
+# The whole analog top runs with vctrl held by a source, so the ring keeps
+# one frequency, a little off N times the reference, and the sampling phase
+# walks through the ring period. The source's current is the transconductor's
+# charge, and the ring's own edges show the kick.
+
+def sweep_setup(band, n, vctrl, gm, win, vdd, tstop, transconductor=True):
+    enables = {"en_bias": 1, "en_ring": 1, "en_gm": int(transconductor), "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
+    return loop.Setup(swallow=n - 24, band=band, gm=gm, win=win, vctrl=vctrl, ref_delay=FIRST_EDGE, tstop=tstop,
+                      hold_vctrl=True, ics=ladder_ics(vdd, win), enables=enables)
+
+
+def ring_phase(edges, times):
+    """Ring cycles at each time, counted from the first rising edge of ph0."""
+    index = np.searchsorted(edges, times, side="right") - 1
+    if np.any(index < 0) or np.any(index >= len(edges) - 1):
+        raise ngspice.SimulationError("a time lies outside the ring's edges")
+    return index + (times - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def detector(context, name, band, n, gm, win, ring_model):
+    """Transfer of the detector at one band, from one sweep of the sampling phase."""
+    vdd = context.corner.vdd
+    target = n * model.F_REF * (1 + SWEEP_STEP / n)
+    vctrl = ring_model.tune(band, target)
+    if vctrl is None:
+        raise ngspice.SimulationError(f"{name}: band {band} cannot reach {target / 1e9:.4f} GHz")
+    views = {block: "transistor" for block in loop.BLOCKS}
+    netlist = context.netlist if context.under_signoff else None
+    folder = pathlib.Path(context.folder) / name
+
+    # The ring on the whole deck runs a little off the ring bench, so one
+    # open-loop run sets its frequency before the sweep.
+    setup = sweep_setup(band, n, vctrl, gm, win, vdd, TRIM_LENGTH, transconductor=False)
+    ngspice.run(loop.deck(views, setup, context.header, netlist), folder / "trim", f"{name}_trim")
+    data = ngspice.read_wrdata(folder / "trim" / "loop.data", tstop=setup.tstop)
+    edges = measure.crossings(data["time"], loop.column(data, "xdut.ph0"), vdd / 2, "rise")
+    vctrl += (target - measure.frequency(edges[edges > TRIM_SETTLE])) / ring_model.gain(band, vctrl)
+
+    setup = sweep_setup(band, n, vctrl, gm, win, vdd, FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF)
+    ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
+    data = ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop)
+    result, divider_phase, lag = transfer(data, vdd, gm, name)
+    return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
+
+
+def transfer(data, vdd, gm, name="sweep"):
+    """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms."""
+    time = data["time"]
+    column = lambda node: loop.column(data, node)
+
+    ring_edges = measure.crossings(time, column("xdut.ph0"), vdd / 2, "rise")
+    instants = measure.crossings(time, column("xdut.samp"), vdd / 2, "fall")
+    clock = measure.crossings(time, column("clk_ref"), vdd / 2, "rise")
+    judged = measure.crossings(time, column("xdut.cmp_clk"), vdd / 2, "rise")
+    divider = measure.crossings(time, column("clk_div"), vdd / 2, "rise")
+    if len(instants) < SWEEP_PERIODS:
+        raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS}")
+    instants = instants[SWEEP_SKIP:SWEEP_PERIODS]
+    period = float(np.median(np.diff(ring_edges)[len(ring_edges) // 4:]))
+
+    # held voltage, charge and kick of each sample
+    current = data["i(vhold)"]
+    rows = []
+    for instant in instants:
+        later = judged[judged > instant]
+        if not len(later) or later[0] - instant > 2e-9:
+            raise ngspice.SimulationError(f"{name}: no comparator clock after the sample at {instant:.4e} s")
+        held = np.interp(later[0], time, column("xdut.vhold")) - np.interp(later[0], time, column("xdut.vref"))
+        window = (time >= instant - 0.2e-9) & (time <= instant + 3.6e-9)
+        quiet = (time >= instant + 2.6e-9) & (time <= instant + 3.6e-9)
+        baseline = np.trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
+        flow = current[window] - baseline
+        charge = np.trapezoid(flow, time[window])
+        centroid = np.trapezoid(flow * time[window], time[window]) / charge if charge else np.nan
+        phase = ring_phase(ring_edges, np.array([instant]))[0] % 1.0
+
+        # kick: the ring's later edges against a line through its earlier ones
+        before = ring_edges[(ring_edges > instant - 1.5e-9) & (ring_edges < instant - 0.1e-9)]
+        after = ring_edges[(ring_edges > instant + 1.0e-9) & (ring_edges < instant + 2.5e-9)]
+        if len(before) < 4 or len(after) < 4:
+            raise ngspice.SimulationError(f"{name}: too few ring edges around the sample at {instant:.4e} s")
+        count = np.arange(len(before))
+        slope, origin = np.polyfit(count, before, 1)
+        later = np.searchsorted(ring_edges, after) - np.searchsorted(ring_edges, before[0])
+        kick = float(np.mean(after - (origin + slope * later)))
+        rows.append((phase, charge, held, kick, centroid - instant))
+    phase, charge, held, kick, centroid = np.array(rows).T
+
+    # divider edge as the PFD sees it, in ring cycles past a sample
+    lag = float(np.median([instant - clock[np.argmin(np.abs(clock - instant))] for instant in instants]))
+    divider = divider[(divider > instants[0]) & (divider + lag < ring_edges[-2])]
+    if not len(divider):
+        raise ngspice.SimulationError(f"{name}: the divider gave no edge")
+    turns = ring_phase(ring_edges, divider + lag) % 1.0
+    divider_phase = float(np.angle(np.mean(np.exp(2j * np.pi * turns))) / (2 * np.pi) % 1.0)
+
+    width = 3 * period
+    big = np.abs(charge) > 0.3 * np.abs(charge).max()
+    result = model.Detector(f_ring=1 / period, code=gm, phase=phase, charge=charge, held=held, kick=kick,
+                            pulse_delay=float(np.median(centroid[big])) - width / 2, pulse_width=width)
+    return result, divider_phase, lag
+
+
+# ----------------------------------------------------------------------------
+# Transconductor codes and window taps
+# ----------------------------------------------------------------------------
+# ss_gm and bias_cgm alone. vhold steps around vref; tap is a buffered
+# clock at the ring's frequency and samp a buffered reference. Each code is
+# one run, and the charge is read from the source that holds iout.
+
+CODES_DECK = """\
+.subckt stand_in a y vdd vss n=3
+Np y a vdd vdd pmos_rvt l=20n nfin={n}
+Nn y a vss vss nmos_rvt l=20n nfin={n}
+.ends stand_in
+Vdd    vdd 0 {vdd}
+Vring  ring_in 0 PULSE(0 {vdd} 0.1n 15p 15p %(half).4e %(period).4e)
+Xring  ring_in tap vdd 0 stand_in n=3
+Vclk   clk_in 0 PULSE({vdd} 0 1n 20p 20p 2n 4n)
+Xclk   clk_in samp vdd 0 stand_in n=4
+Ven    en 0 {vdd}
+Vgm1   gm1 0 %(gm1)s
+Vgm0   gm0 0 %(gm0)s
+Vwin1  win1 0 %(win1)s
+Vwin0  win0 0 %(win0)s
+Vhold  vhold 0 PWL(0 %(low).5f 4.5n %(low).5f 4.6n %(high).5f)
+Vout   iout 0 {0.33*vdd}
+Xbias  vdd 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo bias_cgm
+Rcp    ibias_cp 0 10k
+Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout ss_gm
+.ic v(vref)={0.33*vdd}
+.options method=trap
+.control
+tran 1p 9n 0 2p uic
+meas tran q_low integ i(vout) from=2.5n to=4.5n
+meas tran q_high integ i(vout) from=6.5n to=8.5n
+meas tran vref_v find v(vref) at=8.9n
+meas tran vhi_v find v(vhi) at=8.9n
+meas tran vlo_v find v(vlo) at=8.9n
+meas tran tune_hi_v find v(vtune_hi) at=8.9n
+meas tran tune_lo_v find v(vtune_lo) at=8.9n
+.endc
+.end
+"""
+
+
+def codes(context, f_ring, offset=0.012):
+    """Charge per volt of every gm code and the window taps of every win code."""
+    vdd = context.corner.vdd
+    period = 1 / f_ring
+    charge_per_volt, windows, tune = {}, {}, None
+    for code in range(4):
+        bits = {"gm1": (code >> 1) & 1, "gm0": code & 1, "win1": (code >> 1) & 1, "win0": code & 1}
+        vref = 0.33 * vdd
+        text = CODES_DECK % ({"half": period / 2 - 15e-12, "period": period, "low": vref - offset, "high": vref + offset}
+                             | {key: f"{{{value}*vdd}}" for key, value in bits.items()})
+        log = ngspice.run(f"* transconductor codes\n{context.includes()}{text}", pathlib.Path(context.folder) / "codes",
+                          f"code{code}")
+        found = ngspice.measures(log, ("q_low", "q_high", "vref_v", "vhi_v", "vlo_v", "tune_hi_v", "tune_lo_v"))
+        charge_per_volt[code] = (found["q_high"] - found["q_low"]) / (2 * offset)
+        windows[code] = ((found["vhi_v"] - found["vref_v"]) + (found["vref_v"] - found["vlo_v"])) / 2
+        tune = (found["tune_lo_v"], found["tune_hi_v"])
+    if any(value <= 0 for value in windows.values()) or any(value == 0 for value in charge_per_volt.values()):
+        raise ngspice.SimulationError(f"codes: a window or a charge came out empty ({windows}, {charge_per_volt})")
+    ratio = {code: charge_per_volt[code] / charge_per_volt[3] for code in range(4)}
+    return ratio, charge_per_volt, windows, tune
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+
+def filter_values(netlist_text, corner):
+    """R1, C1 and C2 of loop_filter as the netlist under test gives them, at the corner's spread."""
+    match = re.search(r"(?ims)^\.subckt\s+loop_filter\b(.*?)^\.ends", netlist_text)
+    if not match:
+        raise ngspice.SimulationError("the netlist holds no loop_filter")
+    scope = {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale}
+    values = {}
+    for name in ("R1", "C1", "C2"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", match.group(1))
+        if not line:
+            raise ngspice.SimulationError(f"loop_filter has no {name}")
+        values[name] = spice_value(line.group(1), scope)
+    return model.Filter(r=values["R1"], c1=values["C1"], c2=values["C2"])
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_value(text, scope):
+    """A number, a number with a SPICE suffix, or {expression} of numbers, * and / and the scope's names."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        words = re.findall(r"[A-Za-z_]\w*", text)
+        if any(word not in scope and not re.fullmatch(r"e\d*", word) for word in words):
+            raise ngspice.SimulationError(f"cannot read the value {text}")
+        if not re.fullmatch(r"[\w.+\-*/() ]+", text[1:-1]):
+            raise ngspice.SimulationError(f"cannot read the value {text}")
+        return float(eval(text[1:-1], {"__builtins__": {}}, dict(scope)))
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text, re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"cannot read the value {text}")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Whole fit
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Fit:
+    parameters: model.Parameters
+    charge_per_volt: dict            # gm code: C/V at the ring's frequency for N = 32
+    windows: dict                    # win code: half-window in V
+    tune_taps: tuple                 # vtune_lo, vtune_hi in V
+    sweeps: dict                     # n: (band, vctrl, lag)
+    c2_c1_pct: float
+
+
+def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=None):
+    """Every parameter of the model at the context's corner, from runs made now.
+
+    sweep_code(n, band) gives the gm code of each detector sweep; code 3
+    where it is not given. The detector sweeps run side by side, and the
+    model interpolates between them in ring frequency.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import setting
+
+    vdd = context.corner.vdd
+    netlist_text = pathlib.Path(context.netlist).read_text()
+    ring_model = ring_model or ring(context)
+    ratio, charge_per_volt, windows, tune = code_runs or codes(context, 32 * model.F_REF)
+    bands, jobs = {}, {}
+    with ThreadPoolExecutor(len(sweeps)) as pool:
+        for n in sweeps:
+            band, _ = setting.calibrated_band(ring_model, n, tune, vdd=vdd)
+            code = sweep_code(n, band) if sweep_code else 3
+            bands[n] = band
+            jobs[n] = pool.submit(detector, context, f"sweep{n}", band, n, code, setting.DEFAULT_WIN, ring_model)
+        helper = helper_fit.measure(context, pathlib.Path(context.folder) / "helper")
+        found = {n: job.result() for n, job in jobs.items()}
+    detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
+    last = max(sweeps)
+    parameters = model.Parameters(
+        ring=ring_model, detectors=detectors, gm_ratio=ratio, filter=filter_values(netlist_text, context.corner),
+        helper=model.Helper(dead_zone_up=helper["dead_zone_up_s"], dead_zone_dn=helper["dead_zone_dn_s"],
+                            i_up=helper["i_up_a"], i_dn=helper["i_dn_a"], leak=helper["leak_a"]),
+        divider_phase=found[last][1], sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
+    filter_ = parameters.filter
+    return Fit(parameters=parameters, charge_per_volt=charge_per_volt, windows=windows, tune_taps=tune,
+               sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"]) for n in found},
+               c2_c1_pct=filter_.c2 / filter_.c1 * 100)

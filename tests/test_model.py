@@ -1,0 +1,215 @@
+# ============================================================================
+# test_model.py                     Edge-by-edge model and its figures
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from censa import blocks, loop_bench, model
+
+F0 = 8e9
+KVCO = 3.3e9
+VCTRL = np.array([0.15, 0.2375, 0.325, 0.4125, 0.5])
+
+
+def ring():
+    return model.Ring({band: (VCTRL, F0 * (1 + 0.065 * (band - 9)) + KVCO * (VCTRL - 0.325)) for band in range(16)})
+
+
+def detector(gain=3e-14, lock=0.3, kick=0.0):
+    phase = np.linspace(0, 1, 64, endpoint=False)
+    shape = np.sin(2 * np.pi * (phase - lock))
+    return model.Detector(f_ring=F0, code=3, phase=phase, charge=-gain / (2 * np.pi) * shape, held=0.1 * shape,
+                          kick=np.full(64, kick), pulse_delay=50e-12, pulse_width=375e-12)
+
+
+def parameters(gain=3e-14, leak=0.0, kick=0.0):
+    return model.Parameters(ring=ring(), detectors=(detector(gain, kick=kick),), gm_ratio={0: 0.35, 1: 0.5, 2: 0.7, 3: 1.0},
+                            filter=model.Filter(2e3, 32e-12, 1.5e-12), helper=model.Helper(300e-12, 300e-12, 2e-4, 2e-4, leak),
+                            divider_phase=0.1, sign=-1)
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def test_filter_matches_fine_integration():
+    filter_ = model.Filter(2e3, 32e-12, 1.5e-12)
+    v2, v1 = filter_.advance(0.3, 0.32, 20e-6, 1e-9)
+    a2, a1, h = 0.3, 0.32, 1e-14
+    for _ in range(100000):
+        flow = (a2 - a1) / filter_.r
+        a2, a1 = a2 + h * (20e-6 - flow) / filter_.c2, a1 + h * flow / filter_.c1
+    assert v2 == pytest.approx(a2, abs=2e-6)
+    assert v1 == pytest.approx(a1, abs=2e-6)
+
+
+def test_filter_conserves_charge():
+    filter_ = model.Filter(2e3, 32e-12, 1.5e-12)
+    v2, v1 = filter_.advance(0.3, 0.3, 1e-3, 100e-12)
+    assert filter_.c1 * v1 + filter_.c2 * v2 == pytest.approx(33.5e-12 * 0.3 + 1e-13, rel=1e-12)
+    v2, v1 = filter_.advance(v2, v1, 0.0, 1e-6)
+    assert v2 == pytest.approx(v1, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Ring and detector
+# ----------------------------------------------------------------------------
+
+def test_ring_tune_and_gain():
+    curves = ring()
+    assert curves.tune(9, F0) == pytest.approx(0.325, abs=1e-6)
+    assert curves.gain(9, 0.3) == pytest.approx(KVCO, rel=1e-6)
+    assert curves.tune(9, 20e9) is None
+    # beyond the measured range the curve goes on along its tangent
+    assert curves.frequency(9, 0.6) == pytest.approx(F0 + KVCO * 0.275, rel=1e-9)
+
+
+def test_lock_phase_is_the_stable_crossing():
+    found = detector(lock=0.3)
+    assert found.lock_phase(-1) == pytest.approx(0.3, abs=1e-3)
+    assert found.lock_phase(+1) == pytest.approx(0.8, abs=1e-3)
+    assert found.slope(0.3) == pytest.approx(-3e-14, rel=0.01)
+
+
+def test_detector_without_stable_crossing_is_refused():
+    flat = detector()
+    flat = model.Detector(**{**flat.__dict__, "charge": np.full(64, 1e-15)})
+    with pytest.raises(ValueError):
+        flat.lock_phase(-1)
+
+
+# ----------------------------------------------------------------------------
+# Linearised loop
+# ----------------------------------------------------------------------------
+
+def test_crossover_follows_the_loop_gain():
+    """Between the zero and the pole, |L| = |G| K R / (T w), so the crossover is |G| K R / (2 pi T)."""
+    filter_ = model.Filter(2e3, 32e-12, 1.5e-12)
+    matrices = model.period_matrices(filter_, 50e-12, 375e-12)
+    for gain in (1.5e-14, 3e-14):
+        response = model.response(-gain, KVCO, matrices)
+        expected = gain * KVCO * filter_.r / (2 * math.pi * model.T_REF)
+        assert response.crossover == pytest.approx(expected, rel=0.12)
+        assert 1.3 < response.bandwidth / response.crossover < 1.9
+    assert model.response(-3e-14, KVCO, matrices).margin > model.response(-1.5e-14, KVCO, matrices).margin
+
+
+def test_wrong_feedback_sign_is_refused():
+    matrices = model.period_matrices(model.Filter(2e3, 32e-12, 1.5e-12), 50e-12, 375e-12)
+    with pytest.raises(ValueError):
+        model.response(3e-14, KVCO, matrices)
+
+
+# ----------------------------------------------------------------------------
+# Edge-by-edge loop
+# ----------------------------------------------------------------------------
+
+def test_step_settles_and_counts_n():
+    trace = model.Loop(parameters(), 32, 9, 3).start(0.325, 10e-12).run(300)
+    assert trace.error[0] == pytest.approx(10e-12, rel=1e-6)
+    assert np.all(np.abs(trace.error[-20:]) < 0.05e-12)
+    assert np.diff(trace.cycles)[-50:] == pytest.approx(32, abs=1e-6)
+
+
+def test_step_of_either_sign_is_corrected():
+    for error in (8e-12, -8e-12):
+        trace = model.Loop(parameters(), 32, 9, 3).start(0.325, error).run(30)
+        assert abs(trace.error[10]) < abs(error) / 2
+
+
+def test_edge_model_matches_the_linear_loop():
+    """A small step: the edge-by-edge error and the linearised loop's agree."""
+    p = parameters()
+    trace = model.Loop(p, 32, 9, 3).start(0.325, 1e-12).run(60)
+    a, b, c, d = model.period_matrices(p.filter, 50e-12, 375e-12)
+    state, phase, linear = np.zeros(2), 1e-12 * F0, []
+    for _ in range(60):
+        linear.append(phase / F0)
+        charge = -3e-14 * phase
+        phase += KVCO * (c @ state + d * charge)
+        state = a @ state + b * charge
+    assert np.max(np.abs(trace.error - np.array(linear))) < 0.03e-12
+
+
+def test_lower_gm_code_slows_the_step():
+    fast = model.Loop(parameters(), 32, 9, 3).start(0.325, 10e-12).run(12)
+    slow = model.Loop(parameters(), 32, 9, 0).start(0.325, 10e-12).run(12)
+    assert slow.error[5] > fast.error[5]
+
+
+def test_leakage_moves_the_lock_point():
+    trace = model.Loop(parameters(leak=20e-9), 32, 9, 3).start(0.325, 0.0).run(400)
+    # the sampler must return the leaked charge every period: Q = I T
+    offset = 20e-9 * model.T_REF / 3e-14 / F0
+    assert trace.error[-1] == pytest.approx(offset, rel=0.05)
+
+
+def test_helper_pulls_a_far_lead():
+    loop = model.Loop(parameters(), 32, 9, 3)
+    loop.pfd_on = loop.pump_on = True
+    loop.gm_on = False
+    trace = loop.start(0.325, lead=600e-12).run(3)
+    assert trace.up[0] > 0 and trace.dn[0] == 0
+    assert trace.up[0] == pytest.approx(2e-4 * 300e-12, rel=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the transistor run
+# ----------------------------------------------------------------------------
+
+def clocks(step_ps=0.0, settle=10):
+    time = np.linspace(0, 30 * model.T_REF, 400001)
+    clk_ref = 0.35 + 0.35 * np.sin(2 * np.pi * model.F_REF * (time - 1e-9))
+    shift = np.where(time < settle * model.T_REF + 1e-9, step_ps * 1e-12, 0.0)
+    clk_out = 0.35 + 0.35 * np.sin(2 * np.pi * F0 * (time + shift))
+    return time, clk_ref, clk_out
+
+
+def test_edge_errors_see_a_phase_step():
+    time, clk_ref, clk_out = clocks(step_ps=5.0)
+    references, errors = loop_bench.edge_errors(time, clk_ref, clk_out, 0.7, 12)
+    assert np.abs(errors[-5:]).max() < 0.05e-12
+    # the output ran 5 ps early, which a late sample means
+    assert errors[3] == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_edge_errors_refuse_a_dead_output():
+    time, clk_ref, clk_out = clocks()
+    clk_out[len(time) // 2:] = 0.0
+    with pytest.raises(ValueError):
+        loop_bench.edge_errors(time, clk_ref, clk_out, 0.7, 12)
+
+
+def test_step_error():
+    assert loop_bench.step_error_pct([10, 5, 1], [10, 4, 1, 0]) == pytest.approx(10)
+    assert loop_bench.step_error_pct([-10, -5, -1], [-10, -5, -3]) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        loop_bench.step_error_pct([10, 5, 1], [10, 5])
+    with pytest.raises(ValueError):
+        loop_bench.step_error_pct([0, 5, 1], [0, 5, 1])
+
+
+# ----------------------------------------------------------------------------
+# Netlist values
+# ----------------------------------------------------------------------------
+
+def test_filter_values_follow_the_corner():
+    class Corner:
+        res_scale, cap_scale = 1.2, 0.8
+
+    text = (".subckt loop_filter vdd vss vctrl vpreset preset mc=0\nR1 vctrl nc1 {2e3*res_scale}\n"
+            "C1 nc1 vss {32e-12*cap_scale}\nC2 vctrl vss 1.5p\n.ends loop_filter\n")
+    found = blocks.filter_values(text, Corner)
+    assert (found.r, found.c1, found.c2) == pytest.approx((2.4e3, 25.6e-12, 1.5e-12))
+
+
+def test_unreadable_value_is_refused():
+    with pytest.raises(Exception):
+        blocks.spice_value("{__import__('os')}", {})
+    with pytest.raises(Exception):
+        blocks.spice_value("two", {})
+    with pytest.raises(Exception):
+        blocks.filter_values(".subckt other a b\n.ends\n", None)
