@@ -39,7 +39,8 @@ Cw_qb qb vss {wire_cap}
 * so that the steps the pair couples into vhold during a pulse are undone
 * before the comparator reads it. The outputs drive iout directly. An output
 * node isolated by a switch drifted toward a rail between pulses and dumped
-* up to 0.2 fC into the filter at the next one.
+* up to 0.2 fC into the filter at the next one. The mirrors' off current,
+* 1.6 nA at typical and 10 nA at 110 C, now reaches the filter instead.
 
 .subckt ss_gm vdd vss vhold vref samp tap en gm1 gm0 ibias iout mc=0
 .param aj=1.2e-15 pj=88n sv=0.0212

@@ -28,7 +28,7 @@ def detector(gain=3e-14, lock=0.3, kick=0.0):
 def parameters(gain=3e-14, leak=0.0, kick=0.0):
     return model.Parameters(ring=ring(), detectors=(detector(gain, kick=kick),), gm_ratio={0: 0.35, 1: 0.5, 2: 0.7, 3: 1.0},
                             filter=model.Filter(2e3, 32e-12, 1.5e-12), helper=model.Helper(300e-12, 300e-12, 2e-4, 2e-4, leak),
-                            divider_phase=0.1, sign=-1)
+                            divider_phase=0.1, leak=leak, sign=-1)
 
 
 # ----------------------------------------------------------------------------

@@ -81,12 +81,12 @@ def detector(context, name, band, n, gm, win, ring_model):
     setup = sweep_setup(band, n, vctrl, gm, win, vdd, FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF)
     ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
     data = ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop)
-    result, divider_phase, lag = transfer(data, vdd, gm, name)
-    return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
+    result, divider_phase, lag, static = transfer(data, vdd, gm, name)
+    return result, divider_phase, {"vctrl": vctrl, "lag_s": lag, "static_a": static}
 
 
 def transfer(data, vdd, gm, name="sweep"):
-    """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms."""
+    """The detector's transfer, the divider's phase, the sampling lag and the static current into vctrl from one sweep."""
     time = data["time"]
     column = lambda node: loop.column(data, node)
 
@@ -102,7 +102,7 @@ def transfer(data, vdd, gm, name="sweep"):
 
     # held voltage, charge and kick of each sample
     current = data["i(vhold)"]
-    rows = []
+    rows, statics = [], []
     for instant in instants:
         later = judged[judged > instant]
         if not len(later) or later[0] - instant > 2e-9:
@@ -111,6 +111,7 @@ def transfer(data, vdd, gm, name="sweep"):
         window = (time >= instant - 0.2e-9) & (time <= instant + 3.6e-9)
         quiet = (time >= instant + 2.6e-9) & (time <= instant + 3.6e-9)
         baseline = np.trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
+        statics.append(baseline)
         flow = current[window] - baseline
         charge = np.trapezoid(flow, time[window])
         centroid = np.trapezoid(flow * time[window], time[window]) / charge if charge else np.nan
@@ -140,7 +141,7 @@ def transfer(data, vdd, gm, name="sweep"):
     big = np.abs(charge) > 0.3 * np.abs(charge).max()
     result = model.Detector(f_ring=1 / period, code=gm, phase=phase, charge=charge, held=held, kick=kick,
                             pulse_delay=float(np.median(centroid[big])) - width / 2, pulse_width=width)
-    return result, divider_phase, lag
+    return result, divider_phase, lag, float(np.median(statics))
 
 
 # ----------------------------------------------------------------------------
@@ -290,7 +291,7 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
         ring=ring_model, detectors=detectors, gm_ratio=ratio, filter=filter_values(netlist_text, context.corner),
         helper=model.Helper(dead_zone_up=helper["dead_zone_up_s"], dead_zone_dn=helper["dead_zone_dn_s"],
                             i_up=helper["i_up_a"], i_dn=helper["i_dn_a"], leak=helper["leak_a"]),
-        divider_phase=found[last][1], sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
+        divider_phase=found[last][1], leak=found[last][2]["static_a"], sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
     filter_ = parameters.filter
     return Fit(parameters=parameters, charge_per_volt=charge_per_volt, windows=windows, tune_taps=tune,
                sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"]) for n in found},

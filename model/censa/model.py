@@ -188,7 +188,7 @@ class Helper:
     dead_zone_dn: float              # s
     i_up: float                      # A into vctrl
     i_dn: float                      # A out of vctrl
-    leak: float                      # A into vctrl with the pump isolated and the PFD in reset
+    leak: float                      # A into vctrl from the pump alone, isolated with the PFD in reset
 
 
 # ----------------------------------------------------------------------------
@@ -203,6 +203,7 @@ class Parameters:
     filter: Filter
     helper: Helper
     divider_phase: float             # ring phase, in cycles past a sample, of the divider edge as the PFD sees it
+    leak: float = 0.0                # A into vctrl between pulses from every block, pump isolated
     sign: int = 0                    # slope sign of the stable lock point, from K_vco and the detector
 
     def detector(self, f_ring):
@@ -284,7 +285,7 @@ class Loop:
 
     def pump(self, at):
         if not self.pump_on:
-            return self.p.helper.leak
+            return self.p.leak
         current = 0.0
         if self.up_since is not None and at >= self.up_since + self.p.helper.dead_zone_up:
             current += self.p.helper.i_up

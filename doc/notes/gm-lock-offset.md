@@ -7,13 +7,17 @@ The loop settles where a pulse delivers no charge, and the window comparator jud
 
 Driving iout directly and clamping the loads to vss and the PMOS mirror gates to vdd between pulses turned the offset to −18 to −27 mV at typical and −21 to −28 mV at slow. The clamped mirror gates had to fall about 0.3 V at every pulse before the sourcing side conducted, so the sinking side won.
 
-The block now keeps only the tail clamps. Between pulses the loads discharge themselves, and the off currents of Nmir and Nsnk, equal devices at equal gate voltage, cancel at the output. vref reaches the pair through a replica of the hold node (replica_cap, 5 ns to the tap), so the pair's steps land on both inputs, and the tail clamps take vhold back to its sampled value before the comparator clock. The table gives the offset of each code with the final block.
+The block now keeps only the tail clamps. Between pulses the loads discharge themselves, and the off currents of Nmir and Nsnk, equal devices at equal gate voltage, largely cancel at the output. vref reaches the pair through a replica of the hold node (replica_cap, 5 ns to the tap), so the pair's steps land on both inputs, and the tail clamps take vhold back to its sampled value before the comparator clock. Within the pulse window the offset is then below 2.7 mV at every corner and code.
+
+The charge after the comparator clock, up to the next sample, adds to this. It is the slow decay of the loads and mirrors after the pulse, 0.05 to 0.24 fC, and the mirrors' off current, 1.6 nA at typical and 10 nA at 110 °C, which the switch used to hold off the filter. The table gives the offset of each code over the whole reference period.
 
 | Corner          | Code 0 (mV) | Code 1 (mV) | Code 2 (mV) | Code 3 (mV) | Largest (ps) |
 |-----------------|-------------|-------------|-------------|-------------|--------------|
-| typical         | −2.1        | −2.6        | −2.7        | −2.0        | 0.18         |
-| slow            | +1.9        | +0.3        | −0.3        | −0.3        | 0.21         |
-| fast            | −2.2        | −2.7        | −2.3        | −1.0        | 0.11         |
-| slow_passive_lo | −0.9        | −1.7        | −1.7        | −1.2        | 0.16         |
+| typical         | +3.9        | +3.5        | +3.8        | +4.3        | 0.29         |
+| slow            | +10.7       | +7.9        | +6.4        | +5.6        | 1.23         |
+| fast            | +4.9        | +5.6        | +6.3        | +7.4        | 0.29         |
+| slow_passive_lo | +9.9        | +8.0        | +7.2        | +7.0        | 0.89         |
 
-    python3 -m censa.ngspice benches/detector.sp --corner typical
+The offset now varies by at most 5 mV with the code at one corner, against 41 mV before. At slow the off current sets most of it, so the low codes are worst, at 1.2 ps against a half-window of 50 mV at win code 0.
+
+    python3 -m censa.ngspice benches/detector.sp --corner slow
