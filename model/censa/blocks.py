@@ -148,8 +148,10 @@ def transfer(data, vdd, gm, name="sweep"):
 # Transconductor codes and window taps
 # ----------------------------------------------------------------------------
 # ss_gm and bias_cgm alone. vhold steps around vref; tap is a buffered
-# clock at the ring's frequency and samp a buffered reference. Each code is
-# one run, and the charge is read from the source that holds iout.
+# clock at the ring's frequency and samp a buffered reference whose inverted
+# edges fall at 7 and 11 ns, once the bias has settled. vhold steps between
+# the two samples. Each code is one run, and the charge of each sample is
+# read from the source that holds iout over the 2 ns after it.
 
 CODES_DECK = """\
 .subckt stand_in a y vdd vss n=3
@@ -159,29 +161,29 @@ Nn y a vss vss nmos_rvt l=20n nfin={n}
 Vdd    vdd 0 {vdd}
 Vring  ring_in 0 PULSE(0 {vdd} 0.1n 15p 15p %(half).4e %(period).4e)
 Xring  ring_in tap vdd 0 stand_in n=3
-Vclk   clk_in 0 PULSE({vdd} 0 1n 20p 20p 2n 4n)
+Vclk   clk_in 0 PULSE(0 {vdd} 7n 20p 20p 2n 4n)
 Xclk   clk_in samp vdd 0 stand_in n=4
 Ven    en 0 {vdd}
 Vgm1   gm1 0 %(gm1)s
 Vgm0   gm0 0 %(gm0)s
 Vwin1  win1 0 %(win1)s
 Vwin0  win0 0 %(win0)s
-Vhold  vhold 0 PWL(0 %(low).5f 4.5n %(low).5f 4.6n %(high).5f)
+Vhold  vhold 0 PWL(0 %(low).5f 9n %(low).5f 9.1n %(high).5f)
 Vout   iout 0 {0.33*vdd}
 Xbias  vdd 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo bias_cgm
 Rcp    ibias_cp 0 10k
 Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout ss_gm
-.ic v(vref)={0.33*vdd}
+.ic v(vref)={0.33*vdd} v(xgm.vref_rep)={0.33*vdd}
 .options method=trap
 .control
-tran 1p 9n 0 2p uic
-meas tran q_low integ i(vout) from=2.5n to=4.5n
-meas tran q_high integ i(vout) from=6.5n to=8.5n
-meas tran vref_v find v(vref) at=8.9n
-meas tran vhi_v find v(vhi) at=8.9n
-meas tran vlo_v find v(vlo) at=8.9n
-meas tran tune_hi_v find v(vtune_hi) at=8.9n
-meas tran tune_lo_v find v(vtune_lo) at=8.9n
+tran 1p 13n 0 2p uic
+meas tran q_low integ i(vout) from=6.9n to=8.9n
+meas tran q_high integ i(vout) from=10.9n to=12.9n
+meas tran vref_v find v(vref) at=12.9n
+meas tran vhi_v find v(vhi) at=12.9n
+meas tran vlo_v find v(vlo) at=12.9n
+meas tran tune_hi_v find v(vtune_hi) at=12.9n
+meas tran tune_lo_v find v(vtune_lo) at=12.9n
 .endc
 .end
 """

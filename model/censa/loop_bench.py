@@ -30,6 +30,7 @@ FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
 CPU_LIMIT_MIN = 30.0
+MODEL_PERIODS = 100                  # a step that the model does not settle in this many periods fails the bench
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
@@ -350,7 +351,7 @@ def main(argv=None):
         figures, point = {}, analysis.operating_point(fit, N, vdd)
         if (point.band, point.gm, point.win) != (band, gm, win):
             raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
-    predicted = analysis.step(fit, point, periods=400)
+    predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
     settle_periods = analysis.settled_index(predicted.error)
     figures |= {"model_settle_ns": settle_periods * PERIOD * 1e9,
                 "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
@@ -368,6 +369,8 @@ def main(argv=None):
                        ics=start_ics(vdd, win=win), enables=dict(CLOSED))
     start, kpd, lag = align(context, views, start, STEP_PS)
     periods = settle_periods + LOCKED_PERIODS + SPARE_PERIODS
+    if settle_periods >= MODEL_PERIODS:
+        raise ngspice.SimulationError(f"the model does not settle within 0.3 ps in {MODEL_PERIODS} periods")
     run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + periods * PERIOD))
     time = run.data["time"]
     table = loop.samples(run.data, vdd, kpd)

@@ -207,9 +207,11 @@ class Parameters:
     sign: int = 0                    # slope sign of the stable lock point, from K_vco and the detector
 
     def detector(self, f_ring):
-        if len(self.detectors) == 1:
-            return self.detectors[0]
-        return between(self.detectors[0], self.detectors[-1], f_ring)
+        """The detector at f_ring for code 3: each measured one scaled by its code's ratio, then interpolated."""
+        scaled = [dataclasses.replace(item, code=3, charge=item.charge / self.gm_ratio[item.code]) for item in self.detectors]
+        if len(scaled) == 1:
+            return scaled[0]
+        return between(scaled[0], scaled[-1], f_ring)
 
     def charge(self, detector, phase, code):
         return detector.charge_at(phase) * self.gm_ratio[code] / self.gm_ratio[detector.code]
