@@ -108,13 +108,12 @@ def transfer(data, vdd, gm, name="sweep"):
         if not len(later) or later[0] - instant > 2e-9:
             raise ngspice.SimulationError(f"{name}: no comparator clock after the sample at {instant:.4e} s")
         held = np.interp(later[0], time, column("xdut.vhold")) - np.interp(later[0], time, column("xdut.vref"))
-        window = (time >= instant - 0.2e-9) & (time <= instant + 3.6e-9)
-        quiet = (time >= instant + 2.6e-9) & (time <= instant + 3.6e-9)
-        baseline = np.trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
-        statics.append(baseline)
-        flow = current[window] - baseline
-        charge = np.trapezoid(flow, time[window])
-        centroid = np.trapezoid(flow * time[window], time[window]) / charge if charge else np.nan
+        # The charge is that of the whole reference period that follows the
+        # sample, so the static currents and the comparators' kickback on
+        # vctrl are in it as they are in the loop.
+        period_window = (time >= instant - 0.2e-9) & (time <= instant - 0.2e-9 + model.T_REF)
+        charge = np.trapezoid(current[period_window], time[period_window])
+        statics.append(float(np.median(current[period_window])))
         phase = ring_phase(ring_edges, np.array([instant]))[0] % 1.0
 
         # kick: the ring's later edges against a line through its earlier ones
@@ -126,8 +125,22 @@ def transfer(data, vdd, gm, name="sweep"):
         slope, origin = np.polyfit(count, before, 1)
         later = np.searchsorted(ring_edges, after) - np.searchsorted(ring_edges, before[0])
         kick = float(np.mean(after - (origin + slope * later)))
-        rows.append((phase, charge, held, kick, centroid - instant))
-    phase, charge, held, kick, centroid = np.array(rows).T
+        rows.append((phase, charge, held, kick))
+    phase, charge, held, kick = np.array(rows).T
+
+    # transconductor pulse, from its own gate signal
+    opens = measure.crossings(time, column("xdut.xgm.pulse"), vdd / 2, "rise")
+    closes = measure.crossings(time, column("xdut.xgm.pulse"), vdd / 2, "fall")
+    delays, widths = [], []
+    for instant in instants:
+        start = opens[(opens > instant - 0.1e-9) & (opens < instant + 1e-9)]
+        if not len(start):
+            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not open after the sample at {instant:.4e} s")
+        stop = closes[closes > start[0]]
+        if not len(stop) or stop[0] - start[0] > 1e-9:
+            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not close within 1 ns")
+        delays.append(start[0] - instant)
+        widths.append(stop[0] - start[0])
 
     # divider edge as the PFD sees it, in ring cycles past a sample
     lag = float(np.median([instant - clock[np.argmin(np.abs(clock - instant))] for instant in instants]))
@@ -137,10 +150,8 @@ def transfer(data, vdd, gm, name="sweep"):
     turns = ring_phase(ring_edges, divider + lag) % 1.0
     divider_phase = float(np.angle(np.mean(np.exp(2j * np.pi * turns))) / (2 * np.pi) % 1.0)
 
-    width = 3 * period
-    big = np.abs(charge) > 0.3 * np.abs(charge).max()
     result = model.Detector(f_ring=1 / period, code=gm, phase=phase, charge=charge, held=held, kick=kick,
-                            pulse_delay=float(np.median(centroid[big])) - width / 2, pulse_width=width)
+                            pulse_delay=float(np.median(delays)), pulse_width=float(np.median(widths)))
     return result, divider_phase, lag, float(np.median(statics))
 
 
@@ -259,7 +270,7 @@ class Fit:
     charge_per_volt: dict            # gm code: C/V at the ring's frequency for N = 32
     windows: dict                    # win code: half-window in V
     tune_taps: tuple                 # vtune_lo, vtune_hi in V
-    sweeps: dict                     # n: (band, vctrl, lag)
+    sweeps: dict                     # n: (band, vctrl, lag, static current into vctrl)
     c2_c1_pct: float
 
 
@@ -289,12 +300,14 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
         found = {n: job.result() for n, job in jobs.items()}
     detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
     last = max(sweeps)
+    # Every block's static current into vctrl is inside the measured
+    # transfer, so the model adds no leakage of its own with the pump isolated.
     parameters = model.Parameters(
         ring=ring_model, detectors=detectors, gm_ratio=ratio, filter=filter_values(netlist_text, context.corner),
         helper=model.Helper(dead_zone_up=helper["dead_zone_up_s"], dead_zone_dn=helper["dead_zone_dn_s"],
                             i_up=helper["i_up_a"], i_dn=helper["i_dn_a"], leak=helper["leak_a"]),
-        divider_phase=found[last][1], leak=found[last][2]["static_a"], sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
+        divider_phase=found[last][1], leak=0.0, sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
     filter_ = parameters.filter
     return Fit(parameters=parameters, charge_per_volt=charge_per_volt, windows=windows, tune_taps=tune,
-               sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"]) for n in found},
+               sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"], found[n][2]["static_a"]) for n in found},
                c2_c1_pct=filter_.c2 / filter_.c1 * 100)

@@ -15,7 +15,7 @@ BLOCKS = ("ref_buffer", "ring_vco", "ss_sampler", "ss_gm", "fll_pfd", "fll_cp", 
           "prescaler23", "swallow_counter", "bias_cgm", "window_comparator", "out_buffer")
 NOMINAL_KPD = 15.0            # mV/ps, the transistor detector at typical; by-hand runs only
 RECORD = ("clk_ref", "xdut.samp", "xdut.cmp_clk", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref", "vctrl",
-          "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo", "tune_hi", "tune_lo")
+          "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo", "tune_hi", "tune_lo", "xdut.xgm.pulse")
 
 
 @dataclasses.dataclass
