@@ -2,11 +2,12 @@
 CENSA sub-sampling clock multiplier
 ===================================
 
-Preliminary datasheet. Every analog block is a first-cut transistor
-schematic on the ASAP7 PDK (BSIM-CMG, junction areas, 0.15 fF of wire load on
-each local net). Nothing is drawn. Each figure names the run that made it and
-whether it comes from transistors, from a run with a behavioural ring and
-divider fitted to the transistors, or from the behavioural blocks alone.
+Preliminary datasheet. Every analog block is a transistor schematic on the
+ASAP7 PDK (BSIM-CMG, junction areas, 0.15 fF of wire load on each local net).
+Nothing is drawn. Each figure names the run that made it and whether it comes
+from transistors, from the edge-by-edge loop model (whose parameters come
+from transistor runs at the same corner), or from the behavioural blocks
+alone.
 
 1. Design
 =========
@@ -16,12 +17,15 @@ CENSA multiplies a 250 MHz reference by N = 24 to 32 and drives 6.0 to
 reference edge: an NMOS switch with a half-size dummy holds the output of an
 isolation inverter on a 5 fF capacitor, and a transconductor compares the
 held voltage with vref during a pulse that closes on the third ring edge, so
-that the pulse scales as 1/f and T_pulse·K_vco holds over bands. Its charge
-goes into a passive R–C1–C2 filter. A frequency-locked helper (PFD with a
-300 ps dead zone and a 200 µA pump, driven through a pulse-swallow divider)
-pulls the ring into the sampler's capture range. Its pump has a series switch
-that isolates it from vctrl once the loop is locked. Two clocked latches
-judge the held sample against a window for the lock monitor.
+that the pulse scales as 1/f and T_pulse·K_vco holds over bands. gm[1:0]
+switches slices of its input pair with their tails. Its charge goes into a
+passive R–C1–C2 filter. A frequency-locked helper (PFD with a 300 ps dead
+zone and a 200 µA pump, driven through a pulse-swallow divider) pulls the
+ring into the sampler's capture range. Its pump has a series switch that
+isolates it from vctrl once the loop is locked, and while it is isolated
+both its sources run into the dump path. Two clocked latches judge the held
+sample against a window whose taps win[1:0] selects, and a second pair
+judges vctrl against the tuning monitor's taps.
 
 The blocks are listed below with their device counts.
 
@@ -32,40 +36,72 @@ ref_buffer         inverter squarer, sampling clock, RC-delayed cmp_clk        1
 ring_vco           three lvt stages, 15-segment gate-capacitor bank, footer    117
                    fine tune, decoder, one buffer a phase
 ss_sampler         isolation inverter, slvt switch and dummy, 5 fF hold        6
-ss_gm              PMOS pair, symmetric mirrors, tail and output switched by   52
-                   a pulse of three ring edges (three TSPC flip-flops)
+ss_gm              four PMOS pair slices of 3, 2, 2 and 3 units, each with     100
+                   its own tail, loads and mirrors, switched by a pulse of
+                   three ring edges (three TSPC flip-flops)
 fll_pfd            dynamic edge flip-flops, delayed reset, RC dead zone        48
-fll_cp             current-steering pump, replica loop, isolation switch       33
+fll_cp             current-steering pump, replica loop, isolation switch,      37
+                   drivers gated by en
 loop_filter        R 2 kΩ, C1 32 pF, C2 1.5 pF, preset gate                    4
 prescaler23        TSPC divide by 2 or 3                                       26
 swallow_counter    P = 12 and S counters, modulus register                     71
-bias_cgm           weak-inversion beta multiplier, start-up, tap ladder        12
-window_comparator  NMOS- and PMOS-input StrongARM latches, SR outputs          40
+bias_cgm           weak-inversion beta multiplier, start-up, tap ladder,       34
+                   window taps selected by win[1:0], tuning monitor taps
+window_comparator  NMOS- and PMOS-input StrongARM latches, SR outputs; two     40
+                   instances (lock window, tuning monitor)
 out_buffer         gated taper into 30 fF                                      8
 =================  ==========================================================  =======
 
 2. Operation
 ============
 
-In the locked state the transconductor's pulse delivers a charge proportional
-to the held deviation vhold − vref, the helper's pump is isolated, and the
-divider keeps running for the monitor's counts. vref is 0.33·vdd, where the
-switch still tracks the isolation inverter's edge fast. The comparators hold
-vhi = vref + 0.133·vdd and vlo = vref − 0.133·vdd, about ±6.5 ps of ring phase
-at the typical detector gain.
+In the locked state the transconductor's pulse delivers a charge
+proportional to the held deviation vhold − vref, the helper's pump is
+isolated with its sources dumped, its PFD is held in reset, and the divider
+keeps running for the monitor's counts. vref is 0.33·vdd, where the switch
+still tracks the isolation inverter's edge fast.
+
+The loop setting makes the calibration cover loop gain as well as
+frequency. The band that the calibration finds for a given N shows how fast
+the devices are (8 GHz needs band 14 at slow, 9 at typical and 5 at fast),
+so gm[1:0] and win[1:0] are read from a table indexed by N and by the band's
+distance from its typical band for that N. The table below is the model's
+output (``make table``, which runs ``python3 -m censa.loop_table`` and
+writes ``model/censa/loop_setting.py``), from model fits at typical, slow
+and fast. Distances that no corner reached take the nearest one that did.
+
+=====  ============  =======================  =======================
+N      Typical band  gm code by distance      win code by distance
+=====  ============  =======================  =======================
+24     4             ≤ −2: 0, −1 to 2: 1,     ≤ −2: 3, −1 to 2: 2,
+                     ≥ 3: 2                   ≥ 3: 0
+25–27  5, 5, 6       ≤ −2: 0, −1 to 2: 1,     same as N = 24
+                     ≥ 3: 3
+28     7             ≤ 2: 1, ≥ 3: 3           same as N = 24
+29–32  7, 8, 8, 9    ≤ −2: 1, −1 to 2: 2,     same as N = 24
+                     ≥ 3: 3
+=====  ============  =======================  =======================
+
+gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair, about
+0.32, 0.51, 0.70 and 1.0 of the charge of code 3. win codes 0 to 3 give
+half-windows of about 0.076, 0.109, 0.156 and 0.223 of vdd, which the table
+turns into 5.4 to 7.1 ps of ring phase at every corner (section 6).
 
 The control logic (censa_ctrl) is not built yet. It must keep these rules,
-which the design review added (R2 to R5, R10 to R12):
+which the design review added (R2 to R5, R10 to R12, R18 to R20):
 
 - count windows open and close on the falling edge of clk_ref;
 - the helper is settled when its PFD gives no up or dn pulse for 32
   reference periods;
-- the band search keeps the band whose vctrl for the target is nearest the
-  middle of the fine range;
+- after the helper settles, the tuning monitor (vctrl against vtune_lo and
+  vtune_hi, 0.32 and 0.64 of vdd) steps the band once towards the middle if
+  vctrl lies outside;
 - lock is declared at 24 of 32 samples inside the window and lost at 20 of 32
   outside, or on any count difference in a 16-period window;
-- if lock is not declared 32 periods after handover while the count is
-  right, the helper is isolated so that the sampler can finish;
+- if lock is not declared 32 periods after handover, the helper is isolated
+  only on evidence of a balance at the edge of the dead zone;
+- the PFD reset is released on the falling edge of clk_ref and the pump
+  connected one reference period later;
 - every NDIV write is a loss of lock and restarts calibration;
 - lock, lol and ref_lost are driven from the divider domain.
 
@@ -107,49 +143,75 @@ calibration, not the full ±35 mV and 150 K ranges. This stays open (R11,
 4. Detector, bias and window
 ============================
 
-The detector bench (``python3 -m censa.ngspice benches/detector.sp --corner
-typical``, transistors, stand-in ring and sampling clock) gives the figures
-below.
+The detector bench takes its bias from bias_cgm, loads vhold with the window
+comparator, drives ph0 from a ring-like inverter at 8 GHz and feeds iout
+into the loop filter, whose node voltages give the charge
+(``python3 -m censa.ngspice benches/detector.sp --corner C``,
+transistors). The table gives the charge per volt of held error and per ps
+of ring phase for each gm code, and the held voltage per ps.
 
-==============================  ============
-Quantity                        Typical
-==============================  ============
-Held voltage per ps of phase    15.5 mV/ps
-Charge per ps of phase          0.39 fC/ps
-Charge per volt held            25 fC/V
-Crossing ahead of the instant   about 10 ps
-Pulse width at 8 GHz            337–361 ps
-==============================  ============
+================  ================================  ====================================  ========
+Corner            Charge per volt, codes 0 to 3     Charge per ps, codes 0 to 3 (fC/ps)   K_pd
+                  (fC/V)                                                                  (mV/ps)
+================  ================================  ====================================  ========
+typical           7.57, 12.06, 16.62, 23.71         0.114, 0.181, 0.249, 0.356            15.0
+slow              6.92, 11.08, 15.53, 22.04         0.060, 0.097, 0.135, 0.192            8.72
+fast              7.51, 11.41, 15.42, 22.05         0.191, 0.290, 0.392, 0.560            25.4
+slow_passive_lo   9.27, 14.79, 20.58, 29.08         0.103, 0.165, 0.229, 0.324            11.1
+================  ================================  ====================================  ========
 
-In the closed-loop bench the gain is measured again at each corner by moving
-the reference edge by 2 ps with the loop open. With the fitted ring it gave
-14.3, 8.8 and 26.0 mV/ps at typical, slow and fast, and with the transistor
-ring 13.4, 9.0 and 25.4 mV/ps (loop bench, section 6). The detector bench at
-the crossings gives only 11.5 to 15.1 mV/ps (section 7), because it drives
-the sampler from a stand-in edge of fixed 15 ps rise, while in the loop the
-ring's own edges change with the corner. This spread of about 3:1 moves the
-loop bandwidth with it, which the loop model must judge when it is built.
+The input pair keeps 0.26 V across it at slow and 0.24 V at slow_passive_lo
+(82 and 76 mV in the first cut), so the charge per volt at slow is 93% of
+typical instead of 61%. The charge per ps still spreads 2.9:1 over these
+corners with the sampler's gain, which the gm code takes up. The pulse lasts
+324 to 330 ps at 8 GHz. Because the output drives the filter directly, the
+mirrors' off current (1.6 nA at typical, 10 nA at 110 °C) reaches vctrl
+between pulses, and the loop locks 3.5 to 10.7 mV above vref, at most
+1.23 ps at slow and code 0. The model includes it through the static
+current that its detector run measures.
+
+The bias bench (``python3 -m censa.ngspice benches/bias_cgm.sp --corner C``)
+gives the window taps below. vhi − vref and vref − vlo agree within 0.2 mV,
+and after a step from code 0 to 3 the taps settle within 1 mV in 7.8 ns at
+typical and 12 ns at slow.
+
+=========  =================================  ======================  =========
+Corner     Half-window, codes 0 to 3 (mV)     vtune_lo, vtune_hi      vpreset
+=========  =================================  ======================  =========
+typical    53.2, 76.3, 109.2, 156.1           0.320, 0.640 of vdd     0.470 vdd
+slow       50.1, 71.9, 102.9, 147.1           0.317, 0.635 of vdd     0.466 vdd
+fast       56.1, 80.5, 115.2, 164.6           0.321, 0.643 of vdd     0.472 vdd
+=========  =================================  ======================  =========
 
 5. Helper and divider
 =====================
 
 The helper bench (``python3 -m censa.ngspice benches/helper.sp --corner C``)
-and the divider benches (``benches/divider.sp``, ``benches/divider_fmax.sp``)
-give the figures below, all from transistors.
+has separate enables for the PFD and the pump. With the pump isolated its
+drivers hold both sources in the dump path whatever up and dn do, so the
+pump node stays near vctrl and the isolation switch sees no voltage across
+it. The divider benches (``benches/divider.sp``, ``benches/divider_fmax.sp``)
+give the last two rows. All figures are from transistors.
 
-====================================  ========  ========  ========
-Quantity                              Typical   Slow      Fast
-====================================  ========  ========  ========
-Dead zone (ps)                        315       367       268
-Pump current at vctrl 0.325 V (µA)    183       170       190
-Pump leakage, isolated (nA)           0.26      0.49      0.25
-Divider delay, ph2 to clk_div (ps)    132       184       97
-Highest input with N = 32 (GHz)       26.1      19.0      33.7
-====================================  ========  ========  ========
+========================================  ========  ========  ========  ============
+Quantity                                  Typical   Slow      Fast      fast_hot_low
+========================================  ========  ========  ========  ============
+Dead zone, up and dn (ps)                 325, 315  378, 367  277, 268  291, 282
+Pump current at vctrl 0.325 V (µA)        183       170       190       188
+Leakage onto vctrl, PFD in reset (nA)     0.26      0.49      0.25      0.64
+Leakage, PFD running, worst of the        0.16      0.21      0.12      0.24
+leads 200 and ±500 ps and one clock
+stopped (nA)
+Same, first cut (nA)                      134       825       36        1316
+Divider delay, ph2 to clk_div (ps)        132       184       97
+Highest input with N = 32 (GHz)           26.1      19.0      33.7
+========================================  ========  ========  ========  ============
 
-Up and down currents agree within 3.8% without mismatch. Under mismatch one
-of five seeds gave 28% (doc/notes/helper-pump-mismatch.md). Inside the dead
-zone the pump is off, so this changes the acquisition speed only.
+The leakage in the loop's state (pump isolated, PFD in reset) is the worst
+over vctrl from 0.15 to 0.5 V. Up and down currents agree within 3.8%
+(5.9% at fast_hot_low) without mismatch. Under mismatch one of five seeds
+gave 28% (see the note on the helper pump under mismatch). Inside the dead zone the pump
+is off, so this changes the acquisition speed only.
 
 6. Closed loop
 ==============

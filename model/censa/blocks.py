@@ -81,12 +81,12 @@ def detector(context, name, band, n, gm, win, ring_model):
     setup = sweep_setup(band, n, vctrl, gm, win, vdd, FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF)
     ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
     data = ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop)
-    result, divider_phase, lag, static = transfer(data, vdd, gm, name)
-    return result, divider_phase, {"vctrl": vctrl, "lag_s": lag, "static_a": static}
+    result, divider_phase, lag = transfer(data, vdd, gm, name)
+    return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
 
 
 def transfer(data, vdd, gm, name="sweep"):
-    """The detector's transfer, the divider's phase, the sampling lag and the static current into vctrl from one sweep."""
+    """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms."""
     time = data["time"]
     column = lambda node: loop.column(data, node)
 
@@ -102,7 +102,7 @@ def transfer(data, vdd, gm, name="sweep"):
 
     # held voltage, charge and kick of each sample
     current = data["i(vhold)"]
-    rows, statics = [], []
+    rows = []
     for instant in instants:
         later = judged[judged > instant]
         if not len(later) or later[0] - instant > 2e-9:
@@ -113,7 +113,6 @@ def transfer(data, vdd, gm, name="sweep"):
         # vctrl are in it as they are in the loop.
         period_window = (time >= instant - 0.2e-9) & (time <= instant - 0.2e-9 + model.T_REF)
         charge = np.trapezoid(current[period_window], time[period_window])
-        statics.append(float(np.median(current[period_window])))
         phase = ring_phase(ring_edges, np.array([instant]))[0] % 1.0
 
         # kick: the ring's later edges against a line through its earlier ones
@@ -152,7 +151,7 @@ def transfer(data, vdd, gm, name="sweep"):
 
     result = model.Detector(f_ring=1 / period, code=gm, phase=phase, charge=charge, held=held, kick=kick,
                             pulse_delay=float(np.median(delays)), pulse_width=float(np.median(widths)))
-    return result, divider_phase, lag, float(np.median(statics))
+    return result, divider_phase, lag
 
 
 # ----------------------------------------------------------------------------
@@ -270,7 +269,7 @@ class Fit:
     charge_per_volt: dict            # gm code: C/V at the ring's frequency for N = 32
     windows: dict                    # win code: half-window in V
     tune_taps: tuple                 # vtune_lo, vtune_hi in V
-    sweeps: dict                     # n: (band, vctrl, lag, static current into vctrl)
+    sweeps: dict                     # n: (band, vctrl, lag)
     c2_c1_pct: float
 
 
@@ -309,5 +308,5 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
         divider_phase=found[last][1], leak=0.0, sign=-int(np.sign(ring_model.gain(bands[last], found[last][2]["vctrl"]))))
     filter_ = parameters.filter
     return Fit(parameters=parameters, charge_per_volt=charge_per_volt, windows=windows, tune_taps=tune,
-               sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"], found[n][2]["static_a"]) for n in found},
+               sweeps={n: (bands[n], found[n][2]["vctrl"], found[n][2]["lag_s"]) for n in found},
                c2_c1_pct=filter_.c2 / filter_.c1 * 100)

@@ -40,20 +40,20 @@ Spur, jitter and frequency error come from only three to seven reference periods
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` (`asap7/models`), Python 3.11, GNU make, and `signoff`, the project's sign-off command (`signoff help`). The Python packages that the project imports (numpy, matplotlib, pytest) are installed from `pyproject.toml`.
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` (`asap7/models`), Python 3.11, GNU make, and `signoff`, the project's sign-off command (`signoff help`). The Python packages that the project imports (numpy 2, matplotlib, pytest) are installed from `pyproject.toml` into a virtual environment in the checkout, `build/venv`, so that the tests and benches import this checkout's package and no other.
 
 `signoff run signoff/censa.toml` is the sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Commands
 
-On a fresh machine, the main job (the typical loop run, printing its figures) and the tests are:
+On a fresh machine, the main job (the typical loop run on the whole transistor deck, printing its figures) and the tests are:
 
 ```
 make loop
 make test
 ```
 
-Other targets run a bench by hand (`make ring CORNER=slow`, `make swap`) or the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it installs the package, runs the tests, prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make swap`), write the loop setting table from model fits at the three corners (`make table`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, prints the pending list and runs the sign-off whole.
 
 ## Layout
 
@@ -61,7 +61,7 @@ Other targets run a bench by hand (`make ring CORNER=slow`, `make swap`) or the 
 |---|---|
 | `spice/` | one block a file, and `censa_analog.sp`, the analog top level |
 | `benches/` | plain ngspice decks of the block benches, and the behavioural blocks in `benches/behavioural/` |
-| `model/censa/` | the Python package: measurements, the ring and loop benches, the swap sequence and plots |
+| `model/censa/` | the Python package: measurements, the block runs behind the model (`blocks.py`), the edge-by-edge model (`model.py`), the loop setting and its generated table, the ring, model and loop benches, the swap sequence and plots |
 | `signoff/` | `censa.toml`, the copied `censa.limits.toml` and `pending` |
-| `tests/` | pytest for the package |
+| `tests/` | pytest for the package, and the planted fault patches in `tests/faults/` |
 | `doc/` | the datasheet, `design_review.rst`, `notes/` (one short note a design failure) and `plots/` |
