@@ -213,11 +213,208 @@ over vctrl from 0.15 to 0.5 V. Up and down currents agree within 3.8%
 gave 28% (see the note on the helper pump under mismatch). Inside the dead zone the pump
 is off, so this changes the acquisition speed only.
 
-6. Closed loop
-==============
+6. Loop model
+=============
 
-6.1 Blocks swapped one at a time
---------------------------------
+The loop model (``model/censa/model.py``) works edge by edge, in Python,
+with every parameter taken from block runs that the same bench makes at its
+corner through the netlist under test (``model/censa/blocks.py``). Nothing
+is cached between runs and no figure is typed in.
+
+6.1 Equations
+-------------
+
+Between reference edges the ring phase Φ, in cycles, advances by the
+integral of the band's tuning curve f(vctrl), by the trapezoidal rule on
+steps of at most 125 ps. The loop filter is advanced by its exact solution
+for a constant current i into vctrl over each step h. With the total charge
+q = C1·v1 + C2·v2 and the difference d = v2 − v1,
+
+    q(t+h) = q(t) + i·h
+    d(t+h) = d(t)·e^(−h/τ) + (i·τ/C2)·(1 − e^(−h/τ)),   τ = R·C1·C2/(C1 + C2)
+
+At each sampling instant the phase φ = Φ mod 1 is read, and the detector's
+measured transfer gives the charge Q(φ) for the gm code in use. Q is
+delivered as a rectangular current over three ring periods, starting where
+the centroid of the measured pulse puts it, and the measured kick is taken
+off Φ. Between pulses every block's static current into vctrl, measured in
+the same run, flows into the filter. The helper's PFD acts on divider
+edges, which come when Φ passes the divider's count, with the measured dead
+zones and pump currents.
+
+Bandwidth and phase margin come from the same equations linearised at the
+lock point. Over one reference period the filter state x = (v2, v1) and the
+integral of v2 follow
+
+    x[k+1] = A·x[k] + B·Q[k],   ∫v2 dt = C·x[k] + D·Q[k]
+
+where A, B, C and D are found by running the exact solution over the period
+for each unit state and for a unit charge pulse. With G = dQ/dφ at the lock
+point and K_vco = df/dvctrl, the open loop from reference phase to output
+phase is
+
+    L(z) = −G·K_vco·(C·(zI − A)⁻¹·B + D) / (z − 1)
+
+The loop bandwidth is the first frequency where |L/(1 + L)| falls below
+1/√2, the crossover the one where |L| = 1, and the phase margin 180° plus
+the phase of L there.
+
+6.2 Block runs behind the parameters
+------------------------------------
+
+The table below lists the runs that the ``model`` and ``loop`` benches make
+at each corner before the model runs.
+
+==========================  ===================================================
+Parameter                   Run
+==========================  ===================================================
+f(vctrl) of every band      the ring bench's tuning curves (5 points a band),
+                            a cubic a band
+Detector transfer           the whole analog deck with vctrl held by a
+                            source, the ring a 24th of a cycle a period off
+                            N·f_ref, 24 samples over the ring period: held
+                            voltage at cmp_clk, charge into the source, kick
+                            from the ring's own edges; at N = 24 and N = 32,
+                            interpolated in frequency between them
+Charge of each gm code      ss_gm and bias_cgm alone, held voltage stepped by
+                            ±12 mV around vref, one run a code
+Window and tuning taps      the same runs, vhi − vref and vref − vlo by win
+                            code, vtune_lo and vtune_hi
+Helper                      fll_pfd and fll_cp with leads of ±600 and ±800 ps
+                            (dead zones, pump currents) and the isolated state
+Divider phase               clk_div against ph0 in the detector run
+Loop filter                 R1, C1 and C2 read from the netlist under test,
+                            with res_scale and cap_scale
+==========================  ===================================================
+
+6.3 Fitted parameters
+---------------------
+
+The table gives the parameters that the ``model`` bench fitted at each
+corner (``python3 -m censa.loop_bench --model-only --corner C``, the
+command of the sign-off's ``model`` bench, all from transistor runs). G is
+the slope of the charge per sample at the lock point, in fC per ring cycle,
+for the gm code that the detector run used.
+
+=====================================  ===============  ===============  ===============
+Parameter                              Typical          Slow             Fast
+=====================================  ===============  ===============  ===============
+Band, vctrl and K_vco at N = 32        9, 0.342 V,      14, 0.349 V,     5, 0.385 V,
+                                       3.16 GHz/V       3.06 GHz/V       3.39 GHz/V
+Detector at 8 GHz: code, G, K_pd       1, −23.6, 14.9   3, −24.1, 8.9    0, −26.9, 29.1
+Detector at 6 GHz: code, G, K_pd       0, −30.2, 15.2   2, −29.1, 8.7    0, −51.5, 29.2
+Charge per sample, largest +/−, 8 GHz  1.54/−1.15 fC    2.85/−2.74 fC    0.99/−0.66 fC
+Pulse delay and width at 8 GHz         19, 348 ps       28, 360 ps       14, 345 ps
+Kick, mean over the period at 8 GHz    25 fs            −25 fs           48 fs
+gm ratio, codes 0, 1, 2 to code 3      0.29, 0.46, 0.66 0.32, 0.49, 0.69 0.29, 0.46, 0.66
+Half-window, win codes 0 to 3 (mV)     53, 76, 109, 156 50, 71, 102, 146 56, 81, 115, 165
+Helper dead zone up/dn, pump current   325/315 ps,      378/367 ps,      277/267 ps,
+                                       183 µA           169 µA           190 µA
+Filter R, C1, C2                       2.0 kΩ, 32 pF,   2.4 kΩ, 38.4 pF, 1.6 kΩ, 25.6 pF,
+                                       1.5 pF           1.8 pF           1.2 pF
+=====================================  ===============  ===============  ===============
+
+C2 is 4.69% of C1 at every corner (c2_c1_pct). The detector's charge per
+cycle at 6 GHz is larger than at 8 GHz, because the pulse of three ring
+periods is longer, while K_vco/f stays near 0.4/V. So the loop gain falls
+with N at a fixed code, and the table of section 2 moves one code over the N
+range where that helps.
+
+6.4 Bandwidth and phase margin
+------------------------------
+
+The table gives the closed-loop bandwidth and phase margin of the
+linearised model at every N, in the band and with the loop setting that the
+calibration chooses (same runs). The rows are loop_bandwidth_low (at least
+5 MHz), loop_bandwidth_high (at most 20 MHz) and phase_margin (at least
+50°). ratio_error_ppm, the locked f_out against N·f_ref over 1,000
+reference periods of the edge-by-edge model, was at most 2·10⁻⁵ ppm.
+
+====  ======================  ======================  ======================
+N     Typical: band, gm,      Slow: band, gm,         Fast: band, gm,
+      MHz, degrees            MHz, degrees            MHz, degrees
+====  ======================  ======================  ======================
+24    4, 0, 8.8, 60.1         9, 2, 9.5, 64.4         0, 0, 13.2, 58.3
+25    5, 0, 8.6, 59.9         9, 2, 8.7, 64.1         1, 0, 12.5, 57.6
+26    5, 1, 11.9, 63.1        10, 2, 9.0, 64.3        2, 0, 11.7, 56.7
+27    6, 1, 11.4, 62.8        11, 2, 8.7, 64.1        2, 0, 10.7, 55.2
+28    7, 1, 10.2, 61.9        12, 2, 8.6, 64.0        3, 0, 9.5, 52.9
+29    7, 1, 9.2, 60.7         12, 3, 11.8, 64.9       3, 0, 8.8, 51.3
+30    8, 1, 8.8, 60.3         13, 3, 11.7, 64.9       4, 1, 12.5, 57.7
+31    8, 2, 11.8, 63.0        13, 3, 10.3, 64.8       4, 0, 9.4, 52.7
+32    9, 1, 9.1, 60.8         14, 3, 10.3, 64.8       5, 0, 10.3, 54.6
+====  ======================  ======================  ======================
+
+The bandwidth stays between 8.6 and 13.2 MHz, and the crossover between
+5.8 and 8.8 MHz. The phase margin is thinnest at fast, 51.3° at N = 29,
+where R·C1 is 0.64 of typical and the zero lies closer to a crossover that
+code 0 keeps low. The table chooses codes by bandwidth alone, so this margin
+of 1.3° over the limit is a weak point of the present table.
+
+6.5 Model cases
+---------------
+
+The plot gives the edge-by-edge model's response to a 10 ps phase step at
+fast N = 24 and at slow and typical N = 32, from the ``model`` bench's runs
+at each corner. The model settles within 0.3 ps in 152 ns (fast, N = 24),
+208 ns (typical, N = 32) and 224 ns (slow, N = 32), after overshoots of 20%,
+17% and 15%.
+
+.. image:: plots/model_steps.png
+
+For R12 the bench also starts the loop with the helper and sampler both
+running at N = 32 and the divider edge at leads from one dead zone plus
+150 ps before the reference edge to as far after it, in 50 ps steps, and
+runs 300 reference periods. At typical 16 of 20 leads end locked inside the
+window with the helper quiet. The four others, the leads of −475 ps and
+275 to 375 ps, end with the sampler saturated 8.9 ps from lock and the
+helper pumping against it, the balance of R12. At slow all 22 leads end
+inside the window (four with the helper still pumping, 1.7 ps from lock).
+At fast 10 of 18 lock, 7 end in such a balance 32 to 42 ps from lock, and
+one (−327 ps) is still 7 ps from lock after 300 periods with the helper
+quiet. The balance is what the handover time-out of the control logic must
+detect.
+
+7. Closed loop on transistors
+=============================
+
+7.1 Whole transistor deck
+-------------------------
+
+The ``loop`` bench runs the whole transistor deck (549 devices) at
+N = 32 from a 10 ps phase step, at each corner
+(``python3 -m censa.loop_bench --corner C``, the command of the sign-off's
+``loop`` bench). The band and the loop setting are those of the
+calibration (section 2). vctrl for 8 GHz is trimmed on the whole deck with
+the loop open, the reference delay of the lock point is found with the
+transconductor running, the helper's pump is isolated with its PFD in
+reset, and the run lasts the model's settling time to 0.3 ps plus 24
+reference periods. The detector gain that refers the held voltage to time
+is measured with the transconductor running. The phase error is also
+measured from clk_out's edges against clk_ref, relative to the settled
+phase, and the tail is taken as settled once this error stays within
+0.3 ps. Spur, periodic jitter, frequency error and power come from the
+periods after that, and the bench fails when fewer than 16 remain.
+lock_error_ps is the larger of the held and the edge-timed errors over the
+last 16 periods.
+
+@LOOPTABLE@
+
+7.2 Model against transistors
+-----------------------------
+
+The same bench starts the edge-by-edge model from the first edge-timed
+error of the transistor run and compares the two responses period by
+period. step_error_pct is the largest difference over the settling and the
+16 locked periods, as a share of the start error (model_agreement, at most
+20%).
+
+@STEPTEXT@
+
+.. image:: plots/step_typical.png
+
+7.3 First-cut swap sequence
+---------------------------
 
 The loop was first closed at typical and N = 32 on behavioural blocks
 (``benches/behavioural/``), then each block was replaced by its transistors in
@@ -225,8 +422,7 @@ turn, keeping the earlier ones (``python3 -m censa.swap --steps 0-12``). Each
 step starts 3 ps from lock with the detector gain calibrated for that step,
 and runs 60 ns.
 
-Every step locked (``python3 -m censa.swap --dir /work/scratch/swap3 --steps
-0-12``, typical). The start error is the first sampled error; the last column
+Every step locked (``python3 -m censa.swap --steps 0-12``, typical). The start error is the first sampled error; the last column
 is the largest sampled error over the final eight reference periods of the
 60 ns run. Step 12 is the whole deck on transistors.
 
@@ -252,89 +448,23 @@ The detector gain halves when the transistor sampler replaces the behavioural
 one (step 4), whose switch was an ideal switch. The swallow counter takes
 the CPU time from 155 s to 252 s, and the transistor ring to 424 s.
 
-6.2 CPU time and the two runs
------------------------------
+This sequence ran on the first-cut blocks, before the repairs of R13 to
+R16, and has not been rerun since.
 
-The whole transistor deck holds 435 devices. The CPU time is ngspice's own
-count for one thread on one core of this machine. The transistor run covers
-44 ns (4 ns of start and ten reference periods) and took 208 to 221 s at the
-three corners, with seven other simulations running on the machine's eight
-cores, so the 450 ns run of the plan projects to 35 to 38 minutes a corner.
-An earlier typical run on a busier machine took 387 s, or 66 minutes
-projected. The loop bench prints this projection at each corner as
-``full_run_projected_min``. Because it is over 30 minutes, the loop bench
-uses the two runs that the specification allows instead:
+8. Block benches at the crossings
+=================================
 
-- the settling run: ring, prescaler and swallow counter behavioural, every
-  other block transistors, 160 ns from a 10 ps phase step, with vctrl at
-  8 GHz and the helper's pump isolated, as after handover. The behavioural
-  ring takes the transistor ring's frequency, tuning gain and ph0 edge from
-  open-loop runs of the whole transistor deck at the same corner, and the
-  behavioural divider its delay;
-- the transistor run: every block transistors, started in lock with a 1 ps
-  phase error, for ten reference periods. It shows the ring periods per
-  reference and per divider period, and the sign of the correction, and gives
-  spur, periodic jitter, frequency error and power.
-
-lock_error_ps is the largest sampled error over the final 16 reference
-periods of the settling run. The sampled error is vhold − vref where cmp_clk
-rises, divided by the calibrated detector gain. Spur and periodic jitter are
-taken from clk_out's rising edges once the error stays within 0.3 ps of its
-final value.
-
-The table gives the loop bench at each corner (``python3 -m censa.loop_bench
---corner C``, run folders under ``/work/scratch/lb3``; the same command is the
-``loop`` bench of the sign-off). "Settling" marks figures of the settling run,
-"transistor" those of the transistor run.
-
-==================================  ===========  =========  =========  =========
-Figure                              Run          Typical    Slow       Fast
-==================================  ===========  =========  =========  =========
-Band at 8 GHz                       open loop    9          14         5
-vctrl at 8 GHz (V)                  open loop    0.347      0.352      0.389
-K_vco (GHz/V)                       open loop    3.17       3.20       3.73
-Detector gain (mV/ps)               settling     14.3       8.8        26.0
-Start error (ps)                    settling     9.0        9.2        7.1
-Settled phase error (ps)            settling     0.86       2.38       0.23
-Tail within 0.3 ps from (ns)        settling     112        76         76
-Window excursions after settling    settling     0 of 12    0 of 21    0 of 21
-Ring periods per reference period   transistor   32         32         32
-Ring periods per divider period     transistor   32         32         32
-Correction of the 1 ps start error  transistor   right      right      right
-Error after ten periods (ps)        transistor   −0.32      0.02       −0.11
-Reference spur (dBc)                transistor   −74.0      −67.8      −70.3
-Periodic jitter, pk-pk (ps)         transistor   0.12       0.08       0.21
-Frequency error (ppm)               transistor   −14.6      −32.1      2.3
-Reference periods in spur, jitter   transistor   5          3          7
-and frequency
-Supply power (mW)                   transistor   0.78       0.58       1.19
-CPU of the settling run (s)         settling     449        451        482
-CPU of the transistor run (s)       transistor   208        208        221
-450 ns on transistors, projected    transistor   35         36         38
-(min)
-==================================  ===========  =========  =========  =========
-
-At the slow corner the detector gain is a third of the fast corner's, and the
-phase overshoots to −2.4 ps before it returns, which the loop model must
-explain when it is built. The spur, jitter and frequency figures come from
-the few reference periods of the transistor run that follow its own
-settling, three to seven of them, so they bound these figures only coarsely;
-the frequency error over three periods is mostly the last 0.1 ps of phase
-settling.
-
-.. image:: plots/lock_settling_typical.png
-
-7. Block benches at the crossings
-================================
-
-``make -j4 crossings RUNS=/work/scratch/cross`` runs the ring, detector,
+``make -j4 crossings`` runs the ring, detector,
 helper, divider, bias and comparator benches at the six crossings of the
 project and keeps one record a bench and corner with its exit
 status. All 36 runs completed except the ring at slow_passive_lo, which
 stopped on a time step too small at its vctrl source; that bench was fixed
 and rerun alone (``python3 -m censa.ring_bench --corner slow_passive_lo``).
 The loop bench has not been run at the crossings. All figures are from
-transistors.
+transistors, and from the first-cut blocks: ss_gm, bias_cgm and fll_cp have
+changed since, and of their benches only the detector bench was rerun at a
+crossing (slow_passive_lo, section 4). The crossings stay open in
+``signoff/pending``.
 
 ==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
 Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       ibias_gm     Comparator  Divider
@@ -356,7 +486,7 @@ as a constant-gm bias must: gm·R of the transconductor's copy stays between
 follows the RC of its delay, from 259 to 389 ps, so at the passive_lo
 crossings it is narrower than the 300 ps of the plan.
 
-8. Sign-off status
+9. Sign-off status
 ==================
 
 ``signoff run signoff/censa.toml`` judges the ring rows at typical, slow and

@@ -4,4 +4,4 @@ The behavioural prescaler divided by 24 to 27 instead of 2 or 3, so the behaviou
 
 The cause is the XSPICE d_dff model. Besides clk_delay, set_delay and reset_delay it has rise_delay and fall_delay on its outputs, which default to 1 ns. The behavioural blocks set only the first three, so each flip-flop answered about 1 ns late, eight ring periods at 8 GHz, and the prescaler missed the edges in between. Each d_dff now sets rise_delay and fall_delay to 1 ps. A bench of the behavioural prescaler and counters on an ideal 8 GHz pulse now gives 32 clock periods a divider period at the slow corner's supply; before the fix, the same blocks gave one divider edge every 36 ns.
 
-    python3 -m censa.ngspice benches/behavioural/divider.sp --corner slow --dir /work/scratch/divtest/b
+    python3 -m censa.ngspice benches/behavioural/divider.sp --corner slow

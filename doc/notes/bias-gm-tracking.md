@@ -13,4 +13,4 @@ The block keeps a 10 uA nmos_rvt core (32 and 256 fins, 8-fin PMOS mirror at 1.2
 
 With its own 2-fin diode loads the ss_gm pair has only 76 mV across it at 0.665 V and leaves saturation, so gm*R with those loads falls by a third at the slow corner and by half at slow_passive_lo. That belongs to ss_gm.
 
-    python3 -m censa.ngspice benches/bias_cgm.sp --corner slow_passive_lo --dir /work/scratch/bias/final/bias/slow_passive_lo
+    python3 -m censa.ngspice benches/bias_cgm.sp --corner slow_passive_lo

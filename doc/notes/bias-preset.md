@@ -4,4 +4,4 @@ The preset connects vpreset to vctrl, so C1 (32 pF) charges through the ladder's
 
 The ladder was cut from 7.5 to 6.4 kOhm so that vpreset stays below 2 kOhm at every corner (1.6 kOhm at typical, 75 uW). The rest lies outside this block: the preset gate could charge C1 directly, or the preset slot could be about 0.6 us long.
 
-    python3 -m censa.ngspice benches/bias_cgm.sp --corner typical --dir /work/scratch/bias/final/bias/typical
+    python3 -m censa.ngspice benches/bias_cgm.sp --corner typical

@@ -4,4 +4,4 @@ The first upper latch used nmos_rvt inputs. With vhi at 0.31 V (a ladder with vr
 
 The input pair is now nmos_lvt. At the same crossing the decision takes 127 ps and the threshold at vhi = 0.30 V is within 5 mV. The bench checks the range 0.30 to 0.55 V for vhi and 0.12 to 0.25 V for vlo at every corner, and it shows the failure with the rvt pair put back.
 
-    python3 -m censa.ngspice benches/window_comparator.sp --corner slow_cold --dir /work/scratch/bias/wcl/slow_cold
+    python3 -m censa.ngspice benches/window_comparator.sp --corner slow_cold

@@ -4,4 +4,4 @@ At the slow corner a held value 2 mV above the measured threshold of the upper l
 
 The latch outputs now drive the NMOS next to vss in each NAND, and the PMOS next to vdd in each NOR, whose channel is formed in both states. The threshold found with the result latch starting in either state then agreed to within the 0.16 mV step of the search. The bench searches the threshold in the toggling case over two reference periods, because the latch tails also carry charge from one evaluation to the next, and a single period from the operating point read 2 mV off.
 
-    python3 -m censa.ngspice benches/window_comparator.sp --corner slow --dir /work/scratch/bias/wc2/slow
+    python3 -m censa.ngspice benches/window_comparator.sp --corner slow

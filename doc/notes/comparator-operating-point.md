@@ -4,4 +4,4 @@ Runs at slow_cold stopped with "Transient op failed, timestep too small" or repo
 
 The kick copies are now plain capacitors, and every transient of the bench starts from 0 V (uic) instead of an operating point, with 10 GOhm from every node to ground as in the loop runs. The first of its two periods sets the latches. A deck that needs the operating point of a circuit that contains this block should start with uic or set the result latches with .ic and expect gmin stepping.
 
-    python3 -m censa.ngspice benches/window_comparator.sp --corner slow_cold --dir /work/scratch/bias/wcl/slow_cold
+    python3 -m censa.ngspice benches/window_comparator.sp --corner slow_cold

@@ -6,4 +6,4 @@ The benches therefore skip the operating point and start the transient with `uic
 
 The failure was shown by deleting `uic` from the `tran` line of benches/divider.sp and running
 
-    python3 -m censa.ngspice benches/divider.sp --corner typical --dir /work/scratch/div/op
+    python3 -m censa.ngspice benches/divider.sp --corner typical

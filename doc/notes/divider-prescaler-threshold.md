@@ -4,4 +4,4 @@ With rvt devices in the prescaler, the highest input frequency with exact divisi
 
 The prescaler now uses lvt devices, and the counter keeps rvt. The limits at the slow corner rose to 19.0 GHz (S = 8) and 21.5 GHz (S = 0). The extra leakage is of no concern, because the slowest dynamic node of the prescaler is held for less than a period of the input clock.
 
-    python3 -m censa.ngspice benches/divider_fmax.sp --corner slow --dir /work/scratch/div/fmax_slow
+    python3 -m censa.ngspice benches/divider_fmax.sp --corner slow

@@ -6,4 +6,4 @@ Every state the counters can reach is a state of the cycle, so nothing needs to 
 
 The pulses were shown by deleting the `.ic` line of benches/divider.sp, setting `fin=5.5e9` and a 45 ns run, and measuring the first six rising edges of clk_div (0.004, 0.40, 0.77, 1.13, 2.92 and 8.76 ns) in
 
-    python3 -m censa.ngspice benches/divider.sp --corner fast --dir /work/scratch/div/op/zero
+    python3 -m censa.ngspice benches/divider.sp --corner fast

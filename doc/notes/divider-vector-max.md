@@ -4,4 +4,4 @@ The spread of the delay and of the per-period counts came out undefined in the f
 
 The bench uses `vecmax` and `vecmin`, which return the largest and smallest element of a vector.
 
-    python3 -m censa.ngspice benches/divider.sp --corner typical --dir /work/scratch/div/run1
+    python3 -m censa.ngspice benches/divider.sp --corner typical

@@ -27,4 +27,4 @@ The fix leaves the pump in normal operation as it was. At typical, slow, fast, s
 
 The figures before the fix came from the same bench with the former fll_cp. The loop model takes the leakage in the loop state, with the dead zones and pump currents, from model/censa/helper_fit.py.
 
-    python3 -m censa.ngspice benches/helper.sp --corner fast_hot_low --dir /tmp/helperA/helper/fast_hot_low
+    python3 -m censa.ngspice benches/helper.sp --corner fast_hot_low

@@ -6,4 +6,4 @@ With the present fin counts at 20 nm, band 0 at 0.15 V ran at 6.97 GHz and band 
 
 The failure was shown by setting l=20n on the Nseg devices of spice/ring_vco.sp and running the bench with `.param band=0 vtune=0.15` and then `.param band=15 vtune=0.5`:
 
-    python3 -m censa.ngspice benches/ring_vco.sp --corner typical --dir /work/scratch/ring/notes/l20
+    python3 -m censa.ngspice benches/ring_vco.sp --corner typical

@@ -6,4 +6,4 @@ A PMOS on vctrl (Ninject) now feeds current into the footer. At low vctrl it lif
 
 The failure was shown by deleting Ninject and Ninjecten from spice/ring_vco.sp and running the bench at band=9 with vtune set to 0.15, 0.2375, 0.325, 0.4125 and 0.5:
 
-    python3 -m censa.ngspice benches/ring_vco.sp --corner typical --dir /work/scratch/ring/notes/noinject
+    python3 -m censa.ngspice benches/ring_vco.sp --corner typical

@@ -6,4 +6,4 @@ The source of each capacitor now sits on a node of its own, tied to the line thr
 
 The failure was shown by tying the sources of the Nseg devices in spice/ring_vco.sp to their lines, deleting the Rchan resistors, and running the bench at bands 0 and 10 with vtune=0.3:
 
-    python3 -m censa.ngspice benches/ring_vco.sp --corner typical --dir /work/scratch/ring/notes/tied
+    python3 -m censa.ngspice benches/ring_vco.sp --corner typical

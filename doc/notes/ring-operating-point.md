@@ -6,4 +6,4 @@ The ring benches now start the operating point from the stopped state with `.ic 
 
 The failure was shown by deleting the `.ic` line from model/censa/ring_bench.py and running
 
-    python3 -m censa.ring_bench --corner fast --dir /work/scratch/ring/notes/noic_fast
+    python3 -m censa.ring_bench --corner fast
