@@ -18,16 +18,9 @@ NO_CURRENT    = 1e-9        # A, mean supply current taken as none
 # ----------------------------------------------------------------------------
 
 def _vector(values, name, least=1):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be numeric") from None
-    if values.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, has shape {values.shape}")
+    values = measure._vector(values, name)
     if len(values) < least:
         raise ValueError(f"{name} needs at least {least} values, has {len(values)}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds a value that is not finite")
     return values
 
 
