@@ -59,10 +59,11 @@ def simulate(context, name, views, setup):
 
 def write_samples(name, table, folder, edge_error=None):
     """The sampled error of each reference period, for plots."""
-    columns = [table.time * 1e9, table.error_ps, table.held_mv, table.vctrl]
+    count = len(table.time) if edge_error is None else min(len(table.time), len(edge_error))
+    columns = [table.time[:count] * 1e9, table.error_ps[:count], table.held_mv[:count], table.vctrl[:count]]
     header = "time_ns,error_ps,held_mv,vctrl_v"
     if edge_error is not None:
-        columns.append(edge_error[:len(table.time)] * 1e12)
+        columns.append(edge_error[:count] * 1e12)
         header += ",edge_error_ps"
     np.savetxt(pathlib.Path(folder) / f"{name}_samples.csv", np.column_stack(columns), delimiter=",", fmt="%.6f",
                header=header, comments="")

@@ -10,16 +10,19 @@ The phase detector samples the ring oscillator itself at each reference edge, so
                         └─ cmp_clk ─┐    ▼
                                     │  ss_sampler ◄─ ph0
                                     │    │ vhold
-                                    └► window_comparator ─► win_hi, win_lo
-                          ph0 ─► ss_gm ◄─┘   (pulse of three ring edges)
+                                    ├► window_comparator ─► win_hi, win_lo
+                                    └► window_comparator on vctrl (tuning monitor) ─► tune_hi, tune_lo
+                          ph0 ─► ss_gm ◄─┘   (pulse of three ring edges, gm[1:0] slices)
                                     │ i
  fll_pfd ─► fll_cp (isolated) ─ i ─► loop_filter (R–C1–C2, preset gate) ── vctrl
     ▲ clk_div                                                   │
  swallow_counter ◄─ prescaler23 ◄─ ph2 ── ring_vco ◄─────────────┘
                                           │ ph1
                                           └─► out_buffer ─► clk_out (30 fF)
-                 bias_cgm (constant gm, reference ladder) feeds ss_gm, fll_cp and the comparators
+ bias_cgm (constant gm, reference ladder, window taps by win[1:0]) feeds ss_gm, fll_cp and the comparators
 ```
+
+The loop setting (gm[1:0] and win[1:0]) comes from a table indexed by N and by the band's distance from its typical band for that N, which the edge-by-edge loop model writes from fits at the three corners.
 
 ## Results
 
