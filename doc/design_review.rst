@@ -2,11 +2,13 @@
 CENSA design review
 =====================
 
-The plan was reviewed twice before and during design work. Each finding
-below came with a concrete case worked by hand from the requirements and the
-plan, without simulation. R1 to R9 came from the first review and R10 to R12
-from the second; this table gives each in the project's words, with what
-the design does about it. Where the covering test belongs to a part that is
+The plan was reviewed twice before and during design work, and the first
+loop once more. R1 to R12 came with a concrete case worked by hand from the
+requirements and the plan, without simulation, R1 to R9 from the first
+review and R10 to R12 from the second. R13 to R21 came from reading the
+first loop's netlists, benches and measurement code, with short block
+simulations at one corner. This table gives each in the project's words,
+with what the design does about it. Where the covering test belongs to a part that is
 not built yet, the part is named and the item stands in ``signoff/pending``.
 
 .. list-table:: Findings
