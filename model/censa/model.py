@@ -130,20 +130,22 @@ class Detector:
     def kick_at(self, phase):
         return self._periodic(self.kick, phase, smooth=False)
 
-    def lock_phase(self, sign):
-        """Phase where the charge crosses zero with slope of the given sign (the stable point)."""
-        order = np.argsort(self.phase)
-        phase, charge = self.phase[order], self.charge[order]
-        phase = np.append(phase, phase[0] + 1)
-        charge = np.append(charge, charge[0])
-        found = []
-        for k in range(len(charge) - 1):
-            a, b = charge[k], charge[k + 1]
-            if a != b and np.sign(b - a) == sign and min(a, b) <= 0 <= max(a, b):
-                found.append((phase[k] + (phase[k + 1] - phase[k]) * (-a) / (b - a), abs(b - a) / (phase[k + 1] - phase[k])))
+    def lock_phase(self, sign, points=4096):
+        """Phase where the charge crosses zero with slope of the given sign (the stable point).
+
+        The crossing is found on the same interpolation that the loop uses,
+        so that the model settles exactly onto it.
+        """
+        phase = np.linspace(0, 1, points, endpoint=False)
+        charge = self.charge_at(phase)
+        after = np.roll(charge, -1)
+        found = np.flatnonzero((np.sign(after - charge) == sign) & (charge <= 0) & (after >= 0) |
+                               (np.sign(after - charge) == sign) & (charge >= 0) & (after <= 0))
+        found = [k for k in found if charge[k] != after[k]]
         if not found:
             raise ValueError("the detector's charge has no zero crossing of the stable sign")
-        return max(found, key=lambda item: item[1])[0] % 1.0
+        k = max(found, key=lambda index: abs(after[index] - charge[index]))
+        return float((phase[k] + charge[k] / (charge[k] - after[k]) / points) % 1.0)
 
     def slope(self, phase, step=0.004):
         """dQ/dphase in C per cycle."""

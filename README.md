@@ -26,20 +26,19 @@ The loop setting (gm[1:0] and win[1:0]) comes from a table indexed by N and by t
 
 ## Results
 
-The figures below are from the ring and loop benches, run by hand with the commands given on this machine; the signed-off figures are those that `signoff run signoff/censa.toml` prints, from the same commands. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). The loop bench's settling run has a behavioural ring and divider fitted to the transistor blocks at the corner; its transistor run is the whole deck on transistors, started in lock, as section 6 of the datasheet explains.
+The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The loop bench runs the whole transistor deck at N = 32 from a 10 ps phase step.
 
 | Figure | Typical | Slow | Fast | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
 | Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
-| Settled phase error (lock_typical, lock_corners) | 0.86 ps | 2.38 ps | 0.23 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors with fitted ring and divider |
-| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
-| Reference spur at 8 GHz | −74.0 dBc | −67.8 dBc | −70.3 dBc | at most −32 dBc | same, transistor run | transistors |
-| Periodic jitter, peak to peak | 0.12 ps | 0.08 ps | 0.21 ps | at most 2.5 ps | same, transistor run | transistors |
-| Frequency error in lock | 14.6 ppm | 32.1 ppm | 2.3 ppm | at most 100 ppm | same, transistor run | transistors |
-| Supply power at 8 GHz | 0.78 mW | | | at most 20 mW | same, transistor run | transistors |
+| Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.loop_bench --model-only --corner C` | model |
+| Least phase margin | 59.9° | 64.0° | 51.3° | at least 50° | same | model |
+| C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
+| Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 1·10⁻⁵ ppm | 2·10⁻⁵ ppm | at most 1 ppm | same | model |
+@LOOPROWS@
 
-Spur, jitter and frequency error come from only three to seven reference periods of the transistor run. The loop model, the control logic, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+@LOOPTEXT@ The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
