@@ -342,7 +342,7 @@ N     Typical: band, gm,      Slow: band, gm,         Fast: band, gm,
 29    7, 1, 9.2, 60.7         12, 3, 11.8, 64.9       3, 0, 8.8, 51.3
 30    8, 1, 8.8, 60.3         13, 3, 11.7, 64.9       4, 1, 12.5, 57.7
 31    8, 2, 11.8, 63.0        13, 3, 10.3, 64.8       4, 0, 9.4, 52.7
-32    9, 1, 9.1, 60.8         14, 3, 10.3, 64.8       5, 0, 10.3, 54.6
+32    9, 1, 9.1, 60.8         14, 3, 10.3, 64.8       5, 0, 10.4, 54.6
 ====  ======================  ======================  ======================
 
 The bandwidth stays between 8.6 and 13.2 MHz, and the crossover between
@@ -357,7 +357,7 @@ of 1.3° over the limit is a weak point of the present table.
 The plot gives the edge-by-edge model's response to a 10 ps phase step at
 fast N = 24 and at slow and typical N = 32, from the ``model`` bench's runs
 at each corner. The model settles within 0.3 ps in 152 ns (fast, N = 24),
-208 ns (typical, N = 32) and 224 ns (slow, N = 32), after overshoots of 20%,
+208 ns (typical, N = 32) and 220 ns (slow, N = 32), after overshoots of 20%,
 17% and 15%.
 
 .. image:: plots/model_steps.png

@@ -21,7 +21,6 @@ TARGET = N * F_REF
 TAIL_PS = 0.3                        # settling tail below which spur and jitter are taken
 STEP_PS = 10.0                       # phase step of the transistor run
 LOCKED_PERIODS = 16                  # periods in lock that spur and jitter need
-SPARE_PERIODS = 8                    # beyond the model's settling time
 TRIMS = 4                            # open-loop frequency trims
 LINEAR_MV = 40.0                     # held deviation within which the detector is taken as linear
 LAG_GUESS_PS = 9.0                   # crossing ahead of the sampling instant at lock, first cut at typical
@@ -31,6 +30,7 @@ SEARCHES = 6                         # reference delays tried to find the linear
 KPD_STEP_PS = 2.0
 CPU_LIMIT_MIN = 30.0
 MODEL_PERIODS = 100                  # a step that the model does not settle in this many periods fails the bench
+TRANSISTOR_PERIODS = 92              # the whole-deck run; at least the model's settling time plus LOCKED_PERIODS
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
@@ -338,41 +338,48 @@ def main(argv=None):
         fit = blocks.fit(context, sweep_code=code)
         figures, points = model_figures(fit, vdd)
         point = points[-1]
-    else:
-        # The loop run needs the model at N = 32 alone. Its detector sweep
-        # runs beside the open-loop trims of the whole deck.
-        ring_model = blocks.ring(context)
-        code_runs = blocks.codes(context, TARGET)
-        band, guess = setting.calibrated_band(ring_model, N, code_runs[3], vdd=vdd)
-        gm, win = setting.loop_setting(N, band)
-        with ThreadPoolExecutor(1) as pool:
-            job = pool.submit(blocks.fit, context, code, (N,), ring_model, code_runs)
-            vctrl, measured = operating_point(context, band, guess, gm, win)
-            fit = job.result()
-        figures, point = {}, analysis.operating_point(fit, N, vdd)
-        if (point.band, point.gm, point.win) != (band, gm, win):
-            raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
-    predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
-    settle_periods = analysis.settled_index(predicted.error)
-    figures |= {"model_settle_ns": settle_periods * PERIOD * 1e9,
-                "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
-    if args.model_only:
+        predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
+        figures |= {"model_settle_ns": analysis.settled_index(predicted.error) * PERIOD * 1e9,
+                    "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
         figures |= model_cases(fit, points, context.folder)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
 
-    figures |= {"band": band, "gm": gm, "win": win, "vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
-
-    # the whole transistor deck from a phase step
+    # The loop run needs the model at N = 32 alone. Its detector run goes
+    # beside the open-loop trims and the transistor run, which lasts
+    # TRANSISTOR_PERIODS; the model's settling time is checked against it
+    # afterwards.
+    ring_model = blocks.ring(context)
+    code_runs = blocks.codes(context, TARGET)
+    band, guess = setting.calibrated_band(ring_model, N, code_runs[3], vdd=vdd)
+    gm, win = setting.loop_setting(N, band)
     views = transistor_views()
-    start = loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE,
-                       ics=start_ics(vdd, win=win), enables=dict(CLOSED))
-    start, kpd, lag = align(context, views, start, STEP_PS)
-    periods = settle_periods + LOCKED_PERIODS + SPARE_PERIODS
-    if settle_periods >= MODEL_PERIODS:
-        raise ngspice.SimulationError(f"the model does not settle within 0.3 ps in {MODEL_PERIODS} periods")
-    run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + periods * PERIOD))
+    with ThreadPoolExecutor(1) as pool:
+        job = pool.submit(blocks.fit, context, code, (N,), ring_model, code_runs)
+
+        # band and vctrl at 8 GHz on the whole deck, loop open
+        vctrl, measured = operating_point(context, band, guess, gm, win)
+
+        # the whole transistor deck from a phase step
+        start = loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE,
+                           ics=start_ics(vdd, win=win), enables=dict(CLOSED))
+        start, kpd, lag = align(context, views, start, STEP_PS)
+        run = simulate(context, "transistor", views,
+                       dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
+        fit = job.result()
+
+    point = analysis.operating_point(fit, N, vdd)
+    if (point.band, point.gm, point.win) != (band, gm, win):
+        raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
+    predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
+    settle_periods = analysis.settled_index(predicted.error)
+    if settle_periods + LOCKED_PERIODS > TRANSISTOR_PERIODS:
+        raise ngspice.SimulationError(f"the transistor run of {TRANSISTOR_PERIODS} periods is shorter than the model's "
+                                      f"settling ({settle_periods} periods) and {LOCKED_PERIODS} periods in lock")
+    figures = {"model_settle_ns": settle_periods * PERIOD * 1e9,
+               "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100,
+               "band": band, "gm": gm, "win": win, "vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
     time = run.data["time"]
     table = loop.samples(run.data, vdd, kpd)
     held_settled = lock_figures.settled_from(table.error_ps, TAIL_PS)
@@ -398,7 +405,7 @@ def main(argv=None):
                 "ring_per_div_min": min(per_div), "ring_per_div_max": max(per_div),
                 "correction_sign": lock_figures.correction_sign(table.error_ps, table.vctrl),
                 "window_excursions": outside, "window_samples": judged,
-                "transistor_cpu_min": cpu_min, "transistor_periods": periods}
+                "transistor_cpu_min": cpu_min, "transistor_periods": TRANSISTOR_PERIODS}
     figures |= {key: value for key, value in clock.items()}
     figures["power_mw"] = lock_figures.power_mw(time, run.data["i(vdd)"], vdd, locked_from)
 

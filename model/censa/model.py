@@ -393,7 +393,7 @@ def period_matrices(filter_, delay, width, points=4000):
     h = times[1] - times[0]
 
     def propagate(v2, v1, charge):
-        integral, values = 0.0, []
+        integral = 0.0
         for t in times[:-1]:
             middle = t + h / 2
             current = charge / width if delay <= middle < delay + width else 0.0
