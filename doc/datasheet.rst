@@ -398,7 +398,49 @@ periods after that, and the bench fails when fewer than 16 remain.
 lock_error_ps is the larger of the held and the edge-timed errors over the
 last 16 periods.
 
-@LOOPTABLE@
+The table gives the ``loop`` bench at typical and slow from the sign-off
+run made for this datasheet (``signoff run signoff/censa.toml``, whose
+``loop`` bench is the command above). In that run the transistor run lasted
+the model's settling time plus 24 periods (89 and 91 periods); the bench now
+runs 92 periods beside the model's detector run and checks the length
+against the model afterwards. At fast the bench stopped in that run on a
+model that did not settle onto its own lock point (see the note on the
+model's lock point), which is mended; the fast figures below come from the
+same command run by hand afterwards, where given.
+
+==================================  =========  =========  =========
+Figure                              Typical    Slow       Fast
+==================================  =========  =========  =========
+Band, gm code, win code             9, 1, 2    14, 3, 0   not run  
+vctrl at 8 GHz, loop open (V)       0.3469     0.3522     not run  
+Detector gain, gm running (mV/ps)   13.5       9.13       not run  
+Start error, edge-timed (ps)        9.34       9.21       not run  
+Tail within 0.3 ps from (ns)        208        204        not run  
+Periods in lock after the tail      37         40         not run  
+Settled error, held (ps)            0.72       0.88       not run  
+Settled error, edge-timed (ps)      0.06       0.11       not run  
+Ring periods per reference and      32, 32     32, 32     not run  
+per divider period
+Window excursions in lock           0 of 37    0 of 40    not run  
+Reference spur (dBc)                −82.4      −76.8      not run  
+Periodic jitter, pk-pk (ps)         0.27       0.15       not run  
+Frequency error (ppm)               1.0        2.3        not run  
+Supply power (mW)                   1.02       0.80       not run  
+CPU of the transistor run (min)     44.0       41.6       not run  
+step_error_pct                      19.6       45.3       not run  
+==================================  =========  =========  =========
+
+The held error is the held voltage less vref, referred to time. It settles
+0.7 to 0.9 ps from zero because the loop locks where the charge per period
+is zero, a few mV above vref (section 4), while the edge-timed error is
+taken relative to the settled phase. lock_error_ps is the larger of the two.
+The CPU time of the transistor run is above 30 minutes at both corners, so
+the two-run substitute that the specification allows would be admissible.
+It is not used: every figure above comes from the whole transistor deck, at
+the cost of about 70 minutes of CI time for the ``loop`` bench.
+
+.. image:: plots/lock_transistor_typical.png
+
 
 7.2 Model against transistors
 -----------------------------
@@ -409,7 +451,14 @@ period. step_error_pct is the largest difference over the settling and the
 16 locked periods, as a share of the start error (model_agreement, at most
 20%).
 
-@STEPTEXT@
+At typical the transistors fall faster than the model over the first 15
+periods and overshoot to −2.6 ps against −1.9 ps, and step_error_pct is
+19.6%. At slow the difference is larger, 45.3%: from 9.2 ps the
+transistors reach −0.5 ps in 6 periods and the model 3.7 ps. After the
+first sample at slow, vctrl falls 0.71 mV on transistors and 0.29 mV in
+the model, so the detector run reads the charge on the sinking side about
+2.4 times low. The cause has not been found, and model_agreement stands in
+``signoff/pending`` after this first attempt.
 
 .. image:: plots/step_typical.png
 
@@ -489,13 +538,20 @@ crossings it is narrower than the 300 ps of the plan.
 9. Sign-off status
 ==================
 
-``signoff run signoff/censa.toml`` judges the ring rows at typical, slow and
-fast, and the loop rows of the settling run and the transistor run. A whole
-run on this machine took 21 minutes and ended SIGNOFF OPEN: band_low,
-band_high, band_overlap, lock_typical, lock_corners, frequency_ratio,
-reference_spur, periodic_jitter and power were met, with the figures of the
-tables above, and every other row failed and stands in ``signoff/pending``.
-The loop model, censa_ctrl, its flow and the mismatch bench are not built,
-and their rows, monitor_quiet and model_agreement, the four planted faults
-and the review cases R10 to R12 stand in ``signoff/pending`` with a reason
-each. SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is.
+``signoff run signoff/censa.toml`` judges the ring rows, the model rows at
+typical, slow and fast, and the loop rows of the whole transistor deck. The
+run made for this datasheet met band_low, band_high, band_overlap,
+loop_bandwidth_low, loop_bandwidth_high, phase_margin, filter_c2_ratio,
+lock_typical and power, with the figures above. frequency_ratio_model was
+printed at 2·10⁻⁵ ppm and refused as a figure that seemed to lack its unit's
+prefix; the ``model`` bench now declares it as printed. The fast ``loop``
+bench stopped on the fault of the model's lock point, which is mended since,
+so lock_corners, frequency_ratio, reference_spur, periodic_jitter and
+model_agreement had no fast figure in that run. model_agreement missed at
+slow (45.3%) and stands in ``signoff/pending``, as do every row of the
+control logic, its flow, the mismatch bench, the noise estimate, cold start
+and monitor_quiet, with a reason each. The planted fault fault_circuit_model
+(the transconductor's pulse closing on the first ring edge) was run by hand
+on a copy at typical: the ``model`` bench then gave 0.89 to 2.0 MHz of
+bandwidth and 12° of phase margin, which fails loop_bandwidth_low. SIGNOFF
+OPEN is not a sign-off; only SIGNOFF PASS is.
