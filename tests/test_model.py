@@ -213,3 +213,23 @@ def test_unreadable_value_is_refused():
         blocks.spice_value("two", {})
     with pytest.raises(Exception):
         blocks.filter_values(".subckt other a b\n.ends\n", None)
+
+
+def test_ring_phase_counts_cycles():
+    edges = np.arange(10) * 125e-12
+    assert blocks.ring_phase(edges, np.array([0.0, 62.5e-12, 300e-12])) == pytest.approx([0.0, 0.5, 2.4])
+    with pytest.raises(Exception):
+        blocks.ring_phase(edges, np.array([-1e-12]))
+    with pytest.raises(Exception):
+        blocks.ring_phase(edges, np.array([2e-9]))
+
+
+def test_transfer_refuses_a_short_sweep():
+    time = np.linspace(0, 20e-9, 2001)
+    square = lambda period, delay=0.0: 0.7 * (((time - delay) % period) < period / 2)
+    data = {"time": time, "v(xdut.ph0)": square(125e-12), "v(xdut.samp)": square(4e-9, 2e-9),
+            "v(clk_ref)": square(4e-9), "v(xdut.cmp_clk)": square(4e-9, 1e-9), "v(clk_div)": square(4e-9),
+            "v(xdut.vhold)": np.zeros_like(time), "v(xdut.vref)": np.zeros_like(time),
+            "v(xdut.xgm.pulse)": np.zeros_like(time), "i(vhold)": np.zeros_like(time)}
+    with pytest.raises(Exception, match="sampling instants"):
+        blocks.transfer(data, 0.7, 3)
