@@ -273,9 +273,12 @@ f(vctrl) of every band      the ring bench's tuning curves (5 points a band),
 Detector transfer           the whole analog deck with vctrl held by a
                             source, the ring a 24th of a cycle a period off
                             N·f_ref, 24 samples over the ring period: held
-                            voltage at cmp_clk, charge into the source, kick
+                            voltage at cmp_clk, charge into the source over
+                            the whole period, pulse timing from ss_gm's
+                            pulse gate, kick
                             from the ring's own edges; at N = 24 and N = 32,
-                            interpolated in frequency between them
+                            interpolated in frequency between them (the
+                            ``loop`` bench runs N = 32 alone)
 Charge of each gm code      ss_gm and bias_cgm alone, held voltage stepped by
                             ±12 mV around vref, one run a code
 Window and tuning taps      the same runs, vhi − vref and vref − vlo by win
