@@ -304,8 +304,8 @@ Parameter                              Typical          Slow             Fast
 =====================================  ===============  ===============  ===============
 Band, vctrl and K_vco at N = 32        9, 0.342 V,      14, 0.349 V,     5, 0.385 V,
                                        3.16 GHz/V       3.06 GHz/V       3.39 GHz/V
-Detector at 8 GHz: code, G, K_pd       1, −23.6, 14.9   3, −24.1, 8.9    0, −26.9, 29.1
-Detector at 6 GHz: code, G, K_pd       0, −30.2, 15.2   2, −29.1, 8.7    0, −51.5, 29.2
+Detector at 8 GHz: code, G, K_pd       1, −24.1, 15.0   3, −24.3, 8.9    0, −28.9, 29.8
+Detector at 6 GHz: code, G, K_pd       0, −31.0, 15.4   2, −29.1, 8.7    0, −52.3, 29.5
 Charge per sample, largest +/−, 8 GHz  1.54/−1.15 fC    2.85/−2.74 fC    0.99/−0.66 fC
 Pulse delay and width at 8 GHz         19, 348 ps       28, 360 ps       14, 345 ps
 Kick, mean over the period at 8 GHz    25 fs            −25 fs           48 fs
