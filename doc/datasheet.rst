@@ -414,23 +414,23 @@ same command run by hand afterwards, where given.
 ==================================  =========  =========  =========
 Figure                              Typical    Slow       Fast
 ==================================  =========  =========  =========
-Band, gm code, win code             9, 1, 2    14, 3, 0   not run  
-vctrl at 8 GHz, loop open (V)       0.3469     0.3522     not run  
-Detector gain, gm running (mV/ps)   13.5       9.13       not run  
-Start error, edge-timed (ps)        9.34       9.21       not run  
-Tail within 0.3 ps from (ns)        208        204        not run  
-Periods in lock after the tail      37         40         not run  
-Settled error, held (ps)            0.72       0.88       not run  
-Settled error, edge-timed (ps)      0.06       0.11       not run  
-Ring periods per reference and      32, 32     32, 32     not run  
+Band, gm code, win code             9, 1, 2    14, 3, 0   5, 0, 3
+vctrl at 8 GHz, loop open (V)       0.3469     0.3522     0.3886
+Detector gain, gm running (mV/ps)   13.5       9.13       23.3
+Start error, edge-timed (ps)        9.34       9.21       9.66
+Tail within 0.3 ps from (ns)        208        204        168
+Periods in lock after the tail      37         40         50
+Settled error, held (ps)            0.72       0.88       0.22
+Settled error, edge-timed (ps)      0.06       0.11       0.07
+Ring periods per reference and      32, 32     32, 32     32, 32
 per divider period
-Window excursions in lock           0 of 37    0 of 40    not run  
-Reference spur (dBc)                −82.4      −76.8      not run  
-Periodic jitter, pk-pk (ps)         0.27       0.15       not run  
-Frequency error (ppm)               1.0        2.3        not run  
-Supply power (mW)                   1.02       0.80       not run  
-CPU of the transistor run (min)     44.0       41.6       not run  
-step_error_pct                      19.6       45.3       not run  
+Window excursions in lock           0 of 37    0 of 40    0 of 50
+Reference spur (dBc)                −82.4      −76.8      −75.5
+Periodic jitter, pk-pk (ps)         0.27       0.15       0.46
+Frequency error (ppm)               1.0        2.3        0.7
+Supply power (mW)                   1.02       0.80       1.34
+CPU of the transistor run (min)     44.0       41.6       45.4
+step_error_pct                      19.6       45.3       17.4
 ==================================  =========  =========  =========
 
 The held error is the held voltage less vref, referred to time. It settles

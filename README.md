@@ -36,15 +36,15 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Least phase margin | 59.9° | 64.0° | 51.3° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 1·10⁻⁵ ppm | 2·10⁻⁵ ppm | at most 1 ppm | same | model |
-| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.72 ps | 0.88 ps | not run | at most 5 ps | `python3 -m censa.loop_bench --corner C` | transistors |
-| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | | 32 | same | transistors |
-| Reference spur at 8 GHz | −82.4 dBc | −76.8 dBc | | at most −32 dBc | same | transistors |
-| Periodic jitter, peak to peak | 0.27 ps | 0.15 ps | | at most 2.5 ps | same | transistors |
-| Frequency error in lock | 1.0 ppm | 2.3 ppm | | at most 100 ppm | same | transistors |
+| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.72 ps | 0.88 ps | 0.22 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C` | transistors |
+| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same | transistors |
+| Reference spur at 8 GHz | −82.4 dBc | −76.8 dBc | −75.5 dBc | at most −32 dBc | same | transistors |
+| Periodic jitter, peak to peak | 0.27 ps | 0.15 ps | 0.46 ps | at most 2.5 ps | same | transistors |
+| Frequency error in lock | 1.0 ppm | 2.3 ppm | 0.7 ppm | at most 100 ppm | same | transistors |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same | transistors |
-| Model against transistors, phase step | 19.6% | 45.3% (unmet) | | at most 20% | same | model and transistors |
+| Model against transistors, phase step | 19.6% | 45.3% (unmet) | 17.4% | at most 20% | same | model and transistors |
 
-The loop figures at typical and slow come from the sign-off run made for the datasheet; the fast loop bench stopped in that run on a fault of the model that is mended since (datasheet section 7). Spur, jitter, frequency error and power are taken from the 37 to 40 periods after the edge-timed error stays within 0.3 ps. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+The loop figures at typical and slow come from the sign-off run made for the datasheet; the fast loop bench stopped in that run on a fault of the model that is mended since, and its figures come from the same command run by hand afterwards (datasheet section 7). Spur, jitter, frequency error and power are taken from the 37 to 40 periods after the edge-timed error stays within 0.3 ps. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
