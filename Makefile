@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test model loop table ring swap signoff crossings plots clean
+.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots clean
 
 all: install
 
@@ -36,6 +36,9 @@ model: install
 
 loop: install
 	$(PYTHON) -m censa.loop_bench --corner $(CORNER) --dir $(RUNS)/loop/$(CORNER)
+
+loop-deck: install
+	$(PYTHON) -m censa.loop_bench --whole-deck --corner $(CORNER) --dir $(RUNS)/loop-deck/$(CORNER)
 
 # The loop setting table: model fits at typical, slow and fast, written to
 # model/censa/loop_setting.py, which is committed.

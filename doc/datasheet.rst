@@ -354,6 +354,15 @@ where R·C1 is 0.64 of typical and the zero lies closer to a crossover that
 code 0 keeps low. The table chooses codes by bandwidth alone, so this margin
 of 1.3° over the limit is a weak point of the present table.
 
+The figures of sections 6.3 to 6.5 come from detector runs that started the
+transconductor's vref replica at 0 V, so their first samples after the
+skipped ones were read with the replica 20 to 45 mV low (see the note on the
+replica's start). The samples near the lock point came late in each run and
+were not moved. The ``model`` bench at slow, rerun with the replica started
+on vref, gave 8.62 to 11.80 MHz and 64.06°, within 0.05 MHz and 0.1° of the
+table, and the loop setting table was not regenerated. The largest charges
+per sample in section 6.3 came from the early samples and may be high.
+
 6.5 Model cases
 ---------------
 
@@ -381,89 +390,117 @@ detect.
 7. Closed loop on transistors
 =============================
 
-7.1 Whole transistor deck
+7.1 Two-run loop bench
+----------------------
+
+The whole transistor deck (549 devices) took 41.6 to 45.4 minutes of CPU a
+corner for the length that the settling needs (section 7.2), above the 30
+minutes at which the specification allows two runs in its place. The
+``loop`` bench (``python3 -m censa.loop_bench --corner C``, the command of
+the sign-off's ``loop`` bench) therefore makes these two runs at N = 32,
+beside the model's detector run at the same corner.
+
+- The settling run has the ring and both dividers behavioural and every
+  other block on transistors. The behavioural ring follows the cubic
+  f(vctrl) that the ring bench of the same run gives for the calibrated
+  band, and the divider's output delay is set so that clk_div follows ph0
+  as on the whole deck (within 2 ps). It starts 10 ps from lock and lasts
+  92 reference periods, which the bench checks against the model's
+  settling time plus 16 periods.
+- The transistor run is the whole transistor deck, trimmed open-loop to
+  8 GHz, started 3 ps from lock, for ten reference periods. It must count
+  32 ring periods in every reference period and in every divider period,
+  and vctrl must step against the sign of the error across the first
+  transconductor pulse.
+
+In both runs the band and loop setting are those of the calibration
+(section 2), the reference delay of the lock point is found with the
+transconductor running, and the helper's pump is isolated with its PFD in
+reset. The phase error is measured from clk_out's edges against clk_ref,
+relative to the settled phase, and from the held voltage. Spur, periodic
+jitter and frequency error come from the periods after the edge-timed error
+stays within 0.3 ps, and the bench fails when fewer than 16 remain. The
+supply power is the settling run's in lock plus the ring and dividers'
+share, which is the transistor run less the settling run over the same
+periods (see the note on the pump's start).
+
+The table gives the bench at each corner, each figure with its run.
+
+==================================  ===========  =========  =========  =========
+Figure                              Run          Typical    Slow       Fast
+==================================  ===========  =========  =========  =========
+Band, gm code, win code                          9, 1, 2    14, 3, 0   5, 0, 3
+Detector gain, gm running (mV/ps)   settling     14.2       8.38       25.0
+Start error, edge-timed (ps)        settling     9.41       9.14       9.77
+Tail within 0.3 ps from (ns)        settling     216        232        192
+Periods in lock after the tail      settling     38         34         44
+Settled error, held (ps)            settling     0.67       1.02       0.27
+Settled error, edge-timed (ps)      settling     0.06       0.07       0.10
+Window excursions in lock           settling     0 of 38    0 of 34    0 of 44
+Reference spur (dBc)                settling     −73.0      −68.0      −73.9
+Periodic jitter, pk-pk (ps)         settling     0.27       0.21       0.51
+Frequency error (ppm)               settling     1.7        2.6        0.7
+step_error_pct                      settling     10.0       5.9        13.3
+Ring periods per reference and      transistor   32, 32     32, 32     32, 32
+per divider period
+vctrl step across the first pulse   transistor   −0.33      −0.43      −0.30
+(mV), from a +3 ps start
+Supply power (mW)                   both         1.02       0.80       1.34
+CPU, settling and transistor run    each         24.1, 6.6  23.1, 6.3  25.6, 7.2
+(min)
+==================================  ===========  =========  =========  =========
+
+lock_error_ps is the larger of the held and edge-timed errors over the last
+16 periods. The held error settles 0.3 to 1.0 ps from zero because the loop
+locks where the charge per period is zero, a few mV above vref (section 4).
+step_error_pct compares the edge-by-edge model, started from the settling
+run's first edge-timed error, with that run period by period, and gives the
+largest difference over the settling and 16 locked periods as a share of the
+start error (model_agreement, at most 20%). At typical the settling run
+moves less than the model in its first two periods and then follows it
+within 1 ps, with an undershoot of −1.9 ps against −1.6 ps. The agreement
+was 19.6% and 45.3% before the replica's start was corrected (section 7.2).
+The bench took 56 to 60 minutes of CPU a corner, about 34 minutes of wall
+time with the three corners running together on eight cores. Of the
+supply power, the helper pump takes 0.27 mW at typical with both its
+sources in the dump path.
+
+.. image:: plots/step_typical.png
+
+7.2 Whole transistor deck
 -------------------------
 
-The ``loop`` bench runs the whole transistor deck (549 devices) at
-N = 32 from a 10 ps phase step, at each corner
-(``python3 -m censa.loop_bench --corner C``, the command of the sign-off's
-``loop`` bench). The band and the loop setting are those of the
-calibration (section 2). vctrl for 8 GHz is trimmed on the whole deck with
-the loop open, the reference delay of the lock point is found with the
-transconductor running, the helper's pump is isolated with its PFD in
-reset, and the run lasts the model's settling time to 0.3 ps plus 24
-reference periods. The detector gain that refers the held voltage to time
-is measured with the transconductor running. The phase error is also
-measured from clk_out's edges against clk_ref, relative to the settled
-phase, and the tail is taken as settled once this error stays within
-0.3 ps. Spur, periodic jitter, frequency error and power come from the
-periods after that, and the bench fails when fewer than 16 remain.
-lock_error_ps is the larger of the held and the edge-timed errors over the
-last 16 periods.
-
-The table gives the ``loop`` bench at typical and slow from the sign-off
-run made for this datasheet (``signoff run signoff/censa.toml``, whose
-``loop`` bench is the command above). In that run the transistor run lasted
-the model's settling time plus 24 periods (89 and 91 periods); the bench now
-runs 92 periods beside the model's detector run and checks the length
-against the model afterwards. At fast the bench stopped in that run on a
-model that did not settle onto its own lock point (see the note on the
-model's lock point), which is mended; the fast figures below come from the
-same command run by hand afterwards, where given.
+``make loop-deck CORNER=C`` runs the same bench on the whole transistor deck
+for 92 periods from a 10 ps step
+(``python3 -m censa.loop_bench --whole-deck --corner C``), with the model
+fitted beside it. The table gives the figures of its last runs, at typical
+and slow from the sign-off run of the previous version and at fast by hand.
+These runs started the transconductor's vref replica at 0 V (see the note on
+the replica's start), which made the first samples sink too much charge and
+the step fall too fast. Lock, spur, jitter, frequency and power are taken
+after the tail and are not moved by it, but step_error_pct is.
 
 ==================================  =========  =========  =========
 Figure                              Typical    Slow       Fast
 ==================================  =========  =========  =========
-Band, gm code, win code             9, 1, 2    14, 3, 0   5, 0, 3
-vctrl at 8 GHz, loop open (V)       0.3469     0.3522     0.3886
-Detector gain, gm running (mV/ps)   13.5       9.13       23.3
-Start error, edge-timed (ps)        9.34       9.21       9.66
-Tail within 0.3 ps from (ns)        208        204        168
-Periods in lock after the tail      37         40         50
 Settled error, held (ps)            0.72       0.88       0.22
 Settled error, edge-timed (ps)      0.06       0.11       0.07
 Ring periods per reference and      32, 32     32, 32     32, 32
 per divider period
-Window excursions in lock           0 of 37    0 of 40    0 of 50
 Reference spur (dBc)                −82.4      −76.8      −75.5
 Periodic jitter, pk-pk (ps)         0.27       0.15       0.46
 Frequency error (ppm)               1.0        2.3        0.7
 Supply power (mW)                   1.02       0.80       1.34
 CPU of the transistor run (min)     44.0       41.6       45.4
-step_error_pct                      19.6       45.3       17.4
+step_error_pct, replica from 0 V    19.6       45.3       17.4
 ==================================  =========  =========  =========
 
-The held error is the held voltage less vref, referred to time. It settles
-0.7 to 0.9 ps from zero because the loop locks where the charge per period
-is zero, a few mV above vref (section 4), while the edge-timed error is
-taken relative to the settled phase. lock_error_ps is the larger of the two.
-The CPU time of the transistor run is above 30 minutes at both corners, so
-the two-run substitute that the specification allows would be admissible.
-It is not used: every figure above comes from the whole transistor deck, at
-the cost of about 70 minutes of CI time for the ``loop`` bench.
+With the replica started on vref, 40 periods of the whole deck at slow from
+the same reference delay gave a step_error_pct of 10.4% against the model
+fitted at slow (by hand, on the deck of the slow run above with the start
+changed).
 
 .. image:: plots/lock_transistor_typical.png
-
-
-7.2 Model against transistors
------------------------------
-
-The same bench starts the edge-by-edge model from the first edge-timed
-error of the transistor run and compares the two responses period by
-period. step_error_pct is the largest difference over the settling and the
-16 locked periods, as a share of the start error (model_agreement, at most
-20%).
-
-At typical the transistors fall faster than the model over the first 15
-periods and overshoot to −2.6 ps against −1.9 ps, and step_error_pct is
-19.6%. At slow the difference is larger, 45.3%: from 9.2 ps the
-transistors reach −0.5 ps in 6 periods and the model 3.7 ps. After the
-first sample at slow, vctrl falls 0.71 mV on transistors and 0.29 mV in
-the model, so the detector run reads the charge on the sinking side about
-2.4 times low. The cause has not been found, and model_agreement stands in
-``signoff/pending`` after this first attempt.
-
-.. image:: plots/step_typical.png
 
 7.3 First-cut swap sequence
 ---------------------------
@@ -541,20 +578,20 @@ crossings it is narrower than the 300 ps of the plan.
 9. Sign-off status
 ==================
 
-``signoff run signoff/censa.toml`` judges the ring rows, the model rows at
-typical, slow and fast, and the loop rows of the whole transistor deck. The
-run made for this datasheet met band_low, band_high, band_overlap,
-loop_bandwidth_low, loop_bandwidth_high, phase_margin, filter_c2_ratio,
-lock_typical and power, with the figures above. frequency_ratio_model was
-printed at 2·10⁻⁵ ppm and refused as a figure that seemed to lack its unit's
-prefix; the ``model`` bench now declares it as printed. The fast ``loop``
-bench stopped on the fault of the model's lock point, which is mended since,
-so lock_corners, frequency_ratio, reference_spur, periodic_jitter and
-model_agreement had no fast figure in that run. model_agreement missed at
-slow (45.3%) and stands in ``signoff/pending``, as do every row of the
-control logic, its flow, the mismatch bench, the noise estimate, cold start
-and monitor_quiet, with a reason each. The planted fault fault_circuit_model
-(the transconductor's pulse closing on the first ring edge) was run by hand
-on a copy at typical: the ``model`` bench then gave 0.89 to 2.0 MHz of
-bandwidth and 12° of phase margin, which fails loop_bandwidth_low. SIGNOFF
-OPEN is not a sign-off; only SIGNOFF PASS is.
+``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
+the loop rows at typical, slow and fast, and runs the planted fault
+fault_circuit_model on a patched copy. Its ``model`` and ``loop`` benches are
+the commands of sections 6 and 7.1, and the figures there are from those
+commands run one corner at a time outside the sign-off. With them the rows
+band_low, band_high, band_overlap, loop_bandwidth_low, loop_bandwidth_high,
+phase_margin, filter_c2_ratio, frequency_ratio_model, lock_typical,
+lock_corners, frequency_ratio, reference_spur, periodic_jitter, power and
+model_agreement are within their limits at every corner that they name.
+The rows of the control logic, its flow, the mismatch bench, the noise
+estimate, cold start and monitor_quiet stand in ``signoff/pending``, each
+with its reason.
+
+fault_circuit_model (the transconductor's pulse closing on the first ring
+edge) was run by hand on a copy at typical: the ``model`` bench then gave
+0.89 to 2.0 MHz of bandwidth and 12° of phase margin, which fails
+loop_bandwidth_low. SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is.

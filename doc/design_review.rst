@@ -98,7 +98,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - 450 ns from a 10 ps step, spur and periodic jitter taken after the
        tail is below 0.3 ps. The CPU time is measured on the whole deck
        first.
-     - ``loop`` bench; CPU time in the datasheet, section 6.
+     - The whole deck took 42 to 45 minutes of CPU a corner, so the
+       ``loop`` bench makes the two-run substitute and ``make loop-deck``
+       keeps the whole deck; CPU times in the datasheet, section 7.
    * - R10
      - Locked with 2.5 ps rms of sampled jitter, a 45 mV offset and 5 mV of
        leakage shift, the lock point sits 2 ps off centre and 5.5% of
@@ -182,8 +184,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - The transistor run lasts the model's settling time plus 16 periods
        and more. The bench fails when fewer than 16 periods follow the
        tail.
-     - ``loop`` bench (``lock_figures.require_window``), with its CPU time
-       printed.
+     - ``loop`` bench, settling run and whole deck
+       (``lock_figures.require_window``, ``loop_bench.require_length``),
+       with the CPU time of each run printed.
    * - R18
      - A helper that never acted is removed by the handover time-out while
        the sampler slips.

@@ -3,13 +3,19 @@
 * ============================================================================
 * The phase is kept as its excess over fnom*time, so the integrator node stays
 * small and the simulator's relative tolerance does not blur it.
+* In band bandref the frequency is the cubic c0..c3 in (vctrl - vmid), which
+* goes on along its end tangent outside vlow to vhigh. Other bands are scaled
+* by step for each code away from bandref.
 
 .subckt ring_vco vdd vss vctrl band3 band2 band1 band0 en ph0 ph1 ph2 mc=0
-+ fnom=8e9 fcentre=8e9 bandref=9 step=1.065 vmid=0.325 k1=0.35 k2=0 sharp=3 rout=300
++ fnom=8e9 bandref=9 step=1.065 vmid=0.325 vlow=0.15 vhigh=0.5
++ c0=8e9 c1=2.8e9 c2=0 c3=0 sharp=3 rout=300
 
 * band code and frequency
 Bcode  code vss V = (v(band3)>0.35)*8 + (v(band2)>0.35)*4 + (v(band1)>0.35)*2 + (v(band0)>0.35)
-Bfreq  freq vss V = 1e-9*fcentre*pow(step, v(code)-bandref)*(1 + k1*(v(vctrl)-vmid) + k2*(v(vctrl)-vmid)*(v(vctrl)-vmid))
+Bend   dv   vss V = min(max(v(vctrl), vlow), vhigh) - vmid
+Bover  over vss V = v(vctrl) - vmid - v(dv)
+Bfreq  freq vss V = 1e-9*pow(step, v(code)-bandref)*(c0 + v(dv)*(c1 + v(dv)*(c2 + v(dv)*c3)) + (c1 + v(dv)*(2*c2 + 3*c3*v(dv)))*v(over))
 
 * excess phase in cycles
 Cphase phase vss 1e-12

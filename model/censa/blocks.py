@@ -19,13 +19,19 @@ TRIM_SETTLE = 4e-9                   # ring start-up left out of that frequency
 HALF_WINDOW = (0.076, 0.109, 0.156, 0.223)   # vhi - vref by win code, share of vdd, as designed
 LADDER = {"vref": 0.330, "vpreset": 0.470, "vtune_hi": 0.64, "vtune_lo": 0.32}
 RING_START = "xdut.xring.ring0"
+REPLICA = "xdut.xgm.vref_rep"
 
 
 def ladder_ics(vdd, win):
-    """The ladder's taps at t = 0, since its decoupling would take 20 ns from zero."""
+    """The ladder's taps at t = 0, since its decoupling would take 20 ns from zero.
+
+    The transconductor's replica of vref starts on vref too. From zero its
+    5 ns charge left it 127 mV low at the first sample and 45 mV low at the
+    third, so the early samples sank far more charge than in lock.
+    """
     taps = {f"xdut.{name}": share * vdd for name, share in LADDER.items()}
     taps |= {"xdut.vhi": (LADDER["vref"] + HALF_WINDOW[win]) * vdd, "xdut.vlo": (LADDER["vref"] - HALF_WINDOW[win]) * vdd}
-    return taps | {RING_START: vdd}
+    return taps | {REPLICA: LADDER["vref"] * vdd, RING_START: vdd}
 
 
 # ----------------------------------------------------------------------------

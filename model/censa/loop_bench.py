@@ -19,7 +19,7 @@ SWALLOW = 8
 N = 24 + SWALLOW                     # ring periods a reference period
 TARGET = N * F_REF
 TAIL_PS = 0.3                        # settling tail below which spur and jitter are taken
-STEP_PS = 10.0                       # phase step of the transistor run
+STEP_PS = 10.0                       # phase step of the settling and whole-deck runs
 LOCKED_PERIODS = 16                  # periods in lock that spur and jitter need
 TRIMS = 4                            # open-loop frequency trims
 LINEAR_MV = 40.0                     # held deviation within which the detector is taken as linear
@@ -30,8 +30,18 @@ SEARCHES = 6                         # reference delays tried to find the linear
 KPD_STEP_PS = 2.0
 CPU_LIMIT_MIN = 30.0
 MODEL_PERIODS = 100                  # a step that the model does not settle in this many periods fails the bench
-TRANSISTOR_PERIODS = 92              # the whole-deck run; at least the model's settling time plus LOCKED_PERIODS
+TRANSISTOR_PERIODS = 92              # the settling and whole-deck runs; at least the model's settling time plus LOCKED_PERIODS
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
+CHECK_PERIODS = 10                   # the short transistor run
+START_PS = 3.0                       # its start error, above the lock offset of 0.3 to 1.2 ps
+POWER_SKIP = 2                       # its first periods, left out of its power
+DIVIDER_PROBE = 10e-9                # open-loop run of the settling deck that places its divider's edge
+DIVIDER_MATCH = 2e-12                # divider edge of the settling run against the whole deck's
+BEHAVIOURAL = ("ring_vco", "prescaler23", "swallow_counter")
+COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
+SOURCES = ("note: lock_error_ps, spur_dbc, pj_pp_ps, freq_error_ppm and step_error_pct come from the settling run "
+           "(behavioural ring and dividers); the counts and correction_sign from the ten-period transistor run; "
+           "power_mw is the settling run's in lock plus the ring and dividers' share from the transistor run")
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
 # reaches the isolation switch.
@@ -44,6 +54,29 @@ class Run:
     name: str
     data: dict
     cpu_s: float
+
+
+@dataclasses.dataclass
+class Closed:
+    """A closed-loop run and what its start gave."""
+
+    run: Run
+    kpd: float                       # mV/ps
+    lag: float                       # ps
+    first_edge: float                # s
+    figures: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Calibration:
+    """The ring bench's model, the code runs, and the band and loop setting chosen at N."""
+
+    ring: model.Ring
+    code_runs: tuple
+    band: int
+    guess: float                     # vctrl at 8 GHz by the ring model
+    gm: int
+    win: int
 
 
 # ----------------------------------------------------------------------------
@@ -85,6 +118,14 @@ def transistor_views():
     return {name: "transistor" for name in loop.BLOCKS}
 
 
+def settling_views():
+    return {name: "behavioural" if name in BEHAVIOURAL else "transistor" for name in loop.BLOCKS}
+
+
+def subcontext(context, name):
+    return ngspice.Context(context.corner, context.header, context.netlist, pathlib.Path(context.folder) / name)
+
+
 def start_ics(vdd, ring=True, win=setting.DEFAULT_WIN):
     """Nodes set at t = 0: a ring node, and the bias ladder's taps."""
     ics = blocks.ladder_ics(vdd, win)
@@ -96,6 +137,11 @@ def start_ics(vdd, ring=True, win=setting.DEFAULT_WIN):
 def open_setup(band, vctrl, tstop, vdd, gm=3, win=setting.DEFAULT_WIN, ref_delay=None):
     return loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, ref_delay=ref_delay or FIRST_EDGE,
                       tstop=tstop, uic=True, ics=start_ics(vdd, win=win), enables=dict(OPEN))
+
+
+def closed_setup(calibration, vctrl, vdd):
+    return loop.Setup(swallow=SWALLOW, band=calibration.band, gm=calibration.gm, win=calibration.win, vctrl=vctrl,
+                      tstop=0, ref_delay=FIRST_EDGE, ics=start_ics(vdd, win=calibration.win), enables=dict(CLOSED))
 
 
 # ----------------------------------------------------------------------------
@@ -214,7 +260,7 @@ def align(context, views, setup, error_ps, lag_guess_ps=None):
 
 
 # ----------------------------------------------------------------------------
-# Figures of the transistor run
+# Figures of a closed-loop run
 # ----------------------------------------------------------------------------
 
 def edge_errors(time, clk_ref, clk_out, vdd, settled_from):
@@ -275,9 +321,304 @@ def step_error_pct(measured, predicted):
     return float(np.max(np.abs(measured - predicted[:len(measured)])) / abs(measured[0]) * 100)
 
 
+def divider_delay(data, vdd, after):
+    """Delay from a rising edge of ph0 to the next rising edge of clk_div, the median from after on, in s.
+
+    The delay is taken within one ring period, because the ring cycle on which
+    the count starts is set by the divider's state at t = 0, which no deck sets.
+    """
+    time = data["time"]
+    ring = measure.crossings(time, loop.column(data, "xdut.ph0"), 0.5 * vdd, "rise")
+    divider = measure.crossings(time, loop.column(data, "clk_div"), 0.5 * vdd, "rise")
+    if not len(ring):
+        raise ngspice.SimulationError("ph0 never rose")
+    divider = divider[divider > max(after, ring[0])]
+    if not len(divider):
+        raise ngspice.SimulationError(f"clk_div never rose after {max(after, ring[0]) * 1e9:.3f} ns")
+    return float(np.median(divider - ring[np.searchsorted(ring, divider) - 1]))
+
+
+def phase_gap(first, second):
+    """Distance of two delays within one ring period, in s."""
+    period = 1 / TARGET
+    return abs((first - second + period / 2) % period - period / 2)
+
+
+def count_figures(per_ref, per_div):
+    return {"ring_per_ref_min": min(per_ref), "ring_per_ref_max": max(per_ref),
+            "ring_per_div_min": min(per_div), "ring_per_div_max": max(per_div)}
+
+
+def require_lock(figures, run):
+    """Exit with a message when the run's counts are not N or its correction has the wrong sign."""
+    wrong = [name for name in COUNTS if figures[name] != N]
+    if wrong or figures["correction_sign"] != 1:
+        sys.exit(f"loop_bench: the {run} does not hold N = {N} or corrects the wrong way ({', '.join(wrong) or 'correction_sign'})")
+
+
+def require_length(error, periods, run):
+    """Periods the model's step takes to settle, refused when they and LOCKED_PERIODS do not fit in the run."""
+    settle_periods = analysis.settled_index(error)
+    if settle_periods + LOCKED_PERIODS > periods:
+        raise ngspice.SimulationError(f"the {run} of {periods} periods is shorter than the model's "
+                                      f"settling ({settle_periods} periods) and {LOCKED_PERIODS} periods in lock")
+    return settle_periods
+
+
+def model_settling(fit, point, periods, run):
+    predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
+    settle_periods = require_length(predicted.error, periods, run)
+    return {"model_settle_ns": settle_periods * PERIOD * 1e9,
+            "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
+
+
+def model_agreement(name, edge, settled, fit, point, folder):
+    """step_error_pct of the model started from the run's first edge-timed error; both responses are written out."""
+    compare = model.Loop(fit.parameters, N, point.band, point.gm).start(point.vctrl, edge[0]).run(len(edge) + 1)
+    np.savetxt(pathlib.Path(folder) / "step_compare.csv",
+               np.column_stack([np.arange(len(edge)), edge * 1e12, compare.error[:len(edge)] * 1e12]),
+               delimiter=",", fmt="%.6f", header=f"period,{name}_ps,model_ps", comments="")
+    return step_error_pct(edge[:settled + LOCKED_PERIODS], compare.error)
+
+
+def settled_figures(run, kpd, lag, fit, point, vdd, folder):
+    """Lock, clock and model figures of a run from a phase step, its samples, and the time it is locked from."""
+    time = run.data["time"]
+    table = loop.samples(run.data, vdd, kpd)
+    held_settled = lock_figures.settled_from(table.error_ps, TAIL_PS)
+    references, edge = edge_errors(time, loop.column(run.data, "clk_ref"), loop.column(run.data, "clk_out"), vdd,
+                                   min(held_settled, len(table.time) - LOCKED_PERIODS))
+    write_samples(run.name, table, folder, edge)
+    settled = analysis.settled_index(edge, TAIL_PS * 1e-12)
+    lock_figures.require_window(len(edge) - settled, LOCKED_PERIODS, "periods in lock after the tail is below 0.3 ps")
+    locked_from = references[settled]
+    outside, judged = excursions(run, vdd, locked_from)
+
+    figures = {"kpd_mv_ps": kpd, "detector_lag_ps": lag, "first_error_ps": table.error_ps[0],
+               "first_edge_error_ps": edge[0] * 1e12,
+               "lock_error_ps": max(np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
+                                    np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12),
+               "held_error_ps": np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
+               "edge_error_ps": np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12,
+               "settle_ns": (locked_from - references[0]) * 1e9, "locked_periods": len(edge) - settled,
+               "window_excursions": outside, "window_samples": judged}
+    figures |= lock_figures.clock_figures(time, loop.column(run.data, "clk_out"), vdd, locked_from, LOCKED_PERIODS,
+                                          F_REF, TARGET)
+    figures["step_error_pct"] = model_agreement(run.name, edge, settled, fit, point, folder)
+    return figures, table, locked_from
+
+
+# ----------------------------------------------------------------------------
+# Settling run: behavioural ring and dividers
+# ----------------------------------------------------------------------------
+
+def ring_parameters(ring, band):
+    """Parameters of the behavioural ring that give ring's f(vctrl) in band, a cubic about the middle of its span."""
+    low, high = ring.span(band)
+    middle = (low + high) / 2
+    volts = np.linspace(low, high, 4)
+    c3, c2, c1, c0 = np.polyfit(volts - middle, [ring.frequency(band, value) for value in volts], 3)
+    return {"bandref": band, "vmid": float(middle), "vlow": float(low), "vhigh": float(high),
+            "c0": float(c0), "c1": float(c1), "c2": float(c2), "c3": float(c3)}
+
+
+def ring_against_model(run, ring, band, vdd):
+    """The open-loop run's ring frequency against the ring model at the run's mean vctrl, in ppm.
+
+    vctrl floats with the loop open and moves by tenths of a mV, so the ring
+    is compared at the vctrl it had rather than against 8 GHz.
+    """
+    time = run.data["time"]
+    window = time > FIT_SETTLE
+    vctrl = np.trapezoid(loop.column(run.data, "vctrl")[window], time[window]) / (time[window][-1] - time[window][0])
+    return (ring_frequency(run, vdd, after=FIT_SETTLE) / ring.frequency(band, vctrl) - 1) * 1e6
+
+
+def settling_setup(ring, band, gm, win, vdd, out_delay=0.0):
+    """The settling deck open at 8 GHz by the ring model, with the divider's output delay given in s."""
+    vctrl = ring.tune(band, TARGET)
+    if vctrl is None:
+        raise ngspice.SimulationError(f"band {band} of the ring bench does not reach {TARGET / 1e9:g} GHz")
+    params = {"ring_vco": ring_parameters(ring, band),
+              "swallow_counter": {"swallow": SWALLOW, "out_delay": float(out_delay)}}
+    return loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, ref_delay=FIRST_EDGE, tstop=0,
+                      uic=True, ics=start_ics(vdd, ring=False, win=win), enables=dict(OPEN), params=params)
+
+
+def deck_point(context, calibration):
+    """vctrl at 8 GHz on the whole deck, the fit run's frequency, and the delay from ph0 to clk_div in that run."""
+    vctrl, measured = operating_point(context, calibration.band, calibration.guess, calibration.gm, calibration.win)
+    data = ngspice.read_wrdata(pathlib.Path(context.folder) / "fit" / "loop.data", tstop=FIT_LENGTH)
+    return vctrl, measured, divider_delay(data, context.corner.vdd, FIT_SETTLE)
+
+
+def settling_run(context, calibration, point_job):
+    """TRANSISTOR_PERIODS from a STEP_PS phase step with the behavioural ring and dividers.
+
+    The run waits for the whole deck's operating point, whose fit run places
+    the divider's edge, so no more than three ngspice runs go at once.
+    """
+    vdd = context.corner.vdd
+    views = settling_views()
+    ring, band, gm, win = calibration.ring, calibration.band, calibration.gm, calibration.win
+    target = point_job.result()[2]
+
+    # divider edge placed as on the whole deck
+    probe = simulate(context, "settle_divider", views,
+                     dataclasses.replace(settling_setup(ring, band, gm, win, vdd), tstop=DIVIDER_PROBE))
+    out_delay = (target - divider_delay(probe.data, vdd, FIT_SETTLE)) % (1 / TARGET)
+    setup = dataclasses.replace(settling_setup(ring, band, gm, win, vdd, out_delay), enables=dict(CLOSED))
+
+    # phase step
+    start, kpd, lag = align(context, views, setup, STEP_PS)
+    run = simulate(context, "settle", views,
+                   dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
+    placed = divider_delay(run.data, vdd, start.ref_delay)
+    if phase_gap(placed, target) > DIVIDER_MATCH:
+        raise ngspice.SimulationError(f"the settling run's divider edge lies {placed * 1e12:.2f} ps after ph0, "
+                                      f"the whole deck's {target * 1e12:.2f} ps")
+    figures = {"vctrl_settle_v": setup.vctrl, "settle_ring_model_ppm": ring_against_model(probe, ring, band, vdd),
+               "divider_delay_ps": target * 1e12, "divider_out_delay_ps": out_delay * 1e12,
+               "settle_divider_delay_ps": placed * 1e12}
+    return Closed(run, kpd, lag, start.ref_delay, figures)
+
+
+def settling_figures(settle, fit, calibration, vdd, folder):
+    """The settling run's figures, and the time it is locked from."""
+    point = model_point(fit, calibration, vdd)
+    figures = model_settling(fit, point, TRANSISTOR_PERIODS, "settling run")
+    figures |= {"band": calibration.band, "gm": calibration.gm, "win": calibration.win} | settle.figures
+    settled, _, locked_from = settled_figures(settle.run, settle.kpd, settle.lag, fit, point, vdd, folder)
+    figures |= settled | {"settle_cpu_min": settle.run.cpu_s / 60, "settle_periods": TRANSISTOR_PERIODS}
+    return figures, locked_from
+
+
+# ----------------------------------------------------------------------------
+# Short transistor run
+# ----------------------------------------------------------------------------
+
+def transistor_run(context, calibration, point_job):
+    """CHECK_PERIODS of the whole transistor deck from START_PS off lock."""
+    vdd = context.corner.vdd
+    views = transistor_views()
+    start, kpd, lag = align(context, views, closed_setup(calibration, point_job.result()[0], vdd), START_PS)
+    run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + CHECK_PERIODS * PERIOD))
+    return Closed(run, kpd, lag, start.ref_delay)
+
+
+def reference_edges(lock, vdd):
+    """clk_ref's rising edges from the short run's first reference edge on."""
+    references = measure.crossings(lock.run.data["time"], loop.column(lock.run.data, "clk_ref"), 0.5 * vdd, "rise")
+    references = references[references >= lock.first_edge]
+    lock_figures.require_window(len(references) - 1, CHECK_PERIODS - 1, "transistor run, whole reference periods")
+    return references
+
+
+def window_mw(run, vdd, start, stop):
+    """Mean supply power in mW from start to stop."""
+    time = run.data["time"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise ngspice.SimulationError(f"{run.name} ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    keep = time <= stop
+    return lock_figures.power_mw(time[keep], run.data["i(vdd)"][keep], vdd, start)
+
+
+def pulse_step_mv(run, vdd, after):
+    """vctrl's step across the transconductor's first pulse after a time, in mV."""
+    time = run.data["time"]
+    pulse = loop.column(run.data, "xdut.xgm.pulse")
+    opens = measure.crossings(time, pulse, 0.5 * vdd, "rise")
+    opens = opens[opens > after]
+    if not len(opens):
+        raise ngspice.SimulationError(f"the transconductor's pulse never opened after {after * 1e9:.3f} ns")
+    closes = measure.crossings(time, pulse, 0.5 * vdd, "fall")
+    closes = closes[closes > opens[0]]
+    if not len(closes):
+        raise ngspice.SimulationError("the transconductor's first pulse never closed")
+    vctrl = loop.column(run.data, "vctrl")
+    return float(np.interp(closes[0] + 20e-12, time, vctrl) - np.interp(opens[0] - 20e-12, time, vctrl)) * 1e3
+
+
+def correction_sign(error_ps, step_mv):
+    """The sign of the first sample's correction, from vctrl's step across its pulse.
+
+    Between samples vctrl also relaxes through the filter's resistor and
+    drifts with the bias in the first periods, which can outweigh the
+    correction of a start a few ps from lock. The step across the pulse holds
+    the transconductor's charge alone.
+    """
+    return lock_figures.correction_sign(error_ps, np.array([0.0, step_mv]))
+
+
+def transistor_figures(lock, vdd, folder):
+    """Counts, correction sign and power of the short transistor run."""
+    run = lock.run
+    time = run.data["time"]
+    table = loop.samples(run.data, vdd, lock.kpd)
+    write_samples(run.name, table, folder)
+    references = reference_edges(lock, vdd)
+
+    per_ref, per_div = counts(run, vdd, references[0])
+    lock_figures.require_window(len(per_div), CHECK_PERIODS - 2, "transistor run, whole divider periods")
+    step = pulse_step_mv(run, vdd, table.time[0])
+    figures = {"transistor_kpd_mv_ps": lock.kpd, "transistor_first_error_ps": table.error_ps[0],
+               "transistor_pulse_step_mv": step}
+    figures |= count_figures(per_ref, per_div)
+    figures |= {"correction_sign": correction_sign(table.error_ps, step),
+                "transistor_power_mw": window_mw(run, vdd, references[POWER_SKIP], time[-1]),
+                "transistor_cpu_min": run.cpu_s / 60, "transistor_periods": CHECK_PERIODS}
+    return figures
+
+
+def power_figures(settle, locked_from, lock, vdd):
+    """Supply power in lock, from both runs.
+
+    The behavioural ring and dividers draw no supply current, and the helper
+    pump's replica amplifier takes about 80 ns from 0 V to bring up its
+    390 uA, longer than the short run. The settling run gives the other
+    blocks in lock, and the short run less the settling run over the same
+    periods gives the ring and dividers, with the pump's start in both.
+    """
+    start, stop = reference_edges(lock, vdd)[POWER_SKIP], lock.run.data["time"][-1]
+    share = window_mw(lock.run, vdd, start, stop) - window_mw(settle.run, vdd, start, stop)
+    locked = window_mw(settle.run, vdd, locked_from, settle.run.data["time"][-1])
+    return {"settle_power_mw": locked, "ring_divider_mw": share, "power_mw": locked + share}
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+
+def calibrate(context):
+    ring = blocks.ring(context)
+    code_runs = blocks.codes(context, TARGET)
+    band, guess = setting.calibrated_band(ring, N, code_runs[3], vdd=context.corner.vdd)
+    gm, win = setting.loop_setting(N, band)
+    return Calibration(ring, code_runs, band, guess, gm, win)
+
+
+def model_fit(context, calibration):
+    """The model at N alone."""
+    code = lambda n, band: setting.loop_setting(n, band)[0]
+    return blocks.fit(context, code, (N,), calibration.ring, calibration.code_runs)
+
+
+def model_point(fit, calibration, vdd):
+    point = analysis.operating_point(fit, N, vdd)
+    if (point.band, point.gm, point.win) != (calibration.band, calibration.gm, calibration.win):
+        raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
+    return point
+
+
+def children_cpu_min():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
 
 def model_figures(fit, vdd):
     """The model's rows at this corner, and the operating points behind them."""
@@ -324,108 +665,90 @@ def model_cases(fit, points, folder):
     return figures
 
 
+def model_bench(context):
+    vdd = context.corner.vdd
+    fit = blocks.fit(context, sweep_code=lambda n, band: setting.loop_setting(n, band)[0])
+    figures, points = model_figures(fit, vdd)
+    predicted = analysis.step(fit, points[-1], periods=MODEL_PERIODS)
+    figures |= {"model_settle_ns": analysis.settled_index(predicted.error) * PERIOD * 1e9,
+                "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
+    figures |= model_cases(fit, points, context.folder)
+    show(figures)
+
+
+def whole_deck(context):
+    """TRANSISTOR_PERIODS of the whole transistor deck from a STEP_PS phase step.
+
+    The model at N = 32 is fitted beside the run, and its settling time is
+    checked against the run's length afterwards.
+    """
+    vdd = context.corner.vdd
+    calibration = calibrate(context)
+    views = transistor_views()
+    with ThreadPoolExecutor(1) as pool:
+        job = pool.submit(model_fit, context, calibration)
+
+        # band and vctrl at 8 GHz on the whole deck, loop open
+        vctrl, measured = operating_point(context, calibration.band, calibration.guess, calibration.gm, calibration.win)
+
+        # the whole transistor deck from a phase step
+        start, kpd, lag = align(context, views, closed_setup(calibration, vctrl, vdd), STEP_PS)
+        run = simulate(context, "transistor", views,
+                       dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
+        fit = job.result()
+
+    point = model_point(fit, calibration, vdd)
+    figures = model_settling(fit, point, TRANSISTOR_PERIODS, "transistor run")
+    figures |= {"band": calibration.band, "gm": calibration.gm, "win": calibration.win, "vctrl_lock_v": vctrl,
+                "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
+    settled, table, locked_from = settled_figures(run, kpd, lag, fit, point, vdd, context.folder)
+    figures |= settled
+    figures |= count_figures(*counts(run, vdd, locked_from))
+    figures |= {"correction_sign": correction_sign(table.error_ps, pulse_step_mv(run, vdd, table.time[0])),
+                "transistor_cpu_min": run.cpu_s / 60, "transistor_periods": TRANSISTOR_PERIODS,
+                "power_mw": lock_figures.power_mw(run.data["time"], run.data["i(vdd)"], vdd, locked_from),
+                "bench_cpu_min": children_cpu_min()}
+    show(figures)
+    require_lock(figures, "locked run")
+    if run.cpu_s / 60 > CPU_LIMIT_MIN:
+        print(f"note: the whole transistor run took {run.cpu_s / 60:.1f} min of CPU, over {CPU_LIMIT_MIN:.0f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.loop_bench", description="Loop model and closed loop at one corner.")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--model-only", action="store_true", help="the model bench: block runs and the model, no loop run")
+    parser.add_argument("--whole-deck", action="store_true",
+                        help=f"the whole transistor deck for {TRANSISTOR_PERIODS} periods, instead of the two runs")
     args = parser.parse_args(argv)
-
     context = ngspice.context(args.corner, args.dir, blocks=loop.BLOCKS)
     vdd = context.corner.vdd
-    code = lambda n, band: setting.loop_setting(n, band)[0]
     if args.model_only:
-        fit = blocks.fit(context, sweep_code=code)
-        figures, points = model_figures(fit, vdd)
-        point = points[-1]
-        predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
-        figures |= {"model_settle_ns": analysis.settled_index(predicted.error) * PERIOD * 1e9,
-                    "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
-        figures |= model_cases(fit, points, context.folder)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return
+        return model_bench(context)
+    if args.whole_deck:
+        return whole_deck(context)
 
-    # The loop run needs the model at N = 32 alone. Its detector run goes
-    # beside the open-loop trims and the transistor run, which lasts
-    # TRANSISTOR_PERIODS; the model's settling time is checked against it
-    # afterwards.
-    ring_model = blocks.ring(context)
-    code_runs = blocks.codes(context, TARGET)
-    band, guess = setting.calibrated_band(ring_model, N, code_runs[3], vdd=vdd)
-    gm, win = setting.loop_setting(N, band)
-    views = transistor_views()
-    with ThreadPoolExecutor(1) as pool:
-        job = pool.submit(blocks.fit, context, code, (N,), ring_model, code_runs)
+    # The settling run and the short transistor run go beside the model fit.
+    # Both loop runs wait for the whole deck's operating point.
+    calibration = calibrate(context)
+    settling, transistor = subcontext(context, "settling"), subcontext(context, "transistor")
+    with ThreadPoolExecutor(3) as pool:
+        fit_job = pool.submit(model_fit, context, calibration)
+        point_job = pool.submit(deck_point, transistor, calibration)
+        settle_job = pool.submit(settling_run, settling, calibration, point_job)
+        lock_job = pool.submit(transistor_run, transistor, calibration, point_job)
+        fit, settle, lock = fit_job.result(), settle_job.result(), lock_job.result()
 
-        # band and vctrl at 8 GHz on the whole deck, loop open
-        vctrl, measured = operating_point(context, band, guess, gm, win)
-
-        # the whole transistor deck from a phase step
-        start = loop.Setup(swallow=SWALLOW, band=band, gm=gm, win=win, vctrl=vctrl, tstop=0, ref_delay=FIRST_EDGE,
-                           ics=start_ics(vdd, win=win), enables=dict(CLOSED))
-        start, kpd, lag = align(context, views, start, STEP_PS)
-        run = simulate(context, "transistor", views,
-                       dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
-        fit = job.result()
-
-    point = analysis.operating_point(fit, N, vdd)
-    if (point.band, point.gm, point.win) != (band, gm, win):
-        raise ngspice.SimulationError("the model's operating point is not the one trimmed on the whole deck")
-    predicted = analysis.step(fit, point, periods=MODEL_PERIODS)
-    settle_periods = analysis.settled_index(predicted.error)
-    if settle_periods + LOCKED_PERIODS > TRANSISTOR_PERIODS:
-        raise ngspice.SimulationError(f"the transistor run of {TRANSISTOR_PERIODS} periods is shorter than the model's "
-                                      f"settling ({settle_periods} periods) and {LOCKED_PERIODS} periods in lock")
-    figures = {"model_settle_ns": settle_periods * PERIOD * 1e9,
-               "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100,
-               "band": band, "gm": gm, "win": win, "vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
-    time = run.data["time"]
-    table = loop.samples(run.data, vdd, kpd)
-    held_settled = lock_figures.settled_from(table.error_ps, TAIL_PS)
-    references, edge = edge_errors(time, loop.column(run.data, "clk_ref"), loop.column(run.data, "clk_out"), vdd,
-                                   min(held_settled, len(table.time) - LOCKED_PERIODS))
-    write_samples("transistor", table, context.folder, edge)
-    settled = analysis.settled_index(edge, TAIL_PS * 1e-12)
-    lock_figures.require_window(len(edge) - settled, LOCKED_PERIODS, "periods in lock after the tail is below 0.3 ps")
-    locked_from = references[settled]
-
-    clock = lock_figures.clock_figures(time, loop.column(run.data, "clk_out"), vdd, locked_from, LOCKED_PERIODS, F_REF, TARGET)
-    per_ref, per_div = counts(run, vdd, locked_from)
-    outside, judged = excursions(run, vdd, locked_from)
-    cpu_min = run.cpu_s / 60
-    figures |= {"kpd_mv_ps": kpd, "detector_lag_ps": lag, "first_error_ps": table.error_ps[0],
-                "first_edge_error_ps": edge[0] * 1e12,
-                "lock_error_ps": max(np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
-                                     np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12),
-                "held_error_ps": np.max(np.abs(table.error_ps[-LOCKED_PERIODS:])),
-                "edge_error_ps": np.max(np.abs(edge[-LOCKED_PERIODS:])) * 1e12,
-                "settle_ns": (locked_from - references[0]) * 1e9, "locked_periods": len(edge) - settled,
-                "ring_per_ref_min": min(per_ref), "ring_per_ref_max": max(per_ref),
-                "ring_per_div_min": min(per_div), "ring_per_div_max": max(per_div),
-                "correction_sign": lock_figures.correction_sign(table.error_ps, table.vctrl),
-                "window_excursions": outside, "window_samples": judged,
-                "transistor_cpu_min": cpu_min, "transistor_periods": TRANSISTOR_PERIODS}
-    figures |= {key: value for key, value in clock.items()}
-    figures["power_mw"] = lock_figures.power_mw(time, run.data["i(vdd)"], vdd, locked_from)
-
-    # the model from the same start, against the edge-timed response
-    compare = model.Loop(fit.parameters, N, band, gm).start(point.vctrl, edge[0]).run(len(edge) + 1)
-    figures["step_error_pct"] = step_error_pct(edge[:settled + LOCKED_PERIODS], compare.error)
-    np.savetxt(pathlib.Path(context.folder) / "step_compare.csv",
-               np.column_stack([np.arange(len(edge)), edge * 1e12, compare.error[:len(edge)] * 1e12]),
-               delimiter=",", fmt="%.6f", header="period,transistor_ps,model_ps", comments="")
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    wrong = [name for name in ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
-             if figures[name] != N]
-    if wrong or figures["correction_sign"] != 1:
-        sys.exit(f"loop_bench: the locked run does not hold N = {N} or corrects the wrong way ({', '.join(wrong) or 'correction_sign'})")
-    if cpu_min > CPU_LIMIT_MIN:
-        print(f"note: the whole transistor run took {cpu_min:.1f} min of CPU, over {CPU_LIMIT_MIN:.0f}")
+    vctrl, measured, _ = point_job.result()
+    figures, locked_from = settling_figures(settle, fit, calibration, vdd, context.folder)
+    figures |= {"vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
+    figures |= transistor_figures(lock, vdd, context.folder)
+    figures |= power_figures(settle, locked_from, lock, vdd)
+    figures["bench_cpu_min"] = children_cpu_min()
+    show(figures)
+    print(SOURCES)
+    require_lock(figures, "transistor run")
 
 
 if __name__ == "__main__":

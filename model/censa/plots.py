@@ -55,7 +55,11 @@ def step(compare_csv, path, corner):
     table = np.genfromtxt(compare_csv, delimiter=",", names=True)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     time = table["period"] * 4.0
-    axes.plot(time, table["transistor_ps"], marker=".", linewidth=1, label="transistors, edge-timed")
+    run = [name for name in table.dtype.names if name not in ("period", "model_ps")]
+    if len(run) != 1:
+        raise ValueError(f"{compare_csv} holds columns {table.dtype.names}, expected period, one run and model_ps")
+    label = {"settle_ps": "settling run, edge-timed", "transistor_ps": "whole transistor deck, edge-timed"}
+    axes.plot(time, table[run[0]], marker=".", linewidth=1, label=label.get(run[0], run[0]))
     axes.plot(time, table["model_ps"], linewidth=1, label="edge-by-edge model")
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("time after the step (ns)")

@@ -9,7 +9,7 @@ import pathlib
 
 import numpy as np
 
-from . import loop, loop_bench, ngspice
+from . import blocks, loop, loop_bench, ngspice
 
 ORDER = ("ref_buffer", "loop_filter", "out_buffer", "ss_sampler", "ss_gm", "bias_cgm", "window_comparator",
          "fll_pfd", "fll_cp", "prescaler23", "swallow_counter", "ring_vco")
@@ -24,6 +24,8 @@ def run_step(context, step):
     vdd = context.corner.vdd
     band, vctrl = 9, BEHAVIOURAL_VCTRL
     ics = loop_bench.start_ics(vdd, views["ring_vco"] == "transistor")
+    if views["ss_gm"] == "behavioural":
+        ics.pop(blocks.REPLICA)
     if views["ring_vco"] == "transistor":
         band = loop_bench.band_search(context)
         vctrl, _ = loop_bench.operating_point(context, band)

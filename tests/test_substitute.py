@@ -1,0 +1,247 @@
+# ============================================================================
+# test_substitute.py                Loop bench's settling and transistor runs
+# ============================================================================
+
+import re
+
+import numpy as np
+import pytest
+
+from censa import loop, loop_bench, model, ngspice
+
+VDD     = 0.7
+KPD     = 13.5
+F_REF   = 250e6
+PERIOD  = 1 / F_REF
+FIRST   = 4e-9
+STEP    = 1e-12
+EDGE    = 20e-12
+VCTRL   = np.array([0.15, 0.2375, 0.325, 0.4125, 0.5])
+
+
+def curve(band):
+    """A cubic tuning curve, different in every band, and each reaching 8 GHz."""
+    x = VCTRL - 0.33
+    return VCTRL, 8e9 * (1 + 0.01 * (band - 9)) + 3.1e9 * x - (1.5e9 + 1e8 * band) * x**2 + (4e9 - 3e8 * band) * x**3
+
+
+def ring():
+    return model.Ring({band: curve(band) for band in range(16)})
+
+
+# ----------------------------------------------------------------------------
+# Behavioural ring in the settling deck
+# ----------------------------------------------------------------------------
+
+def subckt(text, name):
+    return re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends", text).group(0)
+
+
+def parameters(block):
+    """name=value of the .subckt line and its continuations."""
+    header = re.match(r"(?s)\.subckt[^\n]*(\n\+[^\n]*)*", block).group(0)
+    return dict(re.findall(r"(\w+)=(\S+)", header))
+
+
+def frequency(block, vctrl, code):
+    """f in Hz from the deck's own expressions for the clamp, the overshoot and the frequency."""
+    values = {key: float(value) for key, value in parameters(block).items() if key not in ("mc",)}
+    scope = {"__builtins__": {}, "min": min, "max": max, "pow": pow} | values
+    nodes = {"vctrl": vctrl, "code": code}
+    for name, node in (("Bend", "dv"), ("Bover", "over"), ("Bfreq", "freq")):
+        expression = re.search(rf"(?m)^{name}\s+{node}\s+vss\s+V\s*=\s*(.*)$", block).group(1)
+        nodes[node] = eval(re.sub(r"v\((\w+)\)", r"nodes['\1']", expression), scope | {"nodes": nodes})
+    return nodes["freq"] * 1e9
+
+
+@pytest.mark.parametrize("band", [5, 9, 14])
+def test_settling_deck_carries_cubic_of_band(band):
+    setup = loop_bench.settling_setup(ring(), band, 1, 2, VDD, out_delay=31e-12)
+    text = loop.deck(loop_bench.settling_views(), setup, "header.spice")
+    block = subckt(text, "ring_vco")
+
+    assert "Bphase" in block
+    assert int(parameters(block)["bandref"]) == band
+    for vctrl in (0.05, 0.15, 0.21, 0.33, 0.47, 0.5, 0.62):
+        assert frequency(block, vctrl, band) == pytest.approx(ring().frequency(band, vctrl), rel=1e-9)
+    assert frequency(block, setup.vctrl, band) == pytest.approx(8e9, rel=1e-9)
+    assert float(parameters(subckt(text, "swallow_counter"))["out_delay"]) == pytest.approx(31e-12)
+
+
+def test_settling_deck_keeps_other_blocks_on_transistors():
+    text = loop.deck(loop_bench.settling_views(), loop_bench.settling_setup(ring(), 9, 1, 2, VDD), "header.spice")
+
+    assert "adc_bridge" in subckt(text, "prescaler23")
+    for name in ("ss_sampler", "ss_gm", "loop_filter", "out_buffer"):
+        assert subckt(text, name) in loop.block_text(name, "transistor")
+    assert "xdut.xring.ring0" not in text
+
+
+def test_band_out_of_reach_is_refused():
+    flat = model.Ring({9: (VCTRL, np.full(len(VCTRL), 6e9))})
+    with pytest.raises(ngspice.SimulationError, match="does not reach"):
+        loop_bench.settling_setup(flat, 9, 1, 2, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Run length against the model's settling
+# ----------------------------------------------------------------------------
+
+def decay(rate):
+    return 10e-12 * rate ** np.arange(loop_bench.MODEL_PERIODS)
+
+
+def test_settling_within_run():
+    # 10 ps * 0.9^34 is the first value under 0.3 ps
+    assert loop_bench.require_length(decay(0.9), 92, "settling run") == 34
+
+
+@pytest.mark.parametrize("rate", [0.957, 0.99])
+def test_settling_longer_than_run_is_refused(rate):
+    with pytest.raises(ngspice.SimulationError, match="the settling run of 92 periods is shorter"):
+        loop_bench.require_length(decay(rate), 92, "settling run")
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+
+def square(rises, high):
+    knots = np.column_stack([rises - EDGE / 2, rises + EDGE / 2, rises + high - EDGE / 2, rises + high + EDGE / 2]).ravel()
+    return knots, np.tile([0, VDD, VDD, 0], len(rises))
+
+
+def test_divider_delay_within_one_ring_period():
+    time = np.arange(0, 20e-9, STEP)
+    ring = 0.3e-9 + np.arange(150) / 8e9
+    divider = ring[40::32] + 160e-12
+    data = {"time": time, "v(xdut.ph0)": np.interp(time, *square(ring, 62.5e-12)),
+            "v(clk_div)": np.interp(time, *square(divider, 2e-9))}
+
+    assert loop_bench.divider_delay(data, VDD, 3e-9) == pytest.approx(35e-12, abs=0.01e-12)
+    assert loop_bench.phase_gap(160e-12, 35e-12) == pytest.approx(0, abs=1e-18)
+    assert loop_bench.phase_gap(124e-12, 1e-12) == pytest.approx(2e-12)
+
+
+def test_divider_that_never_rises_is_refused():
+    time = np.arange(0, 10e-9, STEP)
+    ring = 0.3e-9 + np.arange(70) / 8e9
+    data = {"time": time, "v(xdut.ph0)": np.interp(time, *square(ring, 62.5e-12)), "v(clk_div)": np.zeros_like(time)}
+    with pytest.raises(ngspice.SimulationError, match="clk_div never rose"):
+        loop_bench.divider_delay(data, VDD, 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Short transistor run
+# ----------------------------------------------------------------------------
+
+def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, periods=loop_bench.CHECK_PERIODS):
+    """A run of the given reference periods from FIRST, with the ring at f_ring and clk_div every divide ring cycles.
+
+    vctrl ramps at vctrl_slope V/s from the first sampling instant, and the
+    held value halves each period from held_mv. The transconductor's pulse
+    opens 50 ps after each sampling instant for 350 ps.
+    """
+    stop = FIRST + periods * PERIOD
+    time = np.arange(0, stop, STEP)
+    references = FIRST + 20e-12 + PERIOD * np.arange(periods)
+    instants = references + 0.3e-9
+    judged = instants + 0.5e-9
+    ring = 0.05e-9 + np.arange(int(stop * f_ring) + 1) / f_ring
+    divider = ring[7::divide] + 40e-12
+
+    held = held_mv * 0.5 ** np.arange(periods)
+    steps = np.repeat(instants + 0.1e-9, 2) + np.tile([0, EDGE], periods)
+    levels = 0.231 + 1e-3 * np.r_[0.0, np.column_stack([np.r_[0.0, held[:-1]], held]).ravel()]
+    data = {"time": time,
+            "v(clk_ref)": np.interp(time, *square(references, PERIOD / 2)),
+            "v(xdut.samp)": np.interp(time, *square(instants - 1e-9, 1e-9)),
+            "v(xdut.cmp_clk)": np.interp(time, *square(judged, 0.2e-9)),
+            "v(xdut.vhold)": np.interp(time, np.r_[0.0, steps], levels),
+            "v(xdut.vref)": np.full_like(time, 0.231),
+            "v(vctrl)": 0.347 + vctrl_slope * np.clip(time - instants[0], 0, None),
+            "v(xdut.xgm.pulse)": np.interp(time, *square(instants + 50e-12, 350e-12)),
+            "v(xdut.ph0)": np.interp(time, *square(ring, 0.5 / f_ring)),
+            "v(clk_div)": np.interp(time, *square(divider, divide / f_ring / 2)),
+            "i(vdd)": np.full_like(time, -1.5e-3)}
+    return loop_bench.Closed(loop_bench.Run("transistor", data, 600.0), KPD, 9.0, FIRST)
+
+
+def test_transistor_run_in_lock(tmp_path):
+    figures = loop_bench.transistor_figures(transistor_run(), VDD, tmp_path)
+
+    assert [figures[name] for name in loop_bench.COUNTS] == [32, 32, 32, 32]
+    assert figures["correction_sign"] == 1
+    assert figures["transistor_first_error_ps"] == pytest.approx(-27.0 / KPD, abs=1e-9)
+
+    # the ramp over the pulse and 20 ps either side
+    assert figures["transistor_pulse_step_mv"] == pytest.approx(0.039, abs=1e-6)
+    assert figures["transistor_power_mw"] == pytest.approx(1.05)
+    assert figures["transistor_cpu_min"] == 10
+    assert (tmp_path / "transistor_samples.csv").is_file()
+    loop_bench.require_lock(figures, "transistor run")
+
+
+REFUSED = {
+    "ring off frequency":     dict(f_ring=8.25e9, divide=32),
+    "divider by 33":          dict(divide=33),
+    "divider by 31":          dict(divide=31),
+    "wrong correction":       dict(vctrl_slope=-1e5),
+    "wrong correction above": dict(held_mv=27.0),
+}
+
+
+@pytest.mark.parametrize("name", REFUSED)
+def test_transistor_run_refused(name, tmp_path):
+    figures = loop_bench.transistor_figures(transistor_run(**REFUSED[name]), VDD, tmp_path)
+    with pytest.raises(SystemExit, match="the transistor run does not hold N = 32 or corrects the wrong way"):
+        loop_bench.require_lock(figures, "transistor run")
+
+
+def test_short_transistor_run_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="whole reference periods"):
+        loop_bench.transistor_figures(transistor_run(periods=6), VDD, tmp_path)
+
+
+def test_transistor_run_without_pulse_is_refused(tmp_path):
+    lock = transistor_run()
+    lock.run.data["v(xdut.xgm.pulse)"] = np.zeros_like(lock.run.data["time"])
+    with pytest.raises(ngspice.SimulationError, match="pulse never opened"):
+        loop_bench.transistor_figures(lock, VDD, tmp_path)
+
+
+def test_transistor_run_with_still_vctrl_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="vctrl does not move"):
+        loop_bench.transistor_figures(transistor_run(vctrl_slope=0.0), VDD, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Supply power from both runs
+# ----------------------------------------------------------------------------
+
+def supply(current, stop):
+    """A run whose supply current steps at each time of current, a list of (from, amperes)."""
+    time = np.arange(0, stop, 10e-12)
+    amperes = np.zeros_like(time)
+    for start, value in current:
+        amperes[time >= start] = value
+    return loop_bench.Closed(loop_bench.Run("settle", {"time": time, "i(vdd)": amperes}, 0.0), KPD, 9.0, FIRST)
+
+
+def test_power_in_lock_from_both_runs():
+    # The deck's other blocks draw 0.5 mA until 60 ns and 0.85 mA after, the ring and dividers 0.6 mA
+    lock = transistor_run()
+    lock.run.data["i(vdd)"] = -np.full_like(lock.run.data["time"], 1.1e-3)
+    settle = supply([(0.0, -0.5e-3), (60e-9, -0.85e-3)], 372e-9)
+
+    found = loop_bench.power_figures(settle, 200e-9, lock, VDD)
+
+    assert found["settle_power_mw"] == pytest.approx(0.85 * VDD)
+    assert found["ring_divider_mw"] == pytest.approx(0.6 * VDD)
+    assert found["power_mw"] == pytest.approx(1.45 * VDD)
+
+
+def test_settling_run_shorter_than_transistor_run_is_refused():
+    settle = supply([(0.0, -0.5e-3)], 30e-9)
+    with pytest.raises(ngspice.SimulationError, match="ends at"):
+        loop_bench.power_figures(settle, 10e-9, transistor_run(), VDD)

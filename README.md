@@ -26,25 +26,26 @@ The loop setting (gm[1:0] and win[1:0]) comes from a table indexed by N and by t
 
 ## Results
 
-The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The loop bench runs the whole transistor deck at N = 32 from a 10 ps phase step.
+The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner) and every other block on transistors, and ten periods of the whole transistor deck started 3 ps from lock.
 
 | Figure | Typical | Slow | Fast | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
 | Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
 | Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.loop_bench --model-only --corner C` | model |
-| Least phase margin | 59.9° | 64.0° | 51.3° | at least 50° | same | model |
+| Least phase margin | 59.9° | 64.1° | 51.3° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 1·10⁻⁵ ppm | 2·10⁻⁵ ppm | at most 1 ppm | same | model |
-| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.72 ps | 0.88 ps | 0.22 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C` | transistors |
-| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same | transistors |
-| Reference spur at 8 GHz | −82.4 dBc | −76.8 dBc | −75.5 dBc | at most −32 dBc | same | transistors |
-| Periodic jitter, peak to peak | 0.27 ps | 0.15 ps | 0.46 ps | at most 2.5 ps | same | transistors |
-| Frequency error in lock | 1.0 ppm | 2.3 ppm | 0.7 ppm | at most 100 ppm | same | transistors |
-| Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same | transistors |
-| Model against transistors, phase step | 19.6% | 45.3% (unmet) | 17.4% | at most 20% | same | model and transistors |
+| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.67 ps | 1.02 ps | 0.27 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural |
+| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
+| Correction across the first pulse from +3 ps (mV of vctrl) | −0.33 | −0.43 | −0.30 | against the error | same, transistor run | transistors |
+| Reference spur at 8 GHz | −73.0 dBc | −68.0 dBc | −73.9 dBc | at most −32 dBc | same, settling run | transistors, ring and dividers behavioural |
+| Periodic jitter, peak to peak | 0.27 ps | 0.21 ps | 0.51 ps | at most 2.5 ps | same, settling run | same |
+| Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
+| Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
+| Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
 
-The loop figures at typical and slow come from the sign-off run made for the datasheet; the fast loop bench stopped in that run on a fault of the model that is mended since, and its figures come from the same command run by hand afterwards (datasheet section 7). Spur, jitter, frequency error and power are taken from the 37 to 40 periods after the edge-timed error stays within 0.3 ps. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+The model rows at typical and fast come from runs made before the transconductor's vref replica was started on vref in the block runs; at slow the rerun moved them by less than 0.05 MHz and 0.1° (datasheet section 6.4). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -54,14 +55,14 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PD
 
 ## Commands
 
-On a fresh machine, the main job (the typical loop run on the whole transistor deck, printing its figures) and the tests are:
+On a fresh machine, the main job (the typical loop bench, printing its figures) and the tests are:
 
 ```
 make loop
 make test
 ```
 
-`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make swap`), write the loop setting table from model fits at the three corners (`make table`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`), write the loop setting table from model fits at the three corners (`make table`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, prints the pending list and runs the sign-off whole.
 
 ## Layout
 
