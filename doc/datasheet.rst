@@ -70,17 +70,18 @@ output (``make table``, which runs ``python3 -m censa.loop_table`` and
 writes ``model/censa/loop_setting.py``), from model fits at typical, slow
 and fast. Distances that no corner reached take the nearest one that did.
 
-=====  ============  =======================  =======================
-N      Typical band  gm code by distance      win code by distance
-=====  ============  =======================  =======================
-24     4             ≤ −2: 0, −1 to 2: 1,     ≤ −2: 3, −1 to 2: 2,
-                     ≥ 3: 2                   ≥ 3: 0
-25–27  5, 5, 6       ≤ −2: 0, −1 to 2: 1,     same as N = 24
-                     ≥ 3: 3
-28     7             ≤ 2: 1, ≥ 3: 3           same as N = 24
-29–32  7, 8, 8, 9    ≤ −2: 1, −1 to 2: 2,     same as N = 24
-                     ≥ 3: 3
-=====  ============  =======================  =======================
+=====  ============  ===========================  =======================
+N      Typical band  gm code by distance          win code by distance
+=====  ============  ===========================  =======================
+24     4             ≤ 2: 0, ≥ 3: 2               ≤ −2: 3, −1 to 2: 2,
+                                                  ≥ 3: 0
+25     5             ≤ 2: 0, ≥ 3: 2               same as N = 24
+26–28  5, 6, 7       ≤ −2: 0, −1 to 2: 1, ≥ 3: 2  same as N = 24
+29     7             ≤ −2: 0, −1 to 2: 1, ≥ 3: 3  same as N = 24
+30     8             ≤ 2: 1, ≥ 3: 3               same as N = 24
+31     8             ≤ −2: 0, −1 to 2: 2, ≥ 3: 3  same as N = 24
+32     9             ≤ −2: 0, −1 to 2: 1, ≥ 3: 3  same as N = 24
+=====  ============  ===========================  =======================
 
 gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair, about
 0.32, 0.51, 0.70 and 1.0 of the charge of code 3. win codes 0 to 3 give
