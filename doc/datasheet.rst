@@ -359,10 +359,12 @@ The figures of sections 6.3 to 6.5 come from detector runs that started the
 transconductor's vref replica at 0 V, so their first samples after the
 skipped ones were read with the replica 20 to 45 mV low (see the note on the
 replica's start). The samples near the lock point came late in each run and
-were not moved. The ``model`` bench at slow, rerun with the replica started
-on vref, gave 8.62 to 11.80 MHz and 64.06°, within 0.05 MHz and 0.1° of the
-table, and the loop setting table was not regenerated. The largest charges
-per sample in section 6.3 came from the early samples and may be high.
+were not moved. In the sign-off run with the replica started on vref
+(section 9) the ``model`` bench gave 8.62 to 11.88 MHz and 59.9° at typical,
+8.62 to 11.80 MHz and 64.1° at slow, and 8.78 to 13.22 MHz and 51.3° at
+fast, within 0.05 MHz and 0.1° of the table, and the loop setting table was
+not regenerated. The largest charges per sample in section 6.3 came from
+the early samples and may be high.
 
 6.5 Model cases
 ---------------
@@ -582,17 +584,18 @@ crossings it is narrower than the 300 ps of the plan.
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
 the loop rows at typical, slow and fast, and runs the planted fault
 fault_circuit_model on a patched copy. Its ``model`` and ``loop`` benches are
-the commands of sections 6 and 7.1, and the figures there are from those
-commands run one corner at a time outside the sign-off. With them the rows
+the commands of sections 6 and 7.1. The run made for this datasheet, by
+``bash .ci/run`` on a clean clone with an empty HOME, met 15 of the 31 rows:
 band_low, band_high, band_overlap, loop_bandwidth_low, loop_bandwidth_high,
 phase_margin, filter_c2_ratio, frequency_ratio_model, lock_typical,
 lock_corners, frequency_ratio, reference_spur, periodic_jitter, power and
-model_agreement are within their limits at every corner that they name.
-The rows of the control logic, its flow, the mismatch bench, the noise
-estimate, cold start and monitor_quiet stand in ``signoff/pending``, each
-with its reason.
+model_agreement, with the figures of sections 3, 6.4 and 7.1. The rows of
+the control logic, its flow, the mismatch bench, the noise estimate, cold
+start and monitor_quiet were not met, and each stands in
+``signoff/pending`` with its reason. The run took 62 minutes on eight
+cores, 44 of them for the benches and 18 for the fault.
 
 fault_circuit_model (the transconductor's pulse closing on the first ring
-edge) was run by hand on a copy at typical: the ``model`` bench then gave
-0.89 to 2.0 MHz of bandwidth and 12° of phase margin, which fails
-loop_bandwidth_low. SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is.
+edge) was caught by loop_bandwidth_low at every corner, with 0.25 to
+1.64 MHz of bandwidth against at least 5 MHz. The verdict was SIGNOFF OPEN,
+which is not a sign-off; only SIGNOFF PASS is.

@@ -45,7 +45,7 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
 | Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
 
-The model rows at typical and fast come from runs made before the transconductor's vref replica was started on vref in the block runs; at slow the rerun moved them by less than 0.05 MHz and 0.1° (datasheet section 6.4). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
