@@ -123,6 +123,13 @@ def test_divider_delay_within_one_ring_period():
     assert loop_bench.phase_gap(124e-12, 1e-12) == pytest.approx(2e-12)
 
 
+def test_divider_edge_of_settling_run_against_whole_deck():
+    assert loop_bench.require_divider_match(46.3e-12, 46.5e-12) == 46.3e-12
+    assert loop_bench.require_divider_match(124.5e-12, 0.5e-12) == 124.5e-12
+    with pytest.raises(ngspice.SimulationError, match="divider edge lies 49.00 ps after ph0"):
+        loop_bench.require_divider_match(49e-12, 46.5e-12)
+
+
 def test_divider_that_never_rises_is_refused():
     time = np.arange(0, 10e-9, STEP)
     ring = 0.3e-9 + np.arange(70) / 8e9

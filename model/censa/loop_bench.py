@@ -344,6 +344,14 @@ def phase_gap(first, second):
     return abs((first - second + period / 2) % period - period / 2)
 
 
+def require_divider_match(placed, target):
+    """The settling run's divider delay, refused when it lies more than DIVIDER_MATCH from the whole deck's."""
+    if phase_gap(placed, target) > DIVIDER_MATCH:
+        raise ngspice.SimulationError(f"the settling run's divider edge lies {placed * 1e12:.2f} ps after ph0, "
+                                      f"the whole deck's {target * 1e12:.2f} ps")
+    return placed
+
+
 def count_figures(per_ref, per_div):
     return {"ring_per_ref_min": min(per_ref), "ring_per_ref_max": max(per_ref),
             "ring_per_div_min": min(per_div), "ring_per_div_max": max(per_div)}
@@ -473,10 +481,7 @@ def settling_run(context, calibration, point_job):
     start, kpd, lag = align(context, views, setup, STEP_PS)
     run = simulate(context, "settle", views,
                    dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
-    placed = divider_delay(run.data, vdd, start.ref_delay)
-    if phase_gap(placed, target) > DIVIDER_MATCH:
-        raise ngspice.SimulationError(f"the settling run's divider edge lies {placed * 1e12:.2f} ps after ph0, "
-                                      f"the whole deck's {target * 1e12:.2f} ps")
+    placed = require_divider_match(divider_delay(run.data, vdd, start.ref_delay), target)
     figures = {"vctrl_settle_v": setup.vctrl, "settle_ring_model_ppm": ring_against_model(probe, ring, band, vdd),
                "divider_delay_ps": target * 1e12, "divider_out_delay_ps": out_delay * 1e12,
                "settle_divider_delay_ps": placed * 1e12}
