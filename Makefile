@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots clean
+.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots rtl clean
 
 all: install
 
@@ -68,6 +68,33 @@ $(RUNS)/crossings/%.txt:
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	if [ $$bench = ring ]; then cmd="$(PYTHON) -m censa.ring_bench"; else cmd="$(PYTHON) -m censa.ngspice benches/$$bench.sp"; fi; \
 	$$cmd --corner $$corner --dir $(RUNS)/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@; tail -n 1 $@
+
+# ----------------------------------------------------------------------------
+# Control logic: lint and synthesis
+# ----------------------------------------------------------------------------
+# Every warning must be listed, with its reason, in rtl/waivers.txt. The
+# loop table must match what its generator writes from the model's table.
+
+RTL_BUILD := build/rtl
+RTL_FILES := rtl/sync2.sv rtl/reset_sync.sv rtl/cdc_bundle.sv rtl/sliding_count.sv \
+             rtl/pulse_catch.sv rtl/divider_count.sv rtl/loop_table.sv rtl/band_search.sv \
+             rtl/handover.sv rtl/lock_monitor.sv rtl/selftest.sv rtl/sequencer.sv \
+             rtl/regs.sv rtl/censa_ctrl.sv
+
+rtl:
+	@for tool in python3 verilator yosys; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@mkdir -p $(RTL_BUILD)
+	cd model && python3 -m censa.rtl_table --output ../$(RTL_BUILD)/loop_table.sv
+	@cmp -s $(RTL_BUILD)/loop_table.sv rtl/loop_table.sv || \
+	    { echo "rtl/loop_table.sv differs from python3 -m censa.rtl_table"; exit 1; }
+	verilator --lint-only -Wall -Wno-fatal --top-module censa_ctrl $(RTL_FILES) \
+	    > $(RTL_BUILD)/lint.log 2>&1; echo "exit status $$?" >> $(RTL_BUILD)/lint.log
+	yosys -q -l $(RTL_BUILD)/synth.log \
+	    -p "read_slang --top censa_ctrl $(RTL_FILES); synth -top censa_ctrl; stat" \
+	    > $(RTL_BUILD)/yosys.out 2>&1 || { tail -n 20 $(RTL_BUILD)/yosys.out; exit 1; }
+	python3 rtl/check_logs.py --waivers rtl/waivers.txt \
+	    --lint $(RTL_BUILD)/lint.log --synth $(RTL_BUILD)/synth.log
 
 # ----------------------------------------------------------------------------
 # Sign-off
