@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots rtl clean
+.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots rtl reset-test clean
 
 all: install
 
@@ -95,6 +95,31 @@ rtl:
 	    > $(RTL_BUILD)/yosys.out 2>&1 || { tail -n 20 $(RTL_BUILD)/yosys.out; exit 1; }
 	python3 rtl/check_logs.py --waivers rtl/waivers.txt \
 	    --lint $(RTL_BUILD)/lint.log --synth $(RTL_BUILD)/synth.log
+
+# ----------------------------------------------------------------------------
+# Control logic: reset test
+# ----------------------------------------------------------------------------
+# The log must hold exactly one line x_outputs = 0 and a nonzero sample
+# count. Anything else, including a crash, fails the target. The RTL carries
+# no timescale and takes the testbench's, which is listed first.
+
+TB_BUILD := build/tb
+
+reset-test:
+	@for tool in iverilog vvp; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@mkdir -p $(TB_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s reset_test -o $(TB_BUILD)/reset_test.vvp \
+	    tb/reset_test.sv $(RTL_FILES) > $(TB_BUILD)/reset_test.compile.log 2>&1 || \
+	    { cat $(TB_BUILD)/reset_test.compile.log; exit 1; }
+	vvp -n $(TB_BUILD)/reset_test.vvp > $(TB_BUILD)/reset_test.log 2>&1 || \
+	    { tail -n 20 $(TB_BUILD)/reset_test.log; echo "vvp failed"; exit 1; }
+	@cat $(TB_BUILD)/reset_test.log
+	@log=$(TB_BUILD)/reset_test.log; \
+	lines=$$(grep -c '^x_outputs = [0-9][0-9]*$$' $$log); \
+	[ "$$lines" = 1 ] || { echo "$$log: expected one x_outputs line, found $$lines"; exit 1; }; \
+	grep -q '^samples = [1-9][0-9]*$$' $$log || { echo "$$log: no samples were checked"; exit 1; }; \
+	grep -qx 'x_outputs = 0' $$log || { echo "$$log: unknown outputs after reset"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sign-off
