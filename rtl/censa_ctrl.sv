@@ -39,12 +39,12 @@ module censa_ctrl (
     output logic [15:0] read_data
 );
 
-  localparam int CONFIG_WIDTH = 39;
+  localparam int CONFIG_WIDTH = 40;
   localparam int STATUS_WIDTH = 45;
 
-  // enable on, N = 32, band 8, self-test over 2^10 periods, loop code 1 and 2
+  // enable on, no resume, N = 32, band 8, self-test over 2^10 periods, loop code 1 and 2
   localparam logic [CONFIG_WIDTH-1:0] CONFIG_RESET =
-      {4'b0000, 2'd2, 2'd1, 8'd0, 8'd0, 4'd10, 4'd8, 4'd8, 1'b0, 1'b0, 1'b1};
+      {4'b0000, 2'd2, 2'd1, 8'd0, 8'd0, 4'd10, 4'd8, 4'd8, 1'b0, 1'b0, 1'b0, 1'b1};
 
   logic ref_rst_n;
   logic div_rst_n;
@@ -59,6 +59,7 @@ module censa_ctrl (
   logic                    enable;
   logic                    manual_band;
   logic                    manual_loop;
+  logic                    resume;
   logic [3:0]              s_config;
   logic [3:0]              band_manual;
   logic [3:0]              window_log2;
@@ -167,7 +168,7 @@ module censa_ctrl (
   assign {event_clear, event_selftest, event_ndiv, event_start,
           win_manual, gm_manual, error_limit, excursion_limit,
           window_log2, band_manual, s_config,
-          manual_loop, manual_band, enable} = config_ref;
+          resume, manual_loop, manual_band, enable} = config_ref;
 
   assign status_ref = {freq_error, excursions, st_pass, st_done, tune_edge, cal_fail,
                        wrong_band, win, gm, band};
@@ -220,6 +221,7 @@ module censa_ctrl (
       .enable        (enable),
       .restart       (restart),
       .manual_band   (manual_band),
+      .resume        (resume),
       .band_manual   (band_manual),
       .ref_missing   (ref_missing),
       .search_band   (search_band),

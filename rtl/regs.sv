@@ -3,7 +3,7 @@
 // ===========================================================================
 
 module regs #(
-    parameter int CONFIG_WIDTH = 39,
+    parameter int CONFIG_WIDTH = 40,
     parameter int STATUS_WIDTH = 45
 ) (
     input  logic                    bus_clk,
@@ -53,6 +53,7 @@ module regs #(
   logic       enable;
   logic       manual_band;
   logic       manual_loop;
+  logic       resume;
   logic [5:0] n;
   logic [3:0] band_manual;
   logic [3:0] window_log2;
@@ -107,6 +108,7 @@ module regs #(
       enable                <= 1'b1;
       manual_band           <= 1'b0;
       manual_loop           <= 1'b0;
+      resume                <= 1'b0;
       n                     <= 6'd32;
       band_manual           <= 4'd8;
       window_log2           <= 4'd10;
@@ -123,6 +125,7 @@ module regs #(
           enable      <= write_data[0];
           manual_band <= write_data[3];
           manual_loop <= write_data[4];
+          resume      <= write_data[5];
         end
         NDIV: begin
           if (n_valid) n     <= write_data[5:0];
@@ -180,7 +183,7 @@ module regs #(
   assign config_data = {event_clear, event_selftest, event_ndiv, event_start,
                         win_manual, gm_manual, error_limit, excursion_limit,
                         window_log2, band_manual, 4'(n - 6'd24),
-                        manual_loop, manual_band, enable};
+                        resume, manual_loop, manual_band, enable};
 
   // -------------------------------------------------------------------------
   // Status
@@ -205,7 +208,7 @@ module regs #(
       read_data <= '0;
     end else begin
       case (address)
-        CTRL:       read_data <= {11'd0, manual_loop, manual_band, 2'd0, enable};
+        CTRL:       read_data <= {10'd0, resume, manual_loop, manual_band, 2'd0, enable};
         NDIV:       read_data <= {10'd0, n};
         BAND:       read_data <= {12'd0, band_used};
         STATUS:     read_data <= {7'd0, st_pass, st_done, tune_edge, bad_n, cal_fail,

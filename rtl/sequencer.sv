@@ -23,6 +23,7 @@ module sequencer #(
     input  logic       enable,
     input  logic       restart,
     input  logic       manual_band,
+    input  logic       resume,
     input  logic [3:0] band_manual,
     input  logic       ref_missing,
 
@@ -126,10 +127,14 @@ module sequencer #(
 
       end else begin
         case (state)
+          // A resume (CTRL[5] with a manual band) takes the stored band and
+          // loop setting and goes straight to the sampler, with no preset and
+          // no search, for a loop whose analog part is already running.
           OFF: begin
-            state     <= BIAS;
             timer     <= '0;
             step_used <= 1'b0;
+            if (resume && manual_band) state <= SAMPLER;
+            else                       state <= BIAS;
           end
 
           BIAS: begin
