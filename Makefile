@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test model loop loop-deck table ring swap signoff crossings plots rtl reset-test clean
+.PHONY: all install test logic fits model loop loop-deck table ring swap signoff crossings plots rtl reset-test clean
 
 all: install
 
@@ -30,6 +30,14 @@ test: install
 # ----------------------------------------------------------------------------
 # Benches by hand
 # ----------------------------------------------------------------------------
+
+logic: install
+	$(PYTHON) -m censa.logic_bench --dir $(RUNS)/logic
+
+# Model fits at typical, slow and fast kept in model/censa/fits/ for the
+# logic bench, which is committed.
+fits: install
+	$(PYTHON) -m censa.snapshot --dir $(RUNS)/fits
 
 model: install
 	$(PYTHON) -m censa.loop_bench --model-only --corner $(CORNER) --dir $(RUNS)/model/$(CORNER)
@@ -81,11 +89,11 @@ RTL_FILES := rtl/sync2.sv rtl/reset_sync.sv rtl/cdc_bundle.sv rtl/sliding_count.
              rtl/handover.sv rtl/lock_monitor.sv rtl/selftest.sv rtl/sequencer.sv \
              rtl/regs.sv rtl/censa_ctrl.sv
 
-rtl:
+rtl: install
 	@for tool in python3 verilator yosys; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@mkdir -p $(RTL_BUILD)
-	cd model && python3 -m censa.rtl_table --output ../$(RTL_BUILD)/loop_table.sv
+	$(PYTHON) -m censa.rtl_table --output $(RTL_BUILD)/loop_table.sv
 	@cmp -s $(RTL_BUILD)/loop_table.sv rtl/loop_table.sv || \
 	    { echo "rtl/loop_table.sv differs from python3 -m censa.rtl_table"; exit 1; }
 	verilator --lint-only -Wall -Wno-fatal --top-module censa_ctrl $(RTL_FILES) \
@@ -93,7 +101,7 @@ rtl:
 	yosys -q -l $(RTL_BUILD)/synth.log \
 	    -p "read_slang --top censa_ctrl $(RTL_FILES); synth -top censa_ctrl; stat" \
 	    > $(RTL_BUILD)/yosys.out 2>&1 || { tail -n 20 $(RTL_BUILD)/yosys.out; exit 1; }
-	python3 rtl/check_logs.py --waivers rtl/waivers.txt \
+	$(PYTHON) rtl/check_logs.py --waivers rtl/waivers.txt \
 	    --lint $(RTL_BUILD)/lint.log --synth $(RTL_BUILD)/synth.log
 
 # ----------------------------------------------------------------------------

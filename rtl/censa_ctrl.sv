@@ -103,6 +103,7 @@ module censa_ctrl (
   logic        count_error;
   logic        ref_missing;
   logic        monitor_active;
+  logic        recovering;
   logic        cal_fail;
   logic        in_lock;
   logic [1:0]  gm_table;
@@ -246,6 +247,7 @@ module censa_ctrl (
       .en_out        (en_out),
       .preset        (preset),
       .monitor_active(monitor_active),
+      .recovering    (recovering),
       .cal_fail      (cal_fail),
       .in_lock       (in_lock)
   );
@@ -281,6 +283,7 @@ module censa_ctrl (
       .clk_ref              (clk_ref),
       .ref_rst_n            (ref_rst_n),
       .active               (monitor_active),
+      .recovering           (recovering),
       .win_hi               (win_hi_seen),
       .win_lo               (win_lo_seen),
       .count                (count),

@@ -7,12 +7,19 @@ module lock_monitor #(
     parameter int LOCK_INSIDE  = 24,
     parameter int LOSS_OUTSIDE = 20,
     parameter int COUNT_WINDOW = 16,
+    // The window also passes samples near the unstable crossing, where the
+    // phase can dwell for some 30 periods while the loop turns round during
+    // acquisition. There the lock condition must hold for this many periods
+    // on end. A recovery after a window-only loss, with the count right,
+    // takes the condition at once.
+    parameter int CONFIRM      = 32,
     parameter int REF_TIMEOUT  = 8
 ) (
     // reference domain
     input  logic       clk_ref,
     input  logic       ref_rst_n,
     input  logic       active,
+    input  logic       recovering,
     input  logic       win_hi,
     input  logic       win_lo,
     input  logic [7:0] count,
@@ -40,6 +47,8 @@ module lock_monitor #(
   logic       window_end;
   logic       window_right;
   logic       count_ok;
+  logic       lock_condition;
+  logic [5:0] confirm;
   logic [3:0] ref_binary;
   logic [3:0] ref_gray;
 
@@ -93,14 +102,22 @@ module lock_monitor #(
   assign loss_count  = locked && count_error;
   assign loss_window = locked && !count_error && (outside >= 6'(LOSS_OUTSIDE));
 
+  assign lock_condition = history_full && count_ok && !count_error && (outside <= 6'(SAMPLES - LOCK_INSIDE));
+
   always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      locked <= 1'b0;
-    else if (!active || loss_count || loss_window)
-      locked <= 1'b0;
-    else if (history_full && count_ok && !count_error &&
-             (outside <= 6'(SAMPLES - LOCK_INSIDE)))
+    if (!ref_rst_n) begin
+      locked  <= 1'b0;
+      confirm <= '0;
+    end else if (!active || loss_count || loss_window) begin
+      locked  <= 1'b0;
+      confirm <= '0;
+    end else if (!lock_condition) begin
+      confirm <= '0;
+    end else if (recovering || confirm == 6'(CONFIRM)) begin
       locked <= 1'b1;
+    end else begin
+      confirm <= confirm + 6'd1;
+    end
   end
 
   // Reference activity for the divider domain. A Gray count of 16 keeps
@@ -135,6 +152,7 @@ module lock_monitor #(
   logic       ref_missing;
   logic       ref_missing_next;
   logic       lock_next;
+  logic       ref_gone;
 
   sync2 #(.WIDTH(4)) u_ref_gray (
       .clk  (clk_div),
@@ -168,7 +186,16 @@ module lock_monitor #(
   end
 
   assign ref_missing_next = (silence_next == 4'(REF_TIMEOUT));
-  assign lock_next        = locked_seen && !ref_missing_next;
+  assign lock_next        = locked_seen && !ref_missing_next && !ref_gone;
+
+  // The reference domain stops with locked still set. When the reference
+  // returns, lock stays low until that domain has seen the loss and dropped
+  // locked, so that no stale lock reaches the pin.
+  always_ff @(posedge clk_div or negedge div_rst_n) begin
+    if (!div_rst_n)            ref_gone <= 1'b0;
+    else if (ref_missing_next) ref_gone <= 1'b1;
+    else if (!locked_seen)     ref_gone <= 1'b0;
+  end
 
   // -------------------------------------------------------------------------
   // Flags

@@ -56,6 +56,7 @@ module sequencer #(
     output logic       en_out,
     output logic       preset,
     output logic       monitor_active,
+    output logic       recovering,
     output logic       cal_fail,
     output logic       in_lock
 );
@@ -264,6 +265,7 @@ module sequencer #(
   assign helper_on      = (state == HELPER) || (state == TUNE) || (state == HANDOVER);
   assign monitor_active = (state == HANDOVER) || (state == SAMPLER) ||
                           (state == LOCKED) || (state == RECOVER);
+  assign recovering     = (state == RECOVER);
 
   // registered, so that no decoding glitch reaches an analog enable
   always_ff @(posedge clk or negedge rst_n) begin

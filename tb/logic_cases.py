@@ -1,0 +1,511 @@
+# ============================================================================
+# logic_cases.py                    Cases of the censa_ctrl logic bench
+# ============================================================================
+
+import json
+import os
+import pathlib
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Timer
+
+from censa import harness, model, snapshot
+from censa.harness import BAND, CLEAR, CTRL, ENABLE, LOOP, MANUAL_BAND, NDIV, SELFTEST, ST_LIMITS, ST_WINDOW, START
+
+LOCKED_PS = 5.0                      # cold start ends with the error inside this
+COLD_LIMIT = 3000                    # reference periods allowed for a cold start (12 us)
+HOLD = 64                            # periods kept after lock to judge it
+T_REF_US = model.T_REF * 1e6
+FITS = {}
+CURRENT = []                         # the bench of the running case
+
+
+def fit(corner):
+    if corner not in FITS:
+        FITS[corner] = snapshot.load(corner, os.environ["CENSA_FITS"])
+    return FITS[corner]
+
+
+class Miss(Exception):
+    """A check of a case that did not hold."""
+
+
+def check(condition, text):
+    if not condition:
+        raise Miss(text)
+
+
+# ----------------------------------------------------------------------------
+# Common steps
+# ----------------------------------------------------------------------------
+
+async def fresh(dut, corner="typical", seed=1):
+    fitted, vdd = fit(corner)
+    bench = harness.Bench(dut, fitted, vdd, seed=seed)
+    CURRENT.append(bench)
+    await bench.start()
+    await bench.reset()
+    return bench
+
+
+def settled_from(bench, first, tail=LOCKED_PS * 1e-12):
+    """First period from which every sample lies within tail of the lock point, or None."""
+    errors = np.array([abs(row.error) for row in bench.rows[first:]])
+    outside = np.flatnonzero(errors >= tail)
+    if len(outside) == len(errors):
+        return None
+    return first + (int(outside[-1]) + 1 if len(outside) else 0)
+
+
+def ring_ratio(bench, periods=32):
+    """Ring cycles a reference period over the last periods."""
+    rows = bench.rows
+    return (rows[-1].cycles - rows[-1 - periods].cycles) / periods
+
+
+async def lock_up(bench, n, limit=COLD_LIMIT):
+    """From now to the lock flag, then until the error has stayed inside LOCKED_PS for HOLD periods.
+
+    Returns the time to the lasting error inside LOCKED_PS and the time to
+    the flag, in us from now.
+    """
+    first = len(bench.rows)
+    taken = await bench.until(lambda b: b.last.lock == 1, limit)
+    check(taken is not None, f"no lock within {limit} periods (state {bench.state()}, band {bench.last.band})")
+    inside = await bench.until(lambda b: all(abs(row.error) < LOCKED_PS * 1e-12 for row in b.rows[-HOLD:]), limit)
+    check(inside is not None, f"the error did not stay inside {LOCKED_PS} ps for {HOLD} periods after lock")
+    flagged = first + taken
+    check(bench.rows[flagged - 1].state in ("HANDOVER", "SAMPLER", "LOCKED", "RECOVER"),
+          f"lock raised in state {bench.rows[flagged - 1].state}")
+    check(all(row.lock for row in bench.rows[flagged:]), "lock dropped after it was declared")
+    settled = settled_from(bench, first)
+    ratio = ring_ratio(bench)
+    check(abs(ratio - n) < 0.01, f"ring runs {ratio:.4f} cycles a period, not {n}")
+    return (settled - first) * T_REF_US, taken * T_REF_US
+
+
+def save_rows(bench, name):
+    folder = pathlib.Path(os.environ["CENSA_FOLDER"])
+    rows = np.array([(row.time * 1e6, row.band, row.vctrl, row.error * 1e12, row.lock, harness.STATES.index(row.state)
+                      if row.state in harness.STATES else -1, row.pulses) for row in bench.rows])
+    np.savetxt(folder / f"{name}.csv", rows, delimiter=",", fmt="%.6g",
+               header="time_us,band,vctrl_v,error_ps,lock,state,pulses", comments="")
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+
+async def cold_start(dut, corner, n, keep=False):
+    bench = await fresh(dut, corner)
+    await bench.write(NDIV, n)
+    settle_us, flag_us = await lock_up(bench, n)
+    if keep:
+        save_rows(bench, f"cold_{corner}_n{n}")
+    return {"cold_lock_us": settle_us, "lock_flag_us": flag_us, "band": bench.last.band}
+
+
+# ----------------------------------------------------------------------------
+# Locked loop
+# ----------------------------------------------------------------------------
+
+async def locked(dut, corner="typical", n=32, seed=1):
+    bench = await fresh(dut, corner, seed)
+    if n != 32:
+        await bench.write(NDIV, n)
+    await lock_up(bench, n)
+    return bench
+
+
+STATUS_LATENCY = 16                  # reference periods for a flag to cross into the bus domain
+
+
+async def read_status(bench):
+    """STATUS over the bus, after the flags have had time to cross, with the reference running or not."""
+    await Timer(STATUS_LATENCY * harness.T_REF_PS, unit="ps")
+    return await bench.status()
+
+
+def half_window(bench):
+    return bench.plant.fit.windows[bench.last and harness.level(bench.dut.win)]
+
+
+def held_per_second(bench):
+    """dV/dt of the held sample at the lock point, for an offset given in time."""
+    plant = bench.plant
+    detector, lock = plant.detector, plant.lock
+    f = detector.f_ring
+    step = 0.004
+    return float(detector.held_at(lock + step) - detector.held_at(lock - step)) / (2 * step) * f
+
+
+# ----------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ----------------------------------------------------------------------------
+
+def out_of_reach(n, side, margin=0.05):
+    """Ring frequency scale that puts N f_ref beyond every band by a margin."""
+    ring = fit("typical")[0].parameters.ring
+    target = n * model.F_REF
+    if side == "slow":
+        top = max(max(ring.frequency(15, v) for v in ring.span(15)), target)
+        return (1 - margin) * target / top - 1
+    bottom = min(ring.frequency(0, v) for v in ring.span(0))
+    return (1 + margin) * target / bottom - 1
+
+
+async def cal_fail(dut, n, **fault):
+    fitted, vdd = fit("typical")
+    bench = harness.Bench(dut, fitted, vdd, seed=1)
+    CURRENT.append(bench)
+    for name, value in fault.items():
+        setattr(bench.plant.fault, name, value)
+    await bench.start()
+    await bench.reset()
+    await bench.write(NDIV, n)
+    taken = await bench.until(lambda b: b.last.cal_fail == 1, COLD_LIMIT)
+    check(taken is not None, f"no cal_fail within {COLD_LIMIT} periods (state {bench.state()})")
+    status = await read_status(bench)
+    check(status["cal_fail"] == 1 and status["lock"] == 0, f"STATUS reads {status}")
+    return {"cal_fail": 1, "cal_fail_us": taken * T_REF_US}
+
+
+# ----------------------------------------------------------------------------
+# Reference removed and restored
+# ----------------------------------------------------------------------------
+
+async def reference_removed(dut, n):
+    bench = await locked(dut, n=n)
+    bench.reference_on = False
+    removed = len(bench.rows)
+    taken = await bench.until(lambda b: b.last.ref_lost == 1, 200)
+    check(taken is not None, "ref_lost not raised within 200 periods")
+    check(bench.last.lock == 0, "lock still asserted with ref_lost")
+    await bench.periods(20)
+    status = await read_status(bench)
+    check(status["ref_lost"] == 1 and status["lock"] == 0 and status["lol"] == 1,
+          f"STATUS over bus_clk with the reference stopped reads {status}")
+    cycles = len(bench.rows) - removed - 20
+
+    bench.reference_on = True
+    await lock_up(bench, n)
+    await bench.write(CLEAR, 0b110)
+    await bench.periods(8)
+    status = await read_status(bench)
+    check(status["ref_lost"] == 0 and status["lol"] == 0 and status["lock"] == 1, f"after CLEAR, STATUS reads {status}")
+    return {"ref_loss_cycles": taken, "stopped_status_read": 1, "cycles_to_flag": cycles}
+
+
+# ----------------------------------------------------------------------------
+# Wrong band and NDIV writes
+# ----------------------------------------------------------------------------
+
+async def wrong_band(dut, offset, n=28):
+    bench = await locked(dut, n=n)
+    bench.plant.fault.band_offset = offset
+    taken = await bench.until(lambda b: b.last.wrong_band == 1, 200)
+    check(taken is not None, "wrong_band not raised within 200 periods")
+    status = await read_status(bench)
+    check(status["wrong_band"] == 1, f"STATUS reads {status}")
+    await lock_up(bench, n)
+    return {"wrong_band_cycles": taken}
+
+
+async def ndiv_write(dut, before, after):
+    bench = await locked(dut, n=before)
+    await bench.write(NDIV, after)
+    dropped = await bench.until(lambda b: b.last.lock == 0, 64)
+    check(dropped is not None, "lock still asserted 64 periods after the NDIV write")
+    settle_us, _ = await lock_up(bench, after)
+    return {"relock_us": settle_us, "lock_dropped_periods": dropped}
+
+
+# ----------------------------------------------------------------------------
+# R2: the divider edge on each side of the reference edge
+# ----------------------------------------------------------------------------
+
+async def divider_across(dut, reach=40e-12, rate=0.5e-12):
+    bench = await locked(dut)
+    plant = bench.plant
+    start = plant.divider_lead
+    check(start is not None, "no divider edge near the reference edge in lock")
+    seen = []
+    for target in (-reach, reach):
+        lead = plant.divider_lead
+        steps = int(abs(target - lead) / rate) + 1
+        for _ in range(steps):
+            plant.shift_divider(np.sign(target - lead) * rate * plant.frequency(plant.v2))
+            await bench.periods(1)
+            seen.append(plant.divider_lead)
+        await bench.periods(48)
+    check(min(seen) < 0 < max(seen), "the divider edge never crossed the reference edge")
+    rows = bench.rows[-(len(seen) + 96):]
+    check(all(row.lock for row in rows) and not any(row.lol for row in rows),
+          "lock dropped while the divider edge crossed the reference edge")
+    return {"lead_start_ps": start * 1e12, "lead_min_ps": min(seen) * 1e12, "lead_max_ps": max(seen) * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# R18: balance and drift at handover
+# ----------------------------------------------------------------------------
+
+async def handover(dut, balance):
+    bench = await fresh(dut)
+    plant = bench.plant
+    taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
+    check(taken is not None, f"handover never reached (state {bench.state()})")
+    if balance:
+        lead = plant.divider_lead if plant.divider_lead is not None else 0.0
+        beyond = plant.p.helper.dead_zone_up + 25e-12
+        plant.shift_divider((beyond - lead) * plant.frequency(plant.v2))
+    else:
+        plant.fault.drift = 2.5e-3
+    await lock_up(bench, 32)
+    states = [row.state for row in bench.rows]
+    return {"sampler_seen": int("SAMPLER" in states), "presets": sum(1 for a, b in zip(states, states[1:])
+                                                                      if b == "PRESET" and a != "PRESET")}
+
+
+# ----------------------------------------------------------------------------
+# R19: window-only loss of lock
+# ----------------------------------------------------------------------------
+
+async def window_loss(dut, beyond):
+    bench = await locked(dut)
+    plant = bench.plant
+    if beyond:
+        lead = plant.divider_lead
+        plant.shift_divider((plant.p.helper.dead_zone_up + 40e-12 - lead) * plant.frequency(plant.v2))
+        await bench.periods(32)
+    half = plant.fit.windows[harness.level(bench.dut.win)]
+    plant.fault.offset = 2 * half
+    first = len(bench.rows)
+    taken = await bench.until(lambda b: b.state() == "RECOVER", 64)
+    check(taken is not None, "no window-only loss with every sample outside")
+    await bench.periods(120 if beyond else 8)
+    plant.fault.offset = 0.0
+    await lock_up(bench, 32, limit=1000)
+    rows = bench.rows[first:]
+    states = [row.state for row in rows]
+    check("PRESET" not in states, "a window-only loss restarted calibration")
+    if not beyond:
+        check("HANDOVER" not in states, "the helper came back although the sampler recovered")
+    worst = max(abs(row.error) for row in rows)
+    check(worst < 0.5 / plant.frequency(plant.v2), f"the return threw the sample {worst * 1e12:.1f} ps off lock")
+    return {"worst_error_ps": worst * 1e12, "helper_back": int("HANDOVER" in states)}
+
+
+# ----------------------------------------------------------------------------
+# R20: a target on each side of a band edge
+# ----------------------------------------------------------------------------
+
+async def band_edge(dut, side, n=28):
+    fitted, vdd = fit("typical")
+    from censa import setting
+    ring = fitted.parameters.ring
+    target = n * model.F_REF
+    vmid = setting.PRESET_SHARE * vdd
+    band = setting.search(ring, n, vmid)
+    if side == "above":
+        drift = target / 1.018 / ring.frequency(band, vmid) - 1
+    else:
+        drift = target * 1.018 / ring.frequency(band + 1, vmid) - 1
+    bench = harness.Bench(dut, fitted, vdd, seed=1)
+    CURRENT.append(bench)
+    bench.plant.fault.drift = float(drift)
+    await bench.start()
+    await bench.reset()
+    await bench.write(NDIV, n)
+    await lock_up(bench, n)
+    low, high = fitted.tune_taps
+    check(low <= bench.last.vctrl <= high, f"locked with vctrl {bench.last.vctrl:.3f} V outside the taps")
+    return {"drift_pct": drift * 100, "band": bench.last.band, "vctrl_v": bench.last.vctrl}
+
+
+# ----------------------------------------------------------------------------
+# R5 and R10: jitter held, slip caught
+# ----------------------------------------------------------------------------
+
+async def jitter_hold(dut, windows=1000, rms=2.5e-12, off_centre=2e-12):
+    bench = await locked(dut)
+    plant = bench.plant
+    plant.fault.jitter_rms = rms
+    plant.fault.offset = held_per_second(bench) * off_centre
+    first = len(bench.rows)
+    await bench.periods(32 * windows)
+    rows = bench.rows[first:]
+    drops = sum(1 for a, b in zip(rows, rows[1:]) if a.lock and not b.lock)
+    outside = float(np.mean([abs(row.error) for row in rows]))
+    check(drops == 0 and all(row.lock for row in rows), f"lock dropped {drops} times under the budgeted jitter")
+    return {"windows": windows, "lock_drops": drops, "mean_abs_error_ps": outside * 1e12}
+
+
+async def slip(dut):
+    bench = await locked(dut)
+    bench.plant.fault.gm_scale = 0.0
+    bench.plant.fault.drift = 4e-3
+    taken = await bench.until(lambda b: b.last.lock == 0, 32 * 10)
+    check(taken is not None, "a slipping loop kept lock for 10 windows")
+    return {"windows_to_loss": taken / 32}
+
+
+# ----------------------------------------------------------------------------
+# Self-test
+# ----------------------------------------------------------------------------
+
+async def selftest(dut, fault):
+    bench = await locked(dut)
+    if fault == "excursions":
+        bench.plant.fault.offset = 2 * bench.plant.fit.windows[harness.level(bench.dut.win)]
+    elif fault == "frequency":
+        bench.plant.fault.gm_scale = 0.0
+        bench.plant.fault.drift = 4e-3
+    await bench.write(ST_WINDOW, 10)
+    await bench.write(ST_LIMITS, 16)
+    await bench.write(CTRL, ENABLE | SELFTEST)
+    taken = await bench.until(lambda b: harness.level(b.dut.u_selftest.done) == 1, 1100)
+    check(taken is not None, "the self-test never finished")
+    await bench.periods(8)
+    status = await read_status(bench)
+    excursions = await bench.read(harness.EXCURSIONS)
+    error = await bench.read(harness.FREQ_ERROR)
+    error = error - 65536 if error >= 32768 else error
+    check(status["st_done"] == 1, f"STATUS reads {status}")
+    expected = 1 if fault is None else 0
+    check(status["st_pass"] == expected, f"self-test pass {status['st_pass']} (excursions {excursions}, error {error})")
+    return {"excursions": excursions, "freq_error": error, "st_pass": status["st_pass"]}
+
+
+# ----------------------------------------------------------------------------
+# R11: drift after calibration
+# ----------------------------------------------------------------------------
+
+async def drift(dut, corner, sign, rate=1e-5, reach=0.12):
+    """Lock, then scale the ring's frequency slowly until lock is lost or the reach is spent."""
+    bench = await locked(dut, corner)
+    plant = bench.plant
+    flagged = lost = None
+    while abs(plant.fault.drift) < reach:
+        plant.fault.drift += sign * rate
+        await bench.periods(1)
+        if flagged is None and harness.level(bench.dut.tune_edge):
+            flagged = plant.fault.drift
+        if not bench.last.lock:
+            lost = plant.fault.drift
+            break
+    status = await read_status(bench)
+    check(flagged is not None and (lost is None or abs(flagged) < abs(lost)),
+          "the tuning monitor did not warn before lock was lost")
+    return {"drift_held_pct": abs(lost if lost is not None else plant.fault.drift) * 100,
+            "drift_lost": int(lost is not None), "tune_flag_pct": abs(flagged) * 100,
+            "tune_edge_status": status["tune_edge"]}
+
+
+# ----------------------------------------------------------------------------
+# Reset in the middle of each state
+# ----------------------------------------------------------------------------
+
+RESET_SETTLE = 2                     # reference periods for the divider domain's flags to clear
+RESET_OUTPUTS = ("en_bias", "en_ring", "en_gm", "en_pfd", "en_cp", "en_out", "preset", "lock", "lol", "ref_lost")
+
+
+async def reach(bench, state):
+    plant = bench.plant
+    if state in ("LOCKED", "RECOVER"):
+        await lock_up(bench, 32)
+        if state == "RECOVER":
+            plant.fault.offset = 2 * plant.fit.windows[harness.level(bench.dut.win)]
+    elif state == "SAMPLER":
+        taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
+        check(taken is not None, "handover never reached")
+        lead = plant.divider_lead if plant.divider_lead is not None else 0.0
+        plant.shift_divider((plant.p.helper.dead_zone_up + 25e-12 - lead) * plant.frequency(plant.v2))
+    elif state == "FAILED":
+        plant.fault.stuck_ring = True
+    taken = await bench.until(lambda b: b.state() == state, COLD_LIMIT)
+    check(taken is not None, f"{state} never reached")
+
+
+async def reset_in(dut, state):
+    bench = await fresh(dut)
+    await reach(bench, state)
+    await bench.periods(2)
+    check(bench.state() == state, f"{state} left within two periods, before the reset")
+    bench.plant.fault = type(bench.plant.fault)()
+    bench.dut.rst_n.value = 0
+    await bench.periods(RESET_SETTLE)
+    during = {name: harness.level(getattr(bench.dut, name)) for name in RESET_OUTPUTS}
+    check(not any(during.values()), f"outputs {RESET_SETTLE} periods into reset: {during}")
+    await bench.reset()
+    await lock_up(bench, 32)
+    return {}
+
+
+# ----------------------------------------------------------------------------
+# Dispatch
+# ----------------------------------------------------------------------------
+
+def case_table():
+    table = {}
+    for corner in os.environ.get("CENSA_CORNERS", "typical,slow,fast").split(","):
+        for n in range(24, 33):
+            table[f"cold_{corner}_n{n}"] = (lambda dut, corner=corner, n=n:
+                                            cold_start(dut, corner, n, keep=(n == 32)))
+        table[f"drift_{corner}_up"] = lambda dut, corner=corner: drift(dut, corner, 1)
+        table[f"drift_{corner}_down"] = lambda dut, corner=corner: drift(dut, corner, -1)
+    table |= {
+        "cal_fail_ring_slow":     lambda dut: cal_fail(dut, 32, drift=out_of_reach(32, "slow")),
+        "cal_fail_ring_fast":     lambda dut: cal_fail(dut, 24, drift=out_of_reach(24, "fast")),
+        "cal_fail_ring_stopped":  lambda dut: cal_fail(dut, 32, stuck_ring=True),
+        "cal_fail_helper_dead":   lambda dut: cal_fail(dut, 32, pump_dead=True),
+        "ref_removed_n32":        lambda dut: reference_removed(dut, 32),
+        "ref_removed_n24":        lambda dut: reference_removed(dut, 24),
+        "wrong_band_up":          lambda dut: wrong_band(dut, 1),
+        "wrong_band_down":        lambda dut: wrong_band(dut, -1),
+        "ndiv_28_to_29":          lambda dut: ndiv_write(dut, 28, 29),
+        "ndiv_28_to_27":          lambda dut: ndiv_write(dut, 28, 27),
+        "ndiv_24_to_32":          lambda dut: ndiv_write(dut, 24, 32),
+        "ndiv_32_to_24":          lambda dut: ndiv_write(dut, 32, 24),
+        "divider_across_reference": divider_across,
+        "handover_balance":       lambda dut: handover(dut, balance=True),
+        "handover_drift":         lambda dut: handover(dut, balance=False),
+        "window_loss_inside":     lambda dut: window_loss(dut, beyond=False),
+        "window_loss_beyond":     lambda dut: window_loss(dut, beyond=True),
+        "band_edge_above":        lambda dut: band_edge(dut, "above"),
+        "band_edge_below":        lambda dut: band_edge(dut, "below"),
+        "jitter_hold":            jitter_hold,
+        "slip_caught":            slip,
+        "selftest_good":          lambda dut: selftest(dut, None),
+        "selftest_excursions":    lambda dut: selftest(dut, "excursions"),
+        "selftest_frequency":     lambda dut: selftest(dut, "frequency"),
+    }
+    for state in ("BIAS", "PRESET", "SEARCH", "HELPER", "TUNE", "HANDOVER", "SAMPLER", "LOCKED", "RECOVER", "FAILED"):
+        table[f"reset_in_{state.lower()}"] = lambda dut, state=state: reset_in(dut, state)
+    return table
+
+
+@cocotb.test()
+async def run_cases(dut):
+    """Every case named in CENSA_CASES, each from a fresh plant and a reset."""
+    table = case_table()
+    results = pathlib.Path(os.environ["CENSA_RESULTS"])
+    for name in os.environ["CENSA_CASES"].split(","):
+        row = {"case": name}
+        try:
+            if name not in table:
+                raise Miss("no such case")
+            row |= await table[name](dut) or {}
+            row["pass"] = True
+        except Miss as miss:
+            row |= {"pass": False, "note": str(miss)}
+        except Exception:
+            row |= {"pass": False, "note": "error: " + traceback.format_exc(limit=3).replace("\n", " | ")}
+        if not row["pass"] and CURRENT:
+            save_rows(CURRENT[-1], name)
+        while CURRENT:
+            CURRENT.pop().stop()
+        with results.open("a") as stream:
+            stream.write(json.dumps(row) + "\n")
+        dut._log.info("%s: %s %s", name, "pass" if row["pass"] else "FAIL", row.get("note", ""))
