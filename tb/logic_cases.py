@@ -382,8 +382,13 @@ async def selftest(dut, fault):
 # R11: drift after calibration
 # ----------------------------------------------------------------------------
 
-async def drift(dut, corner, sign, rate=1e-5, reach=0.12):
-    """Lock, then scale the ring's frequency slowly until lock is lost or the reach is spent."""
+async def drift(dut, corner, sign, rate=3e-6, reach=0.08):
+    """Lock, then scale the ring's frequency slowly until lock is lost or the reach is spent.
+
+    A ramp leaves a type-2 loop a steady phase error of rate over its natural
+    frequency squared; 3e-6 a period leaves under 1 ps at slow, where the
+    window is narrowest.
+    """
     bench = await locked(dut, corner)
     plant = bench.plant
     flagged = lost = None

@@ -95,17 +95,20 @@ class Plant:
         return self.curves[band]
 
     def frequency(self, vctrl):
-        """model.Ring.frequency with a floor, times the drift."""
+        """The ring model's cubic held at the ends of the ring bench's vctrl span, times the drift.
+
+        Beyond the measured span the plant does not extrapolate, so the fine
+        tune ends there.
+        """
         c = self.controls
         if not (c.en_bias and c.en_ring) or self.fault.stuck_ring:
             return 0.0
         fit, low, high, floor = self.curve(min(max(c.band + self.fault.band_offset, 0), 15))
         end = min(max(vctrl, low), high)
-        value, slope = 0.0, 0.0
+        value = 0.0
         for coefficient in fit:
-            slope = slope * end + value
             value = value * end + coefficient
-        return max(value + slope * (vctrl - end), floor) * (1 + self.fault.drift)
+        return max(value, floor) * (1 + self.fault.drift)
 
     def use_detector(self, f):
         key = round(math.log(f) / DETECTOR_STEP)
