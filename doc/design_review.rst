@@ -37,8 +37,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Breaks cold_start_lock
      - Count windows open and close on the falling edge of clk_ref. Helper
        settled means no up or dn pulse for 32 periods.
-     - Logic bench case with the divider edge on each side of the
-       reference edge (logic not built); cold_start_lock (model not built).
+     - Logic bench case ``divider_across_reference`` (the divider edge
+       swept from 338 ps after to 40 ps before the reference edge and back
+       while locked); cold starts ``cold_<corner>_n24`` to ``_n32`` in the
+       logic bench and cold_start_lock in the model bench.
    * - R3
      - Locked at N = 31, NDIV is written to 32. The count differs by one,
        under the old threshold, and lock stays asserted on the wrong
@@ -46,24 +48,26 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Breaks flag_wrong_band
      - Every NDIV write is a loss of lock and restarts calibration. Any
        count difference in a 16-period window is a loss of lock.
-     - Logic bench cases writing N by +-1 and +-8 while locked;
-       flag_wrong_band (logic not built).
+     - Logic bench cases ``ndiv_28_to_29``, ``ndiv_28_to_27``,
+       ``ndiv_24_to_32`` and ``ndiv_32_to_24``; ``wrong_band_up`` and
+       ``wrong_band_down`` for flag_wrong_band.
    * - R4
      - With the reference removed, flags and status are clocked by the
        stopped clk_ref, so lock stays asserted.
      - Breaks flag_reference_loss
      - lock, lol and ref_lost are driven from the divider domain. The
        register port runs on bus_clk.
-     - flag_reference_loss and a STATUS read over bus_clk with the
-       reference stopped (logic not built).
+     - flag_reference_loss from logic bench cases ``ref_removed_n32`` and
+       ``ref_removed_n24``, which read STATUS over bus_clk with the
+       reference stopped.
    * - R5
      - A +-3 ps window against about 2.2 ps rms of sampled loop error puts
        17% of samples outside, and 4 of 32 trips in most windows.
      - False loss of lock in use
      - +-6 ps window, loss of lock at 8 of 32 outside (see R10, which
        raises this).
-     - Model case with the budgeted jitter injected (model not built);
-       monitor_quiet (lock monitor not built).
+     - Logic bench case ``jitter_hold`` (2.5 ps rms of sampled jitter and
+       a 2 ps offset over 1,000 windows); monitor_quiet in the loop bench.
    * - R6
      - With two-fin input pairs a seed with +40 mV in the transconductor
        and -40 mV in the upper latch puts the locked sample beyond vhi.
@@ -80,7 +84,7 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - C2 at 4.7% of C1, pulse timed by three ring edges, crossover kept
        between 6.5 and 20 MHz.
      - phase_margin, loop_bandwidth_low and loop_bandwidth_high at every
-       corner and band (model not built).
+       corner and N in the model bench.
    * - R8
      - The helper crosses at 3.35 MHz, reaches its dead zone after
        0.53 us, and a 0.5 us slot hands over with four times the
@@ -88,8 +92,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Breaks cold_start_lock
      - The helper stays on through handover until lock is declared, with a
        300 ps dead zone. Settling is judged by absent PFD pulses.
-     - cold_start_lock worst over N and corners, with a retry case (model
-       not built).
+     - cold_start_lock worst over N = 24 to 32 at each corner in the model
+       bench; the retry a band step away in logic bench case
+       ``cal_fail_helper_dead``, which spends it and raises cal_fail.
    * - R9
      - From a 20 ps step the settling tail stays above 0.35 ps until
        290 ns, so a 300 ns noiseless run reports the tail as periodic
@@ -112,8 +117,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        slipping loop gives about 26) and lock at 24 of 32 inside. The
        reported window margin subtracts one sigma of jitter, and the model's
        jitter case runs with the worst seed's offset.
-     - Model jitter case with worst-seed offset, and the lock monitor's
-       bench (logic and model not built).
+     - Logic bench cases ``jitter_hold`` (no loss of lock over 1,000
+       windows) and ``slip_caught`` (loss within two windows). The worst
+       seed's offset awaits the detector_mismatch bench, so the case uses
+       the 2 ps off-centre lock point of this finding.
    * - R11
      - The fine tune covers about +-4% around a band's centre. After
        calibration near a band edge, a supply droop of 1% or a temperature
@@ -125,8 +132,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        The fine tune must cover half a band step plus a fixed band's drift
        over supply and temperature. The drift figures of the ring are in
        the datasheet, section 3.
-     - Model case calibrating at one extreme and drifting to the other
-       (model not built).
+     - Model bench cases ``drift_<corner>_up`` and ``_down``: lock at
+       N = 32, then the ring's frequency ramped until lock is lost, with
+       the drift held and the drift at the tuning monitor's flag printed.
    * - R12
      - At 8 GHz the helper settles with the divider edge 290 ps from the
        reference. The sampler pulls towards its lock point at 340 ps,
@@ -136,8 +144,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Calibration hangs short of lock
      - If lock is not declared 32 periods after handover while the count is
        right, the helper is isolated so that the sampler can finish.
-     - Handover case sweeping the phase across the dead zone in the model,
-       and the handover bench (logic and model not built).
+     - The model bench's handover sweep; logic bench case
+       ``handover_balance``, and every cold start at typical N = 32, where
+       the lock point lies beyond the dead zone and the balance path
+       isolates the helper.
    * - R13
      - With the pump isolated and the PFD running, up drives the floating
        pump node to vdd and the off isolation switch leaks 0.7 to 0.96 uA
@@ -192,22 +202,24 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        the sampler slips.
      - Breaks cold_start_lock at slow
      - The time-out isolates the helper only on evidence of a balance.
-     - Logic bench cases (censa_ctrl, not built); the model's handover
-       sweep shows where a balance forms.
+     - Logic bench cases ``handover_balance`` and ``handover_drift``; the
+       model's handover sweep shows where a balance forms.
    * - R19
      - A PFD released just after a divider edge gives a 4 ns up pulse,
        which throws the loop off by 1% of frequency.
      - Recovery from a window-only loss of lock
      - The PFD reset is released on the falling edge of clk_ref and the
        pump connected a period later.
-     - Logic bench cases (censa_ctrl, not built).
+     - Logic bench cases ``window_loss_inside`` and
+       ``window_loss_beyond``.
    * - R20
      - A count of 3.1% resolution cannot choose between bands 6.5% apart.
      - Breaks cold_start_lock
      - A second window comparator on vctrl (the tuning monitor, taps at
        vtune_lo and vtune_hi) steps the band once towards the middle.
      - The model's band choice (``setting.calibrated_band``) uses the
-       measured taps; logic bench cases (not built).
+       measured taps; logic bench cases ``band_edge_above`` and
+       ``band_edge_below``.
    * - R21
      - A clock with a missing edge, a run that stopped early, an old data
        file, a missing comparator clock, a dead output or zero supply

@@ -149,10 +149,10 @@ module lock_monitor #(
   logic       clear_ref_lost_last;
   logic [3:0] silence;
   logic [3:0] silence_next;
-  logic       ref_missing;
   logic       ref_missing_next;
   logic       lock_next;
   logic       ref_gone;
+  logic       ref_echo;
 
   sync2 #(.WIDTH(4)) u_ref_gray (
       .clk  (clk_div),
@@ -188,14 +188,22 @@ module lock_monitor #(
   assign ref_missing_next = (silence_next == 4'(REF_TIMEOUT));
   assign lock_next        = locked_seen && !ref_missing_next && !ref_gone;
 
-  // The reference domain stops with locked still set. When the reference
-  // returns, lock stays low until that domain has seen the loss and dropped
-  // locked, so that no stale lock reaches the pin.
+  // The reference domain stops with locked still set. ref_gone holds the
+  // loss until that domain has echoed it and dropped locked, so the restart
+  // cannot be missed when the reference returns and no stale lock reaches
+  // the pin.
   always_ff @(posedge clk_div or negedge div_rst_n) begin
-    if (!div_rst_n)            ref_gone <= 1'b0;
-    else if (ref_missing_next) ref_gone <= 1'b1;
-    else if (!locked_seen)     ref_gone <= 1'b0;
+    if (!div_rst_n)                     ref_gone <= 1'b0;
+    else if (ref_missing_next)          ref_gone <= 1'b1;
+    else if (ref_echo && !locked_seen)  ref_gone <= 1'b0;
   end
+
+  sync2 u_ref_echo (
+      .clk  (clk_div),
+      .rst_n(div_rst_n),
+      .d    (ref_missing_seen),
+      .q    (ref_echo)
+  );
 
   // -------------------------------------------------------------------------
   // Flags
@@ -207,7 +215,6 @@ module lock_monitor #(
       clear_lol_last      <= 1'b0;
       clear_ref_lost_last <= 1'b0;
       silence             <= '0;
-      ref_missing         <= 1'b0;
       lock                <= 1'b0;
       lol                 <= 1'b0;
       ref_lost            <= 1'b0;
@@ -216,7 +223,6 @@ module lock_monitor #(
       clear_lol_last      <= clear_lol_seen;
       clear_ref_lost_last <= clear_ref_lost_seen;
       silence             <= silence_next;
-      ref_missing         <= ref_missing_next;
       lock                <= lock_next;
 
       if (lock && !lock_next)                        lol <= 1'b1;
@@ -230,7 +236,7 @@ module lock_monitor #(
   sync2 u_ref_missing (
       .clk  (clk_ref),
       .rst_n(ref_rst_n),
-      .d    (ref_missing),
+      .d    (ref_gone),
       .q    (ref_missing_seen)
   );
 

@@ -85,11 +85,40 @@ def model_steps(cases, path):
     save(figure, path)
 
 
+def cold_start(rows_csv, path, corner):
+    """Band, vctrl and sampled phase error of a logic bench cold start, with the sequencer's states shaded."""
+    table = np.genfromtxt(rows_csv, delimiter=",", names=True)
+    time = table["time_us"]
+    figure, (band, vctrl, error) = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True)
+    band.step(time, table["band"], where="post", linewidth=1)
+    band.set_ylabel("band")
+    vctrl.plot(time, table["vctrl_v"] * 1e3, linewidth=1)
+    vctrl.set_ylabel("vctrl (mV)")
+    error.plot(time, table["error_ps"], linewidth=1)
+    error.set_ylim(-80, 80)
+    error.axhspan(-5, 5, color="0.85", zorder=0)
+    error.set_ylabel("phase error (ps)")
+    error.set_xlabel("time after reset release (us)")
+    names = ("OFF", "BIAS", "PRESET", "SEARCH", "HELPER", "TUNE", "HANDOVER", "SAMPLER", "LOCKED", "RECOVER", "FAILED")
+    changes = np.flatnonzero(np.diff(table["state"])) + 1
+    for index in changes:
+        state = names[int(table["state"][index])]
+        for axes in (band, vctrl, error):
+            axes.axvline(time[index], color="0.6", linewidth=0.5)
+        if state in ("PRESET", "SEARCH", "HELPER", "HANDOVER", "SAMPLER", "LOCKED"):
+            band.annotate(state.lower(), (time[index], 1.02), xycoords=("data", "axes fraction"), fontsize=6, rotation=45)
+    band.set_title(f"Cold start at N = 32, {corner} model with censa_ctrl in Icarus", fontsize=10, pad=22)
+    for axes in (band, vctrl, error):
+        axes.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.plots")
     parser.add_argument("--tuning", help="curves CSV of the ring bench")
     parser.add_argument("--lock", help="samples CSV of a loop run")
     parser.add_argument("--step", help="step_compare.csv of the loop bench")
+    parser.add_argument("--cold-start", help="cold start rows CSV of the logic bench")
     parser.add_argument("--model-steps", nargs="+", metavar="LABEL=CSV", help="model_step CSVs of the model bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--run", default="settling run")
@@ -101,6 +130,8 @@ def main(argv=None):
         lock(args.lock, args.out, args.corner, args.run)
     if args.step:
         step(args.step, args.out, args.corner)
+    if args.cold_start:
+        cold_start(args.cold_start, args.out, args.corner)
     if args.model_steps:
         model_steps([item.rsplit("=", 1) for item in args.model_steps], args.out)
 
