@@ -88,8 +88,8 @@ gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair, about
 half-windows of about 0.076, 0.109, 0.156 and 0.223 of vdd, which the table
 turns into 5.4 to 7.1 ps of ring phase at every corner (section 6).
 
-The control logic (censa_ctrl) is not built yet. It must keep these rules,
-which the design review added (R2 to R5, R10 to R12, R18 to R20):
+The control logic (censa_ctrl, section 8) keeps these rules, which the
+design review added (R2 to R5, R10 to R12, R18 to R20):
 
 - count windows open and close on the falling edge of clk_ref;
 - the helper is settled when its PFD gives no up or dn pulse for 32
@@ -256,8 +256,8 @@ phase is
 
     L(z) = −G·K_vco·(C·(zI − A)⁻¹·B + D) / (z − 1)
 
-The loop bandwidth is the first frequency where |L/(1 + L)| falls below
-1/√2, the crossover the one where |L| = 1, and the phase margin 180° plus
+The loop bandwidth is the first frequency where the magnitude of L/(1 + L) falls below
+1/√2, the crossover the one where L has magnitude 1, and the phase margin 180° plus
 the phase of L there.
 
 6.2 Block runs behind the parameters
@@ -300,23 +300,23 @@ command of the sign-off's ``model`` bench, all from transistor runs). G is
 the slope of the charge per sample at the lock point, in fC per ring cycle,
 for the gm code that the detector run used.
 
-=====================================  ===============  ===============  ===============
-Parameter                              Typical          Slow             Fast
-=====================================  ===============  ===============  ===============
-Band, vctrl and K_vco at N = 32        9, 0.342 V,      14, 0.349 V,     5, 0.385 V,
-                                       3.16 GHz/V       3.06 GHz/V       3.39 GHz/V
-Detector at 8 GHz: code, G, K_pd       1, −24.1, 15.0   3, −24.3, 8.9    0, −28.9, 29.8
-Detector at 6 GHz: code, G, K_pd       0, −31.0, 15.4   2, −29.1, 8.7    0, −52.3, 29.5
-Charge per sample, largest +/−, 8 GHz  1.54/−1.15 fC    2.85/−2.74 fC    0.99/−0.66 fC
-Pulse delay and width at 8 GHz         19, 348 ps       28, 360 ps       14, 345 ps
-Kick, mean over the period at 8 GHz    25 fs            −25 fs           48 fs
-gm ratio, codes 0, 1, 2 to code 3      0.29, 0.46, 0.66 0.32, 0.49, 0.69 0.29, 0.46, 0.66
-Half-window, win codes 0 to 3 (mV)     53, 76, 109, 156 50, 71, 102, 146 56, 81, 115, 165
-Helper dead zone up/dn, pump current   325/315 ps,      378/367 ps,      277/267 ps,
-                                       183 µA           169 µA           190 µA
-Filter R, C1, C2                       2.0 kΩ, 32 pF,   2.4 kΩ, 38.4 pF, 1.6 kΩ, 25.6 pF,
-                                       1.5 pF           1.8 pF           1.2 pF
-=====================================  ===============  ===============  ===============
+=====================================  =================  =================  =================
+Parameter                              Typical            Slow               Fast
+=====================================  =================  =================  =================
+Band, vctrl and K_vco at N = 32        9, 0.342 V,        14, 0.349 V,       5, 0.385 V,
+                                       3.16 GHz/V         3.06 GHz/V         3.39 GHz/V
+Detector at 8 GHz: code, G, K_pd       1, −24.1, 15.0     3, −24.3, 8.9      0, −28.9, 29.8
+Detector at 6 GHz: code, G, K_pd       0, −31.0, 15.4     2, −29.1, 8.7      0, −52.3, 29.5
+Charge per sample, largest +/−, 8 GHz  1.54/−1.15 fC      2.85/−2.74 fC      0.99/−0.66 fC
+Pulse delay and width at 8 GHz         19, 348 ps         28, 360 ps         14, 345 ps
+Kick, mean over the period at 8 GHz    25 fs              −25 fs             48 fs
+gm ratio, codes 0, 1, 2 to code 3      0.29, 0.46, 0.66   0.32, 0.49, 0.69   0.29, 0.46, 0.66
+Half-window, win codes 0 to 3 (mV)     53, 76, 109, 156   50, 71, 102, 146   56, 81, 115, 165
+Helper dead zone up/dn, pump current   325/315 ps,        378/367 ps,        277/267 ps,
+                                       183 µA             169 µA             190 µA
+Filter R, C1, C2                       2.0 kΩ, 32 pF,     2.4 kΩ, 38.4 pF,   1.6 kΩ, 25.6 pF,
+                                       1.5 pF             1.8 pF             1.2 pF
+=====================================  =================  =================  =================
 
 C2 is 4.69% of C1 at every corner (c2_c1_pct). The detector's charge per
 cycle at 6 GHz is larger than at 8 GHz, because the pulse of three ring
@@ -360,7 +360,7 @@ transconductor's vref replica at 0 V, so their first samples after the
 skipped ones were read with the replica 20 to 45 mV low (see the note on the
 replica's start). The samples near the lock point came late in each run and
 were not moved. In the sign-off run with the replica started on vref
-(section 9) the ``model`` bench gave 8.62 to 11.88 MHz and 59.9° at typical,
+(section 10) the ``model`` bench gave 8.62 to 11.88 MHz and 59.9° at typical,
 8.62 to 11.80 MHz and 64.1° at slow, and 8.78 to 13.22 MHz and 51.3° at
 fast, within 0.05 MHz and 0.1° of the table, and the loop setting table was
 not regenerated. The largest charges per sample in section 6.3 came from
@@ -543,7 +543,232 @@ the CPU time from 155 s to 252 s, and the transistor ring to 424 s.
 This sequence ran on the first-cut blocks, before the repairs of R13 to
 R16, and has not been rerun since.
 
-8. Block benches at the crossings
+8. Control logic
+================
+
+censa_ctrl starts the loop cold, finds its band and loop setting, hands
+over from the helper to the sampler, and watches lock. It is synthesisable
+SystemVerilog under ``rtl/`` with three clock domains: the reference
+(clk_ref) for the sequence, the search, the handover and the window
+history, the divider (clk_div) for lock, lol and ref_lost, and the host's
+bus (bus_clk) for the registers. Configuration crosses into the reference
+domain by a toggle handshake that carries events with it, status crosses
+back by the same handshake, and single flags by two-flop synchronisers.
+``make rtl`` lints it with Verilator (``-Wall``) and synthesises it with
+Yosys (``read_slang``, generic cells), and fails on any warning that
+``rtl/waivers.txt`` does not list with its reason. The synthesis gives
+2683 generic cells. The loop setting table (``rtl/loop_table.sv``) is
+generated from ``model/censa/loop_setting.py`` by
+``python3 -m censa.rtl_table``, and ``make rtl`` fails if the two differ.
+
+8.1 Sequence
+------------
+
+The sequencer runs the states below on clk_ref. Every NDIV write, a start
+bit in CTRL, and a reference that returns after ref_lost send it back to
+PRESET. A count error in lock does the same. With enable low it rests in
+OFF, with every analog enable low.
+
+=========  ==========================================================  ===================================
+State      Action                                                      Leaves after
+=========  ==========================================================  ===================================
+OFF        Everything off                                              enable, one period
+BIAS       en_bias on                                                  24 periods (0.1 µs)
+PRESET     Ring on, vctrl held on vpreset (0.47·vdd)                   96 periods, three RC of R1·C1
+SEARCH     Binary band search, four steps of 3 + 32 periods, each      4 steps; a fifth count at band
+           keeping the bit when the divider counts no more than 32     0 or 15, which raises cal_fail
+                                                                       if it is off by more than one
+HELPER     Helper PFD and pump on, transconductor off                  32 periods with no up or dn pulse;
+                                                                       after 160 periods one band step
+                                                                       towards the dominant pulse, then
+                                                                       FAILED
+TUNE       Tuning monitor read once                                    vctrl outside the taps: one band
+                                                                       step and HELPER again; else
+                                                                       HANDOVER
+HANDOVER   Transconductor on with the helper still on                  lock; a balance after 32 periods;
+                                                                       PRESET after 512
+SAMPLER    Helper isolated after a balance                             lock; PRESET after 512 periods
+LOCKED     Sampler alone, monitor watching                             count error: PRESET; window-only
+                                                                       loss: RECOVER
+RECOVER    Sampler alone after a window-only loss                      lock; HANDOVER after 64 periods
+FAILED     vctrl on vpreset, cal_fail set                              a restart
+=========  ==========================================================  ===================================
+
+The calibration takes at most one band step after the search, either the
+helper's retry or the tuning monitor's. The PFD's reset is released on the
+falling edge of clk_ref and the pump is connected one period later, and
+both drop together on a falling edge. A balance is helper pulses of one
+sign in at least 24 of the last 32 periods with the window comparator on
+the side that opposes them in at least 24 of 32 samples (up with win_hi,
+dn with win_lo).
+
+The lock monitor declares lock when at least 24 of the last 32 samples lie
+inside the window, the last 16-period count was exact, and both have held
+for 32 more periods. It declares loss at 20 of 32 outside, or at once on a
+count that differs from 16 in a 16-period window opened and closed on the
+falling edge of clk_ref. The 32 periods of confirmation guard against the
+samples near the unstable crossing, which the window also passes (note
+``doc/notes/logic-false-lock.md``). In RECOVER, where the count stayed
+right, lock is taken without them.
+
+A resume (CTRL bit 5 with a manual band) goes from OFF straight to
+SAMPLER with the stored band and loop setting, for a loop whose analog part
+is already running. The transistor loop runs use it.
+
+8.2 Registers
+-------------
+
+The register port is 16 bits wide on bus_clk. Read data appears one bus_clk
+after the address. Fields not listed read 0.
+
+=======  ==========  ===========================================================================  ===============
+Address  Name        Fields                                                                       Reset
+=======  ==========  ===========================================================================  ===============
+0        CTRL        [0] enable, [1] start (event), [2] self-test start (event),                  enable
+                     [3] manual band, [4] manual loop setting, [5] resume
+1        NDIV        [5:0] N, 24 to 32; a value outside sets bad_n and is ignored; every          32
+                     valid write restarts calibration
+2        BAND        write [3:0] manual band; read the band in use                                8
+3        STATUS      [0] lock, [1] lol, [2] ref_lost, [3] wrong_band, [4] cal_fail, [5] bad_n,    0
+                     [6] tune_edge, [7] self-test done, [8] self-test pass
+4        EXCURSIONS  samples outside the window in the last self-test                             0
+5        FREQ_ERROR  divider less reference periods in the last self-test, signed                 0
+6        ST_WINDOW   [3:0] self-test length, 2^k reference periods                                10
+7        ST_LIMITS   [7:0] excursions allowed, [15:8] frequency error allowed                     0, 0
+8        CLEAR       write 1 to clear: [1] lol, [2] ref_lost, [3] wrong_band, [5] bad_n           —
+9        LOOP        write [1:0] gm, [3:2] win of the manual setting; read the setting in use     gm 1, win 2
+=======  ==========  ===========================================================================  ===============
+
+lock, lol and ref_lost are driven from the divider domain, which runs on
+when the reference stops, and reach STATUS through synchronisers on
+bus_clk. lol and ref_lost stay set until cleared. When the reference
+returns after ref_lost, lock stays low until the reference domain has
+seen the loss and dropped its own lock state, so no stale lock reaches the
+pin. wrong_band is set by a count error while locked. tune_edge is set while
+locked with vctrl outside the tuning monitor's taps, as a warning of
+drift.
+
+8.3 Flags and latencies
+-----------------------
+
+The latencies below were measured by the logic bench
+(``python3 -m censa.logic_bench``), in reference periods of 4 ns, with
+censa_ctrl in Icarus around the typical model.
+
+===========  ============  =====================================================  ==========================
+Flag         Domain        Set by                                                 Latency
+===========  ============  =====================================================  ==========================
+lock         divider       lock condition held for 32 more periods                see 8.4
+lol          divider       lock falling for any reason; sticky until CLEAR        with lock
+ref_lost     divider       8 divider periods with no reference edge; clears lock  11 periods from the last
+                                                                                  edge (limit 64)
+wrong_band   reference     a count error while locked; sticky until CLEAR         15 periods from the ring
+                                                                                  leaving its band (limit 64)
+cal_fail     reference     a search ending off by more than one count at band     1.17 µs after reset release
+                           0 or 15, or the helper not settling after its retry    (2.31 µs for a dead pump)
+tune_edge    reference     vctrl outside the tuning monitor's taps while locked   one period
+===========  ============  =====================================================  ==========================
+
+STATUS reflects a flag about 16 reference periods after it is set, through
+the handshake or the synchronisers on bus_clk. With the reference stopped,
+STATUS read over bus_clk gave lock 0, lol 1 and ref_lost 1.
+
+8.4 Cold start
+--------------
+
+The cold start runs from the release of reset to a sampled phase error that
+stays within 5 ps. The table gives it from the logic bench, with
+censa_ctrl in Icarus around the model fitted at each corner. The model's
+parameters are kept in ``model/censa/fits/`` by ``make fits``
+(``python3 -m censa.snapshot``), which fits the model at typical, slow and
+fast from block runs on transistors, as the ``model`` bench does. The
+``model`` bench runs the same cold starts on the fit it has just made, and
+prints the worst as cold_start_lock.
+
+====  ======================  ======================  ======================
+N     Typical (µs, band)      Slow (µs, band)         Fast (µs, band)
+====  ======================  ======================  ======================
+24    2.70, 4                 2.32, 8                 1.82, 1
+25    2.72, 5                 1.72, 9                 1.87, 1
+26    1.68, 5                 1.88, 10                2.00, 2
+27    1.81, 6                 2.02, 11                2.51, 2
+28    2.47, 7                 2.51, 11                2.09, 3
+29    1.95, 7                 1.85, 12                2.42, 3
+30    1.48, 8                 2.69, 12                2.09, 4
+31    1.86, 8                 2.36, 13                2.10, 4
+32    1.84, 9                 1.38, 14                2.36, 5
+====  ======================  ======================  ======================
+
+The worst is 2.72 µs against the limit of 3 µs. The lock flag follows 0.15
+to 0.55 µs later. About 1.1 µs is fixed (bias 0.1 µs, preset 0.38 µs,
+search 0.57 µs), and the rest is the helper and the handover. At typical
+N = 32 the sampler's lock point lies 338 ps after the divider edge, beyond
+the helper's 300 ps dead zone, so the helper and the sampler balance with
+the error near 8 ps until the balance evidence isolates the helper, 0.4 µs
+after handover (figure below, from the same run).
+
+.. image:: plots/cold_start_typical.png
+
+8.5 Logic bench
+---------------
+
+The logic bench (``python3 -m censa.logic_bench``, the ``logic`` bench of
+the sign-off) drives censa_ctrl under cocotb in Icarus from the model's
+clocks, PFD pulses and comparator decisions, and the model takes band, N,
+the enables, the preset and the loop setting from the RTL. The model
+advances half a reference period at a time and places the edges of clk_div,
+up and dn, and the comparators' decisions, at the times it computes. Every
+case starts from reset with a fresh model and checks its own result. The
+run for this datasheet passed all 61 cases in 3 minutes on four
+simulators.
+
+===========================  ===================================================================  ===================================
+Cases                        What is done                                                         Result
+===========================  ===================================================================  ===================================
+cold_<corner>_n24 to n32     cold start at every N and corner                                     table of 8.4
+cal_fail_ring_slow,          ring 37% too slow for N = 32 or 44% too fast for N = 24, a ring      cal_fail in all four, STATUS read
+_ring_fast, _ring_stopped,   that never starts, a helper pump that gives no current
+_helper_dead
+ref_removed_n32, _n24        reference stopped while locked, STATUS read over bus_clk, then       ref_lost after 11 periods, relock,
+                             restored and flags cleared                                           flags clear
+wrong_band_up, _down         ring moved one band while locked                                     wrong_band after 15 periods,
+                                                                                                  relock on the right band
+ndiv_28_to_29, _28_to_27,    NDIV written while locked                                            lock drops in 9 to 10 periods,
+_24_to_32, _32_to_24                                                                              relock in 1.58 to 1.86 µs at the
+                                                                                                  new N
+divider_across_reference     divider edge swept across the reference edge while locked (R2)       ock held, no count error
+handover_balance             divider edge moved 25 ps beyond the dead zone at handover (R18)      balance found, helper isolated,
+                                                                                                  lock
+handover_drift               ring frequency stepped by 2.5·10⁻³ at handover (R18)                 helper kept on, lock
+window_loss_inside,          every sample pushed outside the window while locked, with the        sampler alone relocks; beyond the
+_beyond                      lock point inside and 40 ps beyond the dead zone (R19)               dead zone the helper returns and
+                                                                                                  the error stays within 44 ps
+band_edge_above, _below      target 1.8% above band k or below band k+1 at the search's           lock with vctrl inside the taps
+                             vctrl (R20)
+jitter_hold                  2.5 ps rms of sampled jitter and a 2 ps offset for 1,000 windows     no loss of lock
+                             (R5, R10)
+slip_caught                  transconductor dead and the ring 0.4% off (R10)                      loss within 1.03 windows
+selftest_good,               self-test over 1,024 periods on a good loop, with every sample       pass; fail (884 excursions);
+_excursions, _frequency      outside, and on a slipping loop                                      fail (frequency error 7)
+reset_in_<state>             reset in the middle of each of the ten states after OFF              every output low in reset, then
+                                                                                                  a cold start to lock
+===========================  ===================================================================  ===================================
+
+The jitter case uses the 2 ps off-centre lock point of finding R10. The
+worst seed's offset of the detector_mismatch bench, which is not built
+yet, has not been run in it.
+
+The bench also compiles and runs the reset test (``tb/reset_test.sv``, also
+``make reset-test``): 20 reset episodes under random register writes with
+a fixed seed, each output checked for X or Z on every bus_clk edge from 4
+edges after reset. It checked 5,650,275 samples and found no unknown
+output.
+
+The planted fault fault_logic (``tests/faults/monitor_counts_inside.patch``)
+makes the lock monitor count samples inside the window for loss. Its
+``signoff run`` result is in section 10.
+
+9. Block benches at the crossings
 =================================
 
 ``make -j4 crossings`` runs the ring, detector,
@@ -578,8 +803,8 @@ as a constant-gm bias must: gm·R of the transconductor's copy stays between
 follows the RC of its delay, from 259 to 389 ps, so at the passive_lo
 crossings it is narrower than the 300 ps of the plan.
 
-9. Sign-off status
-==================
+10. Sign-off status
+===================
 
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
 the loop rows at typical, slow and fast, and runs the planted fault
