@@ -85,9 +85,14 @@ def reset_test(folder):
     (folder / "reset_test.log").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise BenchError(f"the reset test exited with {run.returncode}")
+    return reset_figures(run.stdout)
+
+
+def reset_figures(text):
+    """samples and x_outputs from the reset test's log, each printed exactly once."""
     figures = {}
     for name in ("samples", "x_outputs"):
-        found = re.findall(rf"(?m)^{name} = (\d+)$", run.stdout)
+        found = re.findall(rf"(?m)^{name} = (\d+)$", text)
         if len(found) != 1:
             raise BenchError(f"the reset test printed {len(found)} lines of {name}, not one")
         figures[name] = int(found[0])
