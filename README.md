@@ -5,7 +5,7 @@ CENSA is a sub-sampling clock multiplier for the sampling clock of a multi-GHz A
 The phase detector samples the ring oscillator itself at each reference edge, so the divider and the helper's charge pump are out of the locked path. A frequency-locked helper (a PFD and charge pump with a 300 ps dead zone, driven through a pulse-swallow divider) brings the loop into the sampler's capture range, and is isolated from the loop filter once the loop is locked.
 
 ```
- ref ─50Ω─► ref_buffer ─┬─ clk_ref ───────────────────────────────► control logic (not built yet)
+ ref ─50Ω─► ref_buffer ─┬─ clk_ref ───────────────────────────────► censa_ctrl (calibration, handover, lock monitor)
                         ├─ samp ─────────┐
                         └─ cmp_clk ─┐    ▼
                                     │  ss_sampler ◄─ ph0
@@ -23,6 +23,8 @@ The phase detector samples the ring oscillator itself at each reference edge, so
 ```
 
 The loop setting (gm[1:0] and win[1:0]) comes from a table indexed by N and by the band's distance from its typical band for that N, which the edge-by-edge loop model writes from fits at the three corners.
+
+The control logic, censa_ctrl (SystemVerilog under `rtl/`), starts the loop cold: it waits for the bias, presets vctrl, searches the band by frequency count, lets the helper acquire, steps the band once by the tuning monitor if vctrl lies off-centre, hands over to the sampler and declares lock. It then watches lock by the window comparators and a 16-period count, and watches the reference from the divider domain. A host reaches it through ten 16-bit registers on its own bus clock.
 
 ## Results
 
@@ -44,12 +46,18 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
 | Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.72 µs | 2.69 µs | 2.51 µs | at most 3 µs | `python3 -m censa.logic_bench` (cold start cases); the model bench runs the same on its own fit | model with censa_ctrl in Icarus |
+| Logic bench cases failed, of 61 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
+| Cases where calibration cannot succeed that raise cal_fail | 4 | | | at least 1 | same | RTL around the model |
+| Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
+| Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
+| Outputs unknown after reset, of 5,650,275 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 
-The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The control logic, the noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The logic rows come from one run of the logic bench on the kept model fits. The noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` (`asap7/models`), Python 3.11, GNU make, and `signoff`, the project's sign-off command (`signoff help`). The Python packages that the project imports (numpy 2, matplotlib, pytest) are installed from `pyproject.toml` into a virtual environment in the checkout, `build/venv`, so that the tests and benches import this checkout's package and no other.
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT` (`asap7/models`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, Python 3.11, GNU make, and `signoff`, the project's sign-off command (`signoff help`). The Python packages that the project imports (numpy 2, matplotlib, cocotb 2.1, pytest) are installed from `pyproject.toml` into a virtual environment in the checkout, `build/venv`, so that the tests and benches import this checkout's package and no other.
 
 `signoff run signoff/censa.toml` is the sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -62,7 +70,7 @@ make loop
 make test
 ```
 
-`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`), write the loop setting table from model fits at the three corners (`make table`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the logic bench uses (`make fits`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
 
 ## Layout
 
@@ -70,7 +78,9 @@ make test
 |---|---|
 | `spice/` | one block a file, and `censa_analog.sp`, the analog top level |
 | `benches/` | plain ngspice decks of the block benches, and the behavioural blocks in `benches/behavioural/` |
-| `model/censa/` | the Python package: measurements, the block runs behind the model (`blocks.py`), the edge-by-edge model (`model.py`), the loop setting and its generated table, the ring, model and loop benches, the swap sequence and plots |
+| `model/censa/` | the Python package: measurements, the block runs behind the model (`blocks.py`), the edge-by-edge model (`model.py`), the loop setting and its generated table, the ring, model, loop and logic benches, the analog loop as the logic sees it (`plant.py`, `harness.py`), the kept model fits (`fits/`, generated by `censa.snapshot`), the swap sequence and plots |
+| `rtl/` | censa_ctrl, one module a file, its generated loop table and the lint waivers |
+| `tb/` | the logic bench's cases (cocotb) and the reset test (Icarus) |
 | `signoff/` | `censa.toml`, the copied `censa.limits.toml` and `pending` |
 | `tests/` | pytest for the package, and the planted fault patches in `tests/faults/` |
 | `doc/` | the datasheet, `design_review.rst`, `notes/` (one short note a design failure) and `plots/` |
