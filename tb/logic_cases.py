@@ -12,7 +12,7 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from censa import harness, model, snapshot
-from censa.harness import BAND, CLEAR, CTRL, ENABLE, LOOP, MANUAL_BAND, NDIV, SELFTEST, ST_LIMITS, ST_WINDOW, START
+from censa.harness import CLEAR, CTRL, ENABLE, NDIV, SELFTEST, ST_LIMITS, ST_WINDOW
 
 LOCKED_PS = 5.0                      # cold start ends with the error inside this
 COLD_LIMIT = 3000                    # reference periods allowed for a cold start (12 us)
@@ -126,10 +126,6 @@ async def read_status(bench):
     """STATUS over the bus, after the flags have had time to cross, with the reference running or not."""
     await Timer(STATUS_LATENCY * harness.T_REF_PS, unit="ps")
     return await bench.status()
-
-
-def half_window(bench):
-    return bench.plant.fit.windows[bench.last and harness.level(bench.dut.win)]
 
 
 def held_per_second(bench):

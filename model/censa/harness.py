@@ -71,7 +71,6 @@ class Bench:
         self.rows = []
         self.origin = 0
         self.driver = None
-        self.period_hook = None
 
     # start and reset
     async def start(self):
@@ -137,8 +136,6 @@ class Bench:
             _, edges = plant.advance(start + model.T_REF, self.controls())
             await self.play(edges, start + model.T_REF)
             self.record()
-            if self.period_hook:
-                self.period_hook(self)
 
     def record(self):
         dut = self.dut

@@ -256,7 +256,3 @@ class Plant:
         if dn != self.dn_out:
             self.dn_out = dn
             edges.append((self.time, "dn", int(dn)))
-
-    def run_free(self, until, controls):
-        """Time with no reference edge, as when the reference is removed."""
-        return self.advance(until, controls, reference=False)
