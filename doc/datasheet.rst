@@ -136,8 +136,8 @@ With the band nearest mid range, the fine tune leaves at least 5.0% of
 frequency on either side of 8 GHz at the three corners. At fixed band and
 vctrl the ring moves by +173%/V of supply and −0.128%/K (typical process), so
 that headroom covers about ±29 mV of supply or ±39 K of drift after
-calibration, not the full ±35 mV and 150 K ranges. This stays open (R11,
-``signoff/pending``).
+calibration, not the full ±35 mV and 150 K ranges. The model's drift cases
+(section 8.6) agree. This stays open (R11, ``signoff/pending``).
 
 .. image:: plots/tuning_typical.png
 
@@ -758,15 +758,48 @@ The jitter case uses the 2 ps off-centre lock point of finding R10. The
 worst seed's offset of the detector_mismatch bench, which is not built
 yet, has not been run in it.
 
-The bench also compiles and runs the reset test (``tb/reset_test.sv``, also
-``make reset-test``): 20 reset episodes under random register writes with
+8.6 Drift after calibration
+---------------------------
+
+The ``model`` bench locks the loop at N = 32 with censa_ctrl and then ramps
+the ring's frequency by 3·10⁻⁶ a period, slow enough to leave the loop less
+than 1 ps of tracking error, until lock is lost or the ramp reaches 8%. The
+ring model is held at the ends of its measured vctrl span, 0.15 to 0.50 V,
+so the fine tune ends there. The table gives the drift held and the drift
+at which tune_edge rose (``drift_<corner>_up`` and ``_down``; typical from
+``python3 -m censa.loop_bench --model-only --corner typical``, slow and fast
+from the same cases on the kept fits).
+
+=======  ======================  ======================  ======================  ======================
+Corner   Ring faster: held       Ring faster: tune_edge  Ring slower: held       Ring slower: tune_edge
+=======  ======================  ======================  ======================  ======================
+typical  8% (end of the ramp)    4.9%                    5.8%                    4.0%
+slow     7.8%                    5.6%                    5.1%                    2.6%
+fast     8% (end of the ramp)    6.6%                    4.8%                    3.6%
+=======  ======================  ======================  ======================  ======================
+
+At the ring's −0.128%/K and +173%/V (section 3), 4.8% is about 28 mV of
+supply or 37 K, so a calibration at one end of the supply and temperature
+ranges does not hold lock to the other end. Lock is then lost on a count
+error and the calibration restarts. tune_edge warns in every case before
+the loss.
+
+8.7 Reset test
+--------------
+
+The logic bench also compiles and runs the reset test (``tb/reset_test.sv``,
+also ``make reset-test``): 20 reset episodes under random register writes with
 a fixed seed, each output checked for X or Z on every bus_clk edge from 4
 edges after reset. It checked 5,650,275 samples and found no unknown
 output.
 
-The planted fault fault_logic (``tests/faults/monitor_counts_inside.patch``)
-makes the lock monitor count samples inside the window for loss. Its
-``signoff run`` result is in section 10.
+8.8 Planted fault
+-----------------
+
+fault_logic (``tests/faults/monitor_counts_inside.patch``) makes the lock
+monitor count samples inside the window for loss, a slip in one
+comparison. ``signoff run`` applies it to a copy and runs the logic bench
+there. Its result is in section 10.
 
 9. Block benches at the crossings
 =================================
