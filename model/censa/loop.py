@@ -64,11 +64,19 @@ def without(text, names):
     return text
 
 
-def deck(views, setup, header, netlist=None, data="loop.data"):
+def levels(setup):
+    """Level of each analog control of the deck, 0 or 1, by net name."""
+    bits = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(4)} | {f"s{bit}": (setup.swallow >> bit) & 1 for bit in range(4)}
+    bits |= {f"gm{bit}": (setup.gm >> bit) & 1 for bit in range(2)} | {f"win{bit}": (setup.win >> bit) & 1 for bit in range(2)}
+    return bits | setup.enables
+
+
+def deck(views, setup, header, netlist=None, data="loop.data", logic=None):
     """A whole-loop deck. views maps each block to 'transistor' or 'behavioural'.
 
     Transistor blocks come from netlist (signoff's cells) where one is given,
-    else from spice/.
+    else from spice/. logic, a compiled cosim.Logic, places the control logic
+    on the analog outputs, while the controls stay on their sources.
     """
     lines = ["* CENSA closed loop", f'.include "{header}"']
     behavioural = [name for name in BLOCKS if views.get(name, "transistor") == "behavioural"]
@@ -79,17 +87,16 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
             lines.append(block_text(name, views.get(name, "transistor"), setup.params.get(name)))
     lines.append((ROOT / "spice" / "censa_analog.sp").read_text())
 
-    bits = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(4)} | {f"s{bit}": (setup.swallow >> bit) & 1 for bit in range(4)}
-    bits |= {f"gm{bit}": (setup.gm >> bit) & 1 for bit in range(2)} | {f"win{bit}": (setup.win >> bit) & 1 for bit in range(2)}
-    levels = bits | setup.enables
     lines += ["Vdd vdd 0 {vdd}",
               f"Vsrc src 0 PULSE(0 {{vdd}} {setup.ref_delay} {setup.ref_edge} {setup.ref_edge} {2e-9 - setup.ref_edge} 4e-9)",
               "Rsrc src ref_in 50"]
-    for name, level in levels.items():
+    for name, level in levels(setup).items():
         lines += [f"V{name} l_{name} 0 {{{level}*vdd}}", f"R{name} l_{name} {name} 1k"]
     lines += ["Xdut vdd 0 ref_in band3 band2 band1 band0 s3 s2 s1 s0 en_bias en_ring en_gm en_pfd en_cp en_out preset",
               "+ gm1 gm0 win1 win0 clk_ref clk_div up dn win_hi win_lo tune_hi tune_lo vctrl clk_out censa_analog",
               "Cload clk_out 0 30f"]
+    if logic:
+        lines.append(logic.netlist())
     currents = "i(vdd)"
     if setup.hold_vctrl:
         lines.append(f"Vhold vctrl 0 {setup.vctrl}")
@@ -107,6 +114,7 @@ def deck(views, setup, header, netlist=None, data="loop.data"):
               f"save {vectors} {currents}",
               f"tran 1p {setup.tstop} {setup.record_from} {setup.tmax}" + " uic" * setup.uic,
               f"wrdata {data} {vectors} {currents}",
+              *([logic.control()] if logic else []),
               "rusage totiter traniter tranpoints trantime",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import analysis, blocks, lock_figures, loop, measure, model, ngspice, setting
+from . import analysis, blocks, cosim, lock_figures, logic_bench, loop, measure, model, ngspice, setting
 
 F_REF = model.F_REF
 PERIOD = model.T_REF
@@ -38,10 +38,13 @@ POWER_SKIP = 2                       # its first periods, left out of its power
 DIVIDER_PROBE = 10e-9                # open-loop run of the settling deck that places its divider's edge
 DIVIDER_MATCH = 2e-12                # divider edge of the settling run against the whole deck's
 BEHAVIOURAL = ("ring_vco", "prescaler23", "swallow_counter")
+LOGIC_RESET = 2e-9                   # the control logic leaves reset, ahead of the first reference edge
 COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
 SOURCES = ("note: lock_error_ps, spur_dbc, pj_pp_ps, freq_error_ppm and step_error_pct come from the settling run "
            "(behavioural ring and dividers); the counts and correction_sign from the ten-period transistor run; "
-           "power_mw is the settling run's in lock plus the ring and dividers' share from the transistor run")
+           "power_mw is the settling run's in lock plus the ring and dividers' share from the transistor run; "
+           "false_flags and the other figures of the control logic come from the settling run, whose analog "
+           "controls stay on their sources")
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
 # reaches the isolation switch.
@@ -83,11 +86,13 @@ class Calibration:
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(context, name, views, setup):
+def simulate(context, name, views, setup, logic=None):
+    """One loop run; with logic, a compiled cosim.Logic, the run's log is kept for its figures."""
     folder = pathlib.Path(context.folder) / name
     netlist = context.netlist if context.under_signoff else None
-    log = ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
-    return Run(name, ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop), analysis_seconds(log))
+    log = ngspice.run(loop.deck(views, setup, context.header, netlist, logic=logic), folder, name)
+    run = Run(name, ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop), analysis_seconds(log))
+    return (run, log) if logic else run
 
 
 def write_samples(name, table, folder, edge_error=None):
@@ -479,13 +484,23 @@ def settling_run(context, calibration, point_job):
 
     # phase step
     start, kpd, lag = align(context, views, setup, STEP_PS)
-    run = simulate(context, "settle", views,
-                   dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD))
+    start = dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD)
+
+    # The control logic watches the run from a preset into the sampler
+    # state. It starts a few reference edges late, because its reference
+    # domain needs clk_ref to leave reset and to take the registers, so the
+    # deck's sources keep the analog controls and the logic's own are compared.
+    logic = cosim.build(pathlib.Path(context.folder) / "settle", band, gm, win, LOGIC_RESET, n=N)
+    run, log = simulate(context, "settle", views, start, logic)
+    monitor, notes = logic.figures(log, run.data, loop.levels(start), vdd, start.ref_delay)
+    for note in notes:
+        print(f"note: settling run: {note}")
+
     placed = require_divider_match(divider_delay(run.data, vdd, start.ref_delay), target)
     figures = {"vctrl_settle_v": setup.vctrl, "settle_ring_model_ppm": ring_against_model(probe, ring, band, vdd),
                "divider_delay_ps": target * 1e12, "divider_out_delay_ps": out_delay * 1e12,
                "settle_divider_delay_ps": placed * 1e12}
-    return Closed(run, kpd, lag, start.ref_delay, figures)
+    return Closed(run, kpd, lag, start.ref_delay, figures | monitor)
 
 
 def settling_figures(settle, fit, calibration, vdd, folder):
@@ -678,6 +693,9 @@ def model_bench(context):
     figures |= {"model_settle_ns": analysis.settled_index(predicted.error) * PERIOD * 1e9,
                 "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
     figures |= model_cases(fit, points, context.folder)
+
+    # cold start and drift with censa_ctrl around the model
+    figures |= logic_bench.cold_start(fit, vdd, context.corner.name, pathlib.Path(context.folder) / "cold")
     show(figures)
 
 
