@@ -613,7 +613,11 @@ right, lock is taken without them.
 
 A resume (CTRL bit 5 with a manual band) goes from OFF straight to
 SAMPLER with the stored band and loop setting, for a loop whose analog part
-is already running. The transistor loop runs use it.
+is already running. After reset the sequencer leaves OFF on the first
+reference edge with the reset configuration, before any write has crossed,
+so a resume from reset writes CTRL with enable low first (note
+``doc/notes/cosim-resume-start.md``). The transistor loop run uses it
+(section 8.7).
 
 8.2 Registers
 -------------
@@ -784,7 +788,37 @@ ranges does not hold lock to the other end. Lock is then lost on a count
 error and the calibration restarts. tune_edge warns in every case before
 the loss.
 
-8.7 Reset test
+8.7 The monitor in the transistor loop run
+------------------------------------------
+
+In the loop bench's settling run (section 7.1) censa_ctrl runs in Icarus
+through ngspice's d_cosim. A wrapper (``tb/ctrl_cosim.sv``) holds its bus:
+it releases reset at 2 ns, before the first reference edge, writes CTRL with
+enable low, then N, the run's band and loop setting, and CTRL with enable,
+manual band, manual loop and resume, so the sequencer goes from OFF to the
+sampler state with the lock monitor running. clk_ref, clk_div, up, dn,
+win_hi, win_lo, tune_hi and tune_lo reach it through adc_bridges at vdd/2
+with 1 ps delays, from the circuit's own nets, and its outputs leave
+d_cosim 20 ps after the event. The analog controls stay on the deck's
+sources, because the logic takes about ten reference edges after reset
+to reach the sampler state and the run starts at a phase step near lock.
+The logic's own controls are recorded and compared with the deck's in every
+period from its sampler state on. The bench refuses a run whose logic did
+not count the analog clock edges, whose log shows a co-simulation error, or
+whose outputs were unknown.
+
+At typical (``python3 -m censa.loop_bench --corner typical``, settling run,
+transistors with the ring and dividers behavioural) the logic reached the
+sampler state 40 ns after the first reference edge and declared lock at
+308 ns, 67 periods later (32 samples of history and the 32 periods of
+confirmation), and held it to the end of the run at 368 ns. Over the whole
+run it raised no lol, ref_lost or wrong_band (false_flags 0), and its
+controls matched the deck's in all 81 periods compared. The locked part of
+the run is 15 periods long, so false_flags covers at most one 16-period
+count check in lock. The logic adds about 6% to the settling run's CPU
+time (1574 s against 1488 s, the same deck with and without it).
+
+8.8 Reset test
 --------------
 
 The logic bench also compiles and runs the reset test (``tb/reset_test.sv``,
@@ -793,7 +827,7 @@ a fixed seed, each output checked for X or Z on every bus_clk edge from 4
 edges after reset. It checked 5,650,275 samples and found no unknown
 output.
 
-8.8 Planted fault
+8.9 Planted fault
 -----------------
 
 fault_logic (``tests/faults/monitor_counts_inside.patch``) makes the lock

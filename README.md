@@ -46,6 +46,7 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
 | Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
+| Monitor flags raised in the settling run, lock declared at 308 ns (typical) | 0 | | | 0 | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
 | Cold start to within 5 ps, worst over N = 24 to 32 | 2.72 µs | 2.69 µs | 2.51 µs | at most 3 µs | `python3 -m censa.logic_bench` (cold start cases); the model bench runs the same on its own fit | model with censa_ctrl in Icarus |
 | Logic bench cases failed, of 61 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 4 | | | at least 1 | same | RTL around the model |
