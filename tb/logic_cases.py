@@ -65,13 +65,15 @@ def ring_ratio(bench, periods=32):
     return (rows[-1].cycles - rows[-1 - periods].cycles) / periods
 
 
-async def lock_up(bench, n, limit=COLD_LIMIT):
+async def lock_up(bench, n, limit=COLD_LIMIT, since=None):
     """From now to the lock flag, then until the error has stayed inside LOCKED_PS for HOLD periods.
 
     Returns the time to the lasting error inside LOCKED_PS and the time to
-    the flag, in us from now.
+    the flag, in us from since (s), or from now. A period's sample is taken
+    at its start.
     """
     first = len(bench.rows)
+    since = bench.rows[-1].time if since is None else since
     taken = await bench.until(lambda b: b.last.lock == 1, limit)
     check(taken is not None, f"no lock within {limit} periods (state {bench.state()}, band {bench.last.band})")
     inside = await bench.until(lambda b: all(abs(row.error) < LOCKED_PS * 1e-12 for row in b.rows[-HOLD:]), limit)
@@ -83,7 +85,8 @@ async def lock_up(bench, n, limit=COLD_LIMIT):
     settled = settled_from(bench, first)
     ratio = ring_ratio(bench)
     check(abs(ratio - n) < 0.01, f"ring runs {ratio:.4f} cycles a period, not {n}")
-    return (settled - first) * T_REF_US, taken * T_REF_US
+    sampled = bench.rows[settled].time - model.T_REF
+    return (sampled - since) * 1e6, (bench.rows[flagged - 1].time - since) * 1e6
 
 
 def save_rows(bench, name):
@@ -101,7 +104,7 @@ def save_rows(bench, name):
 async def cold_start(dut, corner, n, keep=False):
     bench = await fresh(dut, corner)
     await bench.write(NDIV, n)
-    settle_us, flag_us = await lock_up(bench, n)
+    settle_us, flag_us = await lock_up(bench, n, since=bench.released)
     if keep:
         save_rows(bench, f"cold_{corner}_n{n}")
     return {"cold_lock_us": settle_us, "lock_flag_us": flag_us, "band": bench.last.band}

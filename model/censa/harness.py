@@ -70,6 +70,7 @@ class Bench:
         self.reference_on = True
         self.rows = []
         self.origin = 0
+        self.released = 0.0                # s, the last release of rst_n
         self.driver = None
 
     # start and reset
@@ -97,6 +98,7 @@ class Bench:
         await self.periods(periods)
         await Timer(T_HALF_PS // 2, unit="ps")
         self.dut.rst_n.value = 1
+        self.released = self.now() * PS
 
         # the bus side's reset synchroniser
         for _ in range(3):
