@@ -692,24 +692,25 @@ prints the worst as cold_start_lock.
 ====  ======================  ======================  ======================
 N     Typical (µs, band)      Slow (µs, band)         Fast (µs, band)
 ====  ======================  ======================  ======================
-24    2.70, 4                 2.32, 8                 1.82, 1
-25    2.72, 5                 1.72, 9                 1.87, 1
-26    1.68, 5                 1.88, 10                2.00, 2
-27    1.81, 6                 2.02, 11                2.51, 2
-28    2.47, 7                 2.51, 11                2.09, 3
-29    1.95, 7                 1.85, 12                2.42, 3
-30    1.48, 8                 2.69, 12                2.09, 4
-31    1.86, 8                 2.36, 13                2.10, 4
-32    1.84, 9                 1.38, 14                2.36, 5
+24    2.74, 4                 2.36, 8                 1.86, 1
+25    2.76, 5                 1.76, 9                 1.91, 1
+26    1.72, 5                 1.91, 10                2.04, 2
+27    1.85, 6                 2.05, 11                2.54, 2
+28    2.50, 7                 2.54, 11                2.12, 3
+29    1.99, 7                 1.88, 12                2.46, 3
+30    1.52, 8                 2.73, 12                2.12, 4
+31    1.90, 8                 2.39, 13                2.14, 4
+32    1.88, 9                 1.41, 14                2.39, 5
 ====  ======================  ======================  ======================
 
-The worst is 2.72 µs against the limit of 3 µs. The lock flag follows 0.15
+The worst is 2.76 µs against the limit of 3 µs. The lock flag follows 0.12
 to 0.55 µs later. About 1.1 µs is fixed (bias 0.1 µs, preset 0.38 µs,
 search 0.57 µs), and the rest is the helper and the handover. At typical
-N = 32 the sampler's lock point lies 338 ps after the divider edge, beyond
-the helper's 300 ps dead zone, so the helper and the sampler balance with
-the error near 8 ps until the balance evidence isolates the helper, 0.4 µs
-after handover (figure below, from the same run).
+N = 32 the divider edge lies 338 ps after the reference edge at the
+sampler's lock point, beyond the helper's dead zone of 325 ps, so the
+helper and the sampler balance with the error near 8 ps until the balance
+evidence isolates the helper, 0.4 µs after handover (figure below, from
+the same run).
 
 .. image:: plots/cold_start_typical.png
 
@@ -723,7 +724,7 @@ the enables, the preset and the loop setting from the RTL. The model
 advances half a reference period at a time and places the edges of clk_div,
 up and dn, and the comparators' decisions, at the times it computes. Every
 case starts from reset with a fresh model and checks its own result. The
-run for this datasheet passed all 61 cases in 3 minutes on four
+run in the sign-off of section 10 passed all 61 cases on four
 simulators.
 
 ===========================  ===================================================================  ===================================
@@ -770,9 +771,8 @@ the ring's frequency by 3·10⁻⁶ a period, slow enough to leave the loop less
 than 1 ps of tracking error, until lock is lost or the ramp reaches 8%. The
 ring model is held at the ends of its measured vctrl span, 0.15 to 0.50 V,
 so the fine tune ends there. The table gives the drift held and the drift
-at which tune_edge rose (``drift_<corner>_up`` and ``_down``; typical from
-``python3 -m censa.loop_bench --model-only --corner typical``, slow and fast
-from the same cases on the kept fits).
+at which tune_edge rose (``drift_<corner>_up`` and ``_down``, from the
+``model`` bench at each corner in the sign-off run of section 10).
 
 =======  ======================  ======================  ======================  ======================
 Corner   Ring faster: held       Ring faster: tune_edge  Ring slower: held       Ring slower: tune_edge
@@ -807,16 +807,18 @@ period from its sampler state on. The bench refuses a run whose logic did
 not count the analog clock edges, whose log shows a co-simulation error, or
 whose outputs were unknown.
 
-At typical (``python3 -m censa.loop_bench --corner typical``, settling run,
-transistors with the ring and dividers behavioural) the logic reached the
-sampler state 40 ns after the first reference edge and declared lock at
-308 ns, 67 periods later (32 samples of history and the 32 periods of
-confirmation), and held it to the end of the run at 368 ns. Over the whole
-run it raised no lol, ref_lost or wrong_band (false_flags 0), and its
-controls matched the deck's in all 81 periods compared. The locked part of
-the run is 15 periods long, so false_flags covers at most one 16-period
-count check in lock. The logic adds about 6% to the settling run's CPU
-time (1574 s against 1488 s, the same deck with and without it).
+In the ``loop`` bench of the sign-off run of section 10
+(``python3 -m censa.loop_bench --corner C``, settling run, transistors with
+the ring and dividers behavioural) the logic reached the sampler state
+40 ns after the first reference edge, declared lock at 308 ns
+at all three corners, 67 periods after the sampler state began (32 samples
+of history and the 32 periods of confirmation), and held it to the end of
+the run at 368 ns. Over the whole run it raised no lol, ref_lost or
+wrong_band (false_flags 0 at typical, slow and fast), and its controls
+matched the deck's in all 81 periods compared. The locked part of the run is
+15 periods long, so false_flags covers at most one 16-period count check in
+lock. The logic adds about 6% to the settling run's CPU time (1574 s
+against 1488 s at typical, the same deck with and without it, run by hand).
 
 8.8 Reset test
 --------------
@@ -874,20 +876,27 @@ crossings it is narrower than the 300 ps of the plan.
 ===================
 
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
-the loop rows at typical, slow and fast, and runs the planted fault
-fault_circuit_model on a patched copy. Its ``model`` and ``loop`` benches are
-the commands of sections 6 and 7.1. The run made for this datasheet, by
-``bash .ci/run`` on a clean clone with an empty HOME, met 15 of the 31 rows:
-band_low, band_high, band_overlap, loop_bandwidth_low, loop_bandwidth_high,
-phase_margin, filter_c2_ratio, frequency_ratio_model, lock_typical,
-lock_corners, frequency_ratio, reference_spur, periodic_jitter, power and
-model_agreement, with the figures of sections 3, 6.4 and 7.1. The rows of
-the control logic, its flow, the mismatch bench, the noise estimate, cold
-start and monitor_quiet were not met, and each stands in
-``signoff/pending`` with its reason. The run took 62 minutes on eight
-cores, 44 of them for the benches and 18 for the fault.
+the loop rows at typical, slow and fast, the logic rows once, and runs the
+planted faults fault_circuit_model and fault_logic on patched copies. Its
+``model``, ``loop`` and ``logic`` benches are the commands of sections 6,
+7.1 and 8.5. The run made for this datasheet, by ``bash .ci/run`` on a clean
+clone with an empty HOME, met 22 of the 31 rows: band_low, band_high,
+band_overlap, loop_bandwidth_low, loop_bandwidth_high, phase_margin,
+filter_c2_ratio, frequency_ratio_model, cold_start_lock (2.76, 2.73 and
+2.54 µs at typical, slow and fast), lock_typical, lock_corners,
+frequency_ratio, reference_spur, periodic_jitter, power, model_agreement,
+monitor_quiet (0 flags at every corner), logic_bench (0 of 61 cases
+failed), logic_reset (0 unknown outputs), calibration_failure_case (4
+cases), flag_reference_loss (11 periods) and flag_wrong_band (15 periods),
+with the figures of sections 3, 6.4, 7.1 and 8. The rows of the logic's
+flow, the mismatch bench and the noise estimate were not met, because those
+parts are not built, and each stands in ``signoff/pending`` with its
+reason. The run took 70 minutes on eight cores, 50 of them for the benches
+and 20 for the faults.
 
 fault_circuit_model (the transconductor's pulse closing on the first ring
 edge) was caught by loop_bandwidth_low at every corner, with 0.25 to
-1.64 MHz of bandwidth against at least 5 MHz. The verdict was SIGNOFF OPEN,
-which is not a sign-off; only SIGNOFF PASS is.
+1.64 MHz of bandwidth against at least 5 MHz. fault_logic (the lock monitor
+counting samples inside the window for loss) was caught by logic_bench, with
+57 of the 61 cases failing. The verdict was SIGNOFF OPEN, which is not a
+sign-off; only SIGNOFF PASS is.

@@ -46,15 +46,15 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
 | Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
-| Monitor flags raised in the settling run, lock declared at 308 ns (typical) | 0 | | | 0 | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
-| Cold start to within 5 ps, worst over N = 24 to 32 | 2.72 µs | 2.69 µs | 2.51 µs | at most 3 µs | `python3 -m censa.logic_bench` (cold start cases); the model bench runs the same on its own fit | model with censa_ctrl in Icarus |
+| Monitor flags raised in the settling run, lock declared at 308 ns | 0 | 0 | 0 | 0 | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.76 µs | 2.73 µs | 2.54 µs | at most 3 µs | `python3 -m censa.logic_bench` (cold start cases); the model bench runs the same on its own fit | model with censa_ctrl in Icarus |
 | Logic bench cases failed, of 61 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 4 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
 | Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 5,650,275 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 
-The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The logic rows come from one run of the logic bench on the kept model fits. The noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The logic rows, cold start and monitor flags come from the same sign-off run (`bash .ci/run` on a clean clone, 22 of 31 rows met, SIGNOFF OPEN, 70 minutes), whose model bench gave the same cold start figures on the fits it made as the logic bench on the kept ones. The noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
