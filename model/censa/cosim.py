@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from . import loop, measure, ngspice
+from . import logic_bench, loop, measure, ngspice
 
 ROOT = ngspice.ROOT
 WRAPPER = ROOT / "tb" / "ctrl_cosim.sv"
@@ -47,10 +47,11 @@ class CosimError(ngspice.SimulationError):
 # ----------------------------------------------------------------------------
 
 def sources():
-    """The wrapper first, so that the RTL takes its timescale."""
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise CosimError(f"no RTL under {ROOT / 'rtl'}")
+    """The wrapper first, so that the RTL takes its timescale, then the logic bench's RTL list."""
+    rtl = logic_bench.sources()
+    missing = [str(path) for path in rtl if not path.is_file()]
+    if missing:
+        raise CosimError(f"RTL files missing: {', '.join(missing)}")
     return [WRAPPER, *rtl]
 
 

@@ -110,9 +110,9 @@ def case_names():
 
 
 def cold_start(fit, vdd, corner, folder):
-    """The model bench's cold starts at N = 24 to 32 and its drift case, with this corner's fit.
+    """The model bench's cold starts at N = 24 to 32 and its drift cases, with this corner's fit.
 
-    Returns the figures, and the case rows for the record.
+    Returns the figures; the case rows go to cases.json in folder.
     """
     from . import snapshot
 

@@ -6,8 +6,6 @@ import dataclasses
 import math
 import random
 
-import numpy as np
-
 from . import model, setting
 
 T_HALF = model.T_REF / 2
@@ -173,13 +171,8 @@ class Plant:
         dn = self.dn_since is not None and self.time >= self.dn_since + helper.dead_zone_dn - 1e-16
         return up, dn
 
-    def breakpoints(self):
-        points = [edge for start, stop, _ in self.pulses for edge in (start, stop)]
-        if self.up_since is not None:
-            points.append(self.up_since + self.p.helper.dead_zone_up)
-        if self.dn_since is not None:
-            points.append(self.dn_since + self.p.helper.dead_zone_dn)
-        return [point for point in points if point > self.time + 1e-16]
+    # pulse edges and the ends of the dead zones, on the same state as the model's loop
+    breakpoints = model.Loop.breakpoints
 
     # time
     def integrate(self, h):
