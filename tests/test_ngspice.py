@@ -2,6 +2,7 @@
 # test_ngspice.py                   Data files, measure lines and plain decks
 # ============================================================================
 
+import pathlib
 import subprocess
 
 import numpy as np
@@ -262,3 +263,56 @@ def test_ic_on_missing_node(plain_ngspice, node):
         ngspice.run(IC_DECK.format(node=node), plain_ngspice, "ic")
 
     assert f"IC on non-existent node - {node}, ignored" in (plain_ngspice / "ic.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Relative run folders
+# ----------------------------------------------------------------------------
+# ngspice runs inside the run folder, so a relative path that reaches a deck's
+# .include would be looked up from there a second time.
+
+RC_CELL = """\
+.subckt rc a b
+R1 a b {res_scale*1k}
+C1 b 0 {cap_scale*1p}
+.ends
+"""
+
+INCLUDE_DECK = """\
+* context on a relative folder
+{includes}V1 a 0 0.7
+X1 a b rc
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 10p
+wrdata wave.txt v(b)
+.endc
+.end
+"""
+
+
+def test_context_on_relative_folder(tmp_path, monkeypatch):
+    place = tmp_path / "spiceinit"
+    place.mkdir()
+    (place / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(place))
+    monkeypatch.chdir(tmp_path)
+    header = pathlib.Path("build/runs/rel/header.spice")
+    netlist = pathlib.Path("build/runs/rel/cells.spice")
+    header.parent.mkdir(parents=True)
+    header.write_text(".param vdd=0.7 res_scale=1 cap_scale=1\n")
+    netlist.write_text(RC_CELL)
+    context = ngspice.Context(TYPICAL, header, netlist, "build/runs/rel")
+
+    assert context.folder.is_absolute() and context.header.is_absolute() and context.netlist.is_absolute()
+    ngspice.run(INCLUDE_DECK.format(includes=context.includes()), context.folder / "deck", "deck")
+    assert ngspice.read_wrdata(context.folder / "deck" / "wave.txt", 10e-12)["v(b)"][-1] > 0
+
+
+def test_context_made_on_relative_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    context = ngspice.context("typical", "runs/rel", blocks=("loop_filter",))
+
+    assert context.folder == tmp_path / "runs" / "rel"
+    assert f'.include "{tmp_path / "runs" / "rel" / "header.spice"}"' in context.includes()

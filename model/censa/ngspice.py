@@ -42,10 +42,12 @@ class Context:
     """
 
     def __init__(self, corner, header, netlist, folder):
+        # ngspice runs inside a run folder, so every path that reaches a deck
+        # is made absolute here, whatever folder the caller gave.
         self.corner = corner
-        self.header = pathlib.Path(header)
-        self.netlist = pathlib.Path(netlist)
-        self.folder = pathlib.Path(folder)
+        self.header = pathlib.Path(header).resolve()
+        self.netlist = pathlib.Path(netlist).resolve()
+        self.folder = pathlib.Path(folder).resolve()
 
     @property
     def under_signoff(self):
@@ -76,7 +78,7 @@ def context(corner_name=None, folder=None, blocks=()):
                                 float(env.get("SIGNOFF_CAP_SCALE", 1.0)), float(env.get("SIGNOFF_WIRE_CAP", 0.15e-15)))
         return Context(corner, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env.get("SIGNOFF_DIR", folder or "."))
     corner = corners.by_name(corner_name or "typical")
-    folder = pathlib.Path(folder or ROOT / "build" / "runs" / corner.name)
+    folder = pathlib.Path(folder or ROOT / "build" / "runs" / corner.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n" + header_text(corner))
