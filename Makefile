@@ -40,7 +40,7 @@ fits: install
 	$(PYTHON) -m censa.snapshot --dir $(RUNS)/fits
 
 model: install
-	$(PYTHON) -m censa.loop_bench --model-only --corner $(CORNER) --dir $(RUNS)/model/$(CORNER)
+	$(PYTHON) -m censa.model_bench --corner $(CORNER) --dir $(RUNS)/model/$(CORNER)
 
 loop: install
 	$(PYTHON) -m censa.loop_bench --corner $(CORNER) --dir $(RUNS)/loop/$(CORNER)
