@@ -139,15 +139,19 @@ def test_divider_that_never_rises_is_refused():
 
 
 # ----------------------------------------------------------------------------
-# Short transistor run
+# Transistor run started in lock
 # ----------------------------------------------------------------------------
 
-def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, periods=loop_bench.CHECK_PERIODS):
+def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, periods=loop_bench.CHECK_PERIODS,
+                   wobble=0.5e-12, offset=0.0, sign=(2.0, -0.3)):
     """A run of the given reference periods from FIRST, with the ring at f_ring and clk_div every divide ring cycles.
 
     vctrl ramps at vctrl_slope V/s from the first sampling instant, and the
     held value halves each period from held_mv. The transconductor's pulse
-    opens 50 ps after each sampling instant for 350 ps.
+    opens 50 ps after each sampling instant for 350 ps. clk_out's edges move
+    by a sine of wobble s at the reference rate, and every edge of the last
+    periods from the fifth on moves offset s late. sign is the probe's
+    (error ps, vctrl step mV).
     """
     stop = FIRST + periods * PERIOD
     time = np.arange(0, stop, STEP)
@@ -156,6 +160,7 @@ def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, period
     judged = instants + 0.5e-9
     ring = 0.05e-9 + np.arange(int(stop * f_ring) + 1) / f_ring
     divider = ring[7::divide] + 40e-12
+    output = ring + 30e-12 + wobble * np.sin(2 * np.pi * F_REF * ring) + offset * (ring > FIRST + 4.5 * PERIOD)
 
     held = held_mv * 0.5 ** np.arange(periods)
     steps = np.repeat(instants + 0.1e-9, 2) + np.tile([0, EDGE], periods)
@@ -169,9 +174,11 @@ def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, period
             "v(vctrl)": 0.347 + vctrl_slope * np.clip(time - instants[0], 0, None),
             "v(xdut.xgm.pulse)": np.interp(time, *square(instants + 50e-12, 350e-12)),
             "v(xdut.ph0)": np.interp(time, *square(ring, 0.5 / f_ring)),
+            "v(clk_out)": np.interp(time, *square(output, 0.5 / f_ring)),
             "v(clk_div)": np.interp(time, *square(divider, divide / f_ring / 2)),
             "i(vdd)": np.full_like(time, -1.5e-3)}
-    return loop_bench.Closed(loop_bench.Run("transistor", data, 600.0), KPD, 9.0, FIRST)
+    figures = {"settled_held_mv": 4.0, "sign_error_ps": sign[0], "sign_step_mv": sign[1]}
+    return loop_bench.Closed(loop_bench.Run("transistor", data, 600.0), KPD, 9.0, FIRST, figures)
 
 
 def test_transistor_run_in_lock(tmp_path):
@@ -180,21 +187,29 @@ def test_transistor_run_in_lock(tmp_path):
     assert [figures[name] for name in loop_bench.COUNTS] == [32, 32, 32, 32]
     assert figures["correction_sign"] == 1
     assert figures["transistor_first_error_ps"] == pytest.approx(-27.0 / KPD, abs=1e-9)
+    assert figures["transistor_locked_periods"] >= loop_bench.READ_PERIODS
 
-    # the ramp over the pulse and 20 ps either side
-    assert figures["transistor_pulse_step_mv"] == pytest.approx(0.039, abs=1e-6)
+    # a 0.5 ps sine at the reference rate: beta = 2 pi 8 GHz 0.5 ps, sideband 20 log10(beta / 2)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 8e9 * 0.5e-12), abs=0.3)
     assert figures["transistor_power_mw"] == pytest.approx(1.05)
     assert figures["transistor_cpu_min"] == 10
     assert (tmp_path / "transistor_samples.csv").is_file()
     loop_bench.require_lock(figures, "transistor run")
 
 
+def test_transistor_run_spur_follows_the_kick(tmp_path):
+    quiet = loop_bench.transistor_figures(transistor_run(wobble=0.05e-12), VDD, tmp_path)
+    loud = loop_bench.transistor_figures(transistor_run(wobble=0.5e-12), VDD, tmp_path)
+
+    assert loud["spur_dbc"] - quiet["spur_dbc"] == pytest.approx(20.0, abs=0.3)
+
+
 REFUSED = {
     "ring off frequency":     dict(f_ring=8.25e9, divide=32),
     "divider by 33":          dict(divide=33),
     "divider by 31":          dict(divide=31),
-    "wrong correction":       dict(vctrl_slope=-1e5),
-    "wrong correction above": dict(held_mv=27.0),
+    "wrong correction":       dict(sign=(2.0, 0.3)),
+    "wrong correction below": dict(sign=(-2.0, -0.3)),
 }
 
 
@@ -210,16 +225,15 @@ def test_short_transistor_run_is_refused(tmp_path):
         loop_bench.transistor_figures(transistor_run(periods=6), VDD, tmp_path)
 
 
-def test_transistor_run_without_pulse_is_refused(tmp_path):
-    lock = transistor_run()
-    lock.run.data["v(xdut.xgm.pulse)"] = np.zeros_like(lock.run.data["time"])
-    with pytest.raises(ngspice.SimulationError, match="pulse never opened"):
-        loop_bench.transistor_figures(lock, VDD, tmp_path)
+def test_transistor_run_out_of_lock_is_refused(tmp_path):
+    # a 1 ps jump in the middle leaves fewer than READ_PERIODS within 0.3 ps of the final phase
+    with pytest.raises(ValueError, match="periods within 0.3 ps of lock"):
+        loop_bench.transistor_figures(transistor_run(offset=1e-12), VDD, tmp_path)
 
 
-def test_transistor_run_with_still_vctrl_is_refused(tmp_path):
+def test_sign_probe_without_vctrl_step_is_refused(tmp_path):
     with pytest.raises(ValueError, match="vctrl does not move"):
-        loop_bench.transistor_figures(transistor_run(vctrl_slope=0.0), VDD, tmp_path)
+        loop_bench.transistor_figures(transistor_run(sign=(2.0, 0.0)), VDD, tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -252,3 +266,15 @@ def test_settling_run_shorter_than_transistor_run_is_refused():
     settle = supply([(0.0, -0.5e-3)], 30e-9)
     with pytest.raises(ngspice.SimulationError, match="ends at"):
         loop_bench.power_figures(settle, 10e-9, transistor_run(), VDD)
+
+
+def test_probe_without_pulse_is_refused():
+    lock = transistor_run()
+    lock.run.data["v(xdut.xgm.pulse)"] = np.zeros_like(lock.run.data["time"])
+    with pytest.raises(ngspice.SimulationError, match="pulse never opened"):
+        loop_bench.pulse_step_mv(lock.run, VDD, FIRST)
+
+
+def test_probe_step_across_pulse():
+    # the ramp over the pulse and 20 ps either side
+    assert loop_bench.pulse_step_mv(transistor_run().run, VDD, FIRST) == pytest.approx(0.039, abs=1e-6)

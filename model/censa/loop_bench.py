@@ -31,12 +31,16 @@ KPD_STEP_PS = 2.0
 CPU_LIMIT_MIN = 30.0
 TRANSISTOR_PERIODS = 92              # the settling and whole-deck runs; at least the model's settling time plus LOCKED_PERIODS
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
-CHECK_PERIODS = 10                   # the short transistor run
-START_PS = 3.0                       # its start error, above the lock offset of 0.3 to 1.2 ps
+CHECK_PERIODS = 10                   # the transistor run, started in lock
+READ_PERIODS = 8                     # its locked periods that spur and jitter are read over
+SIGN_PS = 2.0                        # start error of the probe that shows the correction's sign
 POWER_SKIP = 2                       # its first periods, left out of its power
 DIVIDER_PROBE = 10e-9                # open-loop run of the settling deck that places its divider's edge
 DIVIDER_MATCH = 2e-12                # divider edge of the settling run against the whole deck's
 BEHAVIOURAL = ("ring_vco", "prescaler23", "swallow_counter")
+# The settling run's behavioural ring cannot feel the sampler's kick, so its
+# clock figures are printed under their own names beside the transistor run's.
+SETTLING_NAMES = {"spur_dbc": "settle_spur_dbc", "pj_pp_ps": "settle_pj_pp_ps", "tie_range_ps": "settle_tie_range_ps"}
 LOGIC_RESET = 2e-9                   # the control logic leaves reset, ahead of the first reference edge
 COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
 SOURCES = ("note: lock_error_ps, spur_dbc, pj_pp_ps, freq_error_ppm and step_error_pct come from the settling run "
@@ -516,13 +520,41 @@ def settling_figures(settle, fit, calibration, vdd, folder):
 # Short transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_run(context, calibration, point_job):
-    """CHECK_PERIODS of the whole transistor deck from START_PS off lock."""
+def settled_held_mv(fit, calibration):
+    """vhold - vref at the model's lock point for the calibration's band, in mV.
+
+    The loop settles where the charge of a period is zero, a few mV from
+    vref. The model's detector was swept on the whole deck, so its lock point
+    is the whole deck's, which the settling run's behavioural ring only
+    approaches.
+    """
+    parameters = fit.parameters
+    detector = parameters.detector(TARGET)
+    return float(detector.held_at(detector.lock_phase(parameters.sign))) * 1e3
+
+
+def sign_probe(context, views, start, kpd):
+    """(error ps, vctrl step mV) of one sample SIGN_PS late of lock, from vctrl's step across its pulse."""
+    vdd = context.corner.vdd
+    delay = start.ref_delay + SIGN_PS * 1e-12
+    run = simulate(context, "transistor_sign", views,
+                   dataclasses.replace(start, ref_delay=delay, tstop=delay + 1.5e-9))
+    held, _ = first_held(run, vdd)
+    instant = measure.crossings(run.data["time"], loop.column(run.data, "xdut.samp"), 0.5 * vdd, "fall")[0]
+    return held / kpd, pulse_step_mv(run, vdd, instant - 50e-12)
+
+
+def transistor_run(context, calibration, point_job, fit_job):
+    """CHECK_PERIODS of the whole transistor deck, started at the settled state that the model gives."""
     vdd = context.corner.vdd
     views = transistor_views()
-    start, kpd, lag = align(context, views, closed_setup(calibration, point_job.result()[0], vdd), START_PS)
+    setup = closed_setup(calibration, point_job.result()[0], vdd)
+    lock, kpd, lag = align(context, views, setup, 0.0)
+    held = settled_held_mv(fit_job.result(), calibration)
+    start = dataclasses.replace(lock, ref_delay=lock.ref_delay + held / kpd * 1e-12)
+    error, step = sign_probe(context, views, start, kpd)
     run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + CHECK_PERIODS * PERIOD))
-    return Closed(run, kpd, lag, start.ref_delay)
+    return Closed(run, kpd, lag, start.ref_delay, {"settled_held_mv": held, "sign_error_ps": error, "sign_step_mv": step})
 
 
 def reference_edges(lock, vdd):
@@ -570,20 +602,31 @@ def correction_sign(error_ps, step_mv):
 
 
 def transistor_figures(lock, vdd, folder):
-    """Counts, correction sign and power of the short transistor run."""
+    """Counts, spur, periodic jitter, correction sign and power of the transistor run started in lock."""
     run = lock.run
     time = run.data["time"]
     table = loop.samples(run.data, vdd, lock.kpd)
-    write_samples(run.name, table, folder)
     references = reference_edges(lock, vdd)
-
     per_ref, per_div = counts(run, vdd, references[0])
     lock_figures.require_window(len(per_div), CHECK_PERIODS - 2, "transistor run, whole divider periods")
-    step = pulse_step_mv(run, vdd, table.time[0])
+
+    # locked periods, from the edge-timed error
+    clk_out = loop.column(run.data, "clk_out")
+    edges, edge = edge_errors(time, loop.column(run.data, "clk_ref"), clk_out, vdd, CHECK_PERIODS - READ_PERIODS)
+    write_samples(run.name, table, folder, edge)
+    locked = lock_figures.settled_from(edge, TAIL_PS * 1e-12)
+    lock_figures.require_window(len(edge) - locked, READ_PERIODS, "transistor run, periods within 0.3 ps of lock")
+    clock = lock_figures.clock_figures(time, clk_out, vdd, edges[locked], READ_PERIODS, F_REF, TARGET)
+
     figures = {"transistor_kpd_mv_ps": lock.kpd, "transistor_first_error_ps": table.error_ps[0],
-               "transistor_pulse_step_mv": step}
+               "transistor_held_error_ps": float(np.mean(table.error_ps[locked:])),
+               "transistor_edge_error_ps": float(np.max(np.abs(edge[locked:]))) * 1e12,
+               "transistor_locked_periods": len(edge) - locked}
+    figures |= {name: clock[name] for name in ("spur_dbc", "pj_pp_ps", "tie_range_ps") if name in clock}
     figures |= count_figures(per_ref, per_div)
-    figures |= {"correction_sign": correction_sign(table.error_ps, step),
+    figures |= {"settled_held_mv": lock.figures["settled_held_mv"], "sign_error_ps": lock.figures["sign_error_ps"],
+                "sign_step_mv": lock.figures["sign_step_mv"],
+                "correction_sign": correction_sign([lock.figures["sign_error_ps"]], lock.figures["sign_step_mv"]),
                 "transistor_power_mw": window_mw(run, vdd, references[POWER_SKIP], time[-1]),
                 "transistor_cpu_min": run.cpu_s / 60, "transistor_periods": CHECK_PERIODS}
     return figures
@@ -687,11 +730,12 @@ def main(argv=None):
         fit_job = pool.submit(model_fit, context, calibration)
         point_job = pool.submit(deck_point, transistor, calibration)
         settle_job = pool.submit(settling_run, settling, calibration, point_job)
-        lock_job = pool.submit(transistor_run, transistor, calibration, point_job)
+        lock_job = pool.submit(transistor_run, transistor, calibration, point_job, fit_job)
         fit, settle, lock = fit_job.result(), settle_job.result(), lock_job.result()
 
     vctrl, measured, _ = point_job.result()
     figures, locked_from = settling_figures(settle, fit, calibration, vdd, context.folder)
+    figures = {SETTLING_NAMES.get(name, name): value for name, value in figures.items()}
     figures |= {"vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
     figures |= transistor_figures(lock, vdd, context.folder)
     figures |= power_figures(settle, locked_from, lock, vdd)
