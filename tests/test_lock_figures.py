@@ -18,15 +18,15 @@ END     = 25.5e-9
 START   = 2.001e-9
 
 
-def clock(f=TARGET, amplitude=0.0, keep=lambda edges: edges, end=END):
+def clock(f=TARGET, amplitude=0.0, keep=lambda edges: edges, end=END, jitter=lambda edges: 0.0):
     """clk_out from 0.5 ns to end with straight 20 ps edges, phase modulated at F_REF.
-    keep selects the rising edges that are drawn.
+    keep selects the rising edges that are drawn, and jitter(edges) is added to them.
 
     The modulation peaks at 12.125 ns, the middle of the five reference
     periods from START, so the line through the edges takes none of it.
     """
     nominal = 0.5e-9 + np.arange(int((end - 0.6e-9) * f) + 1) / f
-    rise = keep(nominal + amplitude * np.cos(2 * np.pi * F_REF * (nominal - 12.125e-9)))
+    rise = keep(nominal + amplitude * np.cos(2 * np.pi * F_REF * (nominal - 12.125e-9)) + jitter(nominal))
     fall = rise + 0.5 / f
     knots = np.column_stack([rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]).ravel()
     time = np.arange(0, end, STEP)
@@ -62,6 +62,45 @@ def test_spur_and_jitter(amplitude):
     assert found["spur_dbc"] == pytest.approx(sideband(amplitude), abs=0.01)
     assert found["pj_pp_ps"] == pytest.approx(2 * amplitude * 1e12, rel=1e-3)
     assert found["clock_periods"] == 5
+
+
+def white(rms, seed):
+    return lambda edges: rms * np.random.default_rng(seed).standard_normal(len(edges))
+
+
+def sine_and_white(rms, seed):
+    """A 2 ps peak-to-peak sine at F_REF whose peaks fall on edges, and white jitter."""
+    return lambda edges: 1e-12 * np.sin(2 * np.pi * F_REF * (edges - 0.5e-9)) + white(rms, seed)(edges)
+
+
+@pytest.mark.parametrize("seed", [5, 6])
+def test_periodic_jitter_under_white_jitter(seed):
+    found = figures(*clock(end=67.5e-9, jitter=sine_and_white(0.2e-12, seed)), periods=16)
+
+    assert found["clock_periods"] == 16
+    assert found["pj_pp_ps"] == pytest.approx(2.0, abs=5 * 0.2 / math.sqrt(16))
+    assert found["tie_range_ps"] > found["pj_pp_ps"]
+
+
+@pytest.mark.parametrize("rms, seed", [(0.4e-12, 7), (0.5e-12, 8)])
+def test_white_jitter_is_not_periodic(rms, seed):
+    found = figures(*clock(end=67.5e-9, jitter=white(rms, seed)), periods=16)
+
+    assert found["pj_pp_ps"] < 1.0
+    assert found["tie_range_ps"] > 2.0
+
+
+def test_raw_range_beside_periodic_jitter():
+    found = figures(*clock(amplitude=0.2e-12))
+    assert found["tie_range_ps"] == pytest.approx(0.4, rel=1e-3)
+    assert found["pj_pp_ps"] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_ref", [245e6, 8.0e9, 16e9])
+def test_target_not_a_multiple_of_the_reference(f_ref):
+    time, clk_out = clock()
+    with pytest.raises(ValueError, match="whole multiple"):
+        lock_figures.clock_figures(time, clk_out, VDD, START, 2, f_ref, TARGET)
 
 
 def test_window_starts_at_start():
@@ -101,6 +140,7 @@ BAD_CLOCK = {
     "start before run":     dict(start=-1e-9),
     "start after run":      dict(start=END),
     "no periods":           dict(periods=0),
+    "one period":           dict(periods=1),
     "fractional periods":   dict(periods=4.5),
     "nan in clk_out":       dict(clk_out=np.r_[np.nan, clock()[1][1:]]),
     "short clk_out":        dict(clk_out=clock()[1][:-1]),

@@ -113,19 +113,96 @@ def test_tie_removes_offset_and_period():
 
 
 @pytest.mark.parametrize("early, late", [(1.0, 0.25), (0.25, 1.0)])
-def test_periodic_jitter_worst_early_or_late(early, late):
+def test_tie_range_worst_early_or_late(early, late):
     pattern = np.array([0.4e-12, -0.8e-12, 0.4e-12])
     offset = np.zeros(40)
     offset[2:5] = early * pattern
     offset[34:37] = late * pattern
     edges = 1e-9 + np.arange(40) / F_CLOCK + offset
 
-    assert measure.periodic_jitter_pp(edges) == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+    assert measure.tie_range(edges) == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Periodic jitter
+# ----------------------------------------------------------------------------
+
+PER_PERIOD = 32
+SAWTOOTH = 2e-12 * (np.arange(PER_PERIOD) / (PER_PERIOD - 1) - 0.5)
+SINE = 1e-12 * np.sin(2 * np.pi * np.arange(PER_PERIOD) / PER_PERIOD)
+
+
+def jittered(periodic, rms, periods, seed, ppm=3.0, first=0):
+    """Edges of whole reference periods with a periodic part at F_REF and white jitter, from the first'th edge of a period."""
+    k = np.arange(first, first + periods * PER_PERIOD)
+    white = rms * np.random.default_rng(seed).standard_normal(len(k))
+    return 20e-9 + k / (F_CLOCK * (1 + ppm * 1e-6)) + periodic[k % PER_PERIOD] + white
 
 
 @pytest.mark.parametrize("amplitude", [0.1e-12, 0.2e-12])
 def test_periodic_jitter_of_modulated_clock(amplitude):
-    assert measure.periodic_jitter_pp(modulated(amplitude)) == pytest.approx(2 * amplitude, rel=0.01, abs=0)
+    edges = modulated(amplitude)[:-1]
+    assert measure.periodic_jitter_pp(edges, PER_PERIOD) == pytest.approx(2 * amplitude, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("periods", [2, 16, 64])
+@pytest.mark.parametrize("first", [0, 11])
+def test_periodic_jitter_of_noiseless_sawtooth(periods, first):
+    edges = jittered(SAWTOOTH, 0.0, periods, 0, first=first)
+    assert measure.periodic_jitter_pp(edges, PER_PERIOD) == pytest.approx(2e-12, rel=1e-6, abs=0)
+
+
+# The folded mean keeps rms/sqrt(periods) of the white jitter, so each
+# tolerance is five times that
+@pytest.mark.parametrize("periodic", [SAWTOOTH, SINE], ids=["sawtooth", "sine"])
+@pytest.mark.parametrize("periods, seed", [(16, 1), (64, 2)])
+def test_periodic_part_under_white_jitter(periodic, periods, seed):
+    edges = jittered(periodic, 0.2e-12, periods, seed)
+    tolerance = 5 * 0.2e-12 / math.sqrt(periods)
+
+    assert measure.periodic_jitter_pp(edges, PER_PERIOD) == pytest.approx(2e-12, abs=tolerance)
+    assert measure.tie_range(edges) > 2.5e-12
+
+
+@pytest.mark.parametrize("periodic", [SAWTOOTH, SINE], ids=["sawtooth", "sine"])
+@pytest.mark.parametrize("wrong", [31, 33])
+def test_wrong_fold_misses_the_periodic_part(periodic, wrong):
+    periods = 16
+    edges = jittered(periodic, 0.2e-12, periods, 1)
+    within = edges[:len(edges) // wrong * wrong]
+    assert abs(measure.periodic_jitter_pp(within, wrong) - 2e-12) > 5 * 0.2e-12 / math.sqrt(periods)
+
+
+@pytest.mark.parametrize("rms", [0.4e-12, 0.5e-12])
+@pytest.mark.parametrize("periods, seed", [(16, 3), (64, 4)])
+def test_white_jitter_alone(rms, periods, seed):
+    edges = jittered(np.zeros(PER_PERIOD), rms, periods, seed)
+
+    # about 4 rms/sqrt(periods), the range of 32 means of white jitter
+    assert measure.periodic_jitter_pp(edges, PER_PERIOD) < 8 * rms / math.sqrt(periods)
+    assert measure.periodic_jitter_pp(edges, PER_PERIOD) < 1e-12
+    assert measure.tie_range(edges) > 2 * 1e-12
+
+
+BAD_FOLD = {
+    "one period":           (jittered(SAWTOOTH, 0.0, 1, 0), PER_PERIOD),
+    "one edge short":       (jittered(SAWTOOTH, 0.0, 4, 0)[:-1], PER_PERIOD),
+    "closing edge kept":    (modulated(0.1e-12), PER_PERIOD),
+    "zero per period":      (jittered(SAWTOOTH, 0.0, 4, 0), 0),
+    "one per period":       (jittered(SAWTOOTH, 0.0, 4, 0), 1),
+    "fractional period":    (jittered(SAWTOOTH, 0.0, 4, 0), 32.0),
+    "text period":          (jittered(SAWTOOTH, 0.0, 4, 0), "32"),
+    "no period":            (jittered(SAWTOOTH, 0.0, 4, 0), None),
+    "nan edge":             (np.r_[jittered(SAWTOOTH, 0.0, 4, 0)[:-1], np.nan], PER_PERIOD),
+    "inf edge":             (np.r_[np.inf, jittered(SAWTOOTH, 0.0, 4, 0)[1:]], PER_PERIOD),
+    "missing edges":        (None, PER_PERIOD),
+}
+
+
+@pytest.mark.parametrize("name", BAD_FOLD)
+def test_periodic_jitter_bad_input(name):
+    with pytest.raises(ValueError):
+        measure.periodic_jitter_pp(*BAD_FOLD[name])
 
 
 BAD_EDGES = {
@@ -141,7 +218,8 @@ BAD_EDGES = {
 }
 
 
-@pytest.mark.parametrize("function", [measure.frequency, measure.tie, measure.periodic_jitter_pp])
+@pytest.mark.parametrize("function", [measure.frequency, measure.tie, measure.tie_range,
+                                      lambda edges: measure.periodic_jitter_pp(edges, 2)])
 @pytest.mark.parametrize("name", BAD_EDGES)
 def test_edges_bad_input(function, name):
     with pytest.raises(ValueError):
@@ -160,7 +238,7 @@ def test_spur_of_sampled_clock(amplitude, expected):
 
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(expected, abs=0.1)
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(sideband(amplitude), abs=0.01)
-    assert measure.periodic_jitter_pp(edges) == pytest.approx(2 * amplitude, rel=0.01, abs=0)
+    assert measure.periodic_jitter_pp(edges[:-1], PER_PERIOD) == pytest.approx(2 * amplitude, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.7, 2.0])
@@ -228,7 +306,8 @@ def test_spur_needs_just_two_periods():
 EDGE_FUNCTIONS = {
     "frequency":            measure.frequency,
     "tie":                  measure.tie,
-    "periodic_jitter_pp":   measure.periodic_jitter_pp,
+    "tie_range":            measure.tie_range,
+    "periodic_jitter_pp":   lambda edges: measure.periodic_jitter_pp(edges[:len(edges) // 32 * 32], 32),
     "spur_dbc":             lambda edges: measure.spur_dbc(edges, F_REF),
 }
 
@@ -237,7 +316,7 @@ def test_clean_clock_passes():
     edges = modulated(0.1e-12)
 
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(-52.0, abs=0.1)
-    assert measure.periodic_jitter_pp(edges) == pytest.approx(0.2e-12, rel=0.01, abs=0)
+    assert measure.periodic_jitter_pp(edges[:-1], 32) == pytest.approx(0.2e-12, rel=0.01, abs=0)
     assert measure.frequency(edges) == pytest.approx(F_CLOCK, rel=1e-9)
 
 

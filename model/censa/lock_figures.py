@@ -55,13 +55,16 @@ def _count(value, name, least):
 # ----------------------------------------------------------------------------
 
 def clock_figures(time, clk_out, vdd, start, periods, f_ref, target):
-    """Spur, periodic jitter and frequency offset of clk_out over the whole reference periods from start on."""
+    """Spur, jitter and frequency offset of clk_out over the whole reference periods from start on."""
     time, clk_out = _waveform(time, clk_out, "clk_out")
     vdd = _number(vdd, "vdd")
     start = _number(start, "start", positive=False)
-    periods = _count(periods, "periods", 1)
+    periods = _count(periods, "periods", 2)
     f_ref = _number(f_ref, "f_ref")
     target = _number(target, "target")
+    per_period = round(target / f_ref)
+    if per_period < 2 or abs(target / f_ref - per_period) > 1e-9 * per_period:
+        raise ValueError(f"target {target:.6g} Hz is not a whole multiple of at least 2 of f_ref {f_ref:.6g} Hz")
     if not time[0] <= start < time[-1]:
         raise ValueError(f"start {start:.6g} s is outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
 
@@ -86,9 +89,16 @@ def clock_figures(time, clk_out, vdd, start, periods, f_ref, target):
         raise ValueError(f"the window from {start * 1e9:.3f} ns holds {whole} whole reference periods, needs {periods}")
     edges = edges[(edges - edges[0]) * f_ref <= whole + 1e-6]
 
+    # periodic jitter folds the edges of whole periods, without the closing edge
+    if len(edges) < whole * per_period:
+        raise ValueError(f"clk_out has {len(edges)} rising edges in {whole} reference periods, "
+                         f"where {whole * per_period} are due")
+    periodic = measure.periodic_jitter_pp(edges[:whole * per_period], per_period)
+
     # The row bounds the size of the error, and its sign is given apart
     offset = float((measure.frequency(edges) / target - 1) * 1e6)
-    return {"spur_dbc": measure.spur_dbc(edges, f_ref), "pj_pp_ps": measure.periodic_jitter_pp(edges) * 1e12,
+    return {"spur_dbc": measure.spur_dbc(edges, f_ref), "pj_pp_ps": periodic * 1e12,
+            "tie_range_ps": measure.tie_range(edges) * 1e12,
             "freq_offset_ppm": offset, "freq_error_ppm": abs(offset), "clock_periods": whole}
 
 

@@ -106,10 +106,35 @@ def tie(edges):
     return edges - line
 
 
-def periodic_jitter_pp(edges):
-    """Peak-to-peak time interval error in s."""
+def tie_range(edges):
+    """Peak-to-peak time interval error in s, every edge against one line."""
     error = tie(edges)
     return float(error.max() - error.min())
+
+
+def periodic_jitter_pp(edges, per_period):
+    """Peak-to-peak of the time interval error averaged edge by edge over whole reference periods, in s.
+
+    per_period is the number of clock edges in a reference period (N). The
+    edges must be a whole number of reference periods, at least two, with
+    the edge that opens the next period left out.
+    """
+    edges = _edges(edges)
+    if not isinstance(per_period, (int, np.integer)) or isinstance(per_period, bool) or per_period < 2:
+        raise ValueError(f"per_period must be an integer of at least 2, got {per_period!r}")
+    periods, left = divmod(len(edges), per_period)
+    if periods < 2:
+        raise ValueError(f"{len(edges)} edges hold {periods} whole reference periods of {per_period} edges, needs 2")
+    if left:
+        raise ValueError(f"{len(edges)} edges are not a whole number of reference periods of {per_period} edges")
+    folded = (edges - edges[0]).reshape(periods, per_period)
+
+    # The clock period is taken from edges a whole reference period apart, so
+    # that the periodic part cannot tilt the line that the error is read from
+    index = np.arange(periods) - (periods - 1) / 2
+    reference = np.sum(index[:, None] * (folded - folded.mean(axis=0))) / (per_period * np.sum(index * index))
+    mean = folded.mean(axis=0) - reference / per_period * np.arange(per_period)
+    return float(mean.max() - mean.min())
 
 
 def spur_dbc(edges, f_offset, harmonics=3):
