@@ -249,6 +249,14 @@ def test_late_excursion_moves_settling(excursion):
     assert lock_figures.settled_from(errors, 0.3) == 11
 
 
+@pytest.mark.parametrize("final", [2.0, -3.5])
+def test_settles_away_from_zero(final):
+    errors = SETTLING + final
+    assert lock_figures.settled_from(errors, 0.3) == 5
+    assert lock_figures.settled_from(errors, 0.2) == 6
+    assert lock_figures.settled_from(errors, 20.0) == 0
+
+
 def test_never_settles():
     assert lock_figures.settled_from(np.tile([1.0, -1.0], 6), 0.3) == 12
 

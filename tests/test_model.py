@@ -147,6 +147,25 @@ def test_leakage_moves_the_lock_point():
     assert trace.error[-1] == pytest.approx(offset, rel=0.05)
 
 
+@pytest.mark.parametrize("kick", [1e-12, -1e-12, 25e-15, -25e-15])
+def test_constant_kick_is_made_up_by_vctrl(kick):
+    """Each sample delays the ring by kick, so in lock the ring runs N cycles in T - kick.
+
+    The loop is type II, so the sample settles back onto the lock point and
+    vctrl carries the whole shift: f = N / (T - kick), N f_ref (1 + kick f_ref)
+    to first order. A delay (positive kick) makes the next sample early
+    against the ring, and vctrl rises.
+    """
+    trace = model.Loop(parameters(kick=kick), 32, 9, 3).start(0.325, 0.0).run(300)
+    shift = (32 / (model.T_REF - kick) - F0) / KVCO
+
+    assert trace.error[1] == pytest.approx(-kick, rel=1e-4)
+    assert abs(trace.error[-1]) < 1e-3 * abs(kick)
+    assert trace.vctrl[-1] - 0.325 == pytest.approx(shift, rel=1e-4)
+    assert np.sign(trace.vctrl[-1] - 0.325) == np.sign(kick)
+    assert np.diff(trace.cycles)[-50:] == pytest.approx(32, abs=1e-6)
+
+
 def test_helper_pulls_a_far_lead():
     loop = model.Loop(parameters(), 32, 9, 3)
     loop.pfd_on = loop.pump_on = True

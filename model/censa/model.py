@@ -426,9 +426,13 @@ def response(gain, kvco, matrices, f_min=1e4, points=3000):
     if loop[0].real >= 0:
         raise ValueError("the loop's feedback has the wrong sign")
     below = np.flatnonzero(closed < 1 / math.sqrt(2))
-    bandwidth = frequencies[below[0]] if len(below) else frequencies[-1]
+    if not len(below):
+        raise ValueError(f"the closed loop never falls to -3 dB below {frequencies[-1] / 1e6:.1f} MHz")
+    bandwidth = frequencies[below[0]]
     crossing = np.flatnonzero(np.abs(loop) < 1)
-    crossover = frequencies[crossing[0]] if len(crossing) else frequencies[-1]
+    if not len(crossing):
+        raise ValueError(f"the open loop never falls below unity below {frequencies[-1] / 1e6:.1f} MHz")
+    crossover = frequencies[crossing[0]]
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round((phase[0] + 180) / 360)
     margin = 180 + np.interp(crossover, frequencies, phase)
