@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from censa import blocks, loop_bench, model
+from censa import blocks, loop_bench, model, ngspice
 
 F0 = 8e9
 KVCO = 3.3e9
@@ -252,3 +252,51 @@ def test_transfer_refuses_a_short_sweep():
             "v(xdut.xgm.pulse)": np.zeros_like(time), "i(vhold)": np.zeros_like(time)}
     with pytest.raises(Exception, match="sampling instants"):
         blocks.transfer(data, 0.7, 3)
+
+
+# ----------------------------------------------------------------------------
+# Kick against the twin with the reference held
+# ----------------------------------------------------------------------------
+
+def clock(edges, stop, step=1e-12, ramp=10e-12):
+    """A clock through vdd = 0.7 with straight 10 ps edges centred on the given times, sampled every step."""
+    time = np.arange(0, stop, step)
+    corners = np.sort(np.r_[edges - ramp / 2, edges + ramp / 2])
+    levels = 0.7 * np.tile([0, 1, 1, 0], len(edges) // 2 + 1)[:len(corners)]
+    return time, np.interp(time, corners, levels)
+
+
+def twin_edges(kick, periods=6, f_ring=8e9):
+    """Rising and falling edges of a clock at f_ring, and the same clock delayed by kick at each sample."""
+    samples = 4e-9 + 4e-9 * np.arange(periods) + 0.3e-9
+    rising = 0.05e-9 + np.arange(int(30e-9 * f_ring)) / f_ring
+    delayed = rising + kick * np.searchsorted(samples, rising)
+    square = lambda edges: np.sort(np.r_[edges, edges + 0.5 / f_ring])
+    return samples, square(rising), square(delayed)
+
+
+@pytest.mark.parametrize("kick", [25e-15, -25e-15, 1e-12])
+def test_kick_from_twin_with_known_shift(kick):
+    samples, free, kicked = twin_edges(kick)
+    time, held = clock(free, 30e-9)
+    _, sweep = clock(kicked, 30e-9)
+
+    found = blocks.kicks(time, sweep, time, held, samples, 0.7)
+
+    assert found == pytest.approx(np.full(len(samples) - 1, kick), rel=0.02, abs=2e-16)
+
+
+def test_kick_with_unpaired_edges_is_refused():
+    samples, free, kicked = twin_edges(0.0)
+    time, held = clock(free, 30e-9)
+    _, sweep = clock(kicked[:-40], 30e-9)
+    with pytest.raises(ngspice.SimulationError, match="rising edges against"):
+        blocks.kicks(time, sweep, time, held, samples, 0.7)
+
+
+def test_kick_with_drifting_twin_is_refused():
+    samples, free, kicked = twin_edges(10e-12)
+    time, held = clock(free, 30e-9)
+    _, sweep = clock(kicked, 30e-9)
+    with pytest.raises(ngspice.SimulationError, match="no longer pair"):
+        blocks.kicks(time, sweep, time, held, samples, 0.7)

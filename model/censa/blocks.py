@@ -5,6 +5,7 @@
 import dataclasses
 import pathlib
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -49,11 +50,14 @@ def ring(context):
 # The whole analog top runs with vctrl held by a source, so the ring keeps
 # one frequency, a little off N times the reference, and the sampling phase
 # walks through the ring period. The source's current is the transconductor's
-# charge, and the ring's own edges show the kick.
+# charge. A twin run with the reference held gives the ring undisturbed, and
+# clk_out's shift between the two over each reference period is the kick.
 
-def sweep_setup(band, n, vctrl, gm, win, vdd, tstop, transconductor=True):
+def sweep_setup(band, n, vctrl, gm, win, vdd, tstop, transconductor=True, reference=True):
+    """The sweep deck; without reference, clk_ref stays low for the whole run."""
     enables = {"en_bias": 1, "en_ring": 1, "en_gm": int(transconductor), "en_pfd": 0, "en_cp": 0, "en_out": 1, "preset": 0}
-    return loop.Setup(swallow=n - 24, band=band, gm=gm, win=win, vctrl=vctrl, ref_delay=FIRST_EDGE, tstop=tstop,
+    return loop.Setup(swallow=n - 24, band=band, gm=gm, win=win, vctrl=vctrl,
+                      ref_delay=FIRST_EDGE if reference else tstop + FIRST_EDGE, tstop=tstop,
                       hold_vctrl=True, ics=ladder_ics(vdd, win), enables=enables)
 
 
@@ -84,15 +88,50 @@ def detector(context, name, band, n, gm, win, ring_model):
     edges = measure.crossings(data["time"], loop.column(data, "xdut.ph0"), vdd / 2, "rise")
     vctrl += (target - measure.frequency(edges[edges > TRIM_SETTLE])) / ring_model.gain(band, vctrl)
 
-    setup = sweep_setup(band, n, vctrl, gm, win, vdd, FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF)
-    ngspice.run(loop.deck(views, setup, context.header, netlist), folder, name)
-    data = ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop)
-    result, divider_phase, lag = transfer(data, vdd, gm, name)
+    # the sweep and its twin with the reference held, side by side
+    tstop = FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF
+    runs = {"sweep": (folder, sweep_setup(band, n, vctrl, gm, win, vdd, tstop)),
+            "held": (folder / "held", sweep_setup(band, n, vctrl, gm, win, vdd, tstop, reference=False))}
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(ngspice.run, loop.deck(views, setup, context.header, netlist), place, f"{name}_{tag}")
+                for tag, (place, setup) in runs.items()]
+        for job in jobs:
+            job.result()
+    data = ngspice.read_wrdata(folder / "loop.data", tstop=tstop)
+    twin = ngspice.read_wrdata(folder / "held" / "loop.data", tstop=tstop)
+    result, divider_phase, lag = transfer(data, vdd, gm, name, twin)
     return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
 
 
-def transfer(data, vdd, gm, name="sweep"):
-    """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms."""
+def kicks(time, clk_out, held_time, held_clk_out, instants, vdd, name="sweep"):
+    """clk_out's shift against the twin with the reference held, over the reference period after each instant, in s.
+
+    The shift is read at the last clk_out edge 0.2 ns before each instant, so
+    each difference holds one whole reference period and one sample. A later
+    edge in the sweep than in the twin is a delay, a positive kick.
+    """
+    edges = measure.crossings(time, clk_out, vdd / 2, "rise")
+    twin = measure.crossings(held_time, held_clk_out, vdd / 2, "rise")
+    count = min(len(edges), len(twin))
+    if count < 3 or len(edges) - len(twin) not in (-1, 0, 1):
+        raise ngspice.SimulationError(f"{name}: clk_out gave {len(edges)} rising edges against {len(twin)} in the held twin")
+    edges, twin = edges[:count], twin[:count]
+    period = float(np.median(np.diff(twin)))
+    if np.max(np.abs(edges - twin)) > period / 4:
+        raise ngspice.SimulationError(f"{name}: clk_out drifted {np.max(np.abs(edges - twin)) * 1e12:.1f} ps from the held "
+                                      f"twin, so their edges no longer pair")
+    marks = np.searchsorted(edges, np.asarray(instants) - 0.2e-9) - 1
+    if marks[0] < 0 or marks[-1] >= count:
+        raise ngspice.SimulationError(f"{name}: the sweep's samples lie outside clk_out's edges")
+    shift = edges[marks] - twin[marks]
+    return np.diff(shift)
+
+
+def transfer(data, vdd, gm, name="sweep", twin=None):
+    """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms.
+
+    twin is the run's waveforms with the reference held, which give the kick.
+    """
     time = data["time"]
     column = lambda node: loop.column(data, node)
 
@@ -101,8 +140,12 @@ def transfer(data, vdd, gm, name="sweep"):
     clock = measure.crossings(time, column("clk_ref"), vdd / 2, "rise")
     judged = measure.crossings(time, column("xdut.cmp_clk"), vdd / 2, "rise")
     divider = measure.crossings(time, column("clk_div"), vdd / 2, "rise")
-    if len(instants) < SWEEP_PERIODS:
-        raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS}")
+    if len(instants) < SWEEP_PERIODS + 1:
+        raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS + 1}")
+    if twin is None:
+        raise ngspice.SimulationError(f"{name}: no twin with the reference held, so the kick cannot be read")
+    kick = kicks(time, column("clk_out"), twin["time"], loop.column(twin, "clk_out"), instants[SWEEP_SKIP:SWEEP_PERIODS + 1],
+                 vdd, name)
     instants = instants[SWEEP_SKIP:SWEEP_PERIODS]
     period = float(np.median(np.diff(ring_edges)[len(ring_edges) // 4:]))
 
@@ -120,18 +163,8 @@ def transfer(data, vdd, gm, name="sweep"):
         period_window = (time >= instant - 0.2e-9) & (time <= instant - 0.2e-9 + model.T_REF)
         charge = np.trapezoid(current[period_window], time[period_window])
         phase = ring_phase(ring_edges, np.array([instant]))[0] % 1.0
-
-        # kick: the ring's later edges against a line through its earlier ones
-        before = ring_edges[(ring_edges > instant - 1.5e-9) & (ring_edges < instant - 0.1e-9)]
-        after = ring_edges[(ring_edges > instant + 1.0e-9) & (ring_edges < instant + 2.5e-9)]
-        if len(before) < 4 or len(after) < 4:
-            raise ngspice.SimulationError(f"{name}: too few ring edges around the sample at {instant:.4e} s")
-        count = np.arange(len(before))
-        slope, origin = np.polyfit(count, before, 1)
-        later = np.searchsorted(ring_edges, after) - np.searchsorted(ring_edges, before[0])
-        kick = float(np.mean(after - (origin + slope * later)))
-        rows.append((phase, charge, held, kick))
-    phase, charge, held, kick = np.array(rows).T
+        rows.append((phase, charge, held))
+    phase, charge, held = np.array(rows).T
 
     # transconductor pulse, from its own gate signal
     opens = measure.crossings(time, column("xdut.xgm.pulse"), vdd / 2, "rise")
@@ -286,8 +319,6 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
     where it is not given. The detector sweeps run side by side, and the
     model interpolates between them in ring frequency.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
     from . import setting
 
     vdd = context.corner.vdd
