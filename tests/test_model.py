@@ -2,12 +2,13 @@
 # test_model.py                     Edge-by-edge model and its figures
 # ============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from censa import blocks, loop_bench, model, ngspice
+from censa import analysis, blocks, loop_bench, model, ngspice, snapshot
 
 F0 = 8e9
 KVCO = 3.3e9
@@ -202,13 +203,23 @@ def test_edge_errors_refuse_a_dead_output():
         loop_bench.edge_errors(time, clk_ref, clk_out, 0.7, 12)
 
 
-def test_step_error():
-    assert loop_bench.step_error_pct([10, 5, 1], [10, 4, 1, 0]) == pytest.approx(10)
-    assert loop_bench.step_error_pct([-10, -5, -1], [-10, -5, -3]) == pytest.approx(20)
-    with pytest.raises(ValueError):
-        loop_bench.step_error_pct([10, 5, 1], [10, 5])
-    with pytest.raises(ValueError):
-        loop_bench.step_error_pct([0, 5, 1], [0, 5, 1])
+@pytest.mark.parametrize("wrong, fails", [(1.0, False), (0.7, True)])
+def test_model_agreement_on_both_steps(wrong, fails, tmp_path):
+    """The run is the kept typical fit's own model from 10 ps, then from 2 ps; the model compared has wrong times its charge."""
+    fit, vdd = snapshot.load("typical")
+    point = analysis.operating_point(fit, 32, vdd)
+    large = model.Loop(fit.parameters, 32, point.band, point.gm).start(point.vctrl, 10e-12).run(70).error
+    small = model.Loop(fit.parameters, 32, point.band, point.gm).start(point.vctrl, 2e-12).run(60).error
+    scaled = dataclasses.replace(fit, parameters=dataclasses.replace(
+        fit.parameters, detectors=tuple(dataclasses.replace(item, charge=wrong * item.charge)
+                                        for item in fit.parameters.detectors)))
+
+    found = loop_bench.model_agreement("run", np.r_[large, small], {"large_step": (0, 70), "small_step": (70, 130)},
+                                       scaled, point, tmp_path)
+
+    assert (found["step_error_pct"] > 20) == fails
+    assert found["step_error_pct"] == max(found["large_step_step_error_pct"], found["small_step_step_error_pct"])
+    assert (tmp_path / "small_step_compare.csv").is_file()
 
 
 # ----------------------------------------------------------------------------

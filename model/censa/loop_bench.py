@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import analysis, blocks, cosim, lock_figures, loop, measure, model, ngspice, setting
+from . import agreement, analysis, blocks, cosim, lock_figures, loop, measure, model, ngspice, setting
 from .model_bench import MODEL_PERIODS, children_cpu_min, show
 
 F_REF = model.F_REF
@@ -319,16 +319,6 @@ def excursions(run, vdd, start):
     return int(np.count_nonzero(high | low)), len(judged)
 
 
-def step_error_pct(measured, predicted):
-    """Largest difference of two step responses over the measured one's length, as a share of its first value."""
-    measured, predicted = np.asarray(measured, float), np.asarray(predicted, float)
-    if len(predicted) < len(measured):
-        raise ValueError(f"the model gave {len(predicted)} periods against {len(measured)} measured")
-    if measured[0] == 0:
-        raise ValueError("the measured step response starts at zero")
-    return float(np.max(np.abs(measured - predicted[:len(measured)])) / abs(measured[0]) * 100)
-
-
 def divider_delay(data, vdd, after):
     """Delay from a rising edge of ph0 to the next rising edge of clk_div, the median from after on, in s.
 
@@ -388,13 +378,24 @@ def model_settling(fit, point, periods, run):
             "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
 
 
-def model_agreement(name, edge, settled, fit, point, folder):
-    """step_error_pct of the model started from the run's first edge-timed error; both responses are written out."""
-    compare = model.Loop(fit.parameters, N, point.band, point.gm).start(point.vctrl, edge[0]).run(len(edge) + 1)
-    np.savetxt(pathlib.Path(folder) / "step_compare.csv",
-               np.column_stack([np.arange(len(edge)), edge * 1e12, compare.error[:len(edge)] * 1e12]),
-               delimiter=",", fmt="%.6f", header=f"period,{name}_ps,model_ps", comments="")
-    return step_error_pct(edge[:settled + LOCKED_PERIODS], compare.error)
+def model_agreement(name, edge, steps, fit, point, folder):
+    """Rise time and overshoot of the model against the run on each step, and step_error_pct, the worst difference.
+
+    steps maps a label to the run's periods (first, stop) of one step
+    response. The model starts at the lock point's vctrl from the run's
+    edge-timed error at first. Each pair of responses is written out.
+    """
+    figures = {}
+    for label, (first, stop) in steps.items():
+        measured = edge[first:stop]
+        compare = model.Loop(fit.parameters, N, point.band, point.gm).start(point.vctrl, measured[0]).run(len(measured))
+        np.savetxt(pathlib.Path(folder) / f"{label}_compare.csv",
+                   np.column_stack([np.arange(len(measured)), measured * 1e12, compare.error * 1e12]),
+                   delimiter=",", fmt="%.6f", header=f"period,{name}_ps,model_ps", comments="")
+        found = agreement.step_agreement(measured, compare.error, PERIOD)
+        figures |= {f"{label}_{key}": value for key, value in found.items()}
+    figures["step_error_pct"] = max(figures[f"{label}_step_error_pct"] for label in steps)
+    return figures
 
 
 def settled_figures(run, kpd, lag, fit, point, vdd, folder):
@@ -420,7 +421,7 @@ def settled_figures(run, kpd, lag, fit, point, vdd, folder):
                "window_excursions": outside, "window_samples": judged}
     figures |= lock_figures.clock_figures(time, loop.column(run.data, "clk_out"), vdd, locked_from, LOCKED_PERIODS,
                                           F_REF, TARGET)
-    figures["step_error_pct"] = model_agreement(run.name, edge, settled, fit, point, folder)
+    figures |= model_agreement(run.name, edge, {"large_step": (0, settled + LOCKED_PERIODS)}, fit, point, folder)
     return figures, table, locked_from
 
 
