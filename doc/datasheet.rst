@@ -557,7 +557,7 @@ back by the same handshake, and single flags by two-flop synchronisers.
 ``make rtl`` lints it with Verilator (``-Wall``) and synthesises it with
 Yosys (``read_slang``, generic cells), and fails on any warning that
 ``rtl/waivers.txt`` does not list with its reason. The synthesis gives
-2683 generic cells. The loop setting table (``rtl/loop_table.sv``) is
+2755 generic cells. The loop setting table (``rtl/loop_table.sv``) is
 generated from ``model/censa/loop_setting.py`` by
 ``python3 -m censa.rtl_table``, and ``make rtl`` fails if the two differ.
 
@@ -575,9 +575,10 @@ State      Action                                                      Leaves af
 OFF        Everything off                                              enable, one period
 BIAS       en_bias on                                                  24 periods (0.1 µs)
 PRESET     Ring on, vctrl held on vpreset (0.47·vdd)                   96 periods, three RC of R1·C1
-SEARCH     Binary band search, four steps of 3 + 32 periods, each      4 steps; a fifth count at band
+SEARCH     Binary band search, four steps of 4 + 32 periods, each      4 steps; a fifth count at band
            keeping the bit when the divider counts no more than 32     0 or 15, which raises cal_fail
-                                                                       if it is off by more than one
+                                                                       above 34 at band 0 or below 30
+                                                                       at band 15
 HELPER     Helper PFD and pump on, transconductor off                  32 periods with no up or dn pulse;
                                                                        after 160 periods one band step
                                                                        towards the dominant pulse, then
@@ -586,8 +587,10 @@ TUNE       Tuning monitor read once                                    vctrl out
                                                                        step and HELPER again; else
                                                                        HANDOVER
 HANDOVER   Transconductor on with the helper still on                  lock; a balance after 32 periods;
-                                                                       PRESET after 512
-SAMPLER    Helper isolated after a balance                             lock; PRESET after 512 periods
+                                                                       PRESET after 512, or FAILED at
+                                                                       the second such limit
+SAMPLER    Helper isolated after a balance                             lock; PRESET after 512 periods,
+                                                                       or FAILED at the second limit
 LOCKED     Sampler alone, monitor watching                             count error: PRESET; window-only
                                                                        loss: RECOVER
 RECOVER    Sampler alone after a window-only loss                      lock; HANDOVER after 64 periods
@@ -595,7 +598,17 @@ FAILED     vctrl on vpreset, cal_fail set                              a restart
 =========  ==========================================================  ===================================
 
 The calibration takes at most one band step after the search, either the
-helper's retry or the tuning monitor's. The PFD's reset is released on the
+helper's retry or the tuning monitor's. Each step of the search opens its
+count window 4 periods after choosing a band, once the band has passed the
+sequencer's register and the count's pipeline of two and a half periods.
+The check count after a search that ends at band 0 or 15 is one-sided. A
+search ends at band 0 only when band 1 is too fast, so a low count there
+means a target within band 1's fine tune, and only a count above the
+target fails. At band 15 only a count below fails. The tolerance of two
+counts comes from the fine tune's reach of at least 6.1% beyond vpreset at
+both ends of the bank at every corner. The handover and sampler limits
+restart the calibration once. A second restart from either limit since the
+last lock, NDIV write or start bit raises cal_fail instead. The PFD's reset is released on the
 falling edge of clk_ref and the pump is connected one period later, and
 both drop together on a falling edge. A balance is helper pulses of one
 sign in at least 24 of the last 32 periods with the window comparator on
@@ -648,9 +661,16 @@ when the reference stops, and reach STATUS through synchronisers on
 bus_clk. lol and ref_lost stay set until cleared. When the reference
 returns after ref_lost, lock stays low until the reference domain has
 seen the loss and dropped its own lock state, so no stale lock reaches the
-pin. wrong_band is set by a count error while locked. tune_edge is set while
-locked with vctrl outside the tuning monitor's taps, as a warning of
-drift.
+pin. The divider domain stops with the ring, so the reference domain
+clears lock, lol and ref_lost asynchronously while enable is low, while
+the ring is disabled, or when the divider count has not moved for 8
+reference periods. The clear is released through a synchroniser on
+clk_div. On a disable by the host it rises one period before the
+reference domain drops its lock state, so no lol is raised. wrong_band is
+set by a count error while locked. tune_edge is set while locked with vctrl
+outside the tuning monitor's taps, as a warning of drift. The self-test's
+done and pass bits clear on an NDIV write, a start bit and every new
+calibration.
 
 8.3 Flags and latencies
 -----------------------
@@ -662,20 +682,28 @@ censa_ctrl in Icarus around the typical model.
 ===========  ============  =====================================================  ==========================
 Flag         Domain        Set by                                                 Latency
 ===========  ============  =====================================================  ==========================
-lock         divider       lock condition held for 32 more periods                see 8.4
-lol          divider       lock falling for any reason; sticky until CLEAR        with lock
+lock         divider       lock condition held for 32 more periods; cleared at    see 8.4; low 6 periods
+                           once with the part disabled or the divider stopped     after a disable write,
+                                                                                  13 after the ring stops
+lol          divider       lock falling while enabled and running; sticky until   with lock
+                           CLEAR
 ref_lost     divider       8 divider periods with no reference edge; clears lock  11 periods from the last
                                                                                   edge (limit 64)
-wrong_band   reference     a count error while locked; sticky until CLEAR         15 periods from the ring
+wrong_band   reference     a count error while locked; sticky until CLEAR         17 periods from the ring
                                                                                   leaving its band (limit 64)
-cal_fail     reference     a search ending off by more than one count at band     1.17 µs after reset release
-                           0 or 15, or the helper not settling after its retry    (2.31 µs for a dead pump)
+cal_fail     reference     the check count at band 0 or 15 beyond its side's      1.19 µs after reset release
+                           tolerance, the helper not settling after its retry,    (2.33 µs for a dead pump,
+                           or a second restart from the handover or sampler       6.81 to 6.92 µs for the
+                           limit                                                  second limit)
 tune_edge    reference     vctrl outside the tuning monitor's taps while locked   one period
 ===========  ============  =====================================================  ==========================
 
 STATUS reflects a flag about 16 reference periods after it is set, through
 the handshake or the synchronisers on bus_clk. With the reference stopped,
-STATUS read over bus_clk gave lock 0, lol 1 and ref_lost 1.
+STATUS read over bus_clk gave lock 0, lol 1 and ref_lost 1. With the part
+disabled it gave lock 0, lol 0 and ref_lost 0, and lol stayed 0 after the
+part was enabled and locked again. With the ring stopped while locked it
+gave lock 0, lol 0, wrong_band 1 and cal_fail 1.
 
 8.4 Cold start
 --------------
@@ -692,25 +720,27 @@ prints the worst as cold_start_lock.
 ====  ======================  ======================  ======================
 N     Typical (µs, band)      Slow (µs, band)         Fast (µs, band)
 ====  ======================  ======================  ======================
-24    2.74, 4                 2.36, 8                 1.86, 1
-25    2.76, 5                 1.76, 9                 1.91, 1
-26    1.72, 5                 1.91, 10                2.04, 2
-27    1.85, 6                 2.05, 11                2.54, 2
-28    2.50, 7                 2.54, 11                2.12, 3
-29    1.99, 7                 1.88, 12                2.46, 3
-30    1.52, 8                 2.73, 12                2.12, 4
-31    1.90, 8                 2.39, 13                2.14, 4
-32    1.88, 9                 1.41, 14                2.39, 5
+24    2.43, 4                 1.67, 9                 1.91, 1
+25    1.92, 5                 1.79, 9                 1.82, 1
+26    1.82, 5                 1.86, 10                2.31, 2
+27    1.86, 6                 2.07, 11                2.51, 2
+28    1.87, 7                 2.56, 11                2.02, 3
+29    2.27, 7                 1.88, 12                2.16, 3
+30    2.03, 8                 2.30, 14                2.16, 4
+31    2.06, 8                 1.66, 13                2.01, 5
+32    1.99, 9                 1.27, 14                2.44, 5
 ====  ======================  ======================  ======================
 
-The worst is 2.76 µs against the limit of 3 µs. The lock flag follows 0.12
-to 0.55 µs later. About 1.1 µs is fixed (bias 0.1 µs, preset 0.38 µs,
-search 0.57 µs), and the rest is the helper and the handover. At typical
-N = 32 the divider edge lies 338 ps after the reference edge at the
-sampler's lock point, beyond the helper's dead zone of 325 ps, so the
-helper and the sampler balance with the error near 8 ps until the balance
-evidence isolates the helper, 0.4 µs after handover (figure below, from
-the same run).
+The table is from the logic bench run of section 8.5. The worst is
+2.56 µs against the limit of 3 µs. The lock flag follows 0.15 to 0.49 µs
+later. About 1.1 µs is fixed (bias 0.1 µs, preset 0.38 µs, search
+0.58 µs), and the rest is the helper and the handover. At typical N = 32
+the divider edge lies 338 ps after the reference edge at the sampler's
+lock point, beyond the helper's dead zone of 325 ps, so the helper and the
+sampler balance with the error near 8 ps until the balance evidence
+isolates the helper, 0.41 µs after handover. The figure below shows the
+same sequence from the sign-off run of section 10, made before the search
+guard grew from 3 to 4 periods.
 
 .. image:: plots/cold_start_typical.png
 
@@ -723,9 +753,14 @@ clocks, PFD pulses and comparator decisions, and the model takes band, N,
 the enables, the preset and the loop setting from the RTL. The model
 advances half a reference period at a time and places the edges of clk_div,
 up and dn, and the comparators' decisions, at the times it computes. Every
-case starts from reset with a fresh model and checks its own result. The
-run in the sign-off of section 10 passed all 61 cases on four
-simulators.
+case starts from reset with a fresh model and checks its own result. Every
+output port is read once a reference period, and an X or Z on any of them
+fails the case (the tests put an X on en_gm and require the case to fail).
+The kept fits carry the SHA-256 of the block netlists they were made from,
+and the bench refuses to run, with a non-zero exit, on fits whose digest is
+missing or differs from the netlists in ``spice/``. The run made for this
+section (``python3 -m censa.logic_bench --workers 3``, by hand) passed all 79
+cases on three simulators in 3.1 minutes.
 
 ===========================  ===================================================================  ===================================
 Cases                        What is done                                                         Result
@@ -734,17 +769,25 @@ cold_<corner>_n24 to n32     cold start at every N and corner                   
 cal_fail_ring_slow,          ring 37% too slow for N = 32 or 44% too fast for N = 24, a ring      cal_fail in all four, STATUS read
 _ring_fast, _ring_stopped,   that never starts, a helper pump that gives no current
 _helper_dead
+cal_fail_gm_dead,            transconductor charge at zero, or win_hi stuck high (R29)            cal_fail after one restart, at
+_window_stuck                                                                                     6.92 and 6.81 µs
+disable_while_locked         enable written low while locked, held off for 4 µs, then enabled     lock low after 6 periods, no
+                             again (R27)                                                          lol, pin and STATUS; relock, no
+                                                                                                  lol
+ring_stopped_while_locked    ring stopped while locked (R27)                                      lock low after 13 periods,
+                                                                                                  cal_fail, never with lock
 ref_removed_n32, _n24        reference stopped while locked, STATUS read over bus_clk, then       ref_lost after 11 periods, relock,
                              restored and flags cleared                                           flags clear
 wrong_band_up, _down         ring moved one band while locked                                     wrong_band after 15 periods,
                                                                                                   relock on the right band
-ndiv_28_to_29, _28_to_27,    NDIV written while locked                                            lock drops in 9 to 10 periods,
-_24_to_32, _32_to_24                                                                              relock in 1.58 to 1.86 µs at the
+ndiv_28_to_29, _28_to_27,    NDIV written while locked                                            lock drops in 8 to 10 periods,
+_24_to_32, _32_to_24                                                                              relock in 1.67 to 2.02 µs at the
                                                                                                   new N
-divider_across_reference     divider edge swept across the reference edge while locked (R2)       ock held, no count error
-handover_balance             divider edge moved 25 ps beyond the dead zone at handover (R18)      balance found, helper isolated,
-                                                                                                  lock
-handover_drift               ring frequency stepped by 2.5·10⁻³ at handover (R18)                 helper kept on, lock
+divider_across_reference     divider edge swept across the reference edge while locked (R2)       lock held, no count error
+handover_balance             divider edge moved at handover to lie 25 ps beyond the dead zone     balance found, helper isolated,
+                             at the sampler's lock point (R18)                                    lock with the edge at 350 ps,
+                                                                                                  no restart
+handover_drift               ring frequency stepped by 2.5·10⁻³ at handover (R18)                 helper kept on, lock, no restart
 window_loss_inside,          every sample pushed outside the window while locked, with the        sampler alone relocks; beyond the
 _beyond                      lock point inside and 40 ps beyond the dead zone (R19)               dead zone the helper returns and
                                                                                                   the error stays within 44 ps
@@ -753,8 +796,12 @@ band_edge_above, _below      target 1.8% above band k or below band k+1 at the s
 jitter_hold                  2.5 ps rms of sampled jitter and a 2 ps offset for 1,000 windows     no loss of lock
                              (R5, R10)
 slip_caught                  transconductor dead and the ring 0.4% off (R10)                      loss within 1.03 windows
-selftest_good,               self-test over 1,024 periods on a good loop, with every sample       pass; fail (884 excursions);
+selftest_good,               self-test over 1,024 periods on a good loop, with every sample       pass; fail (907 excursions);
 _excursions, _frequency      outside, and on a slipping loop                                      fail (frequency error 7)
+selftest_cleared_by_ndiv     NDIV written after a passed self-test                                done and pass read 0
+band_bottom_fast_n24_000     cold start at fast, N = 24, ring 0 to 3% faster than the fit in      lock, no cal_fail; the search
+to _300                      steps of 0.25% (R28)                                                 ends at band 0 in 11 of 13,
+                                                                                                  worst 2.76 µs
 reset_in_<state>             reset in the middle of each of the ten states after OFF              every output low in reset, then
                                                                                                   a cold start to lock
 ===========================  ===================================================================  ===================================
@@ -824,10 +871,17 @@ against 1488 s at typical, the same deck with and without it, run by hand).
 --------------
 
 The logic bench also compiles and runs the reset test (``tb/reset_test.sv``,
-also ``make reset-test``): 20 reset episodes under random register writes with
-a fixed seed, each output checked for X or Z on every bus_clk edge from 4
-edges after reset. It checked 5,650,275 samples and found no unknown
-output.
+also ``make reset-test``): 24 reset episodes under random register writes
+with a fixed seed. Every output is checked for X or Z on both edges of each
+clock and of rst_n, a few ps after each, and on a free-running 0.997 ns
+tick, from the first reset on. While rst_n is low the analog enables, the
+preset, lock, lol, ref_lost and read_data must also be low. In every fourth
+episode in turn clk_ref, clk_div or bus_clk stops up to 200 reference
+periods before reset and starts again as long after its release. The run
+of section 8.5 checked 9,516,225 samples, 1,394 of them in reset and 37,162
+with a clock stopped, and found no unknown output and no output away from
+its reset value (x_outputs 0, reset_mismatches 0). ``make reset-test`` fails
+on either.
 
 8.9 Planted fault
 -----------------

@@ -3,9 +3,14 @@
 // ===========================================================================
 
 module band_search #(
-    parameter int GUARD     = 3,
+    // A new band reaches the ring one period later, through the sequencer's
+    // register, and the count lags the divider by two and a half periods.
+    // The window opens after both.
+    parameter int GUARD     = 4,
     parameter int PERIODS   = 32,
-    parameter int TOLERANCE = 1
+    // The fine tune reaches at least 6% beyond vpreset at bands 0 and 15 at
+    // every corner, about two counts of 32 with the count's own one.
+    parameter int TOLERANCE = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +47,9 @@ module band_search #(
   // Each step tries the next bit and keeps it when the ring runs no faster
   // than N times the reference, as the model's search does. A search that
   // ends at band 0 or 15 counts that band once more, because the ring may
-  // not reach N there.
+  // not reach N there. The check is one-sided. A search ends at band 0 only
+  // when band 1 is too fast, so a low count there is a target within band
+  // 1's fine tune, and the same holds above band 15's neighbour.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
@@ -89,8 +96,8 @@ module band_search #(
             if (timer == 6'(PERIODS - 1)) begin
               timer <= '0;
               if (checking) begin
-                fail  <= (periods + 8'(TOLERANCE) < 8'(PERIODS)) ||
-                         (periods > 8'(PERIODS + TOLERANCE));
+                if (band == 4'd0) fail <= (periods > 8'(PERIODS + TOLERANCE));
+                else              fail <= (periods + 8'(TOLERANCE) < 8'(PERIODS));
                 done  <= 1'b1;
                 state <= IDLE;
               end else begin

@@ -106,6 +106,7 @@ module censa_ctrl (
   logic        recovering;
   logic        cal_fail;
   logic        in_lock;
+  logic        new_calibration;
   logic [1:0]  gm_table;
   logic [1:0]  win_table;
   logic        wrong_band;
@@ -217,39 +218,40 @@ module censa_ctrl (
   assign restart = config_update && (event_start || event_ndiv);
 
   sequencer u_sequencer (
-      .clk           (clk_ref),
-      .rst_n         (ref_rst_n),
-      .enable        (enable),
-      .restart       (restart),
-      .manual_band   (manual_band),
-      .resume        (resume),
-      .band_manual   (band_manual),
-      .ref_missing   (ref_missing),
-      .search_band   (search_band),
-      .search_done   (search_done),
-      .search_fail   (search_fail),
-      .search_start  (search_start),
-      .search_abort  (search_abort),
-      .settled       (settled),
-      .up_dominant   (up_dominant),
-      .balance       (balance),
-      .helper_on     (helper_on),
-      .helper_restart(helper_restart),
-      .tune_hi       (tune_hi_seen),
-      .tune_lo       (tune_lo_seen),
-      .locked        (locked),
-      .loss_window   (loss_window),
-      .count_error   (count_error),
-      .band          (band),
-      .en_bias       (en_bias),
-      .en_ring       (en_ring),
-      .en_gm         (en_gm),
-      .en_out        (en_out),
-      .preset        (preset),
-      .monitor_active(monitor_active),
-      .recovering    (recovering),
-      .cal_fail      (cal_fail),
-      .in_lock       (in_lock)
+      .clk            (clk_ref),
+      .rst_n          (ref_rst_n),
+      .enable         (enable),
+      .restart        (restart),
+      .manual_band    (manual_band),
+      .resume         (resume),
+      .band_manual    (band_manual),
+      .ref_missing    (ref_missing),
+      .search_band    (search_band),
+      .search_done    (search_done),
+      .search_fail    (search_fail),
+      .search_start   (search_start),
+      .search_abort   (search_abort),
+      .settled        (settled),
+      .up_dominant    (up_dominant),
+      .balance        (balance),
+      .helper_on      (helper_on),
+      .helper_restart (helper_restart),
+      .tune_hi        (tune_hi_seen),
+      .tune_lo        (tune_lo_seen),
+      .locked         (locked),
+      .loss_window    (loss_window),
+      .count_error    (count_error),
+      .band           (band),
+      .en_bias        (en_bias),
+      .en_ring        (en_ring),
+      .en_gm          (en_gm),
+      .en_out         (en_out),
+      .preset         (preset),
+      .monitor_active (monitor_active),
+      .recovering     (recovering),
+      .cal_fail       (cal_fail),
+      .in_lock        (in_lock),
+      .new_calibration(new_calibration)
   );
 
   band_search u_search (
@@ -282,6 +284,7 @@ module censa_ctrl (
   lock_monitor u_monitor (
       .clk_ref              (clk_ref),
       .ref_rst_n            (ref_rst_n),
+      .disabled             (!enable || !en_ring),
       .active               (monitor_active),
       .recovering           (recovering),
       .win_hi               (win_hi_seen),
@@ -305,6 +308,7 @@ module censa_ctrl (
       .clk            (clk_ref),
       .rst_n          (ref_rst_n),
       .start          (config_update && event_selftest),
+      .clear          (restart || new_calibration),
       .window_log2    (window_log2),
       .excursion_limit(excursion_limit),
       .error_limit    (error_limit),

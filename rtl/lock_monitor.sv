@@ -13,11 +13,15 @@ module lock_monitor #(
     // on end. A recovery after a window-only loss, with the count right,
     // takes the condition at once.
     parameter int CONFIRM      = 32,
-    parameter int REF_TIMEOUT  = 8
+    parameter int REF_TIMEOUT  = 8,
+    // The count moves at least once in three periods on the slowest band at
+    // slow, so this many still periods mean that the divider has stopped.
+    parameter int STOP_PERIODS = 8
 ) (
     // reference domain
     input  logic       clk_ref,
     input  logic       ref_rst_n,
+    input  logic       disabled,
     input  logic       active,
     input  logic       recovering,
     input  logic       win_hi,
@@ -51,6 +55,9 @@ module lock_monitor #(
   logic [5:0] confirm;
   logic [3:0] ref_binary;
   logic [3:0] ref_gray;
+  logic [7:0] count_last;
+  logic [3:0] still;
+  logic       flags_clear;
 
   // ==========================================================================
   // Reference domain
@@ -133,13 +140,37 @@ module lock_monitor #(
     end
   end
 
+  // -------------------------------------------------------------------------
+  // Divider watch and flag clear
+  // -------------------------------------------------------------------------
+
+  // The divider stops with the ring, and then its own flops can no longer
+  // drop lock. flags_clear clears them from here when the part is disabled
+  // or the count stands still. It rises one period before locked falls on a
+  // disable, so a disable by the host raises no lol.
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      count_last  <= '0;
+      still       <= '0;
+      flags_clear <= 1'b1;
+    end else begin
+      count_last  <= count;
+      flags_clear <= disabled || (still == 4'(STOP_PERIODS));
+
+      if (count != count_last)            still <= '0;
+      else if (still != 4'(STOP_PERIODS)) still <= still + 4'd1;
+    end
+  end
+
   // ==========================================================================
   // Divider domain
   // ==========================================================================
 
   // lock, lol and ref_lost are driven from here, because the divider runs on
-  // when the reference stops and the flags must stay valid.
+  // when the reference stops and the flags must stay valid. flags_clear
+  // resets them at once and is released on clk_div.
 
+  logic       flags_rst_n;
   logic [3:0] ref_gray_seen;
   logic [3:0] ref_gray_last;
   logic       locked_seen;
@@ -154,6 +185,12 @@ module lock_monitor #(
   logic       ref_gone;
   logic       ref_echo;
 
+  reset_sync u_flags_reset (
+      .clk       (clk_div),
+      .rst_n     (div_rst_n && !flags_clear),
+      .rst_n_sync(flags_rst_n)
+  );
+
   sync2 #(.WIDTH(4)) u_ref_gray (
       .clk  (clk_div),
       .rst_n(div_rst_n),
@@ -163,7 +200,7 @@ module lock_monitor #(
 
   sync2 u_locked (
       .clk  (clk_div),
-      .rst_n(div_rst_n),
+      .rst_n(flags_rst_n),
       .d    (locked),
       .q    (locked_seen)
   );
@@ -192,15 +229,15 @@ module lock_monitor #(
   // loss until that domain has echoed it and dropped locked, so the restart
   // cannot be missed when the reference returns and no stale lock reaches
   // the pin.
-  always_ff @(posedge clk_div or negedge div_rst_n) begin
-    if (!div_rst_n)                     ref_gone <= 1'b0;
+  always_ff @(posedge clk_div or negedge flags_rst_n) begin
+    if (!flags_rst_n)                   ref_gone <= 1'b0;
     else if (ref_missing_next)          ref_gone <= 1'b1;
     else if (ref_echo && !locked_seen)  ref_gone <= 1'b0;
   end
 
   sync2 u_ref_echo (
       .clk  (clk_div),
-      .rst_n(div_rst_n),
+      .rst_n(flags_rst_n),
       .d    (ref_missing_seen),
       .q    (ref_echo)
   );
@@ -214,21 +251,27 @@ module lock_monitor #(
       ref_gray_last       <= '0;
       clear_lol_last      <= 1'b0;
       clear_ref_lost_last <= 1'b0;
-      silence             <= '0;
-      lock                <= 1'b0;
-      lol                 <= 1'b0;
-      ref_lost            <= 1'b0;
     end else begin
       ref_gray_last       <= ref_gray_seen;
       clear_lol_last      <= clear_lol_seen;
       clear_ref_lost_last <= clear_ref_lost_seen;
-      silence             <= silence_next;
-      lock                <= lock_next;
+    end
+  end
+
+  always_ff @(posedge clk_div or negedge flags_rst_n) begin
+    if (!flags_rst_n) begin
+      silence  <= '0;
+      lock     <= 1'b0;
+      lol      <= 1'b0;
+      ref_lost <= 1'b0;
+    end else begin
+      silence <= silence_next;
+      lock    <= lock_next;
 
       if (lock && !lock_next)                        lol <= 1'b1;
       else if (clear_lol_seen != clear_lol_last)     lol <= 1'b0;
 
-      if (ref_missing_next)                              ref_lost <= 1'b1;
+      if (ref_missing_next)                                ref_lost <= 1'b1;
       else if (clear_ref_lost_seen != clear_ref_lost_last) ref_lost <= 1'b0;
     end
   end

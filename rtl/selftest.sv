@@ -6,6 +6,7 @@ module selftest (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
+    input  logic               clear,
     input  logic [3:0]         window_log2,
     input  logic [7:0]         excursion_limit,
     input  logic [7:0]         error_limit,
@@ -77,6 +78,9 @@ module selftest (
       finishing <= 1'b0;
       done      <= 1'b1;
       pass      <= (excursions <= 16'(excursion_limit)) && (error_size <= 16'(error_limit));
+    end else if (clear) begin
+      done <= 1'b0;
+      pass <= 1'b0;
     end
   end
 

@@ -58,7 +58,8 @@ module sequencer #(
     output logic       monitor_active,
     output logic       recovering,
     output logic       cal_fail,
-    output logic       in_lock
+    output logic       in_lock,
+    output logic       new_calibration
 );
 
   typedef enum logic [3:0] {
@@ -78,6 +79,7 @@ module sequencer #(
   state_t     state;
   logic [9:0] timer;
   logic       step_used;
+  logic       limit_used;
   logic       step_up;
   logic       can_step;
   logic       tune_outside;
@@ -108,6 +110,7 @@ module sequencer #(
       state          <= OFF;
       timer          <= '0;
       step_used      <= 1'b0;
+      limit_used     <= 1'b0;
       band           <= 4'd8;
       search_start   <= 1'b0;
       helper_restart <= 1'b0;
@@ -125,6 +128,7 @@ module sequencer #(
         state     <= PRESET;
         timer     <= '0;
         step_used <= 1'b0;
+        if (restart) limit_used <= 1'b0;
 
       end else begin
         case (state)
@@ -132,8 +136,9 @@ module sequencer #(
           // loop setting and goes straight to the sampler, with no preset and
           // no search, for a loop whose analog part is already running.
           OFF: begin
-            timer     <= '0;
-            step_used <= 1'b0;
+            timer      <= '0;
+            step_used  <= 1'b0;
+            limit_used <= 1'b0;
             if (resume && manual_band) state <= SAMPLER;
             else                       state <= BIAS;
           end
@@ -200,13 +205,18 @@ module sequencer #(
             end
           end
 
+          // A second restart from the limit since the last lock, NDIV write
+          // or start fails, so that a loop that can never lock reports it.
           HANDOVER: begin
             if (locked) begin
-              state <= LOCKED;
+              state      <= LOCKED;
+              limit_used <= 1'b0;
             end else if (timer == 10'(HANDOVER_LIMIT - 1)) begin
-              state     <= PRESET;
-              timer     <= '0;
-              step_used <= 1'b0;
+              timer      <= '0;
+              step_used  <= 1'b0;
+              limit_used <= 1'b1;
+              if (limit_used) state <= FAILED;
+              else            state <= PRESET;
             end else if (timer >= 10'(HANDOVER_TIMEOUT) && balance) begin
               state <= SAMPLER;
             end
@@ -215,11 +225,14 @@ module sequencer #(
           // helper isolated after a balance, still under the overall limit
           SAMPLER: begin
             if (locked) begin
-              state <= LOCKED;
+              state      <= LOCKED;
+              limit_used <= 1'b0;
             end else if (timer == 10'(HANDOVER_LIMIT - 1)) begin
-              state     <= PRESET;
-              timer     <= '0;
-              step_used <= 1'b0;
+              timer      <= '0;
+              step_used  <= 1'b0;
+              limit_used <= 1'b1;
+              if (limit_used) state <= FAILED;
+              else            state <= PRESET;
             end
           end
 
@@ -241,7 +254,8 @@ module sequencer #(
               timer     <= '0;
               step_used <= 1'b0;
             end else if (locked) begin
-              state <= LOCKED;
+              state      <= LOCKED;
+              limit_used <= 1'b0;
             end else if (timer == 10'(RECOVER_WAIT - 1)) begin
               state          <= HANDOVER;
               timer          <= '0;
@@ -266,6 +280,9 @@ module sequencer #(
   assign monitor_active = (state == HANDOVER) || (state == SAMPLER) ||
                           (state == LOCKED) || (state == RECOVER);
   assign recovering     = (state == RECOVER);
+
+  // every entry to PRESET restarts the timer
+  assign new_calibration = (state == PRESET) && (timer == '0);
 
   // registered, so that no decoding glitch reaches an analog enable
   always_ff @(posedge clk or negedge rst_n) begin

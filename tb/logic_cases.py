@@ -9,13 +9,15 @@ import traceback
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.types import LogicArray
 
 from censa import harness, model, snapshot
 from censa.harness import CLEAR, CTRL, ENABLE, NDIV, SELFTEST, ST_LIMITS, ST_WINDOW
 
 LOCKED_PS = 5.0                      # cold start ends with the error inside this
 COLD_LIMIT = 3000                    # reference periods allowed for a cold start (12 us)
+FAIL_LIMIT = 4000                    # reference periods allowed for cal_fail after two handover limits (16 us)
 HOLD = 64                            # periods kept after lock to judge it
 T_REF_US = model.T_REF * 1e6
 FITS = {}
@@ -131,6 +133,16 @@ async def read_status(bench):
     return await bench.status()
 
 
+def move_lock_point(plant, lead):
+    """Move the divider edge so that it lies lead after the reference edge at the sampler's lock point.
+
+    The edge seen now is off by the sampled error until the sampler has pulled
+    the loop in.
+    """
+    seen = plant.divider_lead if plant.divider_lead is not None else 0.0
+    plant.shift_divider((lead - seen - plant.sampled_error) * plant.frequency(plant.v2))
+
+
 def held_per_second(bench):
     """dV/dt of the held sample at the lock point, for an offset given in time."""
     plant = bench.plant
@@ -155,7 +167,14 @@ def out_of_reach(n, side, margin=0.05):
     return (1 + margin) * target / bottom - 1
 
 
-async def cal_fail(dut, n, **fault):
+def restarts(rows):
+    """Entries to PRESET after the first."""
+    states = [row.state for row in rows]
+    return sum(1 for a, b in zip(states, states[1:]) if b == "PRESET" and a != "PRESET") - 1
+
+
+async def cal_fail(dut, n, limit_restarts=None, **fault):
+    """cal_fail and STATUS on a calibration that cannot succeed; limit_restarts, when given, is the restart count due."""
     fitted, vdd = fit("typical")
     bench = harness.Bench(dut, fitted, vdd, seed=1)
     CURRENT.append(bench)
@@ -164,11 +183,16 @@ async def cal_fail(dut, n, **fault):
     await bench.start()
     await bench.reset()
     await bench.write(NDIV, n)
-    taken = await bench.until(lambda b: b.last.cal_fail == 1, COLD_LIMIT)
-    check(taken is not None, f"no cal_fail within {COLD_LIMIT} periods (state {bench.state()})")
+    taken = await bench.until(lambda b: b.last.cal_fail == 1, FAIL_LIMIT)
+    check(taken is not None, f"no cal_fail within {FAIL_LIMIT} periods (state {bench.state()}, "
+                             f"{restarts(bench.rows)} restarts)")
+    check(not any(row.lock for row in bench.rows), "lock raised on a calibration that cannot succeed")
     status = await read_status(bench)
     check(status["cal_fail"] == 1 and status["lock"] == 0, f"STATUS reads {status}")
-    return {"cal_fail": 1, "cal_fail_us": taken * T_REF_US}
+    found = restarts(bench.rows)
+    if limit_restarts is not None:
+        check(found == limit_restarts, f"{found} restarts before cal_fail, not {limit_restarts}")
+    return {"cal_fail": 1, "cal_fail_us": taken * T_REF_US, "restarts": found}
 
 
 # ----------------------------------------------------------------------------
@@ -256,15 +280,20 @@ async def handover(dut, balance):
     taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
     check(taken is not None, f"handover never reached (state {bench.state()})")
     if balance:
-        lead = plant.divider_lead if plant.divider_lead is not None else 0.0
-        beyond = plant.p.helper.dead_zone_up + 25e-12
-        plant.shift_divider((beyond - lead) * plant.frequency(plant.v2))
+        move_lock_point(plant, plant.p.helper.dead_zone_up + 25e-12)
     else:
         plant.fault.drift = 2.5e-3
     await lock_up(bench, 32)
-    states = [row.state for row in bench.rows]
-    return {"sampler_seen": int("SAMPLER" in states), "presets": sum(1 for a, b in zip(states, states[1:])
-                                                                      if b == "PRESET" and a != "PRESET")}
+    found = {"sampler_seen": int(any(row.state == "SAMPLER" for row in bench.rows)), "restarts": restarts(bench.rows),
+             "lead_ps": plant.divider_lead * 1e12}
+    check(found["restarts"] == 0, f"calibration restarted {found['restarts']} times after handover")
+    if balance:
+        check(plant.divider_lead > plant.p.helper.dead_zone_up,
+              f"the divider edge lies {found['lead_ps']:.0f} ps from the reference in lock, inside the dead zone")
+        check(found["sampler_seen"], "the balance never isolated the helper")
+    else:
+        check(not found["sampler_seen"], "the helper was isolated before lock on a drifting ring")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -424,8 +453,7 @@ async def reach(bench, state):
     elif state == "SAMPLER":
         taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
         check(taken is not None, "handover never reached")
-        lead = plant.divider_lead if plant.divider_lead is not None else 0.0
-        plant.shift_divider((plant.p.helper.dead_zone_up + 25e-12 - lead) * plant.frequency(plant.v2))
+        move_lock_point(plant, plant.p.helper.dead_zone_up + 25e-12)
     elif state == "FAILED":
         plant.fault.stuck_ring = True
     taken = await bench.until(lambda b: b.state() == state, COLD_LIMIT)
@@ -448,6 +476,108 @@ async def reset_in(dut, state):
 
 
 # ----------------------------------------------------------------------------
+# R27: divider domain flags when the ring stops
+# ----------------------------------------------------------------------------
+
+async def disable_locked(dut, off_us=4.0):
+    """enable written low while locked, then high again."""
+    bench = await locked(dut)
+    await bench.write(CTRL, 0)
+    written = len(bench.rows)
+    dropped = await bench.until(lambda b: b.last.lock == 0, 32)
+    check(dropped is not None, "lock still asserted 32 periods after enable was written low")
+    await bench.periods(round(off_us / T_REF_US))
+    rows = bench.rows[written + dropped:]
+    check(bench.state() == "OFF" and not harness.level(dut.en_ring), f"state {bench.state()} with enable low")
+    check(not any(row.lock or row.lol or row.ref_lost for row in rows), "a flag was raised with the part disabled")
+    off = await read_status(bench)
+    check(off["lock"] == 0 and off["lol"] == 0 and off["ref_lost"] == 0, f"STATUS with the part disabled reads {off}")
+
+    enabled = len(bench.rows)
+    await bench.write(CTRL, ENABLE)
+    await lock_up(bench, 32)
+    check(not any(row.lol for row in bench.rows[enabled:]), "lol raised after the part was enabled again")
+    on = await read_status(bench)
+    check(on["lock"] == 1 and on["lol"] == 0, f"STATUS after the part was enabled again reads {on}")
+    return {"lock_drop_periods": dropped}
+
+
+async def ring_stopped_locked(dut):
+    """The ring stops while locked: lock falls, calibration fails, and lock and cal_fail never stand together."""
+    bench = await locked(dut)
+    bench.plant.fault.stuck_ring = True
+    stopped = len(bench.rows)
+    dropped = await bench.until(lambda b: b.last.lock == 0, 64)
+    check(dropped is not None, "lock still asserted 64 periods after the ring stopped")
+    failed = await bench.until(lambda b: b.last.cal_fail == 1, COLD_LIMIT)
+    check(failed is not None, f"no cal_fail after the ring stopped (state {bench.state()})")
+    await bench.periods(64)
+    rows = bench.rows[stopped + dropped:]
+    check(not any(row.lock for row in rows), "lock rose again with the ring stopped")
+    check(not any(row.lock and row.cal_fail for row in bench.rows), "lock and cal_fail asserted together")
+    status = await read_status(bench)
+    check(status["lock"] == 0 and status["cal_fail"] == 1 and status["wrong_band"] == 1 and status["lol"] == 0,
+          f"STATUS with the ring stopped reads {status}")
+    return {"lock_drop_periods": dropped, "cal_fail_us": (dropped + failed) * T_REF_US}
+
+
+# ----------------------------------------------------------------------------
+# R28: a search that ends at band 0
+# ----------------------------------------------------------------------------
+
+async def band_bottom(dut, drift, corner="fast", n=24):
+    """A cold start on a ring faster than its fit, where the search ends at band 0 with a low count."""
+    fitted, vdd = fit(corner)
+    bench = harness.Bench(dut, fitted, vdd, seed=1)
+    CURRENT.append(bench)
+    bench.plant.fault.drift = drift
+    await bench.start()
+    await bench.reset()
+    await bench.write(NDIV, n)
+    settle_us, _ = await lock_up(bench, n, since=bench.released)
+    check(not any(row.cal_fail for row in bench.rows), "cal_fail raised on a ring that locks")
+    searched = [row.band for row, after in zip(bench.rows, bench.rows[1:]) if row.state == "SEARCH" != after.state]
+    return {"drift_pct": drift * 100, "search_band": searched[-1], "band": bench.last.band, "cold_lock_us": settle_us}
+
+
+# ----------------------------------------------------------------------------
+# Self-test flags on a new calibration
+# ----------------------------------------------------------------------------
+
+async def selftest_cleared(dut):
+    bench = await locked(dut)
+    await bench.write(ST_WINDOW, 6)
+    await bench.write(ST_LIMITS, 16)
+    await bench.write(CTRL, ENABLE | SELFTEST)
+    taken = await bench.until(lambda b: harness.level(b.dut.u_selftest.done) == 1, 100)
+    check(taken is not None, "the self-test never finished")
+    before = await read_status(bench)
+    check(before["st_done"] == 1 and before["st_pass"] == 1, f"STATUS after the self-test reads {before}")
+    await bench.write(NDIV, 32)
+    restarted = await bench.until(lambda b: b.state() == "PRESET", 32)
+    check(restarted is not None, "the NDIV write did not restart calibration")
+    after = await read_status(bench)
+    check(after["st_done"] == 0 and after["st_pass"] == 0, f"STATUS after the NDIV write reads {after}")
+    await lock_up(bench, 32)
+    return {}
+
+
+# ----------------------------------------------------------------------------
+# The harness itself
+# ----------------------------------------------------------------------------
+
+async def unknown_output(dut):
+    """An X put on en_gm between two edges. It must fail the case, so it is run by the tests, not the bench."""
+    bench = await fresh(dut)
+    await bench.periods(40)
+    await RisingEdge(dut.clk_ref)
+    await Timer(100, unit="ps")
+    dut.u_sequencer.en_gm.value = LogicArray("X")
+    await bench.periods(4)
+    return {}
+
+
+# ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------
 
@@ -464,6 +594,10 @@ def case_table():
         "cal_fail_ring_fast":     lambda dut: cal_fail(dut, 24, drift=out_of_reach(24, "fast")),
         "cal_fail_ring_stopped":  lambda dut: cal_fail(dut, 32, stuck_ring=True),
         "cal_fail_helper_dead":   lambda dut: cal_fail(dut, 32, pump_dead=True),
+        "cal_fail_gm_dead":       lambda dut: cal_fail(dut, 32, limit_restarts=1, gm_scale=0.0),
+        "cal_fail_window_stuck":  lambda dut: cal_fail(dut, 32, limit_restarts=1, window_stuck="win_hi"),
+        "disable_while_locked":   disable_locked,
+        "ring_stopped_while_locked": ring_stopped_locked,
         "ref_removed_n32":        lambda dut: reference_removed(dut, 32),
         "ref_removed_n24":        lambda dut: reference_removed(dut, 24),
         "wrong_band_up":          lambda dut: wrong_band(dut, 1),
@@ -484,7 +618,11 @@ def case_table():
         "selftest_good":          lambda dut: selftest(dut, None),
         "selftest_excursions":    lambda dut: selftest(dut, "excursions"),
         "selftest_frequency":     lambda dut: selftest(dut, "frequency"),
+        "selftest_cleared_by_ndiv": selftest_cleared,
+        "harness_unknown_output": unknown_output,
     }
+    for step in range(13):
+        table[f"band_bottom_fast_n24_{25 * step:03d}"] = lambda dut, step=step: band_bottom(dut, 0.0025 * step)
     for state in ("BIAS", "PRESET", "SEARCH", "HELPER", "TUNE", "HANDOVER", "SAMPLER", "LOCKED", "RECOVER", "FAILED"):
         table[f"reset_in_{state.lower()}"] = lambda dut, state=state: reset_in(dut, state)
     return table
@@ -504,6 +642,8 @@ async def run_cases(dut):
             row["pass"] = True
         except Miss as miss:
             row |= {"pass": False, "note": str(miss)}
+        except harness.UnknownLevel as unknown:
+            row |= {"pass": False, "note": f"unknown level on an output: {unknown}"}
         except Exception:
             row |= {"pass": False, "note": "error: " + traceback.format_exc(limit=3).replace("\n", " | ")}
         if not row["pass"] and CURRENT:

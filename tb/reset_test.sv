@@ -1,5 +1,5 @@
 // ===========================================================================
-// reset_test.sv                    Known outputs after reset under traffic
+// reset_test.sv                    Known outputs through reset under traffic
 // ===========================================================================
 
 `timescale 1ns / 1ps
@@ -10,6 +10,9 @@
     if ($isunknown(signal)) report(`"signal`", $sformatf("%b", signal)); \
   end
 
+`define LOW_IN_RESET(signal) \
+  if (signal !== '0) mismatch(`"signal`", $sformatf("%b", signal));
+
 module reset_test;
 
   // ==========================================================================
@@ -17,15 +20,16 @@ module reset_test;
   // ==========================================================================
 
   parameter int  SEED           = 1729;
-  parameter int  EPISODES       = 20;
-  parameter int  EPISODE_CYCLES = 2000;   // clk_ref rising edges
-  parameter int  HOLD_MAX       = 8;      // clk_ref cycles
-  parameter int  SETTLE_EDGES   = 4;      // bus_clk rising edges
+  parameter int  EPISODES       = 24;
+  parameter int  EPISODE_CYCLES = 2000;   // reference periods
+  parameter int  HOLD_MAX       = 8;      // reference periods
+  parameter int  STOP_MAX       = 400;    // reference periods a clock stays stopped
   parameter int  WRITE_ODDS     = 12;     // one bus cycle in this many
   parameter int  MAX_REPORTS    = 10;
   parameter real REF_PERIOD     = 4.0;
   parameter real BUS_PERIOD     = 10.3;
   parameter real SAMPLE_DELAY   = 0.005;
+  parameter real PROBE_PERIOD   = 0.997;
 
   localparam int DIV_HALF = 2000;         // ps
   localparam int DIV_SPAN = 50;
@@ -101,11 +105,16 @@ module reset_test;
   // Clocks
   // ==========================================================================
 
-  always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
+  // Each clock stops at its current level while its run bit is low.
+  bit ref_run = 1'b1;
+  bit div_run = 1'b1;
+  bit bus_run = 1'b1;
+
+  always #(REF_PERIOD / 2.0) if (ref_run) clk_ref = ~clk_ref;
 
   initial begin
     #1.3;
-    forever #(BUS_PERIOD / 2.0) bus_clk = ~bus_clk;
+    forever #(BUS_PERIOD / 2.0) if (bus_run) bus_clk = ~bus_clk;
   end
 
   // The divider half period sweeps a triangle between 1.9 ns and 2.1 ns, so
@@ -119,7 +128,7 @@ module reset_test;
     #0.7;
     forever begin
       #((DIV_HALF + 2 * drift) * 1ps);
-      clk_div = ~clk_div;
+      if (div_run) clk_div = ~clk_div;
       if (drift == DIV_SPAN || drift == -DIV_SPAN) direction = -direction;
       drift += direction;
     end
@@ -195,52 +204,80 @@ module reset_test;
   // Reset episodes
   // ==========================================================================
 
-  int          bus_edges  = 0;
-  int          reset_mark = 0;
-  bit          armed      = 1'b0;
-  int          samples    = 0;
-  int          x_outputs  = 0;
+  bit          armed            = 1'b0;
+  int          samples          = 0;
+  int          reset_samples    = 0;
+  int          stopped_samples  = 0;
+  int          x_outputs        = 0;
+  int          reset_mismatches = 0;
   int          state_hits [16];
   string       state_names[16];
+  string       stopped = "none";
 
-  always @(posedge bus_clk) bus_edges++;
+  // The first reset ends the power-up X.
+  always @(negedge rst_n) armed = 1'b1;
 
-  always @(rst_n) begin
-    reset_mark = bus_edges;
-    if (!rst_n) armed = 1'b1;
-  end
+  task automatic stop(input int clock, input bit run);
+    case (clock)
+      1:       ref_run = run;
+      2:       div_run = run;
+      3:       bus_run = run;
+      default: ;
+    endcase
+  endtask
 
+  // Episodes take turns with every clock running, clk_ref stopped, clk_div
+  // stopped and bus_clk stopped. A stopped clock stops before reset, stays
+  // stopped through it and starts again some time after its release. Times
+  // are delays, because any one clock may be the stopped one.
   initial begin : episodes
     int lead;
     int hold;
+    int pause;
+    int clock;
+    int stops[4];
+    string clock_names[4] = '{"none", "clk_ref", "clk_div", "bus_clk"};
 
     $timeformat(-9, 3, " ns", 0);
     $display("seed = %0d", SEED);
-    $display("episodes = %0d, clk_ref edges each = %0d, settle bound = %0d bus_clk edges",
-             EPISODES, EPISODE_CYCLES, SETTLE_EDGES);
+    $display("episodes = %0d, reference periods each = %0d", EPISODES, EPISODE_CYCLES);
 
     for (int episode = 0; episode < EPISODES; episode++) begin
-      lead = 16 + $unsigned($random(seed)) % (EPISODE_CYCLES / 2);
-      hold = 1 + $unsigned($random(seed)) % HOLD_MAX;
+      clock = episode % 4;
+      lead  = 16 + $unsigned($random(seed)) % (EPISODE_CYCLES / 2);
+      hold  = 1 + $unsigned($random(seed)) % HOLD_MAX;
+      pause = 1 + $unsigned($random(seed)) % STOP_MAX;
+      stops[clock]++;
 
-      repeat (lead) @(posedge clk_ref);
-      #(($unsigned($random(seed)) % 4000) * 1ps);
+      #((lead - pause / 2) * REF_PERIOD);
+      stop(clock, 1'b0);
+      stopped = clock_names[clock];
+      #((pause / 2) * REF_PERIOD + ($unsigned($random(seed)) % 4000) * 1ps);
       state_hits[dut.u_sequencer.state]++;
       state_names[dut.u_sequencer.state] = dut.u_sequencer.state.name();
       rst_n = 1'b0;
 
-      repeat (hold) @(posedge clk_ref);
-      #(($unsigned($random(seed)) % 4000) * 1ps);
+      #(hold * REF_PERIOD + ($unsigned($random(seed)) % 4000) * 1ps);
       rst_n = 1'b1;
 
-      repeat (EPISODE_CYCLES - lead - hold) @(posedge clk_ref);
+      #((pause - pause / 2) * REF_PERIOD);
+      stop(clock, 1'b1);
+      stopped = "none";
+
+      #((EPISODE_CYCLES - lead - hold - pause + pause / 2) * REF_PERIOD);
     end
 
     for (int index = 0; index < 16; index++)
       if (state_hits[index] != 0)
         $display("reset in %-8s %0d", state_names[index], state_hits[index]);
+    for (int index = 1; index < 4; index++)
+      $display("episodes with %s stopped = %0d", clock_names[index], stops[index]);
+    $display("samples in reset = %0d", reset_samples);
+    $display("samples with a clock stopped = %0d", stopped_samples);
     $display("samples = %0d", samples);
     $display("x_outputs = %0d", x_outputs);
+    $display("reset_mismatches = %0d", reset_mismatches);
+    if (reset_mismatches != 0) $fatal(1, "outputs away from their reset values while rst_n was low");
     $finish;
   end
 
@@ -251,21 +288,48 @@ module reset_test;
   logic ref_late;
   logic bus_late;
   logic div_late;
+  logic rst_late;
+  logic probe_tick = 1'b0;
 
   assign #(SAMPLE_DELAY) ref_late = clk_ref;
   assign #(SAMPLE_DELAY) bus_late = bus_clk;
   assign #(SAMPLE_DELAY) div_late = clk_div;
+  assign #(SAMPLE_DELAY) rst_late = rst_n;
+
+  always #(PROBE_PERIOD) probe_tick = ~probe_tick;
 
   task automatic report(input string name, input string value);
     x_outputs++;
     if (x_outputs <= MAX_REPORTS)
-      $display("unknown output at %t: %s = %s", $realtime, name, value);
+      $display("unknown output at %t (clock stopped: %s): %s = %s", $realtime, stopped, name, value);
   endtask
 
-  // Both edges of every clock, and the same edges a few ps later, once the
-  // flops have taken their new values.
-  always @(clk_ref or bus_clk or clk_div or ref_late or bus_late or div_late) begin
-    if (armed && bus_edges - reset_mark >= SETTLE_EDGES) begin
+  task automatic mismatch(input string name, input string value);
+    reset_mismatches++;
+    if (reset_mismatches <= MAX_REPORTS)
+      $display("output in reset at %t (clock stopped: %s): %s = %s", $realtime, stopped, name, value);
+  endtask
+
+  // Both edges of every clock and of rst_n, the same edges a few ps later
+  // once the flops have taken their new values, and a free-running tick that
+  // keeps sampling whichever clock is stopped.
+  always @(clk_ref or bus_clk or clk_div or ref_late or bus_late or div_late or rst_late or probe_tick) begin
+    if (armed) begin
+      if (stopped != "none") stopped_samples++;
+      if (!rst_late) begin
+        reset_samples++;
+        `LOW_IN_RESET(en_bias)
+        `LOW_IN_RESET(en_ring)
+        `LOW_IN_RESET(en_gm)
+        `LOW_IN_RESET(en_pfd)
+        `LOW_IN_RESET(en_cp)
+        `LOW_IN_RESET(en_out)
+        `LOW_IN_RESET(preset)
+        `LOW_IN_RESET(lock)
+        `LOW_IN_RESET(lol)
+        `LOW_IN_RESET(ref_lost)
+        `LOW_IN_RESET(read_data)
+      end
       `PROBE(band)
       `PROBE(s)
       `PROBE(en_bias)

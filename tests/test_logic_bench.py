@@ -2,9 +2,14 @@
 # test_logic_bench.py               Logic bench figures and one short case
 # ============================================================================
 
+import json
+import shutil
+
 import pytest
 
-from censa import logic_bench
+from censa import logic_bench, snapshot
+
+FITS = logic_bench.ROOT / "model" / "censa" / "fits"
 
 
 def test_figures_over_cases():
@@ -27,11 +32,14 @@ def test_a_figure_whose_cases_all_failed_is_left_out():
 
 
 def test_reset_log_read():
-    assert logic_bench.reset_figures("samples = 12\nx_outputs = 0\n") == {"samples": 12, "x_outputs": 0}
+    assert (logic_bench.reset_figures("samples = 12\nx_outputs = 0\nreset_mismatches = 0\n")
+            == {"samples": 12, "x_outputs": 0, "reset_mismatches": 0})
 
 
-@pytest.mark.parametrize("text", ["samples = 12\n", "x_outputs = 0\n", "samples = 0\nx_outputs = 0\n",
-                                  "samples = 5\nx_outputs = 0\nx_outputs = 0\n"])
+@pytest.mark.parametrize("text", ["samples = 12\nreset_mismatches = 0\n", "x_outputs = 0\nreset_mismatches = 0\n",
+                                  "samples = 0\nx_outputs = 0\nreset_mismatches = 0\n",
+                                  "samples = 5\nx_outputs = 0\nx_outputs = 0\nreset_mismatches = 0\n",
+                                  "samples = 5\nx_outputs = 0\n"])
 def test_reset_log_refused(text):
     with pytest.raises(logic_bench.BenchError):
         logic_bench.reset_figures(text)
@@ -47,3 +55,74 @@ def test_one_cold_start(tmp_path):
     rows = logic_bench.run_all(tmp_path, ["cold_typical_n32"], logic_bench.ROOT / "model" / "censa" / "fits", workers=1)
     assert rows[0]["pass"], rows[0].get("note")
     assert 1.0 < rows[0]["cold_lock_us"] < 3.0
+
+
+# ----------------------------------------------------------------------------
+# Kept fits against the netlists
+# ----------------------------------------------------------------------------
+
+def test_kept_fits_match_the_netlists():
+    logic_bench.check_fits(FITS)
+
+
+def test_fits_refused_on_a_changed_netlist(tmp_path):
+    shutil.copytree(logic_bench.ROOT / "spice", tmp_path / "spice")
+    netlist = tmp_path / "spice" / "ss_gm.sp"
+    netlist.write_text(netlist.read_text().replace("\n", "\n* changed\n", 1))
+    with pytest.raises(logic_bench.BenchError, match="other netlists"):
+        logic_bench.check_fits(FITS, root=tmp_path)
+
+
+def test_fits_refused_without_a_digest(tmp_path):
+    for path in FITS.glob("*.json"):
+        data = json.loads(path.read_text())
+        data.pop("netlist")
+        (tmp_path / path.name).write_text(json.dumps(data))
+    with pytest.raises(logic_bench.BenchError, match="no netlist digest"):
+        logic_bench.check_fits(tmp_path)
+
+
+def test_bench_exits_nonzero_on_stale_fits(tmp_path, capsys):
+    fits = tmp_path / "fits"
+    fits.mkdir()
+    data = json.loads((FITS / "typical.json").read_text())
+    data["netlist"]["sha256"] = "0" * 64
+    (fits / "typical.json").write_text(json.dumps(data))
+    assert logic_bench.main(["--fits", str(fits), "--dir", str(tmp_path / "run"), "--case", "cold_typical_n32"]) == 1
+    assert "logic bench refused" in capsys.readouterr().err
+
+
+def test_stamp_adds_the_digest_once(tmp_path):
+    data = json.loads((FITS / "typical.json").read_text())
+    data.pop("netlist")
+    path = tmp_path / "typical.json"
+    path.write_text(json.dumps(data))
+    snapshot.stamp(path)
+    stamped = json.loads(path.read_text())["netlist"]
+    assert stamped["sha256"] == snapshot.netlist_digest() and stamped["written_by"] == snapshot.STAMPER
+    with pytest.raises(ValueError):
+        snapshot.stamp(path)
+
+
+# ----------------------------------------------------------------------------
+# Unknown levels and the reset test
+# ----------------------------------------------------------------------------
+
+def test_an_unknown_output_fails_the_case(tmp_path):
+    rows = logic_bench.run_all(tmp_path, ["harness_unknown_output"], FITS, workers=1)
+    assert not rows[0]["pass"]
+    assert "unknown level on an output: en_gm" in rows[0]["note"]
+
+
+def test_reset_test_catches_an_output_set_in_reset(tmp_path):
+    files = []
+    for source in logic_bench.sources():
+        text = source.read_text()
+        if source.name == "sequencer.sv":
+            text = text.replace("en_out   <= 1'b0;", "en_out   <= 1'b1;", 1)
+            assert "en_out   <= 1'b1;" in text
+        files.append(tmp_path / source.name)
+        files[-1].write_text(text)
+    with pytest.raises(logic_bench.BenchError, match="exited with 1"):
+        logic_bench.reset_test(tmp_path, files=files, episodes=4)
+    assert "reset_mismatches = " in (tmp_path / "reset_test.log").read_text()

@@ -118,3 +118,13 @@ def test_kept_fits_are_generated():
     for corner in snapshot.CORNERS:
         data = json.loads((snapshot.FOLDER / f"{corner}.json").read_text())
         assert data["generator"] == snapshot.GENERATOR and data["corner"] == corner
+
+
+def test_stuck_comparator_holds_its_side():
+    loop = plant.Plant(synthetic_fit(), 0.7)
+    loop.v2 = loop.v1 = 0.3
+    loop.fault.window_stuck = "win_hi"
+    run(loop, running(), 8)
+    start = loop.time
+    decisions, _ = loop.advance(start + model.T_REF / 2, running(), reference=True)
+    assert decisions["win_hi"] == 1

@@ -26,14 +26,20 @@ STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "HELPER", "TUNE", "HANDOVER", "SAMP
 
 BUS_CLOCK = []                       # started once for the simulation
 CONTROL_NAMES = tuple(field.name for field in dataclasses.fields(plant_model.Controls))
+OUTPUTS = CONTROL_NAMES + ("lock", "lol", "ref_lost", "read_data")
+
+
+class UnknownLevel(Exception):
+    """An X or Z on a signal that the bench reads."""
 
 
 def level(handle):
-    """A signal's value as an integer, with X or Z read as 0."""
+    """A signal's value as an integer; X or Z raises UnknownLevel."""
+    value = handle.value
     try:
-        return int(handle.value)
+        return int(value)
     except ValueError:
-        return 0
+        raise UnknownLevel(f"{handle._name} = {value} at {get_sim_time(unit='ns'):.3f} ns") from None
 
 
 @dataclasses.dataclass
@@ -72,6 +78,7 @@ class Bench:
         self.origin = 0
         self.released = 0.0                # s, the last release of rst_n
         self.driver = None
+        self.unknown = None                # the first unknown output the driver met
 
     # start and reset
     async def start(self):
@@ -122,6 +129,13 @@ class Bench:
         return plant_model.Controls(**{name: level(getattr(self.dut, name)) for name in CONTROL_NAMES})
 
     async def drive(self):
+        """The plant around the logic; it stops at the first unknown output, which fails the case."""
+        try:
+            await self.run_plant()
+        except UnknownLevel as error:
+            self.unknown = str(error)
+
+    async def run_plant(self):
         plant = self.plant
         while True:
             start = plant.time
@@ -141,6 +155,8 @@ class Bench:
 
     def record(self):
         dut = self.dut
+        for name in OUTPUTS:
+            level(getattr(dut, name))
         state = level(dut.u_sequencer.state)
         self.rows.append(Row(period=len(self.rows), time=self.plant.time, band=level(dut.band), vctrl=self.plant.v2,
                              error=self.plant.sampled_error, cycles=self.plant.phase, pulses=self.plant.helper_pulses,
@@ -153,6 +169,8 @@ class Bench:
         """Wait a number of reference periods, ending just before a rising edge."""
         target = len(self.rows) + count
         while len(self.rows) < target:
+            if self.unknown:
+                raise UnknownLevel(self.unknown)
             await Timer(T_HALF_PS // 2, unit="ps")
 
     async def until(self, condition, limit):

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from . import ngspice
+from . import ngspice, snapshot
 
 ROOT = ngspice.ROOT
 RTL = ("sync2", "reset_sync", "cdc_bundle", "sliding_count", "pulse_catch", "divider_count", "loop_table",
@@ -62,7 +62,24 @@ def run_cases(folder, name, cases, fits, extra=None):
     return found
 
 
+def check_fits(fits, root=ROOT):
+    """Refuse kept fits that carry no netlist digest or one that the netlists in spice/ no longer match."""
+    paths = sorted(pathlib.Path(fits).glob("*.json"))
+    if not paths:
+        raise BenchError(f"no model fits in {fits}")
+    current = snapshot.netlist_digest(root)
+    for path in paths:
+        data = json.loads(path.read_text())
+        kept = data.get("netlist", {}).get("sha256")
+        if not kept:
+            raise BenchError(f"{path} carries no netlist digest; make fits writes one")
+        if kept != current:
+            raise BenchError(f"{path} was made from other netlists than those in {pathlib.Path(root) / 'spice'} "
+                             f"(sha256 {kept[:12]} against {current[:12]}); make fits again")
+
+
 def run_all(folder, cases, fits, workers=WORKERS, extra=None):
+    check_fits(fits)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lists = [cases[k::workers] for k in range(workers) if cases[k::workers]]
@@ -73,25 +90,27 @@ def run_all(folder, cases, fits, workers=WORKERS, extra=None):
     return sorted(rows, key=lambda row: order[row["case"]])
 
 
-def reset_test(folder):
-    """The Icarus reset test under random register traffic; its x_outputs."""
+def reset_test(folder, files=None, episodes=None):
+    """The Icarus reset test under random register traffic; its samples, x_outputs and reset_mismatches."""
     folder = pathlib.Path(folder)
     binary = folder / "reset_test.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_test", "-o", str(binary),
-                               str(ROOT / "tb" / "reset_test.sv"), *map(str, sources())], capture_output=True, text=True)
+    options = ["-P", f"reset_test.EPISODES={episodes}"] if episodes else []
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_test", *options,
+                               "-o", str(binary), str(ROOT / "tb" / "reset_test.sv"), *map(str, files or sources())],
+                              capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError("the reset test did not compile: " + compiled.stdout + compiled.stderr)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(run.stdout + run.stderr)
     if run.returncode:
-        raise BenchError(f"the reset test exited with {run.returncode}")
+        raise BenchError(f"the reset test exited with {run.returncode} (see {folder / 'reset_test.log'})")
     return reset_figures(run.stdout)
 
 
 def reset_figures(text):
-    """samples and x_outputs from the reset test's log, each printed exactly once."""
+    """samples, x_outputs and reset_mismatches from the reset test's log, each printed exactly once."""
     figures = {}
-    for name in ("samples", "x_outputs"):
+    for name in ("samples", "x_outputs", "reset_mismatches"):
         found = re.findall(rf"(?m)^{name} = (\d+)$", text)
         if len(found) != 1:
             raise BenchError(f"the reset test printed {len(found)} lines of {name}, not one")
@@ -102,11 +121,11 @@ def reset_figures(text):
 
 
 def case_names():
-    """The logic bench's cases; the drift cases belong to the model bench."""
+    """The logic bench's cases; the drift cases belong to the model bench, and the harness's own to the tests."""
     sys.path.insert(0, str(ROOT / "tb"))
     import logic_cases
 
-    return [name for name in logic_cases.case_table() if not name.startswith("drift_")]
+    return [name for name in logic_cases.case_table() if not name.startswith(("drift_", "harness_"))]
 
 
 def cold_start(fit, vdd, corner, folder):
@@ -114,8 +133,6 @@ def cold_start(fit, vdd, corner, folder):
 
     Returns the figures; the case rows go to cases.json in folder.
     """
-    from . import snapshot
-
     folder = pathlib.Path(folder)
     fits = folder / "fits"
     fits.mkdir(parents=True, exist_ok=True)
@@ -167,10 +184,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     cases = args.case or case_names()
-    rows = run_all(folder, cases, pathlib.Path(args.fits).resolve(), args.workers)
-    found = figures(rows)
-    if not args.case:
-        found |= reset_test(folder)
+    try:
+        rows = run_all(folder, cases, pathlib.Path(args.fits).resolve(), args.workers)
+        found = figures(rows)
+        if not args.case:
+            found |= reset_test(folder)
+    except BenchError as error:
+        print(f"logic bench refused: {error}", file=sys.stderr)
+        return 1
     for row in rows:
         print(f"case {row['case']}: {'pass' if row['pass'] else 'FAIL'}  {row.get('note', '')}")
     for name, value in found.items():

@@ -44,6 +44,7 @@ class Fault:
     stuck_ring: bool = False         # the ring never runs
     gm_scale: float = 1.0            # transconductor charge scale, 0 for a dead one
     pump_dead: bool = False          # the helper's pump gives no current
+    window_stuck: str = ""           # "win_hi" or "win_lo" held high whatever the sample
 
 
 class Plant:
@@ -155,8 +156,11 @@ class Plant:
         half = self.fit.windows[c.win]
         held += self.fault.offset
         low, high = self.fit.tune_taps
-        return {"win_hi": int(held > half), "win_lo": int(held < -half),
-                "tune_hi": int(self.v2 > high), "tune_lo": int(self.v2 < low)}
+        decisions = {"win_hi": int(held > half), "win_lo": int(held < -half),
+                     "tune_hi": int(self.v2 > high), "tune_lo": int(self.v2 < low)}
+        if self.fault.window_stuck:
+            decisions[self.fault.window_stuck] = 1
+        return decisions
 
     def divider_edge(self):
         if self.controls.en_pfd:

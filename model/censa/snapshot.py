@@ -6,10 +6,12 @@
 # are kept in model/censa/fits/<corner>.json. Each file is written by
 #     python3 -m censa.snapshot
 # and names that command and its corner inside. Edit the generator, not the
-# files.
+# files. Each file also carries the SHA-256 of the netlists that its fit was
+# made from, so that a bench can refuse a fit whose circuit has changed since.
 
 import argparse
 import dataclasses
+import hashlib
 import json
 import pathlib
 from concurrent.futures import ProcessPoolExecutor
@@ -21,6 +23,18 @@ from . import blocks, loop, model, ngspice, setting
 CORNERS = ("typical", "slow", "fast")
 FOLDER = pathlib.Path(__file__).with_name("fits")
 GENERATOR = "python3 -m censa.snapshot"
+STAMPER = GENERATOR + " --stamp"
+
+
+def netlist_digest(root=ngspice.ROOT):
+    """SHA-256 of the blocks' netlists as ngspice.context joins them into cells.spice."""
+    text = "".join((pathlib.Path(root) / "spice" / f"{name}.sp").read_text() + "\n" for name in loop.BLOCKS)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def with_digest(data, writer=GENERATOR, root=ngspice.ROOT):
+    """The fit's data with the digest of the current netlists and the command that wrote it."""
+    return data | {"netlist": {"blocks": list(loop.BLOCKS), "sha256": netlist_digest(root), "written_by": writer}}
 
 
 def to_data(fit, corner, vdd):
@@ -64,7 +78,22 @@ def from_data(data):
 
 
 def save(fit, corner, vdd, path):
-    pathlib.Path(path).write_text(json.dumps(to_data(fit, corner, vdd), indent=1) + "\n")
+    pathlib.Path(path).write_text(json.dumps(with_digest(to_data(fit, corner, vdd)), indent=1) + "\n")
+
+
+def stamp(path):
+    """Add the current netlists' digest to a kept fit made before fits carried one.
+
+    Only for fits made from the netlists now in spice/, which git log on
+    spice/ and on the fits can show. Any other fit must be made again.
+    """
+    path = pathlib.Path(path)
+    data = json.loads(path.read_text())
+    if data.get("generator") != GENERATOR:
+        raise ValueError(f"{path} was not written by {GENERATOR}")
+    if "netlist" in data:
+        raise ValueError(f"{path} already carries a netlist digest")
+    path.write_text(json.dumps(with_digest(data, STAMPER), indent=1) + "\n")
 
 
 def load(corner, folder=FOLDER):
@@ -88,8 +117,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Fit the model at the corners and keep the fits.")
     parser.add_argument("--dir", default=str(ngspice.ROOT / "build" / "runs" / "fits"))
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--stamp", action="store_true",
+                        help="add the current netlists' digest to the kept fits instead of fitting again")
     args = parser.parse_args(argv)
     names = args.corner or list(CORNERS)
+    if args.stamp:
+        for name in names:
+            stamp(FOLDER / f"{name}.json")
+            print(f"{name}: {FOLDER / f'{name}.json'} stamped")
+        return
     FOLDER.mkdir(exist_ok=True)
     with ProcessPoolExecutor(len(names)) as pool:
         for name, (fit, vdd) in zip(names, pool.map(corner_fit, names, [args.dir] * len(names))):
