@@ -557,7 +557,7 @@ back by the same handshake, and single flags by two-flop synchronisers.
 ``make rtl`` lints it with Verilator (``-Wall``) and synthesises it with
 Yosys (``read_slang``, generic cells), and fails on any warning that
 ``rtl/waivers.txt`` does not list with its reason. The synthesis gives
-2755 generic cells. The loop setting table (``rtl/loop_table.sv``) is
+2772 generic cells. The loop setting table (``rtl/loop_table.sv``) is
 generated from ``model/censa/loop_setting.py`` by
 ``python3 -m censa.rtl_table``, and ``make rtl`` fails if the two differ.
 
