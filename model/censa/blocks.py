@@ -19,6 +19,7 @@ TRIM_LENGTH = 12e-9                  # open-loop run that sets the sweep's ring 
 TRIM_SETTLE = 4e-9                   # ring start-up left out of that frequency
 HALF_WINDOW = (0.076, 0.109, 0.156, 0.223)   # vhi - vref by win code, share of vdd, as designed
 LADDER = {"vref": 0.330, "vpreset": 0.470, "vtune_hi": 0.64, "vtune_lo": 0.32}
+KICK_N = 32                          # the sweep whose twin with the reference held gives the kick
 RING_START = "xdut.xring.ring0"
 REPLICA = "xdut.xgm.vref_rep"
 
@@ -69,8 +70,12 @@ def ring_phase(edges, times):
     return index + (times - edges[index]) / (edges[index + 1] - edges[index])
 
 
-def detector(context, name, band, n, gm, win, ring_model):
-    """Transfer of the detector at one band, from one sweep of the sampling phase."""
+def detector(context, name, band, n, gm, win, ring_model, twin=True):
+    """Transfer of the detector at one band, from one sweep of the sampling phase.
+
+    Without twin no run with the reference held is made, and the kick is left
+    at zero for the caller to fill.
+    """
     vdd = context.corner.vdd
     target = n * model.F_REF * (1 + SWEEP_STEP / n)
     vctrl = ring_model.tune(band, target)
@@ -90,16 +95,17 @@ def detector(context, name, band, n, gm, win, ring_model):
 
     # the sweep and its twin with the reference held, side by side
     tstop = FIRST_EDGE + (SWEEP_PERIODS + 0.9) * model.T_REF
-    runs = {"sweep": (folder, sweep_setup(band, n, vctrl, gm, win, vdd, tstop)),
-            "held": (folder / "held", sweep_setup(band, n, vctrl, gm, win, vdd, tstop, reference=False))}
+    runs = {"sweep": (folder, sweep_setup(band, n, vctrl, gm, win, vdd, tstop))}
+    if twin:
+        runs["held"] = (folder / "held", sweep_setup(band, n, vctrl, gm, win, vdd, tstop, reference=False))
     with ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(ngspice.run, loop.deck(views, setup, context.header, netlist), place, f"{name}_{tag}")
                 for tag, (place, setup) in runs.items()]
         for job in jobs:
             job.result()
     data = ngspice.read_wrdata(folder / "loop.data", tstop=tstop)
-    twin = ngspice.read_wrdata(folder / "held" / "loop.data", tstop=tstop)
-    result, divider_phase, lag = transfer(data, vdd, gm, name, twin)
+    held = ngspice.read_wrdata(folder / "held" / "loop.data", tstop=tstop) if twin else None
+    result, divider_phase, lag = transfer(data, vdd, gm, name, held)
     return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
 
 
@@ -130,7 +136,8 @@ def kicks(time, clk_out, held_time, held_clk_out, instants, vdd, name="sweep"):
 def transfer(data, vdd, gm, name="sweep", twin=None):
     """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms.
 
-    twin is the run's waveforms with the reference held, which give the kick.
+    twin is the run's waveforms with the reference held, which give the kick;
+    without it the kick is zero.
     """
     time = data["time"]
     column = lambda node: loop.column(data, node)
@@ -143,9 +150,10 @@ def transfer(data, vdd, gm, name="sweep", twin=None):
     if len(instants) < SWEEP_PERIODS + 1:
         raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS + 1}")
     if twin is None:
-        raise ngspice.SimulationError(f"{name}: no twin with the reference held, so the kick cannot be read")
-    kick = kicks(time, column("clk_out"), twin["time"], loop.column(twin, "clk_out"), instants[SWEEP_SKIP:SWEEP_PERIODS + 1],
-                 vdd, name)
+        kick = np.zeros(SWEEP_PERIODS - SWEEP_SKIP)
+    else:
+        kick = kicks(time, column("clk_out"), twin["time"], loop.column(twin, "clk_out"),
+                     instants[SWEEP_SKIP:SWEEP_PERIODS + 1], vdd, name)
     instants = instants[SWEEP_SKIP:SWEEP_PERIODS]
     period = float(np.median(np.diff(ring_edges)[len(ring_edges) // 4:]))
 
@@ -331,9 +339,19 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
             band, _ = setting.calibrated_band(ring_model, n, tune, vdd=vdd)
             code = sweep_code(n, band) if sweep_code else 3
             bands[n] = band
-            jobs[n] = pool.submit(detector, context, f"sweep{n}", band, n, code, setting.DEFAULT_WIN, ring_model)
+            jobs[n] = pool.submit(detector, context, f"sweep{n}", band, n, code, setting.DEFAULT_WIN, ring_model,
+                                  twin=n == KICK_N)
         helper = helper_fit.measure(context, pathlib.Path(context.folder) / "helper")
         found = {n: job.result() for n, job in jobs.items()}
+    if KICK_N not in found:
+        raise ngspice.SimulationError(f"the fit has no sweep at N = {KICK_N}, which gives the kick")
+    # The kick is measured at 8 GHz alone, and the other sweeps take it by phase.
+    kick = found[KICK_N][0]
+    for n in found:
+        if n != KICK_N:
+            result = found[n][0]
+            found[n] = (dataclasses.replace(result, kick=np.interp(result.phase, kick.phase, kick.kick, period=1.0)),
+                        *found[n][1:])
     detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
     last = max(sweeps)
     # Every block's static current into vctrl is inside the measured
