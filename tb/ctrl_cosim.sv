@@ -6,6 +6,18 @@
 
 // ngspice's d_cosim maps its first node to the most significant bit of each
 // port, so the deck lists the nets from the top bit down.
+//
+// The analog controls are driven from here. Until censa_ctrl's own outputs
+// first show the sampler state they carry the operating point (BAND, GM,
+// WIN, N and the sampler state's enables), because the run starts near lock
+// while the logic is still in reset. From that moment, marked by in_control,
+// they carry the logic's outputs.
+//
+// Each control leaves as its departure from the operating point, and the
+// deck's bridges map 0 to the operating level. d_cosim's outputs read 0 until
+// its first event, so the controls stand at the operating point from t = 0.
+// The shim passes no more than 32 bits a port, so they take a port of their
+// own.
 module ctrl_cosim #(
     parameter int BAND          = 8,
     parameter int GM            = 1,
@@ -15,7 +27,8 @@ module ctrl_cosim #(
     parameter int BUS_HALF      = 1250      // ps
 ) (
     input  logic [7:0]  inputs,
-    output logic [25:0] outputs
+    output logic [27:0] outputs,
+    output logic [18:0] departure
 );
 
   localparam logic [3:0] CTRL   = 4'd0;
@@ -64,11 +77,19 @@ module ctrl_cosim #(
   logic [3:0]  ref_edges;
   logic [3:0]  div_edges;
 
+  logic [18:0] controls;
+  logic [18:0] operating;
+  logic        sampler;
+  logic        in_control = 1'b0;
+  logic        count_check;
+
   assign {clk_ref, clk_div, up, dn, win_hi, win_lo, tune_hi, tune_lo} = inputs;
 
-  assign outputs = {lock, lol, ref_lost, wrong_band, tune_edge,
-                    band, s, en_bias, en_ring, en_gm, en_pfd, en_cp, en_out, preset,
-                    gm, win, ref_edges[3], div_edges[3]};
+  assign controls  = {band, s, en_bias, en_ring, en_gm, en_pfd, en_cp, en_out, preset, gm, win};
+  assign operating = {4'(BAND), 4'(N - 24), 7'b1110010, 2'(GM), 2'(WIN)};
+
+  assign outputs = {lock, lol, ref_lost, wrong_band, tune_edge, controls,
+                    ref_edges[3], div_edges[3], in_control, count_check};
 
   censa_ctrl dut (
       .rst_n     (rst_n),
@@ -154,6 +175,22 @@ module ctrl_cosim #(
       end
     end
   end
+
+  // ==========================================================================
+  // Controls to the deck
+  // ==========================================================================
+
+  assign sampler = en_bias && en_ring && en_gm && en_out && !en_pfd && !en_cp && !preset;
+
+  // Taken once and kept. The outputs are x before the reset falls, so only
+  // a known 1 counts.
+  always @(sampler) if (sampler === 1'b1) in_control = 1'b1;
+
+  assign departure = in_control ? controls ^ operating : '0;
+
+  // Last period of each 16-period count window of the lock monitor, whose
+  // count is checked on the clk_ref edge that ends it.
+  assign count_check = dut.u_monitor.window_end;
 
   // ==========================================================================
   // Edge counts

@@ -23,11 +23,16 @@ PREFIX = "logic_"
 INPUTS = ("clk_ref", "clk_div", "up", "dn", "win_hi", "win_lo", "tune_hi", "tune_lo")
 CONTROLS = ("band3", "band2", "band1", "band0", "s3", "s2", "s1", "s0",
             "en_bias", "en_ring", "en_gm", "en_pfd", "en_cp", "en_out", "preset", "gm1", "gm0", "win1", "win0")
-OUTPUTS = ("lock", "lol", "ref_lost", "wrong_band", "tune_edge") + CONTROLS + ("ref_beat", "div_beat")
+DEPARTURES = tuple("departure_" + name for name in CONTROLS)
+OUTPUTS = ("lock", "lol", "ref_lost", "wrong_band", "tune_edge") + CONTROLS + \
+          ("ref_beat", "div_beat", "in_control", "count_check") + DEPARTURES
 FLAGS = ("lol", "ref_lost", "wrong_band")
 
 SENSE_DELAY  = 1e-12        # adc_bridge, both edges
 OUTPUT_DELAY = 20e-12       # d_cosim, above the loop runs' largest step
+DRIVE_EDGE   = 20e-12       # dac_bridge rise and fall
+DRIVE_LOAD   = 1e-15        # dac_bridge input load
+COUNT_WINDOWS = 2           # count checks that false_flags needs in lock
 BEAT_EDGES   = 8            # clock edges for each toggle of ref_beat and div_beat
 N_DEFAULT    = 32
 WRITTEN      = "ctrl_cosim: registers written"
@@ -96,28 +101,50 @@ class Logic:
     win: int
     reset_release: float             # s
 
-    def netlist(self):
+    def netlist(self, tmax, levels):
+        """The logic on the analog outputs, driving each control net l_<name> from its level in levels.
+
+        The wrapper gives each control as its departure from the operating
+        point, so the bridge of a control whose level is 1 maps 0 to vdd.
+        d_cosim's outputs must lag its inputs by more than the run's largest
+        step, or ngspice meets events in the past. ngspice lowercases the
+        model line, quoted strings included, so the wrapper is named
+        relative to the run folder, which must be the one it was built in.
+        """
+        if tmax >= OUTPUT_DELAY:
+            raise CosimError(f"the run's largest step of {tmax * 1e12:g} ps is not below d_cosim's delay "
+                             f"of {OUTPUT_DELAY * 1e12:g} ps")
+        if set(levels) != set(CONTROLS) or not set(levels.values()) <= {0, 1}:
+            raise CosimError(f"the deck's controls {levels} are not the logic's")
         sensed = " ".join(PREFIX + name for name in INPUTS)
-        driven = " ".join(PREFIX + name for name in OUTPUTS)
-        return "\n".join([
-            "* control logic, observing the analog outputs",
-            f"Alogic_sense [{' '.join(INPUTS)}] [{sensed}] logic_sense",
-            f"Alogic [{sensed}] [{driven}] logic_ctrl",
-            f".model logic_sense adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} "
-            f"rise_delay={SENSE_DELAY:g} fall_delay={SENSE_DELAY:g}",
-            f'.model logic_ctrl d_cosim simulation="ivlng" sim_args=["{self.vvp}"] delay={OUTPUT_DELAY:g}'])
+        outputs = " ".join(PREFIX + name for name in OUTPUTS)
+        lines = ["* control logic on the analog outputs, driving the controls",
+                 f"Alogic_sense [{' '.join(INPUTS)}] [{sensed}] logic_sense",
+                 f"Alogic [{sensed}] [{outputs}] logic_ctrl"]
+        for level, (low, high) in enumerate((("0", "{vdd}"), ("{vdd}", "0"))):
+            names = [name for name in CONTROLS if levels[name] == level]
+            if names:
+                lines.append(f"Alogic_drive{level} [{' '.join(PREFIX + 'departure_' + name for name in names)}] "
+                             f"[{' '.join('l_' + name for name in names)}] logic_drive{level}")
+            lines.append(f".model logic_drive{level} dac_bridge out_low={low} out_high={high} "
+                         f"out_undef={{0.5*vdd}} input_load={DRIVE_LOAD:g} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g}")
+        lines += [f".model logic_sense adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} "
+                  f"rise_delay={SENSE_DELAY:g} fall_delay={SENSE_DELAY:g}",
+                  f'.model logic_ctrl d_cosim simulation="ivlng" sim_args=["{self.vvp.name}"] delay={OUTPUT_DELAY:g}']
+        return "\n".join(lines)
 
     def control(self):
         return "eprvcd " + " ".join(PREFIX + name for name in OUTPUTS) + f" > {VCD}"
 
-    def figures(self, log, data, levels, vdd, first_edge):
-        """Monitor figures of a finished run: its log, wrdata columns, the deck's control levels."""
+    def figures(self, log, data, levels, vdd, first_edge, step=None):
+        """Monitor figures of a finished run: its log, wrdata columns, the operating point's control levels,
+        and the time of a later reference step, if any."""
         check_log(log)
         traces = read_vcd(self.vvp.parent / VCD)
         time = data["time"]
         edges = {name: measure.crossings(time, loop.column(data, name), 0.5 * vdd, "rise") for name in ("clk_ref", "clk_div")}
         return monitor_figures(traces, levels, edges["clk_ref"], edges["clk_div"], first_edge, self.reset_release,
-                               time[-1])
+                               time[-1], step)
 
 
 def check_log(log):
@@ -209,45 +236,89 @@ def require_beats(trace, edges, after, name):
                          f"on the analog net, so the co-simulation did not follow the run")
 
 
-def monitor_figures(traces, levels, ref_edges, div_edges, first_edge, reset_release, stop):
-    """Flags, lock and control agreement of the logic over one run, and notes on what could not be counted.
+def departures(trace, level, start, stop):
+    """(from, to) spans between start and stop in which a trace is not at level, x and z included."""
+    ends = np.r_[trace.time[1:], stop]
+    spans = []
+    for begin, end, value in zip(trace.time, ends, trace.value):
+        if end <= start and begin < start or begin > stop or value == level:
+            continue
+        spans.append((max(begin, start), min(end, stop)))
+    return spans
 
-    A run whose logic did not see the analog clocks is refused. The flags are
-    counted from the reset's release, because the run starts near lock and
-    the monitor can raise none before it declares lock, except ref_lost.
+
+def mismatch_periods(traces, levels, ref_edges, taken, stop):
+    """Reference periods in which a control differed from the operating point, and the controls that did.
+
+    The bridged controls are held to it over the whole run, and the logic's
+    own from the moment it took them. The span before the first reference
+    edge counts as a period.
+    """
+    bounds = np.r_[0.0, ref_edges[ref_edges < stop], stop]
+    wrong = np.zeros(len(bounds) - 1, bool)
+    names = []
+    for name in CONTROLS:
+        spans = departures(traces["departure_" + name], 0.0, 0.0, stop)
+        spans += departures(traces[name], levels[name], taken, stop)
+        for begin, end in spans:
+            first = np.searchsorted(bounds, begin, side="right") - 1
+            last = max(first, np.searchsorted(bounds, end, side="left") - 1)
+            wrong[first:last + 1] = True
+        if spans:
+            names.append(name)
+    return wrong, names
+
+
+def raised(traces, after):
+    """Flags that rose or went unknown after a time."""
+    return sum(len(traces[name].changes(after, 1.0)) + len(traces[name].changes(after, np.nan)) for name in FLAGS)
+
+
+def monitor_figures(traces, levels, ref_edges, div_edges, first_edge, reset_release, stop, step=None):
+    """Flags, lock and control figures of the logic over one run.
+
+    A run is refused when its logic did not see the analog clocks, never took
+    the controls, let a control leave the operating point, or made fewer than
+    COUNT_WINDOWS count checks in lock. The flags are counted from the reset's
+    release, because the run starts near lock and the monitor can raise none
+    before it declares lock, except ref_lost. With step, the time of a later
+    reference step, the flags from the step on are also given.
     """
     if reset_release >= first_edge:
         raise CosimError(f"the logic leaves reset at {reset_release * 1e9:.3f} ns, after the first reference edge")
-    require_beats(traces["ref_beat"], np.asarray(ref_edges), reset_release, "clk_ref")
-    require_beats(traces["div_beat"], np.asarray(div_edges), reset_release, "clk_div")
+    ref_edges, div_edges = np.asarray(ref_edges), np.asarray(div_edges)
+    require_beats(traces["ref_beat"], ref_edges, reset_release, "clk_ref")
+    require_beats(traces["div_beat"], div_edges, reset_release, "clk_div")
 
-    figures, notes = {}, []
-    unknown = sum(len(traces[name].changes(reset_release, np.nan)) for name in OUTPUTS)
-    figures["logic_unknown_outputs"] = unknown
+    figures = {"logic_unknown_outputs": sum(len(traces[name].changes(reset_release, np.nan)) for name in OUTPUTS)}
 
-    # controls once the monitor runs
-    active = traces["en_gm"].changes(reset_release, 1.0)
-    if len(active):
-        edges = np.asarray(ref_edges)
-        edges = edges[edges > active[0]]
-        wrong = np.zeros(len(edges), bool)
-        for name in CONTROLS:
-            wrong |= traces[name].at(edges) != levels[name]
-        figures |= {"monitor_active_ns": (active[0] - first_edge) * 1e9, "control_mismatch_periods": int(wrong.sum()),
-                    "control_periods": len(edges)}
-    else:
-        notes.append("the logic never reached the sampler state, so its controls were not compared")
+    # handover of the controls
+    taken = traces["in_control"].changes(reset_release, 1.0)
+    if not len(taken):
+        raise CosimError("the logic never showed the sampler state, so it never drove the controls")
+    wrong, names = mismatch_periods(traces, levels, ref_edges, taken[0], stop)
+    figures |= {"logic_drives_from_ns": (taken[0] - first_edge) * 1e9,
+                "control_mismatch_periods": int(wrong.sum()), "control_periods": len(wrong)}
+    if wrong.any():
+        raise CosimError(f"{', '.join(names)} left the operating point in {int(wrong.sum())} of {len(wrong)} "
+                         f"reference periods, the first {int(np.argmax(wrong))}; the logic drove them from "
+                         f"{figures['logic_drives_from_ns']:.3f} ns")
 
-    # lock and flags
+    # lock and the count checks made in it
     declared = traces["lock"].changes(reset_release, 1.0)
-    if len(declared):
-        flags = sum(len(traces[name].changes(reset_release, 1.0)) + len(traces[name].changes(reset_release, np.nan))
-                    for name in FLAGS)
-        figures |= {"lock_declared_ns": (declared[0] - first_edge) * 1e9,
-                    "lock_drops": len(traces["lock"].changes(declared[0], 0.0)),
-                    "monitor_locked_ns": (stop - declared[0]) * 1e9,
-                    "false_flags": flags,
-                    "tune_edge_flags": len(traces["tune_edge"].changes(reset_release, 1.0))}
-    else:
-        notes.append("the lock monitor never declared lock, so false_flags is not given")
-    return figures, notes
+    if not len(declared):
+        raise CosimError("the lock monitor never declared lock, so it made no count check in lock")
+    checks = traces["count_check"].changes(declared[0], 0.0)
+    checks = checks[(checks <= stop) & (traces["lock"].at(checks) == 1.0)]
+    figures |= {"lock_declared_ns": (declared[0] - first_edge) * 1e9,
+                "lock_drops": len(traces["lock"].changes(declared[0], 0.0)),
+                "monitor_locked_ns": (stop - declared[0]) * 1e9,
+                "locked_count_windows": len(checks),
+                "false_flags": raised(traces, reset_release),
+                "tune_edge_flags": len(traces["tune_edge"].changes(reset_release, 1.0))}
+    if len(checks) < COUNT_WINDOWS:
+        raise CosimError(f"the lock monitor made {len(checks)} count checks in lock, {COUNT_WINDOWS} needed, "
+                         f"from lock at {figures['lock_declared_ns']:.3f} ns to the end of the run")
+    if step is not None:
+        figures["small_step_flags"] = raised(traces, step)
+    return figures

@@ -30,6 +30,8 @@ class Setup:
     ring_phase: float = 0.0          # behavioural ring only: start phase in cycles
     ref_delay: float = 1.0e-9        # first reference edge
     ref_edge: float = 50e-12         # reference 0-100% edge through 50 Ohm
+    ref_step: float = 0.0            # reference edges this much later from ref_step_period on
+    ref_step_period: int = 0
     tstop: float = 450e-9
     tmax: float = 2.5e-12            # largest time step
     record_from: float = 0.0
@@ -71,12 +73,29 @@ def levels(setup):
     return bits | setup.enables
 
 
+def reference(setup):
+    """The reference source: a pulse train, or with a phase step, its edges written out one by one."""
+    edge, period, vdd = setup.ref_edge, 4e-9, "{vdd}"
+    if not setup.ref_step:
+        return f"Vsrc src 0 PULSE(0 {vdd} {setup.ref_delay} {edge} {edge} {2e-9 - edge} 4e-9)"
+    if not 0 < setup.ref_step < period / 2 - edge or setup.ref_step_period < 1:
+        raise ValueError(f"a reference step of {setup.ref_step * 1e12:g} ps from period {setup.ref_step_period} "
+                         f"cannot be placed")
+    points = ["0 0"]
+    for index in range(int((setup.tstop - setup.ref_delay) / period) + 2):
+        start = setup.ref_delay + index * period + (setup.ref_step if index >= setup.ref_step_period else 0.0)
+        points += [f"{start:.12g} 0", f"{start + edge:.12g} {vdd}",
+                   f"{start + period / 2:.12g} {vdd}", f"{start + period / 2 + edge:.12g} 0"]
+    return "Vsrc src 0 PWL(" + "\n+ ".join(" ".join(points[at:at + 8]) for at in range(0, len(points), 8)) + ")"
+
+
 def deck(views, setup, header, netlist=None, data="loop.data", logic=None):
     """A whole-loop deck. views maps each block to 'transistor' or 'behavioural'.
 
     Transistor blocks come from netlist (signoff's cells) where one is given,
     else from spice/. logic, a compiled cosim.Logic, places the control logic
-    on the analog outputs, while the controls stay on their sources.
+    on the analog outputs and lets it drive the controls through the same
+    1k resistors that the sources use otherwise.
     """
     lines = ["* CENSA closed loop", f'.include "{header}"']
     behavioural = [name for name in BLOCKS if views.get(name, "transistor") == "behavioural"]
@@ -87,16 +106,17 @@ def deck(views, setup, header, netlist=None, data="loop.data", logic=None):
             lines.append(block_text(name, views.get(name, "transistor"), setup.params.get(name)))
     lines.append((ROOT / "spice" / "censa_analog.sp").read_text())
 
-    lines += ["Vdd vdd 0 {vdd}",
-              f"Vsrc src 0 PULSE(0 {{vdd}} {setup.ref_delay} {setup.ref_edge} {setup.ref_edge} {2e-9 - setup.ref_edge} 4e-9)",
-              "Rsrc src ref_in 50"]
-    for name, level in levels(setup).items():
-        lines += [f"V{name} l_{name} 0 {{{level}*vdd}}", f"R{name} l_{name} {name} 1k"]
+    lines += ["Vdd vdd 0 {vdd}", reference(setup), "Rsrc src ref_in 50"]
+    controls = levels(setup)
+    for name, level in controls.items():
+        if not logic:
+            lines.append(f"V{name} l_{name} 0 {{{level}*vdd}}")
+        lines.append(f"R{name} l_{name} {name} 1k")
     lines += ["Xdut vdd 0 ref_in band3 band2 band1 band0 s3 s2 s1 s0 en_bias en_ring en_gm en_pfd en_cp en_out preset",
               "+ gm1 gm0 win1 win0 clk_ref clk_div up dn win_hi win_lo tune_hi tune_lo vctrl clk_out censa_analog",
               "Cload clk_out 0 30f"]
     if logic:
-        lines.append(logic.netlist())
+        lines.append(logic.netlist(setup.tmax, controls))
     currents = "i(vdd)"
     if setup.hold_vctrl:
         lines.append(f"Vhold vctrl 0 {setup.vctrl}")

@@ -29,7 +29,9 @@ FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
 CPU_LIMIT_MIN = 30.0
-TRANSISTOR_PERIODS = 92              # the settling and whole-deck runs; at least the model's settling time plus LOCKED_PERIODS
+TRANSISTOR_PERIODS = 92              # the whole-deck run and the settling run's first step; at least the model's settling time plus LOCKED_PERIODS
+SMALL_STEP_PS = 2.0                  # the settling run's second reference step, from period TRANSISTOR_PERIODS on
+SETTLING_PERIODS = 122               # the settling run: both steps, and two count windows of the logic in lock
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
 CHECK_PERIODS = 10                   # the transistor run, started in lock
 READ_PERIODS = 8                     # its locked periods that spur and jitter are read over
@@ -46,8 +48,8 @@ COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_
 SOURCES = ("note: lock_error_ps, spur_dbc, pj_pp_ps, freq_error_ppm and step_error_pct come from the settling run "
            "(behavioural ring and dividers); the counts and correction_sign from the ten-period transistor run; "
            "power_mw is the settling run's in lock plus the ring and dividers' share from the transistor run; "
-           "false_flags and the other figures of the control logic come from the settling run, whose analog "
-           "controls stay on their sources")
+           "false_flags and the other figures of the control logic come from the settling run, in which the "
+           "logic drives the analog controls from logic_drives_from_ns on, and the operating point before")
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
 # reaches the isolation switch.
@@ -470,9 +472,10 @@ def deck_point(context, calibration):
 
 
 def settling_run(context, calibration, point_job):
-    """TRANSISTOR_PERIODS from a STEP_PS phase step with the behavioural ring and dividers.
+    """SETTLING_PERIODS from a STEP_PS phase step with the behavioural ring and dividers and censa_ctrl.
 
-    The run waits for the whole deck's operating point, whose fit run places
+    The reference steps again by SMALL_STEP_PS after TRANSISTOR_PERIODS. The
+    run waits for the whole deck's operating point, whose fit run places
     the divider's edge, so no more than three ngspice runs go at once.
     """
     vdd = context.corner.vdd
@@ -486,19 +489,21 @@ def settling_run(context, calibration, point_job):
     out_delay = (target - divider_delay(probe.data, vdd, FIT_SETTLE)) % (1 / TARGET)
     setup = dataclasses.replace(settling_setup(ring, band, gm, win, vdd, out_delay), enables=dict(CLOSED))
 
-    # phase step
+    # phase step, and the small step once it has settled
     start, kpd, lag = align(context, views, setup, STEP_PS)
-    start = dataclasses.replace(start, tstop=start.ref_delay + TRANSISTOR_PERIODS * PERIOD)
+    small_step = start.ref_delay + TRANSISTOR_PERIODS * PERIOD
+    start = dataclasses.replace(start, tstop=start.ref_delay + SETTLING_PERIODS * PERIOD,
+                                ref_step=SMALL_STEP_PS * 1e-12, ref_step_period=TRANSISTOR_PERIODS)
 
-    # The control logic watches the run from a preset into the sampler
-    # state. It starts a few reference edges late, because its reference
-    # domain needs clk_ref to leave reset and to take the registers, so the
-    # deck's sources keep the analog controls and the logic's own are compared.
+    # The control logic is preset by its registers into the sampler state and
+    # drives the analog controls. Its reference domain needs a few clk_ref
+    # edges to leave reset and take the registers, so the wrapper holds the
+    # controls at the operating point until the logic's outputs show the
+    # sampler state. The run is refused if that never happens, or if a control
+    # leaves the operating point.
     logic = cosim.build(pathlib.Path(context.folder) / "settle", band, gm, win, LOGIC_RESET, n=N)
     run, log = simulate(context, "settle", views, start, logic)
-    monitor, notes = logic.figures(log, run.data, loop.levels(start), vdd, start.ref_delay)
-    for note in notes:
-        print(f"note: settling run: {note}")
+    monitor = logic.figures(log, run.data, loop.levels(start), vdd, start.ref_delay, small_step)
 
     placed = require_divider_match(divider_delay(run.data, vdd, start.ref_delay), target)
     figures = {"vctrl_settle_v": setup.vctrl, "settle_ring_model_ppm": ring_against_model(probe, ring, band, vdd),
@@ -508,12 +513,23 @@ def settling_run(context, calibration, point_job):
 
 
 def settling_figures(settle, fit, calibration, vdd, folder):
-    """The settling run's figures, and the time it is locked from."""
+    """The settling run's figures, and the time it is locked from.
+
+    The lock and clock figures are read before the small step.
+    """
     point = model_point(fit, calibration, vdd)
     figures = model_settling(fit, point, TRANSISTOR_PERIODS, "settling run")
     figures |= {"band": calibration.band, "gm": calibration.gm, "win": calibration.win} | settle.figures
-    settled, _, locked_from = settled_figures(settle.run, settle.kpd, settle.lag, fit, point, vdd, folder)
-    figures |= settled | {"settle_cpu_min": settle.run.cpu_s / 60, "settle_periods": TRANSISTOR_PERIODS}
+
+    # before the small step
+    small_step = settle.first_edge + TRANSISTOR_PERIODS * PERIOD
+    kept = settle.run.data["time"] <= small_step
+    before = Run(settle.run.name, {name: values[kept] for name, values in settle.run.data.items()}, settle.run.cpu_s)
+    settled, _, locked_from = settled_figures(before, settle.kpd, settle.lag, fit, point, vdd, folder)
+
+    outside, judged = excursions(settle.run, vdd, small_step)
+    figures |= settled | {"small_step_excursions": outside, "small_step_samples": judged,
+                          "settle_cpu_min": settle.run.cpu_s / 60, "settle_periods": SETTLING_PERIODS}
     return figures, locked_from
 
 
