@@ -251,13 +251,18 @@ def codes(context, f_ring, offset=0.012):
     vdd = context.corner.vdd
     period = 1 / f_ring
     charge_per_volt, windows, tune = {}, {}, None
-    for code in range(4):
+
+    def run(code):
         bits = {"gm1": (code >> 1) & 1, "gm0": code & 1, "win1": (code >> 1) & 1, "win0": code & 1}
         vref = 0.33 * vdd
         text = CODES_DECK % ({"half": period / 2 - 15e-12, "period": period, "low": vref - offset, "high": vref + offset}
                              | {key: f"{{{value}*vdd}}" for key, value in bits.items()})
-        log = ngspice.run(f"* transconductor codes\n{context.includes()}{text}", pathlib.Path(context.folder) / "codes",
-                          f"code{code}")
+        return ngspice.run(f"* transconductor codes\n{context.includes()}{text}", pathlib.Path(context.folder) / "codes",
+                           f"code{code}")
+
+    with ThreadPoolExecutor(4) as pool:
+        logs = list(pool.map(run, range(4)))
+    for code, log in enumerate(logs):
         found = ngspice.measures(log, ("q_low", "q_high", "vref_v", "vhi_v", "vlo_v", "tune_hi_v", "tune_lo_v"))
         charge_per_volt[code] = (found["q_high"] - found["q_low"]) / (2 * offset)
         windows[code] = ((found["vhi_v"] - found["vref_v"]) + (found["vref_v"] - found["vlo_v"])) / 2
@@ -310,6 +315,14 @@ def spice_value(text, scope):
 # Whole fit
 # ----------------------------------------------------------------------------
 
+def ring_and_codes(context, ring_model=None, code_runs=None):
+    """The ring model and the code runs, each made now where not given, side by side."""
+    with ThreadPoolExecutor(2) as pool:
+        ring_job = pool.submit(ring, context) if ring_model is None else None
+        code_job = pool.submit(codes, context, 32 * model.F_REF) if code_runs is None else None
+        return (ring_job.result() if ring_job else ring_model), (code_job.result() if code_job else code_runs)
+
+
 @dataclasses.dataclass
 class Fit:
     parameters: model.Parameters
@@ -331,8 +344,8 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
 
     vdd = context.corner.vdd
     netlist_text = pathlib.Path(context.netlist).read_text()
-    ring_model = ring_model or ring(context)
-    ratio, charge_per_volt, windows, tune = code_runs or codes(context, 32 * model.F_REF)
+    ring_model, code_runs = ring_and_codes(context, ring_model, code_runs)
+    ratio, charge_per_volt, windows, tune = code_runs
     bands, jobs = {}, {}
     with ThreadPoolExecutor(len(sweeps)) as pool:
         for n in sweeps:

@@ -6,6 +6,7 @@ import argparse
 import csv
 import pathlib
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -129,8 +130,8 @@ def schedule(f_slowest):
     return points, windows, stop
 
 
-def curves(context, found):
-    """Frequency at every band and vctrl in VCTRL, from one run."""
+def curves(context, found, decks=4):
+    """Frequency at every band and vctrl in VCTRL, from decks runs side by side, each with every decks-th band."""
     folder = context.folder
     ratio = found[15] / found[0]
     plans, runs = {}, []
@@ -141,7 +142,11 @@ def curves(context, found):
         name = f"band_{band:02d}.txt"
         plans[band] = (windows, name)
         runs.append((band, points, stop, name))
-    ngspice.run(deck(context, runs), folder, "ring_curves")
+    with ThreadPoolExecutor(decks) as pool:
+        jobs = [pool.submit(ngspice.run, deck(context, runs[part::decks]), folder, f"ring_curves{part}")
+                for part in range(decks)]
+        for job in jobs:
+            job.result()
 
     table = {}
     for band, (windows, name) in plans.items():
