@@ -669,8 +669,7 @@ def power_figures(settle, locked_from, lock, vdd):
 # ----------------------------------------------------------------------------
 
 def calibrate(context):
-    ring = blocks.ring(context)
-    code_runs = blocks.codes(context, TARGET)
+    ring, code_runs = blocks.ring_and_codes(context)
     band, guess = setting.calibrated_band(ring, N, code_runs[3], vdd=context.corner.vdd)
     gm, win = setting.loop_setting(N, band)
     return Calibration(ring, code_runs, band, guess, gm, win)
