@@ -7,7 +7,10 @@ loop once more. R1 to R12 came with a concrete case worked by hand from the
 requirements and the plan, without simulation, R1 to R9 from the first
 review and R10 to R12 from the second. R13 to R21 came from reading the
 first loop's netlists, benches and measurement code, with short block
-simulations at one corner. This table gives each in the project's words,
+simulations at one corner. R22 to R34 came from reading the netlists,
+benches, model, measurements and RTL of the loop with its control logic,
+with block simulations, model runs on loops and clocks of known answer,
+and RTL runs of sequences that the logic bench did not make. This table gives each in the project's words,
 with what the design does about it. Where the covering test belongs to a part that is
 not built yet, the part is named and the item stands in ``signoff/pending``.
 
@@ -232,3 +235,97 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - pytest: ``test_measure.py``, ``test_ngspice.py``, ``test_loop.py``,
        ``test_lock_figures.py``, ``test_bands.py``, ``test_model.py`` and
        ``test_install.py``.
+   * - R22
+     - The reference spur was read from the settling run, whose behavioural
+       ring is driven from ideal sources and cannot feel the sampler's kick
+       (25 fs a period on the transistor ring, 0.004 fs on the behavioural
+       one).
+     - The product's key figure measured without its mechanism
+     - The ten-period run of the whole transistor deck starts at the
+       settled state (band, vctrl, the model's settled held voltage and
+       phase), and spur_dbc and pj_pp_ps come from its last eight periods,
+       which must lie within 0.3 ps of lock. The settling run's figures are
+       printed as settle_spur_dbc and settle_pj_pp_ps.
+     - ``loop`` bench, transistor run (``loop_bench.transistor_figures``,
+       tests in ``test_substitute.py``); ``make loop-deck`` at every
+       corner, datasheet section 7.2.
+   * - R23
+     - The kick was read from ph0's edges across the rise of samp, where
+       ph0's buffer delay moves with the switch, and came out with the
+       wrong sign.
+     - The model's kick term and the plant
+     - The kick is clk_out's shift between the 8 GHz detector sweep and a
+       twin run with the reference held, over each reference period.
+     - ``blocks.kicks`` with tests of a known shift, unpaired edges and a
+       drifting twin; the model's constant-kick test in ``test_model.py``;
+       the fitted kick in datasheet section 6.3.
+   * - R24
+     - The largest difference over the run, as a share of the first
+       sample, passed a model with 0.7 of the detector's charge and one
+       with three times C2, and a 10 ps step tests slewing.
+     - model_agreement could not catch the error it exists for
+     - The rise time (90% to 10%) and the overshoot are read from both
+       responses, on the 10 ps step and on a 2 ps step, and
+       step_error_pct is the worst relative difference.
+     - ``test_agreement.py`` (both wrong models fail on the kept typical
+       fit) and ``test_model.py`` (``loop_bench.model_agreement`` on two
+       steps).
+   * - R25
+     - Periodic jitter was the range of the time interval error about one
+       line, so 0.4 ps rms of white jitter read 2.51 ps.
+     - periodic_jitter measured another quantity
+     - The error is averaged edge by edge over whole reference periods, and
+       the peak to peak of that mean is pj_pp_ps. The raw range is
+       tie_range_ps.
+     - ``test_measure.py`` and ``test_lock_figures.py``: a known periodic
+       part with white jitter at two lengths, white jitter alone, and a
+       wrong fold.
+   * - R26
+     - Mutants of the loop analysis (gm ratio inverted, K_pd halved, the
+       margin read at half the crossover) passed every test, and response()
+       returned the top of its grid when the loop never fell to −3 dB.
+     - The bandwidth, margin and loop setting rows rested on untested code
+     - Tests against a sampled type-II loop written out by hand, at gm
+       codes other than 3. response() refuses a loop with no −3 dB point.
+     - ``test_analysis.py``, ``test_model.py`` and ``test_lock_figures.py``.
+   * - R27
+     - Lock, lol and ref_lost lived only in the divider domain, so lock
+       stayed high with the part disabled or the ring stopped.
+     - The ADC kept a lock flag on a dead clock
+     - The reference domain clears them at once when the part is disabled
+       or the divider count stands still for 8 periods, released through a
+       synchroniser on clk_div. A disable raises no lol.
+     - Logic bench cases ``disable_while_locked`` and
+       ``ring_stopped_while_locked`` (pin and STATUS).
+   * - R28
+     - The check count after the search failed on either side, so a ring
+       0.5% fast at fast and N = 24 raised cal_fail at band 0.
+     - False cal_fail on a working part
+     - The check is one-sided at bands 0 and 15.
+     - Logic bench cases ``band_bottom_fast_n24_000`` to ``_300``.
+   * - R29
+     - The handover and sampler limits restarted calibration without end,
+       so a dead transconductor raised nothing.
+     - A broken part reported nothing
+     - The second restart since the last lock or NDIV write raises
+       cal_fail.
+     - Logic bench cases ``cal_fail_gm_dead`` and ``cal_fail_window_stuck``.
+   * - R31
+     - Two handover cases asserted nothing, unknown levels read as 0, and
+       the reset test never looked at outputs during reset or with a
+       clock stopped.
+     - logic_bench and logic_reset passed on unchecked behaviour
+     - Every case asserts its outcome, an X or Z output fails the case, and
+       the reset test checks outputs during reset and with each clock
+       stopped in turn.
+     - logic_bench, logic_reset, the case ``harness_unknown_output`` run
+       by pytest, and fault_logic still caught.
+   * - R34
+     - A relative run folder reached the decks' .include lines, so
+       ``make loop`` and ``make ring`` failed on a fresh clone.
+     - A new user's first command failed
+     - The corner context makes its header, netlist and run folder
+       absolute.
+     - ``test_ngspice.py`` runs a deck through a context on a relative
+       folder; ``make test`` and ``make ring`` on a fresh clone.
+
