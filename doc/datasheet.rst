@@ -407,9 +407,13 @@ beside the model's detector run at the same corner.
   other block on transistors. The behavioural ring follows the cubic
   f(vctrl) that the ring bench of the same run gives for the calibrated
   band, and the divider's output delay is set so that clk_div follows ph0
-  as on the whole deck (within 2 ps). It starts 10 ps from lock and lasts
-  92 reference periods, which the bench checks against the model's
-  settling time plus 16 periods.
+  as on the whole deck (within 2 ps). It starts 10 ps from lock. After 92
+  reference periods, which the bench checks against the model's settling
+  time plus 16 periods, the reference edges move 2 ps later, and the run
+  goes on for 30 more periods, 122 in all. The lock and clock figures are
+  read over the first 92 periods, and the 2 ps step is kept for the model
+  agreement. censa_ctrl drives the analog controls of this run (section
+  8.7).
 - The transistor run is the whole transistor deck, trimmed open-loop to
   8 GHz, started 3 ps from lock, for ten reference periods. It must count
   32 ring periods in every reference period and in every divider period,
@@ -839,33 +843,79 @@ the loss.
 ------------------------------------------
 
 In the loop bench's settling run (section 7.1) censa_ctrl runs in Icarus
-through ngspice's d_cosim. A wrapper (``tb/ctrl_cosim.sv``) holds its bus:
-it releases reset at 2 ns, before the first reference edge, writes CTRL with
-enable low, then N, the run's band and loop setting, and CTRL with enable,
-manual band, manual loop and resume, so the sequencer goes from OFF to the
-sampler state with the lock monitor running. clk_ref, clk_div, up, dn,
-win_hi, win_lo, tune_hi and tune_lo reach it through adc_bridges at vdd/2
-with 1 ps delays, from the circuit's own nets, and its outputs leave
-d_cosim 20 ps after the event. The analog controls stay on the deck's
-sources, because the logic takes about ten reference edges after reset
-to reach the sampler state and the run starts at a phase step near lock.
-The logic's own controls are recorded and compared with the deck's in every
-period from its sampler state on. The bench refuses a run whose logic did
-not count the analog clock edges, whose log shows a co-simulation error, or
-whose outputs were unknown.
+through ngspice's d_cosim and drives the deck's analog controls. A wrapper
+(``tb/ctrl_cosim.sv``) holds its bus: it releases reset at 2 ns, before the
+first reference edge, writes CTRL with enable low, then N, the run's band
+and loop setting, and CTRL with enable, manual band, manual loop and resume,
+so the sequencer goes from OFF to the sampler state with the lock monitor
+running. clk_ref, clk_div, up, dn, win_hi, win_lo, tune_hi and tune_lo
+reach it through adc_bridges at vdd/2 with 1 ps delays, from the circuit's
+own nets. Its outputs leave d_cosim 20 ps after the event, above the run's
+largest time step of 2.5 ps. band[3:0], s[3:0], the seven enables,
+gm[1:0] and win[1:0] reach the deck through dac_bridges with 20 ps edges,
+into the same 1 kΩ resistors that the deck's sources drive in the other
+runs.
 
-In the ``loop`` bench of the sign-off run of section 10
-(``python3 -m censa.loop_bench --corner C``, settling run, transistors with
-the ring and dividers behavioural) the logic reached the sampler state
-40 ns after the first reference edge, declared lock at 308 ns
-at all three corners, 67 periods after the sampler state began (32 samples
-of history and the 32 periods of confirmation), and held it to the end of
-the run at 368 ns. Over the whole run it raised no lol, ref_lost or
-wrong_band (false_flags 0 at typical, slow and fast), and its controls
-matched the deck's in all 81 periods compared. The locked part of the run is
-15 periods long, so false_flags covers at most one 16-period count check in
-lock. The logic adds about 6% to the settling run's CPU time (1574 s
-against 1488 s at typical, the same deck with and without it, run by hand).
+The run starts at a phase step near lock with the analog part running,
+while the logic is still in reset. Its reference domain needs about ten
+reference edges to leave reset, take the registers and enter the sampler
+state. The table gives what drives the controls through the run.
+
+=======================================  ==========================================================
+Interval                                 Controls
+=======================================  ==========================================================
+From t = 0 to logic_drives_from_ns       The operating point: the run's band, S = N − 24, its gm and
+                                         win codes, en_bias, en_ring, en_gm and en_out high, en_pfd,
+                                         en_cp and preset low
+From logic_drives_from_ns to the end     censa_ctrl's outputs
+=======================================  ==========================================================
+
+logic_drives_from_ns is the first instant at which the logic's own outputs
+show the sampler state (the enables of the operating point), counted from
+the first reference edge. The wrapper sends each control as its departure
+from the operating point, and the bridge of a control whose level is 1 maps
+no departure to vdd. d_cosim's outputs read 0 until its first event, so
+the controls stand at the operating point from t = 0 (note
+``doc/notes/cosim-logic-drives.md``).
+
+The bench refuses the settling run, and the loop bench exits with an
+error, in the cases below.
+
+=========================  ==================================================================
+Case                       Refused when
+=========================  ==================================================================
+Dead co-simulation         The logic's count of clk_ref or clk_div edges differs from the
+                           analog nets, the log shows a co-simulation error, or the register
+                           writes never finished
+No handover                The logic's outputs never show the sampler state
+Control departs            A control sent to a bridge departs from the operating point at
+                           any time, or one of the logic's own outputs differs from it at or
+                           after logic_drives_from_ns
+Too few count checks       Fewer than two 16-period count windows of the lock monitor close
+                           while lock is asserted
+=========================  ==================================================================
+
+false_flags counts every rise of lol, ref_lost and wrong_band, and every
+unknown level on them, from the release of reset to the end of the run.
+control_mismatch_periods counts the reference periods in which a control
+differed, so it is 0 in every run that the bench accepts.
+
+The figures below come from the settling run of one loop bench at typical
+(``python3 -m censa.loop_bench --corner typical``). The bench stopped later
+on the transistor run's figures, so they were read from the settling run's
+files with the bench's own functions. The logic drove the controls from 40.1
+ns after the first reference edge, declared lock at 308.0 ns, 67 periods
+later, and held it to the end of the run at 488.0 ns. Three count windows
+closed in lock. It raised no lol, ref_lost or wrong_band (false_flags 0), no
+output was unknown, and no control left the operating point in any of the
+124 periods compared. The 2 ps step after period 92 moved the edge-timed
+error to 1.9 ps, with an undershoot to −0.53 ps 24 periods later. No sample
+fell outside the window in the 30 periods from the step, and the monitor
+raised no flag. The settled figures were those of section 7.1 (held 0.67 ps,
+edge-timed 0.06 ps). The settling run took 41.3 minutes of CPU for 122
+periods, against 24.1 minutes for 92 periods with the controls on sources,
+on a machine that ran about twelve ngspice processes on eight cores for much
+of it. Slow and fast have not been run with the logic driving.
 
 8.8 Reset test
 --------------
