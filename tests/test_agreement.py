@@ -169,3 +169,30 @@ def test_wrong_model_moves_the_figure_it_should():
 def test_model_before_it_settles_is_refused():
     with pytest.raises(ValueError, match="settle|fall|pass"):
         agreement.step_agreement(response("typical", "right", 2e-12)[:20], response("typical", "right", 2e-12), T_REF)
+
+
+# ----------------------------------------------------------------------------
+# A step whose final value is known beforehand
+# ----------------------------------------------------------------------------
+# A reference step taken by a settled loop returns it to the lock point it
+# had, so the record need only hold the rise and the overshoot's extreme.
+
+def test_known_final_reads_an_unsettled_record():
+    whole = ramp(10, 0.2, 2.0, 0.3, 40)
+    found = agreement.step_figures(whole[:16], T_REF, final=0.3)
+    assert found["rise"] == pytest.approx(8 * T_REF, rel=1e-9)
+    assert found["overshoot"] == pytest.approx(0.2, rel=1e-9)
+    with pytest.raises(ValueError, match="settle"):
+        agreement.step_figures(whole[:16], T_REF)
+
+
+def test_known_final_refuses_a_record_still_overshooting():
+    with pytest.raises(ValueError, match="still overshooting"):
+        agreement.step_figures(ramp(15, 0.2, 2.0, 0.3, 40)[:19], T_REF, final=0.3)
+
+
+@pytest.mark.parametrize("name, fails", [("right", False), ("charge", True), ("c2", True)])
+def test_short_small_step_with_known_finals(name, fails):
+    measured = response("typical", "right", 2e-12)[:30] + 0.05e-12
+    found = agreement.step_agreement(measured, response("typical", name, 2e-12)[:30], T_REF, finals=(0.05e-12, 0.0))
+    assert (found["step_error_pct"] > 20) == fails

@@ -143,7 +143,7 @@ def test_divider_that_never_rises_is_refused():
 # ----------------------------------------------------------------------------
 
 def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, periods=loop_bench.CHECK_PERIODS,
-                   wobble=0.5e-12, offset=0.0, sign=(2.0, -0.3)):
+                   wobble=0.5e-12, offset=0.0, sign=(2.0, -0.3), window=20.0):
     """A run of the given reference periods from FIRST, with the ring at f_ring and clk_div every divide ring cycles.
 
     vctrl ramps at vctrl_slope V/s from the first sampling instant, and the
@@ -151,7 +151,7 @@ def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, period
     opens 50 ps after each sampling instant for 350 ps. clk_out's edges move
     by a sine of wobble s at the reference rate, and every edge of the last
     periods from the fifth on moves offset s late. sign is the probe's
-    (error ps, vctrl step mV).
+    (error ps, vctrl step mV), and window the lock window's half-width in mV.
     """
     stop = FIRST + periods * PERIOD
     time = np.arange(0, stop, STEP)
@@ -177,7 +177,7 @@ def transistor_run(f_ring=8e9, divide=32, held_mv=-27.0, vctrl_slope=1e5, period
             "v(clk_out)": np.interp(time, *square(output, 0.5 / f_ring)),
             "v(clk_div)": np.interp(time, *square(divider, divide / f_ring / 2)),
             "i(vdd)": np.full_like(time, -1.5e-3)}
-    figures = {"settled_held_mv": 4.0, "sign_error_ps": sign[0], "sign_step_mv": sign[1]}
+    figures = {"settled_held_mv": 4.0, "sign_error_ps": sign[0], "sign_step_mv": sign[1], "half_window_mv": window}
     return loop_bench.Closed(loop_bench.Run("transistor", data, 600.0), KPD, 9.0, FIRST, figures)
 
 
@@ -225,10 +225,16 @@ def test_short_transistor_run_is_refused(tmp_path):
         loop_bench.transistor_figures(transistor_run(periods=6), VDD, tmp_path)
 
 
-def test_transistor_run_out_of_lock_is_refused(tmp_path):
-    # a 1 ps jump in the middle leaves fewer than READ_PERIODS within 0.3 ps of the final phase
-    with pytest.raises(ValueError, match="periods within 0.3 ps of lock"):
-        loop_bench.transistor_figures(transistor_run(offset=1e-12), VDD, tmp_path)
+@pytest.mark.parametrize("held_mv", [-20.0, 20.0])
+def test_transistor_run_out_of_lock_is_refused(held_mv, tmp_path):
+    # the fourth sample lies 2.5 mV out of a 2 mV window, so only seven periods after it lie inside
+    with pytest.raises(ValueError, match="inside the lock window: the window holds 7"):
+        loop_bench.transistor_figures(transistor_run(held_mv=held_mv, window=2.0), VDD, tmp_path)
+
+
+def test_transistor_run_reads_its_drift(tmp_path):
+    figures = loop_bench.transistor_figures(transistor_run(f_ring=8e9 * (1 + 20e-6), wobble=0.0), VDD, tmp_path)
+    assert figures["transistor_drift_ppm"] == pytest.approx(20, abs=0.5)
 
 
 def test_sign_probe_without_vctrl_step_is_refused(tmp_path):

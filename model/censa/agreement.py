@@ -33,15 +33,26 @@ def _period(period):
     return period
 
 
-def _scaled(errors, name):
+def _scaled(errors, name, final=None):
+    """The response scaled from 1 at its first sample to 0 at its final value, its step, and the tail's departure.
+
+    Where final is given, as for a step from a settled loop whose lock point
+    the step does not move, the response need not settle within its record,
+    and its tail is not judged.
+    """
     errors = measure._vector(errors, name)
     if len(errors) < LEAST_SAMPLES:
         raise ValueError(f"{name} has {len(errors)} samples, needs {LEAST_SAMPLES}")
-    final = float(np.mean(errors[-FINAL_SAMPLES:]))
+    known = final is not None
+    final = float(final) if known else float(np.mean(errors[-FINAL_SAMPLES:]))
+    if not np.isfinite(final):
+        raise ValueError(f"{name}: the final value must be finite, got {final}")
     step = errors[0] - final
     if step == 0:
         raise ValueError(f"{name} starts at its final value, so it holds no step")
     scaled = (errors - final) / step
+    if known:
+        return scaled, step, 0.0
     tail = float(np.max(np.abs(scaled[-FINAL_SAMPLES:])))
     if tail > SETTLED_SHARE:
         raise ValueError(f"{name} does not settle: its last {FINAL_SAMPLES} samples lie up to {tail:.1%} "
@@ -49,29 +60,38 @@ def _scaled(errors, name):
     return scaled, step, tail
 
 
-def _crossing(scaled, level):
+def _crossing(scaled, level, tail=FINAL_SAMPLES):
     """Index, interpolated, at which the scaled response first falls to level before the tail, or None."""
-    below = np.flatnonzero(scaled[1:-FINAL_SAMPLES] <= level)
+    below = np.flatnonzero(scaled[1:len(scaled) - tail] <= level)
     if not len(below):
         return None
     k = int(below[0]) + 1
     return k - 1 + (scaled[k - 1] - level) / (scaled[k - 1] - scaled[k])
 
 
-def step_figures(errors, period, name="response"):
-    """Rise time (s), overshoot (share of the step) and step of a phase step response sampled once a period."""
+def step_figures(errors, period, name="response", final=None):
+    """Rise time (s), overshoot (share of the step) and step of a phase step response sampled once a period.
+
+    final is the value the response settles to where it is known beforehand;
+    the overshoot's extreme must then lie inside the record, before its last
+    sample.
+    """
     period = _period(period)
-    scaled, step, tail = _scaled(errors, name)
-    start, stop, past = (_crossing(scaled, level) for level in (RISE_FROM, RISE_TO, 0.0))
+    scaled, step, tail = _scaled(errors, name, final)
+    tail_samples = 0 if final is not None else FINAL_SAMPLES
+    start, stop, past = (_crossing(scaled, level, tail_samples) for level in (RISE_FROM, RISE_TO, 0.0))
     if stop is None:
-        raise ValueError(f"{name} does not fall to {RISE_TO:.0%} of its step before its last {FINAL_SAMPLES} samples")
+        raise ValueError(f"{name} does not fall to {RISE_TO:.0%} of its step before its last {tail_samples} samples")
     if past is None:
-        raise ValueError(f"{name} does not pass its final value before its last {FINAL_SAMPLES} samples")
+        raise ValueError(f"{name} does not pass its final value before its last {tail_samples} samples")
 
     # The overshoot must stand clear of the tail, or it is the tail being read
-    overshoot = float(-np.min(scaled[int(np.ceil(past)):]))
+    after = scaled[int(np.ceil(past)):]
+    overshoot = float(-np.min(after))
     if overshoot <= 2 * tail:
         raise ValueError(f"{name} overshoots by {overshoot:.1%} of its step, not above twice its tail ({tail:.1%})")
+    if final is not None and np.argmin(after) == len(after) - 1:
+        raise ValueError(f"{name} is still overshooting at its last sample, so its extreme is not in the record")
     return {"rise": (stop - start) * period, "overshoot": overshoot, "step": float(step)}
 
 
@@ -79,16 +99,18 @@ def step_figures(errors, period, name="response"):
 # Two responses
 # ----------------------------------------------------------------------------
 
-def step_agreement(measured, predicted, period):
+def step_agreement(measured, predicted, period, finals=None):
     """Rise times (ns), overshoots (%) and their relative differences (%) of two phase step responses.
 
-    Both are the phase error once a reference period from the same first
-    sample. step_error_pct is the larger of the two differences, each taken
-    against the measured response.
+    Both are the phase error once a reference period, with the same step.
+    step_error_pct is the larger of the two differences, each taken against
+    the measured response. finals, where given, are the values that the
+    measured and the model's responses settle to, known beforehand.
     """
-    measured_figures = step_figures(measured, period, "the measured response")
-    predicted_figures = step_figures(predicted, period, "the model's response")
-    gap = abs(float(np.asarray(predicted, float)[0]) - float(np.asarray(measured, float)[0]))
+    measured_final, predicted_final = finals if finals is not None else (None, None)
+    measured_figures = step_figures(measured, period, "the measured response", measured_final)
+    predicted_figures = step_figures(predicted, period, "the model's response", predicted_final)
+    gap = abs(measured_figures["step"] - predicted_figures["step"])
     if gap > START_SHARE * abs(measured_figures["step"]):
         raise ValueError(f"the two responses start {gap:.4g} apart, over {START_SHARE:.0%} of the measured step")
 

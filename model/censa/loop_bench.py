@@ -33,8 +33,9 @@ TRANSISTOR_PERIODS = 92              # the whole-deck run and the settling run's
 SMALL_STEP_PS = 2.0                  # the settling run's second reference step, from period TRANSISTOR_PERIODS on
 SETTLING_PERIODS = 122               # the settling run: both steps, and two count windows of the logic in lock
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
-CHECK_PERIODS = 10                   # the transistor run, started in lock
-READ_PERIODS = 8                     # its locked periods that spur and jitter are read over
+CHECK_PERIODS = 11                   # the transistor run, started in lock
+START_PERIODS = 2                    # its first samples, while the bias and the transconductor's replica settle
+READ_PERIODS = 8                     # its locked periods after those, which spur and jitter are read over
 SIGN_PS = 2.0                        # start error of the probe that shows the correction's sign
 POWER_SKIP = 2                       # its first periods, left out of its power
 DIVIDER_PROBE = 10e-9                # open-loop run of the settling deck that places its divider's edge
@@ -384,17 +385,21 @@ def model_agreement(name, edge, steps, fit, point, folder):
     """Rise time and overshoot of the model against the run on each step, and step_error_pct, the worst difference.
 
     steps maps a label to the run's periods (first, stop) of one step
-    response. The model starts at the lock point's vctrl from the run's
-    edge-timed error at first. Each pair of responses is written out.
+    response, with a third entry, the settled error before it, for a step
+    taken from lock, which returns the loop to that error. The model starts
+    at the lock point's vctrl with the run's step. Each pair of responses is
+    written out.
     """
     figures = {}
-    for label, (first, stop) in steps.items():
+    for label, (first, stop, *before) in steps.items():
         measured = edge[first:stop]
-        compare = model.Loop(fit.parameters, N, point.band, point.gm).start(point.vctrl, measured[0]).run(len(measured))
+        final = before[0] if before else None
+        compare = model.Loop(fit.parameters, N, point.band, point.gm).start(point.vctrl, measured[0] - (final or 0.0))
+        predicted = compare.run(len(measured)).error
         np.savetxt(pathlib.Path(folder) / f"{label}_compare.csv",
-                   np.column_stack([np.arange(len(measured)), measured * 1e12, compare.error * 1e12]),
+                   np.column_stack([np.arange(len(measured)), measured * 1e12, predicted * 1e12]),
                    delimiter=",", fmt="%.6f", header=f"period,{name}_ps,model_ps", comments="")
-        found = agreement.step_agreement(measured, compare.error, PERIOD)
+        found = agreement.step_agreement(measured, predicted, PERIOD, None if final is None else (final, 0.0))
         figures |= {f"{label}_{key}": value for key, value in found.items()}
     figures["step_error_pct"] = max(figures[f"{label}_step_error_pct"] for label in steps)
     return figures
@@ -530,6 +535,17 @@ def settling_figures(settle, fit, calibration, vdd, folder):
     outside, judged = excursions(settle.run, vdd, small_step)
     figures |= settled | {"small_step_excursions": outside, "small_step_samples": judged,
                           "settle_cpu_min": settle.run.cpu_s / 60, "settle_periods": SETTLING_PERIODS}
+
+    # The small step is taken from lock, and returns the loop to the error it
+    # had settled at before it, so its record need not settle.
+    data = settle.run.data
+    references, edge = edge_errors(data["time"], loop.column(data, "clk_ref"), loop.column(data, "clk_out"), vdd,
+                                   TRANSISTOR_PERIODS - LOCKED_PERIODS)
+    first = int(np.searchsorted(references, small_step))
+    final = float(np.mean(edge[first - lock_figures.FINAL_SAMPLES:first]))
+    small = model_agreement(settle.run.name, edge, {"small_step": (first, len(edge), final)}, fit, point, folder)
+    figures |= small | {"small_step_error_pct": small["step_error_pct"],
+                        "step_error_pct": max(settled["step_error_pct"], small["step_error_pct"])}
     return figures, locked_from
 
 
@@ -571,7 +587,9 @@ def transistor_run(context, calibration, point_job, fit_job):
     start = dataclasses.replace(lock, ref_delay=lock.ref_delay + held / kpd * 1e-12)
     error, step = sign_probe(context, views, start, kpd)
     run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + CHECK_PERIODS * PERIOD))
-    return Closed(run, kpd, lag, start.ref_delay, {"settled_held_mv": held, "sign_error_ps": error, "sign_step_mv": step})
+    half_window = calibration.code_runs[2][calibration.win] * 1e3
+    return Closed(run, kpd, lag, start.ref_delay, {"settled_held_mv": held, "sign_error_ps": error, "sign_step_mv": step,
+                                                    "half_window_mv": half_window})
 
 
 def reference_edges(lock, vdd):
@@ -627,21 +645,28 @@ def transistor_figures(lock, vdd, folder):
     per_ref, per_div = counts(run, vdd, references[0])
     lock_figures.require_window(len(per_div), CHECK_PERIODS - 2, "transistor run, whole divider periods")
 
-    # locked periods, from the edge-timed error
+    # Locked periods are those after the start whose sample lies inside the
+    # lock window, as the monitor judges lock. The loop is still taking up
+    # the start's small disturbance, so the clock's drift is printed too.
     clk_out = loop.column(run.data, "clk_out")
-    edges, edge = edge_errors(time, loop.column(run.data, "clk_ref"), clk_out, vdd, CHECK_PERIODS - READ_PERIODS)
+    edges, edge = edge_errors(time, loop.column(run.data, "clk_ref"), clk_out, vdd, START_PERIODS)
     write_samples(run.name, table, folder, edge)
-    locked = lock_figures.settled_from(edge, TAIL_PS * 1e-12)
-    lock_figures.require_window(len(edge) - locked, READ_PERIODS, "transistor run, periods within 0.3 ps of lock")
+    window = lock.figures["half_window_mv"]
+    inside = np.abs(table.held_mv[START_PERIODS:]) < window
+    locked = START_PERIODS + (len(inside) - np.argmin(inside[::-1]) if not inside.all() else 0)
+    lock_figures.require_window(min(len(table.held_mv), len(edge)) - locked, READ_PERIODS,
+                                "transistor run, periods after the start with the sample inside the lock window")
     clock = lock_figures.clock_figures(time, clk_out, vdd, edges[locked], READ_PERIODS, F_REF, TARGET)
 
     figures = {"transistor_kpd_mv_ps": lock.kpd, "transistor_first_error_ps": table.error_ps[0],
-               "transistor_held_error_ps": float(np.mean(table.error_ps[locked:])),
+               "transistor_held_max_mv": float(np.max(np.abs(table.held_mv[locked:]))),
                "transistor_edge_error_ps": float(np.max(np.abs(edge[locked:]))) * 1e12,
-               "transistor_locked_periods": len(edge) - locked}
-    figures |= {name: clock[name] for name in ("spur_dbc", "pj_pp_ps", "tie_range_ps") if name in clock}
+               "transistor_locked_periods": len(table.held_mv) - locked,
+               "transistor_drift_ppm": clock["freq_offset_ppm"]}
+    figures |= {name: clock[name] for name in ("spur_dbc", "pj_pp_ps", "tie_range_ps")}
     figures |= count_figures(per_ref, per_div)
-    figures |= {"settled_held_mv": lock.figures["settled_held_mv"], "sign_error_ps": lock.figures["sign_error_ps"],
+    figures |= {"settled_held_mv": lock.figures["settled_held_mv"], "half_window_mv": window,
+                "sign_error_ps": lock.figures["sign_error_ps"],
                 "sign_step_mv": lock.figures["sign_step_mv"],
                 "correction_sign": correction_sign([lock.figures["sign_error_ps"]], lock.figures["sign_step_mv"]),
                 "transistor_power_mw": window_mw(run, vdd, references[POWER_SKIP], time[-1]),
