@@ -46,11 +46,13 @@ BEHAVIOURAL = ("ring_vco", "prescaler23", "swallow_counter")
 SETTLING_NAMES = {"spur_dbc": "settle_spur_dbc", "pj_pp_ps": "settle_pj_pp_ps", "tie_range_ps": "settle_tie_range_ps"}
 LOGIC_RESET = 2e-9                   # the control logic leaves reset, ahead of the first reference edge
 COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
-SOURCES = ("note: lock_error_ps, spur_dbc, pj_pp_ps, freq_error_ppm and step_error_pct come from the settling run "
-           "(behavioural ring and dividers); the counts and correction_sign from the ten-period transistor run; "
-           "power_mw is the settling run's in lock plus the ring and dividers' share from the transistor run; "
-           "false_flags and the other figures of the control logic come from the settling run, in which the "
-           "logic drives the analog controls from logic_drives_from_ns on, and the operating point before")
+SOURCES = ("note: lock_error_ps, freq_error_ppm and step_error_pct (its 10 ps and 2 ps steps) come from the "
+           "settling run (behavioural ring and dividers), and so do settle_spur_dbc and settle_pj_pp_ps; spur_dbc, "
+           "pj_pp_ps, the counts and correction_sign come from the eleven-period transistor run started at the "
+           "settled state, and its sign probe; power_mw is the settling run's in lock plus the ring and dividers' "
+           "share from the transistor run; false_flags and the other figures of the control logic come from the "
+           "settling run, in which the logic drives the analog controls from logic_drives_from_ns on, and the "
+           "operating point before")
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
 # reaches the isolation switch.
