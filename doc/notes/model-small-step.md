@@ -1,0 +1,10 @@
+# Loop model: the 2 ps step overshoots more on transistors than in the model
+
+With model_agreement read from rise time and overshoot, the settling run at typical agrees with the model on the 10 ps step (rise 49.0 ns against 45.4 ns, overshoot 19.8% against 17.4%, 12.3%), but not on the 2 ps step taken from lock at period 92. There the rise agrees (35.1 ns against 33.2 ns, 5.6%) and the overshoot does not: 27.3% on the run against 17.8% in the model, 34.8%. The transistor loop overshoots more on the small step than on the large one, where a linear loop would overshoot the same and the model nearly does (17.8% and 17.4%).
+
+A higher detector gain does not explain it, because in this loop more gain gives less overshoot (the model with 1.2 times its charge gives 16.3%). Extra phase lag of about 10° at the crossover would. A candidate is the sampler's memory: the hold capacitor keeps part of the previous sample, which adds a pole that the detector sweep cannot see, because its phase walks only 1/24 cycle a period. The sweep's coarse phase grid is another: with 12 phases a cycle the slope at the lock point came out 20% lower than with 24, so the interpolation between phases moves the model's gain.
+
+Not mended yet. model_agreement stands in signoff/pending with the figures of the sign-off run. Next steps: measure the sampler's memory with a reference that steps by a few ps every other period on the detector deck, and give the model a held-voltage state if it is there.
+
+    python3 -m censa.loop_bench --corner typical
+    (the settling run of that bench, with the kept typical fit for the figures above)
