@@ -276,10 +276,13 @@ Detector transfer           the whole analog deck with vctrl held by a
                             N·f_ref, 24 samples over the ring period: held
                             voltage at cmp_clk, charge into the source over
                             the whole period, pulse timing from ss_gm's
-                            pulse gate, kick
-                            from the ring's own edges; at N = 24 and N = 32,
-                            interpolated in frequency between them (the
-                            ``loop`` bench runs N = 32 alone)
+                            pulse gate; at N = 24 and N = 32, interpolated
+                            in frequency between them (the ``loop`` bench
+                            runs N = 32 alone)
+Kick                        clk_out's shift between the N = 32 detector run
+                            and its twin with the reference held, over each
+                            reference period; the N = 24 detector takes the
+                            same kick by phase
 Charge of each gm code      ss_gm and bias_cgm alone, held voltage stepped by
                             ±12 mV around vref, one run a code
 Window and tuning taps      the same runs, vhi − vref and vref − vlo by win
@@ -415,21 +418,44 @@ beside the model's detector run at the same corner.
   agreement. censa_ctrl drives the analog controls of this run (section
   8.7).
 - The transistor run is the whole transistor deck, trimmed open-loop to
-  8 GHz, started 3 ps from lock, for ten reference periods. It must count
-  32 ring periods in every reference period and in every divider period,
-  and vctrl must step against the sign of the error across the first
+  8 GHz and started at the settled state, for eleven reference periods.
+  Its reference delay puts the first sample at the held voltage where the
+  model's detector, swept on the whole deck, delivers no charge, which is
+  where the loop settles. The first two periods are left out, because the
+  first samples of a deck started with uic are not those of lock, and the
+  reference spur and periodic jitter are read over the eight periods after
+  them. Every one of those samples must lie inside the lock window, as the
+  monitor judges lock, and the ring's drift over them is printed. The run
+  must count 32 ring periods in every reference period and in every
+  divider period. A one-sample probe started 2 ps late of lock shows the
+  correction's sign: vctrl must step against the error across its
   transconductor pulse.
 
 In both runs the band and loop setting are those of the calibration
 (section 2), the reference delay of the lock point is found with the
 transconductor running, and the helper's pump is isolated with its PFD in
 reset. The phase error is measured from clk_out's edges against clk_ref,
-relative to the settled phase, and from the held voltage. Spur, periodic
-jitter and frequency error come from the periods after the edge-timed error
-stays within 0.3 ps, and the bench fails when fewer than 16 remain. The
-supply power is the settling run's in lock plus the ring and dividers'
-share, which is the transistor run less the settling run over the same
-periods (see the note on the pump's start).
+relative to the settled phase, and from the held voltage. In the settling
+run the lock error and frequency error come from the periods after the
+edge-timed error stays within 0.3 ps, and the bench fails when fewer than
+16 remain before the 2 ps step. Its spur and periodic jitter are printed
+as settle_spur_dbc and settle_pj_pp_ps, because its behavioural ring cannot
+feel the sampler's kick. The supply power is the settling run's in lock
+plus the ring and dividers' share, which is the transistor run less the
+settling run over the same periods (see the note on the pump's start).
+
+Periodic jitter is the peak to peak of the time interval error averaged
+edge by edge over whole reference periods, so white jitter averages out
+of it. The raw range of the time interval error is printed beside it as
+tie_range_ps.
+
+The model is compared with the settling run on both steps
+(model_agreement). For each step the 90% to 10% rise time and the
+overshoot past the final value are read from both responses, and
+step_error_pct is the largest relative difference. The 2 ps step is taken
+from lock, so its final value is the settled error before it and its
+record need not settle. The model starts at its lock point's vctrl with
+the run's step.
 
 The table gives the bench at each corner, each figure with its run.
 
