@@ -316,3 +316,51 @@ def test_context_made_on_relative_folder(monkeypatch, tmp_path):
 
     assert context.folder == tmp_path / "runs" / "rel"
     assert f'.include "{tmp_path / "runs" / "rel" / "header.spice"}"' in context.includes()
+
+
+# ----------------------------------------------------------------------------
+# Start-up file shared by runs side by side
+# ----------------------------------------------------------------------------
+
+def test_userinit_kept_when_unchanged(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    place = pathlib.Path(ngspice._userinit(tmp_path))
+    first = (place / ".spiceinit").stat().st_ino
+    ngspice._userinit(tmp_path)
+    assert (place / ".spiceinit").stat().st_ino == first
+    assert "osdi" in (place / ".spiceinit").read_text()
+
+
+def test_userinit_never_read_part_written(tmp_path, monkeypatch):
+    import os
+    import threading
+
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    place = pathlib.Path(ngspice._userinit(tmp_path))
+    whole = (place / ".spiceinit").read_text()
+    seen, stop = [], threading.Event()
+
+    def writer():
+        for _ in range(200):
+            # another run's older start-up file, put in place whole
+            spare = place / f"stale.{threading.get_ident()}"
+            spare.write_text("stale\n")
+            os.replace(spare, place / ".spiceinit")
+            ngspice._userinit(tmp_path)
+
+    def reader():
+        while not stop.is_set():
+            text = (place / ".spiceinit").read_text()
+            if text != "stale\n":
+                seen.append(text)
+
+    readers = [threading.Thread(target=reader) for _ in range(2)]
+    writers = [threading.Thread(target=writer) for _ in range(4)]
+    for thread in readers + writers:
+        thread.start()
+    for thread in writers:
+        thread.join()
+    stop.set()
+    for thread in readers:
+        thread.join()
+    assert seen and all(text == whole for text in seen)

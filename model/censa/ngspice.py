@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -98,8 +99,16 @@ def _userinit(folder):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     place = pathlib.Path(folder) / "spiceinit"
     place.mkdir(parents=True, exist_ok=True)
-    (place / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                      f"osdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n"
+
+    # Runs side by side in one folder share the file, so it is replaced
+    # whole: an ngspice that read it while another run rewrote it in place
+    # found it empty and started without the kit's models.
+    target = place / ".spiceinit"
+    if not target.is_file() or target.read_text() != text:
+        spare = place / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(text)
+        os.replace(spare, target)
     return str(place)
 
 
