@@ -298,7 +298,7 @@ Loop filter                 R1, C1 and C2 read from the netlist under test,
 ---------------------
 
 The table gives the parameters that the ``model`` bench fitted at each
-corner (``python3 -m censa.loop_bench --model-only --corner C``, the
+corner (``python3 -m censa.model_bench --corner C``, the
 command of the sign-off's ``model`` bench, all from transistor runs). G is
 the slope of the charge per sample at the lock point, in fC per ring cycle,
 for the gm code that the detector run used.

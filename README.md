@@ -34,7 +34,7 @@ The figures below are from the ring, model and loop benches, with the commands g
 |---|---|---|---|---|---|---|
 | Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
 | Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
-| Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.loop_bench --model-only --corner C` | model |
+| Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
 | Least phase margin | 59.9° | 64.1° | 51.3° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 1·10⁻⁵ ppm | 2·10⁻⁵ ppm | at most 1 ppm | same | model |
