@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import pathlib
+import resource
 import re
 import shutil
 import subprocess
@@ -194,6 +195,8 @@ def main(argv=None):
         return 1
     for row in rows:
         print(f"case {row['case']}: {'pass' if row['pass'] else 'FAIL'}  {row.get('note', '')}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["bench_cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     (folder / "cases.json").write_text(json.dumps(rows, indent=1) + "\n")
