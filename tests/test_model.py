@@ -311,3 +311,12 @@ def test_kick_with_drifting_twin_is_refused():
     _, sweep = clock(kicked, 30e-9)
     with pytest.raises(ngspice.SimulationError, match="no longer pair"):
         blocks.kicks(time, sweep, time, held, samples, 0.7)
+
+
+def test_settling_run_model_leaves_the_kick_out():
+    fit, _ = snapshot.load("typical")
+    quiet = loop_bench.without_kick(fit)
+    assert all(not np.any(item.kick) for item in quiet.parameters.detectors)
+    assert any(np.any(item.kick) for item in fit.parameters.detectors)
+    assert [item.charge.tolist() for item in quiet.parameters.detectors] == \
+        [item.charge.tolist() for item in fit.parameters.detectors]

@@ -519,11 +519,20 @@ def settling_run(context, calibration, point_job):
     return Closed(run, kpd, lag, start.ref_delay, figures | monitor)
 
 
+def without_kick(fit):
+    """The fit with the kick left out of every detector."""
+    detectors = tuple(dataclasses.replace(item, kick=np.zeros_like(item.kick)) for item in fit.parameters.detectors)
+    return dataclasses.replace(fit, parameters=dataclasses.replace(fit.parameters, detectors=detectors))
+
+
 def settling_figures(settle, fit, calibration, vdd, folder):
     """The settling run's figures, and the time it is locked from.
 
-    The lock and clock figures are read before the small step.
+    The lock and clock figures are read before the small step. The settling
+    run's behavioural ring cannot feel the sampler's kick, so the model that
+    it is compared with leaves the kick out too.
     """
+    fit = without_kick(fit)
     point = model_point(fit, calibration, vdd)
     figures = model_settling(fit, point, TRANSISTOR_PERIODS, "settling run")
     figures |= {"band": calibration.band, "gm": calibration.gm, "win": calibration.win} | settle.figures

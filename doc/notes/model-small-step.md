@@ -4,7 +4,9 @@ With model_agreement read from rise time and overshoot, the settling run at typi
 
 A higher detector gain does not explain it, because in this loop more gain gives less overshoot (the model with 1.2 times its charge gives 16.3%). Extra phase lag of about 10° at the crossover would. A candidate is the sampler's memory: the hold capacitor keeps part of the previous sample, which adds a pole that the detector sweep cannot see, because its phase walks only 1/24 cycle a period. The sweep's coarse phase grid is another: with 12 phases a cycle the slope at the lock point came out 20% lower than with 24, so the interpolation between phases moves the model's gain.
 
-Not mended yet. model_agreement stands in signoff/pending with the figures of the sign-off run. Next steps: measure the sampler's memory with a reference that steps by a few ps every other period on the detector deck, and give the model a held-voltage state if it is there.
+Part of the gap was the comparison itself. The settling run's behavioural ring cannot feel the sampler's kick, but the model it was compared with carried the kick that the detector sweep measured on the transistor ring. With the kick left out of the model, as the settling run leaves it out, the same run agrees within 6.0% on the 10 ps step (overshoot 19.8% against 19.8%) and within 22.4% on the 2 ps step (overshoot 27.3% against 21.2%, rise 35.1 ns against 31.6 ns). The settling run is now compared with the model without its kick, and the whole transistor deck with the whole model.
+
+The rest is not mended yet. model_agreement stands in signoff/pending with the figures of the sign-off run. Next steps: measure the sampler's memory with a reference that steps by a few ps every other period on the detector deck, and give the model a held-voltage state if it is there.
 
     python3 -m censa.loop_bench --corner typical
     (the settling run of that bench, with the kept typical fit for the figures above)
