@@ -310,6 +310,19 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - The second restart since the last lock or NDIV write raises
        cal_fail.
      - Logic bench cases ``cal_fail_gm_dead`` and ``cal_fail_window_stuck``.
+   * - R30
+     - In the settling run the logic's outputs went only to a waveform
+       file, the deck's sources kept every analog control, and false_flags
+       covered 15 locked periods, less than one count window.
+     - The loop was signed off without the logic that acts during it
+     - censa_ctrl drives every control net through dac_bridges with 20 ps
+       edges. The testbench wrapper holds the operating point only until
+       the logic's own outputs show the sampler state. The run is 122
+       periods long, so that at least two 16-period count windows close in
+       lock.
+     - monitor_quiet at every corner; the bench refuses a run whose logic
+       never reaches the sampler state, whose controls leave the operating
+       point, or with fewer than two windows in lock (``test_cosim.py``).
    * - R31
      - Two handover cases asserted nothing, unknown levels read as 0, and
        the reset test never looked at outputs during reset or with a
@@ -320,6 +333,22 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        stopped in turn.
      - logic_bench, logic_reset, the case ``harness_unknown_output`` run
        by pytest, and fault_logic still caught.
+   * - R32
+     - The bias bench stops at slow and cold, and no block bench has run at
+       the crossings since ss_gm, bias_cgm and fll_cp changed.
+     - Start-up and loop gain at slow and cold unverified
+     - Not mended yet; the crossings stand in ``signoff/pending``.
+     - The crossings target, when it is run with its recorded results.
+   * - R33
+     - The sign-off took 70 minutes with a third of the benches still to
+       come.
+     - Every CI run took over an hour
+     - Each bench prints its CPU time, which the datasheet lists. The ring
+       bench runs its bands in four decks side by side, and the ring and
+       code runs of a fit run side by side. The new runs of R22, R23 and
+       R30 add CPU, so the sign-off is still over 45 minutes, which stands
+       in ``signoff/pending``.
+     - The run-time table of the datasheet, from the sign-off run.
    * - R34
      - A relative run folder reached the decks' .include lines, so
        ``make loop`` and ``make ring`` failed on a fresh clone.
