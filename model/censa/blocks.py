@@ -333,12 +333,13 @@ class Fit:
     c2_c1_pct: float
 
 
-def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=None):
+def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=None, kick=True):
     """Every parameter of the model at the context's corner, from runs made now.
 
     sweep_code(n, band) gives the gm code of each detector sweep; code 3
     where it is not given. The detector sweeps run side by side, and the
-    model interpolates between them in ring frequency.
+    model interpolates between them in ring frequency. Without kick no twin
+    is run and the model's kick is zero.
     """
     from . import setting
 
@@ -353,17 +354,16 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
             code = sweep_code(n, band) if sweep_code else 3
             bands[n] = band
             jobs[n] = pool.submit(detector, context, f"sweep{n}", band, n, code, setting.DEFAULT_WIN, ring_model,
-                                  twin=n == KICK_N)
+                                  twin=kick and n == KICK_N)
         helper = helper_fit.measure(context, pathlib.Path(context.folder) / "helper")
         found = {n: job.result() for n, job in jobs.items()}
-    if KICK_N not in found:
+    if kick and KICK_N not in found:
         raise ngspice.SimulationError(f"the fit has no sweep at N = {KICK_N}, which gives the kick")
     # The kick is measured at 8 GHz alone, and the other sweeps take it by phase.
-    kick = found[KICK_N][0]
     for n in found:
-        if n != KICK_N:
-            result = found[n][0]
-            found[n] = (dataclasses.replace(result, kick=np.interp(result.phase, kick.phase, kick.kick, period=1.0)),
+        if kick and n != KICK_N:
+            measured, result = found[KICK_N][0], found[n][0]
+            found[n] = (dataclasses.replace(result, kick=np.interp(result.phase, measured.phase, measured.kick, period=1.0)),
                         *found[n][1:])
     detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
     last = max(sweeps)

@@ -711,10 +711,10 @@ def calibrate(context):
     return Calibration(ring, code_runs, band, guess, gm, win)
 
 
-def model_fit(context, calibration):
-    """The model at N alone."""
+def model_fit(context, calibration, kick=True):
+    """The model at N alone; without kick, no twin run and a model without the kick."""
     code = lambda n, band: setting.loop_setting(n, band)[0]
-    return blocks.fit(context, code, (N,), calibration.ring, calibration.code_runs)
+    return blocks.fit(context, code, (N,), calibration.ring, calibration.code_runs, kick=kick)
 
 
 def model_point(fit, calibration, vdd):
@@ -779,7 +779,9 @@ def main(argv=None):
     calibration = calibrate(context)
     settling, transistor = subcontext(context, "settling"), subcontext(context, "transistor")
     with ThreadPoolExecutor(3) as pool:
-        fit_job = pool.submit(model_fit, context, calibration)
+        # The settling run is compared with the model without its kick, so
+        # the fit runs no twin for it.
+        fit_job = pool.submit(model_fit, context, calibration, False)
         point_job = pool.submit(deck_point, transistor, calibration)
         settle_job = pool.submit(settling_run, settling, calibration, point_job)
         lock_job = pool.submit(transistor_run, transistor, calibration, point_job, fit_job)
