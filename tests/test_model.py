@@ -320,3 +320,16 @@ def test_settling_run_model_leaves_the_kick_out():
     assert any(np.any(item.kick) for item in fit.parameters.detectors)
     assert [item.charge.tolist() for item in quiet.parameters.detectors] == \
         [item.charge.tolist() for item in fit.parameters.detectors]
+
+
+def test_model_agreement_that_cannot_be_read_leaves_its_figure_out(tmp_path, capsys):
+    fit, vdd = snapshot.load("typical")
+    point = analysis.operating_point(fit, 32, vdd)
+    large = model.Loop(fit.parameters, 32, point.band, point.gm).start(point.vctrl, 10e-12).run(70).error
+    flat = np.full(30, 2e-12)        # a run whose loop never answered the step
+
+    found = loop_bench.model_agreement("run", np.r_[large, flat], {"large_step": (0, 70), "small_step": (70, 100, 0.0)},
+                                       fit, point, tmp_path)
+
+    assert "step_error_pct" not in found and "large_step_step_error_pct" in found
+    assert "small step: the model agreement cannot be read" in capsys.readouterr().out

@@ -390,7 +390,9 @@ def model_agreement(name, edge, steps, fit, point, folder):
     response, with a third entry, the settled error before it, for a step
     taken from lock, which returns the loop to that error. The model starts
     at the lock point's vctrl with the run's step. Each pair of responses is
-    written out.
+    written out. A step whose responses cannot be read is named in a note,
+    and step_error_pct is then left out, so that its row fails while the
+    run's other rows are still judged.
     """
     figures = {}
     for label, (first, stop, *before) in steps.items():
@@ -401,9 +403,14 @@ def model_agreement(name, edge, steps, fit, point, folder):
         np.savetxt(pathlib.Path(folder) / f"{label}_compare.csv",
                    np.column_stack([np.arange(len(measured)), measured * 1e12, predicted * 1e12]),
                    delimiter=",", fmt="%.6f", header=f"period,{name}_ps,model_ps", comments="")
-        found = agreement.step_agreement(measured, predicted, PERIOD, None if final is None else (final, 0.0))
+        try:
+            found = agreement.step_agreement(measured, predicted, PERIOD, None if final is None else (final, 0.0))
+        except ValueError as error:
+            print(f"note: {name}, {label.replace('_', ' ')}: the model agreement cannot be read: {error}")
+            continue
         figures |= {f"{label}_{key}": value for key, value in found.items()}
-    figures["step_error_pct"] = max(figures[f"{label}_step_error_pct"] for label in steps)
+    if all(f"{label}_step_error_pct" in figures for label in steps):
+        figures["step_error_pct"] = max(figures[f"{label}_step_error_pct"] for label in steps)
     return figures
 
 
@@ -555,8 +562,9 @@ def settling_figures(settle, fit, calibration, vdd, folder):
     first = int(np.searchsorted(references, small_step))
     final = float(np.mean(edge[first - lock_figures.FINAL_SAMPLES:first]))
     small = model_agreement(settle.run.name, edge, {"small_step": (first, len(edge), final)}, fit, point, folder)
-    figures |= small | {"small_step_error_pct": small["step_error_pct"],
-                        "step_error_pct": max(settled["step_error_pct"], small["step_error_pct"])}
+    figures = {name: value for name, value in figures.items() if name != "step_error_pct"} | small
+    if "step_error_pct" in settled and "step_error_pct" in small:
+        figures["step_error_pct"] = max(settled["step_error_pct"], small["step_error_pct"])
     return figures, locked_from
 
 
