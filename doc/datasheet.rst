@@ -505,33 +505,39 @@ sources in the dump path.
 
 ``make loop-deck CORNER=C`` runs the same bench on the whole transistor deck
 for 92 periods from a 10 ps step
-(``python3 -m censa.loop_bench --whole-deck --corner C``), with the model
-fitted beside it. The table gives the figures of its last runs, at typical
-and slow from the sign-off run of the previous version and at fast by hand.
-These runs started the transconductor's vref replica at 0 V (see the note on
-the replica's start), which made the first samples sink too much charge and
-the step fall too fast. Lock, spur, jitter, frequency and power are taken
-after the tail and are not moved by it, but step_error_pct is.
+(``python3 -m censa.loop_bench --whole-deck --corner C``), with the model,
+kick included, fitted beside it. The table gives its runs at the three
+corners at commit 7252c8c, after the replica's start was corrected and with
+periodic jitter folded over the reference period. The three runs went side by
+side with other benches on the machine, so their CPU times are about twice
+those of a run alone.
 
 ==================================  =========  =========  =========
 Figure                              Typical    Slow       Fast
 ==================================  =========  =========  =========
-Settled error, held (ps)            0.72       0.88       0.22
-Settled error, edge-timed (ps)      0.06       0.11       0.07
+Settled error, held (ps)            0.71       0.88       0.23
+Settled error, edge-timed (ps)      0.05       0.10       0.07
+Tail within 0.3 ps from (ns)        208        208        168
 Ring periods per reference and      32, 32     32, 32     32, 32
 per divider period
-Reference spur (dBc)                −82.4      −76.8      −75.5
-Periodic jitter, pk-pk (ps)         0.27       0.15       0.46
-Frequency error (ppm)               1.0        2.3        0.7
+Reference spur (dBc)                −82.5      −76.8      −75.5
+Periodic jitter, folded, pk-pk (ps) 0.035      0.038      0.023
+Range of the time interval error    0.30       0.15       0.47
+(ps)
+Frequency error (ppm)               0.9        2.3        0.7
 Supply power (mW)                   1.02       0.80       1.34
-CPU of the transistor run (min)     44.0       41.6       45.4
-step_error_pct, replica from 0 V    19.6       45.3       17.4
+Rise time 90% to 10%, run and       36.0, 51.3 26.3, 40.7 47.9, 61.7
+model (ns)
+Overshoot, run and model (%)        28.7, 17.5 23.4, 9.5  24.8, 16.1
+step_error_pct                      42.7       59.5       35.0
+CPU of the transistor run (min)     91.9       89.3       94.4
 ==================================  =========  =========  =========
 
-With the replica started on vref, 40 periods of the whole deck at slow from
-the same reference delay gave a step_error_pct of 10.4% against the model
-fitted at slow (by hand, on the deck of the slow run above with the start
-changed).
+On the whole deck the 10 ps step rises faster and overshoots more than the
+model predicts, at every corner, so the model does not yet stand for the
+transistor loop (see the note on the small step). Lock, spur, jitter,
+frequency and power are read after the tail and are not moved by the
+comparison.
 
 .. image:: plots/lock_transistor_typical.png
 
