@@ -512,26 +512,23 @@ periodic jitter folded over the reference period. The three runs went side by
 side with other benches on the machine, so their CPU times are about twice
 those of a run alone.
 
-==================================  =========  =========  =========
-Figure                              Typical    Slow       Fast
-==================================  =========  =========  =========
-Settled error, held (ps)            0.71       0.88       0.23
-Settled error, edge-timed (ps)      0.05       0.10       0.07
-Tail within 0.3 ps from (ns)        208        208        168
-Ring periods per reference and      32, 32     32, 32     32, 32
-per divider period
-Reference spur (dBc)                −82.5      −76.8      −75.5
-Periodic jitter, folded, pk-pk (ps) 0.035      0.038      0.023
-Range of the time interval error    0.30       0.15       0.47
-(ps)
-Frequency error (ppm)               0.9        2.3        0.7
-Supply power (mW)                   1.02       0.80       1.34
-Rise time 90% to 10%, run and       36.0, 51.3 26.3, 40.7 47.9, 61.7
-model (ns)
-Overshoot, run and model (%)        28.7, 17.5 23.4, 9.5  24.8, 16.1
-step_error_pct                      42.7       59.5       35.0
-CPU of the transistor run (min)     91.9       89.3       94.4
-==================================  =========  =========  =========
+===================================================  ============  ============  ============
+Figure                                               Typical       Slow          Fast        
+===================================================  ============  ============  ============
+Settled error, held (ps)                             0.71          0.88          0.23
+Settled error, edge-timed (ps)                       0.05          0.10          0.07
+Tail within 0.3 ps from (ns)                         208           208           168
+Ring periods per reference and per divider period    32, 32        32, 32        32, 32
+Reference spur (dBc)                                 −82.5         −76.8         −75.5
+Periodic jitter, folded, pk-pk (ps)                  0.035         0.038         0.023
+Range of the time interval error (ps)                0.30          0.15          0.47
+Frequency error (ppm)                                0.9           2.3           0.7
+Supply power (mW)                                    1.02          0.80          1.34
+Rise time 90% to 10%, run and model (ns)             36.0, 51.3    26.3, 40.7    47.9, 61.7
+Overshoot, run and model (%)                         28.7, 17.5    23.4, 9.5     24.8, 16.1
+step_error_pct                                       42.7          59.5          35.0
+CPU of the transistor run (min)                      91.9          89.3          94.4
+===================================================  ============  ============  ============
 
 On the whole deck the 10 ps step rises faster and overshoots more than the
 model predicts, at every corner, so the model does not yet stand for the
