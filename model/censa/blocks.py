@@ -149,11 +149,15 @@ def transfer(data, vdd, gm, name="sweep", twin=None):
     divider = measure.crossings(time, column("clk_div"), vdd / 2, "rise")
     if len(instants) < SWEEP_PERIODS + 1:
         raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS + 1}")
-    if twin is None:
-        kick = np.zeros(SWEEP_PERIODS - SWEEP_SKIP)
-    else:
-        kick = kicks(time, column("clk_out"), twin["time"], loop.column(twin, "clk_out"),
-                     instants[SWEEP_SKIP:SWEEP_PERIODS + 1], vdd, name)
+    # The kick of one sample scatters by some 40 fs from period to period,
+    # as much as the kick itself, because the two runs take different time
+    # steps after the first reference edge. A kick that followed the sampled
+    # phase would act as a false feedback path, so the model takes the mean
+    # over the swept period as a constant.
+    kick = np.zeros(SWEEP_PERIODS - SWEEP_SKIP)
+    if twin is not None:
+        kick += np.mean(kicks(time, column("clk_out"), twin["time"], loop.column(twin, "clk_out"),
+                              instants[SWEEP_SKIP:SWEEP_PERIODS + 1], vdd, name))
     instants = instants[SWEEP_SKIP:SWEEP_PERIODS]
     period = float(np.median(np.diff(ring_edges)[len(ring_edges) // 4:]))
 

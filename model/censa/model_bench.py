@@ -42,9 +42,7 @@ def model_figures(fit, vdd):
         figures |= {f"n{point.n}_band": point.band, f"n{point.n}_gm": point.gm, f"n{point.n}_win": point.win,
                     f"n{point.n}_bw_mhz": point.response.bandwidth / 1e6, f"n{point.n}_pm_deg": point.response.margin}
     p = fit.parameters
-    detector = p.detector(32 * model.F_REF)
-    figures |= {"kick_lock_fs": float(detector.kick_at(detector.lock_phase(p.sign))) * 1e15,
-                "kick_mean_fs": float(np.mean(detector.kick)) * 1e15}
+    figures["kick_fs"] = float(np.mean(p.detector(32 * model.F_REF).kick)) * 1e15
     figures |= {"helper_leak_na": p.helper.leak * 1e9, "dead_zone_ps": min(p.helper.dead_zone_up, p.helper.dead_zone_dn) * 1e12,
                 "gm_ratio_code0": p.gm_ratio[0], "gm_ratio_code1": p.gm_ratio[1], "gm_ratio_code2": p.gm_ratio[2]}
     return figures, points
