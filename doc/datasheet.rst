@@ -281,8 +281,8 @@ Detector transfer           the whole analog deck with vctrl held by a
                             runs N = 32 alone)
 Kick                        clk_out's shift between the N = 32 detector run
                             and its twin with the reference held, over each
-                            reference period; the N = 24 detector takes the
-                            same kick by phase
+                            reference period, averaged over the swept
+                            period; one constant kick for both detectors
 Charge of each gm code      ss_gm and bias_cgm alone, held voltage stepped by
                             ±12 mV around vref, one run a code
 Window and tuning taps      the same runs, vhi − vref and vref − vlo by win
@@ -532,7 +532,11 @@ CPU of the transistor run (min)                      91.9          89.3         
 
 On the whole deck the 10 ps step rises faster and overshoots more than the
 model predicts, at every corner, so the model does not yet stand for the
-transistor loop (see the note on the small step). Lock, spur, jitter,
+transistor loop (see the note on the small step). The model of these runs
+took the kick of each sample by its phase. That kick scattered by some
+40 fs from sample to sample between the twin runs' time steps, which the
+model turned into a false feedback path, so the model now takes the mean
+kick as a constant. These runs have not been made again since. Lock, spur, jitter,
 frequency and power are read after the tail and are not moved by the
 comparison.
 

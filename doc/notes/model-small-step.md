@@ -6,7 +6,7 @@ A higher detector gain does not explain it, because in this loop more gain gives
 
 Part of the gap was the comparison itself. The settling run's behavioural ring cannot feel the sampler's kick, but the model it was compared with carried the kick that the detector sweep measured on the transistor ring. With the kick left out of the model, as the settling run leaves it out, the same run agrees within 6.0% on the 10 ps step (overshoot 19.8% against 19.8%) and within 22.4% on the 2 ps step (overshoot 27.3% against 21.2%, rise 35.1 ns against 31.6 ns). The settling run is now compared with the model without its kick, and the whole transistor deck with the whole model.
 
-The whole transistor deck shows the same, more strongly. From a 10 ps step it rose in 36.0 ns against the model's 51.3 ns at typical and overshot 28.7% against 17.5%, and the gap is larger at slow (rise 26.3 against 40.7 ns, overshoot 23.4% against 9.5%) and at fast (47.9 against 61.7 ns, 24.8% against 16.1%), with the model that includes the kick measured on the twin runs. The transistor loop has less phase margin than the model's, so the phase_margin row, which the model gives, may be optimistic.
+The whole transistor deck shows the same, more strongly. From a 10 ps step it rose in 36.0 ns against the model's 51.3 ns at typical and overshot 28.7% against 17.5%, and the gap is larger at slow (rise 26.3 against 40.7 ns, overshoot 23.4% against 9.5%) and at fast (47.9 against 61.7 ns, 24.8% against 16.1%), with the model that included the kick measured on the twin runs sample by sample. That kick scattered by some 40 fs between neighbouring phases, because the two runs take different time steps after the first reference edge, and a kick that follows the sampled phase acts as a feedback path of its own: in the typical loop bench of commit 52f99de it slowed the model's 2 ps step from about 32 ns to 48.7 ns and cut its overshoot to 10.3%. The fit now keeps only the mean kick over the period, a constant. The transistor loop has less phase margin than the model's, so the phase_margin row, which the model gives, may be optimistic.
 
 The rest is not mended yet. model_agreement stands in signoff/pending with the figures of the sign-off run. Next steps: measure the sampler's memory with a reference that steps by a few ps every other period on the detector deck, and give the model a held-voltage state if it is there.
 
