@@ -28,7 +28,7 @@ The control logic, censa_ctrl (SystemVerilog under `rtl/`), starts the loop cold
 
 ## Results
 
-The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner) and every other block on transistors, and ten periods of the whole transistor deck started 3 ps from lock.
+The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner) and every other block on transistors, and eleven periods of the whole transistor deck started at the settled state, which give the reference spur and the periodic jitter on the transistor ring. censa_ctrl drives the settling run's analog controls in d_cosim.
 
 | Figure | Typical | Slow | Fast | Limit | Run | From |
 |---|---|---|---|---|---|---|
