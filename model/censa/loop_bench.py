@@ -569,7 +569,7 @@ def settling_figures(settle, fit, calibration, vdd, folder):
 
 
 # ----------------------------------------------------------------------------
-# Short transistor run
+# Transistor run started in lock
 # ----------------------------------------------------------------------------
 
 def settled_held_mv(fit, calibration):
