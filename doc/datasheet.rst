@@ -312,7 +312,7 @@ Detector at 8 GHz: code, G, K_pd       1, −24.1, 15.0     3, −24.3, 8.9     
 Detector at 6 GHz: code, G, K_pd       0, −31.0, 15.4     2, −29.1, 8.7      0, −52.3, 29.5
 Charge per sample, largest +/−, 8 GHz  1.54/−1.15 fC      2.85/−2.74 fC      0.99/−0.66 fC
 Pulse delay and width at 8 GHz         19, 348 ps         28, 360 ps         14, 345 ps
-Kick, mean over the period at 8 GHz    25 fs              −25 fs             48 fs
+Kick at 8 GHz (kick_fs)                −42 fs             −114 fs            −37 fs
 gm ratio, codes 0, 1, 2 to code 3      0.29, 0.46, 0.66   0.32, 0.49, 0.69   0.29, 0.46, 0.66
 Half-window, win codes 0 to 3 (mV)     53, 76, 109, 156   50, 71, 102, 146   56, 81, 115, 165
 Helper dead zone up/dn, pump current   325/315 ps,        378/367 ps,        277/267 ps,
@@ -320,6 +320,16 @@ Helper dead zone up/dn, pump current   325/315 ps,        378/367 ps,        277
 Filter R, C1, C2                       2.0 kΩ, 32 pF,     2.4 kΩ, 38.4 pF,   1.6 kΩ, 25.6 pF,
                                        1.5 pF             1.8 pF             1.2 pF
 =====================================  =================  =================  =================
+
+The kick is the shift of clk_out between the 8 GHz detector run and its
+twin with the reference held, averaged over the swept period, from the
+sign-off run of this datasheet (section 10). It is negative at every
+corner: each sample advances the ring by a few tens of femtoseconds, where
+the earlier reading from ph0's edges gave +25 fs at typical with the
+buffer's delay in it. The other rows are from the earlier sign-off run; the
+detector runs behind them have not changed. The kept fits that the logic
+bench runs on were made before the kick was read this way and carry the
+earlier reading.
 
 C2 is 4.69% of C1 at every corner (c2_c1_pct). The detector's charge per
 cycle at 6 GHz is larger than at 8 GHz, because the pulse of three ring
