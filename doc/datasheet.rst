@@ -467,48 +467,61 @@ from lock, so its final value is the settled error before it and its
 record need not settle. The model starts at its lock point's vctrl with
 the run's step.
 
-The table gives the bench at each corner, each figure with its run.
+The table gives the bench at each corner, each figure with its run, from
+the sign-off run of section 10.
 
-==================================  ===========  =========  =========  =========
-Figure                              Run          Typical    Slow       Fast
-==================================  ===========  =========  =========  =========
-Band, gm code, win code                          9, 1, 2    14, 3, 0   5, 0, 3
-Detector gain, gm running (mV/ps)   settling     14.2       8.38       25.0
-Start error, edge-timed (ps)        settling     9.41       9.14       9.77
-Tail within 0.3 ps from (ns)        settling     216        232        192
-Periods in lock after the tail      settling     38         34         44
-Settled error, held (ps)            settling     0.67       1.02       0.27
-Settled error, edge-timed (ps)      settling     0.06       0.07       0.10
-Window excursions in lock           settling     0 of 38    0 of 34    0 of 44
-Reference spur (dBc)                settling     −73.0      −68.0      −73.9
-Periodic jitter, pk-pk (ps)         settling     0.27       0.21       0.51
-Frequency error (ppm)               settling     1.7        2.6        0.7
-step_error_pct                      settling     10.0       5.9        13.3
-Ring periods per reference and      transistor   32, 32     32, 32     32, 32
-per divider period
-vctrl step across the first pulse   transistor   −0.33      −0.43      −0.30
-(mV), from a +3 ps start
-Supply power (mW)                   both         1.02       0.80       1.34
-CPU, settling and transistor run    each         24.1, 6.6  23.1, 6.3  25.6, 7.2
-(min)
-==================================  ===========  =========  =========  =========
+===================================================  ============  ============  ============  ============
+Figure                                               Run           Typical       Slow          Fast
+===================================================  ============  ============  ============  ============
+Band, gm code, win code                                            9, 1, 2       14, 3, 0      5, 0, 3
+Detector gain, gm running (mV/ps)                    settling      14.2          8.38          25.0
+Start error, edge-timed (ps)                         settling      9.41          9.14          9.77
+Tail within 0.3 ps from (ns)                         settling      216           232           192
+Periods in lock after the tail                       settling      38            34            44
+Settled error, held (ps)                             settling      0.67          1.02          0.27
+Settled error, edge-timed (ps)                       settling      0.06          0.07          0.10
+Window excursions in lock                            settling      0 of 38       0 of 34       0 of 44
+Frequency error (ppm)                                settling      1.7           2.6           0.7
+Spur, behavioural ring (dBc)                         settling      −73.0         −68.0         −73.9
+Periodic jitter, behavioural ring (ps)               settling      0.041         0.064         0.048
+10 ps step: rise, run and model (ns)                 settling      49.0, 46.5    36.2, 34.9    58.9, 58.2
+10 ps step: overshoot, run and model (%)             settling      19.8, 19.7    15.4, 13.8    23.7, 21.6
+2 ps step: rise, run and model (ns)                  settling      35.1, 31.6    30.7, 29.7    30.5, 29.9
+2 ps step: overshoot, run and model (%)              settling      27.3, 21.2    16.3, 15.9    24.6, 25.2
+step_error_pct                                       settling      22.4          9.9           8.5
+Monitor: lock declared (ns), flags                   settling      308, 0        308, 0        308, 0
+Held voltage at the start (mV)                       transistor    10.4          8.4           2.0
+Largest held voltage when read (mV)                  transistor    8.3           6.1           2.8
+Ring drift while read (ppm)                          transistor    −28           −30           0.9
+Reference spur (dBc)                                 transistor    −83.2         −71.2         −92.2
+Periodic jitter, pk-pk (ps)                          transistor    0.021         0.066         0.022
+Range of the time interval error (ps)                transistor    0.18          0.27          0.05
+Ring periods per reference and per divider period    transistor    32, 32        32, 32        32, 32
+vctrl step, sample 2 ps late (mV)                    probe         −0.32         −0.42         −0.27
+Supply power (mW)                                    both          1.02          0.80          1.34
+CPU, settling and transistor run (min)               each          42.7, 6.1     42.6, 5.8     45.6, 7.1
+===================================================  ============  ============  ============  ============
 
 lock_error_ps is the larger of the held and edge-timed errors over the last
-16 periods. The held error settles 0.3 to 1.0 ps from zero because the loop
-locks where the charge per period is zero, a few mV above vref (section 4).
-step_error_pct compares the edge-by-edge model, started from the settling
-run's first edge-timed error, with that run period by period, and gives the
-largest difference over the settling and 16 locked periods as a share of the
-start error (model_agreement, at most 20%). At typical the settling run
-moves less than the model in its first two periods and then follows it
-within 1 ps, with an undershoot of −1.9 ps against −1.6 ps. The agreement
-was 19.6% and 45.3% before the replica's start was corrected (section 7.2).
-The bench took 56 to 60 minutes of CPU a corner, about 34 minutes of wall
-time with the three corners running together on eight cores. Of the
-supply power, the helper pump takes 0.27 mW at typical with both its
-sources in the dump path.
+16 periods before the 2 ps step. The held error settles 0.3 to 1.0 ps from
+zero because the loop locks where the charge per period is zero, a few mV
+above vref (section 4). The settling run is compared with the model
+without its kick, which its behavioural ring cannot feel. The 10 ps steps
+agree within 10%. On the 2 ps step slow and fast agree within 3.4%, but at
+typical the transistor loop overshoots 27.3% against the model's 21.2%, so
+model_agreement is not met there (see the note on the small step). The
+monitor raised no flag through the 2 ps step, and no sample fell outside
+the window. The bench took 63 to 68 minutes of CPU a corner. Of the supply
+power, the helper pump takes 0.27 mW at typical with both its sources in
+the dump path.
 
 .. image:: plots/step_typical.png
+
+The second plot is the 2 ps step at typical from the same run, with the
+run's error drawn as measured and the model's about its own lock point, so
+the two curves sit 0.09 ps apart where the run had settled.
+
+.. image:: plots/step_small_typical.png
 
 7.2 Whole transistor deck
 -------------------------

@@ -37,24 +37,25 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
 | Least phase margin | 59.9° | 64.1° | 51.3° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
-| Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 1·10⁻⁵ ppm | 2·10⁻⁵ ppm | at most 1 ppm | same | model |
+| Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 7·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.28 µs | 2.57 µs | 2.52 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
+| Kick of a sample on the ring at 8 GHz | −42 fs | −114 fs | −37 fs | | same, detector run against its twin with the reference held | transistors |
 | Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.67 ps | 1.02 ps | 0.27 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural |
-| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
-| Correction across the first pulse from +3 ps (mV of vctrl) | −0.33 | −0.43 | −0.30 | against the error | same, transistor run | transistors |
-| Reference spur at 8 GHz | −73.0 dBc | −68.0 dBc | −73.9 dBc | at most −32 dBc | same, settling run | transistors, ring and dividers behavioural |
-| Periodic jitter, peak to peak | 0.27 ps | 0.21 ps | 0.51 ps | at most 2.5 ps | same, settling run | same |
 | Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
+| Reference spur at 8 GHz | −83.2 dBc | −71.2 dBc | −92.2 dBc | at most −32 dBc | same, transistor run | transistors |
+| Periodic jitter, folded over the reference period, peak to peak | 0.021 ps | 0.066 ps | 0.022 ps | at most 2.5 ps | same, transistor run | transistors |
+| Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
+| vctrl step across the pulse of a sample 2 ps late of lock (mV) | −0.32 | −0.42 | −0.27 | against the error | same, transistor run's probe | transistors |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
-| Model against transistors, phase step | 10.0% | 5.9% | 13.3% | at most 20% | same, settling run | model and transistors |
-| Monitor flags raised in the settling run, lock declared at 308 ns | 0 | 0 | 0 | 0 | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
-| Cold start to within 5 ps, worst over N = 24 to 32 | 2.76 µs | 2.73 µs | 2.54 µs | at most 3 µs | `python3 -m censa.logic_bench` (cold start cases); the model bench runs the same on its own fit | model with censa_ctrl in Icarus |
-| Logic bench cases failed, of 61 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
-| Cases where calibration cannot succeed that raise cal_fail | 4 | | | at least 1 | same | RTL around the model |
+| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 22.4% | 9.9% | 8.5% | at most 20% | same, settling run | model and transistors, ring and dividers behavioural |
+| Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
+| Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
+| Cases where calibration cannot succeed that raise cal_fail | 6 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
-| Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
-| Outputs unknown after reset, of 5,650,275 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
+| Ring on a wrong band to wrong_band | 17 periods | | | at most 64 | same | RTL around the model |
+| Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 
-The model rows come from the sign-off run made for the datasheet (`bash .ci/run` on a clean clone), and the loop rows from the same commands run by hand, which gave the same figures in that sign-off run. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its last figures are in datasheet section 7.2. The logic rows, cold start and monitor flags come from the same sign-off run (`bash .ci/run` on a clean clone, 22 of 31 rows met, SIGNOFF OPEN, 70 minutes), whose model bench gave the same cold start figures on the fits it made as the logic bench on the kept ones. The noise estimate, the mismatch bench and the logic's flow are not built yet. Every row that they judge stands in `signoff/pending`, which CI prints.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 733aa36 with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 27.3% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The sign-off took longer than the 45 minutes aimed at, and its run time by bench is in datasheet section 10.
 
 ## Tools
 
