@@ -1038,25 +1038,59 @@ crossings it is narrower than the 300 ps of the plan.
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
 the loop rows at typical, slow and fast, the logic rows once, and runs the
 planted faults fault_circuit_model and fault_logic on patched copies. Its
-``model``, ``loop`` and ``logic`` benches are the commands of sections 6,
-7.1 and 8.5. The run made for this datasheet, by ``bash .ci/run`` on a clean
-clone with an empty HOME, met 22 of the 31 rows: band_low, band_high,
-band_overlap, loop_bandwidth_low, loop_bandwidth_high, phase_margin,
-filter_c2_ratio, frequency_ratio_model, cold_start_lock (2.76, 2.73 and
-2.54 µs at typical, slow and fast), lock_typical, lock_corners,
-frequency_ratio, reference_spur, periodic_jitter, power, model_agreement,
-monitor_quiet (0 flags at every corner), logic_bench (0 of 61 cases
-failed), logic_reset (0 unknown outputs), calibration_failure_case (4
-cases), flag_reference_loss (11 periods) and flag_wrong_band (15 periods),
-with the figures of sections 3, 6.4, 7.1 and 8. The rows of the logic's
-flow, the mismatch bench and the noise estimate were not met, because those
-parts are not built, and each stands in ``signoff/pending`` with its
-reason. The run took 70 minutes on eight cores, 50 of them for the benches
-and 20 for the faults.
+``ring``, ``model``, ``loop`` and ``logic`` benches are the commands of
+sections 3, 6, 7.1 and 8.5. The run made for this datasheet, by
+``bash .ci/run`` on a clean clone of commit 733aa36 with an empty HOME, met
+21 of the 31 rows: band_low, band_high, band_overlap, loop_bandwidth_low,
+loop_bandwidth_high, phase_margin, filter_c2_ratio, frequency_ratio_model,
+cold_start_lock (2.28, 2.57 and 2.52 µs at typical, slow and fast),
+lock_typical, lock_corners, frequency_ratio, reference_spur (−83.2, −71.2
+and −92.2 dBc on the transistor run), periodic_jitter (0.021, 0.066 and
+0.022 ps), power, monitor_quiet (0 flags at every corner), logic_bench (0 of
+79 cases failed), logic_reset (0 unknown outputs), calibration_failure_case
+(6 cases), flag_reference_loss (11 periods) and flag_wrong_band (17
+periods). model_agreement was met at slow and fast (9.9% and 8.5%) and not
+at typical (22.4%, section 7.1). The rows of the logic's flow, the mismatch
+bench and the noise estimate were not met, because those parts are not
+built. Each unmet row stands in ``signoff/pending`` with its reason.
 
 fault_circuit_model (the transconductor's pulse closing on the first ring
 edge) was caught by loop_bandwidth_low at every corner, with 0.25 to
 1.64 MHz of bandwidth against at least 5 MHz. fault_logic (the lock monitor
 counting samples inside the window for loss) was caught by logic_bench, with
-57 of the 61 cases failing. The verdict was SIGNOFF OPEN, which is not a
+73 of the 79 cases failing. The verdict was SIGNOFF OPEN, which is not a
 sign-off; only SIGNOFF PASS is.
+
+10.1 Run time
+-------------
+
+The run took 83 minutes on eight cores: 59 minutes for the benches, 22 for
+the faults and 2 for the tests and the logic's build. That is over the 45
+minutes aimed at, which stands in ``signoff/pending``. The table gives each
+bench's CPU time in that run, as the bench printed it (bench_cpu_min, or
+cpu_s for the ring bench). All benches of a phase ran side by side, so a
+run alone takes less CPU.
+
+=====================================  =========  =========  =========
+Bench (CPU minutes)                    Typical    Slow       Fast
+=====================================  =========  =========  =========
+ring                                   2.7        3.1        2.3
+model                                  53.1       50.0       54.7
+loop                                   65.8       63.0       67.5
+of which the settling run              42.7       42.6       45.6
+of which the transistor run            6.1        5.8        7.1
+logic (once)                           6.2
+model with fault_circuit_model         52.7       50.0       54.3
+=====================================  =========  =========  =========
+
+The model bench spends most of its time in the two detector runs and the
+8 GHz run's twin with the reference held (about 13 minutes each), and the
+loop bench in its settling run, which lasts 122 periods so that the
+monitor sees two count windows in lock and the 2 ps step is read. The ring
+bench now runs its bands in four decks side by side, and the ring and code
+runs of a fit run side by side, which cut the ring bench's wall time at
+typical from about 150 s, one run after another, to 44 s with the same
+figures (``python3 -m censa.ring_bench --corner typical``). A detector run
+with 12 phases a cycle instead of 24 would halve its cost, but in a fit
+made by hand at typical with that step it moved the loop bandwidth at
+N = 32 from 9.15 to 7.67 MHz, so it was not taken.
