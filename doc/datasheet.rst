@@ -410,7 +410,7 @@ detect.
 ----------------------
 
 The whole transistor deck (549 devices) took 41.6 to 45.4 minutes of CPU a
-corner for the length that the settling needs (section 7.2), above the 30
+corner, run alone, for the length that the settling needs, above the 30
 minutes at which the specification allows two runs in its place. The
 ``loop`` bench (``python3 -m censa.loop_bench --corner C``, the command of
 the sign-off's ``loop`` bench) therefore makes these two runs at N = 32,
