@@ -680,16 +680,16 @@ inside the window, the last 16-period count was exact, and both have held
 for 32 more periods. It declares loss at 20 of 32 outside, or at once on a
 count that differs from 16 in a 16-period window opened and closed on the
 falling edge of clk_ref. The 32 periods of confirmation guard against the
-samples near the unstable crossing, which the window also passes (note
-``doc/notes/logic-false-lock.md``). In RECOVER, where the count stayed
+samples near the unstable crossing, which the window also passes (see
+the note on the false lock). In RECOVER, where the count stayed
 right, lock is taken without them.
 
 A resume (CTRL bit 5 with a manual band) goes from OFF straight to
 SAMPLER with the stored band and loop setting, for a loop whose analog part
 is already running. After reset the sequencer leaves OFF on the first
 reference edge with the reset configuration, before any write has crossed,
-so a resume from reset writes CTRL with enable low first (note
-``doc/notes/cosim-resume-start.md``). The transistor loop run uses it
+so a resume from reset writes CTRL with enable low first (see
+the note on the resume from reset). The transistor loop run uses it
 (section 8.7).
 
 8.2 Registers
@@ -931,8 +931,8 @@ show the sampler state (the enables of the operating point), counted from
 the first reference edge. The wrapper sends each control as its departure
 from the operating point, and the bridge of a control whose level is 1 maps
 no departure to vdd. d_cosim's outputs read 0 until its first event, so
-the controls stand at the operating point from t = 0 (note
-``doc/notes/cosim-logic-drives.md``).
+the controls stand at the operating point from t = 0 (see
+the note on the logic driving the controls).
 
 The bench refuses the settling run, and the loop bench exits with an
 error, in the cases below.
@@ -956,22 +956,15 @@ unknown level on them, from the release of reset to the end of the run.
 control_mismatch_periods counts the reference periods in which a control
 differed, so it is 0 in every run that the bench accepts.
 
-The figures below come from the settling run of one loop bench at typical
-(``python3 -m censa.loop_bench --corner typical``). The bench stopped later
-on the transistor run's figures, so they were read from the settling run's
-files with the bench's own functions. The logic drove the controls from 40.1
-ns after the first reference edge, declared lock at 308.0 ns, 67 periods
-later, and held it to the end of the run at 488.0 ns. Three count windows
-closed in lock. It raised no lol, ref_lost or wrong_band (false_flags 0), no
-output was unknown, and no control left the operating point in any of the
-124 periods compared. The 2 ps step after period 92 moved the edge-timed
-error to 1.9 ps, with an undershoot to −0.53 ps 24 periods later. No sample
-fell outside the window in the 30 periods from the step, and the monitor
-raised no flag. The settled figures were those of section 7.1 (held 0.67 ps,
-edge-timed 0.06 ps). The settling run took 41.3 minutes of CPU for 122
-periods, against 24.1 minutes for 92 periods with the controls on sources,
-on a machine that ran about twelve ngspice processes on eight cores for much
-of it. Slow and fast have not been run with the logic driving.
+In the sign-off run of section 10 the logic drove the controls from 40.1 ns
+after the first reference edge at every corner, declared lock at 308 ns and
+held it to the end of the run. Three count windows closed in lock. It
+raised no lol, ref_lost or wrong_band (false_flags 0), no output was
+unknown, and no control left the operating point in any of the 124 periods
+compared. The 2 ps step after period 92 raised no flag, and no sample fell
+outside the window in the 30 periods from it. The settling run took 42.6 to
+45.6 minutes of CPU for 122 periods in that run, against 24.1 minutes for
+92 periods with the controls on sources in an earlier run alone.
 
 8.8 Reset test
 --------------
