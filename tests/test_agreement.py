@@ -193,6 +193,18 @@ def test_known_final_refuses_a_record_still_overshooting():
 
 @pytest.mark.parametrize("name, fails", [("right", False), ("charge", True), ("c2", True)])
 def test_short_small_step_with_known_finals(name, fails):
-    measured = response("typical", "right", 2e-12)[:30] + 0.05e-12
-    found = agreement.step_agreement(measured, response("typical", name, 2e-12)[:30], T_REF, finals=(0.05e-12, 0.0))
+    measured = response("typical", "right", 2e-12)[:40] + 0.05e-12
+    found = agreement.step_agreement(measured, response("typical", name, 2e-12)[:40], T_REF, finals=(0.05e-12, 0.0))
     assert (found["step_error_pct"] > 20) == fails
+
+
+@pytest.mark.parametrize("name", ["charge", "c2"])
+def test_wrong_model_on_the_settling_runs_record_is_not_passed(name):
+    """Over the 30 periods that the settling run keeps after its 2 ps step, a wrong model scores over 20% or is refused."""
+    measured = response("typical", "right", 2e-12)[:30] + 0.05e-12
+    try:
+        found = agreement.step_agreement(measured, response("typical", name, 2e-12)[:30], T_REF, finals=(0.05e-12, 0.0))
+    except ValueError as error:
+        assert "still overshooting" in str(error)
+    else:
+        assert found["step_error_pct"] > 20
