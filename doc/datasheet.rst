@@ -328,8 +328,8 @@ corner: each sample advances the ring by a few tens of femtoseconds, where
 the earlier reading from ph0's edges gave +25 fs at typical with the
 buffer's delay in it. The other rows are from the earlier sign-off run; the
 detector runs behind them have not changed. The kept fits that the logic
-bench runs on were made before the kick was read this way and carry the
-earlier reading.
+bench runs on were made again after that sign-off run
+(``python3 -m censa.snapshot``, commit f9686dc) and carry the same kicks.
 
 C2 is 4.69% of C1 at every corner (c2_c1_pct). The detector's charge per
 cycle at 6 GHz is larger than at 8 GHz, because the pulse of three ring
@@ -749,7 +749,7 @@ lol          divider       lock falling while enabled and running; sticky until 
                            CLEAR
 ref_lost     divider       8 divider periods with no reference edge; clears lock  11 periods from the last
                                                                                   edge (limit 64)
-wrong_band   reference     a count error while locked; sticky until CLEAR         17 periods from the ring
+wrong_band   reference     a count error while locked; sticky until CLEAR         15 periods from the ring
                                                                                   leaving its band (limit 64)
 cal_fail     reference     the check count at band 0 or 15 beyond its side's      1.19 µs after reset release
                            tolerance, the helper not settling after its retry,    (2.33 µs for a dead pump,
@@ -820,7 +820,10 @@ The kept fits carry the SHA-256 of the block netlists they were made from,
 and the bench refuses to run, with a non-zero exit, on fits whose digest is
 missing or differs from the netlists in ``spice/``. The run made for this
 section (``python3 -m censa.logic_bench --workers 3``, by hand) passed all 79
-cases on three simulators in 3.1 minutes.
+cases on three simulators in 3.1 minutes. After the fits were made again
+with the kick of section 6.3, ``python3 -m censa.logic_bench`` at commit
+f9686dc passed all 79 again, with wrong_band after 15 periods instead of 17
+and the other figures unchanged.
 
 ===========================  ===================================================================  ===================================
 Cases                        What is done                                                         Result
@@ -1042,7 +1045,7 @@ and −92.2 dBc on the transistor run), periodic_jitter (0.021, 0.066 and
 0.022 ps), power, monitor_quiet (0 flags at every corner), logic_bench (0 of
 79 cases failed), logic_reset (0 unknown outputs), calibration_failure_case
 (6 cases), flag_reference_loss (11 periods) and flag_wrong_band (17
-periods). model_agreement was met at slow and fast (9.9% and 8.5%) and not
+periods, and 15 on the fits made again since, section 8.5). model_agreement was met at slow and fast (9.9% and 8.5%) and not
 at typical (22.4%, section 7.1). The rows of the logic's flow, the mismatch
 bench and the noise estimate were not met, because those parts are not
 built. Each unmet row stands in ``signoff/pending`` with its reason.

@@ -52,10 +52,10 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 6 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
-| Ring on a wrong band to wrong_band | 17 periods | | | at most 64 | same | RTL around the model |
+| Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 733aa36 with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 27.3% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The sign-off took longer than the 45 minutes aimed at, and its run time by bench is in datasheet section 10.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 733aa36 with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 27.3% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The logic rows are from `python3 -m censa.logic_bench` at commit f9686dc, on the kept model fits made again after that sign-off run with the kick of the twin runs; the sign-off run itself, on the earlier fits, gave the same figures except wrong_band after 17 periods. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The sign-off took longer than the 45 minutes aimed at, and its run time by bench is in datasheet section 10.
 
 ## Tools
 
