@@ -363,11 +363,11 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
         found = {n: job.result() for n, job in jobs.items()}
     if kick and KICK_N not in found:
         raise ngspice.SimulationError(f"the fit has no sweep at N = {KICK_N}, which gives the kick")
-    # The kick is measured at 8 GHz alone, and the other sweeps take it by phase.
+    # The kick is measured at 8 GHz alone, and the other sweeps take the same constant.
     for n in found:
         if kick and n != KICK_N:
-            measured, result = found[KICK_N][0], found[n][0]
-            found[n] = (dataclasses.replace(result, kick=np.interp(result.phase, measured.phase, measured.kick, period=1.0)),
+            result = found[n][0]
+            found[n] = (dataclasses.replace(result, kick=np.full_like(result.kick, np.mean(found[KICK_N][0].kick))),
                         *found[n][1:])
     detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
     last = max(sweeps)

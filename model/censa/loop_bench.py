@@ -671,8 +671,8 @@ def transistor_figures(lock, vdd, folder):
     edges, edge = edge_errors(time, loop.column(run.data, "clk_ref"), clk_out, vdd, START_PERIODS)
     write_samples(run.name, table, folder, edge)
     window = lock.figures["half_window_mv"]
-    inside = np.abs(table.held_mv[START_PERIODS:]) < window
-    locked = START_PERIODS + (len(inside) - np.argmin(inside[::-1]) if not inside.all() else 0)
+    outside = np.flatnonzero(np.abs(table.held_mv[START_PERIODS:]) >= window)
+    locked = START_PERIODS + (int(outside[-1]) + 1 if len(outside) else 0)
     lock_figures.require_window(min(len(table.held_mv), len(edge)) - locked, READ_PERIODS,
                                 "transistor run, periods after the start with the sample inside the lock window")
     clock = lock_figures.clock_figures(time, clk_out, vdd, edges[locked], READ_PERIODS, F_REF, TARGET)
