@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test logic fits model loop loop-deck table ring swap signoff crossings plots rtl reset-test clean
+.PHONY: all install test logic fits model loop loop-deck table ring gm-check swap signoff crossings plots rtl reset-test clean
 
 all: install
 
@@ -55,6 +55,11 @@ table: install
 
 ring: install
 	$(PYTHON) -m censa.ring_bench --corner $(CORNER) --dir $(RUNS)/ring/$(CORNER)
+
+# The transconductor's charge per volt at each gm code against the kept fit
+# (the planted fault fault_circuit_gm of signoff/censa.toml runs it).
+gm-check: install
+	$(PYTHON) -m censa.gm_check --corner $(CORNER) --dir $(RUNS)/gm_check/$(CORNER)
 
 swap: install
 	$(PYTHON) -m censa.swap --corner $(CORNER) --dir $(RUNS)/swap/$(CORNER)

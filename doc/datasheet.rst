@@ -278,11 +278,13 @@ Detector transfer           the whole analog deck with vctrl held by a
                             the whole period, pulse timing from ss_gm's
                             pulse gate; at N = 24 and N = 32, interpolated
                             in frequency between them (the ``loop`` bench
-                            runs N = 32 alone)
+                            takes the kept fit of its corner)
 Kick                        clk_out's shift between the N = 32 detector run
                             and its twin with the reference held, over each
                             reference period, averaged over the swept
-                            period; one constant kick for both detectors
+                            period; the twin runs 28 ns and its edges are
+                            carried on by their fitted period; one constant
+                            kick for both detectors
 Charge of each gm code      ss_gm and bias_cgm alone, held voltage stepped by
                             ±12 mV around vref, one run a code
 Window and tuning taps      the same runs, vhi − vref and vref − vlo by win
@@ -413,20 +415,25 @@ The whole transistor deck (549 devices) took 41.6 to 45.4 minutes of CPU a
 corner, run alone, for the length that the settling needs, above the 30
 minutes at which the specification allows two runs in its place. The
 ``loop`` bench (``python3 -m censa.loop_bench --corner C``, the command of
-the sign-off's ``loop`` bench) therefore makes these two runs at N = 32,
-beside the model's detector run at the same corner.
+the sign-off's ``loop`` bench) therefore makes these two runs at N = 32.
+Its model, band and loop setting are the kept fit of the corner
+(``model/censa/fits``, made by ``python3 -m censa.snapshot`` with the model
+bench's runs), which the bench refuses if the block netlists have changed
+since it was made.
 
-- The settling run has the ring and both dividers behavioural and every
-  other block on transistors. The behavioural ring follows the cubic
-  f(vctrl) that the ring bench of the same run gives for the calibrated
-  band, and the divider's output delay is set so that clk_div follows ph0
-  as on the whole deck (within 2 ps). It starts 10 ps from lock. After 92
-  reference periods, which the bench checks against the model's settling
-  time plus 16 periods, the reference edges move 2 ps later, and the run
-  goes on for 30 more periods, 122 in all. The lock and clock figures are
-  read over the first 92 periods, and the 2 ps step is kept for the model
-  agreement. censa_ctrl drives the analog controls of this run (section
-  8.7).
+- The settling run has the ring and both dividers behavioural, the helper
+  PFD as a stand-in that holds up and dn low (the loop keeps it in reset
+  in this run), and every other block on transistors, the helper pump
+  included. The behavioural ring follows the cubic f(vctrl) that the kept
+  fit's ring bench gives for the calibrated band, and the divider's output
+  delay is set so that clk_div follows ph0 as on the whole deck (within
+  2 ps). It starts 10 ps from lock. After 80 reference periods, which the
+  bench checks against the model's settling time plus 16 periods, the
+  reference edges move 2 ps later, and the run goes on to 114 periods, by
+  which the lock monitor has made two count checks in lock. The lock and
+  clock figures are read over the first 80 periods, and the 2 ps step is
+  kept for the model agreement. censa_ctrl drives the analog controls of
+  this run (section 8.7).
 - The transistor run is the whole transistor deck, trimmed open-loop to
   8 GHz and started at the settled state, for eleven reference periods.
   Its reference delay puts the first sample at the held voltage where the

@@ -345,10 +345,21 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Every CI run took over an hour
      - Each bench prints its CPU time, which the datasheet lists. The ring
        bench runs its bands in four decks side by side, and the ring and
-       code runs of a fit run side by side. The new runs of R22, R23 and
-       R30 add CPU, so the sign-off is still over 45 minutes, which stands
-       in ``signoff/pending``.
-     - The run-time table of the datasheet, from the sign-off run.
+       code runs of a fit run side by side. The loop bench takes the kept
+       fit of its corner (refused on changed netlists) instead of running
+       the ring bench and the 8 GHz detector sweep again; the twin with the
+       reference held runs 28 ns and is carried on by its fitted period
+       (kick within 0.5 fs of the full twin at every corner); the settling
+       run holds the helper PFD, kept in reset there, as a stand-in (held
+       voltages within 1 µV), and is 114 periods with the 2 ps step at
+       period 80; its probes go beside the whole deck's operating point.
+       The planted transconductor fault is caught in CI by the code runs
+       against the kept fit (fault_circuit_gm), and by loop_bandwidth_low
+       at every corner with ``--release`` (fault_circuit_model).
+     - The run-time table of the datasheet, from the sign-off run; the note
+       on the sign-off time; ``test_model.py`` (short twin, twin of a wrong
+       period, codes check) and ``test_substitute.py`` (kept fit refused on
+       a changed netlist or another supply).
    * - R34
      - A relative run folder reached the decks' .include lines, so
        ``make loop`` and ``make ring`` failed on a fresh clone.

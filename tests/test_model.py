@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from censa import analysis, blocks, loop_bench, model, ngspice, snapshot
+from censa import analysis, blocks, gm_check, loop_bench, measure, model, ngspice, snapshot
 
 F0 = 8e9
 KVCO = 3.3e9
@@ -280,37 +280,71 @@ def clock(edges, stop, step=1e-12, ramp=10e-12):
 def twin_edges(kick, periods=6, f_ring=8e9):
     """Rising and falling edges of a clock at f_ring, and the same clock delayed by kick at each sample."""
     samples = 4e-9 + 4e-9 * np.arange(periods) + 0.3e-9
-    rising = 0.05e-9 + np.arange(int(30e-9 * f_ring)) / f_ring
+    rising = 0.05e-9 + np.arange(int(max(30e-9, samples[-1] + 2e-9) * f_ring)) / f_ring
     delayed = rising + kick * np.searchsorted(samples, rising)
     square = lambda edges: np.sort(np.r_[edges, edges + 0.5 / f_ring])
     return samples, square(rising), square(delayed)
 
 
+def held_twin(free, sweep_time, sweep, stop=30e-9):
+    """The twin's clk_out edges as the bench takes them: its own run's up to stop, carried on by their fitted
+    period to as many rising edges as the sweep has."""
+    free = free[free < stop - 0.1e-9]
+    time, held = clock(free[:len(free) // 2 * 2], stop)
+    return blocks.free_edges(time, held, 0.7, len(measure.crossings(sweep_time, sweep, 0.35, "rise")))
+
+
 @pytest.mark.parametrize("kick", [25e-15, -25e-15, 1e-12])
 def test_kick_from_twin_with_known_shift(kick):
     samples, free, kicked = twin_edges(kick)
-    time, held = clock(free, 30e-9)
-    _, sweep = clock(kicked, 30e-9)
+    time, sweep = clock(kicked, 30e-9)
 
-    found = blocks.kicks(time, sweep, time, held, samples, 0.7)
+    found = blocks.kicks(time, sweep, held_twin(free, time, sweep), samples, 0.7)
 
     assert found == pytest.approx(np.full(len(samples) - 1, kick), rel=0.02, abs=2e-16)
 
 
+@pytest.mark.parametrize("kick", [25e-15, -40e-15])
+def test_kick_from_a_short_twin_carried_on(kick):
+    """A twin of blocks.TWIN_LENGTH gives the kick over a sweep almost three times as long."""
+    samples, free, kicked = twin_edges(kick, periods=20)
+    time, sweep = clock(kicked, 88e-9)
+    found = blocks.kicks(time, sweep, held_twin(free, time, sweep, blocks.TWIN_LENGTH), samples, 0.7)
+
+    assert samples[-1] > 2.5 * blocks.TWIN_LENGTH
+    assert np.mean(found) == pytest.approx(kick, rel=0.02, abs=2e-16)
+
+
+def test_short_twin_of_a_wrong_period_gives_a_wrong_kick():
+    """The carried-on edges follow the twin's own period: a twin 1 fs a cycle slow moves the kick by 32 fs."""
+    samples, free, kicked = twin_edges(-40e-15, periods=20)
+    time, sweep = clock(kicked, 88e-9)
+    slow = free[0] + (free - free[0]) * (1 + 1e-15 * 8e9)
+    found = blocks.kicks(time, sweep, held_twin(slow, time, sweep, blocks.TWIN_LENGTH), samples, 0.7)
+    assert np.mean(found) == pytest.approx(-40e-15 - 32e-15, abs=3e-15)
+
+
+def test_twin_too_short_to_fit_is_refused():
+    _, free, _ = twin_edges(0.0)
+    short = free[free < blocks.TWIN_FIT_FROM + 2e-9]
+    time, held = clock(short[:len(short) // 2 * 2], blocks.TWIN_FIT_FROM + 2e-9)
+    with pytest.raises(ngspice.SimulationError, match="too few to fit"):
+        blocks.free_edges(time, held, 0.7, 200)
+
+
 def test_kick_with_unpaired_edges_is_refused():
     samples, free, kicked = twin_edges(0.0)
-    time, held = clock(free, 30e-9)
-    _, sweep = clock(kicked[:-40], 30e-9)
+    time, sweep = clock(kicked[:-40], 30e-9)
+    twin = held_twin(free, time, sweep)
     with pytest.raises(ngspice.SimulationError, match="rising edges against"):
-        blocks.kicks(time, sweep, time, held, samples, 0.7)
+        blocks.kicks(time, sweep, np.r_[twin, twin[-1] + np.arange(1, 21) * 125e-12], samples, 0.7)
 
 
 def test_kick_with_drifting_twin_is_refused():
     samples, free, kicked = twin_edges(10e-12)
-    time, held = clock(free, 30e-9)
-    _, sweep = clock(kicked, 30e-9)
+    time, sweep = clock(kicked, 30e-9)
     with pytest.raises(ngspice.SimulationError, match="no longer pair"):
-        blocks.kicks(time, sweep, time, held, samples, 0.7)
+        blocks.kicks(time, sweep, held_twin(free, time, sweep), samples, 0.7)
 
 
 def test_settling_run_model_leaves_the_kick_out():
@@ -333,3 +367,21 @@ def test_model_agreement_that_cannot_be_read_leaves_its_figure_out(tmp_path, cap
 
     assert "step_error_pct" not in found and "large_step_step_error_pct" in found
     assert "small step: the model agreement cannot be read" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Transconductor codes against the kept fit
+# ----------------------------------------------------------------------------
+
+def test_gm_check_passes_codes_equal_to_the_kept_fit():
+    kept = gm_check.kept_charge("typical")
+    assert all(row[4] for row in gm_check.compare(dict(kept), kept))
+
+
+def test_gm_check_fails_a_code_moved_past_its_tolerance():
+    kept = gm_check.kept_charge("typical")
+    moved = dict(kept) | {2: kept[2] * (1 - gm_check.TOLERANCE - 0.01)}
+    rows = gm_check.compare(moved, kept)
+    assert [row[0] for row in rows if not row[4]] == [2]
+    slight = dict(kept) | {2: kept[2] * (1 - gm_check.TOLERANCE + 0.01)}
+    assert all(row[4] for row in gm_check.compare(slight, kept))

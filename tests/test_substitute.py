@@ -2,12 +2,14 @@
 # test_substitute.py                Loop bench's settling and transistor runs
 # ============================================================================
 
+import dataclasses
 import re
+import shutil
 
 import numpy as np
 import pytest
 
-from censa import loop, loop_bench, model, ngspice
+from censa import corners, logic_bench, loop, loop_bench, model, ngspice
 
 VDD     = 0.7
 KPD     = 13.5
@@ -72,9 +74,32 @@ def test_settling_deck_keeps_other_blocks_on_transistors():
     text = loop.deck(loop_bench.settling_views(), loop_bench.settling_setup(ring(), 9, 1, 2, VDD), "header.spice")
 
     assert "adc_bridge" in subckt(text, "prescaler23")
-    for name in ("ss_sampler", "ss_gm", "loop_filter", "out_buffer"):
+    pfd = subckt(text, "fll_pfd")
+    assert "Rup" in pfd and not re.search(r"(?m)^N", pfd)
+    for name in ("ss_sampler", "ss_gm", "loop_filter", "out_buffer", "fll_cp", "bias_cgm", "window_comparator", "ref_buffer"):
         assert subckt(text, name) in loop.block_text(name, "transistor")
     assert "xdut.xring.ring0" not in text
+
+
+def test_loop_bench_takes_the_kept_fit_of_its_corner():
+    context = ngspice.Context(corners.by_name("slow"), "header.spice", "cells.spice", ".")
+    fit = loop_bench.kept_fit(context)
+    assert fit.parameters.detectors and fit.c2_c1_pct > 0
+
+
+def test_kept_fit_refused_on_a_changed_netlist(tmp_path):
+    shutil.copytree(ngspice.ROOT / "spice", tmp_path / "spice")
+    netlist = tmp_path / "spice" / "ss_gm.sp"
+    netlist.write_text(netlist.read_text().replace("\n", "\n* changed\n", 1))
+    context = ngspice.Context(corners.by_name("typical"), "header.spice", "cells.spice", ".")
+    with pytest.raises(logic_bench.BenchError, match="other netlists"):
+        loop_bench.kept_fit(context, root=tmp_path)
+
+
+def test_kept_fit_refused_at_another_supply():
+    corner = dataclasses.replace(corners.by_name("typical"), vdd=0.665)
+    with pytest.raises(ngspice.SimulationError, match="the corner at 0.665 V"):
+        loop_bench.kept_fit(ngspice.Context(corner, "header.spice", "cells.spice", "."))
 
 
 def test_band_out_of_reach_is_refused():
@@ -192,7 +217,7 @@ def test_transistor_run_in_lock(tmp_path):
     # a 0.5 ps sine at the reference rate: beta = 2 pi 8 GHz 0.5 ps, sideband 20 log10(beta / 2)
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 8e9 * 0.5e-12), abs=0.3)
     assert figures["transistor_power_mw"] == pytest.approx(1.05)
-    assert figures["transistor_cpu_min"] == 10
+    assert figures["transistor_wall_min"] == 10
     assert (tmp_path / "transistor_samples.csv").is_file()
     loop_bench.require_lock(figures, "transistor run")
 
@@ -256,7 +281,7 @@ def supply(current, stop):
 
 
 def test_power_in_lock_from_both_runs():
-    # The deck's other blocks draw 0.5 mA until 60 ns and 0.85 mA after, the ring and dividers 0.6 mA
+    # The deck's other blocks draw 0.5 mA until 60 ns and 0.85 mA after, the ring, dividers and PFD 0.6 mA
     lock = transistor_run()
     lock.run.data["i(vdd)"] = -np.full_like(lock.run.data["time"], 1.1e-3)
     settle = supply([(0.0, -0.5e-3), (60e-9, -0.85e-3)], 372e-9)
@@ -264,7 +289,7 @@ def test_power_in_lock_from_both_runs():
     found = loop_bench.power_figures(settle, 200e-9, lock, VDD)
 
     assert found["settle_power_mw"] == pytest.approx(0.85 * VDD)
-    assert found["ring_divider_mw"] == pytest.approx(0.6 * VDD)
+    assert found["behavioural_blocks_mw"] == pytest.approx(0.6 * VDD)
     assert found["power_mw"] == pytest.approx(1.45 * VDD)
 
 
@@ -284,3 +309,16 @@ def test_probe_without_pulse_is_refused():
 def test_probe_step_across_pulse():
     # the ramp over the pulse and 20 ps either side
     assert loop_bench.pulse_step_mv(transistor_run().run, VDD, FIRST) == pytest.approx(0.039, abs=1e-6)
+
+
+# The whole deck's fit run in the sign-off run at commit 733aa36 put clk_div
+# 46.49, 94.68 and 11.54 ps after ph0 (divider_delay_ps of the loop bench).
+@pytest.mark.parametrize("corner, measured_ps", [("typical", 46.49), ("slow", 94.68), ("fast", 11.54)])
+def test_divider_delay_from_the_kept_fit(corner, measured_ps):
+    fit = loop_bench.kept_fit(ngspice.Context(corners.by_name(corner), "header.spice", "cells.spice", "."))
+    delay = loop_bench.kept_divider_delay(fit)
+    assert loop_bench.phase_gap(delay, measured_ps * 1e-12) < loop_bench.DIVIDER_MATCH / 4
+    # a lag of the wrong sign moves the edge by twice the lag, 11 to 23 ps, which the match refuses
+    band, vctrl, lag = fit.sweeps[loop_bench.N]
+    wrong = dataclasses.replace(fit, sweeps={loop_bench.N: (band, vctrl, -lag)})
+    assert loop_bench.phase_gap(loop_bench.kept_divider_delay(wrong), measured_ps * 1e-12) > loop_bench.DIVIDER_MATCH

@@ -48,8 +48,15 @@ class Setup:
 # ----------------------------------------------------------------------------
 
 def block_text(name, view, params=None):
-    folder = ROOT / "spice" if view == "transistor" else ROOT / "benches" / "behavioural"
-    text = (folder / f"{name}.sp").read_text()
+    """A block's subcircuit: 'transistor' from spice/, 'behavioural' from benches/behavioural/, and any
+    other view from benches/behavioural/NAME_VIEW.sp."""
+    if view == "transistor":
+        path = ROOT / "spice" / f"{name}.sp"
+    elif view == "behavioural":
+        path = ROOT / "benches" / "behavioural" / f"{name}.sp"
+    else:
+        path = ROOT / "benches" / "behavioural" / f"{name}_{view}.sp"
+    text = path.read_text()
     for key, value in (params or {}).items():
         text, count = re.subn(rf"(?m)^(\+.*?\s|\.subckt {name}\s.*?\s){key}=\S+", rf"\g<1>{key}={value}", text)
         if count != 1:
@@ -90,7 +97,7 @@ def reference(setup):
 
 
 def deck(views, setup, header, netlist=None, data="loop.data", logic=None):
-    """A whole-loop deck. views maps each block to 'transistor' or 'behavioural'.
+    """A whole-loop deck. views maps each block to 'transistor', 'behavioural' or another view of block_text.
 
     Transistor blocks come from netlist (signoff's cells) where one is given,
     else from spice/. logic, a compiled cosim.Logic, places the control logic
@@ -98,7 +105,7 @@ def deck(views, setup, header, netlist=None, data="loop.data", logic=None):
     1k resistors that the sources use otherwise.
     """
     lines = ["* CENSA closed loop", f'.include "{header}"']
-    behavioural = [name for name in BLOCKS if views.get(name, "transistor") == "behavioural"]
+    behavioural = [name for name in BLOCKS if views.get(name, "transistor") != "transistor"]
     if netlist:
         lines.append(without(pathlib.Path(netlist).read_text(), behavioural))
     for name in BLOCKS:

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import agreement, analysis, blocks, cosim, lock_figures, loop, measure, model, ngspice, setting
+from . import agreement, analysis, blocks, cosim, lock_figures, logic_bench, loop, measure, model, ngspice, setting, snapshot
 from .model_bench import MODEL_PERIODS, children_cpu_min, show
 
 F_REF = model.F_REF
@@ -28,10 +28,11 @@ FIT_LENGTH = 9e-9                    # open-loop run that settles the ring's fre
 FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
-CPU_LIMIT_MIN = 30.0
-TRANSISTOR_PERIODS = 92              # the whole-deck run and the settling run's first step; at least the model's settling time plus LOCKED_PERIODS
-SMALL_STEP_PS = 2.0                  # the settling run's second reference step, from period TRANSISTOR_PERIODS on
-SETTLING_PERIODS = 122               # the settling run: both steps, and two count windows of the logic in lock
+WALL_LIMIT_MIN = 30.0
+TRANSISTOR_PERIODS = 92              # the whole-deck run; at least the model's settling time plus LOCKED_PERIODS
+FIRST_STEP_PERIODS = 80              # the settling run's first step, read before the small step; the model settles in 55 at slow
+SMALL_STEP_PS = 2.0                  # the settling run's second reference step, from period FIRST_STEP_PERIODS on
+SETTLING_PERIODS = 114               # the settling run: both steps, and two count windows of the logic in lock
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
 CHECK_PERIODS = 11                   # the transistor run, started in lock
 START_PERIODS = 2                    # its first samples, while the bias and the transconductor's replica settle
@@ -40,7 +41,17 @@ SIGN_PS = 2.0                        # start error of the probe that shows the c
 POWER_SKIP = 2                       # its first periods, left out of its power
 DIVIDER_PROBE = 10e-9                # open-loop run of the settling deck that places its divider's edge
 DIVIDER_MATCH = 2e-12                # divider edge of the settling run against the whole deck's
+# The settling run holds the ring and dividers behavioural. The helper PFD,
+# which the loop keeps in reset in that run, is a stand-in that holds up
+# and dn low (benches/behavioural/fll_pfd_reset.sp): as transistors it took
+# a fifth of the run's time (60 ns of the deck at typical: 272 s against
+# 217 s with a behavioural PFD, the same time points and held voltages
+# within 1 uV). The behavioural PFD itself stopped its deck with too small a
+# time step at a reference edge. The helper pump stays transistors, since
+# its off leakage reaches vctrl and its sources and replica draw their
+# current while it is isolated.
 BEHAVIOURAL = ("ring_vco", "prescaler23", "swallow_counter")
+HELD_IN_RESET = ("fll_pfd",)
 # The settling run's behavioural ring cannot feel the sampler's kick, so its
 # clock figures are printed under their own names beside the transistor run's.
 SETTLING_NAMES = {"spur_dbc": "settle_spur_dbc", "pj_pp_ps": "settle_pj_pp_ps", "tie_range_ps": "settle_tie_range_ps"}
@@ -52,7 +63,8 @@ SOURCES = ("note: lock_error_ps, freq_error_ppm and step_error_pct (its 10 ps an
            "settled state, and its sign probe; power_mw is the settling run's in lock plus the ring and dividers' "
            "share from the transistor run; false_flags and the other figures of the control logic come from the "
            "settling run, in which the logic drives the analog controls from logic_drives_from_ns on, and the "
-           "operating point before")
+           "operating point before; the model, band and loop setting are the kept fit of the corner (model/censa/fits), "
+           "refused if the netlists have changed since it was made")
 
 # The PFD is held in reset while the pump is isolated, so no pump edge
 # reaches the isolation switch.
@@ -64,7 +76,7 @@ CLOSED = {"en_bias": 1, "en_ring": 1, "en_gm": 1, "en_pfd": 0, "en_cp": 0, "en_o
 class Run:
     name: str
     data: dict
-    cpu_s: float
+    wall_s: float                    # ngspice's transient analysis time, which is elapsed time
 
 
 @dataclasses.dataclass
@@ -132,7 +144,8 @@ def transistor_views():
 
 
 def settling_views():
-    return {name: "behavioural" if name in BEHAVIOURAL else "transistor" for name in loop.BLOCKS}
+    views = {name: "behavioural" if name in BEHAVIOURAL else "transistor" for name in loop.BLOCKS}
+    return views | {name: "reset" for name in HELD_IN_RESET}
 
 
 def subcontext(context, name):
@@ -485,29 +498,42 @@ def deck_point(context, calibration):
     return vctrl, measured, divider_delay(data, context.corner.vdd, FIT_SETTLE)
 
 
-def settling_run(context, calibration, point_job):
-    """SETTLING_PERIODS from a STEP_PS phase step with the behavioural ring and dividers and censa_ctrl.
+def kept_divider_delay(fit):
+    """Delay from ph0 to clk_div on the whole deck at N = 32, from the kept fit's detector sweep, in s.
 
-    The reference steps again by SMALL_STEP_PS after TRANSISTOR_PERIODS. The
-    run waits for the whole deck's operating point, whose fit run places
-    the divider's edge, so no more than three ngspice runs go at once.
+    The sweep gives clk_div's phase on the ring as the PFD sees it, a
+    sampling lag after the edge, so the delay is that phase less the lag,
+    within one ring period.
+    """
+    band, vctrl, lag = fit.sweeps[N]
+    f_ring = max(item.f_ring for item in fit.parameters.detectors)
+    return (fit.parameters.divider_phase / f_ring - lag) % (1 / TARGET)
+
+
+def settling_run(context, calibration, target):
+    """SETTLING_PERIODS from a STEP_PS phase step with the behavioural ring, dividers and helper, and censa_ctrl.
+
+    The reference steps again by SMALL_STEP_PS after FIRST_STEP_PERIODS.
+    target is the whole deck's delay from ph0 to clk_div, which the
+    divider's output delay is set to; the bench checks the run's against
+    the whole deck's fit run afterwards.
     """
     vdd = context.corner.vdd
     views = settling_views()
     ring, band, gm, win = calibration.ring, calibration.band, calibration.gm, calibration.win
-    target = point_job.result()[2]
 
-    # divider edge placed as on the whole deck
+    # the divider's own delay, and the phase step's start
     probe = simulate(context, "settle_divider", views,
                      dataclasses.replace(settling_setup(ring, band, gm, win, vdd), tstop=DIVIDER_PROBE))
+    start, kpd, lag = align(context, views, dataclasses.replace(settling_setup(ring, band, gm, win, vdd),
+                                                                enables=dict(CLOSED)), STEP_PS)
+
+    # divider edge placed as on the whole deck, and the small step once the first has settled
     out_delay = (target - divider_delay(probe.data, vdd, FIT_SETTLE)) % (1 / TARGET)
     setup = dataclasses.replace(settling_setup(ring, band, gm, win, vdd, out_delay), enables=dict(CLOSED))
-
-    # phase step, and the small step once it has settled
-    start, kpd, lag = align(context, views, setup, STEP_PS)
-    small_step = start.ref_delay + TRANSISTOR_PERIODS * PERIOD
-    start = dataclasses.replace(start, tstop=start.ref_delay + SETTLING_PERIODS * PERIOD,
-                                ref_step=SMALL_STEP_PS * 1e-12, ref_step_period=TRANSISTOR_PERIODS)
+    small_step = start.ref_delay + FIRST_STEP_PERIODS * PERIOD
+    start = dataclasses.replace(setup, ref_delay=start.ref_delay, tstop=start.ref_delay + SETTLING_PERIODS * PERIOD,
+                                ref_step=SMALL_STEP_PS * 1e-12, ref_step_period=FIRST_STEP_PERIODS)
 
     # The control logic is preset by its registers into the sampler state and
     # drives the analog controls. Its reference domain needs a few clk_ref
@@ -521,7 +547,7 @@ def settling_run(context, calibration, point_job):
 
     placed = require_divider_match(divider_delay(run.data, vdd, start.ref_delay), target)
     figures = {"vctrl_settle_v": setup.vctrl, "settle_ring_model_ppm": ring_against_model(probe, ring, band, vdd),
-               "divider_delay_ps": target * 1e12, "divider_out_delay_ps": out_delay * 1e12,
+               "divider_target_ps": target * 1e12, "divider_out_delay_ps": out_delay * 1e12,
                "settle_divider_delay_ps": placed * 1e12}
     return Closed(run, kpd, lag, start.ref_delay, figures | monitor)
 
@@ -541,24 +567,24 @@ def settling_figures(settle, fit, calibration, vdd, folder):
     """
     fit = without_kick(fit)
     point = model_point(fit, calibration, vdd)
-    figures = model_settling(fit, point, TRANSISTOR_PERIODS, "settling run")
+    figures = model_settling(fit, point, FIRST_STEP_PERIODS, "settling run")
     figures |= {"band": calibration.band, "gm": calibration.gm, "win": calibration.win} | settle.figures
 
     # before the small step
-    small_step = settle.first_edge + TRANSISTOR_PERIODS * PERIOD
+    small_step = settle.first_edge + FIRST_STEP_PERIODS * PERIOD
     kept = settle.run.data["time"] <= small_step
-    before = Run(settle.run.name, {name: values[kept] for name, values in settle.run.data.items()}, settle.run.cpu_s)
+    before = Run(settle.run.name, {name: values[kept] for name, values in settle.run.data.items()}, settle.run.wall_s)
     settled, _, locked_from = settled_figures(before, settle.kpd, settle.lag, fit, point, vdd, folder)
 
     outside, judged = excursions(settle.run, vdd, small_step)
     figures |= settled | {"small_step_excursions": outside, "small_step_samples": judged,
-                          "settle_cpu_min": settle.run.cpu_s / 60, "settle_periods": SETTLING_PERIODS}
+                          "settle_wall_min": settle.run.wall_s / 60, "settle_periods": SETTLING_PERIODS}
 
     # The small step is taken from lock, and returns the loop to the error it
     # had settled at before it, so its record need not settle.
     data = settle.run.data
     references, edge = edge_errors(data["time"], loop.column(data, "clk_ref"), loop.column(data, "clk_out"), vdd,
-                                   TRANSISTOR_PERIODS - LOCKED_PERIODS)
+                                   FIRST_STEP_PERIODS - LOCKED_PERIODS)
     first = int(np.searchsorted(references, small_step))
     final = float(np.mean(edge[first - lock_figures.FINAL_SAMPLES:first]))
     small = model_agreement(settle.run.name, edge, {"small_step": (first, len(edge), final)}, fit, point, folder)
@@ -596,13 +622,13 @@ def sign_probe(context, views, start, kpd):
     return held / kpd, pulse_step_mv(run, vdd, instant - 50e-12)
 
 
-def transistor_run(context, calibration, point_job, fit_job):
+def transistor_run(context, calibration, point_job, fit):
     """CHECK_PERIODS of the whole transistor deck, started at the settled state that the model gives."""
     vdd = context.corner.vdd
     views = transistor_views()
     setup = closed_setup(calibration, point_job.result()[0], vdd)
     lock, kpd, lag = align(context, views, setup, 0.0)
-    held = settled_held_mv(fit_job.result(), calibration)
+    held = settled_held_mv(fit, calibration)
     start = dataclasses.replace(lock, ref_delay=lock.ref_delay + held / kpd * 1e-12)
     error, step = sign_probe(context, views, start, kpd)
     run = simulate(context, "transistor", views, dataclasses.replace(start, tstop=start.ref_delay + CHECK_PERIODS * PERIOD))
@@ -689,34 +715,57 @@ def transistor_figures(lock, vdd, folder):
                 "sign_step_mv": lock.figures["sign_step_mv"],
                 "correction_sign": correction_sign([lock.figures["sign_error_ps"]], lock.figures["sign_step_mv"]),
                 "transistor_power_mw": window_mw(run, vdd, references[POWER_SKIP], time[-1]),
-                "transistor_cpu_min": run.cpu_s / 60, "transistor_periods": CHECK_PERIODS}
+                "transistor_wall_min": run.wall_s / 60, "transistor_periods": CHECK_PERIODS}
     return figures
 
 
 def power_figures(settle, locked_from, lock, vdd):
     """Supply power in lock, from both runs.
 
-    The behavioural ring and dividers draw no supply current, and the helper
-    pump's replica amplifier takes about 80 ns from 0 V to bring up its
-    390 uA, longer than the short run. The settling run gives the other
-    blocks in lock, and the short run less the settling run over the same
-    periods gives the ring and dividers, with the pump's start in both.
+    The behavioural ring, dividers and helper PFD draw no supply current,
+    and the helper pump's replica amplifier takes about 80 ns from 0 V to
+    bring up its 390 uA, longer than the short run. The settling run gives
+    the other blocks in lock, and the short run less the settling run over
+    the same periods gives the ring, dividers and PFD, with the pump's start
+    in both.
     """
     start, stop = reference_edges(lock, vdd)[POWER_SKIP], lock.run.data["time"][-1]
     share = window_mw(lock.run, vdd, start, stop) - window_mw(settle.run, vdd, start, stop)
     locked = window_mw(settle.run, vdd, locked_from, settle.run.data["time"][-1])
-    return {"settle_power_mw": locked, "ring_divider_mw": share, "power_mw": locked + share}
+    return {"settle_power_mw": locked, "behavioural_blocks_mw": share, "power_mw": locked + share}
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def calibrate(context):
-    ring, code_runs = blocks.ring_and_codes(context)
+def calibrate(context, fit=None):
+    """The band and loop setting at N, from the ring and code runs of a kept fit, or from runs made now."""
+    if fit is None:
+        ring, code_runs = blocks.ring_and_codes(context)
+    else:
+        ring = fit.parameters.ring
+        code_runs = (fit.parameters.gm_ratio, fit.charge_per_volt, fit.windows, fit.tune_taps)
     band, guess = setting.calibrated_band(ring, N, code_runs[3], vdd=context.corner.vdd)
     gm, win = setting.loop_setting(N, band)
     return Calibration(ring, code_runs, band, guess, gm, win)
+
+
+def kept_fit(context, folder=snapshot.FOLDER, root=ngspice.ROOT):
+    """The kept model fit of the context's corner, refused if the netlists in spice/ have changed since it was made.
+
+    The band and loop setting come from its ring and code runs, the
+    settling run is compared with the model, and the transistor run starts
+    at the model's lock point. All take the fit that the model bench makes
+    and python3 -m censa.snapshot keeps, rather than run the ring bench and
+    sweep the detector again here.
+    """
+    logic_bench.check_fits(folder, root)
+    fit, vdd = snapshot.load(context.corner.name, folder)
+    if abs(vdd - context.corner.vdd) > 1e-9:
+        raise ngspice.SimulationError(f"the kept fit of {context.corner.name} is at {vdd} V, the corner at "
+                                      f"{context.corner.vdd} V")
+    return fit
 
 
 def model_fit(context, calibration, kick=True):
@@ -761,13 +810,13 @@ def whole_deck(context):
     figures |= settled
     figures |= count_figures(*counts(run, vdd, locked_from))
     figures |= {"correction_sign": correction_sign(table.error_ps, pulse_step_mv(run, vdd, table.time[0])),
-                "transistor_cpu_min": run.cpu_s / 60, "transistor_periods": TRANSISTOR_PERIODS,
+                "transistor_wall_min": run.wall_s / 60, "transistor_periods": TRANSISTOR_PERIODS,
                 "power_mw": lock_figures.power_mw(run.data["time"], run.data["i(vdd)"], vdd, locked_from),
                 "bench_cpu_min": children_cpu_min()}
     show(figures)
     require_lock(figures, "locked run")
-    if run.cpu_s / 60 > CPU_LIMIT_MIN:
-        print(f"note: the whole transistor run took {run.cpu_s / 60:.1f} min of CPU, over {CPU_LIMIT_MIN:.0f}")
+    if run.wall_s / 60 > WALL_LIMIT_MIN:
+        print(f"note: the whole transistor run took {run.wall_s / 60:.1f} min, over {WALL_LIMIT_MIN:.0f}")
 
 
 def main(argv=None):
@@ -782,23 +831,27 @@ def main(argv=None):
     if args.whole_deck:
         return whole_deck(context)
 
-    # The settling run and the short transistor run go beside the model fit.
-    # Both loop runs wait for the whole deck's operating point.
-    calibration = calibrate(context)
+    # The model is the kept fit of this corner, which the model bench makes
+    # from the same netlists, with its ring and code runs; it is refused if
+    # the netlists have changed since.
+    # The transistor run waits for the whole deck's operating point; the
+    # settling run places its divider's edge by the fit's sweep and is
+    # checked against the operating point's fit run afterwards.
+    fit = kept_fit(context)
+    calibration = calibrate(context, fit)
     settling, transistor = subcontext(context, "settling"), subcontext(context, "transistor")
     with ThreadPoolExecutor(3) as pool:
-        # The settling run is compared with the model without its kick, so
-        # the fit runs no twin for it.
-        fit_job = pool.submit(model_fit, context, calibration, False)
         point_job = pool.submit(deck_point, transistor, calibration)
-        settle_job = pool.submit(settling_run, settling, calibration, point_job)
-        lock_job = pool.submit(transistor_run, transistor, calibration, point_job, fit_job)
-        fit, settle, lock = fit_job.result(), settle_job.result(), lock_job.result()
+        settle_job = pool.submit(settling_run, settling, calibration, kept_divider_delay(fit))
+        lock_job = pool.submit(transistor_run, transistor, calibration, point_job, fit)
+        settle, lock = settle_job.result(), lock_job.result()
 
-    vctrl, measured, _ = point_job.result()
+    vctrl, measured, deck_delay = point_job.result()
+    require_divider_match(settle.figures["settle_divider_delay_ps"] * 1e-12, deck_delay)
     figures, locked_from = settling_figures(settle, fit, calibration, vdd, context.folder)
     figures = {SETTLING_NAMES.get(name, name): value for name, value in figures.items()}
-    figures |= {"vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6}
+    figures |= {"vctrl_lock_v": vctrl, "fit_freq_error_ppm": (measured / TARGET - 1) * 1e6,
+                "divider_delay_ps": deck_delay * 1e12}
     figures |= transistor_figures(lock, vdd, context.folder)
     figures |= power_figures(settle, locked_from, lock, vdd)
     figures["bench_cpu_min"] = children_cpu_min()

@@ -1,0 +1,17 @@
+# Sign-off: 83 minutes where 45 were aimed at
+
+`bash .ci/run` on a clean clone took 83 minutes on eight cores: 59 for the benches and 22 for the faults. The benches ran side by side, so the total was set by their CPU (about 370 minutes) and by the loop bench's longest chain (ring and code runs, the whole deck's operating point, the settling run's probes, then the settling run, 43 minutes on its own under that load). Three runs were made twice over: the loop bench swept the detector at 8 GHz again for its own fit and ran the ring bench again for its band; the model bench's twin with the reference held ran as long as the sweep; and the fault fault_circuit_model ran the model bench again at every corner (about 160 minutes of CPU). The ngspice figure that the benches printed as settle_cpu_min and transistor_cpu_min was the transient analysis time, which ngspice measures as elapsed time: two runs sharing one core each reported 65 s of analysis time for 32 s of CPU.
+
+Fixes, each shown not to move what it touches:
+
+- The loop bench takes the kept fit of its corner (model/censa/fits, made by `python3 -m censa.snapshot`) for the model, the band and the loop setting, and refuses it when the netlists have changed since, as the logic bench does. At 8 GHz the kept fit's detector is the 8 GHz sweep's, within 0.5% of the 6 GHz one by frequency.
+- The twin with the reference held runs 28 ns, and its clk_out edges are carried on by the period fitted to them from 8 ns on. On the last sign-off run's full twins this gives the kick within 0.5 fs at every corner (-42.2 against -42.0 fs at typical, -113.5 against -113.8 at slow, -36.9 against -37.2 at fast); a 20 ns twin was 1 to 3 fs off. `python3 -m pytest -q tests/test_model.py -k twin` holds a short twin against a known kick and a twin of the wrong period.
+- The settling run holds the helper PFD behavioural, which the loop keeps in reset there. Over the first 60 ns of the last sign-off run's settling deck at typical, the held voltages agreed within 1 uV and the sampling edges within 1 fs with the transistor PFD, in 217 s instead of 272 s. The helper pump stays transistors: as behavioural it saved 30% but moved the held voltage by 0.3 to 0.7 mV (its off leakage onto vctrl), and its sources and replica draw 0.4 mA while it is isolated, which the power figure needs.
+- The settling run's second step comes at period 80, after the first step has settled (55 periods at slow by the model) and 16 locked periods, and the run ends at period 114, when the lock monitor, which declares lock 77 periods in, has made two count checks. It was 122 periods.
+- The settling run's divider probe and start probes go beside the whole deck's operating point, which they do not use.
+- The per-run times are printed as settle_wall_min and transistor_wall_min.
+- fault_circuit_gm catches the planted transconductor fault with `python3 -m censa.gm_check` in under a minute (charge per volt 90 to 97% below the kept fit at every code). fault_circuit_model, the same fault caught by loop_bandwidth_low at every corner, runs with `signoff run --release`.
+
+    python3 -m censa.loop_bench --corner typical
+    python3 -m censa.model_bench --corner typical
+    python3 -m censa.gm_check
