@@ -427,13 +427,13 @@ since it was made.
   included. The behavioural ring follows the cubic f(vctrl) that the kept
   fit's ring bench gives for the calibrated band, and the divider's output
   delay is set so that clk_div follows ph0 as on the whole deck (within
-  2 ps). It starts 10 ps from lock. After 80 reference periods, which the
+  2 ps). It starts 10 ps from lock. After 92 reference periods, which the
   bench checks against the model's settling time plus 16 periods, the
-  reference edges move 2 ps later, and the run goes on to 114 periods, by
-  which the lock monitor has made two count checks in lock. The lock and
-  clock figures are read over the first 80 periods, and the 2 ps step is
-  kept for the model agreement. censa_ctrl drives the analog controls of
-  this run (section 8.7).
+  reference edges move 2 ps later, and the run goes on for 30 more
+  periods, 122 in all, by which the lock monitor has made two count checks
+  in lock. The lock and clock figures are read over the first 92 periods,
+  and the 2 ps step is kept for the model agreement. censa_ctrl drives the
+  analog controls of this run (section 8.7).
 - The transistor run is the whole transistor deck, trimmed open-loop to
   8 GHz and started at the settled state, for eleven reference periods.
   Its reference delay puts the first sample at the held voltage where the

@@ -351,8 +351,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        reference held runs 28 ns and is carried on by its fitted period
        (kick within 0.5 fs of the full twin at every corner); the settling
        run holds the helper PFD, kept in reset there, as a stand-in (held
-       voltages within 1 µV), and is 114 periods with the 2 ps step at
-       period 80; its probes go beside the whole deck's operating point.
+       voltages within 1 µV), its probes go beside the whole deck's
+       operating point, and the model and logic benches and the transistor
+       run go at a lower priority beside it.
        The planted transconductor fault is caught in CI by the code runs
        against the kept fit (fault_circuit_gm), and by loop_bandwidth_low
        at every corner with ``--release`` (fault_circuit_model).

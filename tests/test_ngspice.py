@@ -310,6 +310,27 @@ def test_context_on_relative_folder(tmp_path, monkeypatch):
     assert ngspice.read_wrdata(context.folder / "deck" / "wave.txt", 10e-12)["v(b)"][-1] > 0
 
 
+@pytest.mark.parametrize("nice", [0, 5])
+def test_run_at_a_lower_priority(nice, tmp_path, monkeypatch):
+    """A run with nice starts ngspice under nice(1) at that niceness, and reads the same wave."""
+    place = tmp_path / "spiceinit"
+    place.mkdir()
+    (place / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(place))
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7 res_scale=1 cap_scale=1\n")
+    netlist.write_text(RC_CELL)
+    context = ngspice.Context(TYPICAL, header, netlist, tmp_path, nice)
+    seen = []
+    real = subprocess.run
+    monkeypatch.setattr(subprocess, "run", lambda command, **kw: seen.append(command) or real(command, **kw))
+
+    ngspice.run(INCLUDE_DECK.format(includes=context.includes()), tmp_path / "deck", "deck", context.nice)
+
+    assert seen[0][:3] == (["nice", "-n", "5"] if nice else ["ngspice", "-b", "deck.sp"])
+    assert ngspice.read_wrdata(tmp_path / "deck" / "wave.txt", 10e-12)["v(b)"][-1] > 0
+
+
 def test_context_made_on_relative_folder(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     context = ngspice.context("typical", "runs/rel", blocks=("loop_filter",))

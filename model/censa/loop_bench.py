@@ -29,10 +29,14 @@ FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
 SEARCHES = 6                         # reference delays tried to find the linear range
 KPD_STEP_PS = 2.0
 WALL_LIMIT_MIN = 30.0
+# The settling run is the longest chain of the sign-off, so the transistor
+# run and its probes go at a lower priority beside it, as the model and
+# logic benches do (signoff/censa.toml).
+TRANSISTOR_NICE = 5
 TRANSISTOR_PERIODS = 92              # the whole-deck run; at least the model's settling time plus LOCKED_PERIODS
-FIRST_STEP_PERIODS = 80              # the settling run's first step, read before the small step; the model settles in 55 at slow
+FIRST_STEP_PERIODS = 92              # the settling run's first step, read before the small step; see the note on the sign-off time
 SMALL_STEP_PS = 2.0                  # the settling run's second reference step, from period FIRST_STEP_PERIODS on
-SETTLING_PERIODS = 114               # the settling run: both steps, and two count windows of the logic in lock
+SETTLING_PERIODS = 122               # the settling run: both steps, and two count windows of the logic in lock
 FIRST_EDGE = blocks.FIRST_EDGE       # the comparator clock's RC and the bias settle from zero before it
 CHECK_PERIODS = 11                   # the transistor run, started in lock
 START_PERIODS = 2                    # its first samples, while the bias and the transconductor's replica settle
@@ -110,7 +114,7 @@ def simulate(context, name, views, setup, logic=None):
     """One loop run; with logic, a compiled cosim.Logic, the run's log is kept for its figures."""
     folder = pathlib.Path(context.folder) / name
     netlist = context.netlist if context.under_signoff else None
-    log = ngspice.run(loop.deck(views, setup, context.header, netlist, logic=logic), folder, name)
+    log = ngspice.run(loop.deck(views, setup, context.header, netlist, logic=logic), folder, name, context.nice)
     run = Run(name, ngspice.read_wrdata(folder / "loop.data", tstop=setup.tstop), analysis_seconds(log))
     return (run, log) if logic else run
 
@@ -148,8 +152,8 @@ def settling_views():
     return views | {name: "reset" for name in HELD_IN_RESET}
 
 
-def subcontext(context, name):
-    return ngspice.Context(context.corner, context.header, context.netlist, pathlib.Path(context.folder) / name)
+def subcontext(context, name, nice=0):
+    return ngspice.Context(context.corner, context.header, context.netlist, pathlib.Path(context.folder) / name, nice)
 
 
 def start_ics(vdd, ring=True, win=setting.DEFAULT_WIN):
@@ -839,7 +843,7 @@ def main(argv=None):
     # checked against the operating point's fit run afterwards.
     fit = kept_fit(context)
     calibration = calibrate(context, fit)
-    settling, transistor = subcontext(context, "settling"), subcontext(context, "transistor")
+    settling, transistor = subcontext(context, "settling"), subcontext(context, "transistor", TRANSISTOR_NICE)
     with ThreadPoolExecutor(3) as pool:
         point_job = pool.submit(deck_point, transistor, calibration)
         settle_job = pool.submit(settling_run, settling, calibration, kept_divider_delay(fit))

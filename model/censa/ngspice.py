@@ -42,13 +42,15 @@ class Context:
     the corner table and from spice/.
     """
 
-    def __init__(self, corner, header, netlist, folder):
+    def __init__(self, corner, header, netlist, folder, nice=0):
         # ngspice runs inside a run folder, so every path that reaches a deck
-        # is made absolute here, whatever folder the caller gave.
+        # is made absolute here, whatever folder the caller gave. nice is the
+        # scheduling priority of its runs (nice(1)), which changes no figure.
         self.corner = corner
         self.header = pathlib.Path(header).resolve()
         self.netlist = pathlib.Path(netlist).resolve()
         self.folder = pathlib.Path(folder).resolve()
+        self.nice = int(nice)
 
     @property
     def under_signoff(self):
@@ -112,8 +114,8 @@ def _userinit(folder):
     return str(place)
 
 
-def run(deck, folder, name="run"):
-    """Run a deck in folder and return its log.
+def run(deck, folder, name="run", nice=0):
+    """Run a deck in folder and return its log; with nice, at that lower scheduling priority.
 
     The deck must hold a .control section. A line that echoes a marker is put
     before its last .endc, because ngspice can stop early on ASAP7 and still
@@ -136,7 +138,8 @@ def run(deck, folder, name="run"):
     log = folder / f"{name}.log"
     env = dict(os.environ, SPICE_USERINIT_DIR=_userinit(folder), OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=env)
+        command = ["nice", "-n", str(nice)] * bool(nice) + ["ngspice", "-b", path.name]
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with code {done.returncode}; see {log}")
