@@ -325,13 +325,17 @@ Filter R, C1, C2                       2.0 kΩ, 32 pF,     2.4 kΩ, 38.4 pF,   1
 
 The kick is the shift of clk_out between the 8 GHz detector run and its
 twin with the reference held, averaged over the swept period, from the
-sign-off run of this datasheet (section 10). It is negative at every
-corner: each sample advances the ring by a few tens of femtoseconds, where
-the earlier reading from ph0's edges gave +25 fs at typical with the
-buffer's delay in it. The other rows are from the earlier sign-off run; the
-detector runs behind them have not changed. The kept fits that the logic
-bench runs on were made again after that sign-off run
-(``python3 -m censa.snapshot``, commit f9686dc) and carry the same kicks.
+sign-off run of this datasheet (section 10): −42.2, −113.5 and −36.9 fs.
+The twin runs 28 ns and its edges are carried on by their fitted period;
+on the full-length twins of the sign-off run at 733aa36 that gave the kick
+within 0.5 fs of −42.0, −113.8 and −37.2 fs (note on the sign-off time).
+It is negative at every corner: each sample advances the ring by a few
+tens of femtoseconds, where the earlier reading from ph0's edges gave
++25 fs at typical with the buffer's delay in it. The other rows are from
+an earlier sign-off run; the detector runs behind them have not changed.
+The kept fits that the loop and logic benches run on were made after the
+run at 733aa36 (``python3 -m censa.snapshot``, commit f9686dc) and carry
+the full twins' kicks.
 
 C2 is 4.69% of C1 at every corner (c2_c1_pct). The detector's charge per
 cycle at 6 GHz is larger than at 8 GHz, because the pulse of three ring
@@ -481,32 +485,32 @@ the sign-off run of section 10.
 Figure                                               Run           Typical       Slow          Fast
 ===================================================  ============  ============  ============  ============
 Band, gm code, win code                                            9, 1, 2       14, 3, 0      5, 0, 3
-Detector gain, gm running (mV/ps)                    settling      14.2          8.38          25.0
-Start error, edge-timed (ps)                         settling      9.41          9.14          9.77
-Tail within 0.3 ps from (ns)                         settling      216           232           192
-Periods in lock after the tail                       settling      38            34            44
-Settled error, held (ps)                             settling      0.67          1.02          0.27
-Settled error, edge-timed (ps)                       settling      0.06          0.07          0.10
-Window excursions in lock                            settling      0 of 38       0 of 34       0 of 44
-Frequency error (ppm)                                settling      1.7           2.6           0.7
-Spur, behavioural ring (dBc)                         settling      −73.0         −68.0         −73.9
-Periodic jitter, behavioural ring (ps)               settling      0.041         0.064         0.048
-10 ps step: rise, run and model (ns)                 settling      49.0, 46.5    36.2, 34.9    58.9, 58.2
-10 ps step: overshoot, run and model (%)             settling      19.8, 19.7    15.4, 13.8    23.7, 21.6
-2 ps step: rise, run and model (ns)                  settling      35.1, 31.6    30.7, 29.7    30.5, 29.9
-2 ps step: overshoot, run and model (%)              settling      27.3, 21.2    16.3, 15.9    24.6, 25.2
-step_error_pct                                       settling      22.4          9.9           8.5
+Detector gain, gm running (mV/ps)                    settling      14.1          8.79          24.4
+Start error, edge-timed (ps)                         settling      9.46          9.05          9.87
+Tail within 0.3 ps from (ns)                         settling      216           232           196
+Periods in lock after the tail                       settling      38            34            43
+Settled error, held (ps)                             settling      0.67          0.97          0.29
+Settled error, edge-timed (ps)                       settling      0.06          0.08          0.10
+Window excursions in lock                            settling      0 of 38       0 of 34       0 of 43
+Frequency error (ppm)                                settling      1.7           2.5           0.9
+Spur, behavioural ring (dBc)                         settling      −73.3         −68.0         −72.7
+Periodic jitter, behavioural ring (ps)               settling      0.042         0.064         0.049
+10 ps step: rise, run and model (ns)                 settling      49.2, 46.5    36.2, 34.7    59.5, 58.4
+10 ps step: overshoot, run and model (%)             settling      19.7, 19.7    15.3, 13.8    23.6, 21.8
+2 ps step: rise, run and model (ns)                  settling      35.5, 31.6    30.6, 29.5    30.0, 29.8
+2 ps step: overshoot, run and model (%)              settling      26.8, 21.2    16.2, 15.9    24.9, 25.3
+step_error_pct                                       settling      20.9          9.8           7.8
 Monitor: lock declared (ns), flags                   settling      308, 0        308, 0        308, 0
-Held voltage at the start (mV)                       transistor    10.4          8.4           2.0
+Held voltage at the start (mV)                       transistor    10.4          8.4           2.1
 Largest held voltage when read (mV)                  transistor    8.3           6.1           2.8
-Ring drift while read (ppm)                          transistor    −28           −30           0.9
-Reference spur (dBc)                                 transistor    −83.2         −71.2         −92.2
+Ring drift while read (ppm)                          transistor    −28           −30           0.8
+Reference spur (dBc)                                 transistor    −83.1         −71.2         −92.3
 Periodic jitter, pk-pk (ps)                          transistor    0.021         0.066         0.022
 Range of the time interval error (ps)                transistor    0.18          0.27          0.05
 Ring periods per reference and per divider period    transistor    32, 32        32, 32        32, 32
 vctrl step, sample 2 ps late (mV)                    probe         −0.32         −0.42         −0.27
 Supply power (mW)                                    both          1.02          0.80          1.34
-CPU, settling and transistor run (min)               each          42.7, 6.1     42.6, 5.8     45.6, 7.1
+Wall time, settling and transistor run (min)         each          24.8, 8.7     24.2, 9.4     26.6, 9.2
 ===================================================  ============  ============  ============  ============
 
 lock_error_ps is the larger of the held and edge-timed errors over the last
@@ -514,11 +518,13 @@ lock_error_ps is the larger of the held and edge-timed errors over the last
 zero because the loop locks where the charge per period is zero, a few mV
 above vref (section 4). The settling run is compared with the model
 without its kick, which its behavioural ring cannot feel. The 10 ps steps
-agree within 10%. On the 2 ps step slow and fast agree within 3.4%, but at
-typical the transistor loop overshoots 27.3% against the model's 21.2%, so
-model_agreement is not met there (see the note on the small step). The
+agree within 10%. On the 2 ps step slow and fast agree within 3.7%, but at
+typical the transistor loop overshoots 26.8% against the model's 21.2%, so
+model_agreement is not met there (20.9%, see the note on the small step).
+The wall times are ngspice's transient analysis time, which is elapsed
+time; the settling runs went at full priority beside the other benches. The
 monitor raised no flag through the 2 ps step, and no sample fell outside
-the window. The bench took 63 to 68 minutes of CPU a corner. Of the supply
+the window. The bench took 31 to 35 minutes of CPU a corner. Of the supply
 power, the helper pump takes 0.27 mW at typical with both its sources in
 the dump path.
 
@@ -972,9 +978,9 @@ held it to the end of the run. Three count windows closed in lock. It
 raised no lol, ref_lost or wrong_band (false_flags 0), no output was
 unknown, and no control left the operating point in any of the 124 periods
 compared. The 2 ps step after period 92 raised no flag, and no sample fell
-outside the window in the 30 periods from it. The settling run took 42.6 to
-45.6 minutes of CPU for 122 periods in that run, against 24.1 minutes for
-92 periods with the controls on sources in an earlier run alone.
+outside the window in the 30 periods from it. The settling run took 24.2 to
+26.6 minutes of wall time for 122 periods in that run, at full priority,
+with the helper PFD as a stand-in in reset.
 
 8.8 Reset test
 --------------
@@ -1040,60 +1046,76 @@ crossings it is narrower than the 300 ps of the plan.
 
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
 the loop rows at typical, slow and fast, the logic rows once, and runs the
-planted faults fault_circuit_model and fault_logic on patched copies. Its
-``ring``, ``model``, ``loop`` and ``logic`` benches are the commands of
-sections 3, 6, 7.1 and 8.5. The run made for this datasheet, by
-``bash .ci/run`` on a clean clone of commit 733aa36 with an empty HOME, met
-21 of the 31 rows: band_low, band_high, band_overlap, loop_bandwidth_low,
-loop_bandwidth_high, phase_margin, filter_c2_ratio, frequency_ratio_model,
-cold_start_lock (2.28, 2.57 and 2.52 µs at typical, slow and fast),
-lock_typical, lock_corners, frequency_ratio, reference_spur (−83.2, −71.2
-and −92.2 dBc on the transistor run), periodic_jitter (0.021, 0.066 and
-0.022 ps), power, monitor_quiet (0 flags at every corner), logic_bench (0 of
-79 cases failed), logic_reset (0 unknown outputs), calibration_failure_case
-(6 cases), flag_reference_loss (11 periods) and flag_wrong_band (17
-periods, and 15 on the fits made again since, section 8.5). model_agreement was met at slow and fast (9.9% and 8.5%) and not
-at typical (22.4%, section 7.1). The rows of the logic's flow, the mismatch
-bench and the noise estimate were not met, because those parts are not
-built. Each unmet row stands in ``signoff/pending`` with its reason.
+planted faults fault_circuit_gm and fault_logic on patched copies
+(fault_circuit_model runs with ``--release``). Its ``loop``, ``model``,
+``ring`` and ``logic`` benches are the commands of sections 7.1, 6, 3 and
+8.5. The run made for this datasheet, by ``bash .ci/run`` on a clean clone
+of commit 4325d2c with an empty HOME, met 21 of the 31 rows: band_low,
+band_high, band_overlap, loop_bandwidth_low, loop_bandwidth_high,
+phase_margin, filter_c2_ratio, frequency_ratio_model, cold_start_lock
+(2.28, 2.57 and 2.52 µs at typical, slow and fast), lock_typical,
+lock_corners, frequency_ratio, reference_spur (−83.1, −71.2 and −92.3 dBc
+on the transistor run), periodic_jitter (0.021, 0.066 and 0.022 ps), power,
+monitor_quiet (0 flags at every corner), logic_bench (0 of 79 cases
+failed), logic_reset (0 unknown outputs), calibration_failure_case (6
+cases), flag_reference_loss (11 periods) and flag_wrong_band (15 periods).
+model_agreement was met at slow and fast (9.8% and 7.8%) and not at typical
+(20.9%, section 7.1). The rows of the logic's flow, the mismatch bench and
+the noise estimate were not met, because those parts are not built. Each
+unmet row stands in ``signoff/pending`` with its reason.
 
-fault_circuit_model (the transconductor's pulse closing on the first ring
-edge) was caught by loop_bandwidth_low at every corner, with 0.25 to
-1.64 MHz of bandwidth against at least 5 MHz. fault_logic (the lock monitor
-counting samples inside the window for loss) was caught by logic_bench, with
-73 of the 79 cases failing. The verdict was SIGNOFF OPEN, which is not a
-sign-off; only SIGNOFF PASS is.
+fault_circuit_gm (the transconductor's pulse closing on the first ring
+edge) was caught by the code runs against the kept fit
+(``python3 -m censa.gm_check``), whose charge per volt fell 90 to 97% at
+every gm code. The same patch is fault_circuit_model, caught by
+loop_bandwidth_low at every corner; it was not run in this sign-off run.
+The model bench run by hand on a patched copy of commit 89156e9 gave 0.93,
+1.64 and 0.25 MHz of bandwidth at typical, slow and fast against at least
+5 MHz (``python3 -m censa.model_bench --corner C``). fault_logic (the lock
+monitor counting samples inside the window for loss) was caught by
+logic_bench, with 73 of the 79 cases failing. The verdict was SIGNOFF
+OPEN, which is not a sign-off; only SIGNOFF PASS is.
 
 10.1 Run time
 -------------
 
-The run took 83 minutes on eight cores: 59 minutes for the benches, 22 for
-the faults and 2 for the tests and the logic's build. That is over the 45
-minutes aimed at, which stands in ``signoff/pending``. The table gives each
-bench's CPU time in that run, as the bench printed it (bench_cpu_min, or
-cpu_s for the ring bench). All benches of a phase ran side by side, so a
-run alone takes less CPU.
+The run took 32.3 minutes on eight cores: 30.0 minutes for the benches,
+1.0 for the faults and 1.3 for the tests and the logic's build. The table
+gives each bench's CPU time in that run, as the bench printed it
+(bench_cpu_min, or cpu_s for the ring bench), and the wall time of the
+loop bench's two runs (ngspice's transient analysis time, which is
+elapsed time). All benches ran side by side, eight at a time; the model and
+logic benches and the loop bench's transistor run at nice 5, so that the
+three settling runs kept their cores.
 
 =====================================  =========  =========  =========
 Bench (CPU minutes)                    Typical    Slow       Fast
 =====================================  =========  =========  =========
-ring                                   2.7        3.1        2.3
-model                                  53.1       50.0       54.7
-loop                                   65.8       63.0       67.5
-of which the settling run              42.7       42.6       45.6
-of which the transistor run            6.1        5.8        7.1
-logic (once)                           6.2
-model with fault_circuit_model         52.7       50.0       54.3
+ring                                   2.4        2.8        2.1
+model                                  35.6       34.5       36.7
+loop                                   33.7       31.4       34.7
+settling run, wall time                24.8       24.2       26.6
+transistor run, wall time              8.7        9.4        9.2
+logic (once)                           5.4
 =====================================  =========  =========  =========
 
-The model bench spends most of its time in the two detector runs and the
-8 GHz run's twin with the reference held (about 13 minutes each), and the
-loop bench in its settling run, which lasts 122 periods so that the
-monitor sees two count windows in lock and the 2 ps step is read. The ring
-bench now runs its bands in four decks side by side, and the ring and code
-runs of a fit run side by side, which cut the ring bench's wall time at
-typical from about 150 s, one run after another, to 44 s with the same
-figures (``python3 -m censa.ring_bench --corner typical``). A detector run
-with 12 phases a cycle instead of 24 would halve its cost, but in a fit
+The sign-off run of commit 733aa36 took 83 minutes (benches 59, faults
+22). Since then the loop bench takes the kept fit of its corner instead of
+running the ring bench and the 8 GHz detector sweep again, the twin with
+the reference held runs 28 ns instead of the sweep's 112, the settling run
+holds the helper PFD (in reset there) as a stand-in and starts its probes
+beside the whole deck's operating point, the loop bench's settling runs go
+at full priority and the rest at nice 5, and the planted transconductor
+fault is caught in every run by the code runs, in under a minute, instead
+of by the model bench at every corner (note on the sign-off time). The
+figures that these changes touch moved little: the kick by 0.5 fs or less,
+the held voltages of the settling run by less than 1 µV over its first
+60 ns, and, against the run at 733aa36, the lock error by 0.05 ps or less,
+the spur by 0.1 dB or less and the small step's error at typical from 22.4
+to 20.9%. A clean-clone run of commit
+89156e9, with the settling run's small step moved to period 80 and the run
+cut to 114 periods, took 42.7 minutes; that step was put back at 92,
+because the first step's tail moved the small step's overshoot. A detector
+run with 12 phases a cycle instead of 24 would halve its cost, but in a fit
 made by hand at typical with that step it moved the loop bandwidth at
 N = 32 from 9.15 to 7.67 MHz, so it was not taken.

@@ -357,8 +357,8 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        The planted transconductor fault is caught in CI by the code runs
        against the kept fit (fault_circuit_gm), and by loop_bandwidth_low
        at every corner with ``--release`` (fault_circuit_model).
-     - The run-time table of the datasheet, from the sign-off run; the note
-       on the sign-off time; ``test_model.py`` (short twin, twin of a wrong
+     - The run-time table of the datasheet, from the sign-off run (32.3
+       minutes on a clean clone of 4325d2c); the note on the sign-off time; ``test_model.py`` (short twin, twin of a wrong
        period, codes check) and ``test_substitute.py`` (kept fit refused on
        a changed netlist or another supply).
    * - R34

@@ -28,7 +28,7 @@ The control logic, censa_ctrl (SystemVerilog under `rtl/`), starts the loop cold
 
 ## Results
 
-The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner) and every other block on transistors, and eleven periods of the whole transistor deck started at the settled state, which give the reference spur and the periodic jitter on the transistor ring. censa_ctrl drives the settling run's analog controls in d_cosim.
+The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. The loop bench takes the model, band and loop setting from the kept fit of its corner (`model/censa/fits`, made by `make fits` from the model bench's runs), and refuses it if the block netlists have changed since. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner), the helper PFD as a stand-in held in reset, and every other block on transistors, and eleven periods of the whole transistor deck started at the settled state, which give the reference spur and the periodic jitter on the transistor ring. censa_ctrl drives the settling run's analog controls in d_cosim.
 
 | Figure | Typical | Slow | Fast | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -39,23 +39,23 @@ The figures below are from the ring, model and loop benches, with the commands g
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 7·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
 | Cold start to within 5 ps, worst over N = 24 to 32 | 2.28 µs | 2.57 µs | 2.52 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
-| Kick of a sample on the ring at 8 GHz | −42 fs | −114 fs | −37 fs | | same, detector run against its twin with the reference held | transistors |
-| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.67 ps | 1.02 ps | 0.27 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring and dividers behavioural |
-| Frequency error in lock | 1.7 ppm | 2.6 ppm | 0.7 ppm | at most 100 ppm | same, settling run | same |
-| Reference spur at 8 GHz | −83.2 dBc | −71.2 dBc | −92.2 dBc | at most −32 dBc | same, transistor run | transistors |
+| Kick of a sample on the ring at 8 GHz | −42 fs | −114 fs | −37 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
+| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.67 ps | 0.97 ps | 0.29 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring, dividers and helper PFD behavioural |
+| Frequency error in lock | 1.7 ppm | 2.5 ppm | 0.9 ppm | at most 100 ppm | same, settling run | same |
+| Reference spur at 8 GHz | −83.1 dBc | −71.2 dBc | −92.3 dBc | at most −32 dBc | same, transistor run | transistors |
 | Periodic jitter, folded over the reference period, peak to peak | 0.021 ps | 0.066 ps | 0.022 ps | at most 2.5 ps | same, transistor run | transistors |
 | Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
 | vctrl step across the pulse of a sample 2 ps late of lock (mV) | −0.32 | −0.42 | −0.27 | against the error | same, transistor run's probe | transistors |
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
-| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 22.4% | 9.9% | 8.5% | at most 20% | same, settling run | model and transistors, ring and dividers behavioural |
-| Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring and dividers behavioural, censa_ctrl in d_cosim |
+| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 20.9% | 9.8% | 7.8% | at most 20% | same, settling run | model and transistors, ring, dividers and helper PFD behavioural |
+| Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring, dividers and helper PFD behavioural, censa_ctrl in d_cosim |
 | Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 6 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
 | Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 733aa36 with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 27.3% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The logic rows are from `python3 -m censa.logic_bench` at commit f9686dc, on the kept model fits made again after that sign-off run with the kick of the twin runs; the sign-off run itself, on the earlier fits, gave the same figures except wrong_band after 17 periods. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The sign-off took longer than the 45 minutes aimed at, and its run time by bench is in datasheet section 10.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4325d2c with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
@@ -72,7 +72,7 @@ make loop
 make test
 ```
 
-`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the logic bench uses (`make fits`), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`, `make gm-check` for the transconductor's code runs against the kept fit), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the loop and logic benches use (`make fits`, after any change to the block netlists), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
 
 ## Layout
 
