@@ -71,7 +71,7 @@ swap: install
 # exit status as its last line, so that a failed run stays on record.
 
 CROSSINGS      := slow_cold fast_hot_low typical_passive_hi typical_passive_lo slow_passive_lo fast_passive_hi
-CROSS_BENCHES  := ring detector helper divider bias_cgm window_comparator
+CROSS_BENCHES  := ring detector helper divider bias_cgm window_comparator ref_buffer out_buffer loop_filter
 CROSS_RECORDS  := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(RUNS)/crossings/$(b).$(c).txt))
 
 crossings: install $(CROSS_RECORDS)

@@ -214,6 +214,50 @@ over vctrl from 0.15 to 0.5 V. Up and down currents agree within 3.8%
 gave 28% (see the note on the helper pump under mismatch). Inside the dead zone the pump
 is off, so this changes the acquisition speed only.
 
+5.1 Clock buffers and loop filter
+---------------------------------
+
+Each of these blocks has a short bench of its own, loaded by its next
+stages (``python3 -m censa.ngspice benches/B.sp --corner C`` for B in
+ref_buffer, out_buffer and loop_filter; transistors, no mismatch). The
+reference buffer drives the sampler, the transconductor's pulse gate, both
+window comparators, the helper PFD in reset and 1 fF of logic input. The
+output buffer is driven through an inverter sized like the ring's phase
+buffer from a ring-stage swing (0.1 V to vdd) and drives 30 fF. The filter
+carries the ring's two tuning transistors and the tuning comparator, is
+preset for 384 ns as the sequencer does, and takes a 10 fC pulse at 900 ns.
+
+===============================================  ========  ========  ========
+Figure                                           Typical   Slow      Fast
+===============================================  ========  ========  ========
+ref_in to clk_ref, rising (ps)                   37.0      48.2      28.5
+ref_in to the sampling edge (ps)                 26.4      33.3      20.9
+Sampling edge, 80% to 20% (ps)                   4.5       6.1       3.8
+cmp_clk after the sample, after the pulse (ps)   825, 491  992, 648  647, 320
+ref_buffer supply (µA)                           7.6       6.7       8.4
+out_buffer delay at 8 GHz (ps)                   31.9      42.8      23.3
+clk_out 20–80% rise and fall at 8 GHz (ps)       14.1,     21.5,     9.4,
+                                                 11.9      17.1      8.4
+clk_out high at 8 and 6 GHz (%)                  61, 58    63, 59    60, 58
+out_buffer power at 8 and 6 GHz (µW)             180, 136  155, 120  206, 154
+vctrl short of vpreset at release (mV)           −7.8      −24.1     −1.0
+vctrl step at the preset gate's release (mV)     −6.7      −15.3     −1.1
+10 fC step, run and 10 fC/(C1 + C2) (mV)         0.296,    0.247,    0.371,
+                                                 0.299     0.249     0.373
+Preset gate off leakage at 0.15 V (nA)           0.053     0.017     0.059
+===============================================  ========  ========  ========
+
+The comparator clock comes 0.3 to 0.65 ns after the transconductor's pulse
+has closed, so the latches judge a settled vhold. With the stand-in drive
+clk_out is high 60 to 63% of the 8 GHz cycle; in the whole transistor deck,
+driven by the ring itself, it was high 55.7, 58.3 and 56.2% at typical,
+slow and fast (transistor run of the sign-off run in section 10). The
+preset gate leaves vctrl 24 mV short of vpreset at slow after 384 ns and
+steps it down by 15 mV as it opens, about 1.5% of the ring's frequency
+at the start of the band search; no run has yet shown what that does to
+the search at slow. The 10 fC step matches the filter's capacitance within
+1%.
+
 6. Loop model
 =============
 
@@ -1009,37 +1053,57 @@ there. Its result is in section 10.
 9. Block benches at the crossings
 =================================
 
-``make -j4 crossings`` runs the ring, detector,
-helper, divider, bias and comparator benches at the six crossings of the
-project and keeps one record a bench and corner with its exit
-status. All 36 runs completed except the ring at slow_passive_lo, which
-stopped on a time step too small at its vctrl source; that bench was fixed
-and rerun alone (``python3 -m censa.ring_bench --corner slow_passive_lo``).
-The loop bench has not been run at the crossings. All figures are from
-transistors, and from the first-cut blocks: ss_gm, bias_cgm and fll_cp have
-changed since, and of their benches only the detector bench was rerun at a
-crossing (slow_passive_lo, section 4). The crossings stay open in
-``signoff/pending``.
+``make -j8 crossings`` runs the ring, detector, helper, divider, bias,
+comparator, reference buffer, output buffer and loop filter benches at the
+six crossings of the project and keeps one record a bench and corner with
+its exit status (54 records, about 20 minutes on eight cores). The table
+is from that run on the netlists of commit 0a34daf, all from transistors.
+52 runs completed. The bias bench stopped at slow_cold (time step too
+small on en at 1.03 ns, as R32 found) and at typical_passive_hi (the same
+at 0.87 ns); its ramp is not eased, and both stay open in
+``signoff/pending``. The loop bench has not been run at the crossings.
 
-==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
-Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       ibias_gm     Comparator  Divider
-                                  overlap    (mV/ps)   (ps)        mismatch   (µA)         offset max  ratio
-                                                                   (%)                     (mV)
-==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
-slow_cold           4.24–10.38    60.1%      11.5      360         0.6        2.98         2.3         32
-fast_hot_low        3.90–12.12    50.7%      14.4      281         5.9        8.13         0.5         32
-typical_passive_hi  4.37–12.04    56.6%      13.4      371         2.5        4.21         2.4         32
-typical_passive_lo  4.36–12.05    56.6%      15.1      259         2.3        6.18         0.9         32
-slow_passive_lo     3.46–8.83     57.2%      12.2      261         2.9        7.70         1.2         32
-fast_passive_hi     5.26–16.35    48.9%      14.7      389         2.2        3.46         2.3         32
-==================  ============  =========  ========  ==========  =========  ===========  ==========  ======
+==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
+Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Leakage   ibias_gm     Comparator  Divider
+                                  overlap    (mV/ps)   (ps)        mismatch   onto      (µA)         offset max  ratio
+                                                                   (%)        vctrl                  (mV)
+                                                                              (nA)
+==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
+slow_cold           4.24–10.38    60.1%      10.3      360         0.6        0.11      stopped      2.3         32
+fast_hot_low        3.90–12.12    50.7%      17.1      282         5.9        0.24      8.13         0.5         32
+typical_passive_hi  4.37–12.04    56.6%      13.5      371         2.5        0.16      stopped      2.4         32
+typical_passive_lo  4.36–12.05    56.6%      16.9      259         2.3        0.16      6.18         0.9         32
+slow_passive_lo     3.46–8.83     57.2%      11.1      261         2.9        0.21      7.70         1.2         32
+fast_passive_hi     5.26–16.35    48.9%      20.2      389         2.2        0.13      3.46         2.3         32
+==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 
 K_pd is the slope of the held voltage over the three middle delays of the
-detector bench. The bias current follows the core resistor and temperature,
-as a constant-gm bias must: gm·R of the transconductor's copy stays between
-0.57 and 0.81 while ibias_gm runs from 3.0 to 8.1 µA. The helper's dead zone
-follows the RC of its delay, from 259 to 389 ps, so at the passive_lo
-crossings it is narrower than the 300 ps of the plan.
+detector bench, and the leakage the worst of the helper bench's cases with
+the pump isolated. The bias current follows the core resistor and
+temperature, as a constant-gm bias must. The helper's dead zone follows the
+RC of its delay, from 259 to 389 ps, so at the passive_lo crossings it is
+narrower than the 300 ps of the plan.
+
+=====================  ===============  =============  ==============  ============  ==============
+Crossing               cmp_clk after    clk_out high   out_buffer      vctrl short   vctrl step at
+                       the pulse (ps)   at 8 GHz (%)   power (µW)      at release    release (mV)
+                                                                       (mV)
+=====================  ===============  =============  ==============  ============  ==============
+slow_cold              785              63             157             −25.3         −15.4
+fast_hot_low           304              62             168             −1.8          −1.5
+typical_passive_hi     673              61             181             −14.8         −13.5
+typical_passive_lo     329              61             181             −2.7          −2.0
+slow_passive_lo        327              63             155             −6.5          −3.4
+fast_passive_hi        679              60             206             −8.5          −11.4
+=====================  ===============  =============  ==============  ============  ==============
+
+The second table gives the reference buffer, output buffer and loop filter
+benches of section 5.1 at the crossings. The comparator clock stays at
+least 0.3 ns behind the transconductor's pulse at every crossing. The
+preset leaves vctrl 25 mV short at slow_cold and the gate's release takes
+15 mV more, 40 mV in all; the 10 fC step agrees with 10 fC/(C1 + C2)
+within 1.2% at every crossing, and the gate's off leakage stays below
+0.06 nA.
 
 10. Sign-off status
 ===================

@@ -331,6 +331,20 @@ def test_run_at_a_lower_priority(nice, tmp_path, monkeypatch):
     assert ngspice.read_wrdata(tmp_path / "deck" / "wave.txt", 10e-12)["v(b)"][-1] > 0
 
 
+def test_plain_deck_on_relative_folder_loads_the_kit(monkeypatch, tmp_path):
+    """python3 -m censa.ngspice with a relative --dir, as make crossings gives it: the kit's BSIM-CMG loads."""
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    deck = tmp_path / "inverter.sp"
+    deck.write_text("* inverter\n.param aj=1.2e-15 pj=88n\nVdd vdd 0 {vdd}\nVin a 0 0\n"
+                    "Np y a vdd vdd pmos_rvt l=20n nfin=2\nNn y a 0 0 nmos_rvt l=20n nfin=2\n"
+                    ".control\nop\nlet out_v = v(y)\nprint out_v\n.endc\n")
+    ngspice.main([str(deck), "--dir", "runs/rel"])
+    log = (tmp_path / "runs" / "rel" / "inverter.log").read_text()
+    assert "Unknown model type" not in log
+    assert float(ngspice.measures(log, ["out_v"])["out_v"]) == pytest.approx(0.7, abs=0.01)
+
+
 def test_context_made_on_relative_folder(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     context = ngspice.context("typical", "runs/rel", blocks=("loop_filter",))

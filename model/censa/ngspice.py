@@ -122,7 +122,9 @@ def run(deck, folder, name="run", nice=0):
     exit with code 0. Every file that the deck names in a wrdata line is
     deleted first, so that a run which fails to write it leaves nothing to read.
     """
-    folder = pathlib.Path(folder)
+    # ngspice runs inside the folder, so the start-up folder that it is
+    # given must not be relative to where the caller stands.
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     at = deck.lower().rfind(".endc")
     if at < 0:

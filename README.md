@@ -72,7 +72,7 @@ make loop
 make test
 ```
 
-`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`, `make gm-check` for the transconductor's code runs against the kept fit), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the loop and logic benches use (`make fits`, after any change to the block netlists), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`, `make gm-check` for the transconductor's code runs against the kept fit, `make -j8 crossings` for every block bench at the six crossings, with one record a run in `build/runs/crossings`), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the loop and logic benches use (`make fits`, after any change to the block netlists), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
 
 ## Layout
 
