@@ -337,8 +337,12 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - The bias bench stops at slow and cold, and no block bench has run at
        the crossings since ss_gm, bias_cgm and fll_cp changed.
      - Start-up and loop gain at slow and cold unverified
-     - Not mended yet; the crossings stand in ``signoff/pending``.
-     - The crossings target, when it is run with its recorded results.
+     - Every block bench, with new benches for ref_buffer, out_buffer and
+       loop_filter, ran at the six crossings on the current netlists. The
+       bias bench still stops at slow_cold and typical_passive_hi; that and
+       the loop bench and cold start at the crossings stand in
+       ``signoff/pending``.
+     - ``make -j8 crossings``, with its 54 records (datasheet section 9).
    * - R33
      - The sign-off took 70 minutes with a third of the benches still to
        come.
