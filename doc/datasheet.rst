@@ -506,8 +506,9 @@ edge-timed error stays within 0.3 ps, and the bench fails when fewer than
 16 remain before the 2 ps step. Its spur and periodic jitter are printed
 as settle_spur_dbc and settle_pj_pp_ps, because its behavioural ring cannot
 feel the sampler's kick. The supply power is the settling run's in lock
-plus the ring and dividers' share, which is the transistor run less the
-settling run over the same periods (see the note on the pump's start).
+plus the share of the ring, dividers and helper PFD, which is the
+transistor run less the settling run over the same periods (see the note
+on the pump's start).
 
 Periodic jitter is the peak to peak of the time interval error averaged
 edge by edge over whole reference periods, so white jitter averages out
@@ -1144,7 +1145,9 @@ OPEN, which is not a sign-off; only SIGNOFF PASS is.
 -------------
 
 The run took 32.3 minutes on eight cores: 30.0 minutes for the benches,
-1.0 for the faults and 1.3 for the tests and the logic's build. The table
+1.0 for the faults and 1.3 for the tests and the logic's build. A later
+clean-clone run of commit f140617, which adds block benches outside the
+sign-off, took 30.4 minutes and gave the same figures. The table
 gives each bench's CPU time in that run, as the bench printed it
 (bench_cpu_min, or cpu_s for the ring bench), and the wall time of the
 loop bench's two runs (ngspice's transient analysis time, which is

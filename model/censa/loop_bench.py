@@ -64,8 +64,8 @@ COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_
 SOURCES = ("note: lock_error_ps, freq_error_ppm and step_error_pct (its 10 ps and 2 ps steps) come from the "
            "settling run (behavioural ring and dividers), and so do settle_spur_dbc and settle_pj_pp_ps; spur_dbc, "
            "pj_pp_ps, the counts and correction_sign come from the eleven-period transistor run started at the "
-           "settled state, and its sign probe; power_mw is the settling run's in lock plus the ring and dividers' "
-           "share from the transistor run; false_flags and the other figures of the control logic come from the "
+           "settled state, and its sign probe; power_mw is the settling run's in lock plus the share of the ring, "
+           "dividers and helper PFD from the transistor run; false_flags and the other figures of the control logic come from the "
            "settling run, in which the logic drives the analog controls from logic_drives_from_ns on, and the "
            "operating point before; the model, band and loop setting are the kept fit of the corner (model/censa/fits), "
            "refused if the netlists have changed since it was made")
@@ -515,7 +515,7 @@ def kept_divider_delay(fit):
 
 
 def settling_run(context, calibration, target):
-    """SETTLING_PERIODS from a STEP_PS phase step with the behavioural ring, dividers and helper, and censa_ctrl.
+    """SETTLING_PERIODS from a STEP_PS phase step with the behavioural ring and dividers, the PFD stand-in, and censa_ctrl.
 
     The reference steps again by SMALL_STEP_PS after FIRST_STEP_PERIODS.
     target is the whole deck's delay from ph0 to clk_div, which the
