@@ -183,8 +183,11 @@ let window_settle_down_ns = 0
 * ----------------------------------------------------------------------------
 * Start-up from 0 V, off state and restart
 * ----------------------------------------------------------------------------
+* The largest step is 5 ps: with 20 ps the supply ramp stopped on a time
+* step too small on en at slow_cold and typical_passive_hi, and with 5 ps
+* the same 1 ns ramp starts at every crossing.
 
-tran 10p 360n 0 20p uic
+tran 10p 360n 0 5p uic
 let i_gm = i(vread_gm)
 let i_cp = i(vread_cp)
 let i_bias = -i(vdd_bias)

@@ -1061,8 +1061,11 @@ its exit status (54 records, about 20 minutes on eight cores). The table
 is from that run on the netlists of commit 0a34daf, all from transistors.
 52 runs completed. The bias bench stopped at slow_cold (time step too
 small on en at 1.03 ns, as R32 found) and at typical_passive_hi (the same
-at 0.87 ns); its ramp is not eased, and both stay open in
-``signoff/pending``. The loop bench has not been run at the crossings.
+at 0.87 ns). With its largest step cut from 20 to 5 ps and its 1 ns
+supply ramp kept, it then started at all six crossings (rerun with
+``make -j8 crossings``), and at typical, slow and fast it gives the
+figures of section 4 unchanged. The loop bench and a model cold start have
+not been run at the crossings.
 
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Leakage   ibias_gm     Comparator  Divider
@@ -1070,9 +1073,9 @@ Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Le
                                                                    (%)        vctrl                  (mV)
                                                                               (nA)
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
-slow_cold           4.24–10.38    60.1%      10.3      360         0.6        0.11      stopped      2.3         32
+slow_cold           4.24–10.38    60.1%      10.3      360         0.6        0.11      2.98         2.3         32
 fast_hot_low        3.90–12.12    50.7%      17.1      282         5.9        0.24      8.13         0.5         32
-typical_passive_hi  4.37–12.04    56.6%      13.5      371         2.5        0.16      stopped      2.4         32
+typical_passive_hi  4.37–12.04    56.6%      13.5      371         2.5        0.16      4.21         2.4         32
 typical_passive_lo  4.36–12.05    56.6%      16.9      259         2.3        0.16      6.18         0.9         32
 slow_passive_lo     3.46–8.83     57.2%      11.1      261         2.9        0.21      7.70         1.2         32
 fast_passive_hi     5.26–16.35    48.9%      20.2      389         2.2        0.13      3.46         2.3         32
@@ -1081,7 +1084,12 @@ fast_passive_hi     5.26–16.35    48.9%      20.2      389         2.2        
 K_pd is the slope of the held voltage over the three middle delays of the
 detector bench, and the leakage the worst of the helper bench's cases with
 the pump isolated. The bias current follows the core resistor and
-temperature, as a constant-gm bias must. The helper's dead zone follows the
+temperature, as a constant-gm bias must, from 2.98 µA at slow_cold to
+8.13 µA at fast_hot_low (5.0 µA at typical), and it starts within 6.2 to
+14.1 ns. The bias bench's preset check, the filter charged from vpreset
+for 150 ns through an ideal switch, leaves C1 42 to 144 mV short at the
+crossings (92 mV at typical), so the sequencer's 384 ns preset is what
+brings vctrl near vpreset (section 5.1). The helper's dead zone follows the
 RC of its delay, from 259 to 389 ps, so at the passive_lo crossings it is
 narrower than the 300 ps of the plan.
 

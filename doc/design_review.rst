@@ -339,9 +339,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Start-up and loop gain at slow and cold unverified
      - Every block bench, with new benches for ref_buffer, out_buffer and
        loop_filter, ran at the six crossings on the current netlists. The
-       bias bench still stops at slow_cold and typical_passive_hi; that and
-       the loop bench and cold start at the crossings stand in
-       ``signoff/pending``.
+       bias bench stopped at slow_cold and typical_passive_hi with a 20 ps
+       largest step; at 5 ps, with its 1 ns ramp kept, it starts at every
+       crossing (2.98 µA of ibias_gm at slow_cold). The loop bench and a
+       cold start at the crossings stand in ``signoff/pending``.
      - ``make -j8 crossings``, with its 54 records (datasheet section 9).
    * - R33
      - The sign-off took 70 minutes with a third of the benches still to
