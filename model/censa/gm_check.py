@@ -10,13 +10,14 @@
 # bandwidth rows would need the detector sweeps at every corner.
 
 import argparse
-import json
-import pathlib
 import sys
 
 from . import blocks, loop, model, ngspice, snapshot
 
-TOLERANCE = 0.15                     # the kept fits and these runs are the same deck: they agree to rounding
+# The kept fit and these runs are the same deck, so on the same netlists they
+# agree to rounding; 15% stays well inside the 1.4 to 1.6 between adjacent
+# codes, so a moved transconductor is not taken for its neighbouring code.
+TOLERANCE = 0.15
 
 
 def compare(found, kept, tolerance=TOLERANCE):
@@ -29,10 +30,9 @@ def compare(found, kept, tolerance=TOLERANCE):
 
 
 def kept_charge(corner, folder=snapshot.FOLDER):
-    path = pathlib.Path(folder) / f"{corner}.json"
-    if not path.is_file():
-        raise FileNotFoundError(f"no kept model fit for {corner}: {path}")
-    return {int(code): value for code, value in json.loads(path.read_text())["charge_per_volt"].items()}
+    """Charge per volt of each gm code in the kept fit of a corner, C/V."""
+    fit, _ = snapshot.load(corner, folder)
+    return dict(fit.charge_per_volt)
 
 
 def main(argv=None):
