@@ -68,10 +68,12 @@ swap: install
 # Crossings: the block benches at the project's own extra corners
 # ----------------------------------------------------------------------------
 # make -j8 crossings writes one record a bench and corner, with the bench's
-# exit status as its last line, so that a failed run stays on record.
+# exit status as its last line, so that a failed run stays on record. The
+# model bench there fits the blocks at the crossing and starts the model
+# cold with censa_ctrl around it (about 35 minutes of CPU each).
 
 CROSSINGS      := slow_cold fast_hot_low typical_passive_hi typical_passive_lo slow_passive_lo fast_passive_hi
-CROSS_BENCHES  := ring detector helper divider bias_cgm window_comparator ref_buffer out_buffer loop_filter
+CROSS_BENCHES  := model ring detector helper divider bias_cgm window_comparator ref_buffer out_buffer loop_filter
 CROSS_RECORDS  := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(RUNS)/crossings/$(b).$(c).txt))
 
 crossings: install $(CROSS_RECORDS)
@@ -79,7 +81,8 @@ crossings: install $(CROSS_RECORDS)
 $(RUNS)/crossings/%.txt:
 	@mkdir -p $(dir $@)
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	if [ $$bench = ring ]; then cmd="$(PYTHON) -m censa.ring_bench"; else cmd="$(PYTHON) -m censa.ngspice benches/$$bench.sp"; fi; \
+	if [ $$bench = ring ]; then cmd="$(PYTHON) -m censa.ring_bench"; \
+	elif [ $$bench = model ]; then cmd="$(PYTHON) -m censa.model_bench"; else cmd="$(PYTHON) -m censa.ngspice benches/$$bench.sp"; fi; \
 	$$cmd --corner $$corner --dir $(RUNS)/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@; tail -n 1 $@
 
 # ----------------------------------------------------------------------------
