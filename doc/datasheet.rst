@@ -1055,17 +1055,17 @@ there. Its result is in section 10.
 =================================
 
 ``make -j8 crossings`` runs the ring, detector, helper, divider, bias,
-comparator, reference buffer, output buffer and loop filter benches at the
-six crossings of the project and keeps one record a bench and corner with
-its exit status (54 records, about 20 minutes on eight cores). The table
-is from that run on the netlists of commit 0a34daf, all from transistors.
-52 runs completed. The bias bench stopped at slow_cold (time step too
+comparator, reference buffer, output buffer and loop filter benches and the
+model bench at the six crossings of the project and keeps one record a
+bench and corner with its exit status (60 records; the block benches take
+about 20 minutes on eight cores, the model bench about 24 minutes of CPU a
+crossing). The first table is from the block benches' run on the netlists
+of commit 0a34daf, all from transistors. 52 runs completed. The bias bench stopped at slow_cold (time step too
 small on en at 1.03 ns, as R32 found) and at typical_passive_hi (the same
 at 0.87 ns). With its largest step cut from 20 to 5 ps and its 1 ns
 supply ramp kept, it then started at all six crossings (rerun with
 ``make -j8 crossings``), and at typical, slow and fast it gives the
-figures of section 4 unchanged. The loop bench and a model cold start have
-not been run at the crossings.
+figures of section 4 unchanged.
 
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Leakage   ibias_gm     Comparator  Divider
@@ -1113,6 +1113,34 @@ preset leaves vctrl 25 mV short at slow_cold and the gate's release takes
 15 mV more, 40 mV in all; the 10 fC step agrees with 10 fC/(C1 + C2)
 within 1.2% at every crossing, and the gate's off leakage stays below
 0.06 nA.
+
+The third table gives the model bench at the crossings, run on the
+netlists of commit 52d3002: the blocks fitted at each crossing, the loop
+figures over N = 24 to 32, and the cold start with censa_ctrl in Icarus
+around that fit, all from the model. Every run completed. Three crossings
+miss rows. At slow_cold the ring is fast and the transconductor weak, so
+N = 32 lands two bands above its typical band, where the loop setting
+gives gm code 1. At fast_passive_hi the band search and the tuning monitor
+end in the lowest bands, where the setting gives gm code 0, and
+calibration fails at 7 of 9 N. The loop setting is chosen from the band
+alone, which tells how fast the ring is but not how strong the
+transconductor is, so these crossings stand in ``signoff/pending`` (note
+on the crossings' loop setting).
+
+==================  ===========  =======  ============  ==========  =========
+Crossing            Bandwidth    Least    Cold start,   Cold-start  Kick at
+                    (MHz)        margin   worst N (µs)  failures    8 GHz (fs)
+==================  ===========  =======  ============  ==========  =========
+slow_cold           2.65–4.41    42.7°    3.07          2 of 9      −48.8
+fast_hot_low        11.19–18.39  55.9°    2.17          0           −60.3
+typical_passive_hi  6.58–10.67   61.7°    3.25          0           −44.0
+typical_passive_lo  9.24–14.03   52.4°    2.12          0           −40.9
+slow_passive_lo     11.40–14.94  56.2°    2.34          0           −97.5
+fast_passive_hi     3.95–8.48    52.8°    (2 of 9)      7 of 9      −33.9
+==================  ===========  =======  ============  ==========  =========
+
+At fast_passive_hi only N = 25 and 30 locked, so no worst time over every
+N is given. The limits are 5 to 20 MHz, at least 50° and at most 3 µs.
 
 10. Sign-off status
 ===================

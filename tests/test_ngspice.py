@@ -399,3 +399,14 @@ def test_userinit_never_read_part_written(tmp_path, monkeypatch):
     for thread in readers:
         thread.join()
     assert seen and all(text == whole for text in seen)
+
+
+def test_an_operating_point_found_by_source_stepping_is_kept():
+    found = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+             "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not ngspice.FATAL.search(ngspice.RECOVERED.sub("", found))
+    lost = found.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n")
+    assert ngspice.FATAL.search(ngspice.RECOVERED.sub("", lost))
+    alone = "Warning: Dynamic gmin stepping failed\ntimestep too small\n"
+    assert ngspice.FATAL.search(ngspice.RECOVERED.sub("", alone))

@@ -25,6 +25,12 @@ FATAL = re.compile(r"^\s*(error\b(?!:?\s*measure)|fatal\b)|simulation\(s\) abort
                    r"\b(ic|nodeset) on non-existent node",
                    re.IGNORECASE | re.MULTILINE)
 
+# An operating point that gmin stepping missed and source stepping then
+# found is a valid one; without the last line the failure stands.
+RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed\s*\n(?:^(?:Note: Starting true gmin stepping|"
+                       r"Warning: True gmin stepping failed|Note: Starting source stepping)\s*\n)*"
+                       r"^Note: Source stepping completed\s*$", re.MULTILINE)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -145,7 +151,7 @@ def run(deck, folder, name="run", nice=0):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with code {done.returncode}; see {log}")
-    if match := FATAL.search(text):
+    if match := FATAL.search(RECOVERED.sub("", text)):
         raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log}")
     if DONE not in text:
         raise SimulationError(f"{name}: the run stopped before its end; see {log}")

@@ -7,7 +7,9 @@
 #     python3 -m censa.snapshot
 # and names that command and its corner inside. Edit the generator, not the
 # files. Each file also carries the SHA-256 of the netlists that its fit was
-# made from, so that a bench can refuse a fit whose circuit has changed since.
+# made from, so that a bench can refuse a fit whose circuit has changed since,
+# and that of each block, so that a bench which simulates some blocks itself
+# can hold the fit to the others alone.
 
 import argparse
 import dataclasses
@@ -32,9 +34,16 @@ def netlist_digest(root=ngspice.ROOT):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def block_digests(root=ngspice.ROOT):
+    """SHA-256 of each block's netlist."""
+    return {name: hashlib.sha256(((pathlib.Path(root) / "spice" / f"{name}.sp").read_text() + "\n").encode()).hexdigest()
+            for name in loop.BLOCKS}
+
+
 def with_digest(data, writer=GENERATOR, root=ngspice.ROOT):
     """The fit's data with the digest of the current netlists and the command that wrote it."""
-    return data | {"netlist": {"blocks": list(loop.BLOCKS), "sha256": netlist_digest(root), "written_by": writer}}
+    return data | {"netlist": {"blocks": list(loop.BLOCKS), "sha256": netlist_digest(root),
+                               "block_sha256": block_digests(root), "written_by": writer}}
 
 
 def to_data(fit, corner, vdd):
@@ -96,6 +105,36 @@ def stamp(path):
     path.write_text(json.dumps(with_digest(data, STAMPER), indent=1) + "\n")
 
 
+def stamp_blocks(path, root=ngspice.ROOT):
+    """Add each block's digest to a kept fit whose whole digest still matches the netlists in spice/."""
+    path = pathlib.Path(path)
+    data = json.loads(path.read_text())
+    if data.get("generator") != GENERATOR:
+        raise ValueError(f"{path} was not written by {GENERATOR}")
+    netlist = data.get("netlist", {})
+    if netlist.get("sha256") != netlist_digest(root):
+        raise ValueError(f"{path} was made from other netlists than those in spice/; make fits again")
+    if "block_sha256" in netlist:
+        raise ValueError(f"{path} already carries the blocks' digests")
+    data["netlist"] = netlist | {"block_sha256": block_digests(root)}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def check_blocks(corner, names, folder=FOLDER, root=ngspice.ROOT):
+    """Refuse the kept fit of a corner if any of the named blocks has changed since it was made."""
+    path = pathlib.Path(folder) / f"{corner}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"no kept model fit for {corner}: {path} (make fits writes it)")
+    kept = json.loads(path.read_text()).get("netlist", {}).get("block_sha256")
+    if not kept:
+        raise ValueError(f"{path} carries no digest of each block")
+    current = block_digests(root)
+    changed = [name for name in names if kept.get(name) != current[name]]
+    if changed:
+        raise ValueError(f"{path} was made from other netlists of {', '.join(changed)} than those in spice/; "
+                         f"make fits again")
+
+
 def load(corner, folder=FOLDER):
     """The kept fit of a corner and its supply."""
     path = pathlib.Path(folder) / f"{corner}.json"
@@ -119,8 +158,15 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--stamp", action="store_true",
                         help="add the current netlists' digest to the kept fits instead of fitting again")
+    parser.add_argument("--stamp-blocks", action="store_true",
+                        help="add each block's digest to kept fits whose whole digest matches spice/")
     args = parser.parse_args(argv)
     names = args.corner or list(CORNERS)
+    if args.stamp_blocks:
+        for name in names:
+            stamp_blocks(FOLDER / f"{name}.json")
+            print(f"{name}: {FOLDER / f'{name}.json'} stamped with each block's digest")
+        return
     if args.stamp:
         for name in names:
             stamp(FOLDER / f"{name}.json")
