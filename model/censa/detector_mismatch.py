@@ -7,6 +7,7 @@ import dataclasses
 import pathlib
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,6 +23,10 @@ N = 32                               # 8 GHz
 RING_PERIOD = 125e-12
 STEP = 1.5e-12                       # reference delay either side of the nominal lock point
 REFINE = 2                           # further pairs of runs around a seed's own lock point
+# Seeds run three at a time, each in its own folder. Under signoff the bench
+# runs at nice 5, so beside the other benches it takes only spare cores, and
+# in the planted fault's rerun, where three corners run alone, it fills them.
+WORKERS = 3
 SEARCH_RANGE = 0.06                  # V below vlo and above vhi that the threshold search spans
 SEARCH_STEPS = 9                     # bisection steps, 0.66 mV at typical
 FAILED_MEASURE = re.compile(r"^.*(measure.*(fail|out of interval)|meas.*failed).*$", re.IGNORECASE | re.MULTILINE)
@@ -42,7 +47,7 @@ FAILED_MEASURE = re.compile(r"^.*(measure.*(fail|out of interval)|meas.*failed).
 DETECTOR_DECK = """\
 .param aj=1.2e-15 pj=88n edge=38p
 .csparam supply={vdd}
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e10%(options)s
 
 Vdd         vdd 0           {vdd}
 Ven         en 0            {vdd}
@@ -327,6 +332,24 @@ def read(log, names, run):
     return ngspice.measures(log, names)
 
 
+def detector_run(context, frozen, text, folder, seed):
+    """The detector deck, run once more with gmin at 1e-13 S where its operating point was not found.
+
+    The dummy switch of ss_sampler, drain and source on one node, leaves an
+    internal node of its model singular at the operating point. Gmin
+    stepping gets past it at the nominal devices, and for a few draws it
+    does so only with the smaller gmin.
+    """
+    title = f"* detector under mismatch, seed {seed}\n{context.includes()}{frozen}\n"
+    try:
+        return ngspice.run(title + text % {"options": ""}, folder, "detector", context.nice)
+    except ngspice.SimulationError:
+        log = (pathlib.Path(folder) / "detector.log").read_text(errors="replace")
+        if "operating point could not be simulated" not in log:
+            raise
+    return ngspice.run(title + text % {"options": " gmin=1e-13"}, folder, "detector", context.nice)
+
+
 def run_draw(context, netlist_text, point, seed, tzero, leak):
     """The detector's two runs and the comparator's thresholds for one seed (0: nominal devices)."""
     names, frozen, (buffer_p, buffer_n) = blocks_for(netlist_text, seed)
@@ -343,11 +366,11 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
     centre = tzero
     for attempt in range(1 + REFINE):
         search = centre is None
-        text = DETECTOR_DECK % (settings | {"buffer_p": buffer_p, "buffer_n": buffer_n, "vctrl": point.vctrl,
+        text = DETECTOR_DECK % (settings | {"options": "%(options)s", "buffer_p": buffer_p, "buffer_n": buffer_n,
+                                            "vctrl": point.vctrl,
                                             "tzero": 0.985e-9 if search else centre, "step": STEP,
                                             "search": SEARCH if search else ""})
-        log = ngspice.run(f"* detector under mismatch, seed {seed}\n{context.includes()}{frozen}\n{text}", folder,
-                          "detector", context.nice)
+        log = detector_run(context, frozen, text, folder, seed)
         found = read(log, ["tzero", *keys, "after_q0", "pulse_delay0", "pulse_width0"], f"seed {seed} detector")
 
         # whole period: the pulse, then the static currents after it up to
@@ -492,7 +515,8 @@ def run_all(context, seeds=SEEDS, fit=None):
     netlist_text = pathlib.Path(context.netlist).read_text()
     leak = fit.parameters.helper.leak
     nominal = run_draw(context, netlist_text, point, 0, None, leak)
-    draws = [run_draw(context, netlist_text, point, seed, nominal.tzero, leak) for seed in seeds]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        draws = list(pool.map(lambda seed: run_draw(context, netlist_text, point, seed, nominal.tzero, leak), seeds))
     return fit, point, [nominal, *draws]
 
 
