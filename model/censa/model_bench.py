@@ -8,7 +8,7 @@ import resource
 
 import numpy as np
 
-from . import analysis, blocks, logic_bench, loop, model, ngspice, setting
+from . import analysis, blocks, logic_bench, loop, model, ngspice, noise, setting
 
 PERIOD = model.T_REF
 MODEL_PERIODS = 100                  # a step that the model does not settle in this many periods fails the bench
@@ -17,6 +17,12 @@ MODEL_PERIODS = 100                  # a step that the model does not settle in 
 def children_cpu_min():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
+def cpu_s():
+    """CPU seconds of this process and its finished children."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def show(figures):
@@ -78,6 +84,13 @@ def model_bench(context):
     figures |= {"model_settle_ns": analysis.settled_index(predicted.error) * PERIOD * 1e9,
                 "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
     figures |= model_cases(fit, points, context.folder)
+
+    # phase noise and jitter, an estimate from .noise and the ring's impulse sensitivity
+    start = cpu_s()
+    estimate = noise.estimate(context, fit)
+    figures |= noise.figures(fit, estimate, vdd) | estimate.figures
+    noise.write_spectra(fit, estimate, pathlib.Path(context.folder) / "noise" / "phase_noise.csv", vdd)
+    figures["noise_cpu_s"] = cpu_s() - start
 
     # cold start and drift with censa_ctrl around the model
     figures |= logic_bench.cold_start(fit, vdd, context.corner.name, pathlib.Path(context.folder) / "cold")

@@ -31,6 +31,12 @@ RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed\s*\n(?:^(?:Note:
                        r"Warning: True gmin stepping failed|Note: Starting source stepping)\s*\n)*"
                        r"^Note: Source stepping completed\s*$", re.MULTILINE)
 
+# For decks that also accept ngspice's last fallback for the operating
+# point, a transient ramp: its note that gmin stepping failed is let
+# through, and an operating point that no fallback finds still ends in an
+# error line.
+FATAL_BUT_GMIN = re.compile(FATAL.pattern.replace("gmin stepping failed|", ""), FATAL.flags)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -120,7 +126,7 @@ def _userinit(folder):
     return str(place)
 
 
-def run(deck, folder, name="run", nice=0):
+def run(deck, folder, name="run", nice=0, fatal=FATAL):
     """Run a deck in folder and return its log; with nice, at that lower scheduling priority.
 
     The deck must hold a .control section. A line that echoes a marker is put
@@ -151,7 +157,7 @@ def run(deck, folder, name="run", nice=0):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with code {done.returncode}; see {log}")
-    if match := FATAL.search(RECOVERED.sub("", text)):
+    if match := fatal.search(RECOVERED.sub("", text)):
         raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log}")
     if DONE not in text:
         raise SimulationError(f"{name}: the run stopped before its end; see {log}")

@@ -113,6 +113,27 @@ def cold_start(rows_csv, path, corner):
     save(figure, path)
 
 
+def phase_noise(spectra_csv, path, corner):
+    """Phase noise at the output by source and in total, from the noise estimate's phase_noise.csv."""
+    table = np.genfromtxt(spectra_csv, delimiter=",", names=True)
+    names = [name for name in table.dtype.names if name.endswith("_dbc") and name != "total_dbc"]
+    if "f_hz" not in table.dtype.names or "total_dbc" not in table.dtype.names or not names:
+        raise ValueError(f"{spectra_csv} holds columns {table.dtype.names}, expected f_hz, sources and total_dbc")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for name in names:
+        axes.semilogx(table["f_hz"], table[name], linewidth=1, label=name[:-4])
+    axes.semilogx(table["f_hz"], table["total_dbc"], color="k", linewidth=1.6, label="total")
+    axes.axvspan(1e5, 125e6, color="0.93", zorder=0)
+    axes.set_ylim(max(table["total_dbc"].min() - 60, -200), table["total_dbc"].max() + 10)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at 8 GHz (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at the output, {corner} corner\n"
+                   "model estimate from .noise and the ring's impulse sensitivity", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.plots")
     parser.add_argument("--tuning", help="curves CSV of the ring bench")
@@ -120,6 +141,7 @@ def main(argv=None):
     parser.add_argument("--step", help="step_compare.csv of the loop bench")
     parser.add_argument("--cold-start", help="cold start rows CSV of the logic bench")
     parser.add_argument("--model-steps", nargs="+", metavar="LABEL=CSV", help="model_step CSVs of the model bench")
+    parser.add_argument("--phase-noise", help="phase_noise.csv of the noise estimate")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--run", default="settling run")
     parser.add_argument("--out", required=True)
@@ -132,6 +154,8 @@ def main(argv=None):
         step(args.step, args.out, args.corner)
     if args.cold_start:
         cold_start(args.cold_start, args.out, args.corner)
+    if args.phase_noise:
+        phase_noise(args.phase_noise, args.out, args.corner)
     if args.model_steps:
         model_steps([item.rsplit("=", 1) for item in args.model_steps], args.out)
 
