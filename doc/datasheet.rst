@@ -453,6 +453,102 @@ one (−327 ps) is still 7 ps from lock after 300 periods with the helper
 quiet. The balance is what the handover time-out of the control logic must
 detect.
 
+6.6 Phase noise and jitter
+--------------------------
+
+The integrated jitter is an estimate from simulated sensitivities and
+device noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Each source is found on transistors at
+8 GHz and the lock point of N = 32, and the model's linearised loop
+(section 6.1) shapes it: the ring and the sources on vctrl reach the output
+through 1 − H, the reference path, sampler, transconductor and bias through
+H, with H = L/(1 + L) at the fit's gain, K_vco and filter. Each is then
+integrated from 100 kHz to 125 MHz. The equations are in
+``model/censa/noise.py`` and the decks in ``benches/``.
+
+The ring's impulse sensitivity h(θ) comes from transients of ring_vco
+with its next stages (``benches/ring_isf.sp``), at the band and vctrl of the
+lock point, with the trapezoidal method at 200 steps a period. 32 charge
+kicks of 0.1 fC, 5 ps long and about four periods apart, go into ring1 with
+alternating signs, and a second run takes the opposite signs. The
+difference of the two runs' later edges across each kick gives h, and the
+kicks are spread evenly over the cycle by the ring's period measured in the
+same bench. A twin run with no charge checks six kicks for linearity: their
+even part was at most 1.5% of the largest shift. The other nodes' h is that
+of ring1, delayed by each node's measured phase. At 24 points of the cycle
+the three ring nodes are held at their transient voltages
+(``benches/ring_noise.sp``), and .noise gives the noise current into each,
+weighted by its h and summed, so that a device's share in several nodes is
+added with its sign. The white part enters as the cycle's mean of h²S_i and
+each device's flicker as the square of the cycle's mean of |h|√S_i, which
+is an upper bound, since .noise gives no sign.
+
+The table below lists the other sources and how each is taken.
+
+==============  =====================================================================
+Source          Run and conversion
+==============  =====================================================================
+Reference       each inverter of the sampling edge's path held at its voltages at
+                its crossing (``benches/ref_noise.sp``, from a transient of the
+                ref_buffer bench): noise current over the transition, over the
+                stage's drive, independent from edge to edge; the 50 Ω input's
+                noise voltage over its slope
+Sampler         the hold node's noise voltage through the switch, tracking the
+                lock point (``benches/detector_noise.sp``), over K_pd
+Transconductor  the output current noise of ss_gm's devices with the slices of the
+                gm code on, times the pulse width, over the charge per volt and
+                K_pd
+Bias            bias_cgm's share of the same current (vref through the pair, the
+                tail current)
+Helper          shot noise of the isolated pump's leakage, 2q|I|, through the
+                filter's impedance onto vctrl
+Filter          .noise of loop_filter on vctrl with the preset gate off
+                (``benches/filter_noise.sp``), through K_vco
+Thresholds      vhi and vlo of bias_cgm over K_pd, for the sampled jitter alone
+==============  =====================================================================
+
+The table gives the rms jitter of each source at the output and in total,
+from ``make noise CORNER=C`` (``python3 -m censa.noise --corner C``), which
+runs the same estimate as the ``model`` bench on the kept model fit of the
+corner. All figures are from the model with its sources from transistor
+runs. The sign-off row is jitter_integrated (at most 4 ps at slow, 3 ps as
+a stretch). The sampled jitter is the rms phase error that the sampler and
+the window comparators see: every source through 1 − H, and the
+thresholds' noise unshaped (``noise.sampled_jitter``).
+
+=====================================  ===========  ===========  ===========
+Jitter, 100 kHz to 125 MHz (ps rms)    Typical      Slow         Fast
+=====================================  ===========  ===========  ===========
+Ring (jitter_ring_ps)                  1.007        1.362        0.741
+Filter                                 0.185        0.205        0.156
+Transconductor                         0.118        0.146        0.061
+Sampler                                0.075        0.125        0.040
+Reference path                         0.051        0.073        0.041
+Bias                                   0.004        0.005        0.002
+Helper leakage                         0.0006       0.0006       0.0004
+Total (jitter_rms_ps)                  1.034        1.392        0.762
+Sampled jitter (sampled_jitter_ps)     1.108        1.490        0.792
+Ring h, peak (ps/fC)                   1.36         2.13         0.90
+Even part of the kicks                 0.8%         1.5%         0.5%
+CPU of the estimate (noise_cpu_s)      148 s        131 s        141 s
+=====================================  ===========  ===========  ===========
+
+The ring gives about 95% of the variance at every corner, and the estimate at slow
+holds the specification's 4 ps with 2.9 times margin, the stretch row's 3 ps
+as well. Its phase noise at the output is plotted below by source at slow.
+Ring phase noise at a fixed frequency and swing falls as the ring's power
+rises, so doubling the ring's devices and bank would take its share at slow
+to about 0.96 ps and the total to about 1.0 ps.
+
+.. image:: plots/phase_noise_slow.png
+
+The plot is made by ``python3 -m censa.plots --phase-noise
+build/runs/noise/slow/noise/phase_noise.csv --corner slow --out
+doc/plots/phase_noise_slow.png``. The reference path and the flicker of the
+ring are upper bounds, as stated above. Not included are the ring's phase
+buffers and the output buffer, the comparators' own input noise, supply
+noise and the helper's PFD and the divider, which are idle in lock.
+
 7. Closed loop on transistors
 =============================
 
