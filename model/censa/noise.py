@@ -560,6 +560,7 @@ class Estimate:
     sources: dict
     threshold: np.ndarray            # the window comparators' thresholds, seen by them alone
     figures: dict                    # by-products of the runs
+    isf: Isf = None                  # the ring's impulse sensitivity
 
 
 def estimate(context, fit, folder=None):
@@ -597,7 +598,7 @@ def estimate(context, fit, folder=None):
                "isf_even_pct": share * 100,
                "edge_sigma_fs": edge_sigma * 1e15,
                "ring_period_ps": period * 1e12}
-    return Estimate(sources=sources, threshold=regrid(detector_f, threshold), figures=figures)
+    return Estimate(sources=sources, threshold=regrid(detector_f, threshold), figures=figures, isf=isf)
 
 
 # ----------------------------------------------------------------------------
