@@ -177,3 +177,26 @@ def test_the_kick_weighs_the_charge_by_the_sensitivity():
     late = draw([0.22, 0.25], [1e-15, -2e-15], kick_charge=(times, steps, 0.05e-9))
     with pytest.raises(ValueError, match="no whole ring period"):
         detector_mismatch.kick_of(late, lambda phase: np.ones_like(phase))
+
+
+def test_the_lock_point_is_taken_where_the_charge_changes_sign():
+    # runs at -1.5, 1.5, 14.5 and 17.5 ps: the sign changes between 1.5 and 14.5 ps
+    points = [(-1.5e-12, 0.20, 3e-15), (1.5e-12, 0.24, 2.8e-15), (14.5e-12, 0.45, -1e-15), (17.5e-12, 0.47, -1.1e-15)]
+    assert detector_mismatch.nearest_pair(points) == (points[1], points[2])
+    assert detector_mismatch.nearest_pair(list(reversed(points))) == (points[1], points[2])
+    # without a change of sign, the two of least charge
+    same = [(-1.5e-12, 0.20, 3e-15), (1.5e-12, 0.24, 2e-15), (4.5e-12, 0.28, 1e-15)]
+    assert detector_mismatch.nearest_pair(same) == (same[1], same[2])
+    one = detector_mismatch.Draw(seed=1, tzero=16e-12, held=np.array([0.24, 0.45]), vref=0.23, vhi=0.35, vlo=0.12,
+                                 charge=np.array([2.8e-15, -1e-15]), threshold_hi=0.35, threshold_lo=0.12,
+                                 kick_charge=None, delays=(1.5e-12, 14.5e-12))
+    assert one.locked
+    assert one.lock_held == pytest.approx(0.24 + 0.21 * 2.8 / 3.8)
+    assert one.kpd == pytest.approx(0.21 / 13e-12)
+
+
+def test_a_zero_beyond_the_held_range_is_no_lock_point():
+    # the line crosses zero 9 ps on, within half a ring period, but at -0.05 V
+    beyond = draw([0.10, 0.07], [4e-15, 3e-15])
+    assert not beyond.locked
+    assert beyond.lock_held == 0.0

@@ -403,8 +403,8 @@ def test_userinit_never_read_part_written(tmp_path, monkeypatch):
 
 def test_an_operating_point_found_by_source_stepping_is_kept():
     found = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
-             "Note: Starting source stepping\nNote: Source stepping completed\n")
+             "Note: Starting true gmin stepping\nWarning: singular matrix:  check node n.x1.m1#t\n\n"
+             "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
     assert not ngspice.FATAL.search(ngspice.RECOVERED.sub("", found))
     lost = found.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n")
     assert ngspice.FATAL.search(ngspice.RECOVERED.sub("", lost))

@@ -272,33 +272,44 @@ print threshold_hi threshold_lo
 @dataclasses.dataclass
 class Draw:
     seed: int                        # 0 for the nominal devices
-    tzero: float                     # reference delay at the centre of its two runs, s
-    held: np.ndarray                 # vhold at the comparator's clock, both runs, V
+    tzero: float                     # reference delay at the centre of its last two runs, s
+    held: np.ndarray                 # vhold at the comparator's clock at the two delays nearest the lock point, V
     vref: float
     vhi: float
     vlo: float
-    charge: np.ndarray               # into vctrl over a whole reference period, both runs, C
+    charge: np.ndarray               # into vctrl over a whole reference period at those delays, C
     threshold_hi: float              # held value at which win_hi turns, V
     threshold_lo: float
     kick_charge: tuple               # times, charge into ring0 per time step, reference edge of the first run
     static: float = 0.0              # current into vctrl between pulses, helper included, A
     pulse: tuple = (0.0, 0.0)        # transconductor pulse, delay after the sample and width, s
     rail: float = 0.7                # supply, the held range's top, V
+    delays: tuple = (-STEP, STEP)    # reference delays of held and charge, s
 
     @property
     def kpd(self):
-        """Held volts per second of reference delay."""
-        return (self.held[1] - self.held[0]) / (2 * STEP)
+        """Held volts per second of reference delay, between the two delays."""
+        return (self.held[1] - self.held[0]) / (self.delays[1] - self.delays[0])
 
     @property
     def locked(self):
-        """Whether the line through the two runs gives zero charge within half a ring period of them."""
+        """Whether the charge crosses zero at a held value inside the held range.
+
+        The crossing must lie between the two delays, or on the line through
+        them within half a ring period.
+        """
         q0, q1 = self.charge
-        return q0 != q1 and abs(q0 / (q1 - q0) + 0.5) * 2 * STEP <= RING_PERIOD / 2
+        if q0 == q1:
+            return False
+        if q0 * q1 > 0:
+            zero = self.delays[0] + (0 - q0) * (self.delays[1] - self.delays[0]) / (q1 - q0)
+            if min(abs(zero - self.delays[0]), abs(zero - self.delays[1])) > RING_PERIOD / 2:
+                return False
+        return 0.0 < self.held[0] + (0 - q0) * (self.held[1] - self.held[0]) / (q1 - q0) < self.rail
 
     @property
     def lock_held(self):
-        """vhold where the whole period's charge into vctrl is zero, on the line through the two runs.
+        """vhold where the whole period's charge into vctrl is zero, on the line through the two delays.
 
         A draw without a lock point drifts until the sample sits at a rail of
         the held range, so the line's value is kept within 0 V and the supply.
@@ -312,6 +323,17 @@ class Draw:
     def margin(self, jitter):
         """Distance in V from the lock point to the nearer threshold, less jitter (s) times the detector gain."""
         return min(self.threshold_hi - self.lock_held, self.lock_held - self.threshold_lo) - jitter * abs(self.kpd)
+
+
+def nearest_pair(points):
+    """The two (delay, held, charge) points around the lock point: a sign change of the charge nearest the
+    least charge, or else the two of least charge."""
+    points = sorted(points)
+    brackets = [(a, b) for a, b in zip(points, points[1:]) if a[2] * b[2] <= 0 and a[2] != b[2]]
+    if brackets:
+        return min(brackets, key=lambda pair: min(abs(pair[0][2]), abs(pair[1][2])))
+    least = sorted(points, key=lambda point: abs(point[2]))[:2]
+    return tuple(sorted(least))
 
 
 def blocks_for(netlist_text, seed):
@@ -333,21 +355,38 @@ def read(log, names, run):
 
 
 def detector_run(context, frozen, text, folder, seed):
-    """The detector deck, run once more with gmin at 1e-13 S where its operating point was not found.
+    """The detector deck, with fallbacks where ngspice does not find its operating point.
 
     The dummy switch of ss_sampler, drain and source on one node, leaves an
     internal node of its model singular at the operating point. Gmin
-    stepping gets past it at the nominal devices, and for a few draws it
-    does so only with the smaller gmin.
+    stepping gets past it at the nominal devices. For a few draws the deck
+    runs again with gmin at 1e-13 S, and where that fails too, a plain
+    operating point (which source stepping finds) gives every named node's
+    voltage, and the runs start from it with uic.
     """
     title = f"* detector under mismatch, seed {seed}\n{context.includes()}{frozen}\n"
-    try:
-        return ngspice.run(title + text % {"options": ""}, folder, "detector", context.nice)
-    except ngspice.SimulationError:
-        log = (pathlib.Path(folder) / "detector.log").read_text(errors="replace")
-        if "operating point could not be simulated" not in log:
-            raise
-    return ngspice.run(title + text % {"options": " gmin=1e-13"}, folder, "detector", context.nice)
+
+    def lost(log_name):
+        log = (pathlib.Path(folder) / f"{log_name}.log").read_text(errors="replace")
+        return "operating point could not be simulated" in log
+
+    for options in ("", " gmin=1e-13"):
+        try:
+            return ngspice.run(title + text % {"options": options}, folder, "detector", context.nice)
+        except ngspice.SimulationError:
+            if not lost("detector"):
+                raise
+    deck = title + text % {"options": ""}
+    start, end = deck.index(".control"), deck.index(".endc")
+    log = ngspice.run(deck[:start] + ".control\nset num_threads=1\nop\nprint all\n" + deck[end:], folder,
+                      "operating_point", context.nice)
+    found = dict(re.findall(r"^([A-Za-z][^\s#=]*) = ([-+0-9.e]+)\s*$", log, re.MULTILINE))
+    held = {"vctrl", "xfilt.nc1"}
+    if len(found) < 20 or not held < set(found):
+        raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
+    ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
+    deck = deck[:start] + ics + deck[start:].replace("0 1p\n", "0 1p uic\n")
+    return ngspice.run(deck, folder, "detector", context.nice)
 
 
 def run_draw(context, netlist_text, point, seed, tzero, leak):
@@ -360,10 +399,11 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
     keys = [f"{name}{index}" for name in ("held", "vref", "vhi", "vlo", "sampled", "before", "middle", "tstop",
                                           "pulse_q") for index in (0, 1)]
 
-    # A seed whose lock point lies beyond the two runs is run again around
-    # the delay where the line through them gives zero charge. One whose
-    # line gives no zero within half a ring period has no lock point.
-    centre = tzero
+    # A seed whose lock point lies beyond its two runs is run again around
+    # the delay where the charge crosses zero, between the runs so far where
+    # they change sign, else on the line through the two of least charge.
+    # One with no zero within half a ring period has no lock point.
+    centre, points = tzero, []
     for attempt in range(1 + REFINE):
         search = centre is None
         text = DETECTOR_DECK % (settings | {"options": "%(options)s", "buffer_p": buffer_p, "buffer_n": buffer_n,
@@ -377,16 +417,17 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
         # the next sample, read over the long first run and taken for both,
         # and the helper's isolated pump
         after = found["after_q0"]
-        charge = [found[f"pulse_q{index}"] + after + leak * model.T_REF for index in (0, 1)]
         static = after / (model.T_REF - (found["middle0"] - found["before0"])) + leak
-        if charge[0] == charge[1]:
+        for index, side in ((0, -1), (1, 1)):
+            points.append((found["tzero"] + side * STEP, found[f"held{index}"],
+                           found[f"pulse_q{index}"] + after + leak * model.T_REF))
+        first, second = nearest_pair(points)
+        if first[2] == second[2]:
             break
-        zero = found["tzero"] - STEP + 2 * STEP * (0 - charge[0]) / (charge[1] - charge[0])
-        if abs(zero - found["tzero"]) <= 2 * STEP or abs(zero - found["tzero"]) > RING_PERIOD / 2:
+        zero = first[0] + (0 - first[2]) * (second[0] - first[0]) / (second[2] - first[2])
+        if abs(zero - found["tzero"]) <= 2 * STEP or min(abs(zero - first[0]), abs(zero - second[0])) > RING_PERIOD / 2:
             break
         centre = zero
-    else:
-        raise ngspice.SimulationError(f"seed {seed}: the lock point moved beyond the runs after {REFINE} more runs")
 
     comparator = COMPARATOR_DECK % {"vhi": found["vhi0"], "vlo": found["vlo0"], "range": SEARCH_RANGE,
                                     "steps": SEARCH_STEPS, "window_comparator": names["window_comparator"]}
@@ -402,10 +443,12 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
     data = ngspice.read_wrdata(folder / "ring_current.data", found["tstop0"])
     times = data["time"]
     charge_steps = np.diff(times) * (data["i(vring)"][1:] + data["i(vring)"][:-1]) / 2
-    return Draw(seed=seed, tzero=found["tzero"], held=np.array([found["held0"], found["held1"]]),
-                vref=found["vref0"], vhi=found["vhi0"], vlo=found["vlo0"], charge=np.array(charge),
+    first, second = nearest_pair(points)
+    return Draw(seed=seed, tzero=found["tzero"], held=np.array([first[1], second[1]]),
+                vref=found["vref0"], vhi=found["vhi0"], vlo=found["vlo0"], charge=np.array([first[2], second[2]]),
                 threshold_hi=thresholds["threshold_hi"], threshold_lo=thresholds["threshold_lo"],
                 kick_charge=(times, charge_steps, found["tzero"] - STEP), static=float(static), rail=vdd,
+                delays=(first[0], second[0]),
                 pulse=(found["pulse_delay0"], found["pulse_width0"]))
 
 
@@ -526,11 +569,14 @@ def rows_of(fit, point, draws, isf, jitter, vdd):
     for draw in draws:
         kick = kick_of(draw, isf, vdd=vdd)
         times, dv2 = ripple(fit.parameters.filter, draw.static, *draw.pulse)
+        # A draw without a lock point holds no phase to the reference, so its
+        # spur is taken as 0 dBc, the carrier's own level.
+        spur = spur_dbc(kick, times, dv2, point.kvco, N * model.F_REF) if draw.locked else 0.0
         rows.append({"seed": draw.seed, "locked": int(draw.locked), "lock_mv": 1e3 * (draw.lock_held - draw.vref),
                      "threshold_hi_mv": 1e3 * (draw.threshold_hi - draw.vref),
                      "threshold_lo_mv": 1e3 * (draw.threshold_lo - draw.vref),
                      "kpd_mv_ps": draw.kpd * 1e-9, "static_na": draw.static * 1e9, "kick_fs": kick * 1e15,
-                     "spur_dbc": spur_dbc(kick, times, dv2, point.kvco, N * model.F_REF),
+                     "spur_dbc": spur,
                      "margin_mv": 1e3 * draw.margin(jitter)})
     return rows
 

@@ -28,7 +28,8 @@ FATAL = re.compile(r"^\s*(error\b(?!:?\s*measure)|fatal\b)|simulation\(s\) abort
 # An operating point that gmin stepping missed and source stepping then
 # found is a valid one; without the last line the failure stands.
 RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed\s*\n(?:^(?:Note: Starting true gmin stepping|"
-                       r"Warning: True gmin stepping failed|Note: Starting source stepping)\s*\n)*"
+                       r"Warning: True gmin stepping failed|Note: Starting source stepping|"
+                       r"Warning: singular matrix:.*|)\s*\n)*"
                        r"^Note: Source stepping completed\s*$", re.MULTILINE)
 
 # For decks that also accept ngspice's last fallback for the operating
