@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= typical
 RUNS    ?= build/runs
 
-.PHONY: all install test logic fits model noise loop loop-deck table ring gm-check swap signoff crossings plots rtl reset-test clean
+.PHONY: all install test logic fits model noise mismatch loop loop-deck table ring gm-check swap signoff crossings plots rtl reset-test clean
 
 all: install
 
@@ -45,6 +45,9 @@ model: install
 # The noise estimate of the model bench alone, on the kept fit of CORNER.
 noise: install
 	$(PYTHON) -m censa.noise --corner $(CORNER) --dir $(RUNS)/noise/$(CORNER)
+
+mismatch: install
+	$(PYTHON) -m censa.detector_mismatch --corner $(CORNER) --dir $(RUNS)/mismatch/$(CORNER)
 
 loop: install
 	$(PYTHON) -m censa.loop_bench --corner $(CORNER) --dir $(RUNS)/loop/$(CORNER)

@@ -184,6 +184,87 @@ slow       50.1, 71.9, 102.9, 147.1           0.317, 0.635 of vdd     0.466 vdd
 fast       56.1, 80.5, 115.2, 164.6           0.321, 0.643 of vdd     0.472 vdd
 =========  =================================  ======================  =========
 
+4.1 Detector under mismatch
+---------------------------
+
+The mismatch bench (``python3 -m censa.detector_mismatch --corner C``,
+the ``detector_mismatch`` bench of the sign-off) gives every device of
+bias_cgm, ss_sampler, ss_gm, window_comparator and the ring's ph0 buffer a
+threshold offset (delvtrand) drawn at σ = 15 mV·√(2/fins), with no trim.
+Seeds 1 to 20 are fixed in the bench, and each nested instance draws its
+own devices. The circuit is the detector bench's at 8 GHz, with the band,
+vctrl, gm and win codes, filter and helper of the kept model fit at N = 32.
+For each seed:
+
+- Two detector runs 3 ps apart give the held voltage at the comparator
+  clock and the charge into vctrl over a whole reference period: the pulse,
+  the current after it up to the next sample, and the helper's isolated
+  pump. The lock point is the held voltage where that charge is zero. A
+  seed whose zero lies beyond its runs is run again around it, at most
+  twice, and one whose zero falls outside the held range has no lock
+  point.
+- Two copies of the seed's comparator, fed through a switch as in the
+  comparator bench, find the held value at which each latch turns, by
+  bisection in nine steps from 60 mV below vlo to 60 mV above vhi.
+- The window margin is the distance from the lock point to the nearer
+  threshold, less one sigma of the sampled jitter (section 6.6) times the
+  seed's K_pd.
+- The spur comes from the kick and the ripple. The kick is the charge that
+  the sampler and the transconductor's flops push back into ring0, against
+  the same instants one ring period before the reference edge, weighted by
+  the ring's impulse sensitivity (section 6.6). The ripple is that of the
+  pulse which returns the current after it, through the filter and K_vco.
+  The sideband is the fundamental of the resulting time error, as in
+  measure.spur_dbc. A seed without a lock point is given 0 dBc.
+
+At the nominal devices the kick found this way is −41.9 fs at typical,
+against −42.0 fs from the kept fit's 8 GHz detector run on the transistor
+ring and its twin with the reference held (section 6.3), and −104 and
+−26.9 fs at slow and fast against −114 and −37.2 fs. The table gives the
+runs on the netlists of commit 24440da, all from transistors except the sampled jitter, which is the model's
+estimate. A seed without a lock point enters the lock point's mean and sigma
+at the rail where it comes to rest, which is why they spread so at fast.
+The bench's CPU time includes 2.2 to 2.5 minutes of the noise estimate,
+which gives it the ring's sensitivity and the sampled jitter.
+
+=====================================  ===============  ===============  ===============
+Figure                                 Typical          Slow             Fast
+=====================================  ===============  ===============  ===============
+gm and win codes at N = 32             1, 2             3, 0             0, 3
+K_pd, nominal (mV/ps)                  15.0             8.72             25.4
+Sampled jitter, one sigma (ps)         1.11             1.49             0.79
+Lock point, nominal (mV from vref)     +4.6             +5.9             +6.7
+Lock point, seeds' mean, sigma (mV)    +26.2, 40.5      +22.9, 24.2      −10.0, 160.6
+Upper threshold, mean, sigma (mV)      +106.8, 9.2      +45.5, 9.5       +161.8, 9.2
+Lower threshold, mean, sigma (mV)      −107.8, 13.5     −49.0, 13.4      −162.3, 14.1
+Window margin, nominal (mV)            90.2             31.2             139.4
+Window margin, worst seed (mV)         −65.4 (16)       −32.7 (2)        −348.1 (3)
+Seeds without a lock point             0                0                5
+Spur, nominal (dBc)                    −68.6            −60.9            −72.7
+Spur, worst seed (dBc)                 −59.2 (9)        −57.5 (9)        0 (3)
+CPU of the bench (min)                 22.9             25.5             21.1
+=====================================  ===============  ===============  ===============
+
+Neither row is met. The transconductor's tail is held at vss between
+pulses and shares its charge with the tail source's node when the pulse
+starts, at about 0.31 V, below where the PMOS pair conducts. At the low
+gm codes the tail current charges it only late in the 325 ps pulse, and a
+few mV of threshold offset in the tail mirror, the switch or the pair
+decides whether a seed conducts at all. At fast, where N = 32 uses code 0,
+five of the 20 seeds deliver almost no charge and have no lock point. At
+typical seed 16 locks 156 mV above vref, beyond its upper threshold. The
+current after the pulse, 15 to 26 nA at the nominal devices, reaches
+193 nA in a seed, whose gm then locks up to 80 mV off vref.
+
+A capacitor of 2 fF a unit on each tail source node, which makes the
+sharing land near the pair's operating point, gave every seed at fast a
+lock point and a worst margin of 61.4 mV, with a worst spur of −58.9 dBc,
+in a run of the bench on that change alone. It also nearly triples the
+charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3), so it waits
+for the codes and tail currents to be set again and the fits, loop setting
+and loop runs to be made again (note on the transconductor's tail). Both
+rows stand in ``signoff/pending``.
+
 5. Helper and divider
 =====================
 
@@ -480,7 +561,7 @@ the three ring nodes are held at their transient voltages
 (``benches/ring_noise.sp``), and .noise gives the noise current into each,
 weighted by its h and summed, so that a device's share in several nodes is
 added with its sign. The white part enters as the cycle's mean of h²S_i and
-each device's flicker as the square of the cycle's mean of |h|√S_i, which
+each device's flicker as the square of the cycle's mean of the magnitude of h times √S_i, which
 is an upper bound, since .noise gives no sign.
 
 The table below lists the other sources and how each is taken.
@@ -1024,8 +1105,9 @@ reset_in_<state>             reset in the middle of each of the ten states after
 ===========================  ===================================================================  ===================================
 
 The jitter case uses the 2 ps off-centre lock point of finding R10. The
-worst seed's offset of the detector_mismatch bench, which is not built
-yet, has not been run in it.
+mismatch bench's worst seeds lock outside the window (section 4.1), so
+their offset has not been run in it; it waits for the transconductor's
+fix.
 
 8.6 Drift after calibration
 ---------------------------
@@ -1258,8 +1340,13 @@ failed), logic_reset (0 unknown outputs), calibration_failure_case (6
 cases), flag_reference_loss (11 periods) and flag_wrong_band (15 periods).
 model_agreement was met at slow and fast (9.8% and 7.8%) and not at typical
 (20.9%, section 7.1). The rows of the logic's flow, the mismatch bench and
-the noise estimate were not met, because those parts are not built. Each
-unmet row stands in ``signoff/pending`` with its reason.
+the noise estimate were not met, because those parts were not built then.
+Each unmet row stands in ``signoff/pending`` with its reason. Since that
+run the noise estimate meets jitter_integrated at slow with 1.39 ps
+(section 6.6), and the mismatch bench, now one of the sign-off's benches,
+misses window_margin_mismatch at every corner and spur_mismatch at fast
+(section 4.1); those figures come from the commands named in their
+sections, not from a sign-off run.
 
 fault_circuit_gm (the transconductor's pulse closing on the first ring
 edge) was caught by the code runs against the kept fit
@@ -1297,6 +1384,12 @@ settling run, wall time                24.8       24.2       26.6
 transistor run, wall time              8.7        9.4        9.2
 logic (once)                           5.4
 =====================================  =========  =========  =========
+
+The mismatch bench and the noise estimate were added after that run. Run
+alone by their commands, three at a time beside other work, the mismatch
+bench took 22.9, 25.5 and 21.1 minutes of CPU at typical, slow and fast
+(section 4.1, three seeds at a time at nice 5), and the noise estimate,
+which the model bench now runs too, 148, 131 and 141 seconds (section 6.6).
 
 The sign-off run of commit 733aa36 took 83 minutes (benches 59, faults
 22). Since then the loop bench takes the kept fit of its corner instead of

@@ -78,8 +78,14 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - Breaks window_margin_mismatch, risks monitor_quiet
      - Input pairs of 8 fins in ss_gm and both latches, a series switch
        isolating the helper pump, at most 20 nA onto vctrl.
-     - detector_mismatch (not built); leakage figure of the helper bench
-       at the slow corner (``benches/helper.sp``).
+     - The detector_mismatch bench (``python3 -m censa.detector_mismatch
+       --corner C``, row window_margin_mismatch at typical, slow and fast),
+       with each seed's own current after the pulse and the helper's
+       isolated-pump leakage from the kept fit; leakage figure of the helper
+       bench at the slow corner (``benches/helper.sp``). The row is not met:
+       under mismatch the transconductor's current after the pulse reaches
+       up to 193 nA and some seeds deliver almost no charge (datasheet
+       section 4.1, ``signoff/pending``).
    * - R7
      - With C2 at 9% of C1 the fast corner leaves 47 degrees of phase
        margin, and a gate-timed pulse shrinks to 238 ps there.
@@ -121,9 +127,11 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        reported window margin subtracts one sigma of jitter, and the model's
        jitter case runs with the worst seed's offset.
      - Logic bench cases ``jitter_hold`` (no loss of lock over 1,000
-       windows) and ``slip_caught`` (loss within two windows). The worst
-       seed's offset awaits the detector_mismatch bench, so the case uses
-       the 2 ps off-centre lock point of this finding.
+       windows) and ``slip_caught`` (loss within two windows). The
+       detector_mismatch bench now gives each seed's lock point (datasheet
+       section 4.1), and some lie outside the window, so the case keeps the
+       2 ps off-centre lock point of this finding until the transconductor
+       is mended (``signoff/pending``).
    * - R11
      - The fine tune covers about +-4% around a band's centre. After
        calibration near a band edge, a supply droop of 1% or a temperature
@@ -187,8 +195,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - win[1:0] picks ladder taps in steps of about 1.43 from the same
        table, holding the window near +-6 ps.
      - The ``model`` bench prints the window in ps at every N
-       (window_min_ps, window_max_ps); window_margin_mismatch (mismatch
-       bench, not built).
+       (window_min_ps, window_max_ps); window_margin_mismatch at every
+       corner in the detector_mismatch bench, against each seed's measured
+       thresholds (datasheet section 4.1).
    * - R17
      - From a 10 ps step the loop needs 80 to 250 ns to settle within
        0.3 ps, so a 200 ns run ends before the 16 periods that spur and
@@ -341,9 +350,11 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        loop_filter, ran at the six crossings on the current netlists. The
        bias bench stopped at slow_cold and typical_passive_hi with a 20 ps
        largest step; at 5 ps, with its 1 ns ramp kept, it starts at every
-       crossing (2.98 µA of ibias_gm at slow_cold). The loop bench and a
-       cold start at the crossings stand in ``signoff/pending``.
-     - ``make -j8 crossings``, with its 54 records (datasheet section 9).
+       crossing (2.98 µA of ibias_gm at slow_cold). The model bench, with
+       its fits and cold start, ran at the crossings too. It misses rows at
+       slow_cold, fast_passive_hi and typical_passive_hi, because the loop
+       setting follows the band alone; these stand in ``signoff/pending``.
+     - ``make -j8 crossings``, with its 60 records (datasheet section 9).
    * - R33
      - The sign-off took 70 minutes with a third of the benches still to
        come.

@@ -54,8 +54,12 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
 | Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
+| Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 1.03 ps | 1.39 ps | 0.76 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
+| Sampled jitter, one sigma (estimate) | 1.11 ps | 1.49 ps | 0.79 ps | | same | same |
+| Reference spur at 8 GHz under mismatch, worst of 20 seeds | −59.2 dBc | −57.5 dBc | 0 dBc (5 seeds without a lock point) | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
+| Lock window margin under mismatch, worst of 20 seeds, less one sigma of sampled jitter | −65.4 mV | −32.7 mV | −348 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4325d2c with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1), and it stands in `signoff/pending` with the noise estimate, the mismatch bench and the logic's flow, which are not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4325d2c with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given. The last four rows are not from that run: the noise rows come from `python3 -m censa.noise` on the kept fits (datasheet section 6.6), and the mismatch rows from the detector_mismatch bench's command on commit 24440da (datasheet section 4.1). model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
@@ -72,7 +76,7 @@ make loop
 make test
 ```
 
-`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`, `make gm-check` for the transconductor's code runs against the kept fit, `make -j8 crossings` for every block bench at the six crossings, with one record a run in `build/runs/crossings`), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the loop and logic benches use (`make fits`, after any change to the block netlists), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
+`make test` runs `build/venv/bin/python -m pytest -q`. Other targets run a bench by hand (`make model CORNER=slow`, `make ring CORNER=fast`, `make loop-deck CORNER=slow` for the whole transistor deck, `make swap`, `make logic`, `make gm-check` for the transconductor's code runs against the kept fit, `make noise` and `make mismatch` for the noise estimate and the detector under mismatch, `make -j8 crossings` for every block bench at the six crossings, with one record a run in `build/runs/crossings`), lint and synthesise the control logic (`make rtl`) and run its reset test (`make reset-test`), write the loop setting table from model fits at the three corners (`make table`), keep the model fits that the loop and logic benches use (`make fits`, after any change to the block netlists), or run the sign-off (`make signoff`). `bash .ci/run` is what CI runs: it makes the virtual environment, installs the package, runs the tests, builds the control logic from source (`make rtl reset-test`), prints the pending list and runs the sign-off whole.
 
 ## Layout
 
