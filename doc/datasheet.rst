@@ -221,9 +221,11 @@ At the nominal devices the kick found this way is −41.9 fs at typical,
 against −42.0 fs from the kept fit's 8 GHz detector run on the transistor
 ring and its twin with the reference held (section 6.3), and −104 and
 −26.9 fs at slow and fast against −114 and −37.2 fs. The table gives the
-runs on the netlists of commit 24440da, all from transistors except the sampled jitter, which is the model's
-estimate. A seed without a lock point enters the lock point's mean and sigma
-at the rail where it comes to rest, which is why they spread so at fast.
+runs on the netlists of commit 24440da, all from transistors except the
+sampled jitter, which is the model's estimate; the sign-off run of
+section 10 gave the same figures, with the CPU times of section 10.1. A
+seed without a lock point enters the lock point's mean and sigma at the
+rail where it comes to rest, which is why they spread so at fast.
 The bench's CPU time includes 2.2 to 2.5 minutes of the noise estimate,
 which gives it the ring's sensitivity and the sampled jitter.
 
@@ -1323,73 +1325,74 @@ N is given. The limits are 5 to 20 MHz, at least 50° and at most 3 µs.
 10. Sign-off status
 ===================
 
-``signoff run signoff/censa.toml`` judges the ring rows, the model rows and
-the loop rows at typical, slow and fast, the logic rows once, and runs the
-planted faults fault_circuit_gm and fault_logic on patched copies
-(fault_circuit_model runs with ``--release``). Its ``loop``, ``model``,
-``ring`` and ``logic`` benches are the commands of sections 7.1, 6, 3 and
-8.5. The run made for this datasheet, by ``bash .ci/run`` on a clean clone
-of commit 4325d2c with an empty HOME, met 21 of the 31 rows: band_low,
-band_high, band_overlap, loop_bandwidth_low, loop_bandwidth_high,
-phase_margin, filter_c2_ratio, frequency_ratio_model, cold_start_lock
-(2.28, 2.57 and 2.52 µs at typical, slow and fast), lock_typical,
-lock_corners, frequency_ratio, reference_spur (−83.1, −71.2 and −92.3 dBc
-on the transistor run), periodic_jitter (0.021, 0.066 and 0.022 ps), power,
-monitor_quiet (0 flags at every corner), logic_bench (0 of 79 cases
-failed), logic_reset (0 unknown outputs), calibration_failure_case (6
-cases), flag_reference_loss (11 periods) and flag_wrong_band (15 periods).
-model_agreement was met at slow and fast (9.8% and 7.8%) and not at typical
-(20.9%, section 7.1). The rows of the logic's flow, the mismatch bench and
-the noise estimate were not met, because those parts were not built then.
-Each unmet row stands in ``signoff/pending`` with its reason. Since that
-run the noise estimate meets jitter_integrated at slow with 1.39 ps
-(section 6.6), and the mismatch bench, now one of the sign-off's benches,
-misses window_margin_mismatch at every corner and spur_mismatch at fast
-(section 4.1); those figures come from the commands named in their
-sections, not from a sign-off run.
+``signoff run signoff/censa.toml`` judges the ring rows, the model rows,
+the loop rows and the mismatch rows at typical, slow and fast, the logic
+rows once, and runs the planted faults fault_circuit_gm and fault_logic on
+patched copies (fault_circuit_model runs with ``--release``). Its ``loop``,
+``model``, ``ring``, ``detector_mismatch`` and ``logic`` benches are the
+commands of sections 7.1, 6, 3, 4.1 and 8.5. The run made for this
+datasheet, by ``bash .ci/run`` on a clean clone of commit 30307f7 with an
+empty HOME, met 22 of the 31 rows: band_low, band_high, band_overlap,
+loop_bandwidth_low, loop_bandwidth_high, phase_margin, filter_c2_ratio,
+jitter_integrated (1.39 ps at slow), frequency_ratio_model,
+cold_start_lock (2.28, 2.57 and 2.52 µs at typical, slow and fast),
+lock_typical, lock_corners, frequency_ratio, reference_spur (−83.1, −71.2
+and −92.3 dBc on the transistor run), periodic_jitter (0.021, 0.066 and
+0.022 ps), power (1.02 mW), monitor_quiet (0 flags at every corner),
+logic_bench (0 of 79 cases failed), logic_reset (0 unknown outputs),
+calibration_failure_case (6 cases), flag_reference_loss (11 periods) and
+flag_wrong_band (15 periods). model_agreement was met at slow and fast
+(9.8% and 7.8%) and not at typical (20.9%, section 7.1). spur_mismatch was
+met at typical and slow (−59.2 and −57.5 dBc) and not at fast (0 dBc, five
+seeds without a lock point), and window_margin_mismatch at no corner
+(−65.4, −32.7 and −348.1 mV), with the figures of section 4.1. The six rows
+of the logic's flow were not met, because the flow is not built. Each
+unmet row stands in ``signoff/pending`` with its reason.
 
 fault_circuit_gm (the transconductor's pulse closing on the first ring
 edge) was caught by the code runs against the kept fit
-(``python3 -m censa.gm_check``), whose charge per volt fell 90 to 97% at
-every gm code. The same patch is fault_circuit_model, caught by
+(``python3 -m censa.gm_check``), whose charge per volt fell 90.5 to 97.4%
+at the four gm codes. The same patch is fault_circuit_model, caught by
 loop_bandwidth_low at every corner; it was not run in this sign-off run.
 The model bench run by hand on a patched copy of commit 89156e9 gave 0.93,
 1.64 and 0.25 MHz of bandwidth at typical, slow and fast against at least
 5 MHz (``python3 -m censa.model_bench --corner C``). fault_logic (the lock
 monitor counting samples inside the window for loss) was caught by
-logic_bench, with 73 of the 79 cases failing. The verdict was SIGNOFF
+logic_bench, with 73 of the 79 cases failing. No fault is planted for the
+mismatch bench yet, because a fault must fail a row that passes without
+it, and its rows do not (``signoff/pending``). The verdict was SIGNOFF
 OPEN, which is not a sign-off; only SIGNOFF PASS is.
 
 10.1 Run time
 -------------
 
-The run took 32.3 minutes on eight cores: 30.0 minutes for the benches,
-1.0 for the faults and 1.3 for the tests and the logic's build. A later
-clean-clone run of commit f140617, which adds block benches outside the
-sign-off, took 30.4 minutes and gave the same figures. The table
-gives each bench's CPU time in that run, as the bench printed it
+The run took 32.0 minutes on eight cores: 30.6 minutes for the benches,
+0.6 for the faults and the rest for the tests and the logic's build. The
+table gives each bench's CPU time in that run, as the bench printed it
 (bench_cpu_min, or cpu_s for the ring bench), and the wall time of the
 loop bench's two runs (ngspice's transient analysis time, which is
-elapsed time). All benches ran side by side, eight at a time; the model and
-logic benches and the loop bench's transistor run at nice 5, so that the
-three settling runs kept their cores.
+elapsed time). All benches ran side by side, eight at a time; the model,
+mismatch and logic benches and the loop bench's transistor run at nice 5,
+so that the three settling runs kept their cores. The model bench's time
+includes the noise estimate (150, 140 and 154 s), and the mismatch bench's
+its own run of the same estimate.
 
 =====================================  =========  =========  =========
 Bench (CPU minutes)                    Typical    Slow       Fast
 =====================================  =========  =========  =========
-ring                                   2.4        2.8        2.1
-model                                  35.6       34.5       36.7
-loop                                   33.7       31.4       34.7
-settling run, wall time                24.8       24.2       26.6
-transistor run, wall time              8.7        9.4        9.2
-logic (once)                           5.4
+ring                                   1.4        1.7        1.2
+model                                  26.8       25.6       27.5
+loop                                   22.4       20.5       22.7
+settling run, wall time                15.1       14.3       16.2
+transistor run, wall time              9.5        9.4        9.7
+detector_mismatch                      23.9       27.7       22.2
+logic (once)                           3.6
 =====================================  =========  =========  =========
 
-The mismatch bench and the noise estimate were added after that run. Run
-alone by their commands, three at a time beside other work, the mismatch
-bench took 22.9, 25.5 and 21.1 minutes of CPU at typical, slow and fast
-(section 4.1, three seeds at a time at nice 5), and the noise estimate,
-which the model bench now runs too, 148, 131 and 141 seconds (section 6.6).
+The clean-clone runs of commit 4325d2c, before the mismatch bench and the
+noise estimate, took 32.3 minutes, and that of 52b282b 21.6 minutes with
+the same figures, so the run time moves by a third from run to run on this
+machine.
 
 The sign-off run of commit 733aa36 took 83 minutes (benches 59, faults
 22). Since then the loop bench takes the kept fit of its corner instead of

@@ -200,3 +200,40 @@ def test_a_zero_beyond_the_held_range_is_no_lock_point():
     beyond = draw([0.10, 0.07], [4e-15, 3e-15])
     assert not beyond.locked
     assert beyond.lock_held == 0.0
+
+
+def test_a_draw_without_a_lock_point_gets_a_spur_of_0_dbc():
+    from types import SimpleNamespace
+
+    period = detector_mismatch.RING_PERIOD
+    times = np.arange(0, 2e-9, 0.25e-12)
+    rate = 1e-6 * np.sin(2 * np.pi * times / period)
+    steps = np.diff(times) * (rate[1:] + rate[:-1]) / 2
+    fit = SimpleNamespace(parameters=SimpleNamespace(filter=model.Filter(2400, 32e-12, 1.5e-12)))
+    point = SimpleNamespace(kvco=3e9)
+    locked = draw([0.22, 0.25], [1e-15, -2e-15], kick_charge=(times, steps, 1.2e-9))
+    locked.pulse, locked.static = (20e-12, 325e-12), 20e-9
+    dead = draw([0.22, 0.25], [1.000e-15, 0.999e-15], kick_charge=(times, steps, 1.2e-9))
+    dead.pulse, dead.static = (20e-12, 325e-12), 20e-9
+    rows = detector_mismatch.rows_of(fit, point, [locked, dead], lambda phase: np.full_like(phase, 2e-12 / 1e-15), 1e-12,
+                                     0.7)
+    assert rows[0]["locked"] == 1 and rows[0]["spur_dbc"] < -60
+    assert rows[1]["locked"] == 0 and rows[1]["spur_dbc"] == 0.0
+    assert rows[1]["margin_mv"] < 0
+
+
+def test_the_worst_seed_is_picked_in_either_order_and_never_the_nominal():
+    def row(seed, spur, margin, locked=1):
+        return {"seed": seed, "locked": locked, "lock_mv": 1.0 * seed, "threshold_hi_mv": 100.0,
+                "threshold_lo_mv": -100.0, "kpd_mv_ps": 15.0, "static_na": 20.0, "kick_fs": -40.0 - seed,
+                "spur_dbc": spur, "margin_mv": margin}
+
+    rows = [row(0, -30.0, -500.0), row(1, -60.0, 80.0), row(2, -55.0, 20.0), row(3, -70.0, 50.0, locked=0)]
+    for order in (rows, [rows[0], *reversed(rows[1:])]):
+        found = detector_mismatch.figures(order, 1e-12, -42e-15)
+        assert found["spur_worst_dbc"] == -55.0 and found["spur_worst_seed"] == 2
+        assert found["window_margin_mv"] == 20.0 and found["window_margin_seed"] == 2
+        assert found["seeds_without_lock"] == 1 and found["seeds"] == 3
+        assert found["kick_worst_fs"] == -43.0 and found["kick_fit_fs"] == pytest.approx(-42.0)
+    with pytest.raises(ValueError):
+        detector_mismatch.figures(rows[1:], 1e-12, -42e-15)

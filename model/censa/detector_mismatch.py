@@ -404,7 +404,7 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
     # they change sign, else on the line through the two of least charge.
     # One with no zero within half a ring period has no lock point.
     centre, points = tzero, []
-    for attempt in range(1 + REFINE):
+    for _ in range(1 + REFINE):
         search = centre is None
         text = DETECTOR_DECK % (settings | {"options": "%(options)s", "buffer_p": buffer_p, "buffer_n": buffer_n,
                                             "vctrl": point.vctrl,

@@ -28,7 +28,7 @@ The control logic, censa_ctrl (SystemVerilog under `rtl/`), starts the loop cold
 
 ## Results
 
-The figures below are from the ring, model and loop benches, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. The loop bench takes the model, band and loop setting from the kept fit of its corner (`model/censa/fits`, made by `make fits` from the model bench's runs), and refuses it if the block netlists have changed since. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner), the helper PFD as a stand-in held in reset, and every other block on transistors, and eleven periods of the whole transistor deck started at the settled state, which give the reference spur and the periodic jitter on the transistor ring. censa_ctrl drives the settling run's analog controls in d_cosim.
+The figures below are from the ring, model, loop and detector mismatch benches and the noise estimate, with the commands given, which are also those of `signoff run signoff/censa.toml`, run one corner at a time. The loop bench takes the model, band and loop setting from the kept fit of its corner (`model/censa/fits`, made by `make fits` from the model bench's runs), and refuses it if the block netlists have changed since. Transistor figures come from the schematics (ASAP7 BSIM-CMG, junction areas and 0.15 fF wire loads, nothing drawn). Model figures come from the edge-by-edge loop model, whose parameters the same bench run measures on the transistor blocks at its corner. The whole transistor deck took 42 to 45 minutes of CPU a corner, so the loop bench makes the specification's two runs instead: a settling run from a 10 ps phase step with the ring and dividers behavioural (fitted to the ring bench and to the whole deck's divider edge at the corner), the helper PFD as a stand-in held in reset, and every other block on transistors, and eleven periods of the whole transistor deck started at the settled state, which give the reference spur and the periodic jitter on the transistor ring. censa_ctrl drives the settling run's analog controls in d_cosim.
 
 | Figure | Typical | Slow | Fast | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures below are from the ring, model and loop benches, with the commands g
 | Reference spur at 8 GHz under mismatch, worst of 20 seeds | −59.2 dBc | −57.5 dBc | 0 dBc (5 seeds without a lock point) | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
 | Lock window margin under mismatch, worst of 20 seeds, less one sigma of sampled jitter | −65.4 mV | −32.7 mV | −348 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 4325d2c with an empty HOME (SIGNOFF OPEN, 21 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given. The last four rows are not from that run: the noise rows come from `python3 -m censa.noise` on the kept fits (datasheet section 6.6), and the mismatch rows from the detector_mismatch bench's command on commit 24440da (datasheet section 4.1). model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
@@ -84,7 +84,7 @@ make test
 |---|---|
 | `spice/` | one block a file, and `censa_analog.sp`, the analog top level |
 | `benches/` | plain ngspice decks of the block benches, and the behavioural blocks in `benches/behavioural/` |
-| `model/censa/` | the Python package: measurements, the block runs behind the model (`blocks.py`), the edge-by-edge model (`model.py`), the loop setting and its generated table, the ring, model, loop and logic benches, the analog loop as the logic sees it (`plant.py`, `harness.py`), the kept model fits (`fits/`, generated by `censa.snapshot`), the swap sequence and plots |
+| `model/censa/` | the Python package: measurements, the block runs behind the model (`blocks.py`), the edge-by-edge model (`model.py`), the loop setting and its generated table, the noise estimate (`noise.py`, `jitter.py`), the fixed-seed mismatch draws (`mismatch.py`), the ring, model, loop, detector mismatch and logic benches, the analog loop as the logic sees it (`plant.py`, `harness.py`), the kept model fits (`fits/`, generated by `censa.snapshot`), the swap sequence and plots |
 | `rtl/` | censa_ctrl, one module a file, its generated loop table and the lint waivers |
 | `tb/` | the logic bench's cases (cocotb) and the reset test (Icarus) |
 | `signoff/` | `censa.toml`, the copied `censa.limits.toml` and `pending` |
