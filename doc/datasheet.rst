@@ -262,10 +262,15 @@ A capacitor of 2 fF a unit on each tail source node, which makes the
 sharing land near the pair's operating point, gave every seed at fast a
 lock point and a worst margin of 61.4 mV, with a worst spur of −58.9 dBc,
 in a run of the bench on that change alone. It also nearly triples the
-charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3), so it waits
-for the codes and tail currents to be set again and the fits, loop setting
-and loop runs to be made again (note on the transconductor's tail). Both
-rows stand in ``signoff/pending``.
+charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3). With the
+tail current cut to 0.31 µA a unit and 1 fF a unit, every seed locked at
+every corner, and the worst margin was 21.0, −35.8 and 76.2 mV at typical,
+slow and fast, with the charge per volt 1.35 to 1.45 times the present
+block's. The current after the pulse did not change, and at slow, where
+the window is narrowest, it still takes seed 2 past its threshold. Neither
+change is adopted, because each needs the codes, fits, loop setting and
+loop runs made again (note on the transconductor's tail). Both rows stand
+in ``signoff/pending``.
 
 5. Helper and divider
 =====================

@@ -13,6 +13,16 @@ A capacitor from each tails_x to vss, 2 fF a unit scaled by cap_scale (Cpre_a to
 - the detector bench at fast gave 19.7, 32.0, 44.2 and 61.8 fC/V for codes 0 to 3, 2.6 to 2.8 times the present 7.5, 11.4, 15.4 and 22.1 fC/V (`python3 -m censa.ngspice benches/detector.sp --corner fast`);
 - the mismatch bench at fast gave every seed a lock point, a worst margin of 61.4 mV (seed 2) against −348 mV, and a worst spur of −58.9 dBc.
 
-It is not adopted yet. With the charge per volt nearly tripled, the loop bandwidth at the present codes would pass 20 MHz, so the tail currents or the codes must be set again, and the kept fits, the loop setting table, its RTL copy and the loop runs at every corner made again. Until then window_margin_mismatch and spur_mismatch stand in `signoff/pending` with attempt 1 (the present block) and attempt 2 (this change at block level).
+## Attempt 3: less tail current with the precharge (not adopted)
 
-    python3 -m censa.detector_mismatch --corner fast
+Npbd of 16 fins instead of 6, so that a unit's tail carries 0.31 µA instead of 0.83 µA, with 1 fF a unit on each tail source node. On a copy with that change alone:
+
+- the detector bench gave 10.7 to 33.8 fC/V at typical, 9.9 to 31.7 at slow and 10.1 to 29.9 at fast over codes 0 to 3, 1.35 to 1.45 times the present block;
+- the mismatch bench gave every seed a lock point at every corner, a worst margin of 21.0 mV at typical, −35.8 mV at slow and 76.2 mV at fast (seed 2 at each), and a worst spur of −59.0, −57.6 and −58.9 dBc.
+
+The current after the pulse did not move with the tail current: seed 2 at typical left 117 nA with either block, and seed 9 at slow 193 nA. It is most likely the diode loads discharging in subthreshold after the pulse, whose current falls as C·n·V_T/t whatever it started from, and which cancels at the output only as well as the mirrors match. That is inferred from its independence of the tail current; no waveform of it was read. At slow the window is the narrowest (win code 0, about ±50 mV at 8.7 mV/ps), so that offset alone takes seed 2 beyond the upper threshold. The next step is to end that discharge, for example by pulling the loads to vss after the comparator's decision, without starting the next pulse from a rail as the first clamps did (note on the transconductor's lock offset).
+
+Neither change is adopted. Each moves the charge per volt, so the codes or tail currents must be set again, and the kept fits, the loop setting table and its RTL copy, the crossings and the loop runs made again. Until then window_margin_mismatch and spur_mismatch stand in `signoff/pending` with attempt 1 (the present block) and attempts 2 and 3 at block level.
+
+    python3 -m censa.detector_mismatch --corner C
+    python3 -m censa.ngspice benches/detector.sp --corner C
