@@ -247,14 +247,6 @@ Spur, worst seed (dBc)                 −59.2 (9)        −57.5 (9)        0 (
 CPU of the bench (min)                 22.9             25.5             21.1
 =====================================  ===============  ===============  ===============
 
-The planted fault fault_circuit wires the gate of slice a's tail clamp
-(Nclt_a) to the pulse instead of off_a, a slip of polarity that holds the
-slice off while the pulse is on. Run by the bench's command on a patched
-copy at typical, it left seed 16 without a lock point (0 dBc), with the
-other 19 seeds at −64.1 dBc or lower, so spur_mismatch fails there where
-it holds without the fault. The sign-off applies the patch to a copy and
-runs that row.
-
 Neither row is met. The transconductor's tail is held at vss between
 pulses and shares its charge with the tail source's node when the pulse
 starts, at about 0.31 V, below where the PMOS pair conducts. At the low
@@ -1371,12 +1363,10 @@ The model bench run by hand on a patched copy of commit 89156e9 gave 0.93,
 1.64 and 0.25 MHz of bandwidth at typical, slow and fast against at least
 5 MHz (``python3 -m censa.model_bench --corner C``). fault_logic (the lock
 monitor counting samples inside the window for loss) was caught by
-logic_bench, with 73 of the 79 cases failing. The verdict was SIGNOFF
+logic_bench, with 73 of the 79 cases failing. No fault is planted for the
+mismatch bench yet, because a fault must fail a row that passes without
+it, and its rows do not (``signoff/pending``). The verdict was SIGNOFF
 OPEN, which is not a sign-off; only SIGNOFF PASS is.
-
-fault_circuit (the tail clamp of ss_gm's slice a on the pulse instead of
-off_a, section 4.1) was added after that run and has not been through a
-sign-off run whose figures are given here.
 
 10.1 Run time
 -------------

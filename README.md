@@ -59,7 +59,7 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Reference spur at 8 GHz under mismatch, worst of 20 seeds | −59.2 dBc | −57.5 dBc | 0 dBc (5 seeds without a lock point) | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
 | Lock window margin under mismatch, worst of 20 seeds, less one sigma of sampled jitter | −65.4 mV | −32.7 mV | −348 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. fault_circuit, the tail clamp of the transconductor's slice a wired to the pulse, is caught by spur_mismatch at typical (one seed loses its lock point); it was added after that run and was checked by the mismatch bench's command on a patched copy (datasheet section 4.1). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
