@@ -104,6 +104,36 @@ def test_stamp_adds_the_digest_once(tmp_path):
         snapshot.stamp(path)
 
 
+def test_a_fit_is_held_to_the_named_blocks_alone(tmp_path):
+    shutil.copytree(logic_bench.ROOT / "spice", tmp_path / "spice")
+    netlist = tmp_path / "spice" / "ss_gm.sp"
+    netlist.write_text(netlist.read_text().replace("\n", "\n* changed\n", 1))
+    snapshot.check_blocks("typical", ("ring_vco", "loop_filter"), FITS, root=tmp_path)
+    with pytest.raises(ValueError, match="other netlists of ss_gm"):
+        snapshot.check_blocks("typical", ("ring_vco", "ss_gm"), FITS, root=tmp_path)
+    # the whole digest is the join of the blocks' texts that the block digests hash
+    assert snapshot.netlist_digest() == json.loads((FITS / "typical.json").read_text())["netlist"]["sha256"]
+
+
+def test_block_digests_refused_where_missing_or_stale(tmp_path):
+    data = json.loads((FITS / "typical.json").read_text())
+    data["netlist"].pop("block_sha256")
+    path = tmp_path / "typical.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="no digest of each block"):
+        snapshot.check_blocks("typical", ("ring_vco",), tmp_path)
+    with pytest.raises(FileNotFoundError):
+        snapshot.check_blocks("slow", ("ring_vco",), tmp_path)
+    snapshot.stamp_blocks(path)
+    snapshot.check_blocks("typical", snapshot.loop.BLOCKS, tmp_path)
+    with pytest.raises(ValueError, match="already carries"):
+        snapshot.stamp_blocks(path)
+    data["netlist"]["sha256"] = "0" * 64
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="other netlists"):
+        snapshot.stamp_blocks(path)
+
+
 # ----------------------------------------------------------------------------
 # Unknown levels and the reset test
 # ----------------------------------------------------------------------------

@@ -6,12 +6,12 @@ import argparse
 import dataclasses
 import pathlib
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import analysis, loop, mismatch, model, ngspice, snapshot
+from .model_bench import children_cpu_min
 
 SEEDS = tuple(range(1, 21))          # fixed seeds, each a draw of every device
 MISMATCHED = ("bias_cgm", "ss_sampler", "ss_gm", "window_comparator")
@@ -292,6 +292,14 @@ class Draw:
         return (self.held[1] - self.held[0]) / (self.delays[1] - self.delays[0])
 
     @property
+    def line_held(self):
+        """vhold where the line through the two delays gives zero charge, None where the charge does not change."""
+        q0, q1 = self.charge
+        if q0 == q1:
+            return None
+        return float(self.held[0] + (0 - q0) * (self.held[1] - self.held[0]) / (q1 - q0))
+
+    @property
     def locked(self):
         """Whether the charge crosses zero at a held value inside the held range.
 
@@ -299,13 +307,13 @@ class Draw:
         them within half a ring period.
         """
         q0, q1 = self.charge
-        if q0 == q1:
+        if self.line_held is None:
             return False
         if q0 * q1 > 0:
             zero = self.delays[0] + (0 - q0) * (self.delays[1] - self.delays[0]) / (q1 - q0)
             if min(abs(zero - self.delays[0]), abs(zero - self.delays[1])) > RING_PERIOD / 2:
                 return False
-        return 0.0 < self.held[0] + (0 - q0) * (self.held[1] - self.held[0]) / (q1 - q0) < self.rail
+        return 0.0 < self.line_held < self.rail
 
     @property
     def lock_held(self):
@@ -314,11 +322,9 @@ class Draw:
         A draw without a lock point drifts until the sample sits at a rail of
         the held range, so the line's value is kept within 0 V and the supply.
         """
-        q0, q1 = self.charge
-        if q0 == q1:
-            return self.rail if q0 > 0 else 0.0
-        value = self.held[0] + (0 - q0) * (self.held[1] - self.held[0]) / (q1 - q0)
-        return float(min(max(value, 0.0), self.rail))
+        if self.line_held is None:
+            return self.rail if self.charge[0] > 0 else 0.0
+        return min(max(self.line_held, 0.0), self.rail)
 
     def margin(self, jitter):
         """Distance in V from the lock point to the nearer threshold, less jitter (s) times the detector gain."""
@@ -443,7 +449,6 @@ def run_draw(context, netlist_text, point, seed, tzero, leak):
     data = ngspice.read_wrdata(folder / "ring_current.data", found["tstop0"])
     times = data["time"]
     charge_steps = np.diff(times) * (data["i(vring)"][1:] + data["i(vring)"][:-1]) / 2
-    first, second = nearest_pair(points)
     return Draw(seed=seed, tzero=found["tzero"], held=np.array([first[1], second[1]]),
                 vref=found["vref0"], vhi=found["vhi0"], vlo=found["vlo0"], charge=np.array([first[2], second[2]]),
                 threshold_hi=thresholds["threshold_hi"], threshold_lo=thresholds["threshold_lo"],
@@ -520,11 +525,6 @@ def kick_of(draw, isf, ring_period=RING_PERIOD, vdd=None):
     crossing = (0.5 * vdd - 0.1) / (vdd - 0.1) * 38e-12 if vdd else 0.0
     phase = ((grid - crossing) / ring_period) % 1.0
     return float(np.sum(isf(phase) * (current - baseline)) * (grid[1] - grid[0]))
-
-
-def children_cpu_min():
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (cpu.ru_utime + cpu.ru_stime) / 60
 
 
 def kept_fit(context):

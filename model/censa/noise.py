@@ -669,9 +669,9 @@ def write_spectra(fit, result, path, vdd=None):
 
 def main(argv=None):
     import argparse
-    import resource
 
     from . import logic_bench, loop, snapshot
+    from .model_bench import cpu_s
 
     parser = argparse.ArgumentParser(prog="python3 -m censa.noise",
                                      description="Phase noise and jitter estimate at 8 GHz on the kept model fit of a corner.")
@@ -684,8 +684,7 @@ def main(argv=None):
     result = estimate(context, fit)
     write_spectra(fit, result, pathlib.Path(context.folder) / "noise" / "phase_noise.csv", vdd)
     found = figures(fit, result, vdd) | result.figures
-    cpu = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    found["noise_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in cpu)
+    found["noise_cpu_s"] = cpu_s()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

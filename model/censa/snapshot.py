@@ -28,16 +28,19 @@ GENERATOR = "python3 -m censa.snapshot"
 STAMPER = GENERATOR + " --stamp"
 
 
+def block_texts(root=ngspice.ROOT):
+    """Each block's netlist as ngspice.context puts it into cells.spice, in that order."""
+    return {name: (pathlib.Path(root) / "spice" / f"{name}.sp").read_text() + "\n" for name in loop.BLOCKS}
+
+
 def netlist_digest(root=ngspice.ROOT):
     """SHA-256 of the blocks' netlists as ngspice.context joins them into cells.spice."""
-    text = "".join((pathlib.Path(root) / "spice" / f"{name}.sp").read_text() + "\n" for name in loop.BLOCKS)
-    return hashlib.sha256(text.encode()).hexdigest()
+    return hashlib.sha256("".join(block_texts(root).values()).encode()).hexdigest()
 
 
 def block_digests(root=ngspice.ROOT):
     """SHA-256 of each block's netlist."""
-    return {name: hashlib.sha256(((pathlib.Path(root) / "spice" / f"{name}.sp").read_text() + "\n").encode()).hexdigest()
-            for name in loop.BLOCKS}
+    return {name: hashlib.sha256(text.encode()).hexdigest() for name, text in block_texts(root).items()}
 
 
 def with_digest(data, writer=GENERATOR, root=ngspice.ROOT):
