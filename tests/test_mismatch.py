@@ -237,3 +237,16 @@ def test_the_worst_seed_is_picked_in_either_order_and_never_the_nominal():
         assert found["kick_worst_fs"] == -43.0 and found["kick_fit_fs"] == pytest.approx(-42.0)
     with pytest.raises(ValueError):
         detector_mismatch.figures(rows[1:], 1e-12, -42e-15)
+
+
+def test_a_failed_or_missing_measure_is_refused():
+    good = "held0 = 2.1e-01\nheld1 = 2.5e-01\n"
+    assert detector_mismatch.read(good, ("held0", "held1"), "run") == {"held0": 0.21, "held1": 0.25}
+    failed = good + " meas tran lo_v find v(vlo) at=vexprint10 failed!\n"
+    with pytest.raises(Exception, match="a measure failed"):
+        detector_mismatch.read(failed, ("held0",), "run")
+    interval = good + "Error: measure  judged  when(WHEN) : out of interval\n"
+    with pytest.raises(Exception, match="a measure failed"):
+        detector_mismatch.read(interval, ("held0",), "run")
+    with pytest.raises(Exception, match="gave no value"):
+        detector_mismatch.read(good, ("held0", "tzero"), "run")
