@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from censa import cosim, loop, measure, ngspice
-from censa.cosim import CosimError, Trace
+from censa.cosim import CosimError, LockError, Trace
 
 PERIOD  = 4e-9
 FIRST   = 4e-9
@@ -91,13 +91,12 @@ def test_quiet_run():
 
 def test_every_flag_counts():
     late = LOCKED + 10 * PERIOD
-    found = figures(run(lock=steps((0.0, 0), (LOCKED, 1), (late, 0), (late + PERIOD, 1)),
-                        lol=steps((0.0, 0), (late, 1)),
+    found = figures(run(lol=steps((0.0, 0), (late, 1)),
                         ref_lost=steps((0.0, 0), (late, 1), (late + PERIOD, 0), (late + 3 * PERIOD, 1)),
                         wrong_band=steps((0.0, 0), (late, 1))))
 
     assert found["false_flags"] == 4
-    assert found["lock_drops"] == 1
+    assert found["lock_drops"] == 0
 
 
 def test_flag_before_lock_counts():
@@ -129,8 +128,26 @@ def test_flags_after_small_step():
 
 
 def test_refuses_run_that_never_locked():
-    with pytest.raises(CosimError, match="never declared lock"):
+    with pytest.raises(LockError, match="never declared lock"):
         figures(run(lock=steady(0)))
+
+
+def test_refuses_lock_declared_only_before_the_handover():
+    with pytest.raises(LockError, match="only before the handover"):
+        figures(run(lock=steps((0.0, 0), (ACTIVE - PERIOD, 1))))
+
+
+def test_refuses_lock_lost_before_the_end():
+    with pytest.raises(LockError, match="lost it at 304.025 ns"):
+        figures(run(lock=steps((0.0, 0), (LOCKED, 1), (LOCKED + 25 * PERIOD, 0))))
+
+
+def test_lock_declared_again_after_the_handover_counts_from_there():
+    again = LOCKED + PERIOD
+    found = figures(run(lock=steps((0.0, 0), (ACTIVE - 2 * PERIOD, 1), (ACTIVE - PERIOD, 0), (again, 1))))
+
+    assert found["lock_declared_ns"] == pytest.approx((again - FIRST) * 1e9)
+    assert found["lock_drops"] == 1
 
 
 def test_refuses_one_count_window_in_lock():
@@ -139,15 +156,53 @@ def test_refuses_one_count_window_in_lock():
         figures(run(lock=steps((0.0, 0), (late, 1))))
 
 
-def test_count_windows_after_a_drop_are_not_in_lock():
-    drop = CHECKS[-2] - PERIOD / 2
-    with pytest.raises(CosimError, match="1 count checks in lock"):
-        figures(run(lock=steps((0.0, 0), (LOCKED, 1), (drop, 0))))
+def test_count_windows_before_the_declaration_are_not_in_lock():
+    with pytest.raises(CosimError, match="0 count checks in lock"):
+        figures(run(lock=steps((0.0, 0), (CHECKS[-2] + PERIOD / 2, 1))))
 
 
 def test_refuses_count_check_that_never_moved():
     with pytest.raises(CosimError, match="0 count checks in lock"):
         figures(run(count_check=steady(0)))
+
+
+# ----------------------------------------------------------------------------
+# Lock held from the handover
+# ----------------------------------------------------------------------------
+
+HANDOVER = 60e-9
+END      = 400e-9
+
+
+def test_held_lock_accepts_lock_held_to_the_end():
+    assert cosim.held_lock(steps((0.0, np.nan), (1e-12, 0), (200e-9, 1)), HANDOVER, END) == 200e-9
+
+
+HELD_LOCK_REFUSED = {
+    "never declared":                 (steps((0.0, np.nan), (1e-12, 0)), "never declared lock"),
+    "never known":                    (steady(np.nan), "never declared lock"),
+    "declared after the end":         (steps((0.0, 0), (END + 4e-9, 1)), "never declared lock"),
+    "declared before the handover":   (steps((0.0, 0), (40e-9, 1)), "only before the handover at 60.000 ns"),
+    "at the handover":                (steps((0.0, 0), (HANDOVER, 1)), "only before the handover"),
+    "high from the start":            (steady(1), "only before the handover"),
+    "before the handover, then lost": (steps((0.0, 0), (40e-9, 1), (100e-9, 0)), "only before the handover"),
+    "lost":                           (steps((0.0, 0), (200e-9, 1), (300e-9, 0)), "lost it at 300.000 ns"),
+    "lost and declared again":        (steps((0.0, 0), (200e-9, 1), (300e-9, 0), (340e-9, 1)), "lost it at 300.000 ns"),
+    "unknown":                        (steps((0.0, 0), (200e-9, 1), (250e-9, np.nan), (251e-9, 1)), "lost it at 250"),
+    "lost at the end":                (steps((0.0, 0), (200e-9, 1), (END, 0)), "lost it at 400.000 ns"),
+    "glitch at the declaration":      (steps((0.0, 0), (200e-9, 1), (200e-9, 0)), "lost it at 400.000 ns"),
+}
+
+
+@pytest.mark.parametrize("name", HELD_LOCK_REFUSED)
+def test_held_lock_refused(name):
+    lock, message = HELD_LOCK_REFUSED[name]
+    with pytest.raises(LockError, match=message):
+        cosim.held_lock(lock, HANDOVER, END)
+
+
+def test_held_lock_ignores_events_after_the_end():
+    assert cosim.held_lock(steps((0.0, 0), (200e-9, 1), (END + 1e-9, 0)), HANDOVER, END) == 200e-9
 
 
 # ----------------------------------------------------------------------------

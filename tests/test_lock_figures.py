@@ -200,6 +200,77 @@ def test_power_bad_input(name):
 
 
 # ----------------------------------------------------------------------------
+# Held sample against the window
+# ----------------------------------------------------------------------------
+
+def held_record(offset_mv=9.0, ripple_mv=2.0):
+    """80 ns in which vref ramps from 230 to 234 mV under fixed taps of 300 and 170 mV, and vhold sits
+    offset_mv above vref, ripple_mv up and down in turn, for each 4 ns period, judged in its middle."""
+    time = np.linspace(0, 80e-9, 8001)
+    vref = 0.230 + 4e-3 * time / 80e-9
+    period = np.floor(time / 4e-9)
+    vhold = vref + 1e-3 * (offset_mv + ripple_mv * (-1) ** period)
+    judged = 2e-9 + 4e-9 * np.arange(20)
+    return time, vhold, vref, np.full_like(time, 0.300), np.full_like(time, 0.170), judged
+
+
+def test_window_offset_of_a_known_record():
+    # mean vref at the samples is 232 mV, so the taps stand 68 mV above and 62 mV below it
+    found = lock_figures.window_offset(*held_record())
+
+    assert found["settled_offset_mv"] == pytest.approx(9.0, abs=1e-6)
+    assert found["window_hi_mv"] == pytest.approx(68.0, abs=1e-6)
+    assert found["window_lo_mv"] == pytest.approx(-62.0, abs=1e-6)
+    assert found["window_room_mv"] == pytest.approx(59.0, abs=1e-6)
+    assert found["offset_samples"] == 20
+
+
+@pytest.mark.parametrize("offset, room", [(75.0, -7.0), (-60.0, 2.0), (-70.0, -8.0)])
+def test_window_room_from_the_nearer_threshold(offset, room):
+    found = lock_figures.window_offset(*held_record(offset_mv=offset))
+
+    assert found["settled_offset_mv"] == pytest.approx(offset, abs=1e-6)
+    assert found["window_room_mv"] == pytest.approx(room, abs=1e-6)
+
+
+def test_window_offset_of_the_judged_samples_alone():
+    time, vhold, vref, vhi, vlo, judged = held_record()
+    found = lock_figures.window_offset(time, vhold, vref, vhi, vlo, judged[:3])
+
+    assert found["settled_offset_mv"] == pytest.approx(9.0 + 2.0 / 3, abs=1e-6)
+    assert found["offset_samples"] == 3
+
+
+def bad_record(name):
+    time, vhold, vref, vhi, vlo, judged = held_record()
+    text = np.array([f"{value:.6f}" for value in vlo], dtype=object)
+    text[40] = "x"
+    return {"empty record":         ([], [], [], [], [], judged),
+            "no judged sample":     (time, vhold, vref, vhi, vlo, []),
+            "unparsable vlo":       (time, vhold, vref, vhi, text, judged),
+            "nan in vhi":           (time, vhold, vref, np.r_[np.nan, vhi[1:]], vlo, judged),
+            "short vref":           (time, vhold, vref[:-1], vhi, vlo, judged),
+            "time backwards":       (time[::-1], vhold, vref, vhi, vlo, judged),
+            "judged after the end": (time, vhold, vref, vhi, vlo, np.r_[judged, 81e-9]),
+            "two-dimensional":      (time, np.column_stack([vhold, vhold]), vref, vhi, vlo, judged)}[name]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty record", "time needs at least 2 values"),
+    ("no judged sample", "judged instants needs at least 1"),
+    ("unparsable vlo", "vlo must be numeric"),
+    ("nan in vhi", "vhi holds a value that is not finite"),
+    ("short vref", "8001 time points against 8000 points of vref"),
+    ("time backwards", "not strictly increasing"),
+    ("judged after the end", "outside the record"),
+    ("two-dimensional", "vhold must be one-dimensional"),
+])
+def test_window_offset_bad_record(name, message):
+    with pytest.raises(ValueError, match=message):
+        lock_figures.window_offset(*bad_record(name))
+
+
+# ----------------------------------------------------------------------------
 # Correction sign
 # ----------------------------------------------------------------------------
 

@@ -9,7 +9,7 @@ import shutil
 import numpy as np
 import pytest
 
-from censa import corners, logic_bench, loop, loop_bench, model, ngspice
+from censa import corners, cosim, logic_bench, loop, loop_bench, model, ngspice
 
 VDD     = 0.7
 KPD     = 13.5
@@ -265,6 +265,66 @@ def test_transistor_run_reads_its_drift(tmp_path):
 def test_sign_probe_without_vctrl_step_is_refused(tmp_path):
     with pytest.raises(ValueError, match="vctrl does not move"):
         loop_bench.transistor_figures(transistor_run(sign=(2.0, 0.0)), VDD, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Held sample against the window, and the lock refusals
+# ----------------------------------------------------------------------------
+
+def with_window(closed, high_mv=20.0, low_mv=-20.0):
+    data = closed.run.data
+    return loop_bench.Run("settle", data | {"v(xdut.vhi)": data["v(xdut.vref)"] + high_mv * 1e-3,
+                                            "v(xdut.vlo)": data["v(xdut.vref)"] + low_mv * 1e-3}, 0.0)
+
+
+def test_window_figures_from_the_judged_samples():
+    # samples 3 to 10 of a held value that halves each period from -27 mV
+    found = loop_bench.window_figures(with_window(transistor_run()), VDD, FIRST + 3 * PERIOD)
+    offset = float(np.mean(-27.0 * 0.5 ** np.arange(3, 11)))
+
+    assert found["offset_samples"] == 8
+    assert found["settled_offset_mv"] == pytest.approx(offset, abs=1e-6)
+    assert found["window_hi_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert found["window_lo_mv"] == pytest.approx(-20.0, abs=1e-6)
+    assert found["window_room_mv"] == pytest.approx(20.0 + offset, abs=1e-6)
+
+
+def test_window_figures_outside_a_narrow_window():
+    found = loop_bench.window_figures(with_window(transistor_run(held_mv=-80.0), 5.0, -1.0), VDD, FIRST)
+
+    assert found["window_room_mv"] == pytest.approx(found["settled_offset_mv"] + 1.0, abs=1e-6)
+    assert found["window_room_mv"] < -5
+
+
+def test_window_figures_refused_without_the_thresholds():
+    with pytest.raises(KeyError, match="recorded no xdut.vhi"):
+        loop_bench.window_figures(transistor_run().run, VDD, FIRST)
+
+
+def test_window_figures_refused_without_a_judged_sample():
+    closed = transistor_run()
+    with pytest.raises(ngspice.SimulationError, match="judged no sample"):
+        loop_bench.window_figures(with_window(closed), VDD, closed.run.data["time"][-1])
+
+
+def test_loop_records_the_window_thresholds():
+    assert {"xdut.vhi", "xdut.vlo", "xdut.vhold", "xdut.vref", "xdut.cmp_clk"} <= set(loop.RECORD)
+
+
+@pytest.mark.parametrize("lock, message", [
+    (cosim.Trace(np.array([0.0]), np.array([0.0])), "never declared lock"),
+    (cosim.Trace(np.array([0.0, 40e-9]), np.array([0.0, 1.0])), "declared lock only before the handover"),
+    (cosim.Trace(np.array([0.0, 200e-9, 300e-9]), np.array([0.0, 1.0, 0.0])), "and lost it at 300.000 ns"),
+])
+def test_loop_bench_exits_on_a_lock_refusal(lock, message, monkeypatch, tmp_path):
+    monkeypatch.setattr(loop_bench.ngspice, "context", lambda *args, **kwargs: None)
+    monkeypatch.setattr(loop_bench, "two_runs", lambda context: cosim.held_lock(lock, 60e-9, 400e-9))
+
+    with pytest.raises(SystemExit) as refusal:
+        loop_bench.main(["--corner", "typical", "--dir", str(tmp_path)])
+    assert isinstance(refusal.value.code, str) and "\n" not in refusal.value.code
+    assert refusal.value.code.startswith("loop_bench: the settling run does not hold lock: ")
+    assert message in refusal.value.code
 
 
 # ----------------------------------------------------------------------------

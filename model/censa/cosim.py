@@ -47,6 +47,10 @@ class CosimError(ngspice.SimulationError):
     pass
 
 
+class LockError(CosimError):
+    pass
+
+
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
@@ -274,11 +278,39 @@ def raised(traces, after):
     return sum(len(traces[name].changes(after, 1.0)) + len(traces[name].changes(after, np.nan)) for name in FLAGS)
 
 
+def held_lock(lock, handover, stop):
+    """The time at which the monitor declared lock after the handover, refused unless lock holds from then to stop.
+
+    A declaration before the handover judged the loop while the operating
+    point still stood in for the logic, so it does not count.
+    """
+    rises = lock.changes(-np.inf, 1.0)
+    if lock.value[0] == 1.0:
+        rises = np.r_[lock.time[0], rises]
+    rises = rises[rises <= stop]
+    if not len(rises):
+        raise LockError("the lock monitor never declared lock")
+    later = rises[rises > handover]
+    if not len(later):
+        raise LockError(f"the lock monitor declared lock only before the handover at {handover * 1e9:.3f} ns "
+                        f"of the run, last at {rises[-1] * 1e9:.3f} ns")
+    lost = np.r_[lock.changes(later[0], 0.0), lock.changes(later[0], np.nan)]
+    lost = lost[lost <= stop]
+    final = lock.value[np.searchsorted(lock.time, stop, side="right") - 1]
+    if final != 1.0 and not len(lost):
+        lost = np.array([stop])
+    if len(lost):
+        raise LockError(f"the lock monitor declared lock at {later[0] * 1e9:.3f} ns of the run, after the handover, "
+                        f"and lost it at {lost.min() * 1e9:.3f} ns, before the end at {stop * 1e9:.3f} ns")
+    return float(later[0])
+
+
 def monitor_figures(traces, levels, ref_edges, div_edges, first_edge, reset_release, stop, step=None):
     """Flags, lock and control figures of the logic over one run.
 
     A run is refused when its logic did not see the analog clocks, never took
-    the controls, let a control leave the operating point, or made fewer than
+    the controls, let a control leave the operating point, did not hold lock
+    from a declaration after the handover to the end, or made fewer than
     COUNT_WINDOWS count checks in lock. The flags are counted from the reset's
     release, because the run starts near lock and the monitor can raise none
     before it declares lock, except ref_lost. With step, the time of a later
@@ -304,15 +336,13 @@ def monitor_figures(traces, levels, ref_edges, div_edges, first_edge, reset_rele
                          f"reference periods, the first {int(np.argmax(wrong))}; the logic drove them from "
                          f"{figures['logic_drives_from_ns']:.3f} ns")
 
-    # lock and the count checks made in it
-    declared = traces["lock"].changes(reset_release, 1.0)
-    if not len(declared):
-        raise CosimError("the lock monitor never declared lock, so it made no count check in lock")
-    checks = traces["count_check"].changes(declared[0], 0.0)
+    # lock held from the handover on, and the count checks made in it
+    declared = held_lock(traces["lock"], taken[0], stop)
+    checks = traces["count_check"].changes(declared, 0.0)
     checks = checks[(checks <= stop) & (traces["lock"].at(checks) == 1.0)]
-    figures |= {"lock_declared_ns": (declared[0] - first_edge) * 1e9,
-                "lock_drops": len(traces["lock"].changes(declared[0], 0.0)),
-                "monitor_locked_ns": (stop - declared[0]) * 1e9,
+    figures |= {"lock_declared_ns": (declared - first_edge) * 1e9,
+                "lock_drops": len(traces["lock"].changes(reset_release, 0.0)),
+                "monitor_locked_ns": (stop - declared) * 1e9,
                 "locked_count_windows": len(checks),
                 "false_flags": raised(traces, reset_release),
                 "tune_edge_flags": len(traces["tune_edge"].changes(reset_release, 1.0))}

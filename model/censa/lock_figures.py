@@ -126,6 +126,31 @@ def power_mw(time, supply_current, vdd, start):
 
 
 # ----------------------------------------------------------------------------
+# Held sample against the window
+# ----------------------------------------------------------------------------
+
+def window_offset(time, vhold, vref, vhi, vlo, judged):
+    """Mean vhold - vref at the instants the window comparator judged, against its thresholds vhi and vlo, in mV.
+
+    window_room_mv is the distance from the mean to the nearer threshold,
+    negative when the mean lies outside the window.
+    """
+    time, vhold = _waveform(time, vhold, "vhold")
+    waves = {"vref": vref, "vhi": vhi, "vlo": vlo}
+    waves = {name: _waveform(time, values, name)[1] for name, values in waves.items()}
+    judged = _vector(judged, "judged instants")
+    if not np.all((judged >= time[0]) & (judged <= time[-1])):
+        raise ValueError(f"a judged instant lies outside the record, {time[0]:.6g} to {time[-1]:.6g} s")
+
+    vref = np.interp(judged, time, waves["vref"])
+    offset = float(np.mean(np.interp(judged, time, vhold) - vref)) * 1e3
+    high = float(np.mean(np.interp(judged, time, waves["vhi"]) - vref)) * 1e3
+    low = float(np.mean(np.interp(judged, time, waves["vlo"]) - vref)) * 1e3
+    return {"settled_offset_mv": offset, "window_hi_mv": high, "window_lo_mv": low,
+            "window_room_mv": min(high - offset, offset - low), "offset_samples": len(judged)}
+
+
+# ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
 

@@ -62,8 +62,9 @@ SETTLING_NAMES = {"spur_dbc": "settle_spur_dbc", "pj_pp_ps": "settle_pj_pp_ps", 
 LOGIC_RESET = 2e-9                   # the control logic leaves reset, ahead of the first reference edge
 COUNTS = ("ring_per_ref_min", "ring_per_ref_max", "ring_per_div_min", "ring_per_div_max")
 SOURCES = ("note: lock_error_ps, freq_error_ppm and step_error_pct (its 10 ps and 2 ps steps) come from the "
-           "settling run (behavioural ring and dividers), and so do settle_spur_dbc and settle_pj_pp_ps; spur_dbc, "
-           "pj_pp_ps, the counts and correction_sign come from the eleven-period transistor run started at the "
+           "settling run (behavioural ring and dividers), and so do settle_spur_dbc, settle_pj_pp_ps, "
+           "settled_offset_mv and its window_hi_mv, window_lo_mv and window_room_mv, read at the samples in lock "
+           "before the 2 ps step; spur_dbc, pj_pp_ps, the counts and correction_sign come from the eleven-period transistor run started at the "
            "settled state, and its sign probe; power_mw is the settling run's in lock plus the share of the ring, "
            "dividers and helper PFD from the transistor run; false_flags and the other figures of the control logic come from the "
            "settling run, in which the logic drives the analog controls from logic_drives_from_ns on, and the "
@@ -341,6 +342,18 @@ def excursions(run, vdd, start):
     return int(np.count_nonzero(high | low)), len(judged)
 
 
+def window_figures(run, vdd, start):
+    """Settled vhold - vref against the window comparator's thresholds, from the samples judged from start on."""
+    data = run.data
+    time = data["time"]
+    judged = measure.crossings(time, loop.column(data, "xdut.cmp_clk"), 0.5 * vdd, "rise")
+    judged = judged[judged >= start]
+    if not len(judged):
+        raise ngspice.SimulationError(f"{run.name}: the comparator judged no sample after {start * 1e9:.3f} ns")
+    waves = [loop.column(data, name) for name in ("xdut.vhold", "xdut.vref", "xdut.vhi", "xdut.vlo")]
+    return lock_figures.window_offset(time, *waves, judged)
+
+
 def divider_delay(data, vdd, after):
     """Delay from a rising edge of ph0 to the next rising edge of clk_div, the median from after on, in s.
 
@@ -579,6 +592,7 @@ def settling_figures(settle, fit, calibration, vdd, folder):
     kept = settle.run.data["time"] <= small_step
     before = Run(settle.run.name, {name: values[kept] for name, values in settle.run.data.items()}, settle.run.wall_s)
     settled, _, locked_from = settled_figures(before, settle.kpd, settle.lag, fit, point, vdd, folder)
+    figures |= window_figures(before, vdd, locked_from)
 
     outside, judged = excursions(settle.run, vdd, small_step)
     figures |= settled | {"small_step_excursions": outside, "small_step_samples": judged,
@@ -831,9 +845,17 @@ def main(argv=None):
                         help=f"the whole transistor deck for {TRANSISTOR_PERIODS} periods, instead of the two runs")
     args = parser.parse_args(argv)
     context = ngspice.context(args.corner, args.dir, blocks=loop.BLOCKS)
-    vdd = context.corner.vdd
     if args.whole_deck:
         return whole_deck(context)
+    try:
+        two_runs(context)
+    except cosim.LockError as error:
+        sys.exit(f"loop_bench: the settling run does not hold lock: {error}")
+
+
+def two_runs(context):
+    """The settling run and the transistor run, and their figures."""
+    vdd = context.corner.vdd
 
     # The model is the kept fit of this corner, which the model bench makes
     # from the same netlists, with its ring and code runs; it is refused if
