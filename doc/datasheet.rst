@@ -665,7 +665,9 @@ since it was made.
   periods, 122 in all, by which the lock monitor has made two count checks
   in lock. The lock and clock figures are read over the first 92 periods,
   and the 2 ps step is kept for the model agreement. censa_ctrl drives the
-  analog controls of this run (section 8.7).
+  analog controls of this run, and the run is refused unless its lock
+  monitor declares lock after the handover and holds it to the end
+  (section 8.7).
 - The transistor run is the whole transistor deck, trimmed open-loop to
   8 GHz and started at the settled state, for eleven reference periods.
   Its reference delay puts the first sample at the held voltage where the
@@ -756,6 +758,38 @@ monitor raised no flag through the 2 ps step, and no sample fell outside
 the window. The bench took 31 to 35 minutes of CPU a corner. Of the supply
 power, the helper pump takes 0.27 mW at typical with both its sources in
 the dump path.
+
+The edge-timed error is taken against the settled phase, and false_flags
+counts flags only in lock, so neither shows a loop that settles with its
+held samples far from vref. The settling run therefore also prints the held sample against the window comparator's
+thresholds, over the same samples in lock before the 2 ps step as
+window_excursions. settled_offset_mv is the mean of vhold − vref where the
+comparator judges it, and offset_samples the number of samples in that
+mean. window_hi_mv and window_lo_mv are vhi − vref and vlo − vref at the
+same instants, and window_room_mv is the distance from settled_offset_mv to
+the nearer of the two, negative when the mean lies outside the window. No
+row of the limits judges these figures. The table gives them from one run
+of ``python3 -m censa.loop_bench --corner typical`` on commit 7be6625
+(transistors, with the ring, dividers and helper PFD behavioural), which is
+not part of the sign-off run of section 10. Slow and fast were not run.
+
+=====================================  ================
+Figure                                 Typical
+=====================================  ================
+settled_offset_mv                      8.43
+window_hi_mv, window_lo_mv             109.25, −109.26
+window_room_mv                         100.82
+offset_samples                         38
+=====================================  ================
+
+The offset agrees with the settled held error of the table above (at most
+0.67 ps over the last 16 samples, or 9.5 mV at 14.1 mV/ps) and lies in
+the range of lock points given in section 4. The window agrees with the
+bias bench's half-window of 109.2 mV for code 2. Apart from the wall
+times, the run's other figures matched the typical column of the table
+above to the digits shown, so the two vectors added to the run's record
+moved none of them. The run took 26.7 minutes of CPU (bench_cpu_min
+26.6) and 19.1 minutes of elapsed time.
 
 .. image:: plots/step_typical.png
 
@@ -1193,9 +1227,22 @@ No handover                The logic's outputs never show the sampler state
 Control departs            A control sent to a bridge departs from the operating point at
                            any time, or one of the logic's own outputs differs from it at or
                            after logic_drives_from_ns
+Lock never declared        lock is never asserted before the end of the run
+Lock before handover only  lock is asserted only at or before logic_drives_from_ns, and not
+                           again after it
+Lock lost                  lock falls or goes unknown after its first assertion after
+                           logic_drives_from_ns, up to the end of the run, even if it is
+                           asserted again
 Too few count checks       Fewer than two 16-period count windows of the lock monitor close
                            while lock is asserted
 =========================  ==================================================================
+
+A run that does not hold lock in one of these three ways ends the loop
+bench with a one-line message that begins ``loop_bench: the settling run
+does not hold lock`` and a non-zero exit. lock_declared_ns is the
+assertion after logic_drives_from_ns, from which lock must hold to the end,
+and lock_drops counts every fall of lock from the release of reset, so it
+shows a declaration before the handover that was withdrawn.
 
 false_flags counts every rise of lol, ref_lost and wrong_band, and every
 unknown level on them, from the release of reset to the end of the run.
@@ -1210,7 +1257,11 @@ unknown, and no control left the operating point in any of the 124 periods
 compared. The 2 ps step after period 92 raised no flag, and no sample fell
 outside the window in the 30 periods from it. The settling run took 24.2 to
 26.6 minutes of wall time for 122 periods in that run, at full priority,
-with the helper PFD as a stand-in in reset.
+with the helper PFD as a stand-in in reset. The typical run of section 7.1
+on commit 7be6625, made with the lock refusals above, gave the same 40.1 ns
+and 308 ns, held lock for the last 180 ns of the run (monitor_locked_ns)
+and never dropped it (lock_drops 0). Slow and fast have not been run with
+these refusals.
 
 8.8 Reset test
 --------------

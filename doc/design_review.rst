@@ -386,3 +386,28 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - ``test_ngspice.py`` runs a deck through a context on a relative
        folder; ``make test`` and ``make ring`` on a fresh clone.
 
+   * - R45
+     - The lock figure is the phase error against the settled phase, so a
+       constant offset of the held sample does not show, and monitor_quiet
+       counts flags only while locked. A loop whose held samples sit
+       outside the window would rest on the bench's check that lock was
+       declared once.
+     - The transistor loop could be signed off with its monitor never at
+       rest
+     - The loop bench refuses the settling run, with a one-line message and
+       a non-zero exit, unless the lock monitor declares lock after the
+       handover and holds it to the end of the run. It prints the settled
+       vhold − vref against the window comparator's thresholds
+       (settled_offset_mv, window_hi_mv, window_lo_mv, window_room_mv and
+       offset_samples).
+     - The loop bench's refusals, tested: ``test_cosim.py`` (held_lock
+       accepts a lock held to the end and refuses one never declared,
+       declared only before the handover, or lost before the end, and the
+       monitor figures refuse each), ``test_substitute.py`` (the bench's
+       one-line exit on each refusal, the window figures from a record's
+       judged samples, and refused on a record without vhi) and
+       ``test_lock_figures.py`` (window_offset on a record of known offset
+       and thresholds, and refused on an empty or unparsable one); one run
+       of ``python3 -m censa.loop_bench --corner typical`` (datasheet
+       sections 7.1 and 8.7). Slow and fast have not been run with the
+       refusals.

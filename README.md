@@ -49,6 +49,7 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
 | Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 20.9% | 9.8% | 7.8% | at most 20% | same, settling run | model and transistors, ring, dividers and helper PFD behavioural |
 | Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring, dividers and helper PFD behavioural, censa_ctrl in d_cosim |
+| Settled vhold − vref in lock, and its room to the nearer window threshold (mV) | 8.43 and 100.8 | | | not judged | same, settling run, from a typical run on commit 7be6625 outside the sign-off run | transistors, ring, dividers and helper PFD behavioural |
 | Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 6 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
