@@ -58,27 +58,42 @@ Ndiode_cp   diode_cp diode_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} 
 * ----------------------------------------------------------------------------
 * Replica transconductor
 * ----------------------------------------------------------------------------
-* Copy of the ss_gm input stage at gm code 3 on the gm diode: the 1:1 turn to
-* a 6-fin PMOS diode, the 10-fin tail, the 10-fin pmos_lvt pair on vref and
-* its 10-fin nmos_lvt diode loads. The slices and pulse switches are left
-* out.
+* Copy of ss_gm's bias and tail path at gm code 3 on the gm diode, which
+* stands for Nbias: the 1:1 turn to the stacked 21-fin PMOS diode over
+* Rpbd, and the four slices' stacked tails over their resistors (3, 2, 2
+* and 3 units) with the pmos_rvt pair on vref and the stacked nmos_slvt
+* diode loads (l=40n, as the tails), merged into one slice of 10 units. The output mirrors, the
+* steering and the dump follower draw nothing from the bias and are left
+* out. rt_unit and rd_unit are ss_gm's.
+
+.param rt_unit=34e3 rd_unit=68e3
 
 Vcommon     common vref     0
 Vdiff       gate_pos common 0
-Nturn       turn diode_gm 0 0       nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nturn_diode turn turn vdd vdd       pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Ntail       tail turn vdd vdd       pmos_rvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-Npair_pos   drain_pos gate_pos tail vdd pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-Npair_neg   drain_neg common tail vdd   pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nturn       pbias diode_gm 0 0      nmos_rvt l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npbd1       pbm pbias pbs vdd       pmos_rvt l=40n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj}
+Npbd2       pbias pbias pbm vdd     pmos_rvt l=40n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj}
+Rpbd        vdd pbs                 {rt_unit*8/21*res_scale}
+Rtail       vdd ts                  {rt_unit/10*res_scale}
+Ntl1        tm pbias ts vdd         pmos_rvt l=40n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj} $ 8 fins a unit
+Ntl2        tail pbias tm vdd       pmos_rvt l=40n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj}
+Npair_pos   drain_pos gate_pos tail vdd pmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj} $ 4 fins a unit a side
+Npair_neg   drain_neg common tail vdd   pmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
 Vdrain_pos  drain_pos load_pos 0
 Vdrain_neg  drain_neg load_neg 0
-Nload_pos   load_pos load_pos 0 0   nmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-Nload_neg   load_neg load_neg 0 0   nmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nld1a       load_pos load_pos l1m 0 nmos_slvt l=40n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
+Nld1b       l1m load_pos l1s 0      nmos_slvt l=40n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
+Rld1        l1s 0                   {rd_unit/10*res_scale}
+Nld2a       load_neg load_neg l2m 0 nmos_slvt l=40n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
+Nld2b       l2m load_neg l2s 0      nmos_slvt l=40n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
+Rld2        l2s 0                   {rd_unit/10*res_scale}
 
 * Second copy with its drains at 0 V, which keeps the pair in saturation
-Ntail_sat   tail_sat turn vdd vdd   pmos_rvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-Nsat_pos    sat_pos gate_pos tail_sat vdd pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-Nsat_neg    sat_neg common tail_sat vdd   pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Rtail_sat   vdd ts_sat              {rt_unit/10*res_scale}
+Ntl1_sat    tm_sat pbias ts_sat vdd pmos_rvt l=40n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj}
+Ntl2_sat    tail_sat pbias tm_sat vdd pmos_rvt l=40n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj}
+Nsat_pos    sat_pos gate_pos tail_sat vdd pmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
+Nsat_neg    sat_neg common tail_sat vdd   pmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj} psej={40*pj} pdej={40*pj}
 Vsat_pos    sat_pos 0       0
 Vsat_neg    sat_neg 0       0
 

@@ -34,24 +34,19 @@ Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} ps
 * ----------------------------------------------------------------------------
 * tap stands for ph0 at the sampling instant, at the level that puts the
 * hold node on vref, so the sampler tracks the lock point through its
-* switch. The transconductor's slice gates off_a to off_d are held by
-* sources, low for the slices of the gm code and high for the others, so
-* that its slices conduct as during a pulse while the switch tracks. A
-* source on the pulse node itself left the pulse gate's series stack with
-* no voltage across it, and the operating point was singular at typical.
-* The hold node's noise then reaches iout as well, but the
-* transconductor's and the bias's devices are read at iout apart from it.
-* vctrl stands at the lock point and its source carries iout, whose noise
-* Hcharge gives as v(icharge).
+* switch. The gm code selects the slices, and sources hold pulse high and
+* pulseb low, so that the output is steered into iout as during a pulse
+* while the switch tracks. The hold node's noise then reaches iout as
+* well, but the transconductor's and the bias's devices are read at iout
+* apart from it. vctrl stands at the lock point and its source carries
+* iout, whose noise Hcharge gives as v(icharge).
 
 Vtap   tap   0  DC {vtap} AC 1
 Vsamp  samp  0  {vdd}
 Xsamp  vdd 0 tap samp vhold ss_sampler
 Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout ss_gm
-Voff_a xgm.off_a 0  0
-Voff_b xgm.off_b 0  {vdd*max(0, 1-gm)}
-Voff_c xgm.off_c 0  {vdd*min(1, max(0, 2-gm))}
-Voff_d xgm.off_d 0  {vdd*min(1, 3-gm)}
+Vpulse  xgm.pulse  0  {vdd}
+Vpulseb xgm.pulseb 0  0
 Vout   iout  0  {vlock}
 Hcharge icharge 0 Vout 1
 

@@ -38,11 +38,12 @@ Xref        vdd_ref 0 ref_in clk_ref samp cmp_clk ref_buffer
 * ----------------------------------------------------------------------------
 * Next stages
 * ----------------------------------------------------------------------------
-* samp drives the sampler's switch and the transconductor's pulse gate;
-* cmp_clk the lock-window and tuning comparators; clk_ref the helper PFD
-* (held in reset, as in lock) and the control logic's input, which is a
-* flop of the standard cells, about 1 fF with its wire. The transconductor
-* takes 5 uA of bias, as bias_cgm gives it, and its output stands on vctrl.
+* samp drives the sampler's switch and the transconductor's reference
+* sampler and pulse timing; cmp_clk the lock-window and tuning comparators;
+* clk_ref the helper PFD (held in reset, as in lock) and the control
+* logic's input, which is a flop of the standard cells, about 1 fF with its
+* wire. The transconductor takes 5 uA of bias, as bias_cgm gives it, and
+* its output stands on vctrl.
 
 Xsamp       vdd 0 ph0 samp vhold ss_sampler
 Ibias_gm    vdd ibias       5u
@@ -67,8 +68,14 @@ Clogic      clk_ref 0       1f
 .control
 set num_threads=1
 let half = supply/2
+
+* ----------------------------------------------------------------------------
+* Ring at 8 GHz
+* ----------------------------------------------------------------------------
 * The second reference edge, at 5 ns, is the one measured; the run ends
-* with the second period.
+* with the second period. The pulse is the one that opens after that
+* sample, since the flops may leave one open from their start.
+
 tran 1p 9n 0 2p
 meas tran ref_rise when v(ref_in)=half rise=2
 meas tran ref_fall when v(ref_in)=half fall=2
@@ -80,8 +87,35 @@ let lo = 0.8*supply
 let hi = 0.2*supply
 meas tran samp_start when v(samp)=lo fall=2
 meas tran samp_end when v(samp)=hi fall=2
-meas tran pulse_close when v(xgm.pulse)=half fall=2
+meas tran pulse_open when v(xgm.pulse)=half rise=1 from=$&samp_fall
+meas tran pulse_close when v(xgm.pulse)=half fall=1 from=$&pulse_open
 meas tran supply_avg avg i(vdd_ref) from=5n to=9n
+
+* ----------------------------------------------------------------------------
+* Ring at 6 GHz
+* ----------------------------------------------------------------------------
+* The pulse lasts three ring periods from the first ring edge after the
+* hold, so it closes latest against the comparator clock at the lowest
+* ring frequency, and latest of all where a ring edge just misses the
+* hold. The reference period is longer by an eighth of a ring period here,
+* so that the second to ninth samples walk once through the ring's cycle,
+* and the figures are those of the sample with the least margin.
+
+alter @vring[pulse] = [ 0.1 $&supply 0 38p 38p 45.33p 166.67p ]
+alter @vsrc[pulse] = [ 0 $&supply 1n 50p 50p 1.95n 4.02083n ]
+tran 1p 35n 0 2p
+let margin = 1
+let closed_after = 0
+foreach sample 2 3 4 5 6 7 8 9
+  meas tran sampled when v(samp)=half fall=$sample
+  meas tran judged when v(cmp_clk)=half rise=$sample
+  meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled
+  meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened
+  if judged - closed < margin
+    let margin = judged - closed
+    let closed_after = closed - sampled
+  end
+end
 
 setplot const
 let clk_ref_delay_ps = 1e12*(tran1.clk_rise - tran1.ref_rise)
@@ -90,7 +124,10 @@ let samp_delay_ps = 1e12*(tran1.samp_fall - tran1.ref_rise)
 let samp_fall_ps = 1e12*(tran1.samp_end - tran1.samp_start)
 let cmp_after_samp_ps = 1e12*(tran1.cmp_rise - tran1.samp_fall)
 let cmp_after_pulse_ps = 1e12*(tran1.cmp_rise - tran1.pulse_close)
+let pulse_close_6ghz_ps = 1e12*tran2.closed_after
+let cmp_after_pulse_6ghz_ps = 1e12*tran2.margin
 let ref_buffer_ua = -1e6*tran1.supply_avg
 print clk_ref_delay_ps clk_ref_high_pct samp_delay_ps samp_fall_ps
 print cmp_after_samp_ps cmp_after_pulse_ps ref_buffer_ua
+print pulse_close_6ghz_ps cmp_after_pulse_6ghz_ps
 .endc

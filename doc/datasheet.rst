@@ -144,32 +144,62 @@ calibration, not the full ±35 mV and 150 K ranges. The model's drift cases
 4. Detector, bias and window
 ============================
 
+The transconductor steers its output current. The pair's tails stay on, and
+each slice's output (a quarter-size tail replica less a half-size mirror of
+the vhold side's load, zero at balance) goes into iout from the first to the
+fourth ring edge after the hold and into a dump node, held at iout by a
+complementary follower, at every other time. The gm code selects slices
+statically by their tail gates. The loop locks where the isolation
+inverter's output falls through vref, so K_pd is negative (note on the lock
+edge).
+
 The detector bench takes its bias from bias_cgm, loads vhold with the window
-comparator, drives ph0 from a ring-like inverter at 8 GHz and feeds iout
-into the loop filter, whose node voltages give the charge
+comparator, drives ph0 from a ring-like inverter at 8 GHz and holds iout at
+either end of the tuning monitor's range, where it reads the charge
 (``python3 -m censa.ngspice benches/detector.sp --corner C``,
-transistors). The table gives the charge per volt of held error and per ps
-of ring phase for each gm code, and the held voltage per ps.
+transistors, about 10 CPU minutes a corner). The table gives the charge per
+volt of held error for each gm code, the charge per volt that the bias sets
+(I_T/(8 n V_T) times the pulse, from the bias current read on ibias_gm, with
+n = 1.04), and the held voltage per ps.
 
-================  ================================  ====================================  ========
-Corner            Charge per volt, codes 0 to 3     Charge per ps, codes 0 to 3 (fC/ps)   K_pd
-                  (fC/V)                                                                  (mV/ps)
-================  ================================  ====================================  ========
-typical           7.57, 12.06, 16.62, 23.71         0.114, 0.181, 0.249, 0.356            15.0
-slow              6.92, 11.08, 15.53, 22.04         0.060, 0.097, 0.135, 0.192            8.72
-fast              7.51, 11.41, 15.42, 22.05         0.191, 0.290, 0.392, 0.560            25.4
-slow_passive_lo   9.27, 14.79, 20.58, 29.08         0.103, 0.165, 0.229, 0.324            11.1
-================  ================================  ====================================  ========
+================  ================================  =====================  ========
+Corner            Charge per volt, codes 0 to 3     Share of I_T/(8nV_T)   K_pd
+                  (fC/V)                            times the pulse        (mV/ps)
+================  ================================  =====================  ========
+typical           6.83, 11.11, 15.18, 20.89         0.69 to 0.63           −14.7
+slow              5.41, 8.88, 12.21, 16.97          0.67 to 0.63           −8.77
+fast              8.06, 13.07, 17.77, 24.26         0.63 to 0.57           −24.1
+================  ================================  =====================  ========
 
-The input pair keeps 0.26 V across it at slow and 0.24 V at slow_passive_lo
-(82 and 76 mV in the first cut), so the charge per volt at slow is 93% of
-typical instead of 61%. The charge per ps still spreads 2.9:1 over these
-corners with the sampler's gain, which the gm code takes up. The pulse lasts
-324 to 330 ps at 8 GHz. Because the output drives the filter directly, the
-mirrors' off current (1.6 nA at typical, 10 nA at 110 °C) reaches vctrl
-between pulses, and the loop locks 3.5 to 10.7 mV above vref, at most
-1.23 ps at slow and code 0. The model includes it through the static
-current that its detector run measures.
+The code ratios are 0.33, 0.53, 0.73 and 1 at each corner, as the units
+(3, 5, 7 and 10) give. The charge per volt follows the bias current and the
+pulse: its share of I_T/(8 n V_T) times the pulse moves by 0.06 over the
+corners, the rest being the pair's departure from weak inversion at the
+higher codes. The pulse opens 145 ps after the sampling instant (141 ps at
+fast) and lasts 371 ps at 8 GHz. The comparator clock rises 612 ps after
+the pulse closes at typical, 1067 ps at slow and 228 ps at fast. At 6 GHz
+the pulse closes 167 ps later, which leaves about 60 ps at fast (estimated
+from the ring period, not run). The pair keeps 0.18 V across it at slow (0.25 V at typical).
+
+The lock offset is the held voltage less vref at which the charge over a
+whole reference period is zero, at the lower and upper end of the tuning
+monitor's range (vtune_lo and vtune_hi).
+
+==========  ================================  ================================
+Corner      Offset at vtune_lo, codes 0 to 3  Offset at vtune_hi, codes 0 to 3
+            (mV)                              (mV)
+==========  ================================  ================================
+typical     −4.9, −3.3, −2.3, −1.3            +0.2, +0.9, +1.5, +2.3
+slow        −11.8, −10.9, −10.8, −11.0        −1.6, −2.7, −3.4, −4.2
+fast        −0.7, +1.8, +3.8, +6.5            +2.9, +4.9, +6.8, +9.3
+==========  ================================  ================================
+
+The lock point moves by 3.6 to 8.2 mV between the two ends, and its mean
+moves from −7 mV at slow to +5 mV at fast. The budget of 5 mV for the
+systematic offset over the tuning range is not met at slow and at fast
+(``signoff/pending``, gm_systematic_offset). A DC run of the block alone
+gives less than 5 mV over the range at each corner, so the rest comes from
+the pulse (note on the lock point against vctrl).
 
 The bias bench (``python3 -m censa.ngspice benches/bias_cgm.sp --corner C``)
 gives the window taps below. vhi − vref and vref − vlo agree within 0.2 mV,

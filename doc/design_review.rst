@@ -10,7 +10,9 @@ first loop's netlists, benches and measurement code, with short block
 simulations at one corner. R22 to R34 came from reading the netlists,
 benches, model, measurements and RTL of the loop with its control logic,
 with block simulations, model runs on loops and clocks of known answer,
-and RTL runs of sequences that the logic bench did not make. This table gives each in the project's words,
+and RTL runs of sequences that the logic bench did not make. R35 to R45
+came from reading the mismatch bench, the noise estimate and the crossings
+with their records, and from a review of the changed plan. This table gives each in the project's words,
 with what the design does about it. Where the covering test belongs to a part that is
 not built yet, the part is named and the item stands in ``signoff/pending``.
 
@@ -386,6 +388,81 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - ``test_ngspice.py`` runs a deck through a context on a relative
        folder; ``make test`` and ``make ring`` on a fresh clone.
 
+   * - R35
+     - In weak inversion each of the eight devices of a unit in the old
+       transconductor's signal path added its threshold offset one for one,
+       and its tail started each pulse from vss, so at fast 5 of 20 seeds
+       had no lock point and the worst seed sat outside the window at every
+       corner.
+     - A quarter of the dies at fast did not lock
+     - ss_gm steers its output current. The tails stay on, the pair
+       (4 fins a unit a side, 40 at code 3) takes its gates out of the hold
+       capacitor, and the loads, sinks and sources are stacked at l=40n off
+       the hold node.
+     - window_margin_mismatch and spur_mismatch at every corner
+       (``python3 -m censa.detector_mismatch``); the detector bench
+       (``python3 -m censa.ngspice benches/detector.sp --corner C``,
+       datasheet section 4).
+   * - R37
+     - Charges of (+0.33, −0.24) fC and (−0.33, +0.24) fC at the mismatch
+       bench's two delays, the second with the pair's inputs swapped, gave
+       the same lock point, margin and spur. Charges of (0.012, 0.010) fC
+       were extrapolated 16.5 ps to a lock point 270 mV above vref.
+     - The mismatch rows could pass on an inverted or dead detector
+     - A seed has a lock point only where its charge per period changes
+       sign with the nominal draw's slope and at least 0.3 of the nominal's
+       charge per volt, between its runs or within one 1.5 ps step of them.
+       The nominal's slope takes either sign: where its charge does not
+       pull the loop back on the isolation inverter's rising edge, the
+       search moves to the falling edge. A seed without a lock point gets
+       a margin at a rail and 0 dBc. The bench prints the worst seed's
+       charge per volt in the nominal's direction beside the nominal's.
+     - ``test_mismatch.py``: a swapped pair and a dead transconductor give
+       no lock point and fail both figures, in either polarity, and a good
+       seed keeps its lock point, spur and margin; the refined runs, fed by
+       a stand-in deck, reach an off-balance seed's own lock point and stop
+       at once on a swapped one. ``python3 -m censa.detector_mismatch
+       --corner typical`` (datasheet section 4.1). fault_circuit is not yet
+       planted.
+   * - R38
+     - With one 2-fin device added to bias_cgm, seed 16's draws changed in
+       146 of 180 devices, because one random stream dealt every device in
+       order.
+     - A fix or a planted fault was judged on other dice than the clean
+       run
+     - Each device's delvtrand comes from its own generator, seeded by a
+       SHA-256 digest of the seed and the device's instance path within its
+       block (``ss_gm.xf1.np1``), with σ = 15 mV·√(2/fins) as before.
+     - ``test_mismatch.py``: a device added to a nested subcircuit and one
+       at the top leave every other device's draw unchanged, and another
+       seed changes them all.
+   * - R41
+     - With the tail on, the pair follows the ring through the track, so
+       the mirrors relax inside a pulse that opens at once.
+     - Every seed could lock outside its window
+     - The pulse opens on the first ring edge after the hold (145 ps after
+       the sampling instant at typical, from samp delayed by two inverters
+       so that the edge at the hold never catches it) and lasts three ring
+       periods. The comparator clock was moved 30% later so that it stays
+       behind the pulse at 6 GHz (48 ps at fast, note on the pulse and the
+       clock at 6 GHz).
+     - The detector bench prints the charge per volt against
+       I_T/(8 n V_T) times the pulse (0.57 to 0.69 of it over codes and
+       corners); the reference buffer bench at 6 GHz; window_margin_mismatch.
+   * - R43
+     - The output devices see vdd − vctrl and vctrl, so the lock point
+       moves with vctrl, and every bench measured it at one vctrl.
+     - A seed passing at mid-range could sit outside the window at an end
+     - Stacked l=40n sinks and sources and a follower with l=40n inputs
+       (note on the lock point against vctrl). The lock point still moves
+       3.6 to 8.2 mV between the ends, and its mean from −7 mV at slow to
+       +5 mV at fast, so the 5 mV budget for the systematic offset is not
+       met (``signoff/pending``, gm_systematic_offset).
+     - The detector bench prints the offset at both ends of the tuning
+       monitor's range. The mismatch bench runs every seed at vctrl equal
+       to the bias's vtune_lo and vtune_hi and each row takes the worse
+       end, which it prints (``test_mismatch.py``: the worse end picked and
+       named).
    * - R45
      - The lock figure is the phase error against the settled phase, so a
        constant offset of the held sample does not show, and monitor_quiet

@@ -55,16 +55,16 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd0; win = 2'd2; end
-          6'sd0:   begin gm = 2'd0; win = 2'd2; end
-          6'sd1:   begin gm = 2'd0; win = 2'd2; end
-          6'sd2:   begin gm = 2'd0; win = 2'd2; end
-          6'sd3:   begin gm = 2'd2; win = 2'd0; end
-          6'sd4:   begin gm = 2'd2; win = 2'd0; end
-          6'sd5:   begin gm = 2'd2; win = 2'd0; end
-          6'sd6:   begin gm = 2'd2; win = 2'd0; end
-          6'sd7:   begin gm = 2'd2; win = 2'd0; end
-          6'sd8:   begin gm = 2'd2; win = 2'd0; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd1; end
+          6'sd0:   begin gm = 2'd1; win = 2'd1; end
+          6'sd1:   begin gm = 2'd1; win = 2'd1; end
+          6'sd2:   begin gm = 2'd1; win = 2'd1; end
+          6'sd3:   begin gm = 2'd3; win = 2'd0; end
+          6'sd4:   begin gm = 2'd3; win = 2'd0; end
+          6'sd5:   begin gm = 2'd3; win = 2'd0; end
+          6'sd6:   begin gm = 2'd3; win = 2'd0; end
+          6'sd7:   begin gm = 2'd3; win = 2'd0; end
+          6'sd8:   begin gm = 2'd3; win = 2'd0; end
           default: ;
         endcase
       end
@@ -77,16 +77,16 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd0; win = 2'd2; end
-          6'sd0:   begin gm = 2'd0; win = 2'd2; end
-          6'sd1:   begin gm = 2'd0; win = 2'd2; end
-          6'sd2:   begin gm = 2'd0; win = 2'd2; end
-          6'sd3:   begin gm = 2'd2; win = 2'd0; end
-          6'sd4:   begin gm = 2'd2; win = 2'd0; end
-          6'sd5:   begin gm = 2'd2; win = 2'd0; end
-          6'sd6:   begin gm = 2'd2; win = 2'd0; end
-          6'sd7:   begin gm = 2'd2; win = 2'd0; end
-          6'sd8:   begin gm = 2'd2; win = 2'd0; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd1; end
+          6'sd0:   begin gm = 2'd1; win = 2'd1; end
+          6'sd1:   begin gm = 2'd1; win = 2'd1; end
+          6'sd2:   begin gm = 2'd1; win = 2'd1; end
+          6'sd3:   begin gm = 2'd3; win = 2'd0; end
+          6'sd4:   begin gm = 2'd3; win = 2'd0; end
+          6'sd5:   begin gm = 2'd3; win = 2'd0; end
+          6'sd6:   begin gm = 2'd3; win = 2'd0; end
+          6'sd7:   begin gm = 2'd3; win = 2'd0; end
+          6'sd8:   begin gm = 2'd3; win = 2'd0; end
           default: ;
         endcase
       end
@@ -99,16 +99,16 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
-          6'sd3:   begin gm = 2'd2; win = 2'd0; end
-          6'sd4:   begin gm = 2'd2; win = 2'd0; end
-          6'sd5:   begin gm = 2'd2; win = 2'd0; end
-          6'sd6:   begin gm = 2'd2; win = 2'd0; end
-          6'sd7:   begin gm = 2'd2; win = 2'd0; end
-          6'sd8:   begin gm = 2'd2; win = 2'd0; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          6'sd3:   begin gm = 2'd3; win = 2'd0; end
+          6'sd4:   begin gm = 2'd3; win = 2'd0; end
+          6'sd5:   begin gm = 2'd3; win = 2'd0; end
+          6'sd6:   begin gm = 2'd3; win = 2'd0; end
+          6'sd7:   begin gm = 2'd3; win = 2'd0; end
+          6'sd8:   begin gm = 2'd3; win = 2'd0; end
           default: ;
         endcase
       end
@@ -121,16 +121,16 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
-          6'sd3:   begin gm = 2'd2; win = 2'd0; end
-          6'sd4:   begin gm = 2'd2; win = 2'd0; end
-          6'sd5:   begin gm = 2'd2; win = 2'd0; end
-          6'sd6:   begin gm = 2'd2; win = 2'd0; end
-          6'sd7:   begin gm = 2'd2; win = 2'd0; end
-          6'sd8:   begin gm = 2'd2; win = 2'd0; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          6'sd3:   begin gm = 2'd3; win = 2'd0; end
+          6'sd4:   begin gm = 2'd3; win = 2'd0; end
+          6'sd5:   begin gm = 2'd3; win = 2'd0; end
+          6'sd6:   begin gm = 2'd3; win = 2'd0; end
+          6'sd7:   begin gm = 2'd3; win = 2'd0; end
+          6'sd8:   begin gm = 2'd3; win = 2'd0; end
           default: ;
         endcase
       end
@@ -143,16 +143,16 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
-          6'sd3:   begin gm = 2'd2; win = 2'd0; end
-          6'sd4:   begin gm = 2'd2; win = 2'd0; end
-          6'sd5:   begin gm = 2'd2; win = 2'd0; end
-          6'sd6:   begin gm = 2'd2; win = 2'd0; end
-          6'sd7:   begin gm = 2'd2; win = 2'd0; end
-          6'sd8:   begin gm = 2'd2; win = 2'd0; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          6'sd3:   begin gm = 2'd3; win = 2'd0; end
+          6'sd4:   begin gm = 2'd3; win = 2'd0; end
+          6'sd5:   begin gm = 2'd3; win = 2'd0; end
+          6'sd6:   begin gm = 2'd3; win = 2'd0; end
+          6'sd7:   begin gm = 2'd3; win = 2'd0; end
+          6'sd8:   begin gm = 2'd3; win = 2'd0; end
           default: ;
         endcase
       end
@@ -165,10 +165,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -180,17 +180,17 @@ module loop_table (
       end
       4'd6: begin
         case (distance)
-          -6'sd8:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd7:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd6:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd5:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd4:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd3:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd2:  begin gm = 2'd1; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
+          -6'sd8:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd7:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd6:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd5:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd4:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd3:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd2:  begin gm = 2'd0; win = 2'd3; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -209,10 +209,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd2; end
-          6'sd0:   begin gm = 2'd2; win = 2'd2; end
-          6'sd1:   begin gm = 2'd2; win = 2'd2; end
-          6'sd2:   begin gm = 2'd2; win = 2'd2; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -231,10 +231,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
-          6'sd0:   begin gm = 2'd1; win = 2'd2; end
-          6'sd1:   begin gm = 2'd1; win = 2'd2; end
-          6'sd2:   begin gm = 2'd1; win = 2'd2; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end

@@ -22,13 +22,14 @@ Ncbp   clk_ref clkb   vdd    vdd  pmos_rvt  l=20n nfin=6 asej={6*aj} adej={6*aj}
 Ncbn   clk_ref clkb   vss    vss  nmos_rvt  l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} delvtrand={mc*agauss(0,sv/sqrt(6),1)}
 
 * comparator clock delay
-* The latches must judge vhold after the transconductor pulse has closed, up to
-* 0.5 ns at 6 GHz. tau 1.25 ns puts the edge 0.6 to 1.3 ns after the sampling
-* instant across the passive spread, inside the 2 ns hold.
+* The latches must judge vhold after the transconductor pulse has closed,
+* four ring periods after the hold, up to 0.7 ns at 6 GHz. tau 1.625 ns puts
+* the edge 0.75 to 1.21 ns after the sampling instant from fast to slow,
+* inside the 2 ns hold; 1.25 ns left the edge 50 ps early at fast and 6 GHz.
 Ndap   dly0   refs   vdd    vdd  pmos_rvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
 Ndan   dly0   refs   vss    vss  nmos_rvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
 Rdly   dly0   dly1   {25e3*res_scale}
-Cdly   dly1   vss    {50e-15*cap_scale}
+Cdly   dly1   vss    {65e-15*cap_scale}
 Ndbp   dly2   dly1   vdd    vdd  pmos_rvt  l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ slow input edge, kept small
 Ndbn   dly2   dly1   vss    vss  nmos_rvt  l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
 Ndcp   dly3   dly2   vdd    vdd  pmos_rvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}

@@ -20,12 +20,16 @@ GM_RATIO = {0: 0.35, 1: 0.5, 2: 0.7, 3: 1.0}
 WINDOWS  = {0: 0.05, 1: 0.076, 2: 0.11, 3: 0.156}
 
 
-def synthetic_fit(filter_=model.Filter(2e3, 32e-12, 1.5e-12), lock=0.3):
-    """Linear ring bands 6.5% apart and a sine detector, so every slope is known exactly."""
+def synthetic_fit(filter_=model.Filter(2e3, 32e-12, 1.5e-12), lock=0.3, polarity=-1):
+    """Linear ring bands 6.5% apart and a sine detector, so every slope is known exactly.
+
+    polarity is the sign of the charge against the held value: +1 where
+    charge flows into vctrl while vhold is above vref.
+    """
     ring = model.Ring({band: (VCTRL, F0 * (1 + 0.065 * (band - 9)) + KVCO * (VCTRL - 0.325)) for band in range(16)})
     phase = np.linspace(0, 1, 256, endpoint=False)
     shape = np.sin(2 * np.pi * (phase - lock))
-    detector = model.Detector(f_ring=F0, code=3, phase=phase, charge=-SLOPE / (2 * np.pi) * shape, held=HELD * shape,
+    detector = model.Detector(f_ring=F0, code=3, phase=phase, charge=-SLOPE / (2 * np.pi) * shape, held=-polarity * HELD * shape,
                               kick=np.zeros(256), pulse_delay=DELAY, pulse_width=WIDTH)
     parameters = model.Parameters(ring=ring, detectors=(detector,), gm_ratio=GM_RATIO, filter=filter_,
                                   helper=model.Helper(300e-12, 300e-12, 2e-4, 2e-4, 0.0), divider_phase=0.1, sign=-1)
@@ -151,7 +155,7 @@ def test_operating_point():
     fit = synthetic_fit()
     band, vctrl = setting.calibrated_band(fit.parameters.ring, 32, fit.tune_taps)
     gm, win = setting.loop_setting(32, band)
-    assert (band, gm) == (9, 1), "the loop table no longer gives gm code 1 at N = 32 on its typical band"
+    assert (band, gm) == (9, 2), "the loop table no longer gives gm code 2 at N = 32 on its typical band"
 
     point = analysis.operating_point(fit, 32)
     kpd = 2 * math.pi * HELD * F0 * 1e-9
@@ -163,6 +167,15 @@ def test_operating_point():
     assert point.window_ps == pytest.approx(WINDOWS[win] * 1e3 / kpd, rel=1e-3)
     assert point.response.bandwidth == pytest.approx(bandwidth, rel=BANDWIDTH_REL)
     assert point.response.margin == pytest.approx(margin, abs=MARGIN_ABS)
+
+
+def test_window_in_time_holds_either_polarity():
+    # the same loop with the held value reversed: K_pd changes sign, the window referred to time does not
+    before = analysis.operating_point(synthetic_fit(polarity=-1), 32)
+    after = analysis.operating_point(synthetic_fit(polarity=1), 32)
+    assert after.kpd == pytest.approx(-before.kpd, rel=1e-9) and after.kpd < 0
+    assert after.window_ps == pytest.approx(before.window_ps, rel=1e-9) and after.window_ps > 0
+    assert after.response.bandwidth == pytest.approx(before.response.bandwidth, rel=1e-9)
 
 
 def test_half_crossover_margin_is_far_off():

@@ -265,6 +265,21 @@ def test_transfer_refuses_a_short_sweep():
         blocks.transfer(data, 0.7, 3)
 
 
+def test_pulse_timing_takes_the_pulse_after_each_sample():
+    # a stray pulse, as the flops may give at start-up, opens 50 ps before the first sample;
+    # each sample's own opens 145 ps after it
+    time = np.arange(0, 12e-9, 1e-12)
+    instants = np.array([4.3e-9, 8.3e-9])
+    pulse = np.zeros_like(time)
+    for start, stop in [(4.25e-9, 4.4e-9), *zip(instants + 145e-12, instants + 516e-12)]:
+        pulse[(time > start) & (time < stop)] = 0.7
+    delays, widths = blocks.pulse_timing(time, pulse, instants, 0.7)
+    assert delays == pytest.approx([145e-12, 145e-12], abs=2e-12)
+    assert widths == pytest.approx([371e-12, 371e-12], abs=2e-12)
+    with pytest.raises(Exception, match="did not open"):
+        blocks.pulse_timing(time, np.where(time < 9e-9, 0.0, 0.7), instants, 0.7)
+
+
 # ----------------------------------------------------------------------------
 # Kick against the twin with the reference held
 # ----------------------------------------------------------------------------

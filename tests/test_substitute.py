@@ -164,6 +164,80 @@ def test_divider_that_never_rises_is_refused():
 
 
 # ----------------------------------------------------------------------------
+# Start near lock
+# ----------------------------------------------------------------------------
+
+F_RING  = 8e9
+SWING   = 0.3                        # V, amplitude of the sampled waveform about vref
+VREF    = 0.231
+
+
+def probe_run(ref_delay, polarity, gain=1e-3):
+    """One probe of the loop bench: the sampled waveform a sine about vref at F_RING, held at the instant,
+    0.3 ns after the reference edge. vctrl steps across the pulse by gain times the held value, up where
+    polarity is +1 and vhold is above vref."""
+    time = np.arange(0, ref_delay + 1.5e-9, STEP)
+    instant = ref_delay + 0.3e-9
+    iso = VREF + SWING * np.sin(2 * np.pi * F_RING * time)
+    held = VREF + SWING * np.sin(2 * np.pi * F_RING * instant)
+    opens = instant + 145e-12
+    step = polarity * gain * (held - VREF)
+    data = {"time": time,
+            "v(xdut.samp)": VDD * np.clip((instant - time) / EDGE + 0.5, 0, 1),
+            "v(xdut.cmp_clk)": VDD * np.clip((time - instant - 0.5e-9) / EDGE + 0.5, 0, 1),
+            "v(xdut.vref)": np.full_like(time, VREF),
+            "v(xdut.xsamp.iso)": iso,
+            "v(xdut.vhold)": np.where(time < instant, iso, held),
+            "v(xdut.xgm.pulse)": np.where((time > opens) & (time < opens + 371e-12), VDD, 0.0),
+            "v(vctrl)": 0.33 + step * np.clip((time - opens) / 371e-12, 0, 1)}
+    return loop_bench.Run("probe", data, 0.0)
+
+
+def test_lead_is_taken_from_the_crossing_of_the_given_direction():
+    # the sample falls 0.2 of a ring period after the rising crossing, 0.3 before the falling one
+    run = probe_run(4e-9 + 0.2 / F_RING - 0.3e-9, 1)
+    held, lead = loop_bench.first_held(run, VDD, "rise")
+    assert held == pytest.approx(1e3 * SWING * np.sin(0.4 * np.pi), abs=0.01)
+    assert lead == pytest.approx(0.2 / F_RING * 1e12, abs=0.01)
+    assert loop_bench.first_held(run, VDD, "fall")[1] == pytest.approx(-0.3 / F_RING * 1e12, abs=0.01)
+    assert loop_bench.first_held(run, VDD) == (held, None)
+
+
+def test_lock_slope_follows_the_transconductor_polarity():
+    run = probe_run(4e-9 + 0.2 / F_RING - 0.3e-9, 1)
+    assert loop_bench.lock_slope(run, VDD, loop_bench.first_held(run, VDD)[0]) == -1
+    run = probe_run(4e-9 + 0.2 / F_RING - 0.3e-9, -1)
+    assert loop_bench.lock_slope(run, VDD, loop_bench.first_held(run, VDD)[0]) == 1
+    # near a crossing the held value cannot show it, and a dead transconductor never can
+    run = probe_run(4e-9 - 0.3e-9, 1)
+    with pytest.raises(ngspice.SimulationError, match="too small"):
+        loop_bench.lock_slope(run, VDD, loop_bench.first_held(run, VDD)[0])
+    run = probe_run(4e-9 + 0.2 / F_RING - 0.3e-9, 0)
+    with pytest.raises(ngspice.SimulationError, match="did not move"):
+        loop_bench.lock_slope(run, VDD, loop_bench.first_held(run, VDD)[0])
+
+
+@pytest.mark.parametrize("polarity, edge", [(1, "fall"), (-1, "rise")])
+def test_align_finds_the_stable_crossing(monkeypatch, polarity, edge):
+    # charge into vctrl while vhold is above vref locks where the waveform falls, the reverse where it rises
+    monkeypatch.setattr(loop_bench, "simulate", lambda context, name, views, setup: probe_run(setup.ref_delay, polarity))
+    context = ngspice.Context(corners.by_name("typical"), "header.spice", "cells.spice", ".")
+    start, kpd, lag = loop_bench.align(context, {"ring_vco": "behavioural"}, loop.Setup(ref_delay=4e-9), 0.0)
+
+    phase = ((start.ref_delay + 0.3e-9) * F_RING + (0.5 if edge == "fall" else 0.0)) % 1.0
+    assert min(phase, 1 - phase) < 0.01e-12 * F_RING
+    assert kpd == pytest.approx(-polarity * 2 * np.pi * F_RING * SWING * 1e-9, rel=0.01)
+    assert lag == pytest.approx(0.0, abs=0.01)
+
+
+def test_align_refuses_a_dead_transconductor(monkeypatch):
+    monkeypatch.setattr(loop_bench, "simulate", lambda context, name, views, setup: probe_run(setup.ref_delay, 0))
+    context = ngspice.Context(corners.by_name("typical"), "header.spice", "cells.spice", ".")
+    with pytest.raises(ngspice.SimulationError, match="did not move"):
+        loop_bench.align(context, {"ring_vco": "behavioural"}, loop.Setup(ref_delay=4e-9), 0.0)
+
+
+# ----------------------------------------------------------------------------
 # Transistor run started in lock
 # ----------------------------------------------------------------------------
 

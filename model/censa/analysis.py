@@ -25,7 +25,7 @@ class Point:
     gm: int
     win: int
     gain: float                      # C per cycle at the lock point, for the gm code
-    kpd: float                       # held mV per ps at the lock point
+    kpd: float                       # held mV per ps at the lock point, signed
     window_ps: float                 # half-window referred to phase
     response: model.Response
 
@@ -51,7 +51,7 @@ def operating_point(fit, n, vdd=None):
     gm, win = setting.loop_setting(n, band)
     gain, kvco, kpd, response = linear(fit, n, band, vctrl, gm)
     return Point(n=n, band=band, distance=band - loop_setting.BAND_TYPICAL[n], vctrl=vctrl, kvco=kvco, gm=gm, win=win,
-                 gain=gain, kpd=kpd, window_ps=fit.windows[win] * 1e3 / kpd if kpd > 0 else float("nan"),
+                 gain=gain, kpd=kpd, window_ps=fit.windows[win] * 1e3 / abs(kpd) if kpd else float("nan"),
                  response=response)
 
 

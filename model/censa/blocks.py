@@ -154,6 +154,27 @@ def kicks(time, clk_out, twin, instants, vdd, name="sweep"):
     return np.diff(shift)
 
 
+def pulse_timing(time, pulse, instants, vdd, name="sweep"):
+    """Delay from each sampling instant to the pulse that opens next, within 1 ns, and that pulse's width, in s.
+
+    A pulse that opens before the instant, such as one from the flops'
+    start-up, is not taken.
+    """
+    opens = measure.crossings(time, pulse, vdd / 2, "rise")
+    closes = measure.crossings(time, pulse, vdd / 2, "fall")
+    delays, widths = [], []
+    for instant in instants:
+        start = opens[(opens > instant) & (opens < instant + 1e-9)]
+        if not len(start):
+            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not open after the sample at {instant:.4e} s")
+        stop = closes[closes > start[0]]
+        if not len(stop) or stop[0] - start[0] > 1e-9:
+            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not close within 1 ns")
+        delays.append(start[0] - instant)
+        widths.append(stop[0] - start[0])
+    return delays, widths
+
+
 def transfer(data, vdd, gm, name="sweep", twin=None):
     """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms.
 
@@ -201,18 +222,7 @@ def transfer(data, vdd, gm, name="sweep", twin=None):
     phase, charge, held = np.array(rows).T
 
     # transconductor pulse, from its own gate signal
-    opens = measure.crossings(time, column("xdut.xgm.pulse"), vdd / 2, "rise")
-    closes = measure.crossings(time, column("xdut.xgm.pulse"), vdd / 2, "fall")
-    delays, widths = [], []
-    for instant in instants:
-        start = opens[(opens > instant - 0.1e-9) & (opens < instant + 1e-9)]
-        if not len(start):
-            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not open after the sample at {instant:.4e} s")
-        stop = closes[closes > start[0]]
-        if not len(stop) or stop[0] - start[0] > 1e-9:
-            raise ngspice.SimulationError(f"{name}: the transconductor's pulse did not close within 1 ns")
-        delays.append(start[0] - instant)
-        widths.append(stop[0] - start[0])
+    delays, widths = pulse_timing(time, column("xdut.xgm.pulse"), instants, vdd, name)
 
     # divider edge as the PFD sees it, in ring cycles past a sample
     lag = float(np.median([instant - clock[np.argmin(np.abs(clock - instant))] for instant in instants]))

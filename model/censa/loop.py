@@ -13,7 +13,7 @@ from . import measure, ngspice
 ROOT = ngspice.ROOT
 BLOCKS = ("ref_buffer", "ring_vco", "ss_sampler", "ss_gm", "fll_pfd", "fll_cp", "loop_filter",
           "prescaler23", "swallow_counter", "bias_cgm", "window_comparator", "out_buffer")
-NOMINAL_KPD = 15.0            # mV/ps, the transistor detector at typical; by-hand runs only
+NOMINAL_KPD = -14.7           # mV/ps, the transistor detector at typical; by-hand runs only
 RECORD = ("clk_ref", "xdut.samp", "xdut.cmp_clk", "xdut.xsamp.iso", "xdut.vhold", "xdut.vref", "xdut.vhi", "xdut.vlo", "vctrl",
           "xdut.ph0", "xdut.ph2", "clk_out", "clk_div", "up", "dn", "win_hi", "win_lo", "tune_hi", "tune_lo", "xdut.xgm.pulse")
 

@@ -23,6 +23,7 @@ STEP_PS = 10.0                       # phase step of the settling and whole-deck
 LOCKED_PERIODS = 16                  # periods in lock that spur and jitter need
 TRIMS = 4                            # open-loop frequency trims
 LINEAR_MV = 40.0                     # held deviation within which the detector is taken as linear
+POLARITY_MV = 20.0                   # held deviation from which the first pulse's charge shows the polarity
 LAG_GUESS_PS = 9.0                   # crossing ahead of the sampling instant at lock, first cut at typical
 FIT_LENGTH = 9e-9                    # open-loop run that settles the ring's frequency
 FIT_SETTLE = 3e-9                    # ring start-up left out of its frequency
@@ -235,9 +236,10 @@ def band_search(context, vmid=0.325):
 # Start near lock
 # ----------------------------------------------------------------------------
 
-def first_held(run, vdd):
-    """(held mV, lead ps) of the first reference period: vhold - vref where the comparators judge it,
-    and how far the sampled waveform's crossing of vref precedes the sampling instant."""
+def first_held(run, vdd, edge=None):
+    """(held mV, lead ps) of the first reference period: vhold - vref where the comparators judge it, and how
+    far the sampled waveform's crossing of vref in the direction edge ('rise' or 'fall') precedes the sampling
+    instant. Without edge the lead is None."""
     time = run.data["time"]
     instant = measure.crossings(time, loop.column(run.data, "xdut.samp"), 0.5 * vdd, "fall")[0]
     judged = measure.crossings(time, loop.column(run.data, "xdut.cmp_clk"), 0.5 * vdd, "rise")
@@ -246,48 +248,82 @@ def first_held(run, vdd):
         raise ngspice.SimulationError(f"{run.name}: the comparator clock never rose after the first sampling instant")
     vref = loop.column(run.data, "xdut.vref")
     held = (np.interp(judged[0], time, loop.column(run.data, "xdut.vhold")) - np.interp(judged[0], time, vref)) * 1e3
-    ups = measure.crossings(time, loop.column(run.data, "xdut.xsamp.iso"), np.interp(instant, time, vref), "rise")
-    return held, (instant - ups[np.argmin(abs(ups - instant))]) * 1e12
+    if edge is None:
+        return held, None
+    crossed = measure.crossings(time, loop.column(run.data, "xdut.xsamp.iso"), np.interp(instant, time, vref), edge)
+    if not len(crossed):
+        raise ngspice.SimulationError(f"{run.name}: the sampled waveform never crossed vref in the direction {edge}")
+    return held, (instant - crossed[np.argmin(abs(crossed - instant))]) * 1e12
+
+
+def lock_slope(run, vdd, held):
+    """Sign of K_pd at the stable lock point, from the transconductor's first charge against the held value.
+
+    A late sample must pull vctrl down, as correction_sign judges the loop,
+    so the held value must fall with a later sample where charge flows into
+    vctrl while vhold is above vref, and rise where it flows the other way.
+    """
+    if abs(held) < POLARITY_MV:
+        raise ngspice.SimulationError(f"{run.name}: the held value of {held:.1f} mV is too small to show the "
+                                      f"transconductor's polarity")
+    instant = measure.crossings(run.data["time"], loop.column(run.data, "xdut.samp"), 0.5 * vdd, "fall")[0]
+    step = pulse_step_mv(run, vdd, instant - 50e-12)
+    if step == 0:
+        raise ngspice.SimulationError(f"{run.name}: vctrl did not move across the first pulse")
+    return -int(np.sign(step * held))
 
 
 def align(context, views, setup, error_ps, lag_guess_ps=None):
-    """Reference delay that puts the first sample error_ps from lock, and the detector gain.
+    """Reference delay that puts the first sample error_ps from lock, the detector gain, and the lag at lock.
 
     Each probe holds one reference edge with the transconductor running, so
     the held value is read as in the loop, with the pair's own kickback. A
     later reference edge is a later sampling instant on the same ring
-    waveform. Two edges 2 ps apart in the linear range give the gain, and the
-    held value gives the lock point.
+    waveform. The first probe's charge gives the sign of the gain at the
+    stable lock point, and so the direction in which the sampled waveform
+    crosses vref there. Two edges 2 ps apart in the linear range give the
+    gain, and the held value gives the lock point.
     """
     vdd = context.corner.vdd
     name = "settle" if views["ring_vco"] == "behavioural" else "transistor"
 
     def probe(delay, tag):
         trial = dataclasses.replace(setup, ref_delay=delay, tstop=delay + 1.5e-9, enables=dict(CLOSED))
-        return first_held(simulate(context, f"{name}_align{tag}", views, trial), vdd)
+        return simulate(context, f"{name}_align{tag}", views, trial)
+
+    # polarity, from a probe away from a crossing
+    delay = setup.ref_delay
+    run = probe(delay, 0)
+    held, _ = first_held(run, vdd)
+    if abs(held) < POLARITY_MV:
+        delay += 0.25 / TARGET
+        run = probe(delay, "0q")
+        held, _ = first_held(run, vdd)
+    sign = lock_slope(run, vdd, held)
+    edge = "rise" if sign > 0 else "fall"
+    held, lead = first_held(run, vdd, edge)
 
     # secant search of the lock point, starting from the guessed lag
-    delay = setup.ref_delay
-    held, lead = probe(delay, 0)
     points = [(delay, held)]
     delay += ((lag_guess_ps or LAG_GUESS_PS) - lead) * 1e-12
     for tag in range(1, SEARCHES):
-        held, lead = probe(delay, tag)
+        held, lead = first_held(probe(delay, tag), vdd, edge)
         points.append((delay, held))
         if abs(held) < LINEAR_MV:
             break
         (d0, h0), (d1, h1) = points[-2], points[-1]
         slope = (h1 - h0) / (d1 - d0) if h1 != h0 else 0.0
-        step = -h1 / slope if slope > 0 else np.sign(-h1) * 5e-12
+        step = -h1 / slope if slope * sign > 0 else np.sign(-h1 * sign) * 5e-12
         delay = d1 + float(np.clip(step, -8e-12, 8e-12))
     else:
         raise ngspice.SimulationError(f"no reference delay within {SEARCHES} tries put the detector in its linear range")
-    moved, _ = probe(delay + KPD_STEP_PS * 1e-12, "gain")
+    moved, _ = first_held(probe(delay + KPD_STEP_PS * 1e-12, "gain"), vdd)
     kpd = (moved - held) / KPD_STEP_PS
-    if kpd <= 0:
-        raise ngspice.SimulationError(f"the detector gain came out at {kpd:.2f} mV/ps")
+    if kpd * sign <= 0:
+        raise ngspice.SimulationError(f"the detector gain came out at {kpd:.2f} mV/ps, where the transconductor's "
+                                      f"polarity needs a {'positive' if sign > 0 else 'negative'} one")
     lock = delay - held / kpd * 1e-12
-    return dataclasses.replace(setup, ref_delay=lock + error_ps * 1e-12), kpd, lead + held / kpd
+    return dataclasses.replace(setup, ref_delay=lock + error_ps * 1e-12), kpd, lead - held / kpd
 
 
 # ----------------------------------------------------------------------------

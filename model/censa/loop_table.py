@@ -59,7 +59,7 @@ def main(argv=None):
             for code in range(4):
                 _, _, kpd, response = analysis.linear(fit, n, band, vctrl, code)
                 row["bandwidth"][code] = response.bandwidth
-                row["window"][code] = fit.windows[code] * 1e3 / kpd
+                row["window"][code] = fit.windows[code] * 1e3 / abs(kpd)
             evidence.append(row)
 
     gm = choose(evidence, lambda row, code: abs(math.log(row["bandwidth"][code] / TARGET_BANDWIDTH)))

@@ -36,7 +36,7 @@ def run_step(context, step):
     table = loop.samples(run.data, vdd, kpd)
     return {"transistors": list(transistors), "kpd_mv_ps": float(kpd), "first_error_ps": float(table.error_ps[0]),
             "final_error_ps": float(np.max(np.abs(table.error_ps[-8:]))), "vctrl_final": float(table.vctrl[-1]),
-            "cpu_s": round(run.cpu_s, 1)}
+            "analysis_s": round(run.wall_s, 1)}
 
 
 def main(argv=None):
@@ -57,7 +57,7 @@ def main(argv=None):
         swapped = ORDER[step - 1] if step else "none (all behavioural)"
         print(f"step {step:2d}  swapped {swapped:<22} first {result['first_error_ps']:6.2f} ps  "
               f"last 8 within {result['final_error_ps']:6.3f} ps  K_pd {result['kpd_mv_ps']:5.1f} mV/ps  "
-              f"cpu {result['cpu_s']} s", flush=True)
+              f"analysis {result['analysis_s']} s", flush=True)
         record.write_text(json.dumps(results, indent=1, sort_keys=True))
 
 
