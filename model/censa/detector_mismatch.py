@@ -684,7 +684,10 @@ def thresholds(setup, blocks, vhi, vlo):
 def draw_of(setup, blocks, end, levels, reference):
     """The Draw of one end's runs, with the comparator's thresholds (hi, lo)."""
     found, (first, second) = end.found, end.pair
-    data = ngspice.read_wrdata(end.wave, found["tstop0"])
+
+    # ngspice puts tstop into the tran line with six digits, so the run can
+    # end up to 5 fs short of the value printed
+    data = ngspice.read_wrdata(end.wave, found["tstop0"] - 1e-12)
     times = data["time"]
     charge_steps = np.diff(times) * (data["i(vring)"][1:] + data["i(vring)"][:-1]) / 2
     return Draw(seed=blocks.seed, tzero=found["tzero"], held=np.array([first[1], second[1]]),
