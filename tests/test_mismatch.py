@@ -550,3 +550,41 @@ def test_the_decks_time_the_pulse_from_the_sample_and_search_either_edge():
         assert f"v(xsamp.iso)=$&level {edge}=last" in text
     decks = detector_mismatch.DETECTOR_DECK + detector_mismatch.SEARCH + detector_mismatch.PAIR
     assert decks.lower().count("xgm.") == decks.lower().count("xgm.pulse") == 2
+
+
+def nominal_with(tmp_path, monkeypatch, **fake):
+    setup, _ = fake_setup(tmp_path)
+    runs, edges = [], []
+
+    def search(setup, blocks, edge):
+        edges.append(edge)
+        return 0.874e-9, (0.224, 0.448)
+
+    def draw_of(setup, blocks, end, levels, reference):
+        one = end_draw(end, reference)
+        one.vctrl = end.vctrl
+        return one
+
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(runs=runs, **fake))
+    monkeypatch.setattr(detector_mismatch, "search", search)
+    monkeypatch.setattr(detector_mismatch, "thresholds", lambda *args: (0.307, 0.155))
+    monkeypatch.setattr(detector_mismatch, "draw_of", draw_of)
+    return detector_mismatch.nominal_draws(setup), edges
+
+
+def test_the_nominal_sets_the_slope_that_seeds_follow(tmp_path, monkeypatch):
+    (draws, ends, centres, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005)
+    assert edges == ["rise"] and ends == (0.224, 0.448)
+    assert all(draw.locked for draw in draws)
+    assert references[0] == pytest.approx(draws[0].charge_per_volt) and references[0] < 0
+
+
+def test_a_nominal_that_pushes_away_or_is_dead_leaves_no_slope_to_follow(tmp_path, monkeypatch):
+    (draws, _, _, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005, sign=1.0)
+    assert edges == ["rise", "fall"]
+    assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
+    # tails off: only the current after the pulse, which the held value does not move
+    (draws, _, _, references), _ = nominal_with(tmp_path, monkeypatch, offset=0.0, size=0.0)
+    assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
+    seed = draw(HELD, [0.33e-15, -0.24e-15], reference=references[0])
+    assert not seed.locked

@@ -762,7 +762,11 @@ def nominal_draws(setup):
     second_reference = reference_slope(high.pair, setup.point.kvco)
     second = draw_of(setup, blocks, high, levels, second_reference)
     centres = tuple(draw.line_delay if draw.locked else draw.tzero for draw in (first, second))
-    return [first, second], ends, centres, (first_reference, second_reference)
+
+    # Where the nominal devices have no lock point, no slope is given for
+    # the seeds to follow, so none has one either.
+    references = tuple(draw.reference if draw.locked else 0.0 for draw in (first, second))
+    return [first, second], ends, centres, references
 
 
 # ----------------------------------------------------------------------------
