@@ -462,20 +462,21 @@ def test_a_ring_off_8_ghz_or_cut_short_is_refused(tmp_path):
 # 15 mV/ps and a charge that saturates as a pair does, zero at offset from
 # vref. Every run is logged, so that the tests can count them.
 
-def fake_detector(offset, size=0.4e-15, width=0.06, sign=-1.0, runs=None):
+def fake_detector(offset, size=0.4e-15, width=0.06, sign=-1.0, runs=None, after_slope=0.0):
     import re
 
     def run(context, frozen, text, folder, seed, name="detector"):
         centre = float(re.search(r"^let tzero = (\S+)$", text, re.MULTILINE).group(1))
         vctrl = float(re.search(r"^\.ic v\(vctrl\)=(\S+) ", text, re.MULTILINE).group(1))
         runs.append(centre)
-        lines = {"tzero": centre, "after_q0": 0.02e-15, "tune_lo0": 0.224, "tune_hi0": 0.448}
+        after = 0.02e-15 + after_slope * (centre - 0.874e-9)
+        lines = {"tzero": centre, "after_q0": after, "tune_lo0": 0.224, "tune_hi0": 0.448}
         for index, side in ((0, -1), (1, 1)):
             held = 0.231 + 15e-3 / 1e-12 * (centre + side * detector_mismatch.STEP - 0.874e-9)
             charge = sign * size * np.tanh((held - 0.231 - offset) / width)
             lines |= {f"held{index}": held, f"vref{index}": 0.231, f"vhi{index}": 0.307, f"vlo{index}": 0.155,
                       f"sampled{index}": 0.9e-9, f"before{index}": 0.85e-9, f"middle{index}": 2.25e-9,
-                      f"tstop{index}": 5e-9, f"pulse_q{index}": charge - 0.02e-15, f"pulse_delay{index}": 20e-12,
+                      f"tstop{index}": 5e-9, f"pulse_q{index}": charge - after, f"pulse_delay{index}": 20e-12,
                       f"pulse_width{index}": 325e-12}
         assert 0.2 < vctrl < 0.5
         return "".join(f"{key} = {value:.9e}\n" for key, value in lines.items())
@@ -515,7 +516,19 @@ def test_a_seed_off_balance_is_run_again_at_its_own_lock_point(tmp_path, monkeyp
     assert 2 <= len(runs) <= 1 + detector_mismatch.REFINE
     assert max(abs(centre - runs[0]) for centre in runs) > 3e-12
     assert one.locked
-    assert one.lock_held == pytest.approx(0.231 + 0.12, abs=2e-3)
+    assert one.lock_held == pytest.approx(0.231 + 0.12, abs=3e-3)
+
+
+def test_the_lock_point_comes_from_one_pair_of_runs(tmp_path, monkeypatch):
+    # each pair reads its own current after the pulse; across pairs it jumps
+    setup, blocks = fake_setup(tmp_path)
+    runs = []
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.05, runs=runs, after_slope=-0.02e-15 / 1e-12))
+    end = detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE)
+    one = end_draw(end, REFERENCE)
+    assert len(runs) == 2 and one.locked
+    assert end.pair[1][0] - end.pair[0][0] == pytest.approx(2 * detector_mismatch.STEP)
+    assert one.charge_per_volt == pytest.approx(REFERENCE, rel=0.3)
 
 
 def test_a_seed_at_balance_takes_one_pair(tmp_path, monkeypatch):
@@ -537,8 +550,8 @@ def test_a_swapped_or_dead_seed_finds_no_lock_point(tmp_path, monkeypatch):
     runs.clear()
     monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.3, size=0.02e-15, runs=runs))
     dead = end_draw(detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE), REFERENCE)
-    assert len(runs) == 1 + detector_mismatch.REFINE
-    assert max(abs(b - a) for a, b in zip(runs, runs[1:])) <= detector_mismatch.JUMP + 1e-15
+    # a flat line is followed once, by at most JUMP
+    assert len(runs) == 2 and abs(runs[1] - runs[0]) <= detector_mismatch.JUMP + 1e-15
     assert not dead.locked and dead.margin(0) < 0
 
 

@@ -195,9 +195,13 @@ let half = supply/2
 # give the slope, and the fourth corrects the delay where the held voltage
 # meets vref. The last pass also reads the tuning monitor's taps. Every pass
 # after the first stops 50 ps after the comparator's clock.
+#
+# The reference edge comes about six ring periods into each run. The kick
+# takes its baseline two periods before it, and the ring current repeats
+# from the fourth period on at typical.
 
 SEARCH = """\
-let tref = 0.985e-9
+let tref = 0.86e-9
 let lag = 9e-12
 let tzero = tref
 let first_held = 0
@@ -625,15 +629,25 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
     delay where the charge crosses zero, at most REFINE times and at most
     JUMP from the last pair: between runs where the charge changes sign
     with the reference's slope, else on the line through the two of least
-    charge. A flat line is followed too, because a pair far off balance is
-    flat until it nears its own zero, and so is a zero between runs of
-    different pairs, which the line through them places less well. It is
-    not run again where the line has the wrong sign.
+    charge. A line flatter than LOCK_SHARE of the reference is followed
+    once, because a pair far off balance is flat until it nears its own
+    zero. It is not run again where the line has the wrong sign.
+
+    A pair whose own runs hold the lock point gives it. Otherwise the lock
+    point is sought between runs of different pairs, whose currents after
+    the pulse come from different runs.
     """
     folder = pathlib.Path(setup.context.folder) / blocks.folder_name
     direction = None if reference is None else np.sign(reference)
+
+    def trial(pair):
+        return Draw(seed=blocks.seed, tzero=0.0, held=np.array([pair[0][1], pair[1][1]]), vref=0.0, vhi=0.0,
+                    vlo=0.0, charge=np.array([pair[0][2], pair[1][2]]), threshold_hi=0.0, threshold_lo=0.0,
+                    kick_charge=None, rail=setup.context.corner.vdd, delays=(pair[0][0], pair[1][0]),
+                    reference=reference)
+
     points = []
-    for _ in range(1 + REFINE):
+    for refined in range(1 + REFINE):
         wave = f"ring_current_{tag}.data"
         control = PAIR % {"tzero": centre, "step": STEP, "wave": wave}
         log = detector_run(setup.context, blocks.text, detector_deck(setup, blocks, vctrl, control), folder,
@@ -649,17 +663,16 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
         # and the helper's isolated pump
         after = found["after_q0"]
         static = after / (model.T_REF - (found["middle0"] - found["before0"])) + setup.leak
-        for index, side in ((0, -1), (1, 1)):
-            points.append((found["tzero"] + side * STEP, found[f"held{index}"],
-                           found[f"pulse_q{index}"] + after + setup.leak * model.T_REF))
+        own = tuple((found["tzero"] + side * STEP, found[f"held{index}"],
+                     found[f"pulse_q{index}"] + after + setup.leak * model.T_REF) for index, side in ((0, -1), (1, 1)))
+        points += own
+        pair = own
+        if trial(own).locked:
+            break
         pair = nearest_pair(points, direction)
-        trial = Draw(seed=blocks.seed, tzero=0.0, held=np.array([pair[0][1], pair[1][1]]), vref=0.0, vhi=0.0,
-                     vlo=0.0, charge=np.array([pair[0][2], pair[1][2]]), threshold_hi=0.0, threshold_lo=0.0,
-                     kick_charge=None, rail=setup.context.corner.vdd, delays=(pair[0][0], pair[1][0]),
-                     reference=reference)
-        zero, slope = trial.line_delay, trial.charge_per_volt
-        close = abs(pair[1][0] - pair[0][0]) <= 2 * STEP * (1 + 1e-6)
-        if zero is None or (trial.locked and close) or (reference is not None and slope * reference <= 0):
+        zero, slope = trial(pair).line_delay, trial(pair).charge_per_volt
+        wanted = slope if reference is None else reference
+        if zero is None or slope * wanted <= 0 or (refined and abs(slope) < LOCK_SHARE * abs(wanted)):
             break
         middle = (pair[0][0] + pair[1][0]) / 2
         centre = middle + float(np.clip(zero - middle, -JUMP, JUMP))
