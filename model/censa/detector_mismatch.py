@@ -633,9 +633,13 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
     once, because a pair far off balance is flat until it nears its own
     zero. It is not run again where the line has the wrong sign.
 
-    A pair whose own runs hold the lock point gives it. Otherwise the lock
-    point is sought between runs of different pairs, whose currents after
-    the pulse come from different runs.
+    The current after the pulse is read in the first run of a pair and
+    taken for both, so a pair's own slope leaves out how that current moves
+    with the held value. A pair whose own runs hold the lock point gives it.
+    Otherwise the lock point is sought between the first runs of the pairs,
+    each with its own current after the pulse. In seed 13 at typical two
+    runs 0.1 ps apart, from different pairs, differed by 0.34 fC that way
+    and gave 473 fC/V.
     """
     folder = pathlib.Path(setup.context.folder) / blocks.folder_name
     direction = None if reference is None else np.sign(reference)
@@ -646,7 +650,7 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
                     kick_charge=None, rail=setup.context.corner.vdd, delays=(pair[0][0], pair[1][0]),
                     reference=reference)
 
-    points = []
+    points, firsts = [], []
     for refined in range(1 + REFINE):
         wave = f"ring_current_{tag}.data"
         control = PAIR % {"tzero": centre, "step": STEP, "wave": wave}
@@ -666,10 +670,12 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
         own = tuple((found["tzero"] + side * STEP, found[f"held{index}"],
                      found[f"pulse_q{index}"] + after + setup.leak * model.T_REF) for index, side in ((0, -1), (1, 1)))
         points += own
+        firsts.append(own[0])
         pair = own
         if trial(own).locked:
             break
-        pair = nearest_pair(points, direction)
+        if len(firsts) > 1:
+            pair = nearest_pair(firsts, direction)
         zero, slope = trial(pair).line_delay, trial(pair).charge_per_volt
         wanted = slope if reference is None else reference
         if zero is None or slope * wanted <= 0 or (refined and abs(slope) < LOCK_SHARE * abs(wanted)):
