@@ -430,5 +430,5 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        and the detector bench still runs at one vctrl.
      - ``test_mismatch.py`` (the worse end picked and named);
        ``python3 -m censa.detector_mismatch --corner typical``, where the
-       nominal lock point is LOCK_LO mV from vref at vtune_lo and LOCK_HI mV
-       at vtune_hi.
+       nominal lock point is +11.3 mV from vref at vtune_lo and −1.5 mV at
+       vtune_hi, and a seed's moves by up to 20.6 mV.
