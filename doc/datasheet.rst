@@ -335,6 +335,17 @@ and 4.2 fC/V) lies close to the share. The nominal lock point moves by
 draws differ from those of the previous bench, which dealt every device
 from one stream, so its seeds cannot be compared one by one with these.
 
+The bench was also run with two seeds on patched copies of the netlists
+(``python3 -m censa.detector_mismatch --seeds 2 --workers 1`` with
+SIGNOFF_HEADER and SIGNOFF_NETLIST naming the copy, typical, bench at
+commit d9a085a). With every tail source's gate on vdd, a dead
+transconductor, no draw had a lock point, the nominal's charge per volt was
+0.0005 fC/V, and the figures were 0 dBc and −363.6 mV (9.9 CPU minutes).
+With the pair's inputs swapped in every slice, the search moved to the
+falling edge (K_pd −17.0 mV/ps), and the nominal devices locked at −6.5 and
++6.2 mV from vref with 14.7 fC/V, as a detector of that sign does (7.8 CPU
+minutes).
+
 The kick of the nominal devices is −28.0 and −29.2 fs, against −42.0 fs
 from the kept fit's 8 GHz detector run on the transistor ring and its twin
 with the reference held (section 6.3). The ideal ring pulse of the previous

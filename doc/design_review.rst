@@ -405,8 +405,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        seed keeps its lock point, spur and margin; the refined runs, fed by
        a stand-in deck, reach an off-balance seed's own lock point and stop
        at once on a swapped one. ``python3 -m censa.detector_mismatch
-       --corner typical`` (datasheet section 4.1). fault_circuit is not yet
-       planted.
+       --corner typical``, and two seeds on copies with a dead
+       transconductor (no lock point, 0 dBc) and with the pair swapped
+       (lock on the falling edge), datasheet section 4.1. fault_circuit is
+       not yet planted.
    * - R38
      - With one 2-fin device added to bias_cgm, seed 16's draws changed in
        146 of 180 devices, because one random stream dealt every device in
