@@ -918,7 +918,8 @@ def rows_of(fit, point, draws, isf, jitter, crossing=0.0):
                      "lock_mv": 1e3 * (draw.lock_held - draw.vref),
                      "threshold_hi_mv": 1e3 * (draw.threshold_hi - draw.vref),
                      "threshold_lo_mv": 1e3 * (draw.threshold_lo - draw.vref),
-                     "kpd_mv_ps": draw.kpd * 1e-9, "charge_per_volt_fc": draw.charge_per_volt * direction * 1e15 + 0.0,
+                     "kpd_mv_ps": draw.kpd * 1e-9,
+                     "charge_per_volt_fc": draw.charge_per_volt * direction * 1e15 + 0.0,
                      "reference_fc": abs(draw.reference or 0.0) * 1e15,
                      "static_na": draw.static * 1e9, "kick_fs": kick * 1e15, "spur_dbc": spur,
                      "margin_mv": 1e3 * draw.margin(jitter)})
