@@ -1441,6 +1441,12 @@ there. Its result is in section 10.
 9. Block benches at the crossings
 =================================
 
+The runs of this section were made on the transconductor before current
+steering and the longer comparator clock delay, and have not been made
+again since. The model rows at slow_cold, fast_passive_hi and
+typical_passive_hi are now rows of the sign-off (section 10), which runs
+the model bench there on the present netlists.
+
 ``make -j8 crossings`` runs the ring, detector, helper, divider, bias,
 comparator, reference buffer, output buffer and loop filter benches and the
 model bench at the six crossings of the project and keeps one record a
