@@ -191,86 +191,207 @@ The mismatch bench (``python3 -m censa.detector_mismatch --corner C``,
 the ``detector_mismatch`` bench of the sign-off) gives every device of
 bias_cgm, ss_sampler, ss_gm, window_comparator and the ring's ph0 buffer a
 threshold offset (delvtrand) drawn at σ = 15 mV·√(2/fins), with no trim.
-Seeds 1 to 20 are fixed in the bench, and each nested instance draws its
-own devices. The circuit is the detector bench's at 8 GHz, with the band,
-vctrl, gm and win codes, filter and helper of the kept model fit at N = 32.
-For each seed:
+Seeds 1 to 20 are fixed in the bench. Each device draws from its own
+generator, seeded by a SHA-256 digest of the seed and the device's instance
+path within its block (``ss_gm.xf1.np1``), so each nested instance draws
+its own devices, and a device added anywhere leaves every other device's
+draw unchanged. The ph0 buffer draws as ring_vco's own buffer devices.
+
+The circuit is the detector bench's at 8 GHz, with the band, vctrl, gm and
+win codes, filter and helper of the kept model fit at N = 32. ph0's buffer
+is driven by the transistor ring's own ring0. One period is taken from the
+noise estimate's free-running ring at that band and vctrl (section 6.6),
+scaled to 125 ps, and given to ngspice as the sum of its first twelve
+harmonics, which stay within 0.45 mV of it at typical. The period is
+written to ``ring0_period.data`` in the run folder on every run. A periodic
+source with no load puts two breakpoints in every ring period, so that the
+time steps, and with them the ring current, repeat from period to period.
+Without it the ring current's sensitivity-weighted charge varied by up to
+3 fs from one period to the next, and the kick sums some 30 periods
+against one.
+
+The nominal devices are run first. A search on the isolation inverter's
+rising edge, at the fit's vctrl, finds the reference delay where the held
+voltage meets vref and reads vtune_lo and vtune_hi from the bias. Where the
+nominal's charge there rises as the reference comes later, it would push
+the loop away, and the search moves to the falling edge, so that the bench
+follows a detector of either sign. Every draw then runs at vctrl equal to
+vtune_lo and to vtune_hi, the ends of the tuning monitor's range. At each
+end:
 
 - Two detector runs 3 ps apart give the held voltage at the comparator
   clock and the charge into vctrl over a whole reference period: the pulse,
   the current after it up to the next sample, and the helper's isolated
-  pump. The lock point is the held voltage where that charge is zero. A
-  seed whose zero lies beyond its runs is run again around it, at most
-  twice, and one whose zero falls outside the held range has no lock
-  point.
-- Two copies of the seed's comparator, fed through a switch as in the
-  comparator bench, find the held value at which each latch turns, by
-  bisection in nine steps from 60 mV below vlo to 60 mV above vhi.
-- The window margin is the distance from the lock point to the nearer
-  threshold, less one sigma of the sampled jitter (section 6.6) times the
-  seed's K_pd.
-- The spur comes from the kick and the ripple. The kick is the charge that
-  the sampler and the transconductor's flops push back into ring0, against
-  the same instants one ring period before the reference edge, weighted by
-  the ring's impulse sensitivity (section 6.6). The ripple is that of the
-  pulse which returns the current after it, through the filter and K_vco.
-  The sideband is the fundamental of the resulting time error, as in
-  measure.spur_dbc. A seed without a lock point is given 0 dBc.
+  pump. The pulse is timed from the sampling instant. The second run stops
+  50 ps after the charge window.
+- A seed has a lock point only where its charge changes sign with the
+  nominal's slope (its charge per volt of held voltage, of either sign)
+  and at least 0.3 of the nominal's charge per volt, between its runs or
+  within one step (1.5 ps) of them, and inside the held range. The
+  crossover follows the charge per volt within a budget of 4 to 12.5 MHz,
+  so a seed below 0.3 of the nominal would cross over below 4 MHz even
+  where the nominal sits at the top of it. Where the nominal itself has no
+  lock point, no seed has one.
+- A seed whose zero lies beyond its runs is run again around it, at most
+  twice and at most 10 ps at a time, and once only where its charge per
+  volt is under that share. At vtune_hi a seed starts from its own lock
+  point at vtune_lo. A seed whose slope is reversed is not run again.
+  The current after the pulse is read in the first run of a pair and taken
+  for both. Where no pair's own runs hold the zero, it is sought between the
+  first runs of the pairs, because in seed 13 two runs 0.1 ps apart, from
+  different pairs, read charges 0.34 fC apart.
+- A seed without a lock point is taken to drift to a rail of the held
+  range, so its margin fails, and its spur is 0 dBc.
 
-At the nominal devices the kick found this way is −41.9 fs at typical,
-against −42.0 fs from the kept fit's 8 GHz detector run on the transistor
-ring and its twin with the reference held (section 6.3), and −104 and
-−26.9 fs at slow and fast against −114 and −37.2 fs. The table gives the
-runs on the netlists of commit 24440da, all from transistors except the
-sampled jitter, which is the model's estimate; the sign-off run of
-section 10 gave the same figures, with the CPU times of section 10.1. A
-seed without a lock point enters the lock point's mean and sigma at the
-rail where it comes to rest, which is why they spread so at fast.
-The bench's CPU time includes 2.2 to 2.5 minutes of the noise estimate,
-which gives it the ring's sensitivity and the sampled jitter.
+The comparator's thresholds are searched once a seed, because its inputs
+do not move with vctrl (a second search is made if vhi or vlo moves by more
+than 0.1 mV). Two copies of the seed's comparator, fed through a switch as
+in the comparator bench, find the held value at which each latch turns, by
+bisection in eight steps over 60 mV either side of its tap (0.47 mV). The
+window margin is the distance from the lock point to the nearer threshold,
+less one sigma of the sampled jitter (section 6.6) times the seed's K_pd.
+The spur comes from the kick and the ripple. The kick is the charge that
+the sampler and the transconductor's flops push back into ring0, against
+the same instants one ring period before the reference edge, weighted by
+the ring's impulse sensitivity (section 6.6). The ripple is that of the
+pulse which returns the current after it, through the filter and K_vco. The
+sideband is the fundamental of the resulting time error, as in
+measure.spur_dbc. Each seed's spur and margin are the worse of its two
+ends.
 
-=====================================  ===============  ===============  ===============
-Figure                                 Typical          Slow             Fast
-=====================================  ===============  ===============  ===============
-gm and win codes at N = 32             1, 2             3, 0             0, 3
-K_pd, nominal (mV/ps)                  15.0             8.72             25.4
-Sampled jitter, one sigma (ps)         1.11             1.49             0.79
-Lock point, nominal (mV from vref)     +4.6             +5.9             +6.7
-Lock point, seeds' mean, sigma (mV)    +26.2, 40.5      +22.9, 24.2      −10.0, 160.6
-Upper threshold, mean, sigma (mV)      +106.8, 9.2      +45.5, 9.5       +161.8, 9.2
-Lower threshold, mean, sigma (mV)      −107.8, 13.5     −49.0, 13.4      −162.3, 14.1
-Window margin, nominal (mV)            90.2             31.2             139.4
-Window margin, worst seed (mV)         −65.4 (16)       −32.7 (2)        −348.1 (3)
-Seeds without a lock point             0                0                5
-Spur, nominal (dBc)                    −68.6            −60.9            −72.7
-Spur, worst seed (dBc)                 −59.2 (9)        −57.5 (9)        0 (3)
-CPU of the bench (min)                 22.9             25.5             21.1
-=====================================  ===============  ===============  ===============
+Beside the figures of the previous bench (kick, spur and margin of the
+nominal devices, thresholds' spread, K_pd, sampled jitter), it prints the
+figures below as ``name = number``, after one
+``draw`` line for each draw and end (also written to
+``detector_mismatch.csv`` in the run folder).
 
-Neither row is met. The transconductor's tail is held at vss between
-pulses and shares its charge with the tail source's node when the pulse
-starts, at about 0.31 V, below where the PMOS pair conducts. At the low
-gm codes the tail current charges it only late in the 325 ps pulse, and a
-few mV of threshold offset in the tail mirror, the switch or the pair
-decides whether a seed conducts at all. At fast, where N = 32 uses code 0,
-five of the 20 seeds deliver almost no charge and have no lock point. At
-typical seed 16 locks 156 mV above vref, beyond its upper threshold. The
-current after the pulse, 15 to 26 nA at the nominal devices, reaches
-193 nA in a seed, whose gm then locks up to 80 mV off vref.
+==============================  ================================================
+Figure                          Meaning
+==============================  ================================================
+spur_worst_dbc                  worst seed's spur over both ends (the row
+                                spur_mismatch)
+spur_worst_seed                 its seed
+spur_worst_vctrl_v              its end, as vctrl (V)
+window_margin_mv                worst seed's margin over both ends (the row
+                                window_margin_mismatch)
+window_margin_seed              its seed
+window_margin_vctrl_v           its end, as vctrl (V)
+charge_per_volt_worst_fc        least charge per volt of any seed at either
+                                end, in the nominal's direction, so negative
+                                for a reversed slope (fC/V)
+charge_per_volt_seed            its seed
+charge_per_volt_vctrl_v         its end, as vctrl (V)
+charge_per_volt_nominal_fc      the nominal's at that end (fC/V)
+seeds_without_lock              seeds without a lock point at one end or both
+lock_nominal_lo_mv              nominal lock point from vref at vtune_lo
+lock_nominal_hi_mv              the same at vtune_hi
+lock_lo_mean_mv                 seeds' lock points at vtune_lo, mean
+lock_lo_sigma_mv                the same, sigma
+lock_hi_mean_mv                 the same at vtune_hi, mean
+lock_hi_sigma_mv                the same at vtune_hi, sigma
+vtune_lo_v, vtune_hi_v          the two ends, from the nominal bias (V)
+ring_free_period_ps             the free-running ring's own period
+bench_cpu_min                   CPU time of the bench's ngspice runs, the
+                                noise estimate's included
+==============================  ================================================
+
+The table gives the run at typical on the netlists of commit b91b059, all
+from transistors except the sampled jitter, which is the model's estimate
+(``python3 -m censa.detector_mismatch --corner typical --workers 2``, bench
+at commit d9a085a). Slow and fast have not been run on this bench.
+
+=====================================  ===============================
+Figure                                 Typical
+=====================================  ===============================
+gm and win codes at N = 32             1, 2
+vtune_lo, vtune_hi (V)                 0.2240, 0.4481
+K_pd, nominal (mV/ps)                  15.0
+Sampled jitter, one sigma (ps)         1.11
+Charge per volt, nominal (fC/V)        12.28, 11.10
+Charge per volt, worst seed (fC/V)     1.07 (seed 8, vtune_lo)
+Lock point, nominal (mV from vref)     +11.3, −1.5
+Lock point, seeds' mean, sigma (mV)    +62.3, 141.9; +55.8, 144.8
+Upper threshold, mean, sigma (mV)      +113.0, 12.3
+Lower threshold, mean, sigma (mV)      −109.2, 11.8
+Window margin, nominal (mV)            83.3
+Window margin, worst seed (mV)         −367.4 (seed 2, vtune_hi)
+Seeds without a lock point             2
+Spur, nominal (dBc)                    −70.7
+Spur, worst seed (dBc)                 0 (seed 2, vtune_lo)
+Kick, nominal (fs)                     −28.0, −29.2
+CPU of the bench (min)                 33.2
+=====================================  ===============================
+
+Where a row holds two values, the first is at vtune_lo and the second at
+vtune_hi. Neither mismatch row is met at typical. Seeds 2 and 8 have no
+lock point at either end: their charge per volt is 3.0 and 3.1 fC/V
+(seed 2) and 1.07 and 1.19 fC/V (seed 8), against 3.7 and 3.3 fC/V for 0.3
+of the nominal's. Each is given 0 dBc and a margin at a rail, and each
+enters the lock point's mean and sigma there, which is why they spread so.
+Of the 18 seeds with a lock point, the worst margin is 28.7 mV (seed 10 at
+vtune_hi) and the worst spur −62.7 dBc (seed 13 at vtune_lo). Seed 5 (4.0
+and 4.2 fC/V) lies close to the share. The nominal lock point moves by
+12.9 mV between the two ends, and a seed's by up to 20.6 mV (seed 13). The
+draws differ from those of the previous bench, which dealt every device
+from one stream, so its seeds cannot be compared one by one with these.
+
+The bench was also run with two seeds on patched copies of the netlists
+(``python3 -m censa.detector_mismatch --seeds 2 --workers 1`` with
+SIGNOFF_HEADER and SIGNOFF_NETLIST naming the copy, typical, bench at
+commit d9a085a). With every tail source's gate on vdd, a dead
+transconductor, no draw had a lock point, the nominal's charge per volt was
+0.0005 fC/V, and the figures were 0 dBc and −363.6 mV (9.9 CPU minutes).
+With the pair's inputs swapped in every slice, the search moved to the
+falling edge (K_pd −17.0 mV/ps), and the nominal devices locked at −6.5 and
++6.2 mV from vref with 14.7 fC/V, as a detector of that sign does (7.8 CPU
+minutes).
+
+The kick of the nominal devices is −28.0 and −29.2 fs, against −42.0 fs
+from the kept fit's 8 GHz detector run on the transistor ring and its twin
+with the reference held (section 6.3). The ideal ring pulse of the previous
+bench gave −41.9 fs through the same code. Shifting the sensitivity's phase
+against ring0 in kick_of moves the kick by about 2.5 fs per ps, and that
+sensitivity is taken from ring1's over its own cycle, so a shift of about 5
+ps between the two would explain the difference. It is not resolved.
+
+The bench took 33.2 CPU minutes, above the 30 minutes it was meant to keep
+to. By the file times of its run folder the noise estimate took about 2
+minutes and the nominal draw 1.6, and the seeds the rest. A seed with a
+lock point near its first pair takes two detector pairs of about 21 s and
+one comparator search of about 27 s, and a seed without one up to six
+pairs. With vtune_lo and vtune_hi it runs twice the detector runs of the
+previous bench (22.9 minutes at typical). The harmonic drive (one 3.2 ns
+detector run in 8.5 s of CPU, against 15.5 s with the ideal pulse and 79 s
+with a 250-point periodic PWL), the shorter second run, the one comparator
+search for both ends and the earlier reference edge take back part of that.
+A comparator search with a 4 ps largest step instead of 1 ps took a quarter
+of the time but moved one threshold of four by one bisection step, and is
+not used.
+
+The previous bench, with one random stream, the ideal ring pulse and one
+vctrl, gave a worst margin of −65.4, −32.7 and −348.1 mV and a worst spur
+of −59.2, −57.5 and 0 dBc at typical, slow and fast, with five seeds
+without a lock point at fast. The transconductor's tail is held at vss
+between pulses and shares its charge with the tail source's node when the
+pulse starts, at about 0.31 V, below where the PMOS pair conducts. At the
+low gm codes the tail current charges it only late in the 325 ps pulse, and
+a few mV of threshold offset in the tail mirror, the switch or the pair
+decides whether a seed conducts at all. The current after the pulse, 15 to
+26 nA at the nominal devices, reached 193 nA in a seed of that bench.
 
 A capacitor of 2 fF a unit on each tail source node, which makes the
 sharing land near the pair's operating point, gave every seed at fast a
 lock point and a worst margin of 61.4 mV, with a worst spur of −58.9 dBc,
-in a run of the bench on that change alone. It also nearly triples the
-charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3). With the
+in a run of the previous bench on that change alone. It also nearly triples
+the charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3). With the
 tail current cut to 0.31 µA a unit and 1 fF a unit, every seed locked at
 every corner, and the worst margin was 21.0, −35.8 and 76.2 mV at typical,
 slow and fast, with the charge per volt 1.35 to 1.45 times the present
-block's. The current after the pulse did not change, and at slow, where
-the window is narrowest, it still takes seed 2 past its threshold. Neither
-change is adopted, because each needs the codes, fits, loop setting and
-loop runs made again (note on the transconductor's tail). Both rows stand
-in ``signoff/pending``.
+block's. The current after the pulse did not change, and at slow, where the
+window is narrowest, it still took seed 2 of that bench past its threshold.
+Neither change is adopted, because each needs the codes, fits, loop setting
+and loop runs made again (note on the transconductor's tail). Both rows
+stand in ``signoff/pending``.
 
 5. Helper and divider
 =====================

@@ -386,6 +386,54 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - ``test_ngspice.py`` runs a deck through a context on a relative
        folder; ``make test`` and ``make ring`` on a fresh clone.
 
+   * - R37
+     - Charges of (+0.33, −0.24) fC and (−0.33, +0.24) fC at the mismatch
+       bench's two delays, the second with the pair's inputs swapped, gave
+       the same lock point, margin and spur. Charges of (0.012, 0.010) fC
+       were extrapolated 16.5 ps to a lock point 270 mV above vref.
+     - The mismatch rows could pass on an inverted or dead detector
+     - A seed has a lock point only where its charge per period changes
+       sign with the nominal draw's slope and at least 0.3 of the nominal's
+       charge per volt, between its runs or within one 1.5 ps step of them.
+       The nominal's slope takes either sign: where its charge does not
+       pull the loop back on the isolation inverter's rising edge, the
+       search moves to the falling edge. A seed without a lock point gets
+       a margin at a rail and 0 dBc. The bench prints the worst seed's
+       charge per volt in the nominal's direction beside the nominal's.
+     - ``test_mismatch.py``: a swapped pair and a dead transconductor give
+       no lock point and fail both figures, in either polarity, and a good
+       seed keeps its lock point, spur and margin; the refined runs, fed by
+       a stand-in deck, reach an off-balance seed's own lock point and stop
+       at once on a swapped one. ``python3 -m censa.detector_mismatch
+       --corner typical``, and two seeds on copies with a dead
+       transconductor (no lock point, 0 dBc) and with the pair swapped
+       (lock on the falling edge), datasheet section 4.1. fault_circuit is
+       not yet planted.
+   * - R38
+     - With one 2-fin device added to bias_cgm, seed 16's draws changed in
+       146 of 180 devices, because one random stream dealt every device in
+       order.
+     - A fix or a planted fault was judged on other dice than the clean
+       run
+     - Each device's delvtrand comes from its own generator, seeded by a
+       SHA-256 digest of the seed and the device's instance path within its
+       block (``ss_gm.xf1.np1``), with σ = 15 mV·√(2/fins) as before.
+     - ``test_mismatch.py``: a device added to a nested subcircuit and one
+       at the top leave every other device's draw unchanged, and another
+       seed changes them all.
+   * - R43
+     - The output devices see vctrl, so the lock point moves with it, and
+       the detector and mismatch benches measured at one vctrl.
+     - A seed passing at mid-range could sit outside the window at the end
+       of the range
+     - The mismatch bench runs every seed at vctrl equal to the bias's
+       vtune_lo and vtune_hi, and each row takes the worse end, which it
+       prints. The stacked output devices belong to the transconductor,
+       and the detector bench still runs at one vctrl.
+     - ``test_mismatch.py`` (the worse end picked and named);
+       ``python3 -m censa.detector_mismatch --corner typical``, where the
+       nominal lock point is +11.3 mV from vref at vtune_lo and −1.5 mV at
+       vtune_hi, and a seed's moves by up to 20.6 mV.
    * - R45
      - The lock figure is the phase error against the settled phase, so a
        constant offset of the held sample does not show, and monitor_quiet

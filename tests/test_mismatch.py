@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from censa import detector_mismatch, mismatch, model
+from censa import detector_mismatch, measure, mismatch, model
 
 NETLIST = """\
 .subckt inner vdd vss a y mc=0
@@ -30,7 +30,7 @@ Cw m vss 1f
 # ----------------------------------------------------------------------------
 
 def test_every_instance_gets_its_own_draw():
-    text, name, drawn = mismatch.freeze(NETLIST, "outer", mismatch.generator(3), "seed3")
+    text, name, drawn = mismatch.freeze(NETLIST, "outer", 3, "seed3")
     assert name == "outer__seed3"
     assert [path for path, _, _ in drawn] == ["Xone.Np", "Xone.Nn", "Xtwo.Np", "Xtwo.Nn"]
     assert "agauss" not in text
@@ -42,11 +42,33 @@ def test_every_instance_gets_its_own_draw():
 
 
 def test_a_seed_draws_the_same_devices_every_time():
-    first = mismatch.freeze(NETLIST, "outer", mismatch.generator(5), "a")[2]
-    again = mismatch.freeze(NETLIST, "outer", mismatch.generator(5), "a")[2]
-    other = mismatch.freeze(NETLIST, "outer", mismatch.generator(6), "a")[2]
+    first = mismatch.freeze(NETLIST, "outer", 5, "a")[2]
+    again = mismatch.freeze(NETLIST, "outer", 5, "b")[2]
+    other = mismatch.freeze(NETLIST, "outer", 6, "a")[2]
     assert first == again
     assert first != other
+
+
+def test_an_added_device_leaves_every_other_draw_alone():
+    grown = NETLIST.replace("Cw m vss 1f", "Cw m vss 1f\nNextra m a vss vss nmos_rvt l=20n nfin=2 "
+                            "delvtrand={mc*agauss(0,sv/sqrt(2),1)}")
+    grown = grown.replace("Nn y a vss vss", "Nkeep y vdd vss vss nmos_rvt l=20n nfin=4 "
+                          "delvtrand={mc*agauss(0,sv/sqrt(4),1)}\nNn y a vss vss")
+    before = {path: value for path, _, value in mismatch.freeze(NETLIST, "outer", 16, "s")[2]}
+    after = {path: value for path, _, value in mismatch.freeze(grown, "outer", 16, "s")[2]}
+    assert set(after) - set(before) == {"Xone.Nkeep", "Xtwo.Nkeep", "Nextra"}
+    for path, value in before.items():
+        assert after[path] == value
+    reseeded = {path: value for path, _, value in mismatch.freeze(grown, "outer", 17, "s")[2]}
+    for path, value in before.items():
+        assert reseeded[path] != value
+
+    # a device's draw hangs on its whole path, top included, in any case
+    assert mismatch.draw(16, "outer.Xone.Np", 2) == before["Xone.Np"]
+    assert mismatch.draw(16, "OUTER.xone.np", 2) == before["Xone.Np"]
+    assert mismatch.draw(16, "inner.Np", 2) != before["Xone.Np"]
+    lone = {path: value for path, _, value in mismatch.freeze(NETLIST, "inner", 16, "s")[2]}
+    assert lone["Np"] == mismatch.draw(16, "inner.Np", 2)
 
 
 def test_sigma_follows_the_fins():
@@ -56,7 +78,7 @@ def test_sigma_follows_the_fins():
     # the draws of many seeds have that spread
     twos, eights = [], []
     for seed in range(1, 401):
-        for path, fins, value in mismatch.freeze(NETLIST, "inner", mismatch.generator(seed), "s")[2]:
+        for path, fins, value in mismatch.freeze(NETLIST, "inner", seed, "s")[2]:
             (twos if fins == 2 else eights).append(value)
     assert np.std(twos) == pytest.approx(15e-3, rel=0.1)
     assert np.std(eights) == pytest.approx(7.5e-3, rel=0.1)
@@ -65,17 +87,19 @@ def test_sigma_follows_the_fins():
 def test_a_device_without_its_draw_is_refused():
     broken = NETLIST.replace(" delvtrand={mc*agauss(0,sv/sqrt(8),1)}", "")
     with pytest.raises(mismatch.MismatchError, match="no delvtrand"):
-        mismatch.freeze(broken, "outer", mismatch.generator(1), "s")
+        mismatch.freeze(broken, "outer", 1, "s")
     wrong = NETLIST.replace("sqrt(8)", "sqrt(2)")
     with pytest.raises(mismatch.MismatchError, match="draws for 2 fins"):
-        mismatch.freeze(wrong, "outer", mismatch.generator(1), "s")
+        mismatch.freeze(wrong, "outer", 1, "s")
     with pytest.raises(mismatch.MismatchError, match="no subcircuit"):
-        mismatch.freeze(NETLIST, "nokit_cell", mismatch.generator(1), "s")
+        mismatch.freeze(NETLIST, "nokit_cell", 1, "s")
     with pytest.raises(mismatch.MismatchError, match="no .ends"):
-        mismatch.freeze(NETLIST.replace(".ends outer", ""), "outer", mismatch.generator(1), "s")
+        mismatch.freeze(NETLIST.replace(".ends outer", ""), "outer", 1, "s")
     for seed in (0, -1, 1.5, True):
         with pytest.raises(mismatch.MismatchError):
-            mismatch.generator(seed)
+            mismatch.freeze(NETLIST, "outer", seed, "s")
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.draw(seed, "outer.Xone.Np", 2)
 
 
 # ----------------------------------------------------------------------------
@@ -123,31 +147,139 @@ def test_the_filter_ripple_returns_the_static_charge():
 # Lock point, margin and kick of one draw
 # ----------------------------------------------------------------------------
 
-def draw(held, charge, hi=0.35, lo=0.12, kick_charge=None):
-    return detector_mismatch.Draw(seed=1, tzero=1e-9, held=np.array(held), vref=0.23, vhi=hi, vlo=lo,
-                                  charge=np.array(charge), threshold_hi=hi, threshold_lo=lo, kick_charge=kick_charge)
+def draw(held, charge, hi=0.35, lo=0.12, kick_charge=None, reference=None, vctrl=0.224, seed=1):
+    return detector_mismatch.Draw(seed=seed, tzero=1e-9, held=np.array(held), vref=0.23, vhi=hi, vlo=lo,
+                                  charge=np.array(charge), threshold_hi=hi, threshold_lo=lo, kick_charge=kick_charge,
+                                  reference=reference, vctrl=vctrl)
 
 
 def test_the_lock_point_lies_where_the_charge_is_zero():
     one = draw([0.22, 0.25], [1e-15, -2e-15])
     assert one.lock_held == pytest.approx(0.23)
     assert one.kpd == pytest.approx(0.03 / 3e-12)
+    assert one.charge_per_volt == pytest.approx(-1e-13)
     assert one.locked
     swapped = draw([0.25, 0.22], [-2e-15, 1e-15])
     assert swapped.lock_held == pytest.approx(0.23)
 
 
 def test_a_draw_without_a_lock_point_sits_at_a_rail():
-    # charge barely moves with the delay: the zero lies far beyond half a ring period
+    # charge barely moves with the delay: the zero lies far beyond the runs
     dead = draw([0.22, 0.25], [1.000e-15, 0.999e-15])
     assert not dead.locked
     assert dead.lock_held == pytest.approx(0.7)
     assert dead.margin(0) == pytest.approx(0.35 - 0.7)
     flat = draw([0.22, 0.25], [-1e-18, -1e-18])
     assert not flat.locked and flat.lock_held == 0.0
-    # a zero 10.5 ps away is still a lock point
-    near = draw([0.22, 0.25], [4e-15, 3e-15])
-    assert near.locked and near.lock_held == pytest.approx(0.22 + 0.03 * 4)
+    # on a falling edge positive charge drives the sample down
+    falling = draw([0.25, 0.22], [1.000e-15, 0.999e-15])
+    assert not falling.locked and falling.lock_held == 0.0
+
+
+def test_a_lock_point_lies_within_one_step_of_the_runs():
+    # runs at -1.5 and +1.5 ps: a zero at +2.5 ps is one, at +10.5 ps it is not
+    near = draw([0.22, 0.25], [4e-15, 1e-15])
+    assert near.line_delay == pytest.approx(2.5e-12)
+    assert near.locked and near.lock_held == pytest.approx(0.22 + 0.03 * 4 / 3)
+    far = draw([0.22, 0.25], [4e-15, 3e-15])
+    assert far.line_delay == pytest.approx(10.5e-12)
+    assert not far.locked and far.lock_held == pytest.approx(0.7)
+    early = draw([0.22, 0.25], [-1e-15, -4e-15])
+    assert early.line_delay == pytest.approx(-2.5e-12) and early.locked
+
+
+# Charges of the review: the pair's inputs swapped turn (-0.33, +0.24) fC at
+# the two delays into (+0.33, -0.24) fC, and a dead transconductor gives
+# (0.012, 0.010) fC.
+
+HELD = [0.215, 0.245]
+NOMINAL = [-0.33e-15, 0.24e-15]
+
+
+def test_a_swapped_pair_has_no_lock_point():
+    reference = draw(HELD, NOMINAL).charge_per_volt
+    assert reference == pytest.approx(0.57e-15 / 0.03)
+    assert draw(HELD, NOMINAL, reference=reference).locked
+    swapped = draw(HELD, [0.33e-15, -0.24e-15], reference=reference)
+    assert swapped.line_held == pytest.approx(draw(HELD, NOMINAL).line_held)
+    assert not swapped.locked
+    assert swapped.lock_held == pytest.approx(0.7)
+    assert swapped.margin(0) < 0
+
+    # either sign of detector: the same pair against the opposite nominal
+    opposite = draw(HELD, [0.33e-15, -0.24e-15]).charge_per_volt
+    assert draw(HELD, [0.33e-15, -0.24e-15], reference=opposite).locked
+    assert not draw(HELD, NOMINAL, reference=opposite).locked
+
+
+def test_a_dead_transconductor_has_no_lock_point():
+    reference = draw(HELD, NOMINAL).charge_per_volt
+    dead = draw(HELD, [0.012e-15, 0.010e-15], reference=-reference)
+    assert not dead.locked
+    assert dead.margin(0) < 0
+    # too weak even where its zero falls between the runs
+    weak = draw(HELD, [0.05e-15, -0.05e-15], reference=-reference)
+    assert weak.line_held == pytest.approx(0.23)
+    assert abs(weak.charge_per_volt) < detector_mismatch.LOCK_SHARE * abs(reference)
+    assert not weak.locked
+    strong = draw(HELD, [0.1e-15, -0.1e-15], reference=-reference)
+    assert abs(strong.charge_per_volt) > detector_mismatch.LOCK_SHARE * abs(reference)
+    assert strong.locked
+
+
+def test_the_reference_slope_pulls_the_loop_back():
+    rising = ((-1.5e-12, 0.215, 0.33e-15), (1.5e-12, 0.245, -0.24e-15))
+    assert detector_mismatch.pulls_back(rising, 3e9)
+    assert detector_mismatch.reference_slope(rising, 3e9) == pytest.approx(-0.57e-15 / 0.03)
+    # the same charges on a falling edge push the loop away; a lock needs the other sign
+    falling = ((-1.5e-12, 0.245, 0.33e-15), (1.5e-12, 0.215, -0.24e-15))
+    assert detector_mismatch.pulls_back(falling, 3e9)
+    assert detector_mismatch.reference_slope(falling, 3e9) == pytest.approx(0.57e-15 / 0.03)
+    inverted = ((-1.5e-12, 0.215, -0.33e-15), (1.5e-12, 0.245, 0.24e-15))
+    assert not detector_mismatch.pulls_back(inverted, 3e9)
+    assert detector_mismatch.reference_slope(inverted, 3e9) == pytest.approx(-0.57e-15 / 0.03)
+    one = draw([0.215, 0.245], [-0.33e-15, 0.24e-15], reference=detector_mismatch.reference_slope(inverted, 3e9))
+    assert not one.locked
+    assert detector_mismatch.reference_slope(((-1.5e-12, 0.2, 1e-15), (1.5e-12, 0.2, -1e-15)), 3e9) == 0.0
+
+
+def test_a_good_seed_gets_its_lock_point_spur_and_margin():
+    from types import SimpleNamespace
+
+    period = detector_mismatch.RING_PERIOD
+    times = np.arange(0, 2e-9, 0.25e-12)
+    rate = 1e-6 * np.sin(2 * np.pi * times / period)
+    rate = rate + np.where(np.abs(times - 1.5e-9) < 2e-12, 0.05e-15 / 4e-12, 0.0)
+    steps = np.diff(times) * (rate[1:] + rate[:-1]) / 2
+    reference = detector_mismatch.reference_slope(((-1.5e-12, 0.215, 0.33e-15), (1.5e-12, 0.245, -0.24e-15)), 3e9)
+    good = draw([0.235, 0.265], [0.30e-15, -0.27e-15], hi=0.33, lo=0.13, kick_charge=(times, steps, 1.2e-9),
+                reference=reference)
+    good.pulse, good.static = (20e-12, 325e-12), 20e-9
+    assert good.locked
+    assert good.lock_held == pytest.approx(0.235 + 0.03 * 0.30 / 0.57)
+    filter_ = model.Filter(2400, 32e-12, 1.5e-12)
+    fit = SimpleNamespace(parameters=SimpleNamespace(filter=filter_))
+    isf = lambda phase: np.full_like(phase, 2e-12 / 1e-15)
+    row = detector_mismatch.rows_of(fit, SimpleNamespace(kvco=3e9), [good], isf, 1e-12)[0]
+
+    kick = detector_mismatch.kick_of(good, isf)
+    assert kick == pytest.approx(0.1e-12, rel=0.05)
+    ripple_times, dv2 = detector_mismatch.ripple(filter_, 20e-9, 20e-12, 325e-12)
+    assert row["spur_dbc"] == pytest.approx(detector_mismatch.spur_dbc(kick, ripple_times, dv2, 3e9, 8e9))
+    assert row["spur_dbc"] < -30
+    lock = 0.235 + 0.03 * 0.30 / 0.57
+    assert row["lock_mv"] == pytest.approx(1e3 * (lock - 0.23))
+    assert row["margin_mv"] == pytest.approx(1e3 * (min(0.33 - lock, lock - 0.13) - 1e-12 * 0.03 / 3e-12))
+    assert row["charge_per_volt_fc"] == pytest.approx(19.0)
+    assert row["reference_fc"] == pytest.approx(19.0)
+    assert row["locked"] == 1
+
+    swapped = draw([0.235, 0.265], [-0.30e-15, 0.27e-15], hi=0.33, lo=0.13, kick_charge=(times, steps, 1.2e-9),
+                   reference=reference)
+    swapped.pulse, swapped.static = good.pulse, good.static
+    row = detector_mismatch.rows_of(fit, SimpleNamespace(kvco=3e9), [swapped], isf, 1e-12)[0]
+    assert row["locked"] == 0 and row["spur_dbc"] == 0.0 and row["margin_mv"] < 0
+    assert row["charge_per_volt_fc"] == pytest.approx(-19.0)
 
 
 def test_the_margin_is_taken_at_the_nearer_threshold_less_the_jitter():
@@ -215,28 +347,57 @@ def test_a_draw_without_a_lock_point_gets_a_spur_of_0_dbc():
     locked.pulse, locked.static = (20e-12, 325e-12), 20e-9
     dead = draw([0.22, 0.25], [1.000e-15, 0.999e-15], kick_charge=(times, steps, 1.2e-9))
     dead.pulse, dead.static = (20e-12, 325e-12), 20e-9
-    rows = detector_mismatch.rows_of(fit, point, [locked, dead], lambda phase: np.full_like(phase, 2e-12 / 1e-15), 1e-12,
-                                     0.7)
+    rows = detector_mismatch.rows_of(fit, point, [locked, dead], lambda phase: np.full_like(phase, 2e-12 / 1e-15), 1e-12)
     assert rows[0]["locked"] == 1 and rows[0]["spur_dbc"] < -60
     assert rows[1]["locked"] == 0 and rows[1]["spur_dbc"] == 0.0
     assert rows[1]["margin_mv"] < 0
 
 
-def test_the_worst_seed_is_picked_in_either_order_and_never_the_nominal():
-    def row(seed, spur, margin, locked=1):
-        return {"seed": seed, "locked": locked, "lock_mv": 1.0 * seed, "threshold_hi_mv": 100.0,
-                "threshold_lo_mv": -100.0, "kpd_mv_ps": 15.0, "static_na": 20.0, "kick_fs": -40.0 - seed,
-                "spur_dbc": spur, "margin_mv": margin}
+LOW, HIGH = 0.224, 0.448
 
-    rows = [row(0, -30.0, -500.0), row(1, -60.0, 80.0), row(2, -55.0, 20.0), row(3, -70.0, 50.0, locked=0)]
+
+def row(seed, spur, margin, locked=1, vctrl=LOW, charge=19.0, lock=None):
+    return {"seed": seed, "vctrl_v": vctrl, "locked": locked, "lock_mv": 1.0 * seed if lock is None else lock,
+            "threshold_hi_mv": 100.0, "threshold_lo_mv": -100.0, "kpd_mv_ps": 15.0, "charge_per_volt_fc": charge,
+            "reference_fc": 19.0, "static_na": 20.0, "kick_fs": -40.0 - seed, "spur_dbc": spur, "margin_mv": margin}
+
+
+def test_the_worst_seed_is_picked_in_either_order_and_never_the_nominal():
+    rows = [row(0, -30.0, -500.0, charge=2.0), row(0, -31.0, -400.0, vctrl=HIGH),
+            row(1, -60.0, 80.0), row(1, -61.0, 81.0, vctrl=HIGH), row(2, -55.0, 20.0, charge=12.0),
+            row(2, -57.0, 25.0, vctrl=HIGH), row(3, -70.0, 50.0, locked=0), row(3, -71.0, 55.0, vctrl=HIGH)]
     for order in (rows, [rows[0], *reversed(rows[1:])]):
         found = detector_mismatch.figures(order, 1e-12, -42e-15)
         assert found["spur_worst_dbc"] == -55.0 and found["spur_worst_seed"] == 2
+        assert found["spur_worst_vctrl_v"] == LOW
         assert found["window_margin_mv"] == 20.0 and found["window_margin_seed"] == 2
+        assert found["charge_per_volt_worst_fc"] == 12.0 and found["charge_per_volt_seed"] == 2
+        assert found["charge_per_volt_nominal_fc"] == 2.0
         assert found["seeds_without_lock"] == 1 and found["seeds"] == 3
         assert found["kick_worst_fs"] == -43.0 and found["kick_fit_fs"] == pytest.approx(-42.0)
+        assert found["spur_nominal_dbc"] == -30.0 and found["window_margin_nominal_mv"] == -500.0
+        assert found["vtune_lo_v"] == LOW and found["vtune_hi_v"] == HIGH
     with pytest.raises(ValueError):
-        detector_mismatch.figures(rows[1:], 1e-12, -42e-15)
+        detector_mismatch.figures([row for row in rows if row["seed"] != 0], 1e-12, -42e-15)
+    with pytest.raises(ValueError, match="same two ends"):
+        detector_mismatch.figures([row for row in rows if row["vctrl_v"] == LOW or row["seed"] != 2], 1e-12, -42e-15)
+
+
+def test_the_worse_end_of_each_seed_is_taken_and_named():
+    rows = [row(0, -68.0, 90.0, lock=4.6), row(0, -67.0, 85.0, vctrl=HIGH, lock=12.6),
+            row(1, -60.0, 80.0, lock=10.0), row(1, -58.0, 14.0, vctrl=HIGH, lock=30.0),
+            row(2, -59.0, 40.0, lock=-10.0), row(2, -62.0, 60.0, vctrl=HIGH, lock=-2.0),
+            row(3, 0.0, 50.0, vctrl=HIGH, locked=0, charge=-19.0, lock=-30.0), row(3, -64.0, 45.0, lock=-38.0)]
+    found = detector_mismatch.figures(rows, 1e-12, -42e-15)
+    assert found["spur_worst_dbc"] == 0.0 and found["spur_worst_seed"] == 3 and found["spur_worst_vctrl_v"] == HIGH
+    assert found["window_margin_mv"] == 14.0 and found["window_margin_seed"] == 1
+    assert found["window_margin_vctrl_v"] == HIGH
+    assert found["charge_per_volt_worst_fc"] == -19.0 and found["charge_per_volt_vctrl_v"] == HIGH
+    assert found["seeds_without_lock"] == 1
+    assert found["lock_nominal_lo_mv"] == 4.6 and found["lock_nominal_hi_mv"] == 12.6
+    assert found["lock_lo_mean_mv"] == pytest.approx(-38 / 3)
+    assert found["lock_hi_mean_mv"] == pytest.approx(-2 / 3)
+    assert found["spur_nominal_dbc"] == -67.0 and found["window_margin_nominal_mv"] == 85.0
 
 
 def test_a_failed_or_missing_measure_is_refused():
@@ -250,3 +411,193 @@ def test_a_failed_or_missing_measure_is_refused():
         detector_mismatch.read(interval, ("held0",), "run")
     with pytest.raises(Exception, match="gave no value"):
         detector_mismatch.read(good, ("held0", "tzero"), "run")
+
+
+# ----------------------------------------------------------------------------
+# Ring waveform
+# ----------------------------------------------------------------------------
+
+def ring_file(path, period, stop=2.6e-9, low=0.1, high=0.7):
+    times = np.arange(0, stop, 0.5e-12)
+    phase = (times / period) % 1.0
+    # a ring-like wave: 30 ps edges, rounded by a smoothstep
+    rise = np.clip((phase - 0.1) * period / 30e-12, 0, 1)
+    fall = np.clip((phase - 0.6) * period / 30e-12, 0, 1)
+    level = rise - fall
+    level = level * level * (3 - 2 * level)
+    volts = low + (high - low) * level
+    path.write_text("time v(xring.ring0)\n" + "".join(f"{t:.6e} {v:.6f}\n" for t, v in zip(times, volts)))
+    return path
+
+
+def test_one_period_of_ring0_is_scaled_to_8_ghz(tmp_path):
+    wave = detector_mismatch.ring_wave(ring_file(tmp_path / "free.data", 125.2e-12), 0.7)
+    assert wave.free_period == pytest.approx(125.2e-12, rel=1e-4)
+    assert wave.times[0] == 0 and wave.times[-1] < detector_mismatch.RING_PERIOD
+    assert len(wave.times) == detector_mismatch.RING_POINTS
+    assert wave.volts[0] == pytest.approx(0.1, abs=1e-3)
+    assert wave.crossing == pytest.approx(measure.crossings(wave.times, wave.volts, 0.35, "rise")[0], abs=0.3e-12)
+    assert wave.departure < detector_mismatch.RING_FIT
+    assert wave.drive(np.array([wave.crossing]))[0] == pytest.approx(0.35, abs=1e-6)
+    text = wave.source()
+    assert text.startswith("Bring       ring_src 0      V = ")
+    assert text.count("cos(") == detector_mismatch.RING_HARMONICS and "%" not in text
+    wave.write(tmp_path / "ring0_period.data")
+    assert len((tmp_path / "ring0_period.data").read_text().splitlines()) == detector_mismatch.RING_POINTS + 1
+
+
+def test_a_ring_off_8_ghz_or_cut_short_is_refused(tmp_path):
+    with pytest.raises(Exception, match="GHz"):
+        detector_mismatch.ring_wave(ring_file(tmp_path / "slow.data", 140e-12), 0.7)
+    with pytest.raises(Exception, match="fewer than 4"):
+        detector_mismatch.ring_wave(ring_file(tmp_path / "short.data", 125e-12, stop=0.4e-9), 0.7)
+    with pytest.raises(Exception, match="was not written"):
+        detector_mismatch.ring_wave(tmp_path / "missing.data", 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Runs towards a draw's own lock point
+# ----------------------------------------------------------------------------
+# The detector deck is replaced by a held voltage that follows the delay at
+# 15 mV/ps and a charge that saturates as a pair does, zero at offset from
+# vref. Every run is logged, so that the tests can count them.
+
+def fake_detector(offset, size=0.4e-15, width=0.06, sign=-1.0, runs=None, after_slope=0.0):
+    import re
+
+    def run(context, frozen, text, folder, seed, name="detector"):
+        centre = float(re.search(r"^let tzero = (\S+)$", text, re.MULTILINE).group(1))
+        vctrl = float(re.search(r"^\.ic v\(vctrl\)=(\S+) ", text, re.MULTILINE).group(1))
+        runs.append(centre)
+        after = 0.02e-15 + after_slope * (centre - 0.874e-9)
+        lines = {"tzero": centre, "after_q0": after, "tune_lo0": 0.224, "tune_hi0": 0.448}
+        for index, side in ((0, -1), (1, 1)):
+            held = 0.231 + 15e-3 / 1e-12 * (centre + side * detector_mismatch.STEP - 0.874e-9)
+            charge = sign * size * np.tanh((held - 0.231 - offset) / width)
+            lines |= {f"held{index}": held, f"vref{index}": 0.231, f"vhi{index}": 0.307, f"vlo{index}": 0.155,
+                      f"sampled{index}": 0.9e-9, f"before{index}": 0.85e-9, f"middle{index}": 2.25e-9,
+                      f"tstop{index}": 5e-9, f"pulse_q{index}": charge - after, f"pulse_delay{index}": 20e-12,
+                      f"pulse_width{index}": 325e-12}
+        assert 0.2 < vctrl < 0.5
+        return "".join(f"{key} = {value:.9e}\n" for key, value in lines.items())
+
+    return run
+
+
+def fake_setup(tmp_path):
+    from types import SimpleNamespace
+
+    times = np.arange(detector_mismatch.RING_POINTS) * 125e-12 / detector_mismatch.RING_POINTS
+    ring = detector_mismatch.RingWave(times=times, volts=0.4 - 0.3 * np.cos(2 * np.pi * times / 125e-12),
+                                      free_period=125e-12, vdd=0.7)
+    context = SimpleNamespace(folder=tmp_path, nice=0, corner=SimpleNamespace(vdd=0.7),
+                              includes=lambda: "* models\n")
+    point = SimpleNamespace(gm=1, win=2, vctrl=0.344, kvco=3.3e9)
+    blocks = detector_mismatch.Blocks(1, {name: name for name in detector_mismatch.MISMATCHED}, "", (0.0, 0.0))
+    return detector_mismatch.Setup(context=context, netlist_text="", point=point, leak=0.0, ring=ring), blocks
+
+
+def end_draw(end, reference):
+    (d0, h0, q0), (d1, h1, q1) = end.pair
+    return detector_mismatch.Draw(seed=1, tzero=end.found["tzero"], held=np.array([h0, h1]), vref=0.231, vhi=0.307,
+                                  vlo=0.155, charge=np.array([q0, q1]), threshold_hi=0.307, threshold_lo=0.155,
+                                  kick_charge=None, delays=(d0, d1), reference=reference)
+
+
+REFERENCE = -0.4e-15 / 0.06
+
+
+def test_a_seed_off_balance_is_run_again_at_its_own_lock_point(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    runs = []
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.12, runs=runs))
+    end = detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE)
+    one = end_draw(end, REFERENCE)
+    assert 2 <= len(runs) <= 1 + detector_mismatch.REFINE
+    assert max(abs(centre - runs[0]) for centre in runs) > 3e-12
+    assert one.locked
+    assert one.lock_held == pytest.approx(0.231 + 0.12, abs=3e-3)
+
+
+def test_the_lock_point_comes_from_one_pair_of_runs(tmp_path, monkeypatch):
+    # each pair reads its own current after the pulse; across pairs it jumps
+    setup, blocks = fake_setup(tmp_path)
+    runs = []
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.05, runs=runs, after_slope=-0.02e-15 / 1e-12))
+    end = detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE)
+    one = end_draw(end, REFERENCE)
+    assert len(runs) == 2 and one.locked
+    assert end.pair[1][0] - end.pair[0][0] == pytest.approx(2 * detector_mismatch.STEP)
+    assert one.charge_per_volt == pytest.approx(REFERENCE, rel=0.3)
+
+
+def test_a_seed_at_balance_takes_one_pair(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    runs = []
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.01, runs=runs))
+    one = end_draw(detector_mismatch.run_end(setup, blocks, 0.448, "hi", 0.874e-9, REFERENCE), REFERENCE)
+    assert len(runs) == 1 and one.locked
+    assert one.lock_held == pytest.approx(0.241, abs=1e-3)
+
+
+def test_a_swapped_or_dead_seed_finds_no_lock_point(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    runs = []
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.0, sign=1.0, runs=runs))
+    swapped = end_draw(detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE), REFERENCE)
+    assert len(runs) == 1 and not swapped.locked
+
+    runs.clear()
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(0.3, size=0.02e-15, runs=runs))
+    dead = end_draw(detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE), REFERENCE)
+    # a flat line is followed once, by at most JUMP
+    assert len(runs) == 2 and abs(runs[1] - runs[0]) <= detector_mismatch.JUMP + 1e-15
+    assert not dead.locked and dead.margin(0) < 0
+
+
+def test_the_decks_time_the_pulse_from_the_sample_and_search_either_edge():
+    assert "meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled" in detector_mismatch.PAIR
+    assert "meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened" in detector_mismatch.PAIR
+    for edge in ("rise", "fall"):
+        text = detector_mismatch.SEARCH % {"edge": edge}
+        assert f"v(xsamp.iso)=$&level {edge}=last" in text
+    decks = detector_mismatch.DETECTOR_DECK + detector_mismatch.SEARCH + detector_mismatch.PAIR
+    assert decks.lower().count("xgm.") == decks.lower().count("xgm.pulse") == 2
+
+
+def nominal_with(tmp_path, monkeypatch, **fake):
+    setup, _ = fake_setup(tmp_path)
+    runs, edges = [], []
+
+    def search(setup, blocks, edge):
+        edges.append(edge)
+        return 0.874e-9, (0.224, 0.448)
+
+    def draw_of(setup, blocks, end, levels, reference):
+        one = end_draw(end, reference)
+        one.vctrl = end.vctrl
+        return one
+
+    monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(runs=runs, **fake))
+    monkeypatch.setattr(detector_mismatch, "search", search)
+    monkeypatch.setattr(detector_mismatch, "thresholds", lambda *args: (0.307, 0.155))
+    monkeypatch.setattr(detector_mismatch, "draw_of", draw_of)
+    return detector_mismatch.nominal_draws(setup), edges
+
+
+def test_the_nominal_sets_the_slope_that_seeds_follow(tmp_path, monkeypatch):
+    (draws, ends, centres, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005)
+    assert edges == ["rise"] and ends == (0.224, 0.448)
+    assert all(draw.locked for draw in draws)
+    assert references[0] == pytest.approx(draws[0].charge_per_volt) and references[0] < 0
+
+
+def test_a_nominal_that_pushes_away_or_is_dead_leaves_no_slope_to_follow(tmp_path, monkeypatch):
+    (draws, _, _, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005, sign=1.0)
+    assert edges == ["rise", "fall"]
+    assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
+    # tails off: only the current after the pulse, which the held value does not move
+    (draws, _, _, references), _ = nominal_with(tmp_path, monkeypatch, offset=0.0, size=0.0)
+    assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
+    seed = draw(HELD, [0.33e-15, -0.24e-15], reference=references[0])
+    assert not seed.locked

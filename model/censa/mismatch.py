@@ -3,10 +3,16 @@
 # ============================================================================
 # Every device of the kit carries delvtrand={mc*agauss(0,sv/sqrt(F),1)} with
 # F its fins. A frozen copy of a subcircuit has each of those replaced by a
-# number drawn from the seed, with sigma = 15 mV sqrt(2/F), and each nested
-# instance gets its own copy, so that two decks built from one seed hold the
-# same devices and no two instances share a draw.
+# number drawn with sigma = 15 mV sqrt(2/F), and each nested instance gets
+# its own copy, so that two decks built from one seed hold the same devices
+# and no two instances share a draw.
+#
+# Each device draws from its own generator, seeded by the seed and the
+# device's instance path. A device added anywhere then leaves every other
+# draw as it was, so a fix or a planted fault is judged on the same dice as
+# the clean run.
 
+import hashlib
 import math
 import re
 
@@ -63,12 +69,14 @@ def _instance_target(tokens, known):
     return None
 
 
-def freeze(text, top, rng, suffix):
+def freeze(text, top, seed, suffix):
     """Frozen copies of top and everything under it, named with suffix.
 
     Returns the netlist text of the copies, the copy of top's name, and the
-    list of (device path, fins, delvtrand in V) in the order drawn.
+    list of (device path, fins, delvtrand in V) in the order drawn. A
+    device's path runs from top, which it includes (ss_gm.Xf1.Np1).
     """
+    check_seed(seed)
     known = subcircuits(text)
     if top.lower() not in known:
         raise MismatchError(f"the netlist holds no subcircuit {top}")
@@ -88,8 +96,9 @@ def freeze(text, top, rng, suffix):
                 if int(token.group(1)) != int(fins.group(1)):
                     raise MismatchError(f"{name}: device {line.split()[0]} draws for {token.group(1)} fins but has "
                                         f"{fins.group(1)}")
-                value = float(rng.normal(0.0, sigma(int(fins.group(1)))))
-                drawn.append((f"{path}.{line.split()[0]}".lstrip("."), int(fins.group(1)), value))
+                device = f"{path}.{line.split()[0]}".lstrip(".")
+                value = draw(seed, f"{top}.{device}", int(fins.group(1)))
+                drawn.append((device, int(fins.group(1)), value))
                 line = line.split("$")[0].rstrip()
                 body.append(DELVT.sub(f"delvtrand={value:.6e}", line))
             elif word.startswith("x"):
@@ -110,13 +119,18 @@ def freeze(text, top, rng, suffix):
     return "\n\n".join(reversed(written)) + "\n", name, drawn
 
 
-def draw_devices(rng, fins):
-    """delvtrand in V for bench devices of the given fins, in order."""
-    return [float(rng.normal(0.0, sigma(count))) for count in fins]
-
-
-def generator(seed):
-    """The random stream of one seed; fixed, so every run of a seed draws the same devices."""
+def check_seed(seed):
     if not isinstance(seed, (int, np.integer)) or isinstance(seed, bool) or seed < 1:
         raise MismatchError(f"a seed must be a positive integer, got {seed!r}")
-    return np.random.default_rng(int(seed))
+
+
+def generator(seed, path):
+    """The random stream of one device of one seed, fixed by the seed and the device's path alone."""
+    check_seed(seed)
+    digest = hashlib.sha256(f"{int(seed)}:{path.lower()}".encode()).digest()
+    return np.random.default_rng(int.from_bytes(digest[:16], "little"))
+
+
+def draw(seed, path, fins):
+    """delvtrand in V of the device at path (ss_gm.Xf1.Np1) with the given fins."""
+    return float(generator(seed, path).normal(0.0, sigma(fins)))

@@ -57,10 +57,10 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 | Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 1.03 ps | 1.39 ps | 0.76 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
 | Sampled jitter, one sigma (estimate) | 1.11 ps | 1.49 ps | 0.79 ps | | same | same |
-| Reference spur at 8 GHz under mismatch, worst of 20 seeds | −59.2 dBc | −57.5 dBc | 0 dBc (5 seeds without a lock point) | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
-| Lock window margin under mismatch, worst of 20 seeds, less one sigma of sampled jitter | −65.4 mV | −32.7 mV | −348 mV | at least 0 | same | transistors, the jitter from the model's estimate |
+| Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | 0 dBc (seeds 2 and 8 without a lock point) | | | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C`, typical run on commit b91b059's netlists outside the sign-off run; slow and fast in the sign-off run only | transistors, with the ring's sensitivity and K_vco |
+| Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | −367.4 mV | | | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail); the mismatch rows above come from the bench as it is now (each device's own draw, a lock point only with the nominal's slope, both ends of the tuning range), at typical only. A transconductor by current steering was tried and is not adopted (note on current steering). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
