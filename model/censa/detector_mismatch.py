@@ -440,21 +440,22 @@ class Draw:
         swing = self.held[1] - self.held[0]
         return float((self.charge[1] - self.charge[0]) / swing) if swing else 0.0
 
-    @property
-    def line_held(self):
-        """vhold where the line through the two delays gives zero charge, None where the charge does not change."""
+    def _at_zero_charge(self, values):
+        """The pair of values at the two delays, taken where their line gives zero charge; None where the charge does not change."""
         q0, q1 = self.charge
         if q0 == q1:
             return None
-        return float(self.held[0] + (0 - q0) * (self.held[1] - self.held[0]) / (q1 - q0))
+        return float(values[0] + (0 - q0) * (values[1] - values[0]) / (q1 - q0))
+
+    @property
+    def line_held(self):
+        """vhold where the line through the two delays gives zero charge, None where the charge does not change."""
+        return self._at_zero_charge(self.held)
 
     @property
     def line_delay(self):
         """Reference delay where the line through the two delays gives zero charge, None as line_held."""
-        q0, q1 = self.charge
-        if q0 == q1:
-            return None
-        return float(self.delays[0] + (0 - q0) * (self.delays[1] - self.delays[0]) / (q1 - q0))
+        return self._at_zero_charge(self.delays)
 
     @property
     def locked(self):
