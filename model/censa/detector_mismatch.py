@@ -441,7 +441,7 @@ class Draw:
         return float((self.charge[1] - self.charge[0]) / swing) if swing else 0.0
 
     def _at_zero_charge(self, values):
-        """The pair of values at the two delays, taken where their line gives zero charge; None where the charge does not change."""
+        """Where the line through the two delays gives zero charge, on the axis of values; None if charge is flat."""
         q0, q1 = self.charge
         if q0 == q1:
             return None
