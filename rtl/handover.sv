@@ -109,11 +109,14 @@ module handover #(
 
   assign up_dominant = (up_count > dn_count);
 
-  // The PMOS pair of the transconductor sources current when vhold is low,
-  // so win_hi means the sampler pulls vctrl down. A balance pairs up pulses
-  // with win_hi and dn pulses with win_lo.
+  // The transconductor steers I_T/4 - I_h/2 into vctrl, where I_h is the
+  // current of the pair's vhold side: with vhold low that side takes more
+  // of the tail, and the slice sinks. So win_lo means the sampler pulls
+  // vctrl down, and win_hi up. A balance, the helper and the sampler
+  // pulling against each other, pairs up pulses with win_lo and dn pulses
+  // with win_hi.
   assign balance = up_full && dn_full && hi_full && lo_full &&
-                   ((up_count >= 6'(EVIDENCE) && hi_count >= 6'(EVIDENCE)) ||
-                    (dn_count >= 6'(EVIDENCE) && lo_count >= 6'(EVIDENCE)));
+                   ((up_count >= 6'(EVIDENCE) && lo_count >= 6'(EVIDENCE)) ||
+                    (dn_count >= 6'(EVIDENCE) && hi_count >= 6'(EVIDENCE)));
 
 endmodule
