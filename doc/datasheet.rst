@@ -1274,13 +1274,16 @@ ndiv_28_to_29, _28_to_27,    NDIV written while locked                          
 _24_to_32, _32_to_24                                                                              relock in 1.67 to 2.02 µs at the
                                                                                                   new N
 divider_across_reference     divider edge swept across the reference edge while locked (R2)       lock held, no count error
-handover_balance             divider edge moved at handover to lie 25 ps beyond the dead zone     balance found, helper isolated,
-                             at the sampler's lock point (R18)                                    lock with the edge at 350 ps,
-                                                                                                  no restart
-handover_drift               ring frequency stepped by 2.5·10⁻³ at handover (R18)                 helper kept on, lock, no restart
-window_loss_inside,          every sample pushed outside the window while locked, with the        sampler alone relocks; beyond the
-_beyond                      lock point inside and 40 ps beyond the dead zone (R19)               dead zone the helper returns and
-                                                                                                  the error stays within 44 ps
+handover_balance             divider edge moved as the helper starts, to lie 25 ps beyond the     balance found, helper isolated,
+                             dead zone at the sampler's lock point (R18)                          lock with the edge beyond the dead
+                                                                                                  zone, no restart
+handover_drift               ring frequency stepped by 2.5·10⁻³ at handover (R18)                 lock, no restart, the helper
+                                                                                                  isolated, if at all, only after its
+                                                                                                  pulses and with the lock point
+                                                                                                  beyond the dead zone
+window_loss_inside,          every sample pushed outside the window while locked, by an offset    sampler alone relocks; beyond the
+_beyond                      with the sign of a late sample's held voltage, with the lock point   dead zone the helper returns and
+                             inside and 40 ps beyond the dead zone (R19)                          the error stays within 44 ps
 band_edge_above, _below      target 1.8% above band k or below band k+1 at the search's           lock with vctrl inside the taps
                              vctrl (R20)
 jitter_hold                  2.5 ps rms of sampled jitter and a 2 ps offset for 1,000 windows     no loss of lock

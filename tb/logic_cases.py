@@ -143,6 +143,25 @@ def move_lock_point(plant, lead):
     plant.shift_divider((lead - seen - plant.sampled_error) * plant.frequency(plant.v2))
 
 
+def divider_seen(bench):
+    """The last divider edge lies within half a period of the last reference edge, so divider_lead is current."""
+    plant = bench.plant
+    return abs(plant.divider_rise - plant.reference_time) < model.T_REF / 2
+
+
+async def lock_point_beyond(bench, beyond=25e-12):
+    """Move the lock point beyond the dead zone as the helper starts, so that the helper settles against it.
+
+    Moved at handover, the edge would keep the sampled error that the settled
+    helper left. Where that error is negative the edge lands beyond the dead
+    zone, which no settled helper hands over, and the helper's pulses then
+    throw the sampler a ring period.
+    """
+    taken = await bench.until(lambda b: b.state() == "HELPER" and divider_seen(b), COLD_LIMIT)
+    check(taken is not None, f"the helper never started (state {bench.state()})")
+    move_lock_point(bench.plant, bench.plant.p.helper.dead_zone_up + beyond)
+
+
 def held_per_second(bench):
     """dV/dt of the held sample at the lock point, for an offset given in time."""
     plant = bench.plant
@@ -274,14 +293,20 @@ async def divider_across(dut, reach=40e-12, rate=0.5e-12):
 # R18: balance and drift at handover
 # ----------------------------------------------------------------------------
 
+def beyond_dead_zone(plant):
+    helper = plant.p.helper
+    return plant.divider_lead > helper.dead_zone_up or plant.divider_lead < -helper.dead_zone_dn
+
+
 async def handover(dut, balance):
     bench = await fresh(dut)
     plant = bench.plant
+    if balance:
+        await lock_point_beyond(bench)
     taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
     check(taken is not None, f"handover never reached (state {bench.state()})")
-    if balance:
-        move_lock_point(plant, plant.p.helper.dead_zone_up + 25e-12)
-    else:
+    drifted = len(bench.rows)
+    if not balance:
         plant.fault.drift = 2.5e-3
     await lock_up(bench, 32)
     found = {"sampler_seen": int(any(row.state == "SAMPLER" for row in bench.rows)), "restarts": restarts(bench.rows),
@@ -291,8 +316,19 @@ async def handover(dut, balance):
         check(plant.divider_lead > plant.p.helper.dead_zone_up,
               f"the divider edge lies {found['lead_ps']:.0f} ps from the reference in lock, inside the dead zone")
         check(found["sampler_seen"], "the balance never isolated the helper")
-    else:
-        check(not found["sampler_seen"], "the helper was isolated before lock on a drifting ring")
+        return found
+
+    # A drift can leave the sampler on a lock point beyond the dead zone. The
+    # helper's pull then ends inside the sampler's capture and only the balance
+    # can finish, so isolation is wrong only before the helper has acted or
+    # with the lock point inside the dead zone.
+    rows = bench.rows[drifted:]
+    acted = next((k for k, (a, b) in enumerate(zip(rows, rows[1:]), 1) if b.pulses > a.pulses), None)
+    isolated = next((k for k, row in enumerate(rows) if row.state == "SAMPLER"), None)
+    if isolated is not None:
+        check(acted is not None and acted < isolated, "the helper was isolated on a drifting ring before it acted")
+        check(beyond_dead_zone(plant), f"the helper was isolated on a drifting ring, and the divider edge lies "
+                                       f"{found['lead_ps']:.0f} ps from the reference in lock, inside the dead zone")
     return found
 
 
@@ -307,8 +343,12 @@ async def window_loss(dut, beyond):
         lead = plant.divider_lead
         plant.shift_divider((plant.p.helper.dead_zone_up + 40e-12 - lead) * plant.frequency(plant.v2))
         await bench.periods(32)
+    # Beyond the dead zone the helper returns and balances the sampler at a
+    # positive error. The offset takes the sign of the held sample there, so
+    # that it keeps those samples outside and cannot fake lock during the
+    # balance.
     half = plant.fit.windows[harness.level(bench.dut.win)]
-    plant.fault.offset = 2 * half
+    plant.fault.offset = 2 * half * np.sign(held_per_second(bench))
     first = len(bench.rows)
     taken = await bench.until(lambda b: b.state() == "RECOVER", 64)
     check(taken is not None, "no window-only loss with every sample outside")
@@ -451,9 +491,7 @@ async def reach(bench, state):
         if state == "RECOVER":
             plant.fault.offset = 2 * plant.fit.windows[harness.level(bench.dut.win)]
     elif state == "SAMPLER":
-        taken = await bench.until(lambda b: b.state() == "HANDOVER", COLD_LIMIT)
-        check(taken is not None, "handover never reached")
-        move_lock_point(plant, plant.p.helper.dead_zone_up + 25e-12)
+        await lock_point_beyond(bench)
     elif state == "FAILED":
         plant.fault.stuck_ring = True
     taken = await bench.until(lambda b: b.state() == state, COLD_LIMIT)
