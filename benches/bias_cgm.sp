@@ -52,7 +52,9 @@ Xbias       vdd_bias 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune
 
 Vread_gm    ibias_gm diode_gm 0
 Vread_cp    ibias_cp diode_cp 0
-Ndiode_gm   diode_gm diode_gm 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Ndiode_gm1  diode_gm diode_gm gm_m 0 nmos_rvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Ndiode_gm2  gm_m diode_gm gm_s 0     nmos_rvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Rdiode_gm   gm_s 0                   {34e3*6/17*res_scale}
 Ndiode_cp   diode_cp diode_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * ----------------------------------------------------------------------------
@@ -70,7 +72,9 @@ Ndiode_cp   diode_cp diode_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} 
 
 Vcommon     common vref     0
 Vdiff       gate_pos common 0
-Nturn       pbias diode_gm 0 0      nmos_rvt l=20n nfin=2  asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nturn1      pbias diode_gm tm_t 0   nmos_rvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nturn2      tm_t diode_gm ts_t 0    nmos_rvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Rturn       ts_t 0                  {rt_unit*6/17*res_scale}
 Npbd1       pbm pbias pbs vdd       pmos_rvt l=40n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj}
 Npbd2       pbias pbias pbm vdd     pmos_rvt l=40n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj}
 Rpbd        vdd pbs                 {rt_unit*8/21*res_scale}

@@ -64,7 +64,11 @@ Xtune  vdd 0 iout vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator
 set num_threads=1
 set filetype=ascii
 * tap at the lock point, then one .noise run an output
-dc Vtap 0 $&supply 1m
+* The sweep stops short of the rails: with the bias mirror of ss_gm stacked,
+* the operating point near tap = vdd was lost in the bias core at typical.
+let tap_from = 0.2*supply
+let tap_to = 0.8*supply
+dc Vtap $&tap_from $&tap_to 1m
 meas dc tap_lock when v(vhold)=v(vref)
 alter vtap dc = $&tap_lock
 op

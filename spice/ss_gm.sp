@@ -95,8 +95,12 @@ Nrsbn     rsampb   samp     vss      vss  nmos_rvt  l=20n nfin=2   asej={2*aj} a
 Cref_rep  vref_rep vss               {replica_cap*cap_scale} $ as the sampler's hold capacitor; the comparators' gates are not copied
 
 * tail bias
-Nbias     ibias    ibias    vss      vss  nmos_rvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ receives 5 uA
-Nturn     pbias    ibias    vss      vss  nmos_rvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ 1:1, turns the current to the PMOS side
+Nbias1    ibias    ibias    bm       vss  nmos_rvt  l=40n nfin=12  asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} delvtrand={mc*agauss(0,sv/sqrt(12),1)} $ receives 5 uA; stacked and degenerated, since the tails' current, and so the charge per volt, follows this mirror
+Nbias2    bm       ibias    bs       vss  nmos_rvt  l=40n nfin=12  asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} delvtrand={mc*agauss(0,sv/sqrt(12),1)}
+Rbias     bs       vss               {rt_unit*6/17*res_scale} $ 60 mV, about twice n*V_T: a 2-fin mirror here spread the charge per volt 0.2 to 1.7 times over seeds
+Nturn1    pbias    ibias    tm       vss  nmos_rvt  l=40n nfin=12  asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} delvtrand={mc*agauss(0,sv/sqrt(12),1)} $ 1:1, turns the current to the PMOS side
+Nturn2    tm       ibias    ts       vss  nmos_rvt  l=40n nfin=12  asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} delvtrand={mc*agauss(0,sv/sqrt(12),1)}
+Rturn     ts       vss               {rt_unit*6/17*res_scale}
 Npbd1     pbm      pbias    pbs      vdd  pmos_rvt  l=40n nfin=21  asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj} delvtrand={mc*agauss(0,sv/sqrt(21),1)} $ 21 fins at 5 uA against a unit's 8, l=40n as the tails
 Npbd2     pbias    pbias    pbm      vdd  pmos_rvt  l=40n nfin=21  asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj} delvtrand={mc*agauss(0,sv/sqrt(21),1)}
 Rpbd      vdd      pbs               {rt_unit*8/21*res_scale}
@@ -190,7 +194,9 @@ Nfn1      fnx      iout     fnt      vss  nmos_slvt l=40n nfin=4   asej={4*aj} a
 Nfn2      dump     dump     fnt      vss  nmos_slvt l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
 Nfnl1     fnx      fnx      vdd      vdd  pmos_lvt  l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
 Nfnl2     dump     fnx      vdd      vdd  pmos_lvt  l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
-Nfnt      fnt      ibias    vss      vss  nmos_rvt  l=20n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ 10 uA
+Nfnt1     fnt      ibias    fnm      vss  nmos_rvt  l=40n nfin=24  asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj} delvtrand={mc*agauss(0,sv/sqrt(24),1)} $ 10 uA, twice the bias mirror with half its resistor
+Nfnt2     fnm      ibias    fns      vss  nmos_rvt  l=40n nfin=24  asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj} delvtrand={mc*agauss(0,sv/sqrt(24),1)}
+Rfnt      fns      vss               {rt_unit*3/17*res_scale}
 Nfp1      fpx      iout     fpt      vdd  pmos_lvt  l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ PMOS input, lower half of the range
 Nfp2      dump     dump     fpt      vdd  pmos_lvt  l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
 Nfpl1     fpx      fpx      vss      vss  nmos_lvt  l=40n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
