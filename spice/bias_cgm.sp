@@ -17,15 +17,19 @@
 Nref_diode    vn vn vss vss                     nmos_rvt  l=20n nfin=32   asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj} delvtrand={mc*agauss(0,sv/sqrt(32),1)}  $ 10 uA, 0.31 uA a fin
 Nref_wide     vp vn core_source vss             nmos_rvt  l=20n nfin=256  asej={256*aj} adej={256*aj} psej={256*pj} pdej={256*pj} delvtrand={mc*agauss(0,sv/sqrt(256),1)}  $ K = 8
 Rcore         core_source vss                   {core_res*res_scale}
-Nmir_diode    vp vp vdd vdd                     pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ 1.25 uA a fin
-Nmir_feed     vn vp vdd vdd                     pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ 1:1 with the diode
+Nmir_diode    vp vp mds vdd                     pmos_rvt  l=20n nfin=16   asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} delvtrand={mc*agauss(0,sv/sqrt(16),1)}  $ 0.63 uA a fin; 16 fins over 40 mV, since an 8-fin pair drawn 35 mV apart ran the core at a third of its current
+Rmir_diode    vdd mds                           {4e3*res_scale}
+Nmir_feed     vn vp mfs vdd                     pmos_rvt  l=20n nfin=16   asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} delvtrand={mc*agauss(0,sv/sqrt(16),1)}  $ 1:1 with the diode
+Rmir_feed     vdd mfs                           {4e3*res_scale}
 
 * ----------------------------------------------------------------------------
 * Output mirrors
 * ----------------------------------------------------------------------------
 
-Nout_gm       ibias_gm vp vdd vdd               pmos_rvt  l=20n nfin=4    asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}  $ 5 uA
-Nout_cp       ibias_cp vp vdd vdd               pmos_rvt  l=20n nfin=17   asej={17*aj} adej={17*aj} psej={17*pj} pdej={17*pj} delvtrand={mc*agauss(0,sv/sqrt(17),1)}  $ 20 uA, one fin more for the lower drain voltage
+Nout_gm       ibias_gm vp ogs vdd               pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ 5 uA
+Rout_gm       vdd ogs                           {8e3*res_scale}
+Nout_cp       ibias_cp vp ocs vdd               pmos_rvt  l=20n nfin=34   asej={34*aj} adej={34*aj} psej={34*pj} pdej={34*pj} delvtrand={mc*agauss(0,sv/sqrt(34),1)}  $ 20 uA, two fins more for the lower drain voltage
+Rout_cp       vdd ocs                           {2e3*res_scale}
 
 * ----------------------------------------------------------------------------
 * Enable and start-up
