@@ -1,0 +1,16 @@
+# Detector decks judge the first reference period
+
+The mismatch bench at slow found no lock point for the nominal devices on the steered transconductor, so every seed failed (0 dBc, −192 mV). The held voltage that it read lay 83 to 100 mV below vref with the charge far from zero.
+
+The cause is the deck, not the loop. Each detector run judges the first reference period after its operating point, and ref_buffer's comparator clock comes through an RC delay (25 kOhm and 65 fF, 2.3 ns at slow with the passives 20% high). From the operating point that node starts settled at its rail, so the first clock edge comes 2.02 ns after the sampling instant, 23 ps after the 2 ns hold has ended, and the comparators and the bench read vhold while it tracks the ring. In a running clock the node starts each period from a partly recharged level. A run of the same deck over two periods at slow gave:
+
+| Period | Sample (ns) | Hold ends (ns) | Comparator clock (ns) | Clock after the sample (ps) |
+|--------|-------------|----------------|-----------------------|-----------------------------|
+| first  | 1.059       | 3.059          | 3.082                 | 2023                        |
+| second | 5.059       | 7.059          | 6.266                 | 1207                        |
+
+The second period agrees with the reference buffer bench (1210 ps at slow), which reads the second edge. With the old Cdly of 50 fF the first edge still fell inside the hold, so the fault did not show before.
+
+The fix is for the detector decks to start the delay node where a running clock has it at their start, for example from a short run of ref_buffer alone over three periods, read at the deck's start time and given as an .ic, which holds the node through the operating point and releases it at t = 0; or to judge a second period. It is not made yet.
+
+    ngspice -b twoper.sp   (the slow search deck of the mismatch bench, run over two periods, scratch)
