@@ -178,7 +178,7 @@ Xgm         vdd 0 vhold vref samp ph0 en gm1 gm0 ibias_gm iout %(ss_gm)s
 Xcmp        vdd 0 vhold vhi vlo cmp_clk win_hi win_lo %(window_comparator)s
 Vread_out   iout vctrl      0
 Xfilt       vdd 0 vctrl vpreset preset loop_filter
-.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f
+.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f v(xref.dly1)=%(clock_start).4f
 
 .control
 set num_threads=1
@@ -189,6 +189,34 @@ let half = supply/2
 .endc
 .end
 """
+
+# ref_buffer alone over two reference periods, for the level of its
+# comparator clock's delay node at the start of a period of a running clock.
+# From an operating point that node starts at its rail, and at slow the first
+# clock edge then comes after the hold.
+CLOCK_START_DECK = """\
+.csparam supply={vdd}
+Vdd         vdd 0           {vdd}
+Vsrc        src 0           PULSE(0 {vdd} %(tref)g 50p 50p 1.95n 4n)
+Rsrc        src ref_in      50
+Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
+
+.control
+set num_threads=1
+tran 1p %(stop)g
+meas tran clock_start find v(xref.dly1) at=%(stop)g
+.endc
+.end
+"""
+CLOCK_TREF = 0.86e-9                 # s, the search's first reference edge
+
+
+def clock_start(context, folder):
+    """v(xref.dly1) two reference periods into a running clock, at the phase of a detector run's t = 0."""
+    deck = f"* comparator clock delay at the start of a period\n{context.includes()}" + CLOCK_START_DECK % {
+        "tref": CLOCK_TREF, "stop": 2 * model.T_REF}
+    return ngspice.measures(ngspice.run(deck, folder, "clock_start", context.nice), ["clock_start"])["clock_start"]
+
 
 # Passes as in the detector bench: the first places the sampling instant lag
 # after the isolation inverter's crossing of vref on the edge given, two more
@@ -588,6 +616,7 @@ class Setup:
     point: object
     leak: float                      # the helper's isolated pump into vctrl, A
     ring: RingWave
+    clock_start: float = 0.0         # v(xref.dly1) at a run's start, V
 
 
 def detector_deck(setup, blocks, vctrl, control):
@@ -595,6 +624,7 @@ def detector_deck(setup, blocks, vctrl, control):
     bits = {"gm1": (point.gm >> 1) & 1, "gm0": point.gm & 1, "win1": (point.win >> 1) & 1, "win0": point.win & 1}
     settings = {key: f"{{{value}*vdd}}" for key, value in bits.items()} | blocks.names
     return DETECTOR_DECK % (settings | {"options": "%(options)s", "ring": setup.ring.source(), "vctrl": vctrl,
+                                        "clock_start": setup.clock_start,
                                         "buffer_p": blocks.buffer[0], "buffer_n": blocks.buffer[1],
                                         "control": control})
 
@@ -900,7 +930,8 @@ def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
     fit = fit or kept_fit(context)
     point = analysis.operating_point(fit, N, vdd)
     setup = Setup(context=context, netlist_text=pathlib.Path(context.netlist).read_text(), point=point,
-                  leak=fit.parameters.helper.leak, ring=ring)
+                  leak=fit.parameters.helper.leak, ring=ring,
+                  clock_start=clock_start(context, pathlib.Path(context.folder) / "clock"))
     nominal, ends, centres, references = nominal_draws(setup)
     with ThreadPoolExecutor(workers) as pool:
         seeded = list(pool.map(lambda seed: run_draw(setup, seed, ends, centres, references), seeds))
