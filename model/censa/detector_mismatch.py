@@ -580,7 +580,10 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
     (its note that gmin stepping failed is let through). For a few draws the deck
     runs again with gmin at 1e-13 S, and where that fails too, a plain
     operating point (which source stepping finds) gives every named node's
-    voltage, and the runs start from it with uic.
+    voltage, and the runs start from it with uic. Where the draw's own
+    operating point is lost as well (about one run in forty on the steered
+    transconductor, with the trouble at ref_in), the runs start from the
+    nominal devices' operating point.
     """
     title = f"* detector under mismatch, seed {seed}\n{context.includes()}{frozen}\n"
 
@@ -597,10 +600,24 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
                 raise
     deck = title + text % {"options": ""}
     start, end = deck.index(".control"), deck.index(".endc")
-    log = ngspice.run(deck[:start] + ".control\nset num_threads=1\nop\nprint all\n" + deck[end:], folder,
-                      f"{name}_operating_point", context.nice)
+
+    def operating_point(deck, tag):
+        start, end = deck.index(".control"), deck.index(".endc")
+        return ngspice.run(deck[:start] + ".control\nset num_threads=1\nop\nprint all\n" + deck[end:], folder,
+                           f"{name}_{tag}", context.nice, ngspice.FATAL_BUT_GMIN)
+
+    try:
+        log = operating_point(deck, "operating_point")
+    except ngspice.SimulationError:
+        # The nominal devices' operating point, from the same deck with the
+        # blocks' own subcircuits: vref and the taps come from the ladder's
+        # resistors, so they start where the draw has them, and the bias
+        # settles within the first nanosecond.
+        nominal = re.sub(r"\b(\w+?)__seed\d+\b", r"\1", text % {"options": ""})
+        log = operating_point(f"* detector, nominal devices\n{context.includes()}\n" + nominal,
+                              "nominal_operating_point")
     found = dict(re.findall(r"^([A-Za-z][^\s#=]*) = ([-+0-9.e]+)\s*$", log, re.MULTILINE))
-    held = {"vctrl", "xfilt.nc1"}
+    held = {"vctrl", "xfilt.nc1", "xref.dly1"}
     if len(found) < 20 or not held < set(found):
         raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
     ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
