@@ -14,3 +14,9 @@ The second period agrees with the reference buffer bench (1210 ps at slow), whic
 The fix is for the detector decks to start the delay node where a running clock has it at their start, for example from a short run of ref_buffer alone over three periods, read at the deck's start time and given as an .ic, which holds the node through the operating point and releases it at t = 0; or to judge a second period. It is not made yet.
 
     ngspice -b twoper.sp   (the slow search deck of the mismatch bench, run over two periods, scratch)
+
+## First try of the fix
+
+The mismatch bench now reads v(xref.dly1) two periods into a run of ref_buffer alone and gives it to every detector run as an .ic. At slow the nominal devices then lock (−9.7 and −2.5 mV at the two ends) with the clock 950 to 970 ps after the sample. At typical seed 4's run at vtune_lo then had no rising edge of the comparator clock at all, so the bench stopped. A node held mid-rail through the operating point leaves the inverters behind it undecided, and the .ic is not a sound start. Judging a second reference period in each run, or a comparator clock taken from the ring, remains to be done.
+
+    python3 -m censa.detector_mismatch --corner typical   (branch gm-steering, commit 2ae4b79 and after)
