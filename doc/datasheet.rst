@@ -1503,39 +1503,41 @@ N is given. The limits are 5 to 20 MHz, at least 50° and at most 3 µs.
 ===================
 
 ``signoff run signoff/censa.toml`` judges the ring rows, the model rows,
-the loop rows and the mismatch rows at typical, slow and fast, the logic
-rows once, and runs the planted faults fault_circuit_gm and fault_logic on
-patched copies (fault_circuit_model runs with ``--release``). Its ``loop``,
-``model``, ``ring``, ``detector_mismatch`` and ``logic`` benches are the
-commands of sections 7.1, 6, 3, 4.1 and 8.5. The run made for this
-datasheet, by ``bash .ci/run`` on a clean clone of commit 30307f7 with an
-empty HOME, met 22 of the 31 rows: band_low, band_high, band_overlap,
-loop_bandwidth_low, loop_bandwidth_high, phase_margin, filter_c2_ratio,
-jitter_integrated (1.39 ps at slow), frequency_ratio_model,
-cold_start_lock (2.28, 2.57 and 2.52 µs at typical, slow and fast),
-lock_typical, lock_corners, frequency_ratio, reference_spur (−83.1, −71.2
-and −92.3 dBc on the transistor run), periodic_jitter (0.021, 0.066 and
-0.022 ps), power (1.02 mW), monitor_quiet (0 flags at every corner),
-logic_bench (0 of 79 cases failed), logic_reset (0 unknown outputs),
-calibration_failure_case (6 cases), flag_reference_loss (11 periods) and
-flag_wrong_band (15 periods). model_agreement was met at slow and fast
-(9.8% and 7.8%) and not at typical (20.9%, section 7.1). spur_mismatch was
-met at typical and slow (−59.2 and −57.5 dBc) and not at fast (0 dBc, five
-seeds without a lock point), and window_margin_mismatch at no corner
-(−65.4, −32.7 and −348.1 mV), with the figures of section 4.1. The six rows
-of the logic's flow were not met, because the flow is not built. Each
+the loop rows and the mismatch rows at typical, slow and fast, the twelve
+model rows at the crossings slow_cold, fast_passive_hi and
+typical_passive_hi, the logic rows once, and runs the planted faults
+fault_circuit_gm and fault_logic on patched copies (fault_circuit_model
+runs with ``--release``). Its ``loop``, ``model``, ``ring``,
+``detector_mismatch`` and ``logic`` benches are the commands of sections
+7.1, 6, 3, 4.1 and 8.5.
+
+The run made for this datasheet, by ``bash .ci/run`` on a clean clone of
+commit 09bbeec with an empty HOME, ended in SIGNOFF OPEN. The figures read
+from it are these. The loop run held lock to its end at every corner, with
+the settled vhold − vref at 8.43, 7.74 and 7.39 mV and 100.8, 42.4 and
+157.2 mV of room to the window (section 7.1), and reference_spur at −83.1,
+−71.2 and −92.3 dBc on the transistor run. The model rows at typical, slow
+and fast were met as in the run of commit 30307f7: loop bandwidth 8.6 to
+13.2 MHz, cold_start_lock 2.28, 2.57 and 2.52 µs, jitter_integrated
+1.39 ps at slow. logic_bench failed 0 of 79 cases, and flag_wrong_band took
+15 periods. model_agreement was met at slow and fast (9.8% and 7.8%) and
+not at typical (20.9%). spur_mismatch was met at slow only (−59.1 dBc;
+0 dBc at typical and fast, where seeds have no lock point), and
+window_margin_mismatch at no corner (−367.4, −34.5 and −370.2 mV), with the
+bench of section 4.1. The crossing rows, run with the same detector in the
+clean-clone run of commit 8eb1c8e, met six of twelve (section 9). The six
+rows of the logic's flow were not met, because the flow is not built. Each
 unmet row stands in ``signoff/pending`` with its reason.
 
 fault_circuit_gm (the transconductor's pulse closing on the first ring
 edge) was caught by the code runs against the kept fit
-(``python3 -m censa.gm_check``), whose charge per volt fell 90.5 to 97.4%
-at the four gm codes. The same patch is fault_circuit_model, caught by
-loop_bandwidth_low at every corner; it was not run in this sign-off run.
-The model bench run by hand on a patched copy of commit 89156e9 gave 0.93,
-1.64 and 0.25 MHz of bandwidth at typical, slow and fast against at least
-5 MHz (``python3 -m censa.model_bench --corner C``). fault_logic (the lock
-monitor counting samples inside the window for loss) was caught by
-logic_bench, with 73 of the 79 cases failing. No fault is planted for the
+(``python3 -m censa.gm_check``), and fault_logic (the lock monitor counting
+samples inside the window for loss) by logic_bench. The same patch as
+fault_circuit_gm is fault_circuit_model, caught by loop_bandwidth_low at
+every corner; it was not run in this sign-off run. The model bench run by
+hand on a patched copy of commit 89156e9 gave 0.93, 1.64 and 0.25 MHz of
+bandwidth at typical, slow and fast against at least 5 MHz
+(``python3 -m censa.model_bench --corner C``). No fault is planted for the
 mismatch bench yet, because a fault must fail a row that passes without
 it, and its rows do not (``signoff/pending``). The verdict was SIGNOFF
 OPEN, which is not a sign-off; only SIGNOFF PASS is.
@@ -1543,28 +1545,34 @@ OPEN, which is not a sign-off; only SIGNOFF PASS is.
 10.1 Run time
 -------------
 
-The run took 32.0 minutes on eight cores: 30.6 minutes for the benches,
-0.6 for the faults and the rest for the tests and the logic's build. The
-table gives each bench's CPU time in that run, as the bench printed it
-(bench_cpu_min, or cpu_s for the ring bench), and the wall time of the
-loop bench's two runs (ngspice's transient analysis time, which is
-elapsed time). All benches ran side by side, eight at a time; the model,
-mismatch and logic benches and the loop bench's transistor run at nice 5,
-so that the three settling runs kept their cores. The model bench's time
-includes the noise estimate (150, 140 and 154 s), and the mismatch bench's
-its own run of the same estimate.
+The run of commit 09bbeec took 56.2 minutes of wall time and 359.1 minutes
+of CPU (357.7 user and 1.5 system, as ``time`` printed them) on eight
+cores, which it shared for part of its length with another job's
+simulations. The table gives each bench's CPU time in that run, as the
+bench printed it (bench_cpu_min, or cpu_s for the ring bench). The model
+bench ran six times, at the three corners and at the three crossings of
+its ``at`` rows, and each run took 28.2 to 30.2 CPU minutes, its noise
+estimate included. The mismatch bench includes its own run of the same
+estimate. The benches ran side by side; the model, mismatch and logic
+benches and the loop bench's transistor run at nice 5.
 
 =====================================  =========  =========  =========
 Bench (CPU minutes)                    Typical    Slow       Fast
 =====================================  =========  =========  =========
-ring                                   1.4        1.7        1.2
-model                                  26.8       25.6       27.5
-loop                                   22.4       20.5       22.7
-settling run, wall time                15.1       14.3       16.2
-transistor run, wall time              9.5        9.4        9.7
-detector_mismatch                      23.9       27.7       22.2
-logic (once)                           3.6
+ring                                   1.5 to 1.9 over the corners
+model, each of six runs                28.2 to 30.2
+loop                                   24.5       22.8       24.3
+detector_mismatch                      29.8       33.0       28.4
+logic (once)                           3.7
 =====================================  =========  =========  =========
+
+A clean-clone run of commit b91b059, before the crossing rows and before
+the mismatch bench ran both ends of the tuning monitor's range, took 273
+CPU minutes, so the run of 09bbeec took 1.31 times as much. The three
+model runs at the crossings (about 88 CPU minutes) and the mismatch
+bench's second end account for the rise. The run of commit 30307f7 took
+32.0 minutes of wall time, with 26.8, 25.6 and 27.5 CPU minutes for the
+model bench and 23.9, 27.7 and 22.2 for the mismatch bench.
 
 The clean-clone runs of commit 4325d2c, before the mismatch bench and the
 noise estimate, took 32.3 minutes, and that of 52b282b 21.6 minutes with

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from censa import detector_mismatch, measure, mismatch, model
+from censa import detector_mismatch, measure, mismatch, model, ngspice
 
 NETLIST = """\
 .subckt inner vdd vss a y mc=0
@@ -601,3 +601,22 @@ def test_a_nominal_that_pushes_away_or_is_dead_leaves_no_slope_to_follow(tmp_pat
     assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
     seed = draw(HELD, [0.33e-15, -0.24e-15], reference=references[0])
     assert not seed.locked
+
+
+def test_detector_runs_accept_the_transient_ramp_but_not_a_lost_operating_point(monkeypatch, tmp_path):
+    """An operating point found by ngspice's supply ramp is kept; one that no fallback finds still fails."""
+    seen = []
+
+    def fake_run(deck, folder, name="run", nice=0, fatal=ngspice.FATAL):
+        seen.append(fatal)
+        return "censa_deck_done"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    context = type("Context", (), {"includes": lambda self: "", "nice": 0})()
+    detector_mismatch.detector_run(context, "", ".control\n%(options)s\n.endc\n", tmp_path, 1)
+    assert seen == [ngspice.FATAL_BUT_GMIN]
+    ramp = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+            "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert not ngspice.FATAL_BUT_GMIN.search(ramp)
+    assert ngspice.FATAL.search(ramp)
+    assert ngspice.FATAL_BUT_GMIN.search("Error: Transient op failed, timestep too small\n")

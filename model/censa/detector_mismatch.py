@@ -547,8 +547,10 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
 
     The dummy switch of ss_sampler, drain and source on one node, leaves an
     internal node of its model singular at the operating point. Gmin
-    stepping gets past it at the nominal devices. For a few draws the deck
-    runs again with gmin at 1e-13 S, and where that fails too, a plain
+    stepping gets past it at the nominal devices; where gmin and source
+    stepping both fail, ngspice's transient ramp of the supplies finds it
+    (its note that gmin stepping failed is let through). For a few draws the
+    deck runs again with gmin at 1e-13 S, and where that fails too, a plain
     operating point (which source stepping finds) gives every named node's
     voltage, and the runs start from it with uic.
     """
@@ -560,7 +562,8 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
 
     for options in ("", " gmin=1e-13"):
         try:
-            return ngspice.run(title + text % {"options": options}, folder, name, context.nice)
+            return ngspice.run(title + text % {"options": options}, folder, name, context.nice,
+                               ngspice.FATAL_BUT_GMIN)
         except ngspice.SimulationError:
             if not lost():
                 raise

@@ -20,3 +20,20 @@ The loop setting table and the kept fits were made again on it, and the sign-off
 To adopt it the operating point must converge with every draw (the unselected slices' pair sources and the flops' nodes have no DC path, and the follower's loop through the steering switches has two states), and the divider's edge must move by half a ring period, or the lock return to the rising crossing with the tail's coupling cancelled.
 
     bash .ci/run   (sign-off run of the steered transconductor, not on main)
+
+## Second pass (branch gm-steering, not adopted)
+
+The steered transconductor was taken further on its branch. It is still not adopted, because its mismatch rows now fail at slow and at fast for causes outside the transconductor, and those need the codes, the loop setting table and the kept fits made again once more.
+
+- The mismatch bench's stop was not a lost operating point. Gmin and source stepping failed, ngspice's transient ramp of the supplies then found the point and the run finished, but the bench took the note that gmin stepping failed as fatal. The detector runs now accept that ramp, as the noise decks already did. On the netlist of the sign-off run above, the bench at typical then ran to its end: 18 of 20 seeds had a lock point, the worst margin among them was 29.3 mV, and seeds 8 and 17 fell below the lock-point rule with 3.69 and 3.32 fC/V against 15.0 nominal.
+- The spread of the charge per volt over seeds (0.22 to 1.7 times nominal) follows the tails' current, which a 1:1 mirror of 2-fin devices (Nbias to Nturn) set, about 30% sigma in moderate inversion. The same mirror feeds the present ss_gm. With that mirror and the follower's tail stacked at l=40n, 12 fins a device, over 60 mV of degeneration, every seed at typical has a lock point: spur_worst_dbc −75.9 (seed 7), window_margin_mv 33.0 (seed 13), lock sigma 8.4 and 7.5 mV at the two ends, worst charge per volt 5.45 against 14.9 fC/V nominal (34.3 CPU minutes).
+- At fast seed 8 has no lock point (0.87 fC/V against 7.86 nominal at gm code 0, so 0 dBc and −87.5 mV). Its bias core runs at a third of its current and ibias_gm at a quarter, because the beta multiplier's PMOS mirror draws 35 mV apart (Nmir_diode and Nmir_feed, 8 fins each, 3.3 sigma of their difference). The next step is that mirror at 32 fins or degenerated.
+- At slow the nominal devices have no lock point, so every seed fails (0 dBc, −192 mV). The comparator clock rises 2.02 ns after the sampling instant at 110 °C, at the end of the 2 ns hold, because ref_buffer's Cdly was raised from 50 to 65 fF to keep the clock behind the pulse at 6 GHz at fast. In this deck the delay is 941, 1435 and 2023 ps at fast, typical and slow, where the reference buffer bench gave 749, 951 and 1210 ps for the same capacitor (note on the pulse and the clock at 6 GHz). The detector deck judges the first reference period, whose RC delay starts from a node settled at its rail, while the reference buffer bench reads the second clock edge, which starts from the partly recharged level of a running clock; with a time constant of 2.3 ns at slow against a 2 ns half period the two differ by about that much. The deck must run the clock into its steady state before the judged period, or the clock take a delay that follows the ring (for example, from the pulse's close).
+- Cold starts. The handover's balance paired up pulses with win_hi, which held for the old polarity only. With the steered transconductor win_lo means the sampler pulls vctrl down, so the balance never formed, the helper kept pumping against the sampler and the loop sat 23 ps from its lock point until calibration restarted and failed. Pairing up pulses with win_lo and dn pulses with win_hi made the cold starts at typical N = 31, slow N = 24 and fast N = 24 lock. Four more logic bench cases had set-ups or expectations that encoded the old polarity (handover_balance, reset_in_sampler, handover_drift, window_loss_beyond); with those mended, the whole logic bench passed 79 of 79 cases on the branch's kept fits (3.83 CPU minutes).
+- Opening the pulse on the third ring edge after the hold instead of the first gave seeds 8 and 17 a lock point even with the 2-fin mirror (4.6 and 5.4 fC/V), because the vhold-side load has recovered further from tracking the ring; it needs the comparator clock still later. Window comparators with 40-fin inputs and 4-fin latches gave threshold sigmas of about 7.3 and 5.8 mV over seven seeds at typical. Taken together with a 6.3 fF replica capacitor and Cdly of 95 fF, these moved the nominal lock to the ring's other crossing, 45 mV above vref, and left seeds without an operating point, so each has to be taken alone.
+
+The loop setting table made again on the branch chose every code and band as before. The kept fits were not made again.
+
+    python3 -m censa.detector_mismatch --corner C            (branch gm-steering)
+    python3 -m censa.logic_bench                             (branch gm-steering)
+    python3 -m censa.loop_table                              (branch gm-steering)
