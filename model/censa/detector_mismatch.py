@@ -577,8 +577,8 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
     internal node of its model singular at the operating point. Gmin
     stepping gets past it at the nominal devices; where gmin and source
     stepping both fail, ngspice's transient ramp of the supplies finds it
-    (its note that gmin stepping failed is let through). For a few draws the deck
-    runs again with gmin at 1e-13 S, and where that fails too, a plain
+    (its note that gmin stepping failed is let through). For a few draws the
+    deck runs again with gmin at 1e-13 S, and where that fails too, a plain
     operating point (which source stepping finds) gives every named node's
     voltage, and the runs start from it with uic. Where the draw's own
     operating point is lost as well (about one run in forty on the steered
