@@ -178,7 +178,7 @@ Xgm         vdd 0 vhold vref samp ph0 en gm1 gm0 ibias_gm iout %(ss_gm)s
 Xcmp        vdd 0 vhold vhi vlo cmp_clk win_hi win_lo %(window_comparator)s
 Vread_out   iout vctrl      0
 Xfilt       vdd 0 vctrl vpreset preset loop_filter
-.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f v(xref.dly1)=%(clock_start).4f
+.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f%(clock_start)s
 
 .control
 set num_threads=1
@@ -190,8 +190,8 @@ let half = supply/2
 .end
 """
 
-# ref_buffer alone over two reference periods, for the level of its
-# comparator clock's delay node at the start of a period of a running clock.
+# ref_buffer alone over two reference periods, for the state of its nodes
+# at the start of a period of a running clock.
 # From an operating point that node starts at its rail, and at slow the first
 # clock edge then comes after the hold.
 CLOCK_START_DECK = """\
@@ -204,18 +204,32 @@ Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
 .control
 set num_threads=1
 tran 1p %(stop)g
-meas tran clock_start find v(xref.dly1) at=%(stop)g
+%(measures)s
 .endc
 .end
 """
 CLOCK_TREF = 0.86e-9                 # s, the search's first reference edge
 
 
+CLOCK_NODES = ("xref.refb", "xref.refs", "xref.clkb", "xref.dly0", "xref.dly1", "xref.dly2", "xref.dly3",
+               "clk_ref", "samp", "cmp_clk")
+
+
 def clock_start(context, folder):
-    """v(xref.dly1) two reference periods into a running clock, at the phase of a detector run's t = 0."""
+    """ref_buffer's nodes two reference periods into a running clock, at the phase of a detector run's t = 0.
+
+    Every node of the buffer is given, so that the operating point holds the
+    whole chain in one consistent state: dly1 alone, held between the
+    rails, left the inverters behind it undecided, and at typical one run
+    then had no clock edge at all.
+    """
+    names = [f"start_{index}" for index in range(len(CLOCK_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at={2 * model.T_REF:g}"
+                          for name, node in zip(names, CLOCK_NODES))
     deck = f"* comparator clock delay at the start of a period\n{context.includes()}" + CLOCK_START_DECK % {
-        "tref": CLOCK_TREF, "stop": 2 * model.T_REF}
-    return ngspice.measures(ngspice.run(deck, folder, "clock_start", context.nice), ["clock_start"])["clock_start"]
+        "tref": CLOCK_TREF, "stop": 2 * model.T_REF, "measures": measures}
+    found = ngspice.measures(ngspice.run(deck, folder, "clock_start", context.nice), names)
+    return "".join(f" v({node})={found[name]:.4f}" for name, node in zip(names, CLOCK_NODES))
 
 
 # Passes as in the detector bench: the first places the sampling instant lag
@@ -617,7 +631,7 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
         log = operating_point(f"* detector, nominal devices\n{context.includes()}\n" + nominal,
                               "nominal_operating_point")
     found = dict(re.findall(r"^([A-Za-z][^\s#=]*) = ([-+0-9.e]+)\s*$", log, re.MULTILINE))
-    held = {"vctrl", "xfilt.nc1", "xref.dly1"}
+    held = {"vctrl", "xfilt.nc1", *CLOCK_NODES}
     if len(found) < 20 or not held < set(found):
         raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
     ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
@@ -633,7 +647,7 @@ class Setup:
     point: object
     leak: float                      # the helper's isolated pump into vctrl, A
     ring: RingWave
-    clock_start: float = 0.0         # v(xref.dly1) at a run's start, V
+    clock_start: str = ""            # .ic terms of ref_buffer's nodes at a run's start
 
 
 def detector_deck(setup, blocks, vctrl, control):
