@@ -37,3 +37,17 @@ The loop setting table made again on the branch chose every code and band as bef
     python3 -m censa.detector_mismatch --corner C            (branch gm-steering)
     python3 -m censa.logic_bench                             (branch gm-steering)
     python3 -m censa.loop_table                              (branch gm-steering)
+
+## Third pass (branch gm-steering, not adopted yet)
+
+On the branch, with the tail bias mirror of ss_gm and the PMOS mirror of bias_cgm's core stacked or widened and degenerated, the handover's balance and four logic cases taken to the reversed polarity, and the mismatch bench starting every detector run from the state of a running reference clock (note on the detector decks' first period) and falling back to the nominal devices' operating point where a draw's own is lost, the mismatch bench meets both rows at every corner:
+
+| Corner  | spur_worst_dbc | window_margin_mv | Worst charge per volt against nominal (fC/V) | Lock sigma, two ends (mV) | CPU (min) |
+|---------|----------------|------------------|----------------------------------------------|---------------------------|-----------|
+| typical | −75.9          | 33.8             | 9.54 against 14.8                            | 6.2, 5.7                  | 32.8      |
+| slow    | −64.1          | 3.6              | 13.3 against 16.8                            | 6.0, 5.3                  | 37.8      |
+| fast    | −81.3          | 99.8             | 3.43 against 7.74                            | 10.9, 12.1                | 31.8      |
+
+Every seed has a lock point at every corner. The margin at slow is thin because the comparators' thresholds still have a sigma of about 12 mV. The kept fits and the loop setting table were not made again on these netlists, and the loop, model and logic benches were not run on them, so none of this is on main.
+
+    python3 -m censa.detector_mismatch --corner C      (branch gm-steering, the commit before this note)
