@@ -620,3 +620,35 @@ def test_detector_runs_accept_the_transient_ramp_but_not_a_lost_operating_point(
     assert not ngspice.FATAL_BUT_GMIN.search(ramp)
     assert ngspice.FATAL.search(ramp)
     assert ngspice.FATAL_BUT_GMIN.search("Error: Transient op failed, timestep too small\n")
+
+
+def test_without_a_nominal_lock_point_the_seeds_are_not_run(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* netlist\n")
+    context = SimpleNamespace(folder=tmp_path, corner=SimpleNamespace(vdd=0.7), netlist=str(netlist))
+    fit = SimpleNamespace(parameters=SimpleNamespace(helper=SimpleNamespace(leak=0.0)))
+    locked = draw([0.22, 0.25], [1e-15, -2e-15])
+    dead = draw([0.22, 0.25], [1.000e-15, 0.999e-15])
+    seeded = []
+    monkeypatch.setattr(detector_mismatch.analysis, "operating_point", lambda *args: SimpleNamespace(kvco=3e9))
+    monkeypatch.setattr(detector_mismatch, "clock_start", lambda *args: "")
+    monkeypatch.setattr(detector_mismatch, "run_draw", lambda setup, seed, *args: seeded.append(seed) or [locked, locked])
+    for nominal, runs in (([locked, dead], 0), ([dead, locked], 0), ([locked, locked], 3)):
+        seeded.clear()
+        monkeypatch.setattr(detector_mismatch, "nominal_draws", lambda setup: (nominal, (0.224, 0.448), (0, 0), (1, 1)))
+        _, _, _, draws = detector_mismatch.run_all(context, None, (1, 2, 3), fit, workers=1)
+        assert len(seeded) == runs and len(draws) == 2 + 2 * runs
+
+
+def test_without_a_nominal_lock_point_both_rows_fail_on_the_nominal_figures():
+    rows = [row(0, -68.0, 90.0), row(0, 0.0, -367.0, vctrl=HIGH, locked=0)]
+    found = detector_mismatch.figures_without_seeds(rows, 1e-12)
+    assert found["spur_worst_dbc"] == 0.0 and found["window_margin_mv"] == -367.0
+    assert found["window_margin_vctrl_v"] == HIGH and found["seeds"] == 0
+    assert found["seeds_without_lock"] == len(detector_mismatch.SEEDS) and found["nominal_ends_without_lock"] == 1
+    with pytest.raises(ValueError, match="must be run"):
+        detector_mismatch.figures_without_seeds([row(0, -68.0, 90.0), row(0, -67.0, 85.0, vctrl=HIGH)], 1e-12)
+    with pytest.raises(ValueError, match="alone"):
+        detector_mismatch.figures_without_seeds([*rows, row(1, -60.0, 80.0)], 1e-12)

@@ -956,7 +956,12 @@ def sensitivity(context, fit):
 
 def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
     """The kept fit's operating point at 8 GHz, the two ends of the tuning monitor's range, and the nominal
-    draws followed by every seed's, two a seed."""
+    draws followed by every seed's, two a seed.
+
+    Where the nominal devices have no lock point at an end, no seed can have
+    one there (a lock point needs the nominal's slope), so the seeds are not
+    run and the nominal draws alone are returned (figures_without_seeds).
+    """
     vdd = context.corner.vdd
     fit = fit or kept_fit(context)
     point = analysis.operating_point(fit, N, vdd)
@@ -964,6 +969,8 @@ def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
                   leak=fit.parameters.helper.leak, ring=ring,
                   clock_start=clock_start(context, pathlib.Path(context.folder) / "clock"))
     nominal, ends, centres, references = nominal_draws(setup)
+    if not all(draw.locked for draw in nominal):
+        return fit, point, ends, nominal
     with ThreadPoolExecutor(workers) as pool:
         seeded = list(pool.map(lambda seed: run_draw(setup, seed, ends, centres, references), seeds))
     return fit, point, ends, [*nominal, *(draw for pair in seeded for draw in pair)]
@@ -1037,6 +1044,32 @@ def figures(rows, jitter, kick_fit):
                     "vtune_lo_v": low, "vtune_hi_v": high, "seeds": len({row["seed"] for row in seeds})}
 
 
+def figures_without_seeds(rows, jitter):
+    """The figures where the nominal devices have no lock point at an end and the seeds were not run.
+
+    At that end no seed has a lock point either, so each is given 0 dBc,
+    and its held value lies at a rail of the held range, outside its own
+    window: every seed's margin there is negative, whatever its thresholds.
+    The margin printed is the nominal draw's at that end, which is not the
+    worst seed's; both rows fail on either figure.
+    """
+    nominal = [row for row in rows if row["seed"] == 0]
+    if len(nominal) != 2 or len(rows) != 2:
+        raise ValueError("the figures without seeds take the nominal draw at the two ends alone")
+    unlocked = [row for row in nominal if not row["locked"]]
+    if not unlocked:
+        raise ValueError("the nominal devices lock at both ends, so the seeds must be run")
+    worst = min(unlocked, key=lambda row: row["margin_mv"])
+    low, high = sorted(row["vctrl_v"] for row in nominal)
+    return {"spur_worst_dbc": 0.0, "spur_worst_seed": 0, "spur_worst_vctrl_v": worst["vctrl_v"],
+            "window_margin_mv": worst["margin_mv"], "window_margin_seed": 0, "window_margin_vctrl_v": worst["vctrl_v"],
+            "seeds_without_lock": len(SEEDS), "nominal_ends_without_lock": len(unlocked),
+            "spur_nominal_dbc": max(row["spur_dbc"] for row in nominal),
+            "window_margin_nominal_mv": min(row["margin_mv"] for row in nominal),
+            "kpd_mv_ps": nominal[0]["kpd_mv_ps"], "sampled_jitter_ps": jitter * 1e12,
+            "vtune_lo_v": low, "vtune_hi_v": high, "seeds": 0}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m censa.detector_mismatch",
                                      description="Sampler, transconductor and window comparators over fixed seeds.")
@@ -1056,7 +1089,15 @@ def main(argv=None):
                                                        for row in rows))
     for row in rows:
         print("draw " + " ".join(f"{name}={row[name]:.4g}" for name in names))
-    found = figures(rows, jitter, float(np.mean(fit.parameters.detector(N * model.F_REF).kick)))
+    if all(row["locked"] for row in rows if row["seed"] == 0):
+        found = figures(rows, jitter, float(np.mean(fit.parameters.detector(N * model.F_REF).kick)))
+    else:
+        found = figures_without_seeds(rows, jitter)
+        print("note: the nominal devices have no lock point at vctrl "
+              + " and ".join(f"{row['vctrl_v']:.4g} V" for row in rows if not row["locked"])
+              + "; no seed can have one there, as a lock point needs the nominal's slope, so the seeds were not "
+              "run; spur_worst_dbc is the 0 dBc that a draw without a lock point is given, and window_margin_mv is "
+              "the nominal draw's (each seed's held value there lies at a rail, outside its window)")
     found["ring_free_period_ps"] = ring.free_period * 1e12
     found["bench_cpu_min"] = children_cpu_min()
     for name, value in found.items():
