@@ -81,12 +81,21 @@ let half = supply/2
 * 2.2 ns after the reference edge, past the comparator clock. The run at
 * the middle delay covers a whole reference period, for the charge after
 * the pulse and the supply currents.
+*
+* Every run judges the second reference period. The first edge, at
+* tref - 4 ns, brings ref_buffer's comparator clock delay into the state of
+* a running clock: from the operating point its RC node starts at a rail,
+* and at slow the first comparator clock came 2023 ps after the sample,
+* after the hold, against about 1200 ps in later periods (note on the
+* detector's first period). 4 ns is 32 ring periods, so the ring's phase at
+* the judged edge is the same as without it.
 
 let lag = 9e-12
 let step = 1.5e-12
 let short_run = 2.2e-9
 let long_run = 4.4e-9
-let tref = 1.985e-9
+let tref = 5.985e-9
+let first_edge = 0
 let tstop = tref + short_run
 let tzero = 0
 let slope = 0
@@ -139,10 +148,11 @@ let lock_search_mv = 0
 * in pass 1.
 
 foreach pass 1 2 3 4
-  alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
+  let first_edge = tref - 4e-9
+  alter @vsrc[pulse] = [ 0 $&supply $&first_edge 50p 50p 1.95n 4n ]
   tran 1p $&tstop 0 1p
-  meas tran sampled when v(samp)=half fall=1
-  meas tran judged when v(cmp_clk)=half rise=1
+  meas tran sampled when v(samp)=half fall=1 from=$&tref
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran held_v find v(vhold) at=$&judged
   meas tran ref_v find v(vref) at=$&judged
   let dv = held_v - ref_v
@@ -209,10 +219,11 @@ foreach end 0 1
       if $index = 1
         let tstop = tref + long_run
       end
-      alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
+      let first_edge = tref - 4e-9
+      alter @vsrc[pulse] = [ 0 $&supply $&first_edge 50p 50p 1.95n 4n ]
       tran 1p $&tstop 0 1p
-      meas tran sampled when v(samp)=half fall=1
-      meas tran judged when v(cmp_clk)=half rise=1
+      meas tran sampled when v(samp)=half fall=1 from=$&tref
+      meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
       meas tran held_v find v(vhold) at=$&judged
       meas tran ref_v find v(vref) at=$&judged
       let before = sampled - 50e-12

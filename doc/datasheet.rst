@@ -325,103 +325,90 @@ bench_cpu_min                   CPU time of the bench's ngspice runs, the
                                 noise estimate's included
 ==============================  ================================================
 
-The table gives the run at typical on the netlists of commit b91b059, all
-from transistors except the sampled jitter, which is the model's estimate
-(``python3 -m censa.detector_mismatch --corner typical --workers 2``, bench
-at commit d9a085a). Slow and fast have not been run on this bench.
+The table gives the bench at each corner on the netlists of the steered
+transconductor (commit 2413d2d; ``python3 -m censa.detector_mismatch
+--corner C``), all from transistors except the sampled jitter, which is the
+model's estimate. The loop setting is the kept fit's at N = 32.
 
-=====================================  ===============================
-Figure                                 Typical
-=====================================  ===============================
-gm and win codes at N = 32             1, 2
-vtune_lo, vtune_hi (V)                 0.2240, 0.4481
-K_pd, nominal (mV/ps)                  15.0
-Sampled jitter, one sigma (ps)         1.11
-Charge per volt, nominal (fC/V)        12.28, 11.10
-Charge per volt, worst seed (fC/V)     1.07 (seed 8, vtune_lo)
-Lock point, nominal (mV from vref)     +11.3, −1.5
-Lock point, seeds' mean, sigma (mV)    +62.3, 141.9; +55.8, 144.8
-Upper threshold, mean, sigma (mV)      +113.0, 12.3
-Lower threshold, mean, sigma (mV)      −109.2, 11.8
-Window margin, nominal (mV)            83.3
-Window margin, worst seed (mV)         −367.4 (seed 2, vtune_hi)
-Seeds without a lock point             2
-Spur, nominal (dBc)                    −70.7
-Spur, worst seed (dBc)                 0 (seed 2, vtune_lo)
-Kick, nominal (fs)                     −28.0, −29.2
-CPU of the bench (min)                 33.2
-=====================================  ===============================
+=====================================  ==================  ==================  ==================
+Figure                                 Typical             Slow                Fast
+=====================================  ==================  ==================  ==================
+gm and win codes at N = 32             2, 1                3, 0                0, 3
+vtune_lo, vtune_hi (V)                 0.2240, 0.4481      0.2111, 0.4222      0.2362, 0.4724
+K_pd, nominal (mV/ps)                  −14.9               −8.76               −25.4
+Sampled jitter, one sigma (ps)         0.95                1.64                0.81
+Charge per volt, worst seed (fC/V)     9.54 (seed 8, hi)   13.28 (seed 8, lo)  3.43 (seed 8, hi)
+Charge per volt, nominal there (fC/V)  14.81               16.79               7.74
+Lock point, nominal (mV from vref)     −1.5, +2.3          −9.2, −2.4          −1.0, +2.3
+Lock point, seeds' mean (mV)           −4.0, +0.1          −9.5, −2.8          −2.1, +1.2
+Lock point, seeds' sigma (mV)          6.2, 5.7            6.0, 5.3            10.9, 12.1
+Upper threshold, mean, sigma (mV)      +78.8, 12.5         +51.9, 12.6         +167.9, 12.4
+Lower threshold, mean, sigma (mV)      −76.0, 11.0         −50.6, 11.6         −163.7, 12.6
+Window margin, nominal (mV)            60.6                28.7                143.1
+Window margin, worst seed (mV)         33.8 (seed 13, hi)  3.6 (seed 14, lo)   99.8 (seed 13, hi)
+Seeds without a lock point             0                   0                   0
+Spur, nominal (dBc)                    −81.1               −66.3               −100.6
+Spur, worst seed (dBc)                 −75.9 (seed 7, lo)  −64.1 (seed 7, hi)  −81.3 (seed 7, hi)
+Kick, nominal and kept fit (fs)        −11.3, −23.7        −60.6, −75.2        −1.2, −17.7
+CPU of the bench (min)                 32.8                37.8                31.8
+=====================================  ==================  ==================  ==================
 
 Where a row holds two values, the first is at vtune_lo and the second at
-vtune_hi. Neither mismatch row is met at typical. Seeds 2 and 8 have no
-lock point at either end: their charge per volt is 3.0 and 3.1 fC/V
-(seed 2) and 1.07 and 1.19 fC/V (seed 8), against 3.7 and 3.3 fC/V for 0.3
-of the nominal's. Each is given 0 dBc and a margin at a rail, and each
-enters the lock point's mean and sigma there, which is why they spread so.
-Of the 18 seeds with a lock point, the worst margin is 28.7 mV (seed 10 at
-vtune_hi) and the worst spur −62.7 dBc (seed 13 at vtune_lo). Seed 5 (4.0
-and 4.2 fC/V) lies close to the share. The nominal lock point moves by
-12.9 mV between the two ends, and a seed's by up to 20.6 mV (seed 13). The
-draws differ from those of the previous bench, which dealt every device
-from one stream, so its seeds cannot be compared one by one with these.
+vtune_hi; lo and hi name the end of a worst seed. Both mismatch rows are
+met at every corner, and every seed has a lock point at both ends. The
+margin is thinnest at slow, where the window is narrowest (win code 0,
+about ±51 mV): seed 14 locks 17.3 mV below vref with its lower threshold
+close by. The thresholds' sigma of 11 to 12.6 mV takes most of the window
+there, against 5.3 to 6.2 mV for the lock point; the comparators are not
+yet sized for offset (``signoff/pending``, comparator_offset). The weakest
+seed at fast, seed 8, keeps 0.44 of the nominal's charge per volt, above
+the share of 0.3. The kick of the nominal devices is smaller than the kept
+fit's, as in the previous bench (below); it is not resolved.
 
-The bench was also run with two seeds on patched copies of the netlists
+Before these netlists, the same bench stopped or failed on the steered
+transconductor (note on current steering): the 2-fin tail bias mirror
+spread the charge per volt from 0.2 to 1.7 times the nominal's over seeds,
+the bias core's 8-fin PMOS mirror ran seed 8 at a third of its current at
+fast, and at slow the first reference period's comparator clock came
+2023 ps after the sample, after the hold, because its RC delay started
+from a rail (note on the detector's first period). Each detector run now
+starts ref_buffer's nodes in the state of a running clock, taken from a
+run of ref_buffer alone two periods in.
+
+Where the nominal devices have no lock point at an end, no seed can have
+one there, so the bench does not run the seeds. It prints 0 dBc as the
+worst spur, the spur that a draw without a lock point is given, and the
+nominal draw's margin, with a note that says so; every seed's held value
+there would lie at a rail, outside its own window, so both rows fail on
+either figure. The planted fault ``fault_circuit`` (the filter-side
+steering switches' sources left on dump) is caught this way: at typical the
+nominal devices had no lock point at either end, and the bench printed
+0 dBc and −409.2 mV in 6.6 CPU minutes (``python3 -m
+censa.detector_mismatch --corner typical`` on a copy with
+``tests/faults/gm_switch_to_dump.patch`` applied).
+
+The previous transconductor, whose tail was held at vss between pulses,
+gave at typical on this bench a worst margin of −367.4 mV and 0 dBc, with
+seeds 2 and 8 without a lock point (1.07 fC/V worst against 12.28 nominal;
+commit d9a085a, 33.2 CPU minutes). Two seeds of it on patched copies
 (``python3 -m censa.detector_mismatch --seeds 2 --workers 1`` with
 SIGNOFF_HEADER and SIGNOFF_NETLIST naming the copy, typical, bench at
-commit d9a085a). With every tail source's gate on vdd, a dead
-transconductor, no draw had a lock point, the nominal's charge per volt was
-0.0005 fC/V, and the figures were 0 dBc and −363.6 mV (9.9 CPU minutes).
-With the pair's inputs swapped in every slice, the search moved to the
-falling edge (K_pd −17.0 mV/ps), and the nominal devices locked at −6.5 and
-+6.2 mV from vref with 14.7 fC/V, as a detector of that sign does (7.8 CPU
-minutes).
+commit d9a085a) showed that the bench can fail: with every tail source's
+gate on vdd, a dead transconductor, no draw had a lock point, and the
+figures were 0 dBc and −363.6 mV; with the pair's inputs swapped in every
+slice, the search moved to the falling edge and the nominal devices locked
+at −6.5 and +6.2 mV from vref, as a detector of that sign does. The older
+bench, with one random stream and the ideal ring pulse, gave −65.4, −32.7
+and −348.1 mV and −59.2, −57.5 and 0 dBc at typical, slow and fast (note on
+the transconductor's tail).
 
-The kick of the nominal devices is −28.0 and −29.2 fs, against −42.0 fs
-from the kept fit's 8 GHz detector run on the transistor ring and its twin
-with the reference held (section 6.3). The ideal ring pulse of the previous
-bench gave −41.9 fs through the same code. Shifting the sensitivity's phase
-against ring0 in kick_of moves the kick by about 2.5 fs per ps, and that
-sensitivity is taken from ring1's over its own cycle, so a shift of about 5
-ps between the two would explain the difference. It is not resolved.
-
-The bench took 33.2 CPU minutes, above the 30 minutes it was meant to keep
-to. By the file times of its run folder the noise estimate took about 2
-minutes and the nominal draw 1.6, and the seeds the rest. A seed with a
-lock point near its first pair takes two detector pairs of about 21 s and
-one comparator search of about 27 s, and a seed without one up to six
-pairs. With vtune_lo and vtune_hi it runs twice the detector runs of the
-previous bench (22.9 minutes at typical). The harmonic drive (one 3.2 ns
-detector run in 8.5 s of CPU, against 15.5 s with the ideal pulse and 79 s
-with a 250-point periodic PWL), the shorter second run, the one comparator
-search for both ends and the earlier reference edge take back part of that.
-A comparator search with a 4 ps largest step instead of 1 ps took a quarter
-of the time but moved one threshold of four by one bisection step, and is
-not used.
-
-The previous bench, with one random stream, the ideal ring pulse and one
-vctrl, gave a worst margin of −65.4, −32.7 and −348.1 mV and a worst spur
-of −59.2, −57.5 and 0 dBc at typical, slow and fast, with five seeds
-without a lock point at fast. The transconductor's tail is held at vss
-between pulses and shares its charge with the tail source's node when the
-pulse starts, at about 0.31 V, below where the PMOS pair conducts. At the
-low gm codes the tail current charges it only late in the 325 ps pulse, and
-a few mV of threshold offset in the tail mirror, the switch or the pair
-decides whether a seed conducts at all. The current after the pulse, 15 to
-26 nA at the nominal devices, reached 193 nA in a seed of that bench.
-
-A capacitor of 2 fF a unit on each tail source node, which makes the
-sharing land near the pair's operating point, gave every seed at fast a
-lock point and a worst margin of 61.4 mV, with a worst spur of −58.9 dBc,
-in a run of the previous bench on that change alone. It also nearly triples
-the charge per volt at fast (19.7 to 61.8 fC/V over codes 0 to 3). With the
-tail current cut to 0.31 µA a unit and 1 fF a unit, every seed locked at
-every corner, and the worst margin was 21.0, −35.8 and 76.2 mV at typical,
-slow and fast, with the charge per volt 1.35 to 1.45 times the present
-block's. The current after the pulse did not change, and at slow, where the
-window is narrowest, it still took seed 2 of that bench past its threshold.
-Neither change is adopted, because each needs the codes, fits, loop setting
-and loop runs made again (note on the transconductor's tail). Both rows
-stand in ``signoff/pending``.
+The bench takes 32 to 38 CPU minutes a corner. By the file times of its
+run folder at typical the noise estimate takes about 2 minutes and the
+nominal draw about 2.5, and the seeds the rest: a seed with a lock point
+near its first pair takes two detector pairs of about 21 s and one
+comparator search of about 27 s. A comparator search with a 4 ps largest
+step instead of 1 ps took a quarter of the time but moved one threshold of
+four by one bisection step, and is not used.
 
 5. Helper and divider
 =====================
@@ -631,42 +618,37 @@ range where that helps.
 
 The table gives the closed-loop bandwidth and phase margin of the
 linearised model at every N, in the band and with the loop setting that the
-calibration chooses (same runs). The rows are loop_bandwidth_low (at least
-5 MHz), loop_bandwidth_high (at most 20 MHz) and phase_margin (at least
-50°). ratio_error_ppm, the locked f_out against N·f_ref over 1,000
-reference periods of the edge-by-edge model, was at most 2·10⁻⁵ ppm.
+calibration chooses, on the steered transconductor (``python3 -m
+censa.model_bench --corner C`` at commit 583ef77). The rows are
+loop_bandwidth_low (at least 5 MHz), loop_bandwidth_high (at most 20 MHz)
+and phase_margin (at least 50°). ratio_error_ppm, the locked f_out against
+N·f_ref over 1,000 reference periods of the edge-by-edge model, was at most
+2·10⁻⁵ ppm.
 
 ====  ======================  ======================  ======================
 N     Typical: band, gm,      Slow: band, gm,         Fast: band, gm,
       MHz, degrees            MHz, degrees            MHz, degrees
 ====  ======================  ======================  ======================
-24    4, 0, 8.8, 60.1         9, 2, 9.5, 64.4         0, 0, 13.2, 58.3
-25    5, 0, 8.6, 59.9         9, 2, 8.7, 64.1         1, 0, 12.5, 57.6
-26    5, 1, 11.9, 63.1        10, 2, 9.0, 64.3        2, 0, 11.7, 56.7
-27    6, 1, 11.4, 62.8        11, 2, 8.7, 64.1        2, 0, 10.7, 55.2
-28    7, 1, 10.2, 61.9        12, 2, 8.6, 64.0        3, 0, 9.5, 52.9
-29    7, 1, 9.2, 60.7         12, 3, 11.8, 64.9       3, 0, 8.8, 51.3
-30    8, 1, 8.8, 60.3         13, 3, 11.7, 64.9       4, 1, 12.5, 57.7
-31    8, 2, 11.8, 63.0        13, 3, 10.3, 64.8       4, 0, 9.4, 52.7
-32    9, 1, 9.1, 60.8         14, 3, 10.3, 64.8       5, 0, 10.4, 54.6
+24    4, 1, 10.1, 61.5        9, 3, 11.0, 64.5        0, 0, 9.7, 53.2
+25    5, 1, 10.0, 61.4        9, 3, 9.8, 64.3         1, 0, 9.7, 53.2
+26    5, 2, 13.1, 63.3        10, 3, 9.6, 64.3        2, 0, 9.7, 53.2
+27    6, 2, 12.6, 63.1        11, 3, 8.5, 63.7        2, 0, 9.6, 52.9
+28    7, 2, 11.5, 62.6        12, 3, 8.1, 63.5        3, 0, 9.1, 52.0
+29    7, 2, 10.5, 61.9        12, 3, 8.0, 63.3        3, 0, 9.2, 52.2
+30    8, 2, 10.4, 61.9        13, 3, 8.2, 63.6        4, 0, 9.1, 51.9
+31    8, 2, 10.2, 61.7        13, 3, 7.6, 63.0        4, 0, 9.1, 52.0
+32    9, 2, 11.5, 62.7        14, 3, 7.9, 63.3        5, 0, 9.4, 52.6
 ====  ======================  ======================  ======================
 
-The bandwidth stays between 8.6 and 13.2 MHz, and the crossover between
-5.8 and 8.8 MHz. The phase margin is thinnest at fast, 51.3° at N = 29,
+The bandwidth stays between 7.6 and 13.1 MHz, and the crossover between
+5.2 and 8.7 MHz. The phase margin is thinnest at fast, 51.9° at N = 30,
 where R·C1 is 0.64 of typical and the zero lies closer to a crossover that
 code 0 keeps low. The table chooses codes by bandwidth alone, so this margin
-of 1.3° over the limit is a weak point of the present table.
-
-The figures of sections 6.3 to 6.5 come from detector runs that started the
-transconductor's vref replica at 0 V, so their first samples after the
-skipped ones were read with the replica 20 to 45 mV low (see the note on the
-replica's start). The samples near the lock point came late in each run and
-were not moved. In the sign-off run with the replica started on vref
-(section 10) the ``model`` bench gave 8.62 to 11.88 MHz and 59.9° at typical,
-8.62 to 11.80 MHz and 64.1° at slow, and 8.78 to 13.22 MHz and 51.3° at
-fast, within 0.05 MHz and 0.1° of the table, and the loop setting table was
-not regenerated. The largest charges per sample in section 6.3 came from
-the early samples and may be high.
+of 1.9° over the limit is a weak point of the present table. The loop
+setting table was made again on these netlists (``python3 -m
+censa.loop_table``) with every code and band as before. Sections 6.3 and
+6.5 give the fits of the previous transconductor and have not been made
+again.
 
 6.5 Model cases
 ---------------
@@ -861,92 +843,84 @@ record need not settle. The model starts at its lock point's vctrl with
 the run's step.
 
 The table gives the bench at each corner, each figure with its run, from
-the sign-off run of section 10.
+one run of ``python3 -m censa.loop_bench --corner C`` a corner on the
+netlists and kept fits of commit 583ef77 (transistors, with the ring,
+dividers and helper PFD behavioural in the settling run). The sign-off run
+of section 10 runs the same command.
 
 ===================================================  ============  ============  ============  ============
 Figure                                               Run           Typical       Slow          Fast
 ===================================================  ============  ============  ============  ============
-Band, gm code, win code                                            9, 1, 2       14, 3, 0      5, 0, 3
-Detector gain, gm running (mV/ps)                    settling      14.1          8.79          24.4
-Start error, edge-timed (ps)                         settling      9.46          9.05          9.87
-Tail within 0.3 ps from (ns)                         settling      216           232           196
-Periods in lock after the tail                       settling      38            34            43
-Settled error, held (ps)                             settling      0.67          0.97          0.29
-Settled error, edge-timed (ps)                       settling      0.06          0.08          0.10
-Window excursions in lock                            settling      0 of 38       0 of 34       0 of 43
-Frequency error (ppm)                                settling      1.7           2.5           0.9
-Spur, behavioural ring (dBc)                         settling      −73.3         −68.0         −72.7
-Periodic jitter, behavioural ring (ps)               settling      0.042         0.064         0.049
-10 ps step: rise, run and model (ns)                 settling      49.2, 46.5    36.2, 34.7    59.5, 58.4
-10 ps step: overshoot, run and model (%)             settling      19.7, 19.7    15.3, 13.8    23.6, 21.8
-2 ps step: rise, run and model (ns)                  settling      35.5, 31.6    30.6, 29.5    30.0, 29.8
-2 ps step: overshoot, run and model (%)              settling      26.8, 21.2    16.2, 15.9    24.9, 25.3
-step_error_pct                                       settling      20.9          9.8           7.8
-Monitor: lock declared (ns), flags                   settling      308, 0        308, 0        308, 0
-Held voltage at the start (mV)                       transistor    10.4          8.4           2.1
-Largest held voltage when read (mV)                  transistor    8.3           6.1           2.8
-Ring drift while read (ppm)                          transistor    −28           −30           0.8
-Reference spur (dBc)                                 transistor    −83.1         −71.2         −92.3
-Periodic jitter, pk-pk (ps)                          transistor    0.021         0.066         0.022
-Range of the time interval error (ps)                transistor    0.18          0.27          0.05
+Band, gm code, win code                                            9, 2, 1       14, 3, 0      5, 0, 3
+Detector gain, gm running (mV/ps)                    settling      −14.0         −8.92         −21.1
+Start error, edge-timed (ps)                         settling      9.96          9.71          9.84
+Tail within 0.3 ps from (ns)                         settling      180           228           252
+Periods in lock after the tail                       settling      47            35            29
+Settled error, held (ps)                             settling      0.10          0.31          0.13
+Settled error, edge-timed (ps)                       settling      0.04          0.10          0.04
+Window excursions in lock                            settling      0 of 47       0 of 35       0 of 29
+Frequency error (ppm)                                settling      1.1           2.6           3.0
+Spur, behavioural ring (dBc)                         settling      −82.2         −85.3         −75.7
+Periodic jitter, behavioural ring (ps)               settling      0.042         0.040         0.051
+10 ps step: rise, run and model (ns)                 settling      34.9, 35.7    40.9, 42.9    49.2, 53.2
+10 ps step: overshoot, run and model (%)             settling      19.1, 17.4    16.5, 15.7    27.8, 26.3
+2 ps step: rise, run and model (ns)                  settling      27.5, 25.5    37.3, 37.5    30.7, 30.6
+2 ps step: overshoot, run and model (%)              settling      19.6, 18.8    17.8, 18.5    24.6, 27.9
+step_error_pct                                       settling      9.0           5.2           13.4
+Monitor: lock declared (ns), flags                   settling      304, 0        304, 0        308, 0
+settled_offset_mv                                    settling      2.15          −1.72         0.05
+window_hi_mv, window_lo_mv                           settling      76.3, −76.3   50.2, −50.2   164.7, −164.6
+window_room_mv                                       settling      74.2          48.5          164.6
+Error at the start (ps)                              transistor    0.14          0.51          −0.41
+Largest held voltage when read (mV)                  transistor    5.6           4.3           5.1
+Ring drift while read (ppm)                          transistor    −12           −3.7          4.7
+Reference spur (dBc)                                 transistor    −77.2         −68.9         −76.2
+Periodic jitter, pk-pk (ps)                          transistor    0.157         0.048         0.218
+Range of the time interval error (ps)                transistor    0.24          0.06          0.24
 Ring periods per reference and per divider period    transistor    32, 32        32, 32        32, 32
-vctrl step, sample 2 ps late (mV)                    probe         −0.32         −0.42         −0.27
-Supply power (mW)                                    both          1.02          0.80          1.34
-Wall time, settling and transistor run (min)         each          24.8, 8.7     24.2, 9.4     26.6, 9.2
+vctrl step, sample 2 ps late (mV)                    probe         −0.28         −0.14         −0.24
+Supply power (mW)                                    both          1.04          0.83          1.35
+Wall time, settling and transistor run (min)         each          16.9, 3.2     16.4, 3.2     18.2, 3.6
+CPU of the bench (min)                               all           24.7          23.9          25.6
 ===================================================  ============  ============  ============  ============
 
 lock_error_ps is the larger of the held and edge-timed errors over the last
-16 periods before the 2 ps step. The held error settles 0.3 to 1.0 ps from
+16 periods before the 2 ps step. The held error settles 0.1 to 0.3 ps from
 zero because the loop locks where the charge per period is zero, a few mV
-above vref (section 4). The settling run is compared with the model
-without its kick, which its behavioural ring cannot feel. The 10 ps steps
-agree within 10%. On the 2 ps step slow and fast agree within 3.7%, but at
-typical the transistor loop overshoots 26.8% against the model's 21.2%, so
-model_agreement is not met there (20.9%, see the note on the small step).
-The wall times are ngspice's transient analysis time, which is elapsed
-time; the settling runs went at full priority beside the other benches. The
-monitor raised no flag through the 2 ps step, and no sample fell outside
-the window. The bench took 31 to 35 minutes of CPU a corner. Of the supply
-power, the helper pump takes 0.27 mW at typical with both its sources in
-the dump path.
+from vref (section 4). The settling run is compared with the model
+without its kick, which its behavioural ring cannot feel. Every step
+agrees within 13.4%, so model_agreement is met at every corner; with the
+previous transconductor the 2 ps step at typical overshot 26.8% against the
+model's 21.2% (20.9%, note on the small step). The wall times are
+ngspice's transient analysis time, which is elapsed time; the four runs of
+this table went side by side with other benches. The monitor raised no
+flag through the 2 ps step, and no sample fell outside the window.
 
 The edge-timed error is taken against the settled phase, and false_flags
 counts flags only in lock, so neither shows a loop that settles with its
-held samples far from vref. The settling run therefore also prints the held sample against the window comparator's
-thresholds, over the same samples in lock before the 2 ps step as
-window_excursions. settled_offset_mv is the mean of vhold − vref where the
-comparator judges it, and offset_samples the number of samples in that
-mean. window_hi_mv and window_lo_mv are vhi − vref and vlo − vref at the
-same instants, and window_room_mv is the distance from settled_offset_mv to
-the nearer of the two, negative when the mean lies outside the window. No
-row of the limits judges these figures. The table gives them from one run
-of ``python3 -m censa.loop_bench --corner typical`` on commit 7be6625
-(transistors, with the ring, dividers and helper PFD behavioural), which is
-not part of the sign-off run of section 10. Slow and fast were not run.
+held samples far from vref. The settling run therefore also prints the
+held sample against the window comparator's thresholds, over the same
+samples in lock before the 2 ps step, as window_excursions.
+settled_offset_mv is the mean of vhold − vref where the comparator judges
+it, and offset_samples the number of samples in that mean (47, 35 and 29).
+window_hi_mv and window_lo_mv are vhi − vref and vlo − vref at the same
+instants, and window_room_mv is the distance from settled_offset_mv to the
+nearer of the two, negative when the mean lies outside the window. No row
+of the limits judges these figures. The offset lies in the range of lock
+points given in section 4, and the window agrees with the bias bench's
+half-window for the code in use.
 
-=====================================  ================
-Figure                                 Typical
-=====================================  ================
-settled_offset_mv                      8.43
-window_hi_mv, window_lo_mv             109.25, −109.26
-window_room_mv                         100.82
-offset_samples                         38
-=====================================  ================
-
-The offset agrees with the settled held error of the table above (at most
-0.67 ps over the last 16 samples, or 9.5 mV at 14.1 mV/ps) and lies in
-the range of lock points given in section 4. The window agrees with the
-bias bench's half-window of 109.2 mV for code 2. Apart from the wall
-times, the run's other figures matched the typical column of the table
-above to the digits shown, so the two vectors added to the run's record
-moved none of them. The run took 26.7 minutes of CPU (bench_cpu_min
-26.6) and 19.1 minutes of elapsed time.
+The spur on the transistor ring is −68.9 to −77.2 dBc, against −71.2 to
+−92.3 dBc with the previous transconductor (sign-off run of 09bbeec), and
+the periodic jitter 0.05 to 0.22 ps; the cause of the change has not been
+traced. Both stay far inside their rows (−32 dBc and 2.5 ps).
 
 .. image:: plots/step_typical.png
 
 The second plot is the 2 ps step at typical from the same run, with the
-run's error drawn as measured and the model's about its own lock point, so
-the two curves sit 0.09 ps apart where the run had settled.
+run's error drawn as measured and the model's about its own lock point.
+Both plots are made by ``python3 -m censa.plots --step`` from the run
+folder's ``large_step_compare.csv`` and ``small_step_compare.csv``.
 
 .. image:: plots/step_small_typical.png
 

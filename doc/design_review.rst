@@ -398,11 +398,33 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - ss_gm steers its output current. The tails stay on, the pair
        (4 fins a unit a side, 40 at code 3) takes its gates out of the hold
        capacitor, and the loads, sinks and sources are stacked at l=40n off
-       the hold node.
+       the hold node. The tail bias mirror is stacked at l=40n, 12 fins a
+       device, over 60 mV of degeneration (the 2-fin mirror spread the
+       charge per volt from 0.2 to 1.7 times the nominal's over seeds), and
+       bias_cgm's PMOS mirror is 16 fins a side over 40 mV (an 8-fin pair
+       ran seed 8's core at a third of its current at fast).
      - window_margin_mismatch and spur_mismatch at every corner
-       (``python3 -m censa.detector_mismatch``); the detector bench
-       (``python3 -m censa.ngspice benches/detector.sp --corner C``,
-       datasheet section 4).
+       (``python3 -m censa.detector_mismatch --corner C`` on the final
+       netlists: 33.8, 3.6 and 99.8 mV and −75.9, −64.1 and −81.3 dBc at
+       typical, slow and fast, every seed locked, datasheet section 4.1);
+       the detector bench (``python3 -m censa.ngspice benches/detector.sp
+       --corner C``, datasheet section 4).
+   * - R36
+     - The comparators' own offsets take the slow window: the 8-fin input
+       pairs give thresholds with σ of 9 to 14 mV.
+     - The window margin cannot be met by mending the transconductor
+       alone
+     - Open. With the steered transconductor the margin is met at every
+       corner, but at slow by 3.6 mV (seed 14), with the thresholds' σ at
+       11.0 to 12.6 mV against the lock point's 5.3 to 6.2 mV. Comparators
+       with 40-fin inputs gave about 7.3 and 5.8 mV over seven seeds at
+       typical in an experiment that was not adopted. The comparator bench
+       does not yet reach the lowest tap at slow (``signoff/pending``,
+       comparator_offset).
+     - window_margin_mismatch at slow (``python3 -m
+       censa.detector_mismatch --corner slow``, which prints each
+       threshold's mean and σ over the seeds and the nominal draw's
+       margin); the comparator bench at slow is not yet extended.
    * - R37
      - Charges of (+0.33, −0.24) fC and (−0.33, +0.24) fC at the mismatch
        bench's two delays, the second with the pair's inputs swapped, gave
@@ -424,8 +446,13 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        at once on a swapped one. ``python3 -m censa.detector_mismatch
        --corner typical``, and two seeds on copies with a dead
        transconductor (no lock point, 0 dBc) and with the pair swapped
-       (lock on the falling edge), datasheet section 4.1. fault_circuit is
-       not yet planted.
+       (lock on the falling edge), datasheet section 4.1. The planted fault
+       fault_circuit (the filter-side steering switches' sources left on
+       dump) fails window_margin_mismatch in ``signoff run``: the nominal
+       devices have no lock point, so no seed has one, and the bench stops
+       before the seeds (0 dBc and −409.2 mV at typical, 6.6 CPU minutes;
+       ``test_mismatch.py``: the seeds are not run without a nominal lock
+       point at either end, and both figures then fail).
    * - R38
      - With one 2-fin device added to bias_cgm, seed 16's draws changed in
        146 of 180 devices, because one random stream dealt every device in
@@ -447,10 +474,27 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        so that the edge at the hold never catches it) and lasts three ring
        periods. The comparator clock was moved 30% later so that it stays
        behind the pulse at 6 GHz (48 ps at fast, note on the pulse and the
-       clock at 6 GHz).
+       clock at 6 GHz). The detector decks judge a reference period after a
+       running one: the mismatch bench starts ref_buffer's nodes from a run
+       of the buffer alone, and the detector bench judges its second
+       period, because from the operating point the comparator clock's RC
+       node starts at a rail and at slow its first edge came after the hold
+       (note on the detector's first period).
      - The detector bench prints the charge per volt against
        I_T/(8 n V_T) times the pulse (0.57 to 0.69 of it over codes and
        corners); the reference buffer bench at 6 GHz; window_margin_mismatch.
+   * - R42
+     - The window margin had no room for systematic offsets: with σ of 10
+       and 7 mV the worst of 20 seeds sits about 2.1σ out of 3.0σ of room.
+     - A row that passes or fails by the draw
+     - Open. The lock point's σ is within its 8.5 mV budget at typical and
+       slow (6.2 and 6.0 mV) and not at fast (12.1 mV, where the window is
+       widest and the margin 99.8 mV); the thresholds' σ (11.0 to 12.6 mV)
+       is not within 6 mV, and the systematic offset is not within 5 mV at
+       slow and fast (``signoff/pending``, comparator_offset and
+       gm_systematic_offset). The win codes were not moved.
+     - window_margin_mismatch at every corner (``python3 -m
+       censa.detector_mismatch --corner C``, datasheet section 4.1).
    * - R43
      - The output devices see vdd − vctrl and vctrl, so the lock point
        moves with vctrl, and every bench measured it at one vctrl.

@@ -396,8 +396,16 @@ async def band_edge(dut, side, n=28):
 # R5 and R10: jitter held, slip caught
 # ----------------------------------------------------------------------------
 
-async def jitter_hold(dut, windows=1000, rms=2.5e-12, off_centre=2e-12):
-    bench = await locked(dut)
+# The offset is the largest lock offset of any seed of the mismatch bench,
+# in time: seed 2 at slow and vtune_lo, -19.13 mV at -8.46 mV/ps (python3 -m
+# censa.detector_mismatch --corner slow, datasheet section 4.1), so the case
+# runs at slow.
+WORST_SEED_CORNER = "slow"
+WORST_SEED_OFFSET = 2.26e-12
+
+
+async def jitter_hold(dut, windows=1000, rms=2.5e-12, off_centre=WORST_SEED_OFFSET):
+    bench = await locked(dut, corner=WORST_SEED_CORNER)
     plant = bench.plant
     plant.fault.jitter_rms = rms
     plant.fault.offset = held_per_second(bench) * off_centre

@@ -34,33 +34,33 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 |---|---|---|---|---|---|---|
 | Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
 | Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
-| Loop bandwidth over N = 24 to 32 (MHz) | 8.6 to 11.9 | 8.6 to 11.8 | 8.8 to 13.2 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
-| Least phase margin | 59.9° | 64.1° | 51.3° | at least 50° | same | model |
+| Loop bandwidth over N = 24 to 32 (MHz) | 10.0 to 13.1 | 7.6 to 11.0 | 9.1 to 9.7 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
+| Least phase margin | 61.4° | 63.0° | 51.9° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
-| Locked f_out against N·f_ref, worst N | 1·10⁻⁶ ppm | 7·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
-| Cold start to within 5 ps, worst over N = 24 to 32 | 2.28 µs | 2.57 µs | 2.52 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
-| Kick of a sample on the ring at 8 GHz | −42 fs | −114 fs | −37 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
-| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.67 ps | 0.97 ps | 0.29 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring, dividers and helper PFD behavioural |
-| Frequency error in lock | 1.7 ppm | 2.5 ppm | 0.9 ppm | at most 100 ppm | same, settling run | same |
-| Reference spur at 8 GHz | −83.1 dBc | −71.2 dBc | −92.3 dBc | at most −32 dBc | same, transistor run | transistors |
-| Periodic jitter, folded over the reference period, peak to peak | 0.021 ps | 0.066 ps | 0.022 ps | at most 2.5 ps | same, transistor run | transistors |
+| Locked f_out against N·f_ref, worst N | 7·10⁻⁸ ppm | 5·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.34 µs | 2.46 µs | 2.75 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
+| Kick of a sample on the ring at 8 GHz | −24 fs | −75 fs | −18 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
+| Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.10 ps | 0.31 ps | 0.13 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring, dividers and helper PFD behavioural |
+| Frequency error in lock | 1.1 ppm | 2.6 ppm | 3.0 ppm | at most 100 ppm | same, settling run | same |
+| Reference spur at 8 GHz | −77.2 dBc | −68.9 dBc | −76.2 dBc | at most −32 dBc | same, transistor run | transistors |
+| Periodic jitter, folded over the reference period, peak to peak | 0.157 ps | 0.048 ps | 0.218 ps | at most 2.5 ps | same, transistor run | transistors |
 | Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
-| vctrl step across the pulse of a sample 2 ps late of lock (mV) | −0.32 | −0.42 | −0.27 | against the error | same, transistor run's probe | transistors |
-| Supply power at 8 GHz | 1.02 mW | | | at most 20 mW | same, both runs | transistors |
-| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 20.9% | 9.8% | 7.8% | at most 20% | same, settling run | model and transistors, ring, dividers and helper PFD behavioural |
+| vctrl step across the pulse of a sample 2 ps late of lock (mV) | −0.28 | −0.14 | −0.24 | against the error | same, transistor run's probe | transistors |
+| Supply power at 8 GHz | 1.04 mW | 0.83 mW | 1.35 mW | at most 20 mW | same, both runs | transistors |
+| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 9.0% | 5.2% | 13.4% | at most 20% | same, settling run | model and transistors, ring, dividers and helper PFD behavioural |
 | Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring, dividers and helper PFD behavioural, censa_ctrl in d_cosim |
-| Settled vhold − vref in lock, and its room to the nearer window threshold (mV) | 8.43 and 100.8 | | | not judged | same, settling run, from a typical run on commit 7be6625 outside the sign-off run | transistors, ring, dividers and helper PFD behavioural |
+| Settled vhold − vref in lock, and its room to the nearer window threshold (mV) | 2.15 and 74.2 | −1.72 and 48.5 | 0.05 and 164.6 | not judged | same, settling run | transistors, ring, dividers and helper PFD behavioural |
 | Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
 | Cases where calibration cannot succeed that raise cal_fail | 6 | | | at least 1 | same | RTL around the model |
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
 | Ring on a wrong band to wrong_band | 15 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
-| Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 1.03 ps | 1.39 ps | 0.76 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
-| Sampled jitter, one sigma (estimate) | 1.11 ps | 1.49 ps | 0.79 ps | | same | same |
-| Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | 0 dBc (seeds 2 and 8 without a lock point) | | | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C`, typical run on commit b91b059's netlists outside the sign-off run; slow and fast in the sign-off run only | transistors, with the ring's sensitivity and K_vco |
-| Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | −367.4 mV | | | at least 0 | same | transistors, the jitter from the model's estimate |
+| Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 0.92 ps | 1.57 ps | 0.81 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
+| Sampled jitter, one sigma (estimate) | 0.96 ps | 1.64 ps | 0.83 ps | | same | same |
+| Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | −75.9 dBc | −64.1 dBc | −81.3 dBc | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
+| Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | 33.8 mV | 3.6 mV | 99.8 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 30307f7 with an empty HOME (SIGNOFF OPEN, 22 of 31 rows met, 32 minutes on eight cores), whose benches are the commands given; the noise rows are the model bench's figures in it, which `python3 -m censa.noise` gives too. model_agreement is not met at typical: on the 2 ps step the transistor loop overshoots 26.8% against the model's 21.2% (datasheet section 7.1). Neither mismatch row is met, because under mismatch the transconductor's tail conducts late in its pulse or not at all (datasheet section 4.1, note on the transconductor's tail); the mismatch rows above come from the bench as it is now (each device's own draw, a lock point only with the nominal's slope, both ends of the tuning range), at typical only. A transconductor by current steering was tried and is not adopted (note on current steering). These stand in `signoff/pending` with the logic's flow, which is not built yet. The planted transconductor fault is caught in that run by the code runs against the kept fit (fault_circuit_gm); caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`. The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one run of the command given at each corner, on the netlists and kept fits of the steered transconductor (commit 583ef77; the mismatch bench on the same netlists at commit 2413d2d); the sign-off runs the same commands. The noise rows are the model bench's figures, which `python3 -m censa.noise` gives too. Both mismatch rows and model_agreement are met at every corner; the window margin is thin at slow (3.6 mV), where the comparators' thresholds spread with a sigma of about 12 mV against a budget of 6 mV (datasheet section 4.1, `signoff/pending`, comparator_offset). Five model rows at the crossings of the specification's ranges are not met (two cold starts over 3 µs, and bandwidth, margin and cold start at fast with the passives 20% high) and stand in `signoff/pending` with the logic's flow, which is not built yet. Three planted faults are run in the sign-off: the transconductor's pulse closing one ring edge early, caught by the code runs against the kept fit (fault_circuit_gm; caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`); its filter-side steering switches left on the dump node, caught by window_margin_mismatch (fault_circuit); and a monitor that counts inside the window, caught by the logic bench (fault_logic). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 

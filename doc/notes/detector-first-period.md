@@ -20,3 +20,11 @@ The fix is for the detector decks to start the delay node where a running clock 
 The mismatch bench now reads v(xref.dly1) two periods into a run of ref_buffer alone and gives it to every detector run as an .ic. At slow the nominal devices then lock (−9.7 and −2.5 mV at the two ends) with the clock 950 to 970 ps after the sample. At typical seed 4's run at vtune_lo then had no rising edge of the comparator clock at all, so the bench stopped. A node held mid-rail through the operating point leaves the inverters behind it undecided, and the .ic is not a sound start. Judging a second reference period in each run, or a comparator clock taken from the ring, remains to be done.
 
     python3 -m censa.detector_mismatch --corner typical   (branch gm-steering, commit 2ae4b79 and after)
+
+## Fix in both decks
+
+The mismatch bench now gives every node of ref_buffer, read two periods into a run of ref_buffer alone, as an .ic at each detector run's start, so the chain starts in one consistent state. Every seed then locked at every corner (datasheet section 4.1).
+
+The detector bench, a plain deck, instead judges the second reference period: its reference source gives a first edge 4 ns (32 ring periods) before the judged one, and its sample and comparator clock are measured from the judged edge on. On the first-period deck at slow the charge per volt read 0.065 fC/V at code 2 and the lock offset −18 V, because the held voltage was read while vhold tracked the ring.
+
+    python3 -m censa.ngspice benches/detector.sp --corner slow   (before and after the change, branch gm-steering)
