@@ -156,8 +156,9 @@ edge).
 The detector bench takes its bias from bias_cgm, loads vhold with the window
 comparator, drives ph0 from a ring-like inverter at 8 GHz and holds iout at
 either end of the tuning monitor's range, where it reads the charge
-(``python3 -m censa.ngspice benches/detector.sp --corner C``,
-transistors, about 10 CPU minutes a corner). The table gives the charge per
+(``python3 -m censa.ngspice benches/detector.sp --corner C`` at commit
+9fb6515, transistors, about 15 minutes of elapsed time a corner with the
+three corners side by side). The table gives the charge per
 volt of held error for each gm code, the charge per volt that the bias sets
 (I_T/(8 n V_T) times the pulse, from the bias current read on ibias_gm, with
 n = 1.04), and the held voltage per ps.
@@ -166,20 +167,26 @@ n = 1.04), and the held voltage per ps.
 Corner            Charge per volt, codes 0 to 3     Share of I_T/(8nV_T)   K_pd
                   (fC/V)                            times the pulse        (mV/ps)
 ================  ================================  =====================  ========
-typical           6.83, 11.11, 15.18, 20.89         0.69 to 0.63           −14.7
-slow              5.41, 8.88, 12.21, 16.97          0.67 to 0.63           −8.77
-fast              8.06, 13.07, 17.77, 24.26         0.63 to 0.57           −24.1
+typical           6.75, 10.98, 15.01, 20.66         0.70 to 0.65           −14.7
+slow              5.38, 8.82, 12.14, 16.87          0.68 to 0.64           −8.76
+fast              7.82, 12.67, 17.23, 23.50         0.64 to 0.57           −24.2
 ================  ================================  =====================  ========
 
 The code ratios are 0.33, 0.53, 0.73 and 1 at each corner, as the units
 (3, 5, 7 and 10) give. The charge per volt follows the bias current and the
 pulse: its share of I_T/(8 n V_T) times the pulse moves by 0.06 over the
 corners, the rest being the pair's departure from weak inversion at the
-higher codes. The pulse opens 145 ps after the sampling instant (141 ps at
-fast) and lasts 371 ps at 8 GHz. The comparator clock rises 612 ps after
-the pulse closes at typical, 1067 ps at slow and 228 ps at fast. At 6 GHz
-the pulse closes 167 ps later, which leaves about 60 ps at fast (estimated
-from the ring period, not run). The pair keeps 0.18 V across it at slow (0.25 V at typical).
+higher codes. The pulse opens 145 ps after the sampling instant (151 ps at
+slow, 141 ps at fast) and lasts 371 ps at 8 GHz. The comparator clock
+rises 434 ps after the pulse closes at typical, 687 ps at slow and 235 ps
+at fast. At 6 GHz the pulse closes 167 ps later, which leaves about 68 ps
+at fast (estimated from the ring period, not run). The pair keeps 0.18 V
+across it at slow (0.25 V at typical). The bench judges the second
+reference period of each run, after a first edge 4 ns earlier, because
+from the operating point the comparator clock's RC delay starts at a rail
+(note on the detector's first period); judged in the first period, the
+slow corner's clock came after the hold and the bench read 0.065 fC/V at
+code 2.
 
 The lock offset is the held voltage less vref at which the charge over a
 whole reference period is zero, at the lower and upper end of the tuning
@@ -189,13 +196,13 @@ monitor's range (vtune_lo and vtune_hi).
 Corner      Offset at vtune_lo, codes 0 to 3  Offset at vtune_hi, codes 0 to 3
             (mV)                              (mV)
 ==========  ================================  ================================
-typical     −4.9, −3.3, −2.3, −1.3            +0.2, +0.9, +1.5, +2.3
-slow        −11.8, −10.9, −10.8, −11.0        −1.6, −2.7, −3.4, −4.2
-fast        −0.7, +1.8, +3.8, +6.5            +2.9, +4.9, +6.8, +9.3
+typical     −4.9, −3.2, −2.1, −1.1            +0.3, +1.1, +1.7, +2.6
+slow        −11.4, −10.3, −10.1, −10.3        −1.1, −2.1, −2.7, −3.4
+fast        −0.4, +2.3, +4.4, +7.3            +3.2, +5.4, +7.4, +10.1
 ==========  ================================  ================================
 
-The lock point moves by 3.6 to 8.2 mV between the two ends, and its mean
-moves from −7 mV at slow to +5 mV at fast. The budget of 5 mV for the
+The lock point moves by 2.8 to 10.3 mV between the two ends, and its mean
+moves from −6.4 mV at slow to +5.0 mV at fast. The budget of 5 mV for the
 systematic offset over the tuning range is not met at slow and at fast
 (``signoff/pending``, gm_systematic_offset). A DC run of the block alone
 gives less than 5 mV over the range at each corner, so the rest comes from
@@ -1260,8 +1267,8 @@ _beyond                      with the sign of a late sample's held voltage, with
                              inside and 40 ps beyond the dead zone (R19)                          the error stays within 44 ps
 band_edge_above, _below      target 1.8% above band k or below band k+1 at the search's           lock with vctrl inside the taps
                              vctrl (R20)
-jitter_hold                  2.5 ps rms of sampled jitter and a 2 ps offset for 1,000 windows     no loss of lock
-                             (R5, R10)
+jitter_hold                  2.5 ps rms of sampled jitter and a 2.26 ps offset for 1,000          no loss of lock
+                             windows, slow fit (R5, R10)
 slip_caught                  transconductor dead and the ring 0.4% off (R10)                      loss within 1.03 windows
 selftest_good,               self-test over 1,024 periods on a good loop, with every sample       pass; fail (907 excursions);
 _excursions, _frequency      outside, and on a slipping loop                                      fail (frequency error 7)
@@ -1273,10 +1280,12 @@ reset_in_<state>             reset in the middle of each of the ten states after
                                                                                                   a cold start to lock
 ===========================  ===================================================================  ===================================
 
-The jitter case uses the 2 ps off-centre lock point of finding R10. The
-mismatch bench's worst seeds lock outside the window (section 4.1), so
-their offset has not been run in it; it waits for the transconductor's
-fix.
+The jitter case runs on the slow fit with the largest lock offset of any
+seed of the mismatch bench, taken in time: seed 2 at slow and vtune_lo,
+−19.13 mV at −8.46 mV/ps, or 2.26 ps (section 4.1), in place of the 2 ps
+of finding R10. It held lock over the 1,000 windows (``python3 -m
+censa.logic_bench``, 0 of 79 cases failed, 3.43 CPU minutes, on the steered
+transconductor's fits).
 
 8.6 Drift after calibration
 ---------------------------

@@ -72,7 +72,8 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - +-6 ps window, loss of lock at 8 of 32 outside (see R10, which
        raises this).
      - Logic bench case ``jitter_hold`` (2.5 ps rms of sampled jitter and
-       a 2 ps offset over 1,000 windows); monitor_quiet in the loop bench.
+       the worst seed's 2.26 ps offset over 1,000 windows, slow fit);
+       monitor_quiet in the loop bench.
    * - R6
      - With two-fin input pairs a seed with +40 mV in the transconductor
        and -40 mV in the upper latch puts the locked sample beyond vhi.
@@ -129,11 +130,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        reported window margin subtracts one sigma of jitter, and the model's
        jitter case runs with the worst seed's offset.
      - Logic bench cases ``jitter_hold`` (no loss of lock over 1,000
-       windows) and ``slip_caught`` (loss within two windows). The
-       detector_mismatch bench now gives each seed's lock point (datasheet
-       section 4.1), and some lie outside the window, so the case keeps the
-       2 ps off-centre lock point of this finding until the transconductor
-       is mended (``signoff/pending``).
+       windows) and ``slip_caught`` (loss within two windows). The jitter
+       case takes the largest lock offset of any seed of the
+       detector_mismatch bench, in time (seed 2 at slow, 2.26 ps, datasheet
+       sections 4.1 and 8.5).
    * - R11
      - The fine tune covers about +-4% around a band's centre. After
        calibration near a band edge, a supply droop of 1% or a temperature
@@ -481,7 +481,7 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        node starts at a rail and at slow its first edge came after the hold
        (note on the detector's first period).
      - The detector bench prints the charge per volt against
-       I_T/(8 n V_T) times the pulse (0.57 to 0.69 of it over codes and
+       I_T/(8 n V_T) times the pulse (0.57 to 0.70 of it over codes and
        corners); the reference buffer bench at 6 GHz; window_margin_mismatch.
    * - R42
      - The window margin had no room for systematic offsets: with σ of 10
@@ -501,9 +501,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
      - A seed passing at mid-range could sit outside the window at an end
      - Stacked l=40n sinks and sources and a follower with l=40n inputs
        (note on the lock point against vctrl). The lock point still moves
-       3.6 to 8.2 mV between the ends, and its mean from −7 mV at slow to
-       +5 mV at fast, so the 5 mV budget for the systematic offset is not
-       met (``signoff/pending``, gm_systematic_offset).
+       2.8 to 10.3 mV between the ends, and its mean from −6.4 mV at slow
+       to +5.0 mV at fast, so the 5 mV budget for the systematic offset is
+       not met (``signoff/pending``, gm_systematic_offset).
      - The detector bench prints the offset at both ends of the tuning
        monitor's range. The mismatch bench runs every seed at vctrl equal
        to the bias's vtune_lo and vtune_hi and each row takes the worse
