@@ -73,8 +73,10 @@ let half = supply/2
 * Ring at 8 GHz
 * ----------------------------------------------------------------------------
 * The second reference edge, at 5 ns, is the one measured; the run ends
-* with the second period. The pulse is the one that opens after that
-* sample, since the flops may leave one open from their start.
+* with the second period. The pulse and the comparator clock are the ones
+* that follow that sample. From the operating point the clock's RC node
+* starts at the rail, and at slow_cold the first period has no comparator
+* clock at all.
 
 tran 1p 9n 0 2p
 meas tran ref_rise when v(ref_in)=half rise=2
@@ -82,7 +84,7 @@ meas tran ref_fall when v(ref_in)=half fall=2
 meas tran clk_rise when v(clk_ref)=half rise=2
 meas tran clk_fall when v(clk_ref)=half fall=2
 meas tran samp_fall when v(samp)=half fall=2
-meas tran cmp_rise when v(cmp_clk)=half rise=2
+meas tran cmp_rise when v(cmp_clk)=half rise=1 from=$&samp_fall
 let lo = 0.8*supply
 let hi = 0.2*supply
 meas tran samp_start when v(samp)=lo fall=2
@@ -108,7 +110,7 @@ let margin = 1
 let closed_after = 0
 foreach sample 2 3 4 5 6 7 8 9
   meas tran sampled when v(samp)=half fall=$sample
-  meas tran judged when v(cmp_clk)=half rise=$sample
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled
   meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened
   if judged - closed < margin
