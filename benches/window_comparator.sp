@@ -14,6 +14,15 @@
 .csparam frac_ref_c={frac_ref}
 .csparam frac_lo_c={frac_lo}
 
+* Window taps of win codes 0 and 3, vref plus or minus 0.076 and 0.223 of
+* vdd as the bias bench gives them. The upper tap of code 0 is the lowest
+* reference of the NMOS latch, 0.270 V at slow.
+.param frac_hi0=0.406 frac_hi3=0.553 frac_lo0=0.254 frac_lo3=0.107
+.csparam frac_hi0_c={frac_hi0}
+.csparam frac_hi3_c={frac_hi3}
+.csparam frac_lo0_c={frac_lo0}
+.csparam frac_lo3_c={frac_lo3}
+
 * Every node carries 10 GOhm to ground, as in the loop runs.
 .option method=trap rshunt=1e10
 
@@ -74,32 +83,52 @@ let half = supply/2
 * ----------------------------------------------------------------------------
 * Threshold search
 * ----------------------------------------------------------------------------
-* Bisection on the held value over +-10 mV around the nominal reference,
-* seven steps of two periods each
+* Bisection on the held value over +-10 mV around the reference under test,
+* seven steps of two periods each. The first two cases are the nominal taps,
+* then each latch at the taps of win codes 0 and 3 with the other latch at
+* its nominal tap. A search that never moves one of its bounds ends on it,
+* and is counted in searches_out_of_range.
 
-let cases_side = vector(2)
-let cases_ref  = vector(2)
+let cases_side = vector(6)
+let cases_ref  = vector(6)
 let cases_side[0] = 1
 let cases_ref[0]  = frac_hi_c*supply
 let cases_side[1] = 0
 let cases_ref[1]  = frac_lo_c*supply
-let thresholds = vector(2)
-let kicks      = vector(2)
+let cases_side[2] = 1
+let cases_ref[2]  = frac_hi0_c*supply
+let cases_side[3] = 1
+let cases_ref[3]  = frac_hi3_c*supply
+let cases_side[4] = 0
+let cases_ref[4]  = frac_lo0_c*supply
+let cases_side[5] = 0
+let cases_ref[5]  = frac_lo3_c*supply
+let thresholds = vector(6)
+let kicks      = vector(6)
 let shift      = 0
 let decision_hi_ps = 0
 let decision_lo_ps = 0
+let decision_hi_code0_ps = 0
+let decision_lo_code0_ps = 0
 let kick_mid_mv = 0
 let kick_peak_mv = 0
 let cm_failures = 0
+let cm_failures_hi = 0
+let cm_failures_lo = 0
+let searches_out_of_range = 0
 
 let index = 0
-while index < 2
+while index < 6
   let side = cases_side[index]
   let ref  = cases_ref[index]
   if side > 0.5
     alter @vfirst[pwl] = [ 0 -0.05 2.2n -0.05 2.3n 0 ]
+    alter vhi dc = ref
+    alter vlo dc = frac_lo_c*supply
   else
     alter @vfirst[pwl] = [ 0 0.05 2.2n 0.05 2.3n 0 ]
+    alter vhi dc = frac_hi_c*supply
+    alter vlo dc = ref
   end
   let low  = ref - 0.010
   let high = ref + 0.010
@@ -127,10 +156,18 @@ while index < 2
     let shift = after - before
     destroy all
   end
+  if low < ref - 0.00999
+    let searches_out_of_range = searches_out_of_range + 1
+  end
+  if high > ref + 0.00999
+    let searches_out_of_range = searches_out_of_range + 1
+  end
   let thresholds[index] = (low + high)/2
   let kicks[index] = shift
   let index = index + 1
 end
+alter vhi dc = frac_hi_c*supply
+alter vlo dc = frac_lo_c*supply
 
 let threshold_hi = thresholds[0]
 let threshold_lo = thresholds[1]
@@ -139,20 +176,34 @@ let offset_lo_mv = 1000*(thresholds[1] - cases_ref[1])
 let kick_hi_mv = 1000*kicks[0]
 let kick_lo_mv = 1000*kicks[1]
 
+let tap_hi_code0 = cases_ref[2]
+let tap_hi_code3 = cases_ref[3]
+let tap_lo_code0 = cases_ref[4]
+let tap_lo_code3 = cases_ref[5]
+let threshold_hi_code0 = thresholds[2]
+let threshold_lo_code0 = thresholds[4]
+let offset_hi_code0_mv = 1000*(thresholds[2] - cases_ref[2])
+let offset_hi_code3_mv = 1000*(thresholds[3] - cases_ref[3])
+let offset_lo_code0_mv = 1000*(thresholds[4] - cases_ref[4])
+let offset_lo_code3_mv = 1000*(thresholds[5] - cases_ref[5])
+
 * ----------------------------------------------------------------------------
 * Common-mode range
 * ----------------------------------------------------------------------------
 * At each end of the reference range a held value 5 mV to either side must
-* give the right result, which bounds the offset there by 5 mV.
+* give the right result, which bounds the offset there by 5 mV. The range
+* holds every window tap and both tuning monitor taps at every corner:
+* 0.26 to 0.55 V for vhi (lowest tap 0.270 V, win code 0 at slow) and
+* 0.065 to 0.25 V for vlo (lowest tap 0.071 V, win code 3 at slow).
 
 let ends_side = vector(4)
 let ends_ref  = vector(4)
 let ends_side[0] = 1
-let ends_ref[0]  = 0.30
+let ends_ref[0]  = 0.26
 let ends_side[1] = 1
 let ends_ref[1]  = 0.55
 let ends_side[2] = 0
-let ends_ref[2]  = 0.12
+let ends_ref[2]  = 0.065
 let ends_side[3] = 0
 let ends_ref[3]  = 0.25
 
@@ -182,6 +233,11 @@ while index < 4
     end
     if wrong > 0.5
       let cm_failures = cm_failures + 1
+      if side > 0.5
+        let cm_failures_hi = cm_failures_hi + 1
+      else
+        let cm_failures_lo = cm_failures_lo + 1
+      end
     end
     destroy all
     let sign = sign + 2
@@ -209,6 +265,25 @@ meas tran decision_lo trig v(cmp_clk) val=half rise=2 targ v(win_lo) val=half td
 let decision_lo_ps = 1e12*decision_lo
 destroy all
 
+* At the code 0 taps, the narrowest window
+alter vhi dc = tap_hi_code0
+alter @vfirst[pwl] = [ 0 -0.05 2.2n -0.05 2.3n 0 ]
+alter vtrial dc = threshold_hi_code0 + 0.002
+tran 1p 5.7n 0 1p uic
+meas tran decision_hi_code0 trig v(cmp_clk) val=half rise=2 targ v(win_hi) val=half td=4.5n rise=1
+let decision_hi_code0_ps = 1e12*decision_hi_code0
+destroy all
+alter vhi dc = frac_hi_c*supply
+
+alter vlo dc = tap_lo_code0
+alter @vfirst[pwl] = [ 0 0.05 2.2n 0.05 2.3n 0 ]
+alter vtrial dc = threshold_lo_code0 - 0.002
+tran 1p 5.7n 0 1p uic
+meas tran decision_lo_code0 trig v(cmp_clk) val=half rise=2 targ v(win_lo) val=half td=4.5n rise=1
+let decision_lo_code0_ps = 1e12*decision_lo_code0
+destroy all
+alter vlo dc = frac_lo_c*supply
+
 * ----------------------------------------------------------------------------
 * Kickback at the lock point
 * ----------------------------------------------------------------------------
@@ -234,8 +309,11 @@ destroy all
 * ----------------------------------------------------------------------------
 
 print threshold_hi offset_hi_mv threshold_lo offset_lo_mv
-print cm_failures
-print decision_hi_ps decision_lo_ps
+print tap_hi_code0 offset_hi_code0_mv tap_hi_code3 offset_hi_code3_mv
+print tap_lo_code0 offset_lo_code0_mv tap_lo_code3 offset_lo_code3_mv
+print searches_out_of_range
+print cm_failures cm_failures_hi cm_failures_lo
+print decision_hi_ps decision_lo_ps decision_hi_code0_ps decision_lo_code0_ps
 print kick_hi_mv kick_lo_mv kick_mid_mv kick_peak_mv
 .endc
 
