@@ -113,8 +113,6 @@ let decision_lo_code0_ps = 0
 let kick_mid_mv = 0
 let kick_peak_mv = 0
 let cm_failures = 0
-let cm_failures_hi = 0
-let cm_failures_lo = 0
 let searches_out_of_range = 0
 
 let index = 0
@@ -192,18 +190,20 @@ let offset_lo_code3_mv = 1000*(thresholds[5] - cases_ref[5])
 * ----------------------------------------------------------------------------
 * At each end of the reference range a held value 5 mV to either side must
 * give the right result, which bounds the offset there by 5 mV. The range
-* holds every window tap and both tuning monitor taps at every corner:
-* 0.26 to 0.55 V for vhi (lowest tap 0.270 V, win code 0 at slow) and
-* 0.065 to 0.25 V for vlo (lowest tap 0.071 V, win code 3 at slow).
+* holds every window tap and both tuning monitor taps of the corner, with
+* the floors about 4 mV below the lowest taps (0.266 V for vhi and
+* 0.0665 V for vlo at slow). The tops are above vtune_hi and vtune_lo at
+* every corner.
 
 let ends_side = vector(4)
 let ends_ref  = vector(4)
+let ends_wrong = 0*vector(4)
 let ends_side[0] = 1
-let ends_ref[0]  = 0.26
+let ends_ref[0]  = 0.400*supply
 let ends_side[1] = 1
 let ends_ref[1]  = 0.55
 let ends_side[2] = 0
-let ends_ref[2]  = 0.065
+let ends_ref[2]  = 0.100*supply
 let ends_side[3] = 0
 let ends_ref[3]  = 0.25
 
@@ -233,11 +233,7 @@ while index < 4
     end
     if wrong > 0.5
       let cm_failures = cm_failures + 1
-      if side > 0.5
-        let cm_failures_hi = cm_failures_hi + 1
-      else
-        let cm_failures_lo = cm_failures_lo + 1
-      end
+      let ends_wrong[index] = ends_wrong[index] + 1
     end
     destroy all
     let sign = sign + 2
@@ -246,6 +242,13 @@ while index < 4
 end
 alter vhi dc = frac_hi_c*supply
 alter vlo dc = frac_lo_c*supply
+
+let end_hi_floor = ends_ref[0]
+let end_lo_floor = ends_ref[2]
+let cm_failures_hi_floor = ends_wrong[0]
+let cm_failures_hi_top   = ends_wrong[1]
+let cm_failures_lo_floor = ends_wrong[2]
+let cm_failures_lo_top   = ends_wrong[3]
 
 * ----------------------------------------------------------------------------
 * Decision time at 2 mV overdrive
@@ -312,7 +315,8 @@ print threshold_hi offset_hi_mv threshold_lo offset_lo_mv
 print tap_hi_code0 offset_hi_code0_mv tap_hi_code3 offset_hi_code3_mv
 print tap_lo_code0 offset_lo_code0_mv tap_lo_code3 offset_lo_code3_mv
 print searches_out_of_range
-print cm_failures cm_failures_hi cm_failures_lo
+print cm_failures end_hi_floor end_lo_floor
+print cm_failures_hi_floor cm_failures_hi_top cm_failures_lo_floor cm_failures_lo_top
 print decision_hi_ps decision_lo_ps decision_hi_code0_ps decision_lo_code0_ps
 print kick_hi_mv kick_lo_mv kick_mid_mv kick_peak_mv
 .endc

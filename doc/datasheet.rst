@@ -410,6 +410,70 @@ comparator search of about 27 s. A comparator search with a 4 ps largest
 step instead of 1 ps took a quarter of the time but moved one threshold of
 four by one bisection step, and is not used.
 
+4.2 Window comparator
+---------------------
+
+The comparator bench (``python3 -m censa.ngspice
+benches/window_comparator.sp --corner C``, transistors, nominal devices
+only) holds a value on 6.5 fF through a switch, as ss_sampler does, clocks
+the comparator twice and reads the second decision. The first sample lies
+50 mV on the far side of the threshold under test, so that every decision
+flips the result latch. Each threshold is found by bisection in seven steps
+over 10 mV either side of its tap (0.16 mV). The bench searches each latch
+at the nominal ladder taps (0.463 and 0.197 of vdd) and at the window taps
+of win codes 0 and 3, with the other latch at its nominal tap. Code 0 gives
+the lowest upper tap, 0.270 V at slow, and code 3 the lowest lower tap. At
+the ends of each reference range a held value 5 mV to either side of the
+tap must give the right result. The floors lie about 4 mV below the corner's
+lowest taps and the tops are 0.55 V for vhi and 0.25 V for vlo, above
+vtune_hi and vtune_lo, so every window tap and both tuning monitor taps of
+the corner lie inside. A search that ends on one of its bounds is counted
+in searches_out_of_range. The bench draws no mismatch, and the thresholds'
+spread under mismatch is given in section 4.1.
+
+The table gives the figures at each corner, from transistors, each from one
+run of the command above on the comparator netlist of commit 9fb6515.
+Offsets are the threshold less the tap, and of two decision times the first
+is the upper latch's.
+
+===========================================  ==============  ==============  ==============
+Figure                                       Typical         Slow            Fast
+===========================================  ==============  ==============  ==============
+Upper offset at the nominal tap (mV)         +1.80           +2.58           +0.70
+Upper tap, code 0 (V)                        0.284           0.270           0.298
+Upper offset at codes 0 and 3 (mV)           −0.86, +1.95    +1.33, +2.58    −4.30, +1.33
+Lower offset at the nominal tap (mV)         −1.17           −1.95           −0.55
+Lower tap, code 3 (V)                        0.075           0.071           0.079
+Lower offset at codes 0 and 3 (mV)           −1.17, −1.17    −1.80, −1.95    −0.55, −0.55
+Range floors, vhi and vlo (V)                0.280, 0.0700   0.266, 0.0665   0.294, 0.0735
+Range ends failing the 5 mV check            0 of 4          0 of 4          1 of 4 (vhi
+                                                                             floor)
+Searches ending on a bound                   0               0               0
+Decision at 2 mV, nominal taps (ps)          73, 88          96, 125         55, 62
+Decision at 2 mV, code 0 taps (ps)           100, 89         120, 127        82, 63
+Kick on vhold, upper and lower search (mV)   2.5, 18.0       2.7, 11.3       2.2, 27.7
+Kick at the lock point, end and peak (mV)    8.1, 14.1       6.6, 9.8        11.3, 20.4
+CPU of the bench (s)                         141             128             126
+===========================================  ==============  ==============  ==============
+
+At slow, where the NMOS input pair is weakest at its lowest tap, the upper
+latch turns 1.3 mV above 0.270 V and decides 2 mV of overdrive in 120 ps,
+and the range floor of 0.266 V passes. At slow the nominal taps' figures
+equal those of the bench before its range was extended, which was not run
+at typical and fast. At fast the upper offset falls
+from +0.7 mV at the nominal tap to −4.3 mV at the code 0 tap (0.298 V),
+and the check 4 mV below that tap fails. The lower latch's kick on vhold
+grows as vhold falls, while its copy onto the upper latch's replica node is
+a fixed capacitor (note on the cross kick). The loop setting gives win code
+3 at fast at every N (section 6.4), whose upper tap sits 1.3 mV high. The
+bench has not been run at the crossings on this range.
+
+With the upper latch's reference taken from vlo, the same bench at slow
+(the command above on copies of the bench and netlist, not kept) ended in
+an error, because no 2 mV decision of the upper latch was found. Its upper offsets read −9.9 mV at every tap,
+the search's lower bound, three searches ended on a bound and two range
+ends failed.
+
 5. Helper and divider
 =====================
 
