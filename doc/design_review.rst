@@ -418,13 +418,18 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        corner, but at slow by 3.6 mV (seed 14), with the thresholds' σ at
        11.0 to 12.6 mV against the lock point's 5.3 to 6.2 mV. Comparators
        with 40-fin inputs gave about 7.3 and 5.8 mV over seven seeds at
-       typical in an experiment that was not adopted. The comparator bench
-       does not yet reach the lowest tap at slow (``signoff/pending``,
-       comparator_offset).
+       typical in an experiment that was not adopted (``signoff/pending``,
+       comparator_offset). The comparator bench now measures each latch at
+       the taps of win codes 0 and 3 and checks 5 mV beyond the lowest:
+       at slow the upper latch turns 1.33 mV above the 0.270 V tap, and at
+       fast its offset falls to −4.3 mV at the code 0 tap, from the lower
+       latch's kick (note on the comparators' cross kick).
      - window_margin_mismatch at slow (``python3 -m
        censa.detector_mismatch --corner slow``, which prints each
        threshold's mean and σ over the seeds and the nominal draw's
-       margin); the comparator bench at slow is not yet extended.
+       margin); the comparator bench at slow (``python3 -m censa.ngspice
+       benches/window_comparator.sp --corner slow``, datasheet section
+       4.2).
    * - R37
      - Charges of (+0.33, −0.24) fC and (−0.33, +0.24) fC at the mismatch
        bench's two delays, the second with the pair's inputs swapped, gave
