@@ -472,7 +472,7 @@ from +0.7 mV at the nominal tap to −4.3 mV at the code 0 tap (0.298 V),
 and the check 4 mV below that tap fails. The lower latch's kick on vhold
 grows as vhold falls, while its copy onto the upper latch's replica node is
 a fixed capacitor (note on the cross kick). The loop setting gives win code
-3 at fast at every N (section 6.4), whose upper tap sits 1.3 mV high. The
+3 at fast at every N (section 2), whose upper tap sits 1.3 mV high. The
 bench has not been run at the crossings on this range.
 
 With the upper latch's reference taken from vlo, the same bench at slow
