@@ -363,6 +363,9 @@ CPU of the bench (min)                 32.8                37.8                3
 Where a row holds two values, the first is at vtune_lo and the second at
 vtune_hi; lo and hi name the end of a worst seed. Both mismatch rows are
 met at every corner, and every seed has a lock point at both ends. The
+sign-off run of section 10, with the kept fits made again since on the same
+netlists, gave worst margins of 33.7, 3.5 and 99.5 mV and the same worst
+spurs within 0.01 dB. The
 margin is thinnest at slow, where the window is narrowest (win code 0,
 about ±51 mV): seed 14 locks 17.3 mV below vref with its lower threshold
 close by. The thresholds' sigma of 11 to 12.6 mV takes most of the window
@@ -1221,7 +1224,7 @@ lol          divider       lock falling while enabled and running; sticky until 
                            CLEAR
 ref_lost     divider       8 divider periods with no reference edge; clears lock  11 periods from the last
                                                                                   edge (limit 64)
-wrong_band   reference     a count error while locked; sticky until CLEAR         15 periods from the ring
+wrong_band   reference     a count error while locked; sticky until CLEAR         17 periods from the ring
                                                                                   leaving its band (limit 64)
 cal_fail     reference     the check count at band 0 or 15 beyond its side's      1.19 µs after reset release
                            tolerance, the helper not settling after its retry,    (2.33 µs for a dead pump,
@@ -1295,7 +1298,13 @@ section (``python3 -m censa.logic_bench --workers 3``, by hand) passed all 79
 cases on three simulators in 3.1 minutes. After the fits were made again
 with the kick of section 6.3, ``python3 -m censa.logic_bench`` at commit
 f9686dc passed all 79 again, with wrong_band after 15 periods instead of 17
-and the other figures unchanged.
+and the other figures unchanged. On the steered transconductor's fits
+(``python3 -m censa.logic_bench``, commit 9fb6515, 3.43 CPU minutes) it
+failed 0 of 79, with wrong_band after 17 periods. Its band_bottom cases,
+whose ring runs up to 3% faster than the fast fit, then took up to 3.13 µs
+to lock (2.76 µs on the previous fits). The case asks for lock without
+cal_fail; the 3 µs of cold_start_lock is judged on the fit's own ring by the
+model bench (2.75 µs at fast).
 
 ===========================  ===================================================================  ===================================
 Cases                        What is done                                                         Result
@@ -1313,7 +1322,7 @@ ring_stopped_while_locked    ring stopped while locked (R27)                    
                                                                                                   cal_fail, never with lock
 ref_removed_n32, _n24        reference stopped while locked, STATUS read over bus_clk, then       ref_lost after 11 periods, relock,
                              restored and flags cleared                                           flags clear
-wrong_band_up, _down         ring moved one band while locked                                     wrong_band after 15 periods,
+wrong_band_up, _down         ring moved one band while locked                                     wrong_band after 17 periods,
                                                                                                   relock on the right band
 ndiv_28_to_29, _28_to_27,    NDIV written while locked                                            lock drops in 8 to 10 periods,
 _24_to_32, _32_to_24                                                                              relock in 1.67 to 2.02 µs at the
@@ -1339,7 +1348,7 @@ _excursions, _frequency      outside, and on a slipping loop                    
 selftest_cleared_by_ndiv     NDIV written after a passed self-test                                done and pass read 0
 band_bottom_fast_n24_000     cold start at fast, N = 24, ring 0 to 3% faster than the fit in      lock, no cal_fail; the search
 to _300                      steps of 0.25% (R28)                                                 ends at band 0 in 11 of 13,
-                                                                                                  worst 2.76 µs
+                                                                                                  worst 3.13 µs
 reset_in_<state>             reset in the middle of each of the ten states after OFF              every output low in reset, then
                                                                                                   a cold start to lock
 ===========================  ===================================================================  ===================================
@@ -1491,24 +1500,18 @@ there. Its result is in section 10.
 9. Block benches at the crossings
 =================================
 
-The runs of this section were made on the transconductor before current
-steering and the longer comparator clock delay, and have not been made
-again since. The model rows at slow_cold, fast_passive_hi and
-typical_passive_hi are now rows of the sign-off (section 10), which runs
-the model bench there on the present netlists.
-
 ``make -j8 crossings`` runs the ring, detector, helper, divider, bias,
 comparator, reference buffer, output buffer and loop filter benches and the
 model bench at the six crossings of the project and keeps one record a
-bench and corner with its exit status (60 records; the block benches take
-about 20 minutes on eight cores, the model bench about 24 minutes of CPU a
-crossing). The first table is from the block benches' run on the netlists
-of commit 0a34daf, all from transistors. 52 runs completed. The bias bench stopped at slow_cold (time step too
-small on en at 1.03 ns, as R32 found) and at typical_passive_hi (the same
-at 0.87 ns). With its largest step cut from 20 to 5 ps and its 1 ns
-supply ramp kept, it then started at all six crossings (rerun with
-``make -j8 crossings``), and at typical, slow and fast it gives the
-figures of section 4 unchanged.
+bench and corner with its exit status (60 records). The tables are from its
+run on the netlists of the steered transconductor (commit 0401fff, made
+with ``make -j6 crossings``), all from transistors except the model bench's
+loop figures. Every run completed with exit status 0. The reference buffer
+bench first stopped at slow_cold, because the first period after its
+operating point has no comparator clock there (note on the reference
+buffer's first clock); it now takes the clock that follows its measured
+sample, and it and the comparator bench, whose range now reaches the
+lowest taps (section 4.2), were run again at slow_cold and fast_hot_low.
 
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Leakage   ibias_gm     Comparator  Divider
@@ -1516,74 +1519,77 @@ Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Le
                                                                    (%)        vctrl                  (mV)
                                                                               (nA)
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
-slow_cold           4.24–10.38    60.1%      10.3      360         0.6        0.11      2.98         2.3         32
-fast_hot_low        3.90–12.12    50.7%      17.1      282         5.9        0.24      8.13         0.5         32
-typical_passive_hi  4.37–12.04    56.6%      13.5      371         2.5        0.16      4.21         2.4         32
-typical_passive_lo  4.36–12.05    56.6%      16.9      259         2.3        0.16      6.18         0.9         32
-slow_passive_lo     3.46–8.83     57.2%      11.1      261         2.9        0.21      7.70         1.2         32
-fast_passive_hi     5.26–16.35    48.9%      20.2      389         2.2        0.13      3.46         2.3         32
+slow_cold           4.24–10.38    60.0%      −10.6     360         0.6        0.11      2.98         2.3         32
+fast_hot_low        3.90–12.12    50.7%      −16.8     282         5.9        0.24      7.80         2.0         32
+typical_passive_hi  4.37–12.04    56.6%      −13.0     371         2.5        0.16      4.04         2.4         32
+typical_passive_lo  4.36–12.05    56.6%      −16.9     259         2.3        0.16      6.05         2.9         32
+slow_passive_lo     3.46–8.83     57.2%      −11.4     261         2.9        0.21      7.63         1.8         32
+fast_passive_hi     5.26–16.35    48.9%      −18.5     389         2.2        0.13      3.23         2.3         32
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 
 K_pd is the slope of the held voltage over the three middle delays of the
-detector bench, and the leakage the worst of the helper bench's cases with
-the pump isolated. The bias current follows the core resistor and
-temperature, as a constant-gm bias must, from 2.98 µA at slow_cold to
-8.13 µA at fast_hot_low (5.0 µA at typical), and it starts within 6.2 to
-14.1 ns. The bias bench's preset check, the filter charged from vpreset
-for 150 ns through an ideal switch, leaves C1 42 to 144 mV short at the
-crossings (92 mV at typical), so the sequencer's 384 ns preset is what
-brings vctrl near vpreset (section 5.1). The helper's dead zone follows the
-RC of its delay, from 259 to 389 ps, so at the passive_lo crossings it is
-narrower than the 300 ps of the plan.
+detector bench, the leakage the worst of the helper bench's cases with the
+pump isolated, and the comparator offset the largest of the comparator
+bench's offsets at the nominal taps and at the taps of win codes 0 and 3.
+The detector's charge per volt at code 3 lies between 16.8 fC/V
+(slow_cold) and 24.4 fC/V (typical_passive_lo). The bias current follows
+the core resistor and temperature, as a constant-gm bias must, from
+2.98 µA at slow_cold to 7.80 µA at fast_hot_low, and it starts within 6.4
+to 14.0 ns. The helper's dead zone follows the RC of its delay, from 259 to
+389 ps, so at the passive_lo crossings it is narrower than the 300 ps of
+the plan (``signoff/pending``, crossings_helper_dead_zone). At slow_cold
+the upper latch takes 232 ps to decide 2 mV at the lowest upper tap,
+against 120 ps at slow. No comparator range end failed its 5 mV check and
+no search ended on its bound at any crossing.
 
-=====================  ===============  =============  ==============  ============  ==============
-Crossing               cmp_clk after    clk_out high   out_buffer      vctrl short   vctrl step at
-                       the pulse (ps)   at 8 GHz (%)   power (µW)      at release    release (mV)
-                                                                       (mV)
-=====================  ===============  =============  ==============  ============  ==============
-slow_cold              785              63             157             −25.3         −15.4
-fast_hot_low           304              62             168             −1.8          −1.5
-typical_passive_hi     673              61             181             −14.8         −13.5
-typical_passive_lo     329              61             181             −2.7          −2.0
-slow_passive_lo        327              63             155             −6.5          −3.4
-fast_passive_hi        679              60             206             −8.5          −11.4
-=====================  ===============  =============  ==============  ============  ==============
+=====================  ===============  ===============  =============  ==============  ============  ==============
+Crossing               cmp_clk after    cmp_clk after    clk_out high   out_buffer      vctrl short   vctrl step at
+                       the pulse at     the pulse at     at 8 GHz (%)   power (µW)      at release    release (mV)
+                       8 GHz (ps)       6 GHz (ps)                                      (mV)
+=====================  ===============  ===============  =============  ==============  ============  ==============
+slow_cold              899              397              63             157             −25.3         −15.4
+fast_hot_low           279              23               62             168             −1.8          −1.5
+typical_passive_hi     770              283              61             180             −14.8         −13.4
+typical_passive_lo     306              29               61             180             −2.7          −2.0
+slow_passive_lo        296              13               63             155             −6.5          −3.4
+fast_passive_hi        773              313              60             206             −8.5          −11.4
+=====================  ===============  ===============  =============  ==============  ============  ==============
 
 The second table gives the reference buffer, output buffer and loop filter
-benches of section 5.1 at the crossings. The comparator clock stays at
-least 0.3 ns behind the transconductor's pulse at every crossing. The
-preset leaves vctrl 25 mV short at slow_cold and the gate's release takes
-15 mV more, 40 mV in all; the 10 fC step agrees with 10 fC/(C1 + C2)
-within 1.2% at every crossing, and the gate's off leakage stays below
-0.06 nA.
+benches of section 5.1 at the crossings. The comparator clock stays behind
+the transconductor's pulse at every crossing, but at 6 GHz only by 13 ps
+at slow_passive_lo and 23 to 29 ps at fast_hot_low and typical_passive_lo,
+where the RC delay is short and the pulse long. The preset leaves vctrl
+25 mV short at slow_cold and the gate's release takes 15 mV more, 40 mV in
+all; the 10 fC step agrees with 10 fC/(C1 + C2) within 1.2% at every
+crossing, and the gate's off leakage stays below 0.06 nA.
 
-The third table gives the model bench at the crossings, run on the
-netlists of commit 52d3002: the blocks fitted at each crossing, the loop
-figures over N = 24 to 32, and the cold start with censa_ctrl in Icarus
-around that fit, all from the model. Every run completed. Three crossings
-miss rows. At slow_cold the ring is fast and the transconductor weak, so
-N = 32 lands two bands above its typical band, where the loop setting
-gives gm code 1. At fast_passive_hi the band search and the tuning monitor
-end in the lowest bands, where the setting gives gm code 0, and
-calibration fails at 7 of 9 N. The loop setting is chosen from the band
-alone, which tells how fast the ring is but not how strong the
-transconductor is, so these crossings stand in ``signoff/pending`` (note
-on the crossings' loop setting).
+The third table gives the model bench at the crossings: the blocks fitted
+at each crossing, the loop figures over N = 24 to 32, and the cold start
+with censa_ctrl in Icarus around that fit, all from the model.
 
-==================  ===========  =======  ============  ==========  =========
-Crossing            Bandwidth    Least    Cold start,   Cold-start  Kick at
-                    (MHz)        margin   worst N (µs)  failures    8 GHz (fs)
-==================  ===========  =======  ============  ==========  =========
-slow_cold           2.65–4.41    42.7°    3.07          2 of 9      −48.8
-fast_hot_low        11.19–18.39  55.9°    2.17          0           −60.3
-typical_passive_hi  6.58–10.67   61.7°    3.25          0           −44.0
-typical_passive_lo  9.24–14.03   52.4°    2.12          0           −40.9
-slow_passive_lo     11.40–14.94  56.2°    2.34          0           −97.5
-fast_passive_hi     3.95–8.48    52.8°    (2 of 9)      7 of 9      −33.9
-==================  ===========  =======  ============  ==========  =========
+==================  ============  =======  ============  ==========  =========
+Crossing            Bandwidth     Least    Cold start,   Cold-start  Kick at
+                    (MHz)         margin   worst N (µs)  failures    8 GHz (fs)
+==================  ============  =======  ============  ==========  =========
+slow_cold           5.46–7.39     59.0°    3.25          0 of 9      −27.3
+fast_hot_low        10.74–18.62   55.0°    2.14          0 of 9      −28.3
+typical_passive_hi  9.06–13.01    64.2°    3.04          0 of 9      −23.9
+typical_passive_lo  8.95–12.49    51.4°    1.92          0 of 9      −21.9
+slow_passive_lo     9.12–11.80    51.9°    2.62          0 of 9      −62.5
+fast_passive_hi     3.23–8.30     47.8°    (2 of 9)      7 of 9      −17.9
+==================  ============  =======  ============  ==========  =========
 
-At fast_passive_hi only N = 25 and 30 locked, so no worst time over every
-N is given. The limits are 5 to 20 MHz, at least 50° and at most 3 µs.
+The limits are 5 to 20 MHz, at least 50° and at most 3 µs. With the steered
+transconductor, whose charge per volt follows the bias, slow_cold now
+meets its bandwidth and margin (2.65 MHz and 42.7° before) and every N
+locks there, but its cold start and that of typical_passive_hi take longer
+than 3 µs. At fast_passive_hi the band search and the tuning monitor end in
+the lowest bands, where the loop setting gives gm code 0, and calibration
+fails at 7 of 9 N (only N = 25 and 30 lock), so no worst time over every N
+is given. The loop setting is chosen from the band alone, which tells how
+fast the ring is but not how strong the transconductor is, so these rows
+stand in ``signoff/pending`` (note on the crossings' loop setting).
 
 10. Sign-off status
 ===================
@@ -1592,65 +1598,86 @@ N is given. The limits are 5 to 20 MHz, at least 50° and at most 3 µs.
 the loop rows and the mismatch rows at typical, slow and fast, the twelve
 model rows at the crossings slow_cold, fast_passive_hi and
 typical_passive_hi, the logic rows once, and runs the planted faults
-fault_circuit_gm and fault_logic on patched copies (fault_circuit_model
-runs with ``--release``). Its ``loop``, ``model``, ``ring``,
-``detector_mismatch`` and ``logic`` benches are the commands of sections
-7.1, 6, 3, 4.1 and 8.5.
+fault_circuit, fault_circuit_gm and fault_logic on patched copies
+(fault_circuit_model runs with ``--release``). Its ``loop``, ``model``,
+``ring``, ``detector_mismatch`` and ``logic`` benches are the commands of
+sections 7.1, 6, 3, 4.1 and 8.5.
 
 The run made for this datasheet, by ``bash .ci/run`` on a clean clone of
-commit 09bbeec with an empty HOME, ended in SIGNOFF OPEN. The figures read
-from it are these. The loop run held lock to its end at every corner, with
-the settled vhold − vref at 8.43, 7.74 and 7.39 mV and 100.8, 42.4 and
-157.2 mV of room to the window (section 7.1), and reference_spur at −83.1,
-−71.2 and −92.3 dBc on the transistor run. The model rows at typical, slow
-and fast were met as in the run of commit 30307f7: loop bandwidth 8.6 to
-13.2 MHz, cold_start_lock 2.28, 2.57 and 2.52 µs, jitter_integrated
-1.39 ps at slow. logic_bench failed 0 of 79 cases, and flag_wrong_band took
-15 periods. model_agreement was met at slow and fast (9.8% and 7.8%) and
-not at typical (20.9%). spur_mismatch was met at slow only (−59.1 dBc;
-0 dBc at typical and fast, where seeds have no lock point), and
-window_margin_mismatch at no corner (−367.4, −34.5 and −370.2 mV), with the
-bench of section 4.1. The crossing rows, run with the same detector in the
-clean-clone run of commit 8eb1c8e, met six of twelve (section 9). The six
-rows of the logic's flow were not met, because the flow is not built. Each
-unmet row stands in ``signoff/pending`` with its reason.
+commit 0401fff with an empty HOME, ended in SIGNOFF OPEN with 32 of 43
+spec items passed and 3 of 3 faults caught. The figures read from it are
+these. spur_mismatch and window_margin_mismatch were met at every corner:
+−75.9, −64.1 and −81.3 dBc and 33.7, 3.5 and 99.5 mV at typical, slow and
+fast, every seed with a lock point, and the worst seed's charge per volt
+9.54, 13.28 and 3.43 fC/V against 14.81, 16.79 and 7.74 fC/V for the
+nominal devices at the same end. The loop run held lock to its end at every
+corner, with lock_error_ps 0.10, 0.31 and 0.13 ps, the settled vhold − vref
+at 2.15, −1.72 and 0.05 mV with 74.2, 48.5 and 164.6 mV of room to the
+window, and reference_spur −77.2, −68.9 and −76.2 dBc on the transistor
+run. model_agreement was met at every corner (9.0, 5.2 and 13.4%). The
+model rows at typical, slow and fast were met: loop bandwidth 7.60 to
+13.09 MHz, least phase margin 51.9° (fast), cold_start_lock 2.34, 2.46 and
+2.75 µs, jitter_integrated 1.57 ps at slow. logic_bench failed 0 of 79
+cases, and flag_wrong_band took 17 periods. Of the twelve crossing rows
+seven were met (at slow_cold 5.46 to 7.39 MHz and 59.0°, at
+typical_passive_hi 9.06 to 13.01 MHz and 64.2°, and 8.30 MHz greatest at
+fast_passive_hi). The cold start took 3.247 µs at slow_cold and 3.043 µs
+at typical_passive_hi; at fast_passive_hi the loop reached 3.23 to
+8.30 MHz and 47.8°, and calibration ended in FAILED at 7 of 9 N, so no cold
+start time was printed. The six rows of the logic's flow were not met,
+because the flow is not built. Each unmet row stands in ``signoff/pending``
+with its reason.
 
-fault_circuit_gm (the transconductor's pulse closing on the first ring
-edge) was caught by the code runs against the kept fit
+fault_circuit (the transconductor's filter-side steering switches left on
+the dump node) was caught by window_margin_mismatch: at every corner the
+nominal devices had no lock point, and the mismatch bench, without running
+the seeds, printed 0 dBc and −409.2, −415.0 and −352.0 mV at typical,
+slow and fast, in 6.3 to 6.8 CPU minutes a corner. fault_circuit_gm (the transconductor's pulse closing
+on the first ring edge) was caught by the code runs against the kept fit
 (``python3 -m censa.gm_check``), and fault_logic (the lock monitor counting
-samples inside the window for loss) by logic_bench. The same patch as
-fault_circuit_gm is fault_circuit_model, caught by loop_bandwidth_low at
-every corner; it was not run in this sign-off run. The model bench run by
-hand on a patched copy of commit 89156e9 gave 0.93, 1.64 and 0.25 MHz of
-bandwidth at typical, slow and fast against at least 5 MHz
-(``python3 -m censa.model_bench --corner C``). No fault is planted for the
-mismatch bench yet, because a fault must fail a row that passes without
-it, and its rows do not (``signoff/pending``). The verdict was SIGNOFF
-OPEN, which is not a sign-off; only SIGNOFF PASS is.
+samples inside the window for loss) by logic_bench, with 73 cases failed.
+fault_circuit_model, the same patch as fault_circuit_gm caught by
+loop_bandwidth_low at every corner, was not run in this sign-off run. The
+verdict was SIGNOFF OPEN, which is not a sign-off; only SIGNOFF PASS is.
 
 10.1 Run time
 -------------
 
-The run of commit 09bbeec took 56.2 minutes of wall time and 359.1 minutes
-of CPU (357.7 user and 1.5 system, as ``time`` printed them) on eight
-cores, which it shared for part of its length with another job's
-simulations. The table gives each bench's CPU time in that run, as the
-bench printed it (bench_cpu_min, or cpu_s for the ring bench). The model
-bench ran six times, at the three corners and at the three crossings of
-its ``at`` rows, and each run took 28.2 to 30.2 CPU minutes, its noise
-estimate included. The mismatch bench includes its own run of the same
-estimate. The benches ran side by side; the model, mismatch and logic
-benches and the loop bench's transistor run at nice 5.
+The run of commit 0401fff took 93.5 minutes of wall time and 444.7
+minutes of CPU (443.0 user and 1.7 system, as ``time`` printed them) on
+eight cores. It shared them with other jobs: for about its first 50 minutes with
+a block-level comparator study (two ngspice processes at nice 10), and for
+its last 47 minutes with ``make -j6 crossings`` (section 9). Both the wall
+time and the CPU time are therefore above what the run takes alone, and
+neither meets its aim: 60 minutes of wall time, and 1.2 times the CPU of
+the run of commit b91b059 (273 CPU minutes), against which it took 1.63
+times as much (1.24 times the 359.1 minutes of the run of commit 09bbeec).
+The table gives each bench's CPU time in that run, as the bench printed it
+(bench_cpu_min, or cpu_s for the ring bench). The benches ran side by
+side; the model, mismatch and logic benches and the loop bench's
+transistor run at nice 5.
 
 =====================================  =========  =========  =========
 Bench (CPU minutes)                    Typical    Slow       Fast
 =====================================  =========  =========  =========
-ring                                   1.5 to 1.9 over the corners
-model, each of six runs                28.2 to 30.2
-loop                                   24.5       22.8       24.3
-detector_mismatch                      29.8       33.0       28.4
-logic (once)                           3.7
+ring                                   1.4        1.8        1.2
+model                                  33.7       32.3       34.2
+model at the crossing of the corner    33.6       33.6       32.8
+loop                                   29.5       28.1       31.9
+detector_mismatch                      38.5       40.6       33.8
+fault_circuit (mismatch bench)         6.4        6.8        6.3
+logic (once)                           4.8
+fault_logic (logic bench, once)        1.9
 =====================================  =========  =========  =========
+
+The crossing of each corner is typical_passive_hi, slow_cold and
+fast_passive_hi. In the runs of the same commands one corner at a time
+with at most five beside them, the model bench took 25.6 to 28.2 CPU
+minutes, the loop bench 23.9 to 25.6 and the mismatch bench 31.8 to 37.8
+(sections 4.1 and 7.1), so sharing the cores seems to account for about a
+sixth of the sign-off run's CPU time. The steered transconductor's mismatch bench
+takes about 3 CPU minutes a corner more than the previous one's, and
+fault_circuit adds about 20 CPU minutes a run.
 
 A clean-clone run of commit b91b059, before the crossing rows and before
 the mismatch bench ran both ends of the tuning monitor's range, took 273

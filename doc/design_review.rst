@@ -418,8 +418,10 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        corner, but at slow by 3.6 mV (seed 14), with the thresholds' σ at
        11.0 to 12.6 mV against the lock point's 5.3 to 6.2 mV. Comparators
        with 40-fin inputs gave about 7.3 and 5.8 mV over seven seeds at
-       typical in an experiment that was not adopted (``signoff/pending``,
-       comparator_offset). The comparator bench now measures each latch at
+       typical in an experiment that was not adopted, and 48-fin inputs
+       with larger latch pairs 5.7 and 4.3 mV at typical and 6.1 and 4.6 mV
+       at slow over 20 seeds, at block level, with three to four times the
+       kick on vhold (``signoff/pending``, comparator_offset). The comparator bench now measures each latch at
        the taps of win codes 0 and 3 and checks 5 mV beyond the lowest:
        at slow the upper latch turns 1.33 mV above the 0.270 V tap, and at
        fast its offset falls to −4.3 mV at the code 0 tap, from the lower
