@@ -1670,6 +1670,17 @@ logic (once)                           4.8
 fault_logic (logic bench, once)        1.9
 =====================================  =========  =========  =========
 
+A second clean-clone run, of commit 5ec5a04 (this section's figures
+unchanged, the comparator_mismatch command and its note added), on cores
+that nothing else used, ended the same way (SIGNOFF OPEN, 32 of 43 spec
+items, 3 of 3 faults, 619 tests) in 69.5 minutes of wall time and 437.5
+minutes of CPU (435.7 user and 1.7 system), 1.60 times the run of b91b059.
+Its benches took 31.0 to 32.8 CPU minutes for each model run, 26.8, 26.0
+and 31.2 for the loop bench, 37.6, 43.3 and 35.3 for the mismatch bench,
+4.4 for the logic bench, and 6.6 to 7.7 for each of fault_circuit's
+mismatch runs. Neither the 60 minutes nor the 1.2 times is met alone
+either. The spec group took 56 minutes, and the faults 12 more after it.
+
 The crossing of each corner is typical_passive_hi, slow_cold and
 fast_passive_hi. In the runs of the same commands one corner at a time
 with at most five beside them, the model bench took 25.6 to 28.2 CPU
