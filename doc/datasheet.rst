@@ -622,7 +622,11 @@ Detector transfer           the whole analog deck with vctrl held by a
                             the whole period, pulse timing from ss_gm's
                             pulse gate; at N = 24 and N = 32, interpolated
                             in frequency between them (the ``loop`` bench
-                            takes the kept fit of its corner)
+                            takes the kept fit of its corner); the helper
+                            PFD, held in reset, is the stand-in of the
+                            settling run, and the N = 24 sweep, which reads
+                            no divider edge, leaves the swallow counter out
+                            and holds the prescaler's modulus low
 Kick                        clk_out's shift between the N = 32 detector run
                             and its twin with the reference held, over each
                             reference period, averaged over the swept

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from censa import analysis, blocks, gm_check, loop_bench, measure, model, ngspice, snapshot
+from censa import analysis, blocks, gm_check, loop, loop_bench, measure, model, ngspice, snapshot
 
 F0 = 8e9
 KVCO = 3.3e9
@@ -263,6 +263,43 @@ def test_transfer_refuses_a_short_sweep():
             "v(xdut.xgm.pulse)": np.zeros_like(time), "i(vhold)": np.zeros_like(time)}
     with pytest.raises(Exception, match="sampling instants"):
         blocks.transfer(data, 0.7, 3)
+
+
+def test_divider_turn_reads_a_known_phase():
+    # clk_div rises 30 ps after every 32nd ph0 edge, and the PFD sees it 5 ps later
+    time = np.arange(0, 20e-9, 0.5e-12)
+    ring_edges = np.arange(0.1e-9, 20e-9, 125e-12)
+    clk_div = 0.7 * (((time - ring_edges[0] - 30e-12) % 4e-9) < 2e-9) * (time > ring_edges[0] + 30e-12)
+    turn = blocks.divider_turn(time, clk_div, ring_edges, 1e-9, 5e-12, 0.7)
+    assert turn == pytest.approx(35 / 125, abs=0.01)
+    later = blocks.divider_turn(time, np.roll(clk_div, 20), ring_edges, 1e-9, 5e-12, 0.7)
+    assert later == pytest.approx(45 / 125, abs=0.01)
+    with pytest.raises(ngspice.SimulationError, match="no edge"):
+        blocks.divider_turn(time, np.zeros_like(time), ring_edges, 1e-9, 5e-12, 0.7)
+
+
+@pytest.mark.parametrize("divider", [True, False])
+def test_sweep_views_leave_out_only_what_does_not_act(divider):
+    views = blocks.sweep_views(divider)
+    assert set(views) == set(loop.BLOCKS)
+    assert views["fll_pfd"] == "reset"
+    assert views["swallow_counter"] == ("transistor" if divider else "idle")
+    assert all(view == "transistor" for name, view in views.items() if name not in ("fll_pfd", "swallow_counter"))
+
+
+@pytest.mark.parametrize("name, view", [("fll_pfd", "reset"), ("swallow_counter", "idle")])
+def test_stand_ins_have_the_ports_of_their_block(name, view):
+    def ports(text):
+        lines = text.splitlines()
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+        words = lines[start].split()[2:]
+        for line in lines[start + 1:]:
+            if not line.startswith("+"):
+                break
+            words += line[1:].split()
+        return [word for word in words if "=" not in word]
+
+    assert ports(loop.block_text(name, view)) == ports(loop.block_text(name, "transistor"))
 
 
 def test_pulse_timing_takes_the_pulse_after_each_sample():

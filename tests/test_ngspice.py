@@ -410,3 +410,32 @@ def test_an_operating_point_found_by_source_stepping_is_kept():
     assert ngspice.FATAL.search(ngspice.RECOVERED.sub("", lost))
     alone = "Warning: Dynamic gmin stepping failed\ntimestep too small\n"
     assert ngspice.FATAL.search(ngspice.RECOVERED.sub("", alone))
+
+
+# ----------------------------------------------------------------------------
+# Crossings under signoff
+# ----------------------------------------------------------------------------
+
+SIGNOFF_SLOW = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "slow",
+                "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "110", "SIGNOFF_RES_SCALE": "1.2",
+                "SIGNOFF_CAP_SCALE": "1.2"}
+
+
+@pytest.mark.parametrize("moved, crossing", [({}, None), ({"SIGNOFF_TEMP": "-40"}, "slow_cold"),
+                                             ({"SIGNOFF_TEMP": "-40", "SIGNOFF_WIRE_CAP": "0.3e-15"}, "slow_cold"),
+                                             ({"SIGNOFF_RES_SCALE": "0.8", "SIGNOFF_CAP_SCALE": "0.8"},
+                                              "slow_passive_lo"),
+                                             ({"SIGNOFF_TEMP": "-40", "SIGNOFF_PROCESS": "tt"}, None)])
+def test_signoff_corner_with_a_range_moved_is_its_crossing(monkeypatch, tmp_path, moved, crossing):
+    """signoff runs an `at` row at the slow corner with -40 C in SIGNOFF_TEMP: that is slow_cold."""
+    for name, value in (SIGNOFF_SLOW | moved | {"SIGNOFF_DIR": str(tmp_path)}).items():
+        monkeypatch.setenv(name, value)
+    context = ngspice.context()
+    assert context.corner.name == "slow"
+    assert corners.crossing_of(context.corner) == crossing
+    assert context.corner.temp == float((SIGNOFF_SLOW | moved)["SIGNOFF_TEMP"])
+
+
+def test_signed_off_corners_are_no_crossing():
+    assert [corners.crossing_of(corner) for corner in corners.signed_off()] == [None, None, None]
+    assert [corners.crossing_of(corner) for corner in corners.CROSSINGS] == [corner.name for corner in corners.CROSSINGS]

@@ -69,6 +69,18 @@ def sweep_setup(band, n, vctrl, gm, win, vdd, tstop, transconductor=True, refere
                       hold_vctrl=True, ics=ladder_ics(vdd, win), enables=enables)
 
 
+def sweep_views(divider=True):
+    """Block views of a sweep's deck.
+
+    The helper PFD is held in reset in every sweep, so the stand-in that the
+    loop bench's settling run uses holds up and dn low in its place. A sweep
+    that reads no divider phase leaves the swallow counter out, and the
+    prescaler keeps loading ph2 with its modulus held at divide by two.
+    """
+    views = {block: "transistor" for block in loop.BLOCKS} | {"fll_pfd": "reset"}
+    return views if divider else views | {"swallow_counter": "idle"}
+
+
 def ring_phase(edges, times):
     """Ring cycles at each time, counted from the first rising edge of ph0."""
     index = np.searchsorted(edges, times, side="right") - 1
@@ -77,18 +89,19 @@ def ring_phase(edges, times):
     return index + (times - edges[index]) / (edges[index + 1] - edges[index])
 
 
-def detector(context, name, band, n, gm, win, ring_model, twin=True):
+def detector(context, name, band, n, gm, win, ring_model, twin=True, divider=True):
     """Transfer of the detector at one band, from one sweep of the sampling phase.
 
     Without twin no run with the reference held is made, and the kick is left
-    at zero for the caller to fill.
+    at zero for the caller to fill. Without divider the swallow counter is
+    left out and no divider phase is given.
     """
     vdd = context.corner.vdd
     target = n * model.F_REF * (1 + SWEEP_STEP / n)
     vctrl = ring_model.tune(band, target)
     if vctrl is None:
         raise ngspice.SimulationError(f"{name}: band {band} cannot reach {target / 1e9:.4f} GHz")
-    views = {block: "transistor" for block in loop.BLOCKS}
+    views = sweep_views(divider)
     netlist = context.netlist if context.under_signoff else None
     folder = pathlib.Path(context.folder) / name
 
@@ -112,7 +125,7 @@ def detector(context, name, band, n, gm, win, ring_model, twin=True):
             job.result()
     data = ngspice.read_wrdata(folder / "loop.data", tstop=tstop)
     held = ngspice.read_wrdata(folder / "held" / "loop.data", tstop=TWIN_LENGTH) if twin else None
-    result, divider_phase, lag = transfer(data, vdd, gm, name, held)
+    result, divider_phase, lag = transfer(data, vdd, gm, name, held, divider)
     return result, divider_phase, {"vctrl": vctrl, "lag_s": lag}
 
 
@@ -175,11 +188,21 @@ def pulse_timing(time, pulse, instants, vdd, name="sweep"):
     return delays, widths
 
 
-def transfer(data, vdd, gm, name="sweep", twin=None):
+def divider_turn(time, clk_div, ring_edges, first, lag, vdd, name="sweep"):
+    """clk_div's mean phase on the ring, in cycles, a sampling lag after each of its edges from first on."""
+    edges = measure.crossings(time, clk_div, vdd / 2, "rise")
+    edges = edges[(edges > first) & (edges + lag < ring_edges[-2])]
+    if not len(edges):
+        raise ngspice.SimulationError(f"{name}: the divider gave no edge")
+    turns = ring_phase(ring_edges, edges + lag) % 1.0
+    return float(np.angle(np.mean(np.exp(2j * np.pi * turns))) / (2 * np.pi) % 1.0)
+
+
+def transfer(data, vdd, gm, name="sweep", twin=None, divider=True):
     """The detector's transfer, the divider's phase and the sampling lag from one sweep's waveforms.
 
     twin is the run's waveforms with the reference held, which give the kick;
-    without it the kick is zero.
+    without it the kick is zero. Without divider the divider's phase is None.
     """
     time = data["time"]
     column = lambda node: loop.column(data, node)
@@ -188,7 +211,6 @@ def transfer(data, vdd, gm, name="sweep", twin=None):
     instants = measure.crossings(time, column("xdut.samp"), vdd / 2, "fall")
     clock = measure.crossings(time, column("clk_ref"), vdd / 2, "rise")
     judged = measure.crossings(time, column("xdut.cmp_clk"), vdd / 2, "rise")
-    divider = measure.crossings(time, column("clk_div"), vdd / 2, "rise")
     if len(instants) < SWEEP_PERIODS + 1:
         raise ngspice.SimulationError(f"{name}: {len(instants)} sampling instants, expected {SWEEP_PERIODS + 1}")
     # The kick of one sample scatters by some 40 fs from period to period,
@@ -226,11 +248,7 @@ def transfer(data, vdd, gm, name="sweep", twin=None):
 
     # divider edge as the PFD sees it, in ring cycles past a sample
     lag = float(np.median([instant - clock[np.argmin(np.abs(clock - instant))] for instant in instants]))
-    divider = divider[(divider > instants[0]) & (divider + lag < ring_edges[-2])]
-    if not len(divider):
-        raise ngspice.SimulationError(f"{name}: the divider gave no edge")
-    turns = ring_phase(ring_edges, divider + lag) % 1.0
-    divider_phase = float(np.angle(np.mean(np.exp(2j * np.pi * turns))) / (2 * np.pi) % 1.0)
+    divider_phase = divider_turn(time, column("clk_div"), ring_edges, instants[0], lag, vdd, name) if divider else None
 
     result = model.Detector(f_ring=1 / period, code=gm, phase=phase, charge=charge, held=held, kick=kick,
                             pulse_delay=float(np.median(delays)), pulse_width=float(np.median(widths)))
@@ -383,14 +401,14 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
     netlist_text = pathlib.Path(context.netlist).read_text()
     ring_model, code_runs = ring_and_codes(context, ring_model, code_runs)
     ratio, charge_per_volt, windows, tune = code_runs
-    bands, jobs = {}, {}
+    bands, jobs, last = {}, {}, max(sweeps)
     with ThreadPoolExecutor(len(sweeps)) as pool:
         for n in sweeps:
             band, _ = setting.calibrated_band(ring_model, n, tune, vdd=vdd)
             code = sweep_code(n, band) if sweep_code else 3
             bands[n] = band
             jobs[n] = pool.submit(detector, context, f"sweep{n}", band, n, code, setting.DEFAULT_WIN, ring_model,
-                                  twin=kick and n == KICK_N)
+                                  twin=kick and n == KICK_N, divider=n == last)
         helper = helper_fit.measure(context, pathlib.Path(context.folder) / "helper")
         found = {n: job.result() for n, job in jobs.items()}
     if kick and KICK_N not in found:
@@ -402,7 +420,6 @@ def fit(context, sweep_code=None, sweeps=(24, 32), ring_model=None, code_runs=No
             found[n] = (dataclasses.replace(result, kick=np.full_like(result.kick, np.mean(found[KICK_N][0].kick))),
                         *found[n][1:])
     detectors = tuple(sorted((found[n][0] for n in found), key=lambda item: item.f_ring))
-    last = max(sweeps)
     # Every block's static current into vctrl is inside the measured
     # transfer, so the model adds no leakage of its own with the pump isolated.
     parameters = model.Parameters(

@@ -40,6 +40,17 @@ CROSSINGS = (
 )
 
 
+def crossing_of(corner):
+    """The name of the crossing whose process, supply, temperature and passives the corner has, else None.
+
+    The wire load is not compared, so that a crossing with its wires doubled
+    is still that crossing.
+    """
+    key = lambda item: (item.process, round(item.vdd, 6), round(item.temp, 3), round(item.res_scale, 6),
+                        round(item.cap_scale, 6))
+    return next((item.name for item in CROSSINGS if key(item) == key(corner)), None)
+
+
 def signed_off():
     """The corners of the specification's limits file, in its order."""
     table = tomllib.loads(LIMITS.read_text())

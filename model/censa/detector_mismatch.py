@@ -372,6 +372,10 @@ PAIR_MEASURES = ["tzero", "after_q0", "tune_lo0", "tune_hi0"] + [
 # tap to 60 mV above, four sigma of the lower latch's threshold.
 # The first sample of each run lies 50 mV on the far side, so that every
 # decision must flip the latch.
+#
+# The time step is held to 2 ps, half the cost of 1 ps. Over the nominal
+# draw and the 20 seeds at typical, 40 of the 42 thresholds came out the same
+# as at 1 ps and two lower latches moved by one bisection step (0.47 mV).
 
 COMPARATOR_DECK = """\
 .param aj=1.2e-15 pj=88n
@@ -425,7 +429,7 @@ repeat %(steps)d
   let middle_b = (low_b + high_b)/2
   alter vtrial_a dc = middle_a
   alter vtrial_b dc = middle_b
-  tran 1p 3.6n 0 1p uic
+  tran 1p 3.6n 0 2p uic
   meas tran result_a find v(hi_a) at=3.59n
   meas tran result_b find v(lo_b) at=3.59n
   if result_a > half

@@ -8,7 +8,7 @@ import resource
 
 import numpy as np
 
-from . import analysis, blocks, logic_bench, loop, model, ngspice, noise, setting
+from . import analysis, blocks, corners, logic_bench, loop, model, ngspice, noise, setting
 
 PERIOD = model.T_REF
 MODEL_PERIODS = 100                  # a step that the model does not settle in this many periods fails the bench
@@ -85,17 +85,24 @@ def model_bench(context):
                 "model_overshoot_pct": -predicted.error.min() / predicted.error[0] * 100}
     figures |= model_cases(fit, points, context.folder)
 
-    # phase noise and jitter, an estimate from .noise and the ring's impulse sensitivity
-    start = cpu_s()
-    estimate = noise.estimate(context, fit)
-    figures |= noise.figures(fit, estimate, vdd) | estimate.figures
-    noise.write_spectra(fit, estimate, pathlib.Path(context.folder) / "noise" / "phase_noise.csv", vdd)
-    figures["noise_cpu_s"] = cpu_s() - start
+    # Phase noise and jitter, an estimate from .noise and the ring's impulse
+    # sensitivity. The jitter row is judged at the slow corner and printed at
+    # the three signed-off corners; the crossings judge the loop alone, so
+    # the estimate is left out there.
+    crossing = corners.crossing_of(context.corner)
+    if crossing is None:
+        start = cpu_s()
+        estimate = noise.estimate(context, fit)
+        figures |= noise.figures(fit, estimate, vdd) | estimate.figures
+        noise.write_spectra(fit, estimate, pathlib.Path(context.folder) / "noise" / "phase_noise.csv", vdd)
+        figures["noise_cpu_s"] = cpu_s() - start
 
     # cold start and drift with censa_ctrl around the model
     figures |= logic_bench.cold_start(fit, vdd, context.corner.name, pathlib.Path(context.folder) / "cold")
     figures["bench_cpu_min"] = children_cpu_min()
     show(figures)
+    if crossing is not None:
+        print(f"note: the corner is the crossing {crossing}, where no row takes the noise estimate, so it was not run")
 
 
 def main(argv=None):
