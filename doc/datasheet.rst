@@ -280,11 +280,17 @@ end:
 - A seed without a lock point is taken to drift to a rail of the held
   range, so its margin fails, and its spur is 0 dBc.
 
+The rest of the noise estimate, which gives the ring's sensitivity and the
+sampled jitter, is run once the nominal devices lock at both ends. Where
+they do not, the bench stops after them and prints the nominal's margin
+without the jitter's share, and no kick.
+
 The comparator's thresholds are searched once a seed, because its inputs
 do not move with vctrl (a second search is made if vhi or vlo moves by more
 than 0.1 mV). Two copies of the seed's comparator, fed through a switch as
 in the comparator bench, find the held value at which each latch turns, by
-bisection in eight steps over 60 mV either side of its tap (0.47 mV). The
+bisection in eight steps over 60 mV either side of its tap (0.47 mV), each
+run at a time step of 2 ps. The
 window margin is the distance from the lock point to the nearer threshold,
 less one sigma of the sampled jitter (section 6.6) times the seed's K_pd.
 The spur comes from the kick and the ripple. The kick is the charge that

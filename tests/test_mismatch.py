@@ -282,6 +282,21 @@ def test_a_good_seed_gets_its_lock_point_spur_and_margin():
     assert row["charge_per_volt_fc"] == pytest.approx(-19.0)
 
 
+def test_rows_without_the_noise_estimate_give_no_kick_and_leave_the_jitter_out():
+    from types import SimpleNamespace
+
+    locked = draw([0.235, 0.265], [0.30e-15, -0.27e-15], hi=0.33, lo=0.13)
+    dead = draw([0.235, 0.265], [1.0e-15, 0.999e-15], hi=0.33, lo=0.13, seed=0)
+    for one in (locked, dead):
+        one.pulse, one.static = (20e-12, 325e-12), 20e-9
+    fit = SimpleNamespace(parameters=SimpleNamespace(filter=model.Filter(2400, 32e-12, 1.5e-12)))
+    rows = detector_mismatch.rows_of(fit, SimpleNamespace(kvco=3e9), [locked, dead], None, None)
+    assert all(np.isnan(row["kick_fs"]) for row in rows)
+    assert np.isnan(rows[0]["spur_dbc"]) and rows[1]["spur_dbc"] == 0.0
+    assert rows[0]["margin_mv"] == pytest.approx(1e3 * locked.margin(0.0))
+    assert rows[0]["margin_mv"] > 1e3 * locked.margin(1e-12)
+
+
 def test_the_margin_is_taken_at_the_nearer_threshold_less_the_jitter():
     near_hi = draw([0.30, 0.33], [1e-15, -2e-15], hi=0.35, lo=0.12)
     assert near_hi.lock_held == pytest.approx(0.31)
@@ -648,6 +663,12 @@ def test_without_a_nominal_lock_point_both_rows_fail_on_the_nominal_figures():
     assert found["spur_worst_dbc"] == 0.0 and found["window_margin_mv"] == -367.0
     assert found["window_margin_vctrl_v"] == HIGH and found["seeds"] == 0
     assert found["seeds_without_lock"] == len(detector_mismatch.SEEDS) and found["nominal_ends_without_lock"] == 1
+    assert found["sampled_jitter_ps"] == pytest.approx(1.0)
+
+    # the noise estimate not run: no jitter, and no spur of the end that locks
+    found = detector_mismatch.figures_without_seeds([row(0, float("nan"), 90.0), rows[1]])
+    assert found["window_margin_mv"] == -367.0 and found["spur_worst_dbc"] == 0.0
+    assert "sampled_jitter_ps" not in found and "spur_nominal_dbc" not in found
     with pytest.raises(ValueError, match="must be run"):
         detector_mismatch.figures_without_seeds([row(0, -68.0, 90.0), row(0, -67.0, 85.0, vctrl=HIGH)], 1e-12)
     with pytest.raises(ValueError, match="alone"):

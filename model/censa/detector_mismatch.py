@@ -937,25 +937,35 @@ def kept_fit(context):
     return fit
 
 
-def sensitivity(context, fit):
-    """The ring's delay per charge into ring0 (s/C, by its own phase), one sigma of the sampled jitter (s), and
-    ring0's waveform.
+def free_ring(context, fit):
+    """ring0's waveform and period from the noise estimate's free run of the transistor ring.
 
-    All come from the noise estimate's runs at this corner. Its kicks go
-    into one ring node; ring0 is taken to have the same sensitivity over
-    its own cycle, although stage 0 is a NAND with en. Its free-running
-    ring's file is deleted first, so that only this run's is read, and
+    The run's file is deleted first, so that only this run's is read, and
     the period taken from it is kept in the run folder.
     """
     from . import noise
 
     folder = pathlib.Path(context.folder) / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / FREE_RUN).unlink(missing_ok=True)
-    result = noise.estimate(context, fit, folder)
+    period = noise.ring_period(context, fit, folder)
     ring = ring_wave(folder / FREE_RUN, context.corner.vdd)
     ring.write(pathlib.Path(context.folder) / "ring0_period.data")
-    return ((lambda phase: result.isf.at(noise.KICKED, phase)), noise.sampled_jitter(fit, result, context.corner.vdd),
-            ring)
+    return ring, period
+
+
+def sensitivity(context, fit, period):
+    """The ring's delay per charge into ring0 (s/C, by its own phase) and one sigma of the sampled jitter (s).
+
+    Both come from the noise estimate's runs at this corner, on the ring's
+    free period already found. Its kicks go into one ring node; ring0 is
+    taken to have the same sensitivity over its own cycle, although stage 0
+    is a NAND with en.
+    """
+    from . import noise
+
+    result = noise.estimate(context, fit, pathlib.Path(context.folder) / "noise", period)
+    return (lambda phase: result.isf.at(noise.KICKED, phase)), noise.sampled_jitter(fit, result, context.corner.vdd)
 
 
 def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
@@ -982,14 +992,24 @@ def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
 
 def rows_of(fit, point, draws, isf, jitter, crossing=0.0):
     """Each draw's figures. isf(phase) is the ring's delay per charge into ring0 (s/C), jitter one sigma (s),
-    crossing ring0's rising crossing in its period (s)."""
+    crossing ring0's rising crossing in its period (s).
+
+    Without isf and jitter (no noise estimate) the kick and the spur of a
+    draw with a lock point are not a number, and the margin leaves the
+    jitter out.
+    """
     rows = []
     for draw in draws:
-        kick = kick_of(draw, isf, crossing=crossing)
+        kick = kick_of(draw, isf, crossing=crossing) if isf else np.nan
         times, dv2 = ripple(fit.parameters.filter, draw.static, *draw.pulse)
         # A draw without a lock point holds no phase to the reference, so its
         # spur is taken as 0 dBc, the carrier's own level.
-        spur = spur_dbc(kick, times, dv2, point.kvco, N * model.F_REF) if draw.locked else 0.0
+        if not draw.locked:
+            spur = 0.0
+        elif isf:
+            spur = spur_dbc(kick, times, dv2, point.kvco, N * model.F_REF)
+        else:
+            spur = np.nan
         direction = np.sign(draw.reference) if draw.reference else 0.0
         rows.append({"seed": draw.seed, "vctrl_v": draw.vctrl, "locked": int(draw.locked),
                      "lock_mv": 1e3 * (draw.lock_held - draw.vref),
@@ -999,7 +1019,7 @@ def rows_of(fit, point, draws, isf, jitter, crossing=0.0):
                      "charge_per_volt_fc": draw.charge_per_volt * direction * 1e15 + 0.0,
                      "reference_fc": abs(draw.reference or 0.0) * 1e15,
                      "static_na": draw.static * 1e9, "kick_fs": kick * 1e15, "spur_dbc": spur,
-                     "margin_mv": 1e3 * draw.margin(jitter)})
+                     "margin_mv": 1e3 * draw.margin(jitter or 0.0)})
     return rows
 
 
@@ -1048,14 +1068,16 @@ def figures(rows, jitter, kick_fit):
                     "vtune_lo_v": low, "vtune_hi_v": high, "seeds": len({row["seed"] for row in seeds})}
 
 
-def figures_without_seeds(rows, jitter):
+def figures_without_seeds(rows, jitter=None):
     """The figures where the nominal devices have no lock point at an end and the seeds were not run.
 
     At that end no seed has a lock point either, so each is given 0 dBc,
     and its held value lies at a rail of the held range, outside its own
     window: every seed's margin there is negative, whatever its thresholds.
     The margin printed is the nominal draw's at that end, which is not the
-    worst seed's; both rows fail on either figure.
+    worst seed's; both rows fail on either figure. Without jitter (the
+    noise estimate not run) the margins leave the jitter out, and a figure
+    that needs the estimate is not given.
     """
     nominal = [row for row in rows if row["seed"] == 0]
     if len(nominal) != 2 or len(rows) != 2:
@@ -1065,13 +1087,15 @@ def figures_without_seeds(rows, jitter):
         raise ValueError("the nominal devices lock at both ends, so the seeds must be run")
     worst = min(unlocked, key=lambda row: row["margin_mv"])
     low, high = sorted(row["vctrl_v"] for row in nominal)
-    return {"spur_worst_dbc": 0.0, "spur_worst_seed": 0, "spur_worst_vctrl_v": worst["vctrl_v"],
-            "window_margin_mv": worst["margin_mv"], "window_margin_seed": 0, "window_margin_vctrl_v": worst["vctrl_v"],
-            "seeds_without_lock": len(SEEDS), "nominal_ends_without_lock": len(unlocked),
-            "spur_nominal_dbc": max(row["spur_dbc"] for row in nominal),
-            "window_margin_nominal_mv": min(row["margin_mv"] for row in nominal),
-            "kpd_mv_ps": nominal[0]["kpd_mv_ps"], "sampled_jitter_ps": jitter * 1e12,
-            "vtune_lo_v": low, "vtune_hi_v": high, "seeds": 0}
+    found = {"spur_worst_dbc": 0.0, "spur_worst_seed": 0, "spur_worst_vctrl_v": worst["vctrl_v"],
+             "window_margin_mv": worst["margin_mv"], "window_margin_seed": 0, "window_margin_vctrl_v": worst["vctrl_v"],
+             "seeds_without_lock": len(SEEDS), "nominal_ends_without_lock": len(unlocked),
+             "spur_nominal_dbc": max(row["spur_dbc"] for row in nominal),
+             "window_margin_nominal_mv": min(row["margin_mv"] for row in nominal),
+             "kpd_mv_ps": nominal[0]["kpd_mv_ps"], "vtune_lo_v": low, "vtune_hi_v": high, "seeds": 0}
+    if jitter is not None:
+        found["sampled_jitter_ps"] = jitter * 1e12
+    return {name: value for name, value in found.items() if np.isfinite(value)}
 
 
 def main(argv=None):
@@ -1083,9 +1107,14 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
     args = parser.parse_args(argv)
     context = ngspice.context(args.corner, args.dir, blocks=loop.BLOCKS)
+    # The ring's own waveform drives the detector deck. The noise estimate,
+    # which the spur and the margin of a draw with a lock point need, is run
+    # once the nominal devices are known to lock at both ends.
     fit = kept_fit(context)
-    isf, jitter, ring = sensitivity(context, fit)
+    ring, period = free_ring(context, fit)
     fit, point, ends, draws = run_all(context, ring, SEEDS[:args.seeds], fit, args.workers)
+    locked = all(draw.locked for draw in draws if draw.seed == 0)
+    isf, jitter = sensitivity(context, fit, period) if locked else (None, None)
     rows = rows_of(fit, point, draws, isf, jitter, ring.crossing)
     names = list(rows[0])
     table = pathlib.Path(context.folder) / "detector_mismatch.csv"
@@ -1093,15 +1122,16 @@ def main(argv=None):
                                                        for row in rows))
     for row in rows:
         print("draw " + " ".join(f"{name}={row[name]:.4g}" for name in names))
-    if all(row["locked"] for row in rows if row["seed"] == 0):
+    if locked:
         found = figures(rows, jitter, float(np.mean(fit.parameters.detector(N * model.F_REF).kick)))
     else:
-        found = figures_without_seeds(rows, jitter)
+        found = figures_without_seeds(rows)
         print("note: the nominal devices have no lock point at vctrl "
               + " and ".join(f"{row['vctrl_v']:.4g} V" for row in rows if not row["locked"])
               + "; no seed can have one there, as a lock point needs the nominal's slope, so the seeds were not "
               "run; spur_worst_dbc is the 0 dBc that a draw without a lock point is given, and window_margin_mv is "
-              "the nominal draw's (each seed's held value there lies at a rail, outside its window)")
+              "the nominal draw's (each seed's held value there lies at a rail, outside its window); the noise "
+              "estimate was not run, so the margins leave the sampled jitter out and no kick is given")
     found["ring_free_period_ps"] = ring.free_period * 1e12
     found["bench_cpu_min"] = children_cpu_min()
     for name, value in found.items():

@@ -563,14 +563,24 @@ class Estimate:
     isf: Isf = None                  # the ring's impulse sensitivity
 
 
-def estimate(context, fit, folder=None):
-    """Every source from its runs at the context's corner, at N = 32 and the fit's lock point."""
+def ring_period(context, fit, folder):
+    """The transistor ring's own period at N = 32 and the fit's lock point, from its free run in folder."""
+    point = analysis.operating_point(fit, N, context.corner.vdd)
+    guess = 1 / fit.parameters.ring.frequency(point.band, point.vctrl)
+    return free_period(context, point.band, point.vctrl, guess, folder)
+
+
+def estimate(context, fit, folder=None, period=None):
+    """Every source from its runs at the context's corner, at N = 32 and the fit's lock point.
+
+    period is the ring's own period where its free run has been made already.
+    """
     vdd = context.corner.vdd
     folder = pathlib.Path(folder or pathlib.Path(context.folder) / "noise").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     p = fit.parameters
     point = analysis.operating_point(fit, N, vdd)
-    period = free_period(context, point.band, point.vctrl, 1 / p.ring.frequency(point.band, point.vctrl), folder)
+    period = period or ring_period(context, fit, folder)
     detector = p.detector(F_OUT)
 
     isf, twin, share = ring_isf(context, point.band, point.vctrl, period, folder)
