@@ -260,7 +260,7 @@ end:
   clock and the charge into vctrl over a whole reference period: the pulse,
   the current after it up to the next sample, and the helper's isolated
   pump. The pulse is timed from the sampling instant. The second run stops
-  50 ps after the charge window.
+  50 ps after the charge window. Both step at 1.5 ps at most.
 - A seed has a lock point only where its charge changes sign with the
   nominal's slope (its charge per volt of held voltage, of either sign)
   and at least 0.3 of the nominal's charge per volt, between its runs or

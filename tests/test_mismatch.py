@@ -574,10 +574,15 @@ def test_the_decks_time_the_pulse_from_the_sample_and_search_either_edge():
     assert "meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled" in detector_mismatch.PAIR
     assert "meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened" in detector_mismatch.PAIR
     for edge in ("rise", "fall"):
-        text = detector_mismatch.SEARCH % {"edge": edge}
+        text = detector_mismatch.SEARCH % {"edge": edge, "tmax": detector_mismatch.DETECTOR_STEP}
         assert f"v(xsamp.iso)=$&level {edge}=last" in text
+        assert f"tran 1p $&tstop 0 {detector_mismatch.DETECTOR_STEP}\n" in text
     decks = detector_mismatch.DETECTOR_DECK + detector_mismatch.SEARCH + detector_mismatch.PAIR
     assert decks.lower().count("xgm.") == decks.lower().count("xgm.pulse") == 2
+    # the fallback with uic finds the tran line by its step
+    pair = detector_mismatch.PAIR % {"tzero": 1e-9, "step": 1.5e-12, "wave": "w.data",
+                                     "tmax": detector_mismatch.DETECTOR_STEP}
+    assert pair.count(f"tran 1p $&tstop 0 {detector_mismatch.DETECTOR_STEP}\n") == 1
 
 
 def nominal_with(tmp_path, monkeypatch, **fake):

@@ -209,6 +209,7 @@ tran 1p %(stop)g
 .end
 """
 CLOCK_TREF = 0.86e-9                 # s, the search's first reference edge
+DETECTOR_STEP = "1.5p"               # largest time step of the detector runs
 
 
 CLOCK_NODES = ("xref.refb", "xref.refs", "xref.clkb", "xref.dly0", "xref.dly1", "xref.dly2", "xref.dly3",
@@ -238,6 +239,12 @@ def clock_start(context, folder):
 # meets vref. The last pass also reads the tuning monitor's taps. Every pass
 # after the first stops 50 ps after the comparator's clock.
 #
+# The runs step at 1.5 ps at most. Against 1 ps, over the nominal draw and
+# the 20 seeds at typical, every lock point moved by less than 0.07 mV and
+# the worst margin by 0.01 mV, and the worst spur went from -75.9 to
+# -75.0 dBc; the kick of a single draw moved by up to 6 dB of its spur, far
+# below the limit, for 17% less CPU.
+#
 # The reference edge comes about six ring periods into each run. The kick
 # takes its baseline two periods before it, and the ring current repeats
 # from the fourth period on at typical.
@@ -255,7 +262,7 @@ let span = 2.2e-9
 foreach pass 1 2 3 4
   let tstop = tref + span
   alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
-  tran 1p $&tstop 0 1p
+  tran 1p $&tstop 0 %(tmax)s
   meas tran sampled when v(samp)=half fall=1
   meas tran judged when v(cmp_clk)=half rise=1
   meas tran held_v find v(vhold) at=$&judged
@@ -316,7 +323,7 @@ foreach index 0 1
     let tstop = tref + span
   end
   alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
-  tran 1p $&tstop 0 1p
+  tran 1p $&tstop 0 %(tmax)s
   meas tran sampled when v(samp)=half fall=1
   meas tran judged when v(cmp_clk)=half rise=1
   meas tran held_v find v(vhold) at=$&judged
@@ -639,7 +646,7 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
     if len(found) < 20 or not held < set(found):
         raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
     ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
-    deck = deck[:start] + ics + deck[start:].replace("0 1p\n", "0 1p uic\n")
+    deck = deck[:start] + ics + deck[start:].replace(f"0 {DETECTOR_STEP}\n", f"0 {DETECTOR_STEP} uic\n")
     return ngspice.run(deck, folder, name, context.nice)
 
 
@@ -670,7 +677,7 @@ def search(setup, blocks, edge):
     Returns the reference delay where the held voltage meets vref and the tuning monitor's taps.
     """
     folder = pathlib.Path(setup.context.folder) / blocks.folder_name
-    deck = detector_deck(setup, blocks, setup.point.vctrl, SEARCH % {"edge": edge})
+    deck = detector_deck(setup, blocks, setup.point.vctrl, SEARCH % {"edge": edge, "tmax": DETECTOR_STEP})
     log = detector_run(setup.context, blocks.text, deck, folder, blocks.seed, f"search_{edge}")
     found = read(log, ("tzero", "tune_lo", "tune_hi"), f"seed {blocks.seed} search")
     if not 0 < found["tune_lo"] < found["tune_hi"] < setup.context.corner.vdd:
@@ -722,7 +729,7 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
     points, firsts = [], []
     for refined in range(1 + REFINE):
         wave = f"ring_current_{tag}.data"
-        control = PAIR % {"tzero": centre, "step": STEP, "wave": wave}
+        control = PAIR % {"tzero": centre, "step": STEP, "wave": wave, "tmax": DETECTOR_STEP}
         log = detector_run(setup.context, blocks.text, detector_deck(setup, blocks, vctrl, control), folder,
                            blocks.seed, f"detector_{tag}")
         found = read(log, PAIR_MEASURES, f"seed {blocks.seed} detector at {vctrl:.3f} V")

@@ -8,10 +8,12 @@ Kept, each shown not to move what it measures:
 - The model bench leaves the noise estimate out at a crossing, whose rows judge the loop alone; the jitter row is the slow corner's and the estimate is still printed at the three signed-off corners (2.2 CPU minutes a run).
 - The mismatch bench's threshold searches step at 2 ps instead of 1 ps. Over the nominal draw and the 20 seeds at typical (`python3 -m censa.comparator_mismatch --corner typical`), 40 of the 42 thresholds came out the same and two lower latches moved by one bisection step of 0.47 mV, in 4.3 CPU minutes instead of 8.3. At 3 ps three moved and at 4 ps five, each by one step.
 
+- The mismatch bench's detector runs step at 1.5 ps instead of 1 ps. Over the nominal draw and the 20 seeds at typical every lock point moved by less than 0.07 mV and the worst margin by 0.01 mV (33.73 against 33.75 mV), in 20.5 CPU minutes against 24.8. The kick is more sensitive to the step: the worst spur went from −75.9 to −75.0 dBc, and single draws moved by up to 6 dB (seed 17 from −90.7 to −84.6 dBc), all more than 40 dB below the limit. A larger step was not tried, because the held value moved by 2 to 3 mV between 2.5 and 3.3 ps in the model's sweep and the window margin at slow is 3.5 mV.
+- The mismatch bench runs the rest of the noise estimate only once the nominal devices lock at both ends. Where they do not, as in fault_circuit's copy, it stops after them (3.8 CPU minutes at typical against 6.6), and the margin that it prints leaves the sampled jitter out (−391.9 mV at typical against −409.2 mV with it).
+
 Tried and not kept:
 
 - The sweep at N = 24 with its largest time step at a fiftieth of the ring period (3.33 ps) instead of 2.5 ps. The transfer kept its shape and its slope at the lock point (−36.5 against −36.4 fC a cycle), but its samples fell at other phases, and the loop bandwidth at N = 27, which the model interpolates between the two sweeps, went from 12.57 to 10.38 MHz. The model's bandwidth between the sweeps therefore depends on where the 24 samples fall on the two edges of the transfer, each of which only two or three samples resolve. The sweeps keep 2.5 ps, and no other change that moves the samples (a shorter trim, an earlier first edge) was taken.
-- The detector pairs of the mismatch bench at a larger step, because the held value moved by 2 to 3 mV between 2.5 and 3.3 ps in the model's sweep, and the window margin at slow is 3.5 mV.
 - The settling run at 3 to 3.5 ps, which moved held samples by 1 to 3 mV (note on the sign-off time).
 - KLU in place of the default sparse solver: a trim of the whole deck took 46.2 s against 47.8 s, so the devices' evaluation, not the matrix, sets the cost.
 
