@@ -51,6 +51,12 @@ def test_every_case_has_a_unique_name():
     assert not [name for name in names if name.startswith("drift_")]
 
 
+def test_cold_cases_leave_the_drift_out_where_asked():
+    assert logic_bench.cold_cases("slow") == [f"cold_slow_n{n}" for n in range(24, 33)] + ["drift_slow_up",
+                                                                                             "drift_slow_down"]
+    assert logic_bench.cold_cases("slow", drift=False) == [f"cold_slow_n{n}" for n in range(24, 33)]
+
+
 def test_one_cold_start(tmp_path):
     rows = logic_bench.run_all(tmp_path, ["cold_typical_n32"], logic_bench.ROOT / "model" / "censa" / "fits", workers=1)
     assert rows[0]["pass"], rows[0].get("note")

@@ -129,8 +129,13 @@ def case_names():
     return [name for name in logic_cases.case_table() if not name.startswith(("drift_", "harness_"))]
 
 
-def cold_start(fit, vdd, corner, folder):
-    """The model bench's cold starts at N = 24 to 32 and its drift cases, with this corner's fit.
+def cold_cases(corner, drift=True):
+    """The model bench's case names: a cold start at each N = 24 to 32 and, with drift, the two drift cases."""
+    return [f"cold_{corner}_n{n}" for n in range(24, 33)] + [f"drift_{corner}_{side}" for side in ("up", "down")] * drift
+
+
+def cold_start(fit, vdd, corner, folder, drift=True):
+    """The model bench's cold starts at N = 24 to 32 and, with drift, its drift cases, with this corner's fit.
 
     Returns the figures; the case rows go to cases.json in folder.
     """
@@ -138,7 +143,7 @@ def cold_start(fit, vdd, corner, folder):
     fits = folder / "fits"
     fits.mkdir(parents=True, exist_ok=True)
     snapshot.save(fit, corner, vdd, fits / f"{corner}.json")
-    cases = [f"cold_{corner}_n{n}" for n in range(24, 33)] + [f"drift_{corner}_up", f"drift_{corner}_down"]
+    cases = cold_cases(corner, drift)
     rows = run_all(folder, cases, fits, extra={"CENSA_CORNERS": corner})
     for row in rows:
         print(f"case {row['case']}: {'pass' if row['pass'] else 'FAIL'}  {row.get('note', '')}")

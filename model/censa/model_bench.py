@@ -87,8 +87,9 @@ def model_bench(context):
 
     # Phase noise and jitter, an estimate from .noise and the ring's impulse
     # sensitivity. The jitter row is judged at the slow corner and printed at
-    # the three signed-off corners; the crossings judge the loop alone, so
-    # the estimate is left out there.
+    # the three signed-off corners; the crossings judge the loop's bandwidth,
+    # margin and cold start alone, so the estimate and the drift cases are
+    # left out there.
     crossing = corners.crossing_of(context.corner)
     if crossing is None:
         start = cpu_s()
@@ -98,11 +99,13 @@ def model_bench(context):
         figures["noise_cpu_s"] = cpu_s() - start
 
     # cold start and drift with censa_ctrl around the model
-    figures |= logic_bench.cold_start(fit, vdd, context.corner.name, pathlib.Path(context.folder) / "cold")
+    figures |= logic_bench.cold_start(fit, vdd, context.corner.name, pathlib.Path(context.folder) / "cold",
+                                      drift=crossing is None)
     figures["bench_cpu_min"] = children_cpu_min()
     show(figures)
     if crossing is not None:
-        print(f"note: the corner is the crossing {crossing}, where no row takes the noise estimate, so it was not run")
+        print(f"note: the corner is the crossing {crossing}, where no row takes the noise estimate or the drift "
+              f"cases, so they were not run")
 
 
 def main(argv=None):
