@@ -396,12 +396,15 @@ one there, so the bench does not run the seeds. It prints 0 dBc as the
 worst spur, the spur that a draw without a lock point is given, and the
 nominal draw's margin, with a note that says so; every seed's held value
 there would lie at a rail, outside its own window, so both rows fail on
-either figure. The planted fault ``fault_circuit`` (the filter-side
-steering switches' sources left on dump) is caught this way: at typical the
-nominal devices had no lock point at either end, and the bench printed
-0 dBc and −409.2 mV in 6.6 CPU minutes (``python3 -m
-censa.detector_mismatch --corner typical`` on a copy with
-``tests/faults/gm_switch_to_dump.patch`` applied).
+either figure. The rest of the noise estimate is then not run, so the
+margin printed leaves the sampled jitter out and no kick is given. The
+planted fault ``fault_circuit`` (the filter-side steering switches'
+sources left on dump) is caught this way: at typical the nominal devices
+had no lock point at either end, and the bench printed 0 dBc and
+−391.9 mV in 3.8 CPU minutes (``python3 -m censa.detector_mismatch
+--corner typical`` on a copy with ``tests/faults/gm_switch_to_dump.patch``
+applied; −409.2 mV in 6.6 CPU minutes with the jitter's share, when the
+estimate still ran first).
 
 The previous transconductor, whose tail was held at vss between pulses,
 gave at typical on this bench a worst margin of −367.4 mV and 0 dBc, with
@@ -418,13 +421,17 @@ bench, with one random stream and the ideal ring pulse, gave −65.4, −32.7
 and −348.1 mV and −59.2, −57.5 and 0 dBc at typical, slow and fast (note on
 the transconductor's tail).
 
-The bench takes 32 to 38 CPU minutes a corner. By the file times of its
-run folder at typical the noise estimate takes about 2 minutes and the
-nominal draw about 2.5, and the seeds the rest: a seed with a lock point
-near its first pair takes two detector pairs of about 21 s and one
-comparator search of about 27 s. A comparator search with a 4 ps largest
-step instead of 1 ps took a quarter of the time but moved one threshold of
-four by one bisection step, and is not used.
+The detector runs now step at 1.5 ps and the threshold searches at 2 ps,
+where the table's runs stepped at 1 ps (note on the sign-off's CPU time).
+At typical that moved every lock point by less than 0.07 mV, the worst
+margin by 0.01 mV and the worst spur from −75.9 to −75.0 dBc, the kick of
+a single draw by up to 6 dB of its spur, and two of 42 thresholds by one
+bisection step (0.47 mV). In the sign-off run of section 10 (commit
+f9dff8b) the bench gave worst margins of 33.7, 3.5 and 99.6 mV, worst
+spurs of −75.0, −64.2 and −81.2 dBc and worst charges per volt of 9.53,
+13.28 and 3.45 fC/V, in 23.0, 25.9 and 20.5 CPU minutes at typical, slow
+and fast. A threshold search with a 4 ps largest step moved five of 42
+thresholds by one step, and 3 ps three.
 
 4.2 Window comparator
 ---------------------
@@ -1314,7 +1321,7 @@ failed 0 of 79, with wrong_band after 17 periods. Its band_bottom cases,
 whose ring runs up to 3% faster than the fast fit, then took up to 3.13 µs
 to lock (2.76 µs on the previous fits). The case asks for lock without
 cal_fail; the 3 µs of cold_start_lock is judged on the fit's own ring by the
-model bench (2.75 µs at fast).
+model bench (2.65 µs at fast in the sign-off run of section 10).
 
 ===========================  ===================================================================  ===================================
 Cases                        What is done                                                         Result
@@ -1614,24 +1621,24 @@ fault_circuit, fault_circuit_gm and fault_logic on patched copies
 sections 7.1, 6, 3, 4.1 and 8.5.
 
 The run made for this datasheet, by ``bash .ci/run`` on a clean clone of
-commit 0401fff with an empty HOME, ended in SIGNOFF OPEN with 32 of 43
+commit f9dff8b with an empty HOME, ended in SIGNOFF OPEN with 32 of 43
 spec items passed and 3 of 3 faults caught. The figures read from it are
 these. spur_mismatch and window_margin_mismatch were met at every corner:
-−75.9, −64.1 and −81.3 dBc and 33.7, 3.5 and 99.5 mV at typical, slow and
+−75.0, −64.2 and −81.2 dBc and 33.7, 3.5 and 99.6 mV at typical, slow and
 fast, every seed with a lock point, and the worst seed's charge per volt
-9.54, 13.28 and 3.43 fC/V against 14.81, 16.79 and 7.74 fC/V for the
+9.53, 13.28 and 3.45 fC/V against 14.81, 16.79 and 7.74 fC/V for the
 nominal devices at the same end. The loop run held lock to its end at every
 corner, with lock_error_ps 0.10, 0.31 and 0.13 ps, the settled vhold − vref
 at 2.15, −1.72 and 0.05 mV with 74.2, 48.5 and 164.6 mV of room to the
 window, and reference_spur −77.2, −68.9 and −76.2 dBc on the transistor
 run. model_agreement was met at every corner (9.0, 5.2 and 13.4%). The
 model rows at typical, slow and fast were met: loop bandwidth 7.60 to
-13.09 MHz, least phase margin 51.9° (fast), cold_start_lock 2.34, 2.46 and
-2.75 µs, jitter_integrated 1.57 ps at slow. logic_bench failed 0 of 79
+13.09 MHz, least phase margin 51.9° (fast), cold_start_lock 2.34, 2.47 and
+2.65 µs, jitter_integrated 1.57 ps at slow. logic_bench failed 0 of 79
 cases, and flag_wrong_band took 17 periods. Of the twelve crossing rows
-seven were met (at slow_cold 5.46 to 7.39 MHz and 59.0°, at
+seven were met (at slow_cold 5.44 to 7.39 MHz and 58.9°, at
 typical_passive_hi 9.06 to 13.01 MHz and 64.2°, and 8.30 MHz greatest at
-fast_passive_hi). The cold start took 3.247 µs at slow_cold and 3.043 µs
+fast_passive_hi). The cold start took 3.255 µs at slow_cold and 3.043 µs
 at typical_passive_hi; at fast_passive_hi the loop reached 3.23 to
 8.30 MHz and 47.8°, and calibration ended in FAILED at 7 of 9 N, so no cold
 start time was printed. The six rows of the logic's flow were not met,
@@ -1641,28 +1648,34 @@ with its reason.
 fault_circuit (the transconductor's filter-side steering switches left on
 the dump node) was caught by window_margin_mismatch: at every corner the
 nominal devices had no lock point, and the mismatch bench, without running
-the seeds, printed 0 dBc and −409.2, −415.0 and −352.0 mV at typical,
-slow and fast, in 6.3 to 6.8 CPU minutes a corner. fault_circuit_gm (the transconductor's pulse closing
-on the first ring edge) was caught by the code runs against the kept fit
-(``python3 -m censa.gm_check``), and fault_logic (the lock monitor counting
-samples inside the window for loss) by logic_bench, with 73 cases failed.
-fault_circuit_model, the same patch as fault_circuit_gm caught by
-loop_bandwidth_low at every corner, was not run in this sign-off run. The
-verdict was SIGNOFF OPEN, which is not a sign-off; only SIGNOFF PASS is.
+the seeds or the rest of the noise estimate, printed 0 dBc and −391.9,
+−396.9 and −325.6 mV at typical, slow and fast (margins without the
+jitter's share), in 2.9 to 3.5 CPU minutes a corner. fault_circuit_gm (the
+transconductor's pulse closing on the first ring edge) was caught by the
+code runs against the kept fit (``python3 -m censa.gm_check``, charge per
+volt 63% below the kept fit at every code), and fault_logic (the lock
+monitor counting samples inside the window for loss) by logic_bench, with
+73 cases failed. fault_circuit_model, the same patch as fault_circuit_gm
+caught by loop_bandwidth_low at every corner, was not run in this sign-off
+run. The verdict was SIGNOFF OPEN, which is not a sign-off; only SIGNOFF
+PASS is.
 
 10.1 Run time
 -------------
 
-The run of commit 0401fff took 93.5 minutes of wall time and 444.7
-minutes of CPU (443.0 user and 1.7 system, as ``time`` printed them) on
-eight cores. It shared them with other jobs: for about its first 50 minutes with
-a block-level comparator study (two ngspice processes at nice 10), and for
-its last 47 minutes with ``make -j6 crossings`` (section 9). Both the wall
-time and the CPU time are therefore above what the run takes alone, and
-neither meets its aim: 60 minutes of wall time, and 1.2 times the CPU of
-the run of commit b91b059 (273 CPU minutes), against which it took 1.63
-times as much (1.24 times the 359.1 minutes of the run of commit 09bbeec).
-The table gives each bench's CPU time in that run, as the bench printed it
+The run of commit f9dff8b took 51.6 minutes of wall time and 333.4
+minutes of CPU (332.1 user and 1.3 system, as ``time`` printed them) on
+eight cores that nothing else used. The spec group took about 44 minutes
+and the faults 6.3. The aim is 60 minutes of wall time and 1.2 times the
+CPU of the run of commit b91b059 (273 CPU minutes, so 327.6): the wall time
+is met and the CPU is 1.22 times, against 1.60 times for the run of commit
+5ec5a04 (437.5 CPU minutes, 69.5 minutes). The cuts are listed in the note
+on the sign-off's CPU time: the detector sweeps hold the PFD held in reset
+by a stand-in and leave the swallow counter out of the sweep at N = 24, the
+model bench leaves the noise estimate out at the crossings, the mismatch
+bench's detector runs step at 1.5 ps and its threshold searches at 2 ps,
+and it runs the noise estimate only once the nominal devices lock. The
+table gives each bench's CPU time in that run, as the bench printed it
 (bench_cpu_min, or cpu_s for the ring bench). The benches ran side by
 side; the model, mismatch and logic benches and the loop bench's
 transistor run at nice 5.
@@ -1670,35 +1683,23 @@ transistor run at nice 5.
 =====================================  =========  =========  =========
 Bench (CPU minutes)                    Typical    Slow       Fast
 =====================================  =========  =========  =========
-ring                                   1.4        1.8        1.2
-model                                  33.7       32.3       34.2
-model at the crossing of the corner    33.6       33.6       32.8
-loop                                   29.5       28.1       31.9
-detector_mismatch                      38.5       40.6       33.8
-fault_circuit (mismatch bench)         6.4        6.8        6.3
-logic (once)                           4.8
+ring                                   1.5        1.8        1.2
+model                                  27.4       26.2       27.5
+model at the crossing of the corner    24.5       24.4       23.5
+loop                                   26.2       25.1       28.5
+detector_mismatch                      23.0       25.9       20.5
+fault_circuit (mismatch bench)         3.2        3.5        2.9
+logic (once)                           3.8
 fault_logic (logic bench, once)        1.9
 =====================================  =========  =========  =========
 
-A second clean-clone run, of commit 5ec5a04 (this section's figures
-unchanged, the comparator_mismatch command and its note added), on cores
-that nothing else used, ended the same way (SIGNOFF OPEN, 32 of 43 spec
-items, 3 of 3 faults, 619 tests) in 69.5 minutes of wall time and 437.5
-minutes of CPU (435.7 user and 1.7 system), 1.60 times the run of b91b059.
-Its benches took 31.0 to 32.8 CPU minutes for each model run, 26.8, 26.0
-and 31.2 for the loop bench, 37.6, 43.3 and 35.3 for the mismatch bench,
-4.4 for the logic bench, and 6.6 to 7.7 for each of fault_circuit's
-mismatch runs. Neither the 60 minutes nor the 1.2 times is met alone
-either. The spec group took 56 minutes, and the faults 12 more after it.
-
 The crossing of each corner is typical_passive_hi, slow_cold and
-fast_passive_hi. In the runs of the same commands one corner at a time
-with at most five beside them, the model bench took 25.6 to 28.2 CPU
-minutes, the loop bench 23.9 to 25.6 and the mismatch bench 31.8 to 37.8
-(sections 4.1 and 7.1), so sharing the cores seems to account for about a
-sixth of the sign-off run's CPU time. The steered transconductor's mismatch bench
-takes about 3 CPU minutes a corner more than the previous one's, and
-fault_circuit adds about 20 CPU minutes a run.
+fast_passive_hi. After that run the model bench at a crossing also leaves
+out the drift cases, about 1.8 CPU minutes a run at typical. The
+same bench run alone twice on this machine an hour apart took 134 and 169
+CPU seconds for its noise estimate, which did not change between the runs,
+so a bench's CPU time here moves by up to a quarter from run to run, and
+the sign-off's with it.
 
 A clean-clone run of commit b91b059, before the crossing rows and before
 the mismatch bench ran both ends of the tuning monitor's range, took 273

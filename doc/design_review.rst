@@ -374,11 +374,20 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        run go at a lower priority beside it.
        The planted transconductor fault is caught in CI by the code runs
        against the kept fit (fault_circuit_gm), and by loop_bandwidth_low
-       at every corner with ``--release`` (fault_circuit_model).
+       at every corner with ``--release`` (fault_circuit_model). With the
+       mismatch bench, the noise estimate and the crossings added, the
+       detector sweeps hold the PFD in reset by the same stand-in and leave
+       the swallow counter out at N = 24, the crossings skip the noise
+       estimate and the drift cases, and the mismatch bench steps at 1.5 ps
+       (2 ps in its threshold searches) and stops after the nominal devices
+       where they have no lock point.
      - The run-time table of the datasheet, from the sign-off run (32.3
-       minutes on a clean clone of 4325d2c); the note on the sign-off time; ``test_model.py`` (short twin, twin of a wrong
-       period, codes check) and ``test_substitute.py`` (kept fit refused on
-       a changed netlist or another supply).
+       minutes on a clean clone of 4325d2c; 51.6 minutes and 333.4 CPU
+       minutes for f9dff8b, datasheet section 10.1); the notes on the
+       sign-off time and on its CPU time; ``test_model.py`` (short twin, twin
+       of a wrong period, codes check, the sweeps' stand-ins and the
+       divider's phase) and ``test_substitute.py`` (kept fit refused on a
+       changed netlist or another supply).
    * - R34
      - A relative run folder reached the decks' .include lines, so
        ``make loop`` and ``make ring`` failed on a fresh clone.
@@ -457,7 +466,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        fault_circuit (the filter-side steering switches' sources left on
        dump) fails window_margin_mismatch in ``signoff run``: the nominal
        devices have no lock point, so no seed has one, and the bench stops
-       before the seeds (0 dBc and −409.2 mV at typical, 6.6 CPU minutes;
+       before the seeds and the rest of the noise estimate (0 dBc and
+       −391.9, −396.9 and −325.6 mV without the jitter's share at typical,
+       slow and fast in the sign-off run of f9dff8b, 2.9 to 3.5 CPU minutes;
        ``test_mismatch.py``: the seeds are not run without a nominal lock
        point at either end, and both figures then fail).
    * - R38

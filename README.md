@@ -38,7 +38,7 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Least phase margin | 61.4° | 63.0° | 51.9° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 7·10⁻⁸ ppm | 5·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
-| Cold start to within 5 ps, worst over N = 24 to 32 | 2.34 µs | 2.46 µs | 2.75 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.34 µs | 2.47 µs | 2.65 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
 | Kick of a sample on the ring at 8 GHz | −24 fs | −75 fs | −18 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
 | Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.10 ps | 0.31 ps | 0.13 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring, dividers and helper PFD behavioural |
 | Frequency error in lock | 1.1 ppm | 2.6 ppm | 3.0 ppm | at most 100 ppm | same, settling run | same |
@@ -57,10 +57,10 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
 | Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 0.92 ps | 1.57 ps | 0.81 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
 | Sampled jitter, one sigma (estimate) | 0.96 ps | 1.64 ps | 0.83 ps | | same | same |
-| Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | −75.9 dBc | −64.1 dBc | −81.3 dBc | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
-| Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | 33.7 mV | 3.5 mV | 99.5 mV | at least 0 | same | transistors, the jitter from the model's estimate |
+| Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | −75.0 dBc | −64.2 dBc | −81.2 dBc | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
+| Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | 33.7 mV | 3.5 mV | 99.6 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit 0401fff with an empty HOME (SIGNOFF OPEN, 32 of 43 spec items and 3 of 3 faults passed, 93.5 minutes on eight cores shared with other jobs, datasheet section 10), whose benches are the commands given, on the netlists and kept fits of the steered transconductor. The noise rows are the model bench's figures, which `python3 -m censa.noise` gives too. Both mismatch rows and model_agreement are met at every corner; the window margin is thin at slow (3.5 mV), where the comparators' thresholds spread with a sigma of about 12 mV against a budget of 6 mV (datasheet section 4.1, `signoff/pending`, comparator_offset). Five model rows at the crossings of the specification's ranges are not met (two cold starts over 3 µs, and bandwidth, margin and cold start at fast with the passives 20% high) and stand in `signoff/pending` with the logic's flow, which is not built yet. Three planted faults are run in the sign-off: the transconductor's pulse closing one ring edge early, caught by the code runs against the kept fit (fault_circuit_gm; caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`); its filter-side steering switches left on the dump node, caught by window_margin_mismatch (fault_circuit); and a monitor that counts inside the window, caught by the logic bench (fault_logic). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above comes from one sign-off run, `bash .ci/run` on a clean clone of commit f9dff8b with an empty HOME (SIGNOFF OPEN, 32 of 43 spec items and 3 of 3 faults passed, 51.6 minutes and 333.4 CPU minutes on eight cores, datasheet section 10), whose benches are the commands given, on the netlists and kept fits of the steered transconductor. The noise rows are the model bench's figures, which `python3 -m censa.noise` gives too. Both mismatch rows and model_agreement are met at every corner; the window margin is thin at slow (3.5 mV), where the comparators' thresholds spread with a sigma of about 12 mV against a budget of 6 mV (datasheet section 4.1, `signoff/pending`, comparator_offset). Five model rows at the crossings of the specification's ranges are not met (two cold starts over 3 µs, and bandwidth, margin and cold start at fast with the passives 20% high) and stand in `signoff/pending` with the logic's flow, which is not built yet. Three planted faults are run in the sign-off: the transconductor's pulse closing one ring edge early, caught by the code runs against the kept fit (fault_circuit_gm; caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`); its filter-side steering switches left on the dump node, caught by window_margin_mismatch (fault_circuit); and a monitor that counts inside the window, caught by the logic bench (fault_logic). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 

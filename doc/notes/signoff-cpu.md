@@ -10,11 +10,17 @@ Kept, each shown not to move what it measures:
 
 - The mismatch bench's detector runs step at 1.5 ps instead of 1 ps. Over the nominal draw and the 20 seeds at typical every lock point moved by less than 0.07 mV and the worst margin by 0.01 mV (33.73 against 33.75 mV), in 20.5 CPU minutes against 24.8. The kick is more sensitive to the step: the worst spur went from −75.9 to −75.0 dBc, and single draws moved by up to 6 dB (seed 17 from −90.7 to −84.6 dBc), all more than 40 dB below the limit. A larger step was not tried, because the held value moved by 2 to 3 mV between 2.5 and 3.3 ps in the model's sweep and the window margin at slow is 3.5 mV.
 - The mismatch bench runs the rest of the noise estimate only once the nominal devices lock at both ends. Where they do not, as in fault_circuit's copy, it stops after them (3.8 CPU minutes at typical against 6.6), and the margin that it prints leaves the sampled jitter out (−391.9 mV at typical against −409.2 mV with it).
+- The model bench leaves the drift cases out at a crossing too (about 110 of the cold start's 120 CPU seconds at typical).
+
+With these, the clean-clone sign-off of commit f9dff8b took 333.4 CPU minutes and 51.6 minutes, 1.22 times the CPU of the run of b91b059, with every figure as before except the cold start at fast (2.65 against 2.75 µs) and the mismatch figures above. The drift cases came after that run.
+
+The CPU time of a run is not a steady figure on this machine: the model bench at typical, run alone twice an hour apart on the same code, took 134 and 169 CPU seconds for its noise estimate, which did not change between the two.
 
 Tried and not kept:
 
 - The sweep at N = 24 with its largest time step at a fiftieth of the ring period (3.33 ps) instead of 2.5 ps. The transfer kept its shape and its slope at the lock point (−36.5 against −36.4 fC a cycle), but its samples fell at other phases, and the loop bandwidth at N = 27, which the model interpolates between the two sweeps, went from 12.57 to 10.38 MHz. The model's bandwidth between the sweeps therefore depends on where the 24 samples fall on the two edges of the transfer, each of which only two or three samples resolve. The sweeps keep 2.5 ps, and no other change that moves the samples (a shorter trim, an earlier first edge) was taken.
 - The settling run at 3 to 3.5 ps, which moved held samples by 1 to 3 mV (note on the sign-off time).
+- The divider's phase read from the sweep's trim, so that the sweep and the twin at N = 32 could leave the swallow counter out as well. The trim's phase came out within 0.005 cycles of the sweep's, but the sweep's samples moved, and with them the bandwidth by up to 4% (N = 30: 9.96 against 10.38 MHz).
 - KLU in place of the default sparse solver: a trim of the whole deck took 46.2 s against 47.8 s, so the devices' evaluation, not the matrix, sets the cost.
 
     python3 -m censa.model_bench --corner typical
