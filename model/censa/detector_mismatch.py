@@ -1007,13 +1007,13 @@ def rows_of(fit, point, draws, isf, jitter, crossing=0.0):
     """
     rows = []
     for draw in draws:
-        kick = kick_of(draw, isf, crossing=crossing) if isf else np.nan
+        kick = kick_of(draw, isf, crossing=crossing) if isf is not None else np.nan
         times, dv2 = ripple(fit.parameters.filter, draw.static, *draw.pulse)
         # A draw without a lock point holds no phase to the reference, so its
         # spur is taken as 0 dBc, the carrier's own level.
         if not draw.locked:
             spur = 0.0
-        elif isf:
+        elif isf is not None:
             spur = spur_dbc(kick, times, dv2, point.kvco, N * model.F_REF)
         else:
             spur = np.nan
