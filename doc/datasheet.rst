@@ -1696,10 +1696,18 @@ fault_logic (logic bench, once)        1.9
 The crossing of each corner is typical_passive_hi, slow_cold and
 fast_passive_hi. After that run the model bench at a crossing also leaves
 out the drift cases, about 1.8 CPU minutes a run at typical. The
-same bench run alone twice on this machine an hour apart took 134 and 169
-CPU seconds for its noise estimate, which did not change between the runs,
-so a bench's CPU time here moves by up to a quarter from run to run, and
-the sign-off's with it.
+clean-clone run of that commit, 02c742d, alone on the machine, gave every
+figure of section 10 unchanged, took 52.4 minutes of wall time and 339.7
+minutes of CPU (338.3 user and 1.4 system), 1.24 times the run of b91b059,
+and its faults took 6.1 minutes. Its model runs at the crossings took 23.2
+to 24.3 CPU minutes, but every other bench took 3 to 8% more than in the
+run of f9dff8b on the same code (the ring bench 94.9, 116.3 and 82.2 CPU
+seconds against 87.7, 107.0 and 74.9). The same model bench run alone
+twice on this machine an hour apart took 134 and 169 CPU seconds for its
+noise estimate, which did not change between the runs, so a bench's CPU
+time here moves by up to a quarter from run to run, and the sign-off's
+with it. The aim of 1.2 times is not met in either run, and stands in
+``signoff/pending`` (signoff_cpu_time).
 
 A clean-clone run of commit b91b059, before the crossing rows and before
 the mismatch bench ran both ends of the tuning monitor's range, took 273
