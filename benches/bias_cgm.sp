@@ -132,7 +132,7 @@ Nclk_n      cmp_clk clock_n 0 0     nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj
 Vhold       vhold 0         {0.33*vdd}
 Xwindow     vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
 Vmonitor    monitor 0       {0.5*vdd}
-Xtune       vdd 0 monitor vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator
+Xtune       vdd 0 monitor vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator replica_cap=1e-12 replica_fixed=0 kick=0
 Nkick       cmp_clk vref kick_source 0 nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Rkick       kick_source 0   100k
 Cw_cmp_clk  cmp_clk 0       {wire_cap}

@@ -21,12 +21,14 @@
 * Supplies and controls
 * ----------------------------------------------------------------------------
 * ss_gm and bias_cgm have their own supplies so that their currents are read
-* alone. The window code is 2.
+* alone. The window code is 2. en_ring is high except in the last run.
 
 Vdd         vdd 0           {vdd}
 Vdd_gm      vdd_gm 0        {vdd}
 Vdd_bias    vdd_bias 0      {vdd}
-Ven         en 0            {vdd}
+Ven         en en_step      {vdd}
+Ven_step    en_step 0       PULSE(0 0 1 30p 30p 100n 200n)
+Ven_ring    en_ring 0       {vdd}
 Vgm1        gm1 0           {vdd}
 Vgm0        gm0 0           {vdd}
 Vwin1       win1 0          {vdd}
@@ -43,7 +45,7 @@ Vwin0       win0 0          0
 
 Vsrc        src 0           PULSE(0 {vdd} 2n 50p 50p 1.95n 4n)
 Rsrc        src ref_in      50
-Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
+Xref        vdd 0 ref_in clk_ref samp ref_buffer
 
 Vring       ring0 0         PULSE(0.1 {vdd} 0 {edge} {edge} {62.5p-edge} 125p)
 Nbuf_p      ph0 ring0 vdd vdd pmos_lvt l=20n nfin=20 asej={20*aj} adej={20*aj} psej={20*pj} pdej={20*pj}
@@ -63,7 +65,7 @@ Vread_gm    ibias_gm ibias_in 0
 Ndiode_cp   ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 Xsamp       vdd 0 ph0 samp vhold ss_sampler
-Xgm         vdd_gm 0 vhold vref samp ph0 en gm1 gm0 ibias_in iout ss_gm
+Xgm         vdd_gm 0 vhold vref samp ph0 en gm1 gm0 ibias_in iout cmp_clk en_ring ss_gm
 Xcmp        vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
 
 Vread_out   iout vctrl      0
@@ -82,20 +84,17 @@ let half = supply/2
 * the middle delay covers a whole reference period, for the charge after
 * the pulse and the supply currents.
 *
-* Every run judges the second reference period. The first edge, at
-* tref - 4 ns, brings ref_buffer's comparator clock delay into the state of
-* a running clock: from the operating point its RC node starts at a rail,
-* and at slow the first comparator clock came 2023 ps after the sample,
-* after the hold, against about 1200 ps in later periods (note on the
-* detector's first period). 4 ns is 32 ring periods, so the ring's phase at
-* the judged edge is the same as without it.
+* Every run judges its first reference period, about eight ring periods
+* after the operating point, by which time the flop chain that times the
+* pulse and the comparators' clock has settled into its tracking state.
+* The comparators' clock comes from ss_gm's flop chain, so no node of it
+* keeps a history from one period to the next.
 
 let lag = 9e-12
 let step = 1.5e-12
 let short_run = 2.2e-9
 let long_run = 4.4e-9
-let tref = 5.985e-9
-let first_edge = 0
+let tref = 0.985e-9
 let tstop = tref + short_run
 let tzero = 0
 let slope = 0
@@ -123,6 +122,7 @@ let offset_ps_e1 = vector(4)*0
 let pulse_ps = vector(4)*0
 let delay_ps = vector(4)*0
 let clock_margin_ps = vector(4)*0
+let clock_left_ps = vector(4)*0
 let qv_bias = vector(4)*0
 let pair_vsd = vector(4)*0
 let load_v = vector(4)*0
@@ -148,10 +148,9 @@ let lock_search_mv = 0
 * in pass 1.
 
 foreach pass 1 2 3 4
-  let first_edge = tref - 4e-9
-  alter @vsrc[pulse] = [ 0 $&supply $&first_edge 50p 50p 1.95n 4n ]
+  alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
   tran 1p $&tstop 0 1p
-  meas tran sampled when v(samp)=half fall=1 from=$&tref
+  meas tran sampled when v(samp)=half fall=1
   meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran held_v find v(vhold) at=$&judged
   meas tran ref_v find v(vref) at=$&judged
@@ -219,10 +218,9 @@ foreach end 0 1
       if $index = 1
         let tstop = tref + long_run
       end
-      let first_edge = tref - 4e-9
-      alter @vsrc[pulse] = [ 0 $&supply $&first_edge 50p 50p 1.95n 4n ]
+      alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
       tran 1p $&tstop 0 1p
-      meas tran sampled when v(samp)=half fall=1 from=$&tref
+      meas tran sampled when v(samp)=half fall=1
       meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
       meas tran held_v find v(vhold) at=$&judged
       meas tran ref_v find v(vref) at=$&judged
@@ -240,6 +238,7 @@ foreach end 0 1
         if $end = 0
           meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled
           meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened
+          meas tran hold_end when v(samp)=half rise=1 from=$&sampled
           let width = closed - opened
           let early = opened + 0.25*width
           let late = opened + 0.75*width
@@ -256,6 +255,7 @@ foreach end 0 1
           let pulse_ps[$code] = 1e12*width
           let delay_ps[$code] = 1e12*(opened - sampled)
           let clock_margin_ps[$code] = 1e12*(judged - closed)
+          let clock_left_ps[$code] = 1e12*(hold_end - judged)
           let pair_vsd[$code] = 1000*(tail_avg - drain)
           let load_v[$code] = 1000*drain
           let tail_vsd[$code] = 1000*(supply - tail_avg)
@@ -304,6 +304,7 @@ foreach code 0 1 2 3
   let pulse_code{$code}_ps = pulse_ps[$code]
   let delay_code{$code}_ps = delay_ps[$code]
   let clock_margin_code{$code}_ps = clock_margin_ps[$code]
+  let clock_left_code{$code}_ps = clock_left_ps[$code]
   let pair_vsd_code{$code}_mv = pair_vsd[$code]
   let load_code{$code}_mv = load_v[$code]
   let tail_vsd_code{$code}_mv = tail_vsd[$code]
@@ -315,7 +316,7 @@ foreach code 0 1 2 3
   print q_per_v_code{$code}_fc q_per_ps_code{$code}_fc gm_ratio_code{$code}
   print qv_bias_code{$code}_fc qv_share_code{$code}
   print kpd_code{$code}_mv_ps offset_lo_code{$code}_mv offset_hi_code{$code}_mv offset_code{$code}_mv offset_code{$code}_ps
-  print pulse_code{$code}_ps delay_code{$code}_ps clock_margin_code{$code}_ps
+  print pulse_code{$code}_ps delay_code{$code}_ps clock_margin_code{$code}_ps clock_left_code{$code}_ps
   print pair_vsd_code{$code}_mv load_code{$code}_mv tail_vsd_code{$code}_mv gm_supply_code{$code}_ua
   print after_pulse_lo_code{$code}_fc after_pulse_hi_code{$code}_fc dump_lo_code{$code}_mv dump_hi_code{$code}_mv
 end
@@ -324,6 +325,84 @@ let pulse_ps = pulse_ps[3]
 let pair_vsd_mv = pair_vsd[3]
 print kpd_mv_ps pulse_ps pair_vsd_mv
 print ibias_gm_ua bias_supply_ua lock_search_mv
+
+* ----------------------------------------------------------------------------
+* Comparator clock at 6 GHz, and with en low
+* ----------------------------------------------------------------------------
+* At 6 GHz (N = 24) the pulse closes latest after the sample, and latest of
+* all where a ring edge just misses the hold. The reference period is longer
+* by an eighth of a ring period here, so that samples 1 to 8 walk once
+* through the ring's cycle, code 3 at the low end; the figures are those of
+* the sample with the least margin each way, after the pulse's close and
+* before the hold's end. en falls after sample 8, and samples 9 and 10 must
+* still give the tuning monitor its clock, with no pulse.
+
+alter @vgm1[dc] = $&supply
+alter @vgm0[dc] = $&supply
+let vend = ends[0]
+alter @vctrl[dc] = $&vend
+alter @vring[pulse] = [ 0.1 $&supply 0 38p 38p 45.33p 166.67p ]
+let period_6g = 4.02083e-9
+alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n $&period_6g ]
+let en_fall = tref + 7*period_6g + 3e-9
+let en_drop = -supply
+alter @ven_step[pulse] = [ 0 $&en_drop $&en_fall 30p 30p 100n 200n ]
+let tstop = tref + 9*period_6g + 2.2e-9
+tran 1p $&tstop 0 1.5p
+let after_close_6ghz = 1
+let before_end_6ghz = 1
+let close_at_6ghz = 0
+foreach sample 1 2 3 4 5 6 7 8
+  meas tran sampled when v(samp)=half fall=$sample
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
+  meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled
+  meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened
+  meas tran hold_end when v(samp)=half rise=1 from=$&sampled
+  if judged - closed < after_close_6ghz
+    let after_close_6ghz = judged - closed
+    let close_at_6ghz = closed - sampled
+  end
+  if hold_end - judged < before_end_6ghz
+    let before_end_6ghz = hold_end - judged
+  end
+end
+let en_low_clocks = 0
+let en_low_pulse_max = 0
+foreach sample 9 10
+  meas tran sampled when v(samp)=half fall=$sample
+  meas tran hold_end when v(samp)=half rise=1 from=$&sampled
+  meas tran clock_top max v(cmp_clk) from=$&sampled to=$&hold_end
+  meas tran pulse_top max v(xgm.pulse) from=$&sampled to=$&hold_end
+  if clock_top > 0.9*supply
+    let en_low_clocks = en_low_clocks + 1
+  end
+  if pulse_top > en_low_pulse_max
+    let en_low_pulse_max = pulse_top
+  end
+end
+let clock_after_close_6ghz_ps = 1e12*after_close_6ghz
+let clock_before_end_6ghz_ps = 1e12*before_end_6ghz
+let pulse_close_6ghz_ps = 1e12*close_at_6ghz
+let en_low_pulse_max_mv = 1000*en_low_pulse_max
+print clock_after_close_6ghz_ps clock_before_end_6ghz_ps pulse_close_6ghz_ps
+print en_low_clocks en_low_pulse_max_mv
+
+* ----------------------------------------------------------------------------
+* Ring stopped
+* ----------------------------------------------------------------------------
+* With en_ring low the ring holds ring0 high and ph0 low, the flops stop and
+* q4 is held only by leakage; the clock must rest low through two reference
+* periods.
+
+alter @ven_step[pulse] = [ 0 0 1 30p 30p 100n 200n ]
+alter @ven_ring[dc] = 0
+alter @vring[pulse] = [ $&supply $&supply 0 38p 38p 45.33p 166.67p ]
+alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
+let tstop = tref + 8e-9
+tran 1p $&tstop 0 4p
+meas tran stopped_clock_max max v(cmp_clk) from=$&tref to=$&tstop
+let stopped_clock_max_mv = 1000*stopped_clock_max
+print stopped_clock_max_mv
 .endc
 
 .end

@@ -44,7 +44,7 @@ Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} ps
 Vtap   tap   0  DC {vtap} AC 1
 Vsamp  samp  0  {vdd}
 Xsamp  vdd 0 tap samp vhold ss_sampler
-Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout ss_gm
+Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout gm_clk vdd ss_gm
 Vpulse  xgm.pulse  0  {vdd}
 Vpulseb xgm.pulseb 0  0
 Vout   iout  0  {vlock}
@@ -54,11 +54,12 @@ Hcharge icharge 0 Vout 1
 * Window comparators
 * ----------------------------------------------------------------------------
 * The lock window and the tuning monitor load the ladder as in the loop.
-* Their clock rests low, in reset.
+* Their clock rests low, in reset, from Vcmp; ss_gm's own clock output
+* drives only its wire on gm_clk.
 
 Vcmp   cmp_clk 0 0
 Xcmp   vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
-Xtune  vdd 0 iout vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator
+Xtune  vdd 0 iout vtune_hi vtune_lo cmp_clk tune_hi tune_lo window_comparator replica_cap=1e-12 replica_fixed=0 kick=0
 
 .control
 set num_threads=1
@@ -76,6 +77,9 @@ print v(vhold) v(vref) v(iout) i(vout)
 noise v(vhold) Vtap dec 10 1k 100g 1
 setplot previous
 write detector_noise_vhold.raw
+noise v(xgm.vref_rep) Vtap dec 10 1k 100g 1
+setplot previous
+write detector_noise_vref_rep.raw
 noise v(icharge) Vtap dec 10 1k 100g 1
 setplot previous
 write detector_noise_icharge.raw

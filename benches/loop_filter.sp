@@ -40,7 +40,7 @@ Cw_vctrl    vctrl 0         {2*wire_cap}
 Vthi        vthi 0          {0.64*vdd}
 Vtlo        vtlo 0          {0.32*vdd}
 Vclk        cmp_clk 0       PULSE(0 {vdd} 1n 30p 30p 1.97n 4n)
-Xtune       vdd 0 vctrl vthi vtlo cmp_clk tune_hi tune_lo window_comparator
+Xtune       vdd 0 vctrl vthi vtlo cmp_clk tune_hi tune_lo window_comparator replica_cap=1e-12 replica_fixed=0 kick=0
 
 Xfilt       vdd 0 vctrl vpreset preset loop_filter
 .ic v(vctrl)=0 v(xfilt.nc1)=0

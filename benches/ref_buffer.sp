@@ -33,13 +33,14 @@ Nbuf_p      ph0 ring0 vdd vdd pmos_lvt l=20n nfin=20 asej={20*aj} adej={20*aj} p
 Nbuf_n      ph0 ring0 0 0     nmos_lvt l=20n nfin=20 asej={20*aj} adej={20*aj} psej={20*pj} pdej={20*pj}
 Cw_ph0      ph0 0           {wire_cap}
 
-Xref        vdd_ref 0 ref_in clk_ref samp cmp_clk ref_buffer
+Xref        vdd_ref 0 ref_in clk_ref samp ref_buffer
 
 * ----------------------------------------------------------------------------
 * Next stages
 * ----------------------------------------------------------------------------
 * samp drives the sampler's switch and the transconductor's reference
-* sampler and pulse timing; cmp_clk the lock-window and tuning comparators;
+* sampler and pulse timing, whose flop chain gives cmp_clk to the lock-window
+* and tuning comparators;
 * clk_ref the helper PFD (held in reset, as in lock) and the control
 * logic's input, which is a flop of the standard cells, about 1 fF with its
 * wire. The transconductor takes 5 uA of bias, as bias_cgm gives it, and
@@ -50,15 +51,16 @@ Ibias_gm    vdd ibias       5u
 Vref        vref 0          {0.33*vdd}
 Vctrl       iout 0          {0.47*vdd}
 Ven         en 0            {vdd}
+Ven_ring    en_ring 0       {vdd}
 Vgm         gm 0            {vdd}
-Xgm         vdd 0 vhold vref samp ph0 en gm gm ibias iout ss_gm
+Xgm         vdd 0 vhold vref samp ph0 en gm gm ibias iout cmp_clk en_ring ss_gm
 
 Vhi         vhi 0           {0.439*vdd}
 Vlo         vlo 0           {0.221*vdd}
 Vthi        vthi 0          {0.64*vdd}
 Vtlo        vtlo 0          {0.32*vdd}
 Xcmp        vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator
-Xtune       vdd 0 iout vthi vtlo cmp_clk tune_hi tune_lo window_comparator
+Xtune       vdd 0 iout vthi vtlo cmp_clk tune_hi tune_lo window_comparator replica_cap=1e-12 replica_fixed=0 kick=0
 
 Vpfd_en     pfd_en 0        0
 Vdiv        clk_div 0       0
@@ -74,9 +76,7 @@ let half = supply/2
 * ----------------------------------------------------------------------------
 * The second reference edge, at 5 ns, is the one measured; the run ends
 * with the second period. The pulse and the comparator clock are the ones
-* that follow that sample. From the operating point the clock's RC node
-* starts at the rail, and at slow_cold the first period has no comparator
-* clock at all.
+* that follow that sample.
 
 tran 1p 9n 0 2p
 meas tran ref_rise when v(ref_in)=half rise=2
@@ -91,6 +91,7 @@ meas tran samp_start when v(samp)=lo fall=2
 meas tran samp_end when v(samp)=hi fall=2
 meas tran pulse_open when v(xgm.pulse)=half rise=1 from=$&samp_fall
 meas tran pulse_close when v(xgm.pulse)=half fall=1 from=$&pulse_open
+meas tran hold_end when v(samp)=half rise=1 from=$&samp_fall
 meas tran supply_avg avg i(vdd_ref) from=5n to=9n
 
 * ----------------------------------------------------------------------------
@@ -105,17 +106,22 @@ meas tran supply_avg avg i(vdd_ref) from=5n to=9n
 
 alter @vring[pulse] = [ 0.1 $&supply 0 38p 38p 45.33p 166.67p ]
 alter @vsrc[pulse] = [ 0 $&supply 1n 50p 50p 1.95n 4.02083n ]
-tran 1p 35n 0 2p
+tran 1p 36.5n 0 2p
 let margin = 1
+let left = 1
 let closed_after = 0
 foreach sample 2 3 4 5 6 7 8 9
   meas tran sampled when v(samp)=half fall=$sample
   meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran opened when v(xgm.pulse)=half rise=1 from=$&sampled
   meas tran closed when v(xgm.pulse)=half fall=1 from=$&opened
+  meas tran hold_end when v(samp)=half rise=1 from=$&sampled
   if judged - closed < margin
     let margin = judged - closed
     let closed_after = closed - sampled
+  end
+  if hold_end - judged < left
+    let left = hold_end - judged
   end
 end
 
@@ -126,10 +132,12 @@ let samp_delay_ps = 1e12*(tran1.samp_fall - tran1.ref_rise)
 let samp_fall_ps = 1e12*(tran1.samp_end - tran1.samp_start)
 let cmp_after_samp_ps = 1e12*(tran1.cmp_rise - tran1.samp_fall)
 let cmp_after_pulse_ps = 1e12*(tran1.cmp_rise - tran1.pulse_close)
+let cmp_before_end_ps = 1e12*(tran1.hold_end - tran1.cmp_rise)
 let pulse_close_6ghz_ps = 1e12*tran2.closed_after
 let cmp_after_pulse_6ghz_ps = 1e12*tran2.margin
+let cmp_before_end_6ghz_ps = 1e12*tran2.left
 let ref_buffer_ua = -1e6*tran1.supply_avg
 print clk_ref_delay_ps clk_ref_high_pct samp_delay_ps samp_fall_ps
-print cmp_after_samp_ps cmp_after_pulse_ps ref_buffer_ua
-print pulse_close_6ghz_ps cmp_after_pulse_6ghz_ps
+print cmp_after_samp_ps cmp_after_pulse_ps cmp_before_end_ps ref_buffer_ua
+print pulse_close_6ghz_ps cmp_after_pulse_6ghz_ps cmp_before_end_6ghz_ps
 .endc

@@ -23,7 +23,7 @@
 Vdd         vdd 0           {vdd}
 Vsrc        src 0           DC {vin} AC 1
 Rsrc        src ref_in      50
-Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
+Xref        vdd 0 ref_in clk_ref samp ref_buffer
 Cw_samp     samp 0          {wire_cap}
 
 * ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
-* window_comparator bench: thresholds, decision time and kickback
+* window_comparator bench: thresholds, decision time, kickback and tuning monitor
 * ============================================================================
-* window_comparator.sp              Thresholds, decision time, kickback
+* window_comparator.sp              Thresholds, decisions, kickback, tuning monitor
 * ============================================================================
 
 .include ../spice/window_comparator.sp
@@ -9,10 +9,13 @@
 
 * Tap fractions of the bias_cgm ladder
 .param frac_hi=0.463 frac_ref=0.330 frac_lo=0.197
+.param frac_tune_hi=0.640 frac_tune_lo=0.320
 .csparam supply={vdd}
 .csparam frac_hi_c={frac_hi}
 .csparam frac_ref_c={frac_ref}
 .csparam frac_lo_c={frac_lo}
+.csparam frac_tune_hi_c={frac_tune_hi}
+.csparam frac_tune_lo_c={frac_tune_lo}
 
 * Window taps of win codes 0 and 3, vref plus or minus 0.076 and 0.223 of
 * vdd as the bias bench gives them. The upper tap of code 0 is the lowest
@@ -49,9 +52,9 @@ Vfirst      src trial       PWL(0 0 2.2n 0 2.3n 0)
 Vsamp       samp 0          PWL(0 1 0.3n 1 0.31n 0 2.3n 0 2.31n 1 4.3n 1 4.31n 0)
 .model      hold_switch sw vt=0.5 vh=0 ron=200 roff=1e12
 Shold       src vhold samp 0 hold_switch
-* The hold node of ss_sampler in the loop: 5 fF and about 1.5 fF of gates
-* and wire, as replica_cap assumes
-Chold       vhold 0         {6.5e-15*cap_scale}
+* The hold node of ss_sampler in the loop, as the replicas copy it: the 5 fF
+* capacitor, which scales, and about 2 fF of gates and wire, which do not
+Chold       vhold 0         {5e-15*cap_scale+2e-15}
 
 * ----------------------------------------------------------------------------
 * Comparator clock
@@ -77,7 +80,7 @@ Cw_load_lo  load_lo 0       {wire_cap}
 
 .control
 set num_threads=1
-save vhold cmp_clk win_hi win_lo
+save vhold cmp_clk win_hi win_lo xwindow.hi_ref xwindow.lo_ref xwindow.hi_drain_hold xwindow.lo_drain_hold
 let half = supply/2
 
 * ----------------------------------------------------------------------------
@@ -88,6 +91,13 @@ let half = supply/2
 * then each latch at the taps of win codes 0 and 3 with the other latch at
 * its nominal tap. A search that never moves one of its bounds ends on it,
 * and is counted in searches_out_of_range.
+*
+* In each run the steps on vhold and on the replica of the latch under test
+* are taken from before the clock edge to the instant when that latch's
+* hold-side drain crosses half the supply. At the threshold the latch kicks
+* both of its inputs alike, so what differs is the other latch's kick on
+* vhold against its copy on the replica. The last run of the search, the
+* nearest to the threshold, gives the figures.
 
 let cases_side = vector(6)
 let cases_ref  = vector(6)
@@ -105,6 +115,8 @@ let cases_side[5] = 0
 let cases_ref[5]  = frac_lo3_c*supply
 let thresholds = vector(6)
 let kicks      = vector(6)
+let steps_hold = vector(6)
+let steps_ref  = vector(6)
 let shift      = 0
 let decision_hi_ps = 0
 let decision_lo_ps = 0
@@ -112,6 +124,8 @@ let decision_hi_code0_ps = 0
 let decision_lo_code0_ps = 0
 let kick_mid_mv = 0
 let kick_peak_mv = 0
+let step_hold = 0
+let step_ref = 0
 let cm_failures = 0
 let searches_out_of_range = 0
 
@@ -141,6 +155,9 @@ while index < 6
       else
         let low = middle
       end
+      meas tran decided when v(xwindow.hi_drain_hold)=half fall=1 td=4.9n
+      meas tran ref_before find v(xwindow.hi_ref) at=4.98n
+      meas tran ref_decided find v(xwindow.hi_ref) at=$&decided
     else
       meas tran result find v(win_lo) at=5.69n
       if result > half
@@ -148,10 +165,16 @@ while index < 6
       else
         let high = middle
       end
+      meas tran decided when v(xwindow.lo_drain_hold)=half rise=1 td=4.9n
+      meas tran ref_before find v(xwindow.lo_ref) at=4.98n
+      meas tran ref_decided find v(xwindow.lo_ref) at=$&decided
     end
     meas tran before find v(vhold) at=4.98n
     meas tran after find v(vhold) at=5.69n
+    meas tran hold_decided find v(vhold) at=$&decided
     let shift = after - before
+    let step_hold = hold_decided - before
+    let step_ref = ref_decided - ref_before
     destroy all
   end
   if low < ref - 0.00999
@@ -162,6 +185,8 @@ while index < 6
   end
   let thresholds[index] = (low + high)/2
   let kicks[index] = shift
+  let steps_hold[index] = step_hold
+  let steps_ref[index] = step_ref
   let index = index + 1
 end
 alter vhi dc = frac_hi_c*supply
@@ -173,6 +198,10 @@ let offset_hi_mv = 1000*(thresholds[0] - cases_ref[0])
 let offset_lo_mv = 1000*(thresholds[1] - cases_ref[1])
 let kick_hi_mv = 1000*kicks[0]
 let kick_lo_mv = 1000*kicks[1]
+let step_hold_hi_mv = 1000*steps_hold[0]
+let step_hi_ref_mv  = 1000*steps_ref[0]
+let step_hold_lo_mv = 1000*steps_hold[1]
+let step_lo_ref_mv  = 1000*steps_ref[1]
 
 let tap_hi_code0 = cases_ref[2]
 let tap_hi_code3 = cases_ref[3]
@@ -308,6 +337,97 @@ end
 destroy all
 
 * ----------------------------------------------------------------------------
+* Tuning monitor
+* ----------------------------------------------------------------------------
+* The comparator takes the instance parameters of Xtune in censa_analog and
+* is reloaded, so this section must stay the last. A second instance would
+* double the time of every run above. The hold switch stays closed at 1 Ohm
+* for a stiff input, which ramps 1 mV a clock up through vtune_hi and then
+* down through vtune_lo, with ideal references at the ladder's tuning taps.
+* The first clock is held 50 mV below vtune_hi, because the first decision
+* from 0 V can set the result latch either way. The held values fall
+* halfway between whole millivolts from the tap, and each threshold is
+* taken halfway between the last one judged on the far side and the first
+* one on the near side. A ramp that is judged on the near side from its
+* first clock, or never, is counted in tune_out_of_range.
+
+let tap_tune_hi = frac_tune_hi_c*supply
+let tap_tune_lo = frac_tune_lo_c*supply
+let tune_hi_threshold_mv = 0
+let tune_lo_threshold_mv = 0
+let tune_out_of_range = 0
+let ramp_mv = 6
+let clocks = 2*ramp_mv + 2
+
+alterparam window_comparator replica_cap=1e-12
+alterparam window_comparator replica_fixed=0
+alterparam window_comparator kick=0
+reset
+altermod hold_switch ron=1
+alter vhi dc = tap_tune_hi
+alter vlo dc = tap_tune_lo
+alter vtrial dc = 0
+alter @vsamp[pwl] = [ 0 1 1n 1 ]
+
+* Decision k at 1 ns + 4 ns k: the lead-in at k = 0, the upper ramp from
+* k = 1 and the lower one from k = clocks + 1
+let hi_zero  = 5e-9
+let lo_zero  = 1e-9 + 4e-9*(clocks + 1)
+let lead_end = 2.6e-9
+let ramp_in  = lead_end + 10e-12
+let jump     = lo_zero - 0.6e-9
+let jump_end = jump + 10e-12
+let stop     = 2.2e-9 + 8e-9*clocks
+let lead     = tap_tune_hi - 0.05
+let hi_start = tap_tune_hi - 0.001*(ramp_mv + 0.5) + 0.001*(ramp_in - hi_zero)/4e-9
+let hi_end   = tap_tune_hi - 0.001*(ramp_mv + 0.5) + 0.001*(jump - hi_zero)/4e-9
+let lo_start = tap_tune_lo + 0.001*(ramp_mv + 0.5) - 0.001*(jump_end - lo_zero)/4e-9
+let lo_end   = tap_tune_lo + 0.001*(ramp_mv + 0.5) - 0.001*(stop - lo_zero)/4e-9
+alter @vfirst[pwl] = [ 0 $&lead $&lead_end $&lead $&ramp_in $&hi_start $&jump $&hi_end $&jump_end $&lo_start $&stop $&lo_end ]
+* The step limit is 5 ps here, which gave the same decisions as 1 ps in a
+* fifth of the time
+tran 1p $&stop 0 5p uic
+
+let first_hi = -1
+let first_lo = -1
+let index = 1
+while index < 2*clocks + 0.5
+  let at = 2e-9 + 4e-9*index
+  if index < clocks + 0.5
+    meas tran state find v(win_hi) at=$&at
+    if state > half
+      if first_hi < 0
+        let first_hi = index
+      end
+    end
+  else
+    meas tran state find v(win_lo) at=$&at
+    if state > half
+      if first_lo < 0
+        let first_lo = index
+      end
+    end
+  end
+  let index = index + 1
+end
+
+if first_hi > 1.5
+  let at = 1e-9 + 4e-9*first_hi
+  meas tran held find v(vhold) at=$&at
+  let tune_hi_threshold_mv = 1000*(held - tap_tune_hi) - 0.5
+else
+  let tune_out_of_range = tune_out_of_range + 1
+end
+if first_lo > clocks + 1.5
+  let at = 1e-9 + 4e-9*first_lo
+  meas tran held find v(vhold) at=$&at
+  let tune_lo_threshold_mv = 1000*(held - tap_tune_lo) + 0.5
+else
+  let tune_out_of_range = tune_out_of_range + 1
+end
+destroy all
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
@@ -319,6 +439,9 @@ print cm_failures end_hi_floor end_lo_floor
 print cm_failures_hi_floor cm_failures_hi_top cm_failures_lo_floor cm_failures_lo_top
 print decision_hi_ps decision_lo_ps decision_hi_code0_ps decision_lo_code0_ps
 print kick_hi_mv kick_lo_mv kick_mid_mv kick_peak_mv
+print step_hold_hi_mv step_hi_ref_mv step_hold_lo_mv step_lo_ref_mv
+print tap_tune_hi tune_hi_threshold_mv tap_tune_lo tune_lo_threshold_mv
+print tune_out_of_range
 .endc
 
 .end

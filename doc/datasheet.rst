@@ -16,29 +16,44 @@ CENSA multiplies a 250 MHz reference by N = 24 to 32 and drives 6.0 to
 8.0 GHz into 30 fF. A three-stage inverter ring is sampled directly at each
 reference edge: an NMOS switch with a half-size dummy holds the output of an
 isolation inverter on a 5 fF capacitor, and a transconductor compares the
-held voltage with vref during a pulse that closes on the third ring edge, so
-that the pulse scales as 1/f and T_pulse·K_vco holds over bands. gm[1:0]
-switches slices of its input pair with their tails. Its charge goes into a
-passive R–C1–C2 filter. A frequency-locked helper (PFD with a 300 ps dead
-zone and a 200 µA pump, driven through a pulse-swallow divider) pulls the
-ring into the sampler's capture range. Its pump has a series switch that
-isolates it from vctrl once the loop is locked, and while it is isolated
-both its sources run into the dump path. Two clocked latches judge the held
-sample against a window whose taps win[1:0] selects, and a second pair
-judges vctrl against the tuning monitor's taps.
+held voltage with vref during a pulse. A chain of four TSPC flip-flops on a
+ring tap opens the pulse on the first ring edge after the hold and closes it
+on the fourth, so that the pulse lasts three ring periods, scales as 1/f,
+and T_pulse·K_vco holds over bands. gm[1:0] switches slices of the input
+pair with their tails. During the pulse the output is steered into a passive
+R–C1–C2 filter, and at every other time into a dump node that a follower
+holds at vctrl. A frequency-locked helper (PFD with a 300 ps dead zone and a
+200 µA pump, driven through a pulse-swallow divider) pulls the ring into the
+sampler's capture range. Its pump has a series switch that isolates it from
+vctrl once the loop is locked, and while it is isolated both its sources run
+into the dump path. Two clocked latches judge the held sample against a
+window whose taps win[1:0] selects, and a second pair judges vctrl against
+the tuning monitor's taps.
 
-The blocks are listed below with their device counts.
+Both pairs of latches are clocked by cmp_clk, which the transconductor
+derives from the fourth flip-flop (q4, the last ahead of the pulse gate).
+q4 passes through a NOR with the inverted en_ring and four inverters, five
+gates against the pulse's two, so cmp_clk rises shortly after the pulse
+closes and long before the hold ends, at every N. The clock does not depend
+on the transconductor's enable, so the tuning monitor can be read in TUNE,
+before the transconductor is turned on (section 8.1). q4 is a dynamic node
+while the ring is stopped, and the NOR holds cmp_clk low whenever en_ring is
+low.
+
+The blocks are listed below with their MOS device counts. Each count is one
+instance of the block, with the devices of the subcircuits it contains.
 
 =================  ==========================================================  =======
 Block              First cut                                                   Devices
 =================  ==========================================================  =======
-ref_buffer         inverter squarer, sampling clock, RC-delayed cmp_clk        18
+ref_buffer         inverter squarer, sampling clock, clk_ref driver            10
 ring_vco           three lvt stages, 15-segment gate-capacitor bank, footer    117
                    fine tune, decoder, one buffer a phase
 ss_sampler         isolation inverter, slvt switch and dummy, 5 fF hold        6
-ss_gm              four PMOS pair slices of 3, 2, 2 and 3 units, each with     100
-                   its own tail, loads and mirrors, switched by a pulse of
-                   three ring edges (three TSPC flip-flops)
+ss_gm              four PMOS pair slices of 3, 2, 2 and 3 units, each with     161
+                   its own tail, loads and mirrors, steered by a pulse of
+                   three ring periods (four TSPC flip-flops), dump
+                   follower, vref sampler, cmp_clk gate and driver
 fll_pfd            dynamic edge flip-flops, delayed reset, RC dead zone        48
 fll_cp             current-steering pump, replica loop, isolation switch,      37
                    drivers gated by en
@@ -65,28 +80,35 @@ The loop setting makes the calibration cover loop gain as well as
 frequency. The band that the calibration finds for a given N shows how fast
 the devices are (8 GHz needs band 14 at slow, 9 at typical and 5 at fast),
 so gm[1:0] and win[1:0] are read from a table indexed by N and by the band's
-distance from its typical band for that N. The table below is the model's
-output (``make table``, which runs ``python3 -m censa.loop_table`` and
-writes ``model/censa/loop_setting.py``), from model fits at typical, slow
-and fast. Distances that no corner reached take the nearest one that did.
+distance from its typical band for that N. The table is the model's output
+(``make table``, which runs ``python3 -m censa.loop_table`` and writes
+``model/censa/loop_setting.py``), from model fits at typical, slow and fast.
+Distances that no corner reached take the nearest one that did, and a
+distance beyond the table takes its last entry. The copy below is written
+from ``loop_setting.py`` by ``python3 -m censa.rtl_table --datasheet``, the
+generator of ``rtl/loop_table.sv``, and the test suite fails if it differs.
+Rows of N with the same codes are merged, and their typical bands are
+listed in the order of N.
 
-=====  ============  ===========================  =======================
+.. loop setting table, written by python3 -m censa.rtl_table --datasheet
+
+=====  ============  ===========================  ===========================
 N      Typical band  gm code by distance          win code by distance
-=====  ============  ===========================  =======================
-24     4             ≤ 2: 0, ≥ 3: 2               ≤ −2: 3, −1 to 2: 2,
-                                                  ≥ 3: 0
-25     5             ≤ 2: 0, ≥ 3: 2               same as N = 24
-26–28  5, 6, 7       ≤ −2: 0, −1 to 2: 1, ≥ 3: 2  same as N = 24
-29     7             ≤ −2: 0, −1 to 2: 1, ≥ 3: 3  same as N = 24
-30     8             ≤ 2: 1, ≥ 3: 3               same as N = 24
-31     8             ≤ −2: 0, −1 to 2: 2, ≥ 3: 3  same as N = 24
-32     9             ≤ −2: 0, −1 to 2: 1, ≥ 3: 3  same as N = 24
-=====  ============  ===========================  =======================
+=====  ============  ===========================  ===========================
+24–26  4, 5, 5       ≤ −2: 0, −1 to 2: 2, ≥ 3: 3  ≤ −2: 3, −1 to 2: 1, ≥ 3: 0
+27–30  6, 7, 7, 8    ≤ −2: 0, −1 to 2: 1, ≥ 3: 3  ≤ −2: 3, −1 to 2: 2, ≥ 3: 0
+31     8             ≤ −2: 1, −1 to 2: 2, ≥ 3: 3  ≤ −2: 3, −1 to 2: 2, ≥ 3: 0
+32     9             ≤ −2: 0, −1 to 2: 2, ≥ 3: 3  ≤ −2: 3, −1 to 2: 2, ≥ 3: 0
+=====  ============  ===========================  ===========================
 
-gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair, about
-0.32, 0.51, 0.70 and 1.0 of the charge of code 3. win codes 0 to 3 give
-half-windows of about 0.076, 0.109, 0.156 and 0.223 of vdd, which the table
-turns into 5.4 to 7.1 ps of ring phase at every corner (section 6).
+.. end of the loop setting table
+
+gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair. In the
+kept fits (``model/censa/fits``) they give 0.26, 0.45, 0.66 and 1.0 of the
+charge per volt of code 3 at typical, and within 0.03 of that at slow and
+fast. win codes 0 to 3 give half-windows of 0.076, 0.109, 0.156 and 0.223
+of vdd (the taps of bias_cgm), which the table turns into 5.2 to 7.0 ps of
+ring phase at the three corners (the evidence in ``loop_setting.py``).
 
 The control logic (censa_ctrl, section 8) keeps these rules, which the
 design review added (R2 to R5, R10 to R12, R18 to R20):
@@ -1160,12 +1182,39 @@ target fails. At band 15 only a count below fails. The tolerance of two
 counts comes from the fine tune's reach of at least 6.1% beyond vpreset at
 both ends of the bank at every corner. The handover and sampler limits
 restart the calibration once. A second restart from either limit since the
-last lock, NDIV write or start bit raises cal_fail instead. The PFD's reset is released on the
-falling edge of clk_ref and the pump is connected one period later, and
-both drop together on a falling edge. A balance is helper pulses of one
-sign in at least 24 of the last 32 periods with the window comparator on
-the side that opposes them in at least 24 of 32 samples (up with win_hi,
-dn with win_lo).
+last lock, NDIV write or start bit raises cal_fail instead.
+
+The helper is on in HELPER, TUNE and HANDOVER. Its PFD's reset is released
+on the falling edge of clk_ref and the pump is connected one period later,
+and both drop together on a falling edge. The handover logic
+(``rtl/handover.sv``) keeps the counts below on clk_ref. The PFD's pulses
+are caught asynchronously and synchronised to clk_ref, and the window flags
+pass through two-flop synchronisers. The counts advance only while the
+pump is connected, and a helper restart clears them. A restart comes at the
+end of PRESET or of the search, at each band step of HELPER or TUNE, and on
+the return from RECOVER to HANDOVER. quiet also clears whenever the pump is
+disconnected. The four histories (up, dn, win_hi and win_lo) cover
+the last 32 periods counted.
+
+=======  ================================================  =================================================
+Counter  Counts                                            Used by
+=======  ================================================  =================================================
+quiet    periods in a row without an up or dn pulse        HELPER, which ends at 32 (the helper has settled)
+up       periods with an up pulse from the PFD             the band step at HELPER's limit (up if up exceeds
+                                                           dn, else down) and the balance in HANDOVER
+dn       periods with a dn pulse from the PFD              the band step at HELPER's limit and the balance
+                                                           in HANDOVER
+win_hi   samples with win_hi set (vhold above the window)  the balance in HANDOVER, paired with dn
+win_lo   samples with win_lo set (vhold below the window)  the balance in HANDOVER, paired with up
+=======  ================================================  =================================================
+
+A balance is declared when all four histories hold 32 periods and either
+up and win_lo or dn and win_hi are both at least 24. The transconductor
+sinks current from vctrl while vhold lies below vref, so win_lo means that
+the sampler pulls vctrl down while the helper's up pulses pull it up, and
+win_hi pairs with dn in the same way. The histories are not cleared
+between TUNE and HANDOVER. HANDOVER accepts a balance only after its first
+32 periods, and a balance then isolates the helper (SAMPLER).
 
 The lock monitor declares lock when at least 24 of the last 32 samples lie
 inside the window, the last 16-period count was exact, and both have held

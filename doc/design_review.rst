@@ -12,7 +12,10 @@ benches, model, measurements and RTL of the loop with its control logic,
 with block simulations, model runs on loops and clocks of known answer,
 and RTL runs of sequences that the logic bench did not make. R35 to R45
 came from reading the mismatch bench, the noise estimate and the crossings
-with their records, and from a review of the changed plan. This table gives each in the project's words,
+with their records, and from a review of the changed plan. R46 to R52 came
+from reading the steered transconductor, the window comparators,
+ref_buffer, bias_cgm and the top level against the datasheet, with short
+block simulations of ref_buffer and the comparator. This table gives each in the project's words,
 with what the design does about it. Where the covering test belongs to a part that is
 not built yet, the part is named and the item stands in ``signoff/pending``.
 
@@ -552,3 +555,80 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        of ``python3 -m censa.loop_bench --corner typical`` (datasheet
        sections 7.1 and 8.7). Slow and fast have not been run with the
        refusals.
+   * - R46
+     - cmp_clk came from ref_buffer's 25 kΩ and 65 fF through a 1-fin
+       inverter, racing the transconductor's pulse, which closes four ring
+       edges after the hold. At 6 GHz it followed the close by 13 to 48 ps
+       at fast and at the crossings, with a spread of about 50 ps under the
+       specification's mismatch, and the RC node kept a history from one
+       period to the next.
+     - A share of dies judge and kick vhold inside the pulse, and a clock
+       after the hold judges a tracking node
+     - The clock is made in ss_gm from q4, the flop that closes the pulse,
+       through a NOR with the inverted en_ring and six inverters, so it
+       follows the ring at every N and needs no RC (note on the comparator
+       clock from the ring). ref_buffer keeps the squarer, the sampling
+       clock and clk_ref, and its devices are drawn in the mismatch bench.
+     - The mismatch bench prints the worst seed's clock after the pulse's
+       close and before the hold's end, each in sigmas of the clock's
+       spread, and refuses a run whose clock rises inside the pulse or
+       after the hold (``test_mismatch.py``: a clock inside the pulse or
+       after the hold refused, in the figures and in the detector runs).
+       The detector and ref_buffer benches print the clock against the
+       pulse at 8 and 6 GHz at each corner, and ``make -j8 crossings`` at
+       each crossing (datasheet sections 4, 4.1, 5.1 and 9).
+   * - R47
+     - Each latch's reference reached it through a replica of 6.5 fF
+       scaled by cap_scale, while vhold is 5 fF scaled and about 2 fF of
+       gates and wire that do not scale, and the thresholds were searched
+       on an ideal switch into 6.5 fF scaled.
+     - About 1 mV of the window margin, unseen
+     - The replica is split into replica_cap (5 fF, scaled) and
+       replica_fixed (2 fF), and the kick copies are set again, unscaled,
+       so that each replica steps with vhold during a decision (note on
+       the comparator's references).
+     - The mismatch bench searches every draw's thresholds on the detector
+       deck's own vhold by bisecting the reference delay, and prints the
+       nominal's difference from a search on the comparator alone
+       (threshold_shift_hi_mv and threshold_shift_lo_mv);
+       ``test_mismatch.py`` bisects a latch of known threshold and refuses
+       an undecided latch and a threshold beyond the search.
+   * - R48
+     - The tuning monitor judged vctrl, which cannot be kicked, against
+       references that took the latches' full kick through their replicas,
+       so its thresholds sat 4 and 7 mV inside its taps at typical.
+     - The band step after the helper and the tune_edge warning act a few
+       mV inside the taps
+     - The tuning monitor's instance takes replica_cap = 1 pF,
+       replica_fixed = 0 and no kick copies.
+     - The comparator bench runs the tuning monitor's instance with a stiff
+       input at every corner and prints its thresholds against vtune_lo and
+       vtune_hi (datasheet section 4.2).
+   * - R49
+     - The datasheet described the previous detector in several places: the
+       pulse's close and flop count in section 1, the loop setting table of
+       section 2, the pairing of helper pulses and window flags in section
+       8.1, the comparator clock delays of section 5.1 and the jitter table
+       of section 6.6, and device comments claimed three flops and a 7.5 mV
+       pair.
+     - A reader designs against figures that are not the circuit's
+     - Sections 1, 2, 5.1, 6.6 and 8.1 and the comments in ss_gm, ref_buffer
+       and window_comparator are written from the netlists and the runs
+       they name; the loop setting table is written by the generator of the
+       RTL copy (``python3 -m censa.rtl_table --datasheet``).
+     - ``test_rtl_table.py``: the datasheet's table equals the generator's
+       output from the model's table, and a table changed by one distance
+       does not match.
+   * - R51
+     - A comparator clock made from the pulse's close would give the tuning
+       monitor no edge in HELPER and TUNE, where en is low, and with the ring
+       stopped a clock buffered from a flop's dynamic output drifts to mid
+       rail.
+     - Cold start and every NDIV write could fail calibration, and a
+       stopped part would draw crowbar current
+     - The clock is taken from q4, the flop ahead of the en gate, and a NOR
+       with the inverted en_ring holds it low while the ring is stopped.
+     - The detector bench runs two reference periods with en low and checks
+       that cmp_clk rises in each while the pulse stays below 2 mV, and
+       reads cmp_clk with en_ring low over two periods (datasheet section
+       4); the model and logic benches' cold starts.

@@ -55,10 +55,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd1; end
-          6'sd0:   begin gm = 2'd1; win = 2'd1; end
-          6'sd1:   begin gm = 2'd1; win = 2'd1; end
-          6'sd2:   begin gm = 2'd1; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -77,10 +77,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd1; win = 2'd1; end
-          6'sd0:   begin gm = 2'd1; win = 2'd1; end
-          6'sd1:   begin gm = 2'd1; win = 2'd1; end
-          6'sd2:   begin gm = 2'd1; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
+          6'sd0:   begin gm = 2'd2; win = 2'd1; end
+          6'sd1:   begin gm = 2'd2; win = 2'd1; end
+          6'sd2:   begin gm = 2'd2; win = 2'd1; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -121,10 +121,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
+          6'sd0:   begin gm = 2'd1; win = 2'd2; end
+          6'sd1:   begin gm = 2'd1; win = 2'd2; end
+          6'sd2:   begin gm = 2'd1; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -143,10 +143,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
+          6'sd0:   begin gm = 2'd1; win = 2'd2; end
+          6'sd1:   begin gm = 2'd1; win = 2'd2; end
+          6'sd2:   begin gm = 2'd1; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -165,10 +165,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
+          6'sd0:   begin gm = 2'd1; win = 2'd2; end
+          6'sd1:   begin gm = 2'd1; win = 2'd2; end
+          6'sd2:   begin gm = 2'd1; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -187,10 +187,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd1; win = 2'd2; end
+          6'sd0:   begin gm = 2'd1; win = 2'd2; end
+          6'sd1:   begin gm = 2'd1; win = 2'd2; end
+          6'sd2:   begin gm = 2'd1; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -202,17 +202,17 @@ module loop_table (
       end
       4'd7: begin
         case (distance)
-          -6'sd8:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd7:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd6:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd5:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd4:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd3:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd8:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd7:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd6:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd5:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd4:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd3:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd2:  begin gm = 2'd1; win = 2'd3; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd2; end
+          6'sd0:   begin gm = 2'd2; win = 2'd2; end
+          6'sd1:   begin gm = 2'd2; win = 2'd2; end
+          6'sd2:   begin gm = 2'd2; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end
@@ -231,10 +231,10 @@ module loop_table (
           -6'sd4:  begin gm = 2'd0; win = 2'd3; end
           -6'sd3:  begin gm = 2'd0; win = 2'd3; end
           -6'sd2:  begin gm = 2'd0; win = 2'd3; end
-          -6'sd1:  begin gm = 2'd2; win = 2'd1; end
-          6'sd0:   begin gm = 2'd2; win = 2'd1; end
-          6'sd1:   begin gm = 2'd2; win = 2'd1; end
-          6'sd2:   begin gm = 2'd2; win = 2'd1; end
+          -6'sd1:  begin gm = 2'd2; win = 2'd2; end
+          6'sd0:   begin gm = 2'd2; win = 2'd2; end
+          6'sd1:   begin gm = 2'd2; win = 2'd2; end
+          6'sd2:   begin gm = 2'd2; win = 2'd2; end
           6'sd3:   begin gm = 2'd3; win = 2'd0; end
           6'sd4:   begin gm = 2'd3; win = 2'd0; end
           6'sd5:   begin gm = 2'd3; win = 2'd0; end

@@ -8,7 +8,7 @@
 
 .subckt ss_gm_flop vdd vss clk d qb mc=0
 .param aj=1.2e-15 pj=88n sv=0.0212
-Np1    n1     d      vdd    vdd  pmos_lvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ lvt: three flops must follow 8 GHz at the slow corner
+Np1    n1     d      vdd    vdd  pmos_lvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ lvt: four flops in a row must follow 8 GHz at the slow corner
 Np2    x      clk    n1     vdd  pmos_lvt  l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
 Nn3    x      d      vss    vss  nmos_lvt  l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
 Np4    y      clk    vdd    vdd  pmos_lvt  l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
@@ -34,9 +34,11 @@ Cw_qb qb vss {wire_cap}
 * from a half-size mirror of the vhold side's load, zero at balance. The
 * output is steered into iout from the first to the fourth ring edge after
 * the hold, when the mirrors have settled from tracking the ring, and into
-* dump, held at iout by a follower, at every other time.
+* dump, held at iout by a follower, at every other time. The same flop
+* chain times the comparators' clock, cmp_clk, a short delay after the
+* pulse's close.
 
-.subckt ss_gm vdd vss vhold vref samp tap en gm1 gm0 ibias iout mc=0
+.subckt ss_gm vdd vss vhold vref samp tap en gm1 gm0 ibias iout cmp_clk en_ring mc=0
 .param aj=1.2e-15 pj=88n sv=0.0212
 .param rt_unit=34e3 rd_unit=68e3 replica_cap=5e-15
 
@@ -57,6 +59,33 @@ Nng2      ng1      q4       ng2      vss  nmos_lvt  l=20n nfin=2   asej={2*aj} a
 Nng3      ng2      en       vss      vss  nmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
 Npi       pulse    pulseb   vdd      vdd  pmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
 Nni       pulse    pulseb   vss      vss  nmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+
+* comparator clock
+* q4, the last flop ahead of the en gate, falls on the fourth ring edge
+* after the hold and closes the pulse; its inverse, seven gates on against
+* the pulse's two, clocks the four latches, so that they judge vhold
+* after the pulse at every N and long before the hold ends. It runs with
+* en low, so that the tuning monitor is read in HELPER and TUNE. q4 is a
+* dynamic node while the ring is stopped, so the NOR holds the clock low
+* with en_ring low.
+Nckip     en_ringb en_ring  vdd      vdd  pmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ static, minimum
+Nckin     en_ringb en_ring  vss      vss  nmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nckp1     ckm      en_ringb vdd      vdd  pmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ NOR2 of q4 and en_ringb; q4 on the inner device, next to the output
+Nckp2     ckx      q4       ckm      vdd  pmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ two fins each, so that the stack rises about as fast as the pulse falls
+Nckn1     ckx      q4       vss      vss  nmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nckn2     ckx      en_ringb vss      vss  nmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck1p     ck1      ckx      vdd      vdd  pmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ four rvt delay stages: with the NOR straight into the driver the clock rose 4 ps before the pulse closed
+Nck1n     ck1      ckx      vss      vss  nmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck2p     ck2      ck1      vdd      vdd  pmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck2n     ck2      ck1      vss      vss  nmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck3p     ck3      ck2      vdd      vdd  pmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ two more: with two the worst of 20 draws led the close by only 3.6 sigma at typical
+Nck3n     ck3      ck2      vss      vss  nmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck4p     ck4      ck3      vdd      vdd  pmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nck4n     ck4      ck3      vss      vss  nmos_rvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)}
+Nckbp     ckb      ck4      vdd      vdd  pmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)} $ fan-out of two into the driver
+Nckbn     ckb      ck4      vss      vss  nmos_lvt  l=20n nfin=2   asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}
+Nckdp     cmp_clk  ckb      vdd      vdd  pmos_lvt  l=20n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)} $ drives both comparators, about 24 fins of clock inputs and the wire
+Nckdn     cmp_clk  ckb      vss      vss  nmos_lvt  l=20n nfin=4   asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}
 
 * slice selection, static
 Nslbp1    selb     gm1      sbm      vdd  pmos_lvt  l=20n nfin=1   asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} delvtrand={mc*agauss(0,sv/sqrt(1),1)} $ b: gm1 or gm0
@@ -206,6 +235,14 @@ Nfpt2     fpt      pbias    fpm      vdd  pmos_rvt  l=20n nfin=48  asej={48*aj} 
 Rfpt      vdd      fps               {rt_unit/6*res_scale}
 
 * wire loads
+Cw_ck1      ck1      vss {wire_cap}
+Cw_ck2      ck2      vss {wire_cap}
+Cw_ck3      ck3      vss {wire_cap}
+Cw_ck4      ck4      vss {wire_cap}
+Cw_ckb      ckb      vss {wire_cap}
+Cw_ckm      ckm      vss {wire_cap}
+Cw_ckx      ckx      vss {wire_cap}
+Cw_cmp_clk  cmp_clk  vss {wire_cap}
 Cw_d1_a     d1_a     vss {wire_cap}
 Cw_d1_b     d1_b     vss {wire_cap}
 Cw_d1_c     d1_c     vss {wire_cap}
@@ -215,6 +252,7 @@ Cw_d2_b     d2_b     vss {wire_cap}
 Cw_d2_c     d2_c     vss {wire_cap}
 Cw_d2_d     d2_d     vss {wire_cap}
 Cw_dump     dump     vss {wire_cap}
+Cw_en_ringb en_ringb vss {wire_cap}
 Cw_fnt      fnt      vss {wire_cap}
 Cw_fnx      fnx      vss {wire_cap}
 Cw_fpm      fpm      vss {wire_cap}

@@ -34,33 +34,42 @@ Cw_stack            stack vss                                   {wire_cap}
 * Window comparator
 * ----------------------------------------------------------------------------
 
-.subckt window_comparator vdd vss vhold vhi vlo cmp_clk win_hi win_lo mc=0
+.subckt window_comparator vdd vss vhold vhi vlo cmp_clk win_hi win_lo mc=0 replica_cap=5e-15 replica_fixed=2e-15 kick=1
 .param aj=1.2e-15 pj=88n sv=0.0212
 
 * Reference replicas of the hold node
-* Each reference reaches its latch through a local node of the hold
-* capacitance, so that the latch kicks it as hard as it kicks vhold and the
-* kickback becomes a common-mode step. The other latch kicks vhold too,
-* mostly through the overlap of its input device onto its tail, and a small
-* capacitor from each replica node to that tail copies it. MOS devices with
-* source and drain tied gave a singular matrix in DC, so the copies are
-* plain capacitors. replica_cap must follow the hold node of ss_sampler:
-* its 5 fF capacitor and about 1.5 fF of the gates on vhold (the ss_gm pair,
-* both comparator inputs, the dummy switch) and of wire. The time constant
+* Each reference reaches its latch through a copy of the hold node, so that
+* the latch kicks both of its inputs alike and the kickback is common mode.
+* replica_cap is the part that scales with cap_scale (the 5 fF capacitor of
+* ss_sampler) and replica_fixed the part that does not (about 2 fF of the
+* ss_gm pair's gates, both comparator inputs, the dummy switch and wire).
+* The isolation resistors give replica_tau with the nominal total, which
 * holds the step through the decision and clears it before the next one.
+*
+* The other latch kicks vhold too, mostly through the overlap of its hold
+* input onto its tail, and a small capacitor from each replica to that tail
+* copies the step. That charge does not scale with cap_scale, and the
+* replica matches the hold node at every corner, so neither do the copies.
+* Each is set so that its replica steps with vhold during a decision at the
+* nominal tap. The lower latch kicks vhold harder as vhold falls, so the
+* upper threshold still drops at the lowest taps. MOS devices with source
+* and drain tied gave a singular matrix in DC, so the copies are plain
+* capacitors. kick=0 removes them where the latches cannot move the input.
 
-.param replica_cap=6.5e-15 replica_tau=0.3e-9
+.param replica_tau=0.3e-9
+.param replica_total={replica_cap*cap_scale+replica_fixed}
+.param replica_res={replica_tau/(replica_cap+replica_fixed)*res_scale}
 
-Rhi_iso             vhi hi_ref                                  {replica_tau/replica_cap*res_scale}
-Chi_ref             hi_ref vss                                  {replica_cap*cap_scale}
-Rlo_iso             vlo lo_ref                                  {replica_tau/replica_cap*res_scale}
-Clo_ref             lo_ref vss                                  {replica_cap*cap_scale}
-Chi_kick            hi_ref lo_tail                              {0.15e-15*cap_scale}
-Clo_kick            lo_ref hi_tail                              {0.12e-15*cap_scale}
+Rhi_iso             vhi hi_ref                                  {replica_res}
+Chi_ref             hi_ref vss                                  {replica_total}
+Rlo_iso             vlo lo_ref                                  {replica_res}
+Clo_ref             lo_ref vss                                  {replica_total}
+Chi_kick            hi_ref lo_tail                              {kick*0.10e-15}  $ lower latch's step on vhold at the nominal tap
+Clo_kick            lo_ref hi_tail                              {kick*0.08e-15}  $ upper latch's step on vhold at the nominal tap
 
 * Clock for the PMOS latch
-Nclk_inv_p          clock_bar cmp_clk vdd vdd                   pmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ drives 7 fins
-Nclk_inv_n          clock_bar cmp_clk vss vss                   nmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ drives 7 fins
+Nclk_inv_p          clock_bar cmp_clk vdd vdd                   pmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ drives the lower latch's tail and predischarge, 8 fins
+Nclk_inv_n          clock_bar cmp_clk vss vss                   nmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ drives the lower latch's tail and predischarge, 8 fins
 
 * Upper latch, NMOS input
 Nhi_tail            hi_tail cmp_clk vss vss                     nmos_rvt  l=20n nfin=4    asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}  $ integration current
@@ -84,7 +93,7 @@ Xhi_reset           vdd vss win_hi hi_out_ref win_hi_bar        window_comparato
 
 * Lower latch, PMOS input
 Nlo_tail            lo_tail clock_bar vdd vdd                   pmos_rvt  l=20n nfin=4    asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} delvtrand={mc*agauss(0,sv/sqrt(4),1)}  $ integration current
-Nlo_in_hold         lo_drain_hold vhold lo_tail vdd             pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ offset sigma 7.5 mV
+Nlo_in_hold         lo_drain_hold vhold lo_tail vdd             pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ pair offset sigma 10.6 mV
 Nlo_in_ref          lo_drain_ref lo_ref lo_tail vdd             pmos_rvt  l=20n nfin=8    asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} delvtrand={mc*agauss(0,sv/sqrt(8),1)}  $ matches the hold side
 Nlo_lat_pl          lo_out_hold lo_out_ref lo_drain_hold vdd    pmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ regeneration
 Nlo_lat_pr          lo_out_ref lo_out_hold lo_drain_ref vdd     pmos_rvt  l=20n nfin=2    asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} delvtrand={mc*agauss(0,sv/sqrt(2),1)}  $ regeneration

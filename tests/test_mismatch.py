@@ -371,10 +371,12 @@ def test_a_draw_without_a_lock_point_gets_a_spur_of_0_dbc():
 LOW, HIGH = 0.224, 0.448
 
 
-def row(seed, spur, margin, locked=1, vctrl=LOW, charge=19.0, lock=None):
+def row(seed, spur, margin, locked=1, vctrl=LOW, charge=19.0, lock=None, clock=(10.0, 1400.0, 560.0)):
     return {"seed": seed, "vctrl_v": vctrl, "locked": locked, "lock_mv": 1.0 * seed if lock is None else lock,
             "threshold_hi_mv": 100.0, "threshold_lo_mv": -100.0, "kpd_mv_ps": 15.0, "charge_per_volt_fc": charge,
-            "reference_fc": 19.0, "static_na": 20.0, "kick_fs": -40.0 - seed, "spur_dbc": spur, "margin_mv": margin}
+            "reference_fc": 19.0, "static_na": 20.0, "kick_fs": -40.0 - seed, "spur_dbc": spur, "margin_mv": margin,
+            "clock_after_close_ps": clock[0] + seed, "clock_before_end_ps": clock[1] - seed,
+            "clock_after_sample_ps": clock[2] + seed}
 
 
 def test_the_worst_seed_is_picked_in_either_order_and_never_the_nominal():
@@ -485,14 +487,14 @@ def fake_detector(offset, size=0.4e-15, width=0.06, sign=-1.0, runs=None, after_
         vctrl = float(re.search(r"^\.ic v\(vctrl\)=(\S+) ", text, re.MULTILINE).group(1))
         runs.append(centre)
         after = 0.02e-15 + after_slope * (centre - 0.874e-9)
-        lines = {"tzero": centre, "after_q0": after, "tune_lo0": 0.224, "tune_hi0": 0.448}
+        lines = {"tzero": centre, "after_q0": after, "tune_lo0": 0.224, "tune_hi0": 0.448, "hold_end0": 2.9e-9}
         for index, side in ((0, -1), (1, 1)):
             held = 0.231 + 15e-3 / 1e-12 * (centre + side * detector_mismatch.STEP - 0.874e-9)
             charge = sign * size * np.tanh((held - 0.231 - offset) / width)
             lines |= {f"held{index}": held, f"vref{index}": 0.231, f"vhi{index}": 0.307, f"vlo{index}": 0.155,
                       f"sampled{index}": 0.9e-9, f"before{index}": 0.85e-9, f"middle{index}": 2.25e-9,
                       f"tstop{index}": 5e-9, f"pulse_q{index}": charge - after, f"pulse_delay{index}": 20e-12,
-                      f"pulse_width{index}": 325e-12}
+                      f"pulse_width{index}": 325e-12, f"judged{index}": 1.265e-9}
         assert 0.2 < vctrl < 0.5
         return "".join(f"{key} = {value:.9e}\n" for key, value in lines.items())
 
@@ -583,6 +585,10 @@ def test_the_decks_time_the_pulse_from_the_sample_and_search_either_edge():
     pair = detector_mismatch.PAIR % {"tzero": 1e-9, "step": 1.5e-12, "wave": "w.data",
                                      "tmax": detector_mismatch.DETECTOR_STEP}
     assert pair.count(f"tran 1p $&tstop 0 {detector_mismatch.DETECTOR_STEP}\n") == 1
+    threshold = detector_mismatch.THRESHOLD % {"inside": 1e-9, "outside": 1.1e-9, "steps": 8, "span": 8e-10,
+                                               "tmax": detector_mismatch.THRESHOLD_STEP, "side": "hi", "sense": -1}
+    for text in (pair, threshold):
+        assert text.count(" 0 ") and text.count("tran 1p $&tstop 0 ") == 1
 
 
 def nominal_with(tmp_path, monkeypatch, **fake):
@@ -600,21 +606,25 @@ def nominal_with(tmp_path, monkeypatch, **fake):
 
     monkeypatch.setattr(detector_mismatch, "detector_run", fake_detector(runs=runs, **fake))
     monkeypatch.setattr(detector_mismatch, "search", search)
-    monkeypatch.setattr(detector_mismatch, "thresholds", lambda *args: (0.307, 0.155))
+    def thresholds(setup, blocks, end):
+        return 0.307, 0.155
+
+    monkeypatch.setattr(detector_mismatch, "thresholds", thresholds)
+    monkeypatch.setattr(detector_mismatch, "switch_thresholds", lambda *args: (0.306, 0.156))
     monkeypatch.setattr(detector_mismatch, "draw_of", draw_of)
     return detector_mismatch.nominal_draws(setup), edges
 
 
 def test_the_nominal_sets_the_slope_that_seeds_follow(tmp_path, monkeypatch):
     (draws, ends, centres, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005)
-    assert edges == ["rise"] and ends == (0.224, 0.448)
+    assert edges == ["fall"] and ends == (0.224, 0.448)
     assert all(draw.locked for draw in draws)
     assert references[0] == pytest.approx(draws[0].charge_per_volt) and references[0] < 0
 
 
 def test_a_nominal_that_pushes_away_or_is_dead_leaves_no_slope_to_follow(tmp_path, monkeypatch):
     (draws, _, _, references), edges = nominal_with(tmp_path, monkeypatch, offset=0.005, sign=1.0)
-    assert edges == ["rise", "fall"]
+    assert edges == ["fall", "rise"]
     assert references == (0.0, 0.0) and not any(draw.locked for draw in draws)
     # tails off: only the current after the pulse, which the held value does not move
     (draws, _, _, references), _ = nominal_with(tmp_path, monkeypatch, offset=0.0, size=0.0)
@@ -653,7 +663,6 @@ def test_without_a_nominal_lock_point_the_seeds_are_not_run(tmp_path, monkeypatc
     dead = draw([0.22, 0.25], [1.000e-15, 0.999e-15])
     seeded = []
     monkeypatch.setattr(detector_mismatch.analysis, "operating_point", lambda *args: SimpleNamespace(kvco=3e9))
-    monkeypatch.setattr(detector_mismatch, "clock_start", lambda *args: "")
     monkeypatch.setattr(detector_mismatch, "run_draw", lambda setup, seed, *args: seeded.append(seed) or [locked, locked])
     for nominal, runs in (([locked, dead], 0), ([dead, locked], 0), ([locked, locked], 3)):
         seeded.clear()
@@ -678,3 +687,103 @@ def test_without_a_nominal_lock_point_both_rows_fail_on_the_nominal_figures():
         detector_mismatch.figures_without_seeds([row(0, -68.0, 90.0), row(0, -67.0, 85.0, vctrl=HIGH)], 1e-12)
     with pytest.raises(ValueError, match="alone"):
         detector_mismatch.figures_without_seeds([*rows, row(1, -60.0, 80.0)], 1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Comparator clock and thresholds on the detector deck
+# ----------------------------------------------------------------------------
+
+CLOCKED = {"sampled0": 0.9e-9, "sampled1": 0.903e-9, "pulse_delay0": 150e-12, "pulse_delay1": 150e-12,
+           "pulse_width0": 375e-12, "pulse_width1": 375e-12, "judged0": 1.435e-9, "judged1": 1.438e-9,
+           "hold_end0": 2.9e-9}
+
+
+def test_a_clock_inside_the_pulse_or_after_the_hold_is_refused():
+    after, left, delay = detector_mismatch.clock_times(CLOCKED, 3)
+    assert after == pytest.approx(10e-12) and left == pytest.approx(1.465e-9) and delay == pytest.approx(535e-12)
+    inside = CLOCKED | {"judged1": 1.42e-9}
+    with pytest.raises(detector_mismatch.ClockError, match="before the pulse closes"):
+        detector_mismatch.clock_times(inside, 3)
+    late = CLOCKED | {"hold_end0": 1.4e-9}
+    with pytest.raises(detector_mismatch.ClockError, match="after the hold ends"):
+        detector_mismatch.clock_times(late, 3)
+
+
+def test_the_detector_runs_refuse_a_clock_inside_the_pulse(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    inner = fake_detector(0.01, runs=[])
+
+    def early(*args, **kwargs):
+        return inner(*args, **kwargs).replace("judged1 = 1.265000000e-09", "judged1 = 1.200000000e-09")
+
+    monkeypatch.setattr(detector_mismatch, "detector_run", early)
+    with pytest.raises(detector_mismatch.ClockError):
+        detector_mismatch.run_end(setup, blocks, 0.224, "lo", 0.874e-9, REFERENCE)
+
+
+def test_the_worst_clock_margins_are_printed_in_sigmas():
+    rows = [row(0, -70.0, 60.0), row(0, -71.0, 61.0, vctrl=HIGH)]
+    rows += [row(seed, -70.0, 60.0, vctrl=vctrl) for seed in (1, 2, 3) for vctrl in (LOW, HIGH)]
+    found = detector_mismatch.figures(rows, 1e-12, -42e-15)
+    assert found["clock_after_close_worst_ps"] == 11.0 and found["clock_after_close_seed"] == 1
+    assert found["clock_before_end_worst_ps"] == 1397.0 and found["clock_before_end_seed"] == 3
+    sigma = float(np.std([561.0, 561.0, 562.0, 562.0, 563.0, 563.0], ddof=1))
+    assert found["clock_sigma_ps"] == pytest.approx(sigma)
+    assert found["clock_after_close_sigmas"] == pytest.approx(11.0 / sigma)
+
+
+def latch_detector(high, low=0.1489, slope=-15e-3 / 1e-12, centre=0.874e-9, held_at=0.231, undecided=()):
+    """A fake detector_run that answers the threshold search with latches at high and low (V)."""
+    import re
+
+    def run(context, frozen, text, folder, seed, name="detector"):
+        inside = float(re.search(r"^let d_in = (\S+)$", text, re.MULTILINE).group(1))
+        outside = float(re.search(r"^let d_out = (\S+)$", text, re.MULTILINE).group(1))
+        steps = int(re.search(r"^repeat (\d+)$", text, re.MULTILINE).group(1))
+        side = re.search(r"xcmp\.(hi|lo)_out_hold", text).group(1)
+        sense = -1 if side == "hi" else 1
+        h_in = h_out = -1.0
+        count = 0
+        for step in range(steps):
+            delay = (inside + outside) / 2
+            held = held_at + slope * (delay - centre)
+            past = held > high if side == "hi" else held < low
+            if step in undecided:
+                count += 1
+            if past:
+                outside, h_out = delay, held
+            else:
+                inside, h_in = delay, held
+        values = {f"threshold_{side}": (h_in + h_out) / 2, f"inside_{side}": h_in, f"outside_{side}": h_out,
+                  f"undecided_{side}": count}
+        assert sense in (-1, 1)
+        return "".join(f"{key} = {value:.9e}\n" for key, value in values.items())
+
+    return run
+
+
+def threshold_end(centre=0.874e-9, slope=-15e-3 / 1e-12):
+    step = detector_mismatch.STEP
+    pair = ((centre - step, 0.231 - slope * step, 0.0), (centre + step, 0.231 + slope * step, 0.0))
+    found = {"vhi0": 0.307, "vlo0": 0.155, "judged0": 1.435e-9, "sampled0": 0.9e-9, "judged1": 1.438e-9,
+             "sampled1": 0.903e-9, "tzero": centre}
+    return detector_mismatch.End(vctrl=0.224, tag="lo", points=list(pair), pair=pair, found=found, static=0.0,
+                                 wave=None)
+
+
+def test_thresholds_are_bisected_on_the_detector_deck(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.3123, 0.1489))
+    high, low = detector_mismatch.thresholds(setup, blocks, threshold_end())
+    resolution = 2 * detector_mismatch.SEARCH_RANGE / 2 ** detector_mismatch.SEARCH_STEPS
+    assert high == pytest.approx(0.3123, abs=resolution) and low == pytest.approx(0.1489, abs=resolution)
+
+
+def test_a_threshold_beyond_the_search_or_an_undecided_latch_fails(tmp_path, monkeypatch):
+    setup, blocks = fake_setup(tmp_path)
+    monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.307 + 0.07))
+    with pytest.raises(ngspice.SimulationError, match="at an end of the search"):
+        detector_mismatch.thresholds(setup, blocks, threshold_end())
+    monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.31, undecided=(7,)))
+    with pytest.raises(ngspice.SimulationError, match="had not decided"):
+        detector_mismatch.thresholds(setup, blocks, threshold_end())

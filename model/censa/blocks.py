@@ -283,7 +283,7 @@ Vhold  vhold 0 PWL(0 %(low).5f 9n %(low).5f 9.1n %(high).5f)
 Vout   iout 0 {0.33*vdd}
 Xbias  vdd 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo bias_cgm
 Rcp    ibias_cp 0 10k
-Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout ss_gm
+Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout cmp_clk vdd ss_gm
 .ic v(vref)={0.33*vdd} v(xgm.vref_rep)={0.33*vdd}
 .options method=trap
 .control

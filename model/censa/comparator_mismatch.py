@@ -33,7 +33,7 @@ def taps(fit, vdd, n=N):
 def search(setup, seed, vhi, vlo):
     """One seed's thresholds (hi, lo) in V; seed 0 is the nominal draw."""
     frozen = detector_mismatch.blocks_for(setup.netlist_text, seed)
-    return detector_mismatch.thresholds(setup, frozen, vhi, vlo)
+    return detector_mismatch.switch_thresholds(setup, frozen, vhi, vlo)
 
 
 def rows_of(found, vhi, vlo):

@@ -14,7 +14,7 @@ from . import analysis, loop, measure, mismatch, model, ngspice, snapshot
 from .model_bench import children_cpu_min
 
 SEEDS = tuple(range(1, 21))          # fixed seeds, each a draw of every device
-MISMATCHED = ("bias_cgm", "ss_sampler", "ss_gm", "window_comparator")
+MISMATCHED = ("bias_cgm", "ref_buffer", "ss_sampler", "ss_gm", "window_comparator")
 # The band, vctrl and K_vco, the filter and the helper's leakage come from the
 # kept fit, which must still match these blocks. The others are run here.
 FROM_FIT = ("ring_vco", "loop_filter", "fll_pfd", "fll_cp")
@@ -153,6 +153,7 @@ DETECTOR_DECK = """\
 
 Vdd         vdd 0           {vdd}
 Ven         en 0            {vdd}
+Ven_ring    en_ring 0       {vdd}
 Vgm1        gm1 0           %(gm1)s
 Vgm0        gm0 0           %(gm0)s
 Vwin1       win1 0          %(win1)s
@@ -161,7 +162,7 @@ Vpreset     preset 0        0
 
 Vsrc        src 0           PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 Rsrc        src ref_in      50
-Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
+Xref        vdd 0 ref_in clk_ref samp %(ref_buffer)s
 
 Vring       ring0 ring_src  0
 %(ring)s
@@ -174,11 +175,11 @@ Cw_ph0      ph0 0           {wire_cap}
 Xbias       vdd 0 en win1 win0 ibias_gm ibias_cp vref vhi vlo vpreset vtune_hi vtune_lo %(bias_cgm)s
 Ndiode_cp   ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Xsamp       vdd 0 ph0 samp vhold %(ss_sampler)s
-Xgm         vdd 0 vhold vref samp ph0 en gm1 gm0 ibias_gm iout %(ss_gm)s
+Xgm         vdd 0 vhold vref samp ph0 en gm1 gm0 ibias_gm iout cmp_clk en_ring %(ss_gm)s
 Xcmp        vdd 0 vhold vhi vlo cmp_clk win_hi win_lo %(window_comparator)s
 Vread_out   iout vctrl      0
 Xfilt       vdd 0 vctrl vpreset preset loop_filter
-.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f%(clock_start)s
+.ic v(vctrl)=%(vctrl).4f v(xfilt.nc1)=%(vctrl).4f
 
 .control
 set num_threads=1
@@ -190,47 +191,7 @@ let half = supply/2
 .end
 """
 
-# ref_buffer alone over two reference periods, for the state of its nodes
-# at the start of a period of a running clock.
-# From an operating point that node starts at its rail, and at slow the first
-# clock edge then comes after the hold.
-CLOCK_START_DECK = """\
-.csparam supply={vdd}
-Vdd         vdd 0           {vdd}
-Vsrc        src 0           PULSE(0 {vdd} %(tref)g 50p 50p 1.95n 4n)
-Rsrc        src ref_in      50
-Xref        vdd 0 ref_in clk_ref samp cmp_clk ref_buffer
-
-.control
-set num_threads=1
-tran 1p %(stop)g
-%(measures)s
-.endc
-.end
-"""
-CLOCK_TREF = 0.86e-9                 # s, the search's first reference edge
 DETECTOR_STEP = "1.5p"               # largest time step of the detector runs
-
-
-CLOCK_NODES = ("xref.refb", "xref.refs", "xref.clkb", "xref.dly0", "xref.dly1", "xref.dly2", "xref.dly3",
-               "clk_ref", "samp", "cmp_clk")
-
-
-def clock_start(context, folder):
-    """ref_buffer's nodes two reference periods into a running clock, at the phase of a detector run's t = 0.
-
-    Every node of the buffer is given, so that the operating point holds the
-    whole chain in one consistent state: dly1 alone, held between the
-    rails, left the inverters behind it undecided, and at typical one run
-    then had no clock edge at all.
-    """
-    names = [f"start_{index}" for index in range(len(CLOCK_NODES))]
-    measures = "\n".join(f"meas tran {name} find v({node}) at={2 * model.T_REF:g}"
-                          for name, node in zip(names, CLOCK_NODES))
-    deck = f"* comparator clock delay at the start of a period\n{context.includes()}" + CLOCK_START_DECK % {
-        "tref": CLOCK_TREF, "stop": 2 * model.T_REF, "measures": measures}
-    found = ngspice.measures(ngspice.run(deck, folder, "clock_start", context.nice), names)
-    return "".join(f" v({node})={found[name]:.4f}" for name, node in zip(names, CLOCK_NODES))
 
 
 # Passes as in the detector bench: the first places the sampling instant lag
@@ -264,7 +225,7 @@ foreach pass 1 2 3 4
   alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
   tran 1p $&tstop 0 %(tmax)s
   meas tran sampled when v(samp)=half fall=1
-  meas tran judged when v(cmp_clk)=half rise=1
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran held_v find v(vhold) at=$&judged
   meas tran ref_v find v(vref) at=$&judged
   let dv = held_v - ref_v
@@ -312,7 +273,8 @@ let before = 0
 let middle = 0
 let period_end = 0
 let after_q0 = 0
-foreach name held vref vhi vlo tune_lo tune_hi sampled before middle tstop pulse_q pulse_delay pulse_width
+let hold_end0 = 0
+foreach name held vref vhi vlo tune_lo tune_hi sampled judged before middle tstop pulse_q pulse_delay pulse_width
   let {$name}0 = 0
   let {$name}1 = 0
 end
@@ -325,7 +287,7 @@ foreach index 0 1
   alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
   tran 1p $&tstop 0 %(tmax)s
   meas tran sampled when v(samp)=half fall=1
-  meas tran judged when v(cmp_clk)=half rise=1
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
   meas tran held_v find v(vhold) at=$&judged
   meas tran ref_v find v(vref) at=$&judged
   meas tran hi_v find v(vhi) at=$&judged
@@ -341,7 +303,9 @@ foreach index 0 1
     let span = middle - tref + 50e-12
     let period_end = before + 4e-9
     meas tran after_q integ i(vread_out) from=$&middle to=$&period_end
+    meas tran hold_end when v(samp)=half rise=1 from=$&sampled
     let after_q0 = after_q
+    let hold_end0 = hold_end
     wrdata %(wave)s i(vring) v(ring0)
   end
   let held{$index} = held_v
@@ -351,6 +315,7 @@ foreach index 0 1
   let tune_lo{$index} = lo_tap
   let tune_hi{$index} = hi_tap
   let sampled{$index} = sampled
+  let judged{$index} = judged
   let before{$index} = before
   let middle{$index} = middle
   let tstop{$index} = tstop
@@ -362,17 +327,42 @@ print tzero
 print held0 held1 vref0 vref1 vhi0 vhi1 vlo0 vlo1 tune_lo0 tune_hi0
 print sampled0 sampled1 before0 before1 middle0 middle1 tstop0 tstop1
 print pulse_q0 pulse_q1 after_q0 pulse_delay0 pulse_width0 pulse_delay1 pulse_width1
+print judged0 judged1 hold_end0
 """
-PAIR_MEASURES = ["tzero", "after_q0", "tune_lo0", "tune_hi0"] + [
-    f"{name}{index}" for name in ("held", "vref", "vhi", "vlo", "sampled", "before", "middle", "tstop", "pulse_q",
-                                  "pulse_delay", "pulse_width") for index in (0, 1)]
+PAIR_MEASURES = ["tzero", "after_q0", "tune_lo0", "tune_hi0", "hold_end0"] + [
+    f"{name}{index}" for name in ("held", "vref", "vhi", "vlo", "sampled", "judged", "before", "middle", "tstop",
+                                  "pulse_q", "pulse_delay", "pulse_width") for index in (0, 1)]
+
+
+class ClockError(ngspice.SimulationError):
+    """The comparators' clock rose inside the transconductor's pulse or after the hold."""
+
+
+def clock_times(found, seed):
+    """The comparators' clock after the pulse's close and before the hold's end in a pair of runs (s), refused
+    where either is not positive, since the latches then judge vhold while the pulse still reads it, or a tracking
+    node.
+
+    The hold's end is read in the first run alone, which covers the whole
+    period; the second starts one reference step later and ends 250 ps after
+    its clock.
+    """
+    after = min(found[f"judged{index}"] - (found[f"sampled{index}"] + found[f"pulse_delay{index}"]
+                                           + found[f"pulse_width{index}"]) for index in (0, 1))
+    left = found["hold_end0"] - found["judged0"]
+    if after <= 0:
+        raise ClockError(f"seed {seed}: the comparators' clock rises {-after * 1e12:.1f} ps before the pulse closes")
+    if left <= 0:
+        raise ClockError(f"seed {seed}: the comparators' clock rises {-left * 1e12:.1f} ps after the hold ends")
+    return after, left, found["judged0"] - found["sampled0"]
 
 
 # ----------------------------------------------------------------------------
 # Comparator deck
 # ----------------------------------------------------------------------------
-# As the window comparator bench, at a 2 ns period: a held value through a
-# switch onto 6.5 fF, the clock from a 4-fin inverter 700 ps after the
+# The comparator alone, for the block study of comparator_mismatch: as the
+# window comparator bench, at a 2 ns period, a held value through a switch
+# onto the loop's hold node (5 fF scaled and 2 fF of gates and wire), the clock from a 4-fin inverter 700 ps after the
 # sample, and each output loaded by a 2-fin inverter.
 # Two copies of the seed's comparator search the upper and lower threshold
 # side by side, each with its own hold and clock, each from 60 mV below its
@@ -399,7 +389,7 @@ Vclock      clock_n 0       PULSE({vdd} 0 1.0n 30p 30p 0.57n 2n)
 Vtrial_a    trial_a 0       %(vhi).6f
 Vfirst_a    src_a trial_a   PWL(0 -0.05 1.6n -0.05 1.65n 0)
 Shold_a     src_a vhold_a samp 0 hold_switch
-Chold_a     vhold_a 0       {6.5e-15*cap_scale}
+Chold_a     vhold_a 0       {5e-15*cap_scale + 2e-15}
 Nclk_p_a    clk_a clock_n vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nclk_n_a    clk_a clock_n 0 0     nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Cw_clk_a    clk_a 0         {wire_cap}
@@ -408,7 +398,7 @@ Xwin_a      vdd 0 vhold_a vhi vlo clk_a hi_a lo_a %(window_comparator)s
 Vtrial_b    trial_b 0       %(vlo).6f
 Vfirst_b    src_b trial_b   PWL(0 0.05 1.6n 0.05 1.65n 0)
 Shold_b     src_b vhold_b samp 0 hold_switch
-Chold_b     vhold_b 0       {6.5e-15*cap_scale}
+Chold_b     vhold_b 0       {5e-15*cap_scale + 2e-15}
 Nclk_p_b    clk_b clock_n vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nclk_n_b    clk_b clock_n 0 0     nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Cw_clk_b    clk_b 0         {wire_cap}
@@ -481,6 +471,8 @@ class Draw:
     delays: tuple = (-STEP, STEP)    # reference delays of held and charge, s
     reference: float = None          # charge per volt whose sign and share a lock point needs, C/V; None: its own
     vctrl: float = 0.0               # vctrl of the runs, V
+    clock: tuple = (np.nan, np.nan, np.nan)  # comparators' clock after the pulse's close, before the hold's end,
+                                             # and after the sample, s
 
     @property
     def kpd(self):
@@ -642,11 +634,11 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
         log = operating_point(f"* detector, nominal devices\n{context.includes()}\n" + nominal,
                               "nominal_operating_point")
     found = dict(re.findall(r"^([A-Za-z][^\s#=]*) = ([-+0-9.e]+)\s*$", log, re.MULTILINE))
-    held = {"vctrl", "xfilt.nc1", *CLOCK_NODES}
+    held = {"vctrl", "xfilt.nc1"}
     if len(found) < 20 or not held < set(found):
         raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
     ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
-    deck = deck[:start] + ics + deck[start:].replace(f"0 {DETECTOR_STEP}\n", f"0 {DETECTOR_STEP} uic\n")
+    deck = deck[:start] + ics + re.sub(r"(?m)^(\s*tran 1p \$&tstop 0 \S+)$", r"\1 uic", deck[start:])
     return ngspice.run(deck, folder, name, context.nice)
 
 
@@ -658,7 +650,8 @@ class Setup:
     point: object
     leak: float                      # the helper's isolated pump into vctrl, A
     ring: RingWave
-    clock_start: str = ""            # .ic terms of ref_buffer's nodes at a run's start
+    threshold_shift: tuple = (np.nan, np.nan)  # the nominal's thresholds on the detector deck less those on
+                                               # the comparator alone (hi, lo), V; set by nominal_draws
 
 
 def detector_deck(setup, blocks, vctrl, control):
@@ -666,7 +659,6 @@ def detector_deck(setup, blocks, vctrl, control):
     bits = {"gm1": (point.gm >> 1) & 1, "gm0": point.gm & 1, "win1": (point.win >> 1) & 1, "win0": point.win & 1}
     settings = {key: f"{{{value}*vdd}}" for key, value in bits.items()} | blocks.names
     return DETECTOR_DECK % (settings | {"options": "%(options)s", "ring": setup.ring.source(), "vctrl": vctrl,
-                                        "clock_start": setup.clock_start,
                                         "buffer_p": blocks.buffer[0], "buffer_n": blocks.buffer[1],
                                         "control": control})
 
@@ -737,6 +729,7 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
             if found[f"sampled{index}"] + found[f"pulse_delay{index}"] + found[f"pulse_width{index}"] \
                     > found[f"middle{index}"]:
                 raise ngspice.SimulationError(f"seed {blocks.seed}: the pulse closes after the charge window")
+        clock_times(found, blocks.seed)
 
         # whole period: the pulse, then the static currents after it up to
         # the next sample, read over the long first run and taken for both,
@@ -761,8 +754,9 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
     return End(vctrl=vctrl, tag=tag, points=points, pair=pair, found=found, static=float(static), wave=folder / wave)
 
 
-def thresholds(setup, blocks, vhi, vlo):
-    """The held values at which the seed's upper and lower latches turn, with taps at vhi and vlo."""
+def switch_thresholds(setup, blocks, vhi, vlo):
+    """The held values at which the seed's upper and lower latches turn, with taps at vhi and vlo, on the
+    comparator alone (COMPARATOR_DECK)."""
     folder = pathlib.Path(setup.context.folder) / blocks.folder_name
     comparator = COMPARATOR_DECK % {"vhi": vhi, "vlo": vlo, "range": SEARCH_RANGE, "steps": SEARCH_STEPS,
                                     "window_comparator": blocks.names["window_comparator"]}
@@ -774,6 +768,92 @@ def thresholds(setup, blocks, vhi, vlo):
         if not tap - SEARCH_RANGE + resolution < found[f"threshold_{side}"] < tap + SEARCH_RANGE - resolution:
             raise ngspice.SimulationError(f"seed {blocks.seed}: the {side} threshold lies at an end of the search")
     return found["threshold_hi"], found["threshold_lo"]
+
+
+# ----------------------------------------------------------------------------
+# Thresholds on the detector deck
+# ----------------------------------------------------------------------------
+# Each latch's threshold is searched on the detector deck's own hold node,
+# with its gates, the pulse and the other latch's kick, by bisecting the
+# reference delay between the delays where the line through the draw's last
+# pair lies SEARCH_RANGE either side of the tap. Each step reads the held
+# value at the clock and the latch's own outputs 200 ps after it. A step
+# whose latch has not decided by then, or a search that never steps on one
+# side, fails.
+#
+# The runs step at 2 ps at most, as the comparator's own search does, and
+# each stops 250 ps after its clock. The nominal draw is searched on the
+# comparator alone as well, and the difference is printed.
+THRESHOLD_STEP = "2p"
+
+THRESHOLD = """\
+let d_in = %(inside).6e
+let d_out = %(outside).6e
+let h_in = -1
+let h_out = -1
+let undecided = 0
+repeat %(steps)d
+  let tref = (d_in + d_out)/2
+  let tstop = tref + %(span).6e
+  alter @vsrc[pulse] = [ 0 $&supply $&tref 50p 50p 1.95n 4n ]
+  tran 1p $&tstop 0 %(tmax)s
+  meas tran sampled when v(samp)=half fall=1
+  meas tran judged when v(cmp_clk)=half rise=1 from=$&sampled
+  let read_at = judged + 200e-12
+  meas tran held_v find v(vhold) at=$&judged
+  meas tran out_hold find v(xcmp.%(side)s_out_hold) at=$&read_at
+  meas tran out_ref find v(xcmp.%(side)s_out_ref) at=$&read_at
+  if abs(out_hold - out_ref) < half
+    let undecided = undecided + 1
+  end
+  if (out_hold - out_ref)*(%(sense)d) > 0
+    let d_out = tref
+    let h_out = held_v
+  else
+    let d_in = tref
+    let h_in = held_v
+  end
+  destroy all
+end
+let threshold_%(side)s = (h_in + h_out)/2
+let inside_%(side)s = h_in
+let outside_%(side)s = h_out
+let undecided_%(side)s = undecided
+print threshold_%(side)s inside_%(side)s outside_%(side)s undecided_%(side)s
+"""
+# The upper latch has passed where its hold-side output falls below its
+# reference side's, the lower latch where its hold-side output rises above.
+SENSE = {"hi": -1, "lo": 1}
+
+
+def thresholds(setup, blocks, end):
+    """The held values at which the draw's upper and lower latches turn (hi, lo), in V, on the detector deck at
+    the end's vctrl, with the taps that the bias gives there."""
+    folder = pathlib.Path(setup.context.folder) / blocks.folder_name
+    (d0, h0, _), (d1, h1, _) = end.pair
+    if h1 == h0:
+        raise ngspice.SimulationError(f"seed {blocks.seed}: the held value does not move with the delay")
+    slope = (h1 - h0) / (d1 - d0)
+    found = end.found
+    span = max(found["judged0"] - (found["tzero"] - STEP), found["judged1"] - (found["tzero"] + STEP)) + 250e-12
+    delay = lambda volts: d0 + (volts - h0) / slope
+    levels = {}
+    for side, tap, outward in (("hi", found["vhi0"], 1), ("lo", found["vlo0"], -1)):
+        control = THRESHOLD % {"inside": delay(tap - outward * SEARCH_RANGE), "outside": delay(tap + outward * SEARCH_RANGE),
+                               "steps": SEARCH_STEPS, "span": span, "tmax": THRESHOLD_STEP, "side": side,
+                               "sense": SENSE[side]}
+        log = detector_run(setup.context, blocks.text, detector_deck(setup, blocks, end.vctrl, control), folder,
+                           blocks.seed, f"threshold_{side}")
+        names = [f"{name}_{side}" for name in ("threshold", "inside", "outside", "undecided")]
+        values = dict(zip(("threshold", "inside", "outside", "undecided"),
+                          (read(log, names, f"seed {blocks.seed} {side} threshold")[name] for name in names)))
+        if values["undecided"]:
+            raise ngspice.SimulationError(f"seed {blocks.seed}: the {side} latch had not decided 200 ps after its "
+                                          f"clock in {values['undecided']:.0f} of {SEARCH_STEPS} steps")
+        if values["inside"] < 0 or values["outside"] < 0:
+            raise ngspice.SimulationError(f"seed {blocks.seed}: the {side} threshold lies at an end of the search")
+        levels[side] = values["threshold"]
+    return levels["hi"], levels["lo"]
 
 
 def draw_of(setup, blocks, end, levels, reference):
@@ -790,7 +870,8 @@ def draw_of(setup, blocks, end, levels, reference):
                 threshold_hi=levels[0], threshold_lo=levels[1],
                 kick_charge=(times, charge_steps, found["tzero"] - STEP), static=end.static,
                 rail=setup.context.corner.vdd, delays=(first[0], second[0]),
-                pulse=(found["pulse_delay0"], found["pulse_width0"]), reference=reference, vctrl=end.vctrl)
+                pulse=(found["pulse_delay0"], found["pulse_width0"]), reference=reference, vctrl=end.vctrl,
+                clock=clock_times(found, blocks.seed))
 
 
 def run_draw(setup, seed, ends, centres, references):
@@ -803,12 +884,12 @@ def run_draw(setup, seed, ends, centres, references):
     """
     blocks = blocks_for(setup.netlist_text, seed)
     low = run_end(setup, blocks, ends[0], "lo", centres[0], references[0])
-    levels = thresholds(setup, blocks, low.found["vhi0"], low.found["vlo0"])
+    levels = thresholds(setup, blocks, low)
     first = draw_of(setup, blocks, low, levels, references[0])
     centre = first.line_delay + centres[1] - centres[0] if first.locked else centres[1]
     high = run_end(setup, blocks, ends[1], "hi", centre, references[1])
     if max(abs(high.found["vhi0"] - low.found["vhi0"]), abs(high.found["vlo0"] - low.found["vlo0"])) > TAPS_MOVED:
-        levels = thresholds(setup, blocks, high.found["vhi0"], high.found["vlo0"])
+        levels = thresholds(setup, blocks, high)
     return [first, draw_of(setup, blocks, high, levels, references[1])]
 
 
@@ -835,25 +916,29 @@ def reference_slope(pair, kvco):
 def nominal_draws(setup):
     """The nominal devices' draws at both ends, the ends, the lock delays and the reference slope at each end.
 
-    The search starts on the isolation inverter's rising edge. Where the
-    nominal's charge there does not pull the loop back, the search is made
-    again on the falling edge, so that the bench follows a detector of
-    either sign.
+    The search starts on the isolation inverter's falling edge, where the
+    steered transconductor locks. Where the nominal's charge there does not
+    pull the loop back, the search is made again on the rising edge, so that
+    the bench follows a detector of either sign.
     """
     blocks = blocks_for(setup.netlist_text, 0)
-    for edge in ("rise", "fall"):
+    for edge in ("fall", "rise"):
         tzero, ends = search(setup, blocks, edge)
         low = run_end(setup, blocks, ends[0], "lo", tzero)
         if pulls_back(low.pair, setup.point.kvco):
             break
 
     first_reference = reference_slope(low.pair, setup.point.kvco)
-    levels = thresholds(setup, blocks, low.found["vhi0"], low.found["vlo0"])
+    levels = thresholds(setup, blocks, low)
+    alone = switch_thresholds(setup, blocks, low.found["vhi0"], low.found["vlo0"])
+    setup.threshold_shift = (levels[0] - alone[0], levels[1] - alone[1])
+    for side, shift in zip(("hi", "lo"), setup.threshold_shift):
+        print(f"threshold_shift_{side}_mv = {shift * 1e3:.4g}")
     first = draw_of(setup, blocks, low, levels, first_reference)
     centre = first.line_delay if first.locked else tzero
     high = run_end(setup, blocks, ends[1], "hi", centre)
     if max(abs(high.found["vhi0"] - low.found["vhi0"]), abs(high.found["vlo0"] - low.found["vlo0"])) > TAPS_MOVED:
-        levels = thresholds(setup, blocks, high.found["vhi0"], high.found["vlo0"])
+        levels = thresholds(setup, blocks, high)
     second_reference = reference_slope(high.pair, setup.point.kvco)
     second = draw_of(setup, blocks, high, levels, second_reference)
     centres = tuple(draw.line_delay if draw.locked else draw.tzero for draw in (first, second))
@@ -987,8 +1072,7 @@ def run_all(context, ring, seeds=SEEDS, fit=None, workers=WORKERS):
     fit = fit or kept_fit(context)
     point = analysis.operating_point(fit, N, vdd)
     setup = Setup(context=context, netlist_text=pathlib.Path(context.netlist).read_text(), point=point,
-                  leak=fit.parameters.helper.leak, ring=ring,
-                  clock_start=clock_start(context, pathlib.Path(context.folder) / "clock"))
+                  leak=fit.parameters.helper.leak, ring=ring)
     nominal, ends, centres, references = nominal_draws(setup)
     if not all(draw.locked for draw in nominal):
         return fit, point, ends, nominal
@@ -1026,6 +1110,8 @@ def rows_of(fit, point, draws, isf, jitter, crossing=0.0):
                      "charge_per_volt_fc": draw.charge_per_volt * direction * 1e15 + 0.0,
                      "reference_fc": abs(draw.reference or 0.0) * 1e15,
                      "static_na": draw.static * 1e9, "kick_fs": kick * 1e15, "spur_dbc": spur,
+                     "clock_after_close_ps": draw.clock[0] * 1e12, "clock_before_end_ps": draw.clock[1] * 1e12,
+                     "clock_after_sample_ps": draw.clock[2] * 1e12,
                      "margin_mv": 1e3 * draw.margin(jitter or 0.0)})
     return rows
 
@@ -1070,7 +1156,19 @@ def figures(rows, jitter, kick_fit):
                   f"lock_{name}_sigma_mv": sigma}
     for name in ("threshold_hi", "threshold_lo"):
         mean, sigma = spread(f"{name}_mv", low)
-        found |= {f"{name}_mean_mv": mean, f"{name}_sigma_mv": sigma}
+        found |= {f"{name}_mean_mv": mean, f"{name}_sigma_mv": sigma,
+                  f"{name}_nominal_mv": nominal[low][f"{name}_mv"]}
+
+    # The clock's spread over the seeds at both ends, of its time after the
+    # sample and of each margin; each worst margin is given in units of the
+    # larger of its own spread and the clock's.
+    sigma = float(np.std([row["clock_after_sample_ps"] for row in seeds], ddof=1))
+    found["clock_sigma_ps"] = sigma
+    for name in ("clock_after_close", "clock_before_end"):
+        worst = min(seeds, key=lambda row: row[f"{name}_ps"])
+        own = float(np.std([row[f"{name}_ps"] for row in seeds], ddof=1))
+        found |= {f"{name}_worst_ps": worst[f"{name}_ps"], f"{name}_seed": worst["seed"],
+                  f"{name}_sigma_ps": own, f"{name}_sigmas": worst[f"{name}_ps"] / max(own, sigma)}
     return found | {"kpd_mv_ps": nominal[low]["kpd_mv_ps"], "sampled_jitter_ps": jitter * 1e12,
                     "vtune_lo_v": low, "vtune_hi_v": high, "seeds": len({row["seed"] for row in seeds})}
 
@@ -1111,6 +1209,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first this many of the fixed seeds")
+    parser.add_argument("--seed-list", default=None,
+                        help="comma-separated seeds to run in place of the fixed ones, for runs by hand")
     parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
     args = parser.parse_args(argv)
     context = ngspice.context(args.corner, args.dir, blocks=loop.BLOCKS)
@@ -1119,7 +1219,8 @@ def main(argv=None):
     # once the nominal devices are known to lock at both ends.
     fit = kept_fit(context)
     ring, period = free_ring(context, fit)
-    fit, point, ends, draws = run_all(context, ring, SEEDS[:args.seeds], fit, args.workers)
+    seeds = tuple(int(seed) for seed in args.seed_list.split(",")) if args.seed_list else SEEDS[:args.seeds]
+    fit, point, ends, draws = run_all(context, ring, seeds, fit, args.workers)
     locked = all(draw.locked for draw in draws if draw.seed == 0)
     isf, jitter = sensitivity(context, fit, period) if locked else (None, None)
     rows = rows_of(fit, point, draws, isf, jitter, ring.crossing)

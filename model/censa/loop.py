@@ -183,7 +183,7 @@ def samples(data, vdd, kpd_mv_ps):
     for period, instant in enumerate(instants):
         later = judged[judged > instant]
         if not len(later) or later[0] - instant > 2e-9:
-            # The comparator clock's RC settles from zero, so only the first period may go unjudged
+            # Only the first period may go unjudged, while the ring and the flop chain start
             if period == 0:
                 continue
             raise ValueError(f"reference period {period} (sampled at {instant * 1e9:.3f} ns) has no cmp_clk rise within 2 ns")

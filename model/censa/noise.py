@@ -471,7 +471,11 @@ def reference_noise(context, folder):
 # ----------------------------------------------------------------------------
 # The sampler tracks the lock point, and the hold node's whole noise
 # voltage (kT/C through the switch, with the isolation inverter's) is
-# frozen at each sample: sigma_t^2 = integral of S_vhold df / K_pd^2.
+# frozen at each sample: sigma_t^2 = integral of S_vhold df / K_pd^2. The
+# transconductor's replica of vref is sampled the same way, and its own
+# devices' share of its noise (kT/C through its switch) adds to the held
+# difference; vref's own noise reaches the charge through the pair and is
+# counted with the bias below.
 #
 # During its pulse of width w the transconductor's output current noise
 # becomes a charge per sample. Noise slow against the pulse gives w i(f);
@@ -502,8 +506,10 @@ def detector_noise(context, point, charge_per_volt, width, folder):
 
     vectors = read_raw(folder / "detector_noise_vhold.raw")
     frequencies = vectors["frequency"]
-    sampler = np.full_like(frequencies, 2 * np.trapezoid(vectors["onoise_spectrum"] ** 2, frequencies) / kpd ** 2
-                           / model.F_REF)
+    held = np.trapezoid(vectors["onoise_spectrum"] ** 2, frequencies)
+    replica, _ = device_total(read_raw(folder / "detector_noise_vref_rep.raw"), "xgm")
+    held += np.trapezoid(replica, frequencies)
+    sampler = np.full_like(frequencies, 2 * held / kpd ** 2 / model.F_REF)
 
     vectors = read_raw(folder / "detector_noise_icharge.raw")
     shares = {}

@@ -1,5 +1,5 @@
 # ============================================================================
-# rtl_table.py                      Loop setting table as SystemVerilog
+# rtl_table.py                      Loop setting table as RTL and datasheet
 # ============================================================================
 
 import argparse
@@ -7,12 +7,35 @@ import pathlib
 
 from . import loop_setting
 
-OUTPUT = pathlib.Path(__file__).resolve().parents[2] / "rtl" / "loop_table.sv"
-COMMAND = "python3 -m censa.rtl_table"
+ROOT      = pathlib.Path(__file__).resolve().parents[2]
+OUTPUT    = ROOT / "rtl" / "loop_table.sv"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+COMMAND   = "python3 -m censa.rtl_table"
+
+# datasheet table
+TABLE_START = f".. loop setting table, written by {COMMAND} --datasheet"
+TABLE_END   = ".. end of the loop setting table"
+HEADINGS    = ("N", "Typical band", "gm code by distance", "win code by distance")
+WIDTHS      = (5, 12, 28, 28)         # wrap limits; a longer piece widens its column
+MINUS       = "\u2212"
+DASH        = "\u2013"
+AT_MOST     = "\u2264"
+AT_LEAST    = "\u2265"
 
 
 def rule(char="=", indent=""):
     return indent + "// " + char * (75 - len(indent))
+
+
+def table_distances():
+    """The distances that every N of the table gives, in order, checked for gaps."""
+    ns = sorted(loop_setting.BAND_TYPICAL)
+    distances = sorted(loop_setting.GM_CODE[ns[0]])
+    if any(sorted(loop_setting.GM_CODE[n]) != distances or sorted(loop_setting.WIN_CODE[n]) != distances for n in ns):
+        raise ValueError("the loop setting table does not give every N the same distances")
+    if distances != list(range(distances[0], distances[-1] + 1)):
+        raise ValueError("the loop setting table skips a distance")
+    return distances
 
 
 def render():
@@ -20,9 +43,7 @@ def render():
     ns = sorted(loop_setting.BAND_TYPICAL)
     if ns != list(range(24, 33)):
         raise ValueError("the loop setting table must cover N = 24 to 32")
-    distances = sorted(loop_setting.GM_CODE[ns[0]])
-    if any(sorted(loop_setting.GM_CODE[n]) != distances or sorted(loop_setting.WIN_CODE[n]) != distances for n in ns):
-        raise ValueError("the loop setting table does not give every N the same distances")
+    distances = table_distances()
     low, high = distances[0], distances[-1]
 
     lines = [rule(),
@@ -85,10 +106,129 @@ def render():
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+# Datasheet table
+# ----------------------------------------------------------------------------
+
+def number(value):
+    return f"{MINUS}{-value}" if value < 0 else str(value)
+
+
+def ranges(codes):
+    """Runs of equal code over the distances, the first and last open-ended as the RTL clamps them."""
+    distances = sorted(codes)
+    runs = []
+    for distance in distances:
+        if runs and runs[-1][2] == codes[distance]:
+            runs[-1][1] = distance
+        else:
+            runs.append([distance, distance, codes[distance]])
+    if len(runs) == 1:
+        return [f"all: {runs[0][2]}"]
+
+    pieces = []
+    for index, (first, last, code) in enumerate(runs):
+        if index == 0:
+            span = f"{AT_MOST} {number(last)}"
+        elif index == len(runs) - 1:
+            span = f"{AT_LEAST} {number(first)}"
+        elif first == last:
+            span = number(first)
+        else:
+            span = f"{number(first)} to {number(last)}"
+        pieces.append(f"{span}: {code}")
+    return pieces
+
+
+def wrap(pieces, width):
+    """Pieces joined by commas, broken between pieces to stay within width where each piece fits."""
+    words = [piece + "," for piece in pieces[:-1]] + pieces[-1:]
+    lines = []
+    for word in words:
+        if lines and len(lines[-1]) + 1 + len(word) <= width:
+            lines[-1] += " " + word
+        else:
+            lines.append(word)
+    return lines
+
+
+def datasheet_rows():
+    """Cells of the datasheet table, one row for each run of N with the same codes."""
+    ns = sorted(loop_setting.BAND_TYPICAL)
+    table_distances()
+
+    def codes(n):
+        return loop_setting.GM_CODE[n], loop_setting.WIN_CODE[n]
+
+    groups = []
+    for n in ns:
+        if groups and codes(n) == codes(groups[-1][0]):
+            groups[-1].append(n)
+        else:
+            groups.append([n])
+
+    rows = []
+    for index, group in enumerate(groups):
+        label = str(group[0]) if len(group) == 1 else f"{group[0]}{DASH}{group[-1]}"
+        bands = [str(loop_setting.BAND_TYPICAL[n]) for n in group]
+        win = loop_setting.WIN_CODE[group[0]]
+        if index > 0 and win == loop_setting.WIN_CODE[ns[0]]:
+            win_pieces = [f"same as N = {ns[0]}"]
+        else:
+            win_pieces = ranges(win)
+        rows.append(([label], bands, ranges(loop_setting.GM_CODE[group[0]]), win_pieces))
+    return rows
+
+
+def datasheet_table():
+    """The loop setting table of datasheet section 2 as an RST simple table."""
+    rows = [[wrap(pieces, limit) for pieces, limit in zip(row, WIDTHS)] for row in datasheet_rows()]
+    widths = [max([len(heading)] + [len(line) for row in rows for line in row[column]])
+              for column, heading in enumerate(HEADINGS)]
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    border = "  ".join("=" * width for width in widths)
+    lines = [border, line(HEADINGS), border]
+    for row in rows:
+        for depth in range(max(len(cell) for cell in row)):
+            lines.append(line([cell[depth] if depth < len(cell) else "" for cell in row]))
+    lines.append(border)
+    return "\n".join(lines) + "\n"
+
+
+def split_datasheet(text):
+    """The text before the table's start marker, the table between the markers, and the rest."""
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == TABLE_START]
+    ends = [index for index, line in enumerate(lines) if line.rstrip() == TABLE_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError(f"the datasheet must hold exactly one pair of markers '{TABLE_START}' and '{TABLE_END}'")
+    start, end = starts[0], ends[0]
+    return "".join(lines[:start + 1]), "".join(lines[start + 1:end]), "".join(lines[end:])
+
+
+def rewrite_datasheet(path):
+    path = pathlib.Path(path)
+    before, _, after = split_datasheet(path.read_text(encoding="utf-8"))
+    path.write_text(before + "\n" + datasheet_table() + "\n" + after, encoding="utf-8")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write rtl/loop_table.sv from the loop setting table.")
+    parser = argparse.ArgumentParser(prog=COMMAND,
+                                     description="Write rtl/loop_table.sv, or the datasheet's table, "
+                                                 "from the loop setting table.")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--datasheet", metavar="RST", nargs="?", const=str(DATASHEET),
+                        help="rewrite the loop setting table between its markers in this file "
+                             "(doc/datasheet.rst if none is given) instead of writing the RTL")
     args = parser.parse_args(argv)
+
+    if args.datasheet:
+        rewrite_datasheet(args.datasheet)
+        return
+
     path = pathlib.Path(args.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render())
