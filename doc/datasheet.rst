@@ -179,8 +179,8 @@ The detector bench takes its bias from bias_cgm, loads vhold with the window
 comparator, drives ph0 from a ring-like inverter at 8 GHz and holds iout at
 either end of the tuning monitor's range, where it reads the charge
 (``python3 -m censa.ngspice benches/detector.sp --corner C`` at commit
-9fb6515, transistors, about 15 minutes of elapsed time a corner with the
-three corners side by side). The table gives the charge per
+8b90ac4, transistors, about 15 minutes of elapsed time a corner with other
+runs beside it). The table gives the charge per
 volt of held error for each gm code, the charge per volt that the bias sets
 (I_T/(8 n V_T) times the pulse, from the bias current read on ibias_gm, with
 n = 1.04), and the held voltage per ps.
@@ -189,9 +189,9 @@ n = 1.04), and the held voltage per ps.
 Corner            Charge per volt, codes 0 to 3     Share of I_T/(8nV_T)   K_pd
                   (fC/V)                            times the pulse        (mV/ps)
 ================  ================================  =====================  ========
-typical           6.75, 10.98, 15.01, 20.66         0.70 to 0.65           −14.7
-slow              5.38, 8.82, 12.14, 16.87          0.68 to 0.64           −8.76
-fast              7.82, 12.67, 17.23, 23.50         0.64 to 0.57           −24.2
+typical           6.80, 11.06, 15.12, 20.80         0.70 to 0.64           −14.6
+slow              5.41, 8.89, 12.23, 17.01          0.68 to 0.64           −8.72
+fast              7.88, 12.76, 17.33, 23.62         0.64 to 0.57           −24.0
 ================  ================================  =====================  ========
 
 The code ratios are 0.33, 0.53, 0.73 and 1 at each corner, as the units
@@ -199,16 +199,18 @@ The code ratios are 0.33, 0.53, 0.73 and 1 at each corner, as the units
 pulse: its share of I_T/(8 n V_T) times the pulse moves by 0.06 over the
 corners, the rest being the pair's departure from weak inversion at the
 higher codes. The pulse opens 145 ps after the sampling instant (151 ps at
-slow, 141 ps at fast) and lasts 371 ps at 8 GHz. The comparator clock
-rises 434 ps after the pulse closes at typical, 687 ps at slow and 235 ps
-at fast. At 6 GHz the pulse closes 167 ps later, which leaves about 68 ps
-at fast (estimated from the ring period, not run). The pair keeps 0.18 V
-across it at slow (0.25 V at typical). The bench judges the second
-reference period of each run, after a first edge 4 ns earlier, because
-from the operating point the comparator clock's RC delay starts at a rail
-(note on the detector's first period); judged in the first period, the
-slow corner's clock came after the hold and the bench read 0.065 fC/V at
-code 2.
+slow, 141 ps at fast) and lasts 374 ps at 8 GHz. The comparator clock
+comes from the same flop chain, seven gates after q4 against the pulse's
+two, and rises 26.7 ps after the pulse closes at typical, 37.5 ps at slow
+and 19.3 ps at fast, with 1.44 to 1.47 ns of the hold left. At 6 GHz, over
+eight samples that walk through the ring's cycle, the least margin after
+the close is 26.8, 37.5 and 19.4 ps, and at least 1.23 ns of the hold is
+left. With en low for two reference periods the clock still rose in both
+and the pulse stayed below 2 mV, and with en_ring low it stayed below
+0.04 mV (note on the comparator clock from the ring). The pair keeps
+0.19 V across it at slow (0.25 V at typical). The bench judges the first
+reference period of each run, eight ring periods after its operating
+point, since no node of the clock keeps a history.
 
 The lock offset is the held voltage less vref at which the charge over a
 whole reference period is zero, at the lower and upper end of the tuning
@@ -554,8 +556,10 @@ is off, so this changes the acquisition speed only.
 
 Each of these blocks has a short bench of its own, loaded by its next
 stages (``python3 -m censa.ngspice benches/B.sp --corner C`` for B in
-ref_buffer, out_buffer and loop_filter; transistors, no mismatch). The
-reference buffer drives the sampler, the transconductor's pulse gate, both
+ref_buffer, out_buffer and loop_filter; transistors, no mismatch; the
+ref_buffer rows at commit 8b90ac4, the others from earlier runs on blocks
+that have not changed since). The reference buffer drives the sampler and
+the transconductor's reference sampler and flop chain, which clocks both
 window comparators, the helper PFD in reset and 1 fF of logic input. The
 output buffer is driven through an inverter sized like the ring's phase
 buffer from a ring-stage swing (0.1 V to vdd) and drives 30 fF. The filter
@@ -565,11 +569,12 @@ preset for 384 ns as the sequencer does, and takes a 10 fC pulse at 900 ns.
 ===============================================  ========  ========  ========
 Figure                                           Typical   Slow      Fast
 ===============================================  ========  ========  ========
-ref_in to clk_ref, rising (ps)                   37.0      48.2      28.5
-ref_in to the sampling edge (ps)                 26.4      33.3      20.9
-Sampling edge, 80% to 20% (ps)                   4.5       6.1       3.8
-cmp_clk after the sample, after the pulse (ps)   825, 491  992, 648  647, 320
-ref_buffer supply (µA)                           7.6       6.7       8.4
+ref_in to clk_ref, rising (ps)                   35.9      46.7      27.6
+ref_in to the sampling edge (ps)                 26.2      33.0      20.8
+Sampling edge, 80% to 20% (ps)                   4.4       6.0       3.7
+cmp_clk after the sample, after the pulse (ps)   485, 28   505, 40   472, 21
+cmp_clk after the pulse at 6 GHz, least (ps)     28.5      39.6      20.9
+ref_buffer supply (µA)                           1.35      1.25      1.52
 out_buffer delay at 8 GHz (ps)                   31.9      42.8      23.3
 clk_out 20–80% rise and fall at 8 GHz (ps)       14.1,     21.5,     9.4,
                                                  11.9      17.1      8.4
@@ -582,8 +587,12 @@ vctrl step at the preset gate's release (mV)     −6.7      −15.3     −1.1
 Preset gate off leakage at 0.15 V (nA)           0.053     0.017     0.059
 ===============================================  ========  ========  ========
 
-The comparator clock comes 0.3 to 0.65 ns after the transconductor's pulse
-has closed, so the latches judge a settled vhold. With the stand-in drive
+The comparator clock comes 21 to 40 ps after the transconductor's pulse has
+closed, at 8 and at 6 GHz, timed by the same ring edges, so the latches
+judge a settled vhold. ref_buffer no longer holds the clock's RC delay, so
+its supply current fell from 7.6 to 1.35 µA at typical; the clock's driver
+is now counted in ss_gm. In this bench ph0 comes from an ideal drive, and
+the detector bench of section 4 gives 19 to 38 ps. With the stand-in drive
 clk_out is high 60 to 63% of the 8 GHz cycle; in the whole transistor deck,
 driven by the ring itself, it was high 55.7, 58.3 and 56.2% at typical,
 slow and fast (transistor run of the sign-off run in section 10). The
