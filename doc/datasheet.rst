@@ -107,7 +107,7 @@ gm codes 0 to 3 switch on 3, 5, 7 and 10 units of the input pair. In the
 kept fits (``model/censa/fits``) they give 0.26, 0.45, 0.66 and 1.0 of the
 charge per volt of code 3 at typical, and within 0.03 of that at slow and
 fast. win codes 0 to 3 give half-windows of 0.076, 0.109, 0.156 and 0.223
-of vdd (the taps of bias_cgm), which the table turns into 5.2 to 7.0 ps of
+of vdd (the taps of bias_cgm), which the table turns into 5.4 to 7.2 ps of
 ring phase at the three corners (the evidence in ``loop_setting.py``).
 
 The control logic (censa_ctrl, section 8) keeps these rules, which the
@@ -462,7 +462,8 @@ thresholds by one step, and 3 ps three.
 
 The comparator bench (``python3 -m censa.ngspice
 benches/window_comparator.sp --corner C``, transistors, nominal devices
-only) holds a value on 6.5 fF through a switch, as ss_sampler does, clocks
+only) holds a value through a switch on the loop's hold node, 5 fF scaled
+by cap_scale and 2 fF of gates and wire that do not scale, clocks
 the comparator twice and reads the second decision. The first sample lies
 50 mV on the far side of the threshold under test, so that every decision
 flips the result latch. Each threshold is found by bisection in seven steps
@@ -478,41 +479,61 @@ the corner lie inside. A search that ends on one of its bounds is counted
 in searches_out_of_range. The bench draws no mismatch, and the thresholds'
 spread under mismatch is given in section 4.1.
 
-The table gives the figures at each corner, from transistors, each from one
-run of the command above on the comparator netlist of commit 9fb6515.
-Offsets are the threshold less the tap, and of two decision times the first
-is the upper latch's.
+Each reference reaches its latch through a replica of the hold node, split
+as the node is (replica_cap of 5 fF scaled and replica_fixed of 2 fF), with
+unscaled kick copies of 0.10 and 0.08 fF set so that each replica steps
+with vhold during a decision at the nominal tap (note on the comparator's
+references). The table gives the figures at each corner, from transistors,
+each from one run of the command above on the comparator netlist of commit
+8b90ac4. Offsets are the threshold less the tap, and of two decision times
+the first is the upper latch's. The tuning monitor's rows come from the
+same bench with the instance parameters of the tuning monitor
+(replica_cap = 1 pF, replica_fixed = 0, no kick copies) and an input held
+by an ideal source and ramped 1 mV a clock through each tap (0.640 and
+0.320 of vdd), to ±0.5 mV.
 
 ===========================================  ==============  ==============  ==============
 Figure                                       Typical         Slow            Fast
 ===========================================  ==============  ==============  ==============
-Upper offset at the nominal tap (mV)         +1.80           +2.58           +0.70
+Upper offset at the nominal tap (mV)         −0.08           +0.08           −0.08
 Upper tap, code 0 (V)                        0.284           0.270           0.298
-Upper offset at codes 0 and 3 (mV)           −0.86, +1.95    +1.33, +2.58    −4.30, +1.33
-Lower offset at the nominal tap (mV)         −1.17           −1.95           −0.55
+Upper offset at codes 0 and 3 (mV)           −3.05, +0.55    −1.64, +0.55    −4.77, +0.55
+Lower offset at the nominal tap (mV)         +0.08           −0.08           +0.08
 Lower tap, code 3 (V)                        0.075           0.071           0.079
-Lower offset at codes 0 and 3 (mV)           −1.17, −1.17    −1.80, −1.95    −0.55, −0.55
+Lower offset at codes 0 and 3 (mV)           +0.08, +0.08    +0.08, −0.08    +0.08, +0.08
 Range floors, vhi and vlo (V)                0.280, 0.0700   0.266, 0.0665   0.294, 0.0735
 Range ends failing the 5 mV check            0 of 4          0 of 4          1 of 4 (vhi
                                                                              floor)
 Searches ending on a bound                   0               0               0
 Decision at 2 mV, nominal taps (ps)          73, 88          96, 125         55, 62
 Decision at 2 mV, code 0 taps (ps)           100, 89         120, 127        82, 63
-Kick on vhold, upper and lower search (mV)   2.5, 18.0       2.7, 11.3       2.2, 27.7
-Kick at the lock point, end and peak (mV)    8.1, 14.1       6.6, 9.8        11.3, 20.4
-CPU of the bench (s)                         141             128             126
+Kick on vhold, upper and lower search (mV)   2.4, 16.8       2.8, 10.8       2.0, 24.7
+Kick at the lock point, end and peak (mV)    7.6, 13.2       6.5, 9.6        10.0, 18.1
+Step on vhold and on its replica, upper      −2.97, −2.96    −2.16, −2.04    −4.20, −4.21
+latch's decision (mV)
+Step on vhold and on its replica, lower      7.95, 7.91      6.38, 6.33      10.3, 10.3
+latch's decision (mV)
+Tuning monitor, threshold less tap, upper    0, 0            0, 0            0, 0
+and lower (mV)
+CPU of the bench (s)                         108             110             117
 ===========================================  ==============  ==============  ==============
 
-At slow, where the NMOS input pair is weakest at its lowest tap, the upper
-latch turns 1.3 mV above 0.270 V and decides 2 mV of overdrive in 120 ps,
+With the previous replica of 6.5 fF scaled and kick copies of 0.15 and
+0.12 fF scaled, the same bench put the upper offset at the nominal tap at
++1.80, +2.58 and +0.70 mV and the lower at −1.17, −1.95 and −0.55 mV, and
+the tuning monitor's thresholds 5 and 3 mV (typical), 3 and 1 mV (slow) and
+8 and 6 mV (fast) inside its taps. At slow, where the NMOS input pair is
+weakest at its lowest tap, the upper latch turns 1.6 mV below 0.270 V and
+decides 2 mV of overdrive in 122 ps,
 and the range floor of 0.266 V passes. At slow the nominal taps' figures
 equal those of the bench before its range was extended, which was not run
 at typical and fast. At fast the upper offset falls
-from +0.7 mV at the nominal tap to −4.3 mV at the code 0 tap (0.298 V),
-and the check 4 mV below that tap fails. The lower latch's kick on vhold
+from −0.1 mV at the nominal tap to −4.8 mV at the code 0 tap (0.298 V),
+and the check 4 mV below that tap fails, as it did with the previous
+replica (−4.3 mV). The lower latch's kick on vhold
 grows as vhold falls, while its copy onto the upper latch's replica node is
 a fixed capacitor (note on the cross kick). The loop setting gives win code
-3 at fast at every N (section 2), whose upper tap sits 1.3 mV high. The
+3 at fast at every N (section 2), whose upper tap sits 0.55 mV high. The
 bench has not been run at the crossings on this range.
 
 With the upper latch's reference taken from vlo, the same bench at slow
