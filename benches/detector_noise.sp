@@ -44,7 +44,7 @@ Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj} ps
 Vtap   tap   0  DC {vtap} AC 1
 Vsamp  samp  0  {vdd}
 Xsamp  vdd 0 tap samp vhold ss_sampler
-Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout gm_clk vdd ss_gm
+Xgm    vdd 0 vhold vref samp tap en gm1 gm0 ibias_gm iout gm_clk 0 ss_gm
 Vpulse  xgm.pulse  0  {vdd}
 Vpulseb xgm.pulseb 0  0
 Vout   iout  0  {vlock}
@@ -54,8 +54,10 @@ Hcharge icharge 0 Vout 1
 * Window comparators
 * ----------------------------------------------------------------------------
 * The lock window and the tuning monitor load the ladder as in the loop.
-* Their clock rests low, in reset, from Vcmp; ss_gm's own clock output
-* drives only its wire on gm_clk.
+* Their clock rests low, in reset, from Vcmp. ss_gm's own clock output
+* drives only its wire on gm_clk, and its en_ring input is held low: with
+* tap at DC the flops' outputs float, and with the NOR open to q4 the
+* operating point after the lock search was lost at typical.
 
 Vcmp   cmp_clk 0 0
 Xcmp   vdd 0 vhold vhi vlo cmp_clk win_hi win_lo window_comparator

@@ -250,7 +250,8 @@ fast       56.1, 80.5, 115.2, 164.6           0.321, 0.643 of vdd     0.472 vdd
 
 The mismatch bench (``python3 -m censa.detector_mismatch --corner C``,
 the ``detector_mismatch`` bench of the sign-off) gives every device of
-bias_cgm, ss_sampler, ss_gm, window_comparator and the ring's ph0 buffer a
+bias_cgm, ref_buffer, ss_sampler, ss_gm, window_comparator and the ring's
+ph0 buffer a
 threshold offset (delvtrand) drawn at σ = 15 mV·√(2/fins), with no trim.
 Seeds 1 to 20 are fixed in the bench. Each device draws from its own
 generator, seeded by a SHA-256 digest of the seed and the device's instance
@@ -272,11 +273,12 @@ Without it the ring current's sensitivity-weighted charge varied by up to
 against one.
 
 The nominal devices are run first. A search on the isolation inverter's
-rising edge, at the fit's vctrl, finds the reference delay where the held
-voltage meets vref and reads vtune_lo and vtune_hi from the bias. Where the
-nominal's charge there rises as the reference comes later, it would push
-the loop away, and the search moves to the falling edge, so that the bench
-follows a detector of either sign. Every draw then runs at vctrl equal to
+falling edge, where the steered transconductor locks, at the fit's vctrl,
+finds the reference delay where the held voltage meets vref and reads
+vtune_lo and vtune_hi from the bias. Where the nominal's charge there rises
+as the reference comes later, it would push the loop away, and the search
+moves to the rising edge, so that the bench follows a detector of either
+sign. Every draw then runs at vctrl equal to
 vtune_lo and to vtune_hi, the ends of the tuning monitor's range. At each
 end:
 
@@ -284,7 +286,10 @@ end:
   clock and the charge into vctrl over a whole reference period: the pulse,
   the current after it up to the next sample, and the helper's isolated
   pump. The pulse is timed from the sampling instant. The second run stops
-  50 ps after the charge window. Both step at 1.5 ps at most.
+  50 ps after the charge window. Both step at 1.5 ps at most. Each run
+  reads the comparator clock after the pulse's close and, in the first,
+  before the hold's end, and a run whose clock rises inside the pulse or
+  after the hold is refused.
 - A seed has a lock point only where its charge changes sign with the
   nominal's slope (its charge per volt of held voltage, of either sign)
   and at least 0.3 of the nominal's charge per volt, between its runs or
@@ -311,10 +316,17 @@ without the jitter's share, and no kick.
 
 The comparator's thresholds are searched once a seed, because its inputs
 do not move with vctrl (a second search is made if vhi or vlo moves by more
-than 0.1 mV). Two copies of the seed's comparator, fed through a switch as
-in the comparator bench, find the held value at which each latch turns, by
-bisection in eight steps over 60 mV either side of its tap (0.47 mV), each
-run at a time step of 2 ps. The
+than 0.1 mV). They are searched on the detector deck's own hold node, with
+the gates on it, the pulse and the other latch's kick: the reference delay
+is bisected in eight steps between the delays where the line through the
+seed's last pair of runs lies 60 mV either side of the tap, each step a
+detector run at a time step of 2 ps that reads the held value at the clock
+and the latch's outputs 200 ps after it. A step whose latch has not decided
+by then, or a search that never steps on one side, fails. The nominal
+draw's thresholds are also searched on the comparator alone, fed through a
+switch onto the loop's hold node as in the comparator bench, and the
+difference is printed (threshold_shift_hi_mv and threshold_shift_lo_mv).
+The
 window margin is the distance from the lock point to the nearer threshold,
 less one sigma of the sampled jitter (section 6.6) times the seed's K_pd.
 The spur comes from the kick and the ripple. The kick is the charge that
@@ -858,7 +870,8 @@ Reference       each inverter of the sampling edge's path held at its voltages a
                 stage's drive, independent from edge to edge; the 50 Ω input's
                 noise voltage over its slope
 Sampler         the hold node's noise voltage through the switch, tracking the
-                lock point (``benches/detector_noise.sp``), over K_pd
+                lock point (``benches/detector_noise.sp``), and the transconductor's
+                reference replica's own kT/C through its switch, over K_pd
 Transconductor  the output current noise of ss_gm's devices with the slices of the
                 gm code on, times the pulse width, over the charge per volt and
                 K_pd
@@ -1600,14 +1613,11 @@ there. Its result is in section 10.
 comparator, reference buffer, output buffer and loop filter benches and the
 model bench at the six crossings of the project and keeps one record a
 bench and corner with its exit status (60 records). The tables are from its
-run on the netlists of the steered transconductor (commit 0401fff, made
-with ``make -j6 crossings``), all from transistors except the model bench's
-loop figures. Every run completed with exit status 0. The reference buffer
-bench first stopped at slow_cold, because the first period after its
-operating point has no comparator clock there (note on the reference
-buffer's first clock); it now takes the clock that follows its measured
-sample, and it and the comparator bench, whose range now reaches the
-lowest taps (section 4.2), were run again at slow_cold and fast_hot_low.
+run on commit 8b90ac4, with the comparator clock from the ring, the split
+comparator replicas and the loop setting table made again, all from
+transistors except the model bench's loop figures. Every run completed with
+exit status 0. It ran beside three loop bench runs, which were stopped
+before they ended.
 
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Leakage   ibias_gm     Comparator  Divider
@@ -1615,12 +1625,12 @@ Crossing            Bands (GHz)   Least      K_pd      Dead zone   Pump       Le
                                                                    (%)        vctrl                  (mV)
                                                                               (nA)
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
-slow_cold           4.24–10.38    60.0%      −10.6     360         0.6        0.11      2.98         2.3         32
-fast_hot_low        3.90–12.12    50.7%      −16.8     282         5.9        0.24      7.80         2.0         32
-typical_passive_hi  4.37–12.04    56.6%      −13.0     371         2.5        0.16      4.04         2.4         32
-typical_passive_lo  4.36–12.05    56.6%      −16.9     259         2.3        0.16      6.05         2.9         32
-slow_passive_lo     3.46–8.83     57.2%      −11.4     261         2.9        0.21      7.63         1.8         32
-fast_passive_hi     5.26–16.35    48.9%      −18.5     389         2.2        0.13      3.23         2.3         32
+slow_cold           4.24–10.38    60.0%      −10.5     360         0.6        0.11      2.98         4.1         32
+fast_hot_low        3.90–12.12    50.7%      −16.6     282         5.9        0.24      7.80         2.7         32
+typical_passive_hi  4.37–12.04    56.6%      −12.9     371         2.5        0.16      4.04         2.6         32
+typical_passive_lo  4.36–12.05    56.6%      −16.8     259         2.3        0.16      6.05         3.5         32
+slow_passive_lo     3.46–8.83     57.2%      −11.3     261         2.9        0.21      7.63         2.1         32
+fast_passive_hi     5.26–16.35    48.9%      −18.6     389         2.2        0.12      3.23         3.5         32
 ==================  ============  =========  ========  ==========  =========  ========  ===========  ==========  ======
 
 K_pd is the slope of the held voltage over the three middle delays of the
@@ -1636,26 +1646,33 @@ to 14.0 ns. The helper's dead zone follows the RC of its delay, from 259 to
 the plan (``signoff/pending``, crossings_helper_dead_zone). At slow_cold
 the upper latch takes 232 ps to decide 2 mV at the lowest upper tap,
 against 120 ps at slow. No comparator range end failed its 5 mV check and
-no search ended on its bound at any crossing.
+no search ended on its bound at any crossing. The largest comparator offset
+is now the upper latch's at the code 0 tap, −4.1 mV at slow_cold, from the
+lower latch's kick (section 4.2), and the tuning monitor's thresholds lie
+on its taps, to ±0.5 mV, at every crossing. The detector bench's comparator
+clock rises 25.1 to 39.6 ps after the pulse closes at 8 GHz and at 6 GHz at
+every crossing, with en low it rose in both periods, and with en_ring low
+it stayed below 0.05 mV.
 
 =====================  ===============  ===============  =============  ==============  ============  ==============
 Crossing               cmp_clk after    cmp_clk after    clk_out high   out_buffer      vctrl short   vctrl step at
                        the pulse at     the pulse at     at 8 GHz (%)   power (µW)      at release    release (mV)
                        8 GHz (ps)       6 GHz (ps)                                      (mV)
 =====================  ===============  ===============  =============  ==============  ============  ==============
-slow_cold              899              397              63             157             −25.3         −15.4
-fast_hot_low           279              23               62             168             −1.8          −1.5
-typical_passive_hi     770              283              61             180             −14.8         −13.4
-typical_passive_lo     306              29               61             180             −2.7          −2.0
-slow_passive_lo        296              13               63             155             −6.5          −3.4
-fast_passive_hi        773              313              60             206             −8.5          −11.4
+slow_cold              35.9             35.9             63             157             −25.3         −15.4
+fast_hot_low           26.9             26.9             62             168             −1.8          −1.5
+typical_passive_hi     28.5             28.5             61             180             −14.8         −13.4
+typical_passive_lo     28.5             28.5             61             180             −2.7          −2.0
+slow_passive_lo        39.6             39.6             63             155             −6.5          −3.4
+fast_passive_hi        21.0             21.0             60             206             −8.5          −11.4
 =====================  ===============  ===============  =============  ==============  ============  ==============
 
 The second table gives the reference buffer, output buffer and loop filter
-benches of section 5.1 at the crossings. The comparator clock stays behind
-the transconductor's pulse at every crossing, but at 6 GHz only by 13 ps
-at slow_passive_lo and 23 to 29 ps at fast_hot_low and typical_passive_lo,
-where the RC delay is short and the pulse long. The preset leaves vctrl
+benches of section 5.1 at the crossings. The comparator clock follows the
+transconductor's pulse by 21 to 40 ps at every crossing, the same at 8 and
+6 GHz within 0.1 ps, since both are timed by the ring's edges; before the
+clock came from the ring, its RC delay left it only 13 ps behind the pulse
+at 6 GHz at slow_passive_lo. The preset leaves vctrl
 25 mV short at slow_cold and the gate's release takes 15 mV more, 40 mV in
 all; the 10 fC step agrees with 10 fC/(C1 + C2) within 1.2% at every
 crossing, and the gate's off leakage stays below 0.06 nA.
@@ -1668,19 +1685,21 @@ with censa_ctrl in Icarus around that fit, all from the model.
 Crossing            Bandwidth     Least    Cold start,   Cold-start  Kick at
                     (MHz)         margin   worst N (µs)  failures    8 GHz (fs)
 ==================  ============  =======  ============  ==========  =========
-slow_cold           5.46–7.39     59.0°    3.25          0 of 9      −27.3
-fast_hot_low        10.74–18.62   55.0°    2.14          0 of 9      −28.3
-typical_passive_hi  9.06–13.01    64.2°    3.04          0 of 9      −23.9
-typical_passive_lo  8.95–12.49    51.4°    1.92          0 of 9      −21.9
-slow_passive_lo     9.12–11.80    51.9°    2.62          0 of 9      −62.5
-fast_passive_hi     3.23–8.30     47.8°    (2 of 9)      7 of 9      −17.9
+slow_cold           3.73–19.40    51.3°    3.15          0 of 9      −24.8
+fast_hot_low        8.81–17.77    51.2°    2.13          0 of 9      −28.2
+typical_passive_hi  7.65–28.84    57.4°    3.14          0 of 9      −24.4
+typical_passive_lo  8.40–13.18    50.2°    2.03          0 of 9      −22.4
+slow_passive_lo     9.24–12.65    52.2°    2.63          0 of 9      −62.6
+fast_passive_hi     3.28–7.46     48.2°    (2 of 9)      7 of 9      −19.2
 ==================  ============  =======  ============  ==========  =========
 
-The limits are 5 to 20 MHz, at least 50° and at most 3 µs. With the steered
-transconductor, whose charge per volt follows the bias, slow_cold now
-meets its bandwidth and margin (2.65 MHz and 42.7° before) and every N
-locks there, but its cold start and that of typical_passive_hi take longer
-than 3 µs. At fast_passive_hi the band search and the tuning monitor end in
+The limits are 5 to 20 MHz, at least 50° and at most 3 µs. On the loop
+setting table made again for this detector, slow_cold falls to 3.73 MHz at
+N = 28 to 30 (gm code 1) and typical_passive_hi rises to 28.8 MHz at N = 24
+to 26 (gm code 2), where the previous table met both (5.46 to 7.39 and 9.06
+to 13.01 MHz); the cause is not found (note on the crossings after the
+table was made again). Every N locks at both, but their cold starts take
+longer than 3 µs. At fast_passive_hi the band search and the tuning monitor end in
 the lowest bands, where the loop setting gives gm code 0, and calibration
 fails at 7 of 9 N (only N = 25 and 30 lock), so no worst time over every N
 is given. The loop setting is chosen from the band alone, which tells how

@@ -19,3 +19,9 @@ Two 1-fin inverters between the NOR and the driver, lvt first, put it 7.5 ps aft
 The first mismatch run on the new clock stopped in its lock search: from the operating point the flop chain settles in its first ring edges, and cmp_clk rose once before the first sample, so the search read the held value before the hold and ended its next run before the reference edge. Every detector deck now takes the clock's first rise after the sample (`from=` the sample), as the detector and reference buffer benches already did.
 
     python3 -m censa.detector_mismatch --corner typical
+
+## Noise deck
+
+The noise estimate's detector deck holds tap at DC, so the flop chain's outputs float. With ss_gm's en_ring input high there, q4 reached the clock's NOR, and at typical, on the kept fit's gm code 2 and lock point, the operating point after the lock search was lost (transient op failed, timestep too small) and the estimate stopped. The deck now holds ss_gm's en_ring low, which holds its clock chain at a known level; its comparators were already clocked from a source held low. The deck then found its operating point and lock point (vhold 0.2308 V against tap 0.3506 V) in 8 CPU seconds.
+
+    python3 -m censa.noise --corner typical
