@@ -896,26 +896,30 @@ thresholds' noise unshaped (``noise.sampled_jitter``).
 =====================================  ===========  ===========  ===========
 Jitter, 100 kHz to 125 MHz (ps rms)    Typical      Slow         Fast
 =====================================  ===========  ===========  ===========
-Ring (jitter_ring_ps)                  1.007        1.362        0.741
-Filter                                 0.185        0.205        0.156
-Transconductor                         0.118        0.146        0.061
-Sampler                                0.075        0.125        0.040
-Reference path                         0.051        0.073        0.041
-Bias                                   0.004        0.005        0.002
-Helper leakage                         0.0006       0.0006       0.0004
-Total (jitter_rms_ps)                  1.034        1.392        0.762
-Sampled jitter (sampled_jitter_ps)     1.108        1.490        0.792
+Ring (jitter_ring_ps)                  0.884        1.562        0.823
+Filter                                 0.162        0.238        0.172
+Transconductor                         0.030        0.060        0.015
+Sampler                                0.079        0.110        0.039
+Reference path                         0.056        0.064        0.038
+Bias                                   0.005        0.011        0.001
+Helper leakage                         0.0005       0.0008       0.0005
+Total (jitter_rms_ps)                  0.904        1.587        0.842
+Sampled jitter (sampled_jitter_ps)     0.945        1.655        0.858
 Ring h, peak (ps/fC)                   1.36         2.13         0.90
 Even part of the kicks                 0.8%         1.5%         0.5%
-CPU of the estimate (noise_cpu_s)      148 s        131 s        141 s
+CPU of the estimate (noise_cpu_s)      126 s        158 s        173 s
 =====================================  ===========  ===========  ===========
 
-The ring gives about 95% of the variance at every corner, and the estimate at slow
-holds the specification's 4 ps with 2.9 times margin, the stretch row's 3 ps
+The figures are from ``make noise CORNER=C`` on the kept fits of commit
+8b90ac4 (the detector with its clock from the ring, run at 5aa2bc9 for
+typical after the noise deck's fix). The sampler's row now holds the
+transconductor's reference replica's kT/C beside the hold node's. The ring
+gives about 95% of the variance at every corner, and the estimate at slow
+holds the specification's 4 ps with 2.5 times margin, the stretch row's 3 ps
 as well. Its phase noise at the output is plotted below by source at slow.
 Ring phase noise at a fixed frequency and swing falls as the ring's power
 rises, so doubling the ring's devices and bank would take its share at slow
-to about 0.96 ps and the total to about 1.0 ps.
+to about 1.10 ps and the total to about 1.14 ps.
 
 .. image:: plots/phase_noise_slow.png
 
@@ -1760,6 +1764,25 @@ PASS is.
 
 10.1 Run time
 -------------
+
+The clean-clone run of commit 5aa2bc9, the first on the comparator clock
+from the ring, the split replicas and the loop setting table made again,
+did not end in SIGNOFF OPEN: its spec group ended in ERROR with 22 of 43
+items passed after 3280 s. The loop bench at slow refused its settling run,
+whose divider edge lay 2.18 ps from the whole deck's (the kept fit's
+divider delay sits 1.4 ps off on these netlists), and the mismatch bench at
+typical and fast stopped where a threshold search on the detector deck
+ended at an end of its span; at slow it gave −64.4 dBc, a margin of
+2.23 mV and the clock 29.8 ps (9.8 σ) after the pulse's close for its worst
+seed. model_agreement rose to 23.1% at typical, and two crossing rows were
+no longer met (section 9). The search's span has since been widened, and
+each of these stands in ``signoff/pending``. Its benches took, in CPU
+minutes at typical, slow and fast: model 26.5, 25.4 and 26.7, model at the
+crossing 22.3, 22.4 and 23.3, loop 25.4 and 26.5 at typical and fast, and
+the mismatch bench 61.0 at slow, where its threshold searches on the
+detector deck (sixteen detector runs a draw) more than double its time.
+The CPU aim of 1.2 times is further away than before (signoff_cpu_time).
+The earlier runs follow.
 
 The run of commit f9dff8b took 51.6 minutes of wall time and 333.4
 minutes of CPU (332.1 user and 1.3 system, as ``time`` printed them) on

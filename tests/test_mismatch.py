@@ -781,7 +781,7 @@ def test_thresholds_are_bisected_on_the_detector_deck(tmp_path, monkeypatch):
 
 def test_a_threshold_beyond_the_search_or_an_undecided_latch_fails(tmp_path, monkeypatch):
     setup, blocks = fake_setup(tmp_path)
-    monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.307 + 0.07))
+    monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.307 + 0.10))
     with pytest.raises(ngspice.SimulationError, match="at an end of the search"):
         detector_mismatch.thresholds(setup, blocks, threshold_end())
     monkeypatch.setattr(detector_mismatch, "detector_run", latch_detector(0.31, undecided=(7,)))

@@ -29,8 +29,8 @@ JUMP = 10e-12                        # s, largest move of a pair's centre, the w
 # runs at nice 5, so beside the other benches it takes only spare cores, and
 # in the planted fault's rerun, where three corners run alone, it fills them.
 WORKERS = 3
-SEARCH_RANGE = 0.06                  # V either side of its tap that each threshold search spans
-SEARCH_STEPS = 8                     # bisection steps, 0.47 mV
+SEARCH_RANGE = 0.09                  # V either side of its tap that each threshold search spans
+SEARCH_STEPS = 9                     # bisection steps, 0.35 mV
 TAPS_MOVED = 0.1e-3                  # V of vhi or vlo between the ends that calls for a second threshold search
 FAILED_MEASURE = re.compile(r"^.*(measure.*(fail|out of interval)|meas.*failed).*$", re.IGNORECASE | re.MULTILINE)
 

@@ -6,14 +6,12 @@ The phase detector samples the ring oscillator itself at each reference edge, so
 
 ```
  ref ─50Ω─► ref_buffer ─┬─ clk_ref ───────────────────────────────► censa_ctrl (calibration, handover, lock monitor)
-                        ├─ samp ─────────┐
-                        └─ cmp_clk ─┐    ▼
-                                    │  ss_sampler ◄─ ph0
-                                    │    │ vhold
-                                    ├► window_comparator ─► win_hi, win_lo
-                                    └► window_comparator on vctrl (tuning monitor) ─► tune_hi, tune_lo
-                          ph0 ─► ss_gm ◄─┘   (pulse of three ring edges, gm[1:0] slices)
-                                    │ i
+                        └─ samp ─────────┐
+                                         ▼
+                          ph0 ─────► ss_sampler ── vhold ──► window_comparator ─► win_hi, win_lo
+                                         │ vhold                  ▲ cmp_clk
+                          ph0 ─► ss_gm ◄─┘ (pulse of three ring edges, gm[1:0] slices; cmp_clk after its close)
+                                    │ i   └─ cmp_clk ─► window_comparator on vctrl (tuning monitor) ─► tune_hi, tune_lo
  fll_pfd ─► fll_cp (isolated) ─ i ─► loop_filter (R–C1–C2, preset gate) ── vctrl
     ▲ clk_div                                                   │
  swallow_counter ◄─ prescaler23 ◄─ ph2 ── ring_vco ◄─────────────┘
@@ -34,12 +32,12 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 |---|---|---|---|---|---|---|
 | Bands reach (GHz) | 4.37 to 12.04 | 3.46 to 8.83 | 5.26 to 16.35 | 6.0 to 8.0 covered | `python3 -m censa.ring_bench --corner C` | transistors |
 | Least band overlap | 56.6% | 57.2% | 48.9% | at least 20% | same | transistors |
-| Loop bandwidth over N = 24 to 32 (MHz) | 10.0 to 13.1 | 7.6 to 11.0 | 9.1 to 9.8 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
-| Least phase margin | 61.4° | 63.0° | 51.9° | at least 50° | same | model |
+| Loop bandwidth over N = 24 to 32 (MHz) | 9.26 to 12.81 | 7.58 to 10.71 | 8.84 to 13.34 | 5 to 20 | `python3 -m censa.model_bench --corner C` | model |
+| Least phase margin | 60.6° | 63.0° | 51.4° | at least 50° | same | model |
 | C2 as a share of C1 | 4.69% | 4.69% | 4.69% | 2% to 10% | same, read from the netlist | schematic |
 | Locked f_out against N·f_ref, worst N | 7·10⁻⁸ ppm | 5·10⁻⁶ ppm | 1·10⁻⁵ ppm | at most 1 ppm | same | model |
-| Cold start to within 5 ps, worst over N = 24 to 32 | 2.34 µs | 2.47 µs | 2.65 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
-| Kick of a sample on the ring at 8 GHz | −24 fs | −75 fs | −18 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
+| Cold start to within 5 ps, worst over N = 24 to 32 | 2.83 µs | 2.46 µs | 2.64 µs | at most 3 µs | same, censa_ctrl in Icarus around the fit it made | model |
+| Kick of a sample on the ring at 8 GHz | −24 fs | −75 fs | −22 fs | | same, detector run against its 28 ns twin with the reference held | transistors |
 | Settled phase error, larger of held and edge-timed (lock_typical, lock_corners) | 0.10 ps | 0.31 ps | 0.13 ps | at most 5 ps | `python3 -m censa.loop_bench --corner C`, settling run | transistors, ring, dividers and helper PFD behavioural |
 | Frequency error in lock | 1.1 ppm | 2.6 ppm | 3.0 ppm | at most 100 ppm | same, settling run | same |
 | Reference spur at 8 GHz | −77.2 dBc | −68.9 dBc | −76.2 dBc | at most −32 dBc | same, transistor run | transistors |
@@ -55,8 +53,8 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Removed reference to ref_lost | 11 periods | | | at most 64 | same | RTL around the model |
 | Ring on a wrong band to wrong_band | 17 periods | | | at most 64 | same | RTL around the model |
 | Outputs unknown after reset, of 9,516,225 samples | 0 | | | 0 | same (reset test, also `make reset-test`) | RTL |
-| Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 0.92 ps | 1.57 ps | 0.81 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
-| Sampled jitter, one sigma (estimate) | 0.96 ps | 1.64 ps | 0.83 ps | | same | same |
+| Integrated jitter at 8 GHz, 100 kHz to 125 MHz (estimate) | 0.90 ps | 1.59 ps | 0.84 ps | at most 4 ps at slow (3 ps stretch) | `python3 -m censa.noise --corner C` on the kept fit; the model bench prints the same | model, its sources from .noise and the ring's impulse sensitivity on transistors |
+| Sampled jitter, one sigma (estimate) | 0.94 ps | 1.65 ps | 0.86 ps | | same | same |
 | Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | −75.0 dBc | −64.2 dBc | −81.2 dBc | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
 | Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | 33.7 mV | 3.5 mV | 99.6 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
