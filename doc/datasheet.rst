@@ -1776,7 +1776,7 @@ ended at an end of its span; at slow it gave −64.4 dBc, a margin of
 2.23 mV and the clock 29.8 ps (9.8 σ) after the pulse's close for its worst
 seed. model_agreement rose to 23.1% at typical, and two crossing rows were
 no longer met (section 9). The search's span has since been widened, and
-each of these stands in ``signoff/pending``. Its benches took, in CPU
+each of these stands in ``signoff/pending``. Its faults group then failed fault_circuit, since window_margin_mismatch gave no value without the fault, and the run ended in SIGNOFF FAIL after 59.7 minutes and 324.4 CPU minutes (322.9 user and 1.5 system), with the benches that stopped early counted only up to their stop. Its benches took, in CPU
 minutes at typical, slow and fast: model 26.5, 25.4 and 26.7, model at the
 crossing 22.3, 22.4 and 23.3, loop 25.4 and 26.5 at typical and fast, and
 the mismatch bench 61.0 at slow, where its threshold searches on the
