@@ -318,8 +318,8 @@ The comparator's thresholds are searched once a seed, because its inputs
 do not move with vctrl (a second search is made if vhi or vlo moves by more
 than 0.1 mV). They are searched on the detector deck's own hold node, with
 the gates on it, the pulse and the other latch's kick: the reference delay
-is bisected in eight steps between the delays where the line through the
-seed's last pair of runs lies 60 mV either side of the tap, each step a
+is bisected in nine steps between the delays where the line through the
+seed's last pair of runs lies 90 mV either side of the tap, each step a
 detector run at a time step of 2 ps that reads the held value at the clock
 and the latch's outputs 200 ps after it. A step whose latch has not decided
 by then, or a search that never steps on one side, fails. The nominal

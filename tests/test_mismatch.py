@@ -587,8 +587,10 @@ def test_the_decks_time_the_pulse_from_the_sample_and_search_either_edge():
     assert pair.count(f"tran 1p $&tstop 0 {detector_mismatch.DETECTOR_STEP}\n") == 1
     threshold = detector_mismatch.THRESHOLD % {"inside": 1e-9, "outside": 1.1e-9, "steps": 8, "span": 8e-10,
                                                "tmax": detector_mismatch.THRESHOLD_STEP, "side": "hi", "sense": -1}
-    for text in (pair, threshold):
-        assert text.count(" 0 ") and text.count("tran 1p $&tstop 0 ") == 1
+    for text, step in ((pair, detector_mismatch.DETECTOR_STEP), (threshold, detector_mismatch.THRESHOLD_STEP)):
+        assert text.count("tran 1p $&tstop 0 ") == 1
+        started = detector_mismatch.with_uic(text)
+        assert started.count(f"tran 1p $&tstop 0 {step} uic\n") == 1 and "uic uic" not in started
 
 
 def nominal_with(tmp_path, monkeypatch, **fake):

@@ -334,6 +334,11 @@ PAIR_MEASURES = ["tzero", "after_q0", "tune_lo0", "tune_hi0", "hold_end0"] + [
                                   "pulse_q", "pulse_delay", "pulse_width") for index in (0, 1)]
 
 
+def pulse_close(found, index):
+    """The transconductor's pulse's close in run index of a pair, s."""
+    return found[f"sampled{index}"] + found[f"pulse_delay{index}"] + found[f"pulse_width{index}"]
+
+
 class ClockError(ngspice.SimulationError):
     """The comparators' clock rose inside the transconductor's pulse or after the hold."""
 
@@ -347,8 +352,7 @@ def clock_times(found, seed):
     period; the second starts one reference step later and ends 250 ps after
     its clock.
     """
-    after = min(found[f"judged{index}"] - (found[f"sampled{index}"] + found[f"pulse_delay{index}"]
-                                           + found[f"pulse_width{index}"]) for index in (0, 1))
+    after = min(found[f"judged{index}"] - pulse_close(found, index) for index in (0, 1))
     left = found["hold_end0"] - found["judged0"]
     if after <= 0:
         raise ClockError(f"seed {seed}: the comparators' clock rises {-after * 1e12:.1f} ps before the pulse closes")
@@ -365,14 +369,15 @@ def clock_times(found, seed):
 # onto the loop's hold node (5 fF scaled and 2 fF of gates and wire), the clock from a 4-fin inverter 700 ps after the
 # sample, and each output loaded by a 2-fin inverter.
 # Two copies of the seed's comparator search the upper and lower threshold
-# side by side, each with its own hold and clock, each from 60 mV below its
-# tap to 60 mV above, four sigma of the lower latch's threshold.
+# side by side, each with its own hold and clock, each from SEARCH_RANGE
+# below its tap to SEARCH_RANGE above.
 # The first sample of each run lies 50 mV on the far side, so that every
 # decision must flip the latch.
 #
 # The time step is held to 2 ps, half the cost of 1 ps. Over the nominal
 # draw and the 20 seeds at typical, 40 of the 42 thresholds came out the same
-# as at 1 ps and two lower latches moved by one bisection step (0.47 mV).
+# as at 1 ps and two lower latches moved by one bisection step (0.47 mV,
+# with the eight steps over 60 mV of that run).
 
 COMPARATOR_DECK = """\
 .param aj=1.2e-15 pj=88n
@@ -638,8 +643,13 @@ def detector_run(context, frozen, text, folder, seed, name="detector"):
     if len(found) < 20 or not held < set(found):
         raise ngspice.SimulationError(f"seed {seed}: the plain operating point gave {len(found)} node voltages")
     ics = "".join(f".ic v({name})={value}\n" for name, value in found.items() if name not in held)
-    deck = deck[:start] + ics + re.sub(r"(?m)^(\s*tran 1p \$&tstop 0 \S+)$", r"\1 uic", deck[start:])
+    deck = deck[:start] + ics + with_uic(deck[start:])
     return ngspice.run(deck, folder, name, context.nice)
+
+
+def with_uic(control):
+    """A control section whose every transient run starts from the .ic values (uic)."""
+    return re.sub(r"(?m)^(\s*tran 1p \$&tstop 0 \S+)$", r"\1 uic", control)
 
 
 @dataclasses.dataclass
@@ -726,8 +736,7 @@ def run_end(setup, blocks, vctrl, tag, centre, reference=None):
                            blocks.seed, f"detector_{tag}")
         found = read(log, PAIR_MEASURES, f"seed {blocks.seed} detector at {vctrl:.3f} V")
         for index in (0, 1):
-            if found[f"sampled{index}"] + found[f"pulse_delay{index}"] + found[f"pulse_width{index}"] \
-                    > found[f"middle{index}"]:
+            if pulse_close(found, index) > found[f"middle{index}"]:
                 raise ngspice.SimulationError(f"seed {blocks.seed}: the pulse closes after the charge window")
         clock_times(found, blocks.seed)
 
