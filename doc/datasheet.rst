@@ -1048,10 +1048,13 @@ lock_error_ps is the larger of the held and edge-timed errors over the last
 16 periods before the 2 ps step. The held error settles 0.1 to 0.3 ps from
 zero because the loop locks where the charge per period is zero, a few mV
 from vref (section 4). The settling run is compared with the model
-without its kick, which its behavioural ring cannot feel. Every step
-agrees within 13.4%, so model_agreement is met at every corner; with the
-previous transconductor the 2 ps step at typical overshot 26.8% against the
-model's 21.2% (20.9%, note on the small step). The wall times are
+without its kick, which its behavioural ring cannot feel. Every step in
+this table agrees within 13.4%, so model_agreement was met at every corner
+on the previous comparator clock; on the present clock from the ring the
+sign-off run of 5aa2bc9 gave 23.1% at typical and no value at slow
+(section 10.1, ``signoff/pending``). With the previous transconductor
+the 2 ps step at typical overshot 26.8% against the model's 21.2% (20.9%,
+note on the small step). The wall times are
 ngspice's transient analysis time, which is elapsed time; the four runs of
 this table went side by side with other benches. The monitor raised no
 flag through the 2 ps step, and no sample fell outside the window.

@@ -632,3 +632,9 @@ not built yet, the part is named and the item stands in ``signoff/pending``.
        that cmp_clk rises in each while the pulse stays below 2 mV, and
        reads cmp_clk with en_ring low over two periods (datasheet section
        4); the model and logic benches' cold starts.
+   * - R52
+     - README and datasheet section 7.1 called model_agreement met at every
+       corner; on the shipped netlists it is 23.1% at typical.
+     - An unmet row read as met
+     - Both give the shipped figure and cite ``signoff/pending``.
+     - ``signoff/pending``, model_agreement
