@@ -58,7 +58,7 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Reference spur at 8 GHz under mismatch, worst of 20 seeds and both ends of the tuning range | −75.0 dBc | −64.2 dBc | −81.2 dBc | at most −32 dBc | `python3 -m censa.detector_mismatch --corner C` | transistors, with the ring's sensitivity and K_vco |
 | Lock window margin under mismatch, worst of 20 seeds and both ends, less one sigma of sampled jitter | 33.7 mV | 3.5 mV | 99.6 mV | at least 0 | same | transistors, the jitter from the model's estimate |
 
-Every figure above but the model against transistors comes from one sign-off run, `bash .ci/run` on a clean clone of commit f9dff8b with an empty HOME (SIGNOFF OPEN, 32 of 43 spec items and 3 of 3 faults passed, 51.6 minutes and 333.4 CPU minutes on eight cores, datasheet section 10; the run of 02c742d gave the same figures in 52.4 minutes and 339.7 CPU minutes, section 10.1), whose benches are the commands given, on the netlists and kept fits of the steered transconductor. The noise rows are the model bench's figures, which `python3 -m censa.noise` gives too. model_agreement is not met at typical (23.1%), and the two mismatch rows have no value at typical and fast on these netlists (`signoff/pending`). In the run of f9dff8b the window margin was thin at slow (3.5 mV), where the comparators' thresholds spread with a sigma of about 12 mV against a budget of 6 mV (datasheet section 4.1, `signoff/pending`, comparator_offset). Five model rows at the crossings of the specification's ranges are not met (two cold starts over 3 µs, and bandwidth, margin and cold start at fast with the passives 20% high) and stand in `signoff/pending` with the logic's flow, which is not built yet. Three planted faults are run in the sign-off: the transconductor's pulse closing one ring edge early, caught by the code runs against the kept fit (fault_circuit_gm; caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`); its filter-side steering switches left on the dump node, caught by window_margin_mismatch (fault_circuit); and a monitor that counts inside the window, caught by the logic bench (fault_logic). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
+Every figure above but the model against transistors comes from one sign-off run, `bash .ci/run` on a clean clone of commit f9dff8b with an empty HOME (SIGNOFF OPEN, 32 of 43 spec items and 3 of 3 faults passed, 51.6 minutes and 333.4 CPU minutes on eight cores, datasheet section 10; the run of 02c742d gave the same figures in 52.4 minutes and 339.7 CPU minutes, section 10.1), whose benches are the commands given, on the netlists and kept fits of the steered transconductor. The noise rows are the model bench's figures, which `python3 -m censa.noise` gives too. model_agreement is not met at typical (23.1%), and in the sign-off run of 5aa2bc9 the two mismatch rows had no value at typical and fast on these netlists (`signoff/pending`). In the run of f9dff8b the window margin was thin at slow (3.5 mV), where the comparators' thresholds spread with a sigma of about 12 mV against a budget of 6 mV (datasheet section 4.1, `signoff/pending`, comparator_offset). Five model rows at the crossings of the specification's ranges are not met (two cold starts over 3 µs, and bandwidth, margin and cold start at fast with the passives 20% high) and stand in `signoff/pending` with the logic's flow, which is not built yet. Three planted faults are run in the sign-off: the transconductor's pulse closing one ring edge early, caught by the code runs against the kept fit (fault_circuit_gm; caught by the loop bandwidth row at every corner it is fault_circuit_model, which runs with `signoff run --release`); its filter-side steering switches left on the dump node, caught by window_margin_mismatch (fault_circuit); and a monitor that counts inside the window, caught by the logic bench (fault_logic). The whole transistor deck remains a make target (`make loop-deck CORNER=C`), and its figures are in datasheet section 7.2. The run time by bench is in datasheet section 10.1.
 
 ## Tools
 
