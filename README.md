@@ -45,7 +45,7 @@ The figures below are from the ring, model, loop and detector mismatch benches a
 | Ring periods per reference and per divider period | 32 and 32 | 32 and 32 | 32 and 32 | 32 | same, transistor run | transistors |
 | vctrl step across the pulse of a sample 2 ps late of lock (mV) | −0.28 | −0.14 | −0.24 | against the error | same, transistor run's probe | transistors |
 | Supply power at 8 GHz | 1.04 mW | 0.83 mW | 1.35 mW | at most 20 mW | same, both runs | transistors |
-| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 23.1%, not met | no value (settling run refused) | not copied here | at most 20% | sign-off run of 5aa2bc9, settling run; see `signoff/pending` | model and transistors, ring, dividers and helper PFD behavioural |
+| Model against transistors, worse of the 10 ps and 2 ps steps (rise time and overshoot) | 23.1%, not met | no value (settling run refused) | not copied here | at most 20% | `python3 -m censa.loop_bench --corner C` in the sign-off run of 5aa2bc9, settling run; see `signoff/pending` | model and transistors, ring, dividers and helper PFD behavioural |
 | Monitor flags raised, over three 16-period count windows in lock | 0 | 0 | 0 | 0 | same, settling run with censa_ctrl driving the analog controls | transistors, ring, dividers and helper PFD behavioural, censa_ctrl in d_cosim |
 | Settled vhold − vref in lock, and its room to the nearer window threshold (mV) | 2.15 and 74.2 | −1.72 and 48.5 | 0.05 and 164.6 | not judged | same, settling run | transistors, ring, dividers and helper PFD behavioural |
 | Logic bench cases failed, of 79 | 0 | | | 0 | `python3 -m censa.logic_bench` | RTL around the model |
